@@ -1,0 +1,104 @@
+* Bench: TAR cell at 60 GHz (issue 3 bench 1; also feeds hand/hand.tcl).
+* dut: cells/tar/tar.spice
+* measures: coff_rs_ff coff_std_ff coff_rs_over_std roff_rs_kohm roff_std_kohm coff_rs_gndbase_ff
+*           coff_trim_00..15_ff rtune_ib_* gamma_ib_* rtune_it_* gamma_it_* ibase_it_*_ua
+*
+* Bench-only ideal elements (not part of any block):
+*  - Vp: the RF port, a 0 V DC / 1 V AC source on the emitter node (node A is at DC ground in
+*    the product through the coupler and L1, paper Sec. III-B).
+*  - Lb 1 uH: models the high-impedance bias feed of the product at 60 GHz (the off cell's trim
+*    resistor, the on cell's current-source output); it carries DC only.
+*  - Ib: ideal base current (current-fed on state, paper Fig. 9).
+*  - servo (Rep, Gs): a replica npn13G2 Nx=1, diode connected, carries I_T/2; an ideal
+*    transconductor drives the TAR base until V_b(TAR) = V_be(replica). This is the bias core's
+*    intended law (hand analysis step 5): the TAR's transport current I_T = 2 * I_rep.
+.include corner.inc
+.include dut.inc
+.param vtrim=0 ibias=1u irep=10u mode=0
+
+* reverse-saturated cell, base through the bias-feed choke
+Xrs a brs 0 tar_rs
+Vp a 0 dc 0 ac 1
+Lb brs bf 1u
+* mode 0: off (trim voltage), mode 1: current-fed, mode 2: replica servo
+Vtr bf_off 0 {vtrim}
+Rsw_off bf bf_off {mode==0 ? 1e-3 : 1e12}
+Ib 0 bf {mode==1 ? ibias : 0}
+Xrep rep rep 0 0 npn13G2 Nx=1
+Irep 0 rep {irep}
+Gs 0 bf rep brs {mode==2 ? 1 : 0}
+
+* standard cell, base off at 0 V through the same feed
+Xst s bst 0 tar_std
+Vs s 0 dc 0 ac 1
+Lbs bst 0 1u
+
+.control
+set noaskquit
+let f0 = 60e9
+define cap(y) imag(y)/(2*pi*f0)
+
+* --- off state at vtrim = 0: both connections
+alterparam mode=0
+alterparam vtrim=0
+reset
+ac lin 3 59G 61G
+let yrs = -i(Vp)[1]/v(a)[1]
+let yst = -i(Vs)[1]/v(s)[1]
+let c1 = imag(yrs)/(2*pi*f0)*1e15
+let c2 = imag(yst)/(2*pi*f0)*1e15
+let r1 = 1/real(yrs)/1e3
+let r2 = 1/real(yst)/1e3
+echo "MEAS coff_rs_ff = $&c1"
+echo "MEAS coff_std_ff = $&c2"
+let cratio = c1/c2
+echo "MEAS coff_rs_over_std = $&cratio"
+echo "MEAS roff_rs_kohm = $&r1"
+echo "MEAS roff_std_kohm = $&r2"
+
+* --- off trim: C_off vs base DC voltage, 16 levels 0 .. 0.75 V
+foreach k 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
+  alterparam vtrim = {$k*0.05}
+  reset
+  ac lin 3 59G 61G
+  let yy = -i(Vp)[1]/v(a)[1]
+  let cc = imag(yy)/(2*pi*f0)*1e15
+  let gg = real(yy)*1e6
+  echo "MEAS coff_trim_{$k}_ff = $&cc"
+  echo "MEAS goff_trim_{$k}_us = $&gg"
+end
+
+* --- on state, current-fed base (paper Fig. 9): R_TUNE and Gamma_N vs I_BIAS
+alterparam mode=1
+foreach ib 1 3 10 30 100 300 1000
+  alterparam ibias = {$ib*1e-6}
+  reset
+  ac lin 3 59G 61G
+  let z = v(a)[1]/(-i(Vp)[1])
+  let rr = real(z)
+  let zp = 50*z/(50+z)
+  let gm = mag((zp-50)/(zp+50))
+  echo "MEAS rtune_ib_{$ib}u_ohm = $&rr"
+  echo "MEAS gamma_ib_{$ib}u = $&gm"
+end
+
+* --- on state, replica servo: I_T = 2*I_rep
+alterparam mode=2
+foreach ir 5 15 50 150 300 500 750
+  alterparam irep = {$ir*1e-6}
+  reset
+  op
+  let ibq = -i(Lb)*1e6
+  let it = 2*$ir
+  echo "MEAS ibase_it_{$&it}u_ua = $&ibq"
+  ac lin 3 59G 61G
+  let z = v(a)[1]/(-i(Vp)[1])
+  let rr = real(z)
+  let zp = 50*z/(50+z)
+  let gm = mag((zp-50)/(zp+50))
+  let it = 2*$ir
+  echo "MEAS rtune_it_{$&it}u_ohm = $&rr"
+  echo "MEAS gamma_it_{$&it}u = $&gm"
+end
+.endc
+.end

@@ -1,0 +1,29 @@
+# Glancel design values: the sizes the hand analysis chose (hand/hand.tcl prints how).
+# Sources for the generators and netlists; hand/hand.tcl warns when its recommendation moves
+# away from a value here. Units in the names.
+namespace eval design {
+    variable v {
+        f0_ghz        60.0
+        l_tl_nh_per_m 645.0
+        c_tl_pf_per_m 135.0
+        z0_ohm        50.0
+        n_sections    31
+        n_cells       32
+        tar_nx        2
+        ls_um         20.18
+        c_stub_ff     0.30
+        trim_bits     4
+        trim_step_mv  50
+        r_t_ohm       50.0
+        it_fs_ua      1000.0
+        replica_nx    1
+        dac_bits      8
+        tm2_width_um  2.4
+        tm2_thick_um  3.0
+    }
+    proc get {k} {
+        variable v
+        if {![dict exists $v $k]} { error "unknown design value '$k'" }
+        dict get $v $k
+    }
+}

@@ -1,0 +1,238 @@
+#!/usr/bin/env tclsh
+# Glancel test suite (make test; CI). Each test prints PASS or FAIL with its reason; the last line
+# is 'N passed, M failed' and the exit code is non-zero on any failure. Every check that guards a
+# figure is run twice: on the design (must pass) and on a planted fault in a copy under
+# build/faults (must fail). Sources are never modified.
+source [file join [file dirname [info script]] .. tools lib.tcl]
+source [file join $glancel::root corners corners.tcl]
+set ROOT $glancel::root
+set B [file join $ROOT build]
+set F [file join $B faults]
+file mkdir $F
+cd $ROOT
+
+set npass 0; set nfail 0; set T0 [clock milliseconds]; set stages {}
+proc ok {name} { global npass; incr npass; puts "PASS $name" }
+proc bad {name why} { global nfail; incr nfail; puts "FAIL $name: $why" }
+proc check {name cond why} { if {[uplevel 1 [list expr $cond]]} { ok $name } else { bad $name $why } }
+# run a command; return {rc stdout stderr}
+proc run {args} {
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+        regsub {\n?child process exited abnormally$} $out {} out
+        return [list $code $out]
+    }
+    return [list 0 $out]
+}
+proc stage {name body} {
+    global stages
+    set t [clock milliseconds]
+    uplevel 1 $body
+    lappend stages $name [expr {([clock milliseconds]-$t)/1000.0}]
+}
+set TCL [info nameofexecutable]
+
+# ------------------------------------------------------------------ corners
+stage corners {
+    check corners/typ  {[corners::get typ] eq {mos mos_tt hbt hbt_typ res res_typ cap cap_typ vdd 3.3 temp 27}} "typ differs from the brief"
+    check corners/slow {[corners::get slow] eq {mos mos_ss hbt hbt_wcs res res_wcs cap cap_wcs vdd 3.0 temp 125}} "slow differs from the brief"
+    check corners/fast {[corners::get fast] eq {mos mos_ff hbt hbt_bcs res res_bcs cap cap_bcs vdd 3.6 temp -40}} "fast differs from the brief"
+    check corners/pvt  {[llength [corners::pvt_names]] == 45} "PVT list is not 5 x 3 x 3"
+    check corners/unknown {[catch {corners::get warm} e] && [string match "unknown corner 'warm'*" $e]} "an unknown corner did not raise a clear error"
+    check corners/bad_pvt {[catch {corners::get tt_3v4_27}]} "a PVT name with an off-list supply was accepted"
+}
+
+# ------------------------------------------------------------------ bad input to the runner
+stage bad_input {
+    set stale [file join $B results sch tar_cell.warm.txt]
+    lassign [run $TCL tools/run_bench.tcl tar_cell warm] rc out
+    check runner/unknown_corner {$rc != 0 && [llength [split [string trim $out] \n]] == 1 && [string match "*unknown corner 'warm'*" $out]} "rc $rc, output: $out"
+    check runner/no_result_left {![file exists $stale]} "a result file was left for a failed run"
+    lassign [run $TCL tools/run_bench.tcl no_such_bench typ] rc out
+    check runner/unknown_bench {$rc != 0 && [string match "*unknown bench*" $out]} "rc $rc: $out"
+    lassign [run env PDK_ROOT=/nonexistent $TCL tools/run_bench.tcl tar_cell typ] rc out
+    check runner/missing_pdk {$rc != 0 && [string match "*missing PDK*" $out]} "rc $rc: $out"
+    # a bench whose ngspice run errors must leave no result, even if an older good one existed
+    lassign [run $TCL tools/run_bench.tcl tar_cell typ -dut [file join $ROOT tests cases broken_netlist.spice] -results [file join $F rbad]] rc out
+    check runner/ngspice_error {$rc != 0 && ![file exists [file join $F rbad sch tar_cell.typ.txt]]} "rc $rc: $out"
+    # missing tool / missing PDK in the Makefile's tool check
+    set fb [file join $F fakebin]; file delete -force $fb; file mkdir $fb
+    foreach t {magic klayout netgen openvaf xschem tclsh} {
+        set p [auto_execok $t]; if {$p ne ""} { file link -symbolic [file join $fb $t] [lindex $p 0] }
+    }
+    lassign [run env PATH=$fb [lindex [auto_execok make] 0] -s tools] rc out
+    check make/missing_tool {$rc != 0 && [string match "*missing: tool 'ngspice'*" $out] && [string match "missing: tool*" [lindex [split $out \n] 0]]} "rc $rc: $out"
+    lassign [run env PDK_ROOT=/nonexistent [lindex [auto_execok make] 0] -s tools] rc out
+    check make/missing_pdk {$rc != 0 && [string match "*missing: PDK ihp-sg13g2*" $out]} "rc $rc: $out"
+    lassign [run [lindex [auto_execok make] 0] -s tools KPY=/nonexistent/python] rc out
+    check make/missing_kit_python {$rc != 0 && [string match "*missing: the kit's python*" $out]} "rc $rc: $out"
+}
+
+# ------------------------------------------------------------------ checker contract
+stage checker {
+    set cases [file join $ROOT tests cases checker]
+    lassign [run $TCL tools/check.tcl -results [file join $cases good] -rows coff,depth22] rc out
+    check checker/good {$rc == 0 && [regexp {check: 3 pass, 0 fail} $out]} "rc $rc: $out"
+    foreach {c want pat} {
+        bad_limit 1 {coff *slow 1.2*FAIL}
+        bad_edge 1 {coff *slow 1,*FAIL}
+        bad_missing 1 {coff *slow MISSING*FAIL}
+        bad_malformed 2 {*malformed result line*}
+        bad_corner 2 {*unknown corner 'warm'*}
+        bad_measure 2 {*unknown measure name 'coff_rs_over_sdt'*}
+        bad_nan 2 {*not a finite number*}
+    } {
+        lassign [run $TCL tools/check.tcl -results [file join $cases $c] -rows coff] rc out
+        check checker/$c {$rc == $want && [string match *$pat* $out]} "want exit $want and '$pat', got rc $rc: $out"
+    }
+    # an empty result set is all FAIL (missing), never a pass
+    file mkdir [file join $F empty sch]
+    lassign [run $TCL tools/check.tcl -results [file join $F empty]] rc out
+    check checker/empty_is_fail {$rc == 1 && ![regexp { PASS$} $out]} "rc $rc"
+    lassign [run $TCL tools/check.tcl -rows nosuchrow] rc out
+    check checker/unknown_row {$rc == 2 && [string match "*unknown spec row*" $out]} "rc $rc: $out"
+}
+
+# ------------------------------------------------------------------ leakage grids
+stage grids {
+    set gd [file join $F grids]; file mkdir $gd
+    exec $TCL tests/cases/gen_grids.tcl $gd
+    foreach g {grid22 grid1925} n {360 2520} {
+        set a [open [file join $ROOT tests cases $g.tsv]]; set ta [read $a]; close $a
+        set b [open [file join $gd $g.tsv]]; set tb [read $b]; close $b
+        check grids/$g/regenerates {$ta eq $tb} "committed tests/cases/$g.tsv differs from the generator's output"
+        set rows [lrange [lmap l [split [string trim $ta] \n] { expr {[string index $l 0] eq "#" ? [continue] : $l} }] 1 end]
+        set worst 0
+        foreach r $rows {
+            lassign [split $r \t] id iso ph re im
+            set e [expr {abs(hypot($re,$im) - pow(10,-$iso/20.0))}]
+            set worst [expr {max($worst,$e)}]
+        }
+        check grids/$g/size {[llength $rows] == $n} "[llength $rows] phasors, want $n"
+        check grids/$g/magnitude {$worst < 1e-8} "phasor magnitude off by $worst"
+    }
+}
+
+# ------------------------------------------------------------------ line ladder generator
+proc line_check {res} {
+    global ROOT
+    source [file join $ROOT spec design.tcl]
+    set d [glancel::read_results $res]
+    set L [expr {[design::get l_tl_nh_per_m]*1e-9}]; set C [expr {[design::get c_tl_pf_per_m]*1e-12}]
+    set len [expr {[design::get n_sections]*[design::get ls_um]*1e-6}]
+    set z [expr {sqrt($L/$C)}]; set t [expr {$len*sqrt($L*$C)*1e12}]
+    set ez [expr {abs([dict get $d line_z0_ohm]/$z - 1)}]
+    set et [expr {abs([dict get $d line_delay_ps]/$t - 1)}]
+    return [list [expr {$ez < 0.02 && $et < 0.02}] [format "Z %.2f vs %.2f Ohm, delay %.3f vs %.3f ps" [dict get $d line_z0_ohm] $z [dict get $d line_delay_ps] $t]]
+}
+stage line {
+    exec $TCL tools/gen_line.tcl -o [file join $B gen line31.spice]
+    lassign [run $TCL tools/run_bench.tcl line_ladder typ] rc out
+    lassign [line_check [file join $B results sch line_ladder.typ.txt]] good why
+    check line/ladder_matches_per_metre {$rc == 0 && $good} "$out $why"
+    # planted: a ladder written with C' 20 % high must fail the same check
+    set fl [file join $F line31_c20.spice]
+    exec $TCL tools/gen_line.tcl -c 162 -o $fl
+    lassign [run $TCL tools/run_bench.tcl line_ladder typ -dut $fl -results [file join $F rline]] rc out
+    lassign [line_check [file join $F rline sch line_ladder.typ.txt]] good why
+    check line/fault_c_high_caught {$rc == 0 && !$good} "planted C' +20 % passed: $why"
+    lassign [run $TCL tools/gen_line.tcl -n 0] rc out
+    check line/bad_input {$rc != 0 && [string match "*positive*" $out]} "rc $rc: $out"
+}
+
+# ------------------------------------------------------------------ TAR cell and the C_off row
+stage tar_cell {
+    foreach c {typ slow fast} {
+        lassign [run $TCL tools/run_bench.tcl tar_cell $c] rc out
+        check tar_cell/run_$c {$rc == 0} $out
+    }
+    lassign [run $TCL tools/check.tcl -rows coff -views sch] rc out
+    check tar_cell/coff_row_passes {$rc == 0} $out
+    # planted: the reverse-saturated cell flipped to the standard connection (copy in build/faults)
+    set src [open [file join $ROOT cells tar tar.spice]]; set t [read $src]; close $src
+    set flip [string map {"XQ1 gnd b rf gnd npn13G2 Nx=2\n.ends tar_rs" "XQ1 rf b gnd gnd npn13G2 Nx=2\n.ends tar_rs"} $t]
+    check tar_cell/fault_applied {$flip ne $t} "fault pattern not found in cells/tar/tar.spice"
+    set ff [file join $F tar_flipped.spice]; set fh [open $ff w]; puts -nonewline $fh $flip; close $fh
+    set fr [file join $F rtar]; file delete -force $fr
+    foreach c {typ slow fast} { run $TCL tools/run_bench.tcl tar_cell $c -dut $ff -results $fr }
+    lassign [run $TCL tools/check.tcl -results $fr -rows coff -views sch] rc out
+    check tar_cell/fault_flipped_caught {$rc == 1 && [string match "*coff*FAIL*" $out]} "flipped cell passed the C_off check: $out"
+}
+
+# ------------------------------------------------------------------ hand analysis vs the paper
+proc hand_figs {args} {
+    global TCL
+    lassign [run $TCL hand/hand.tcl {*}$args] rc out
+    if {$rc} { return [list rc $rc] }
+    set d [dict create rc 0]
+    foreach l [split $out \n] { if {[regexp {^HAND (\S+) = (\S+)$} $l -> k v]} { dict set d $k $v } }
+    return $d
+}
+# the paper's figures the hand analysis must reproduce (tolerance), or the check it confirms
+set PAPER {
+    ctar_at_17um_ff        {2.0   0.06}
+    span_paper_527um_deg   {294   0.01}
+    eq8_da                 {0.006 0.02}
+    depth_32equal_db       {20.0  0.02}
+    noise_off_pv           {450   0.02}
+    lambda_e_um            {1292  0.01}
+}
+proc hand_vs_paper {d} {
+    global PAPER
+    set bad {}
+    dict for {k pv} $PAPER {
+        lassign $pv p tol
+        if {![dict exists $d $k]} { lappend bad "$k missing"; continue }
+        if {abs([dict get $d $k]/$p - 1) > $tol} { lappend bad "$k = [dict get $d $k] (paper $p)" }
+    }
+    return $bad
+}
+stage hand {
+    set d [hand_figs]
+    check hand/runs {[dict get $d rc] == 0} "hand.tcl failed"
+    set bad [hand_vs_paper $d]
+    check hand/reproduces_paper {![llength $bad]} [join $bad "; "]
+    check hand/noise_on_below_off {[dict get $d noise_on_pv] < [dict get $d noise_off_pv]} "on [dict get $d noise_on_pv] off [dict get $d noise_off_pv]"
+    check hand/trim_holds_20db {min([dict get $d trim_depth_typ_db],[dict get $d trim_depth_slow_db],[dict get $d trim_depth_fast_db]) >= 20.0} \
+        "trimmed worst depth below 20 dB"
+    check hand/plain_fails_at_extremes {min([dict get $d plain_depth_slow_db],[dict get $d plain_depth_fast_db]) < 20.0} \
+        "the untrimmed design should not hold 20 dB at both extremes"
+    check hand/power_budget {max([dict get $d power_budget_typ_mw],[dict get $d power_budget_slow_mw],[dict get $d power_budget_fast_mw]) <= 4.0} "power budget over 4 mW"
+    check hand/m255_reaches_far_cell {min([dict get $d gamma_m255_typ],[dict get $d gamma_m255_slow],[dict get $d gamma_m255_fast]) >= 0.186} "|Gamma| at M=255 short of the far cell's need"
+    # planted: line inductance 10 % high in a copy of design.tcl -> the paper figures move
+    set fh [open [file join $ROOT spec design.tcl]]; set t [read $fh]; close $fh
+    set t2 [regsub {l_tl_nh_per_m\s+645.0} $t {l_tl_nh_per_m 710.0}]
+    set fd [file join $F design_l10.tcl]; set fh [open $fd w]; puts -nonewline $fh $t2; close $fh
+    set d2 [hand_figs -design $fd]
+    check hand/fault_applied {$t2 ne $t} "fault pattern not found in spec/design.tcl"
+    check hand/fault_l_high_caught {[dict get $d2 rc] == 0 && [llength [hand_vs_paper $d2]] > 0} "a 10 % L' error was not caught"
+}
+
+# ------------------------------------------------------------------ spec table
+stage spec {
+    lassign [run $TCL tools/spec_print.tcl] rc out
+    set n [regexp -all -line {^\S+\s+brief: } $out]
+    check spec/prints {$rc == 0} $out
+    source [file join $ROOT spec spec.tcl]
+    set rows [dict keys $spec::rows]
+    set need {depth22 wake sleep noise dnl monotonic coverage phase_mono coff power area}
+    check spec/brief_rows_present {[llength [lmap r $need { expr {$r in $rows ? [continue] : $r} }]] == 0} "rows missing from the table"
+    set nofig {}
+    dict for {id r} [spec::all_rows] {
+        foreach k {brief brief_fig paper_fig measure op limit unit corners views owner reason} {
+            if {![dict exists $r $k]} { lappend nofig "$id.$k" }
+        }
+        if {[catch {spec::measure_known [dict get $r measure]}]} { lappend nofig "$id measure unregistered" }
+    }
+    check spec/rows_complete {![llength $nofig]} [join $nofig ", "]
+    check spec/coverage_limit_from_hand {abs([dict get [spec::row coverage] limit] - 2*asin(0.1)*180/acos(-1)) < 0.02} "coverage limit does not follow 2 asin(0.1)"
+}
+
+# ------------------------------------------------------------------ summary
+puts "\nstage times (s):"
+foreach {s t} $stages { puts [format "  %-12s %6.1f" $s $t] }
+puts [format "  %-12s %6.1f" total [expr {([clock milliseconds]-$T0)/1000.0}]]
+puts "$npass passed, $nfail failed"
+exit [expr {$nfail ? 1 : 0}]
