@@ -93,6 +93,30 @@ namespace eval spec {
             measure onehot_errors op <= limit 0 unit codes
             corners {typ slow fast} views {sch pex} owner onehot reason "issue 5"
         }
+        drc_tar {
+            brief "TAR unit cell layout: KLayout kit DRC, full deck without density"
+            brief_fig "0 errors" paper_fig "-"
+            measure tar_drc_errors op <= limit 0 unit errors
+            corners {typ} views {layout} owner layout reason "sign-off rule"
+        }
+        lvs_tar {
+            brief "TAR unit cell layout: KLayout kit LVS with device sizes against cells/tar/tar.spice"
+            brief_fig "match" paper_fig "-"
+            measure tar_lvs_match op >= limit 1 unit match
+            corners {typ} views {layout} owner layout reason "sign-off rule"
+        }
+        drc_rfcore {
+            brief "RF core layout (line, 32 units, R_T): KLayout kit DRC, full deck without density"
+            brief_fig "0 errors" paper_fig "-"
+            measure rfcore_drc_errors op <= limit 0 unit errors
+            corners {typ} views {layout} owner layout reason "sign-off rule"
+        }
+        lvs_rfcore {
+            brief "RF core layout: KLayout kit LVS with device sizes against cells/rfcore/rfcore.spice"
+            brief_fig "match" paper_fig "-"
+            measure rfcore_lvs_match op >= limit 1 unit match
+            corners {typ} views {layout} owner layout reason "sign-off rule"
+        }
         steer_err {
             brief "steered current lands in the selected cell"
             brief_fig "within 1/4 LSB" paper_fig "not given"
@@ -140,6 +164,9 @@ namespace eval spec {
         {offcell_leak_lsb}          LSB   "leakage into all off cells"
         {onehot_errors}             codes "codes with not exactly one (or with B5=0 any) cell on"
         {steer_error_lsb}           LSB   "steered current error"
+        {[a-z0-9]+_drc_errors}      errors "KLayout kit DRC violations (full deck, no density)"
+        {[a-z0-9]+_lvs_match}       match "1 when KLayout kit LVS says the netlists match, else 0"
+        {[a-z0-9]+_bbox_um2}        um2   "layout bounding box area"
     }
 
     proc all_rows {} { variable rows; variable own; dict merge $rows $own }
