@@ -4,34 +4,38 @@
 *           coff_trim_00..15_ff rtune_ib_* gamma_ib_* rtune_it_* gamma_it_* ibase_it_*_ua
 *
 * Bench-only ideal elements (not part of any block):
-*  - Vp: the RF port, a 0 V DC / 1 V AC source on the emitter node (node A is at DC ground in
-*    the product through the coupler and L1, paper Sec. III-B).
-*  - Lb 1 uH: models the high-impedance bias feed of the product at 60 GHz (the off cell's trim
-*    resistor, the on cell's current-source output); it carries DC only.
-*  - Ib: ideal base current (current-fed on state, paper Fig. 9).
-*  - servo (Rep, Gs): a replica npn13G2 Nx=1, diode connected, carries I_T/2; an ideal
-*    transconductor drives the TAR base until V_b(TAR) = V_be(replica). This is the bias core's
-*    intended law (hand analysis step 5): the TAR's transport current I_T = 2 * I_rep.
+*  - Vp, Vs: the RF port, 0 V DC / 1 V AC on the emitter (resp. collector) node (node A is at
+*    DC ground in the product through the coupler and L1, paper Sec. III-B).
+*  - Vtr: the trim bus driver (ideal: DC level and AC ground), vtrim = trim level x 50 mV.
+*  - Lb 1 uH: the high output impedance of the bias core's current output at 60 GHz (DC only).
+*  - Ib: ideal base current into a bare tar_rs (no base network): the paper's Fig. 9 view.
+*  - servo (Xrep, Irep, Gs): a replica npn13G2 Nx=1, diode connected, carries I_T/2; an ideal
+*    transconductor feeds the TAR base until V_b(TAR) = V_be(replica) (the bias core's law,
+*    hand analysis step 5): the TAR's transport current I_T = 2 * I_rep. It also supplies what
+*    the base network leaks to the trim bus.
 .include corner.inc
 .include dut.inc
 .param vtrim=0 ibias=1u irep=10u mode=0
 
-* reverse-saturated cell, base through the bias-feed choke
-Xrs a brs 0 tar_rs
+* reverse-saturated unit (with its base network to the trim bus)
+Xrs a brs vt 0 tar_unit
 Vp a 0 dc 0 ac 1
+Vtr vt 0 {mode==0 ? vtrim : 0}
 Lb brs bf 1u
-* mode 0: off (trim voltage), mode 1: current-fed, mode 2: replica servo
-Vtr bf_off 0 {vtrim}
-Rsw_off bf bf_off {mode==0 ? 1e-3 : 1e12}
-Ib 0 bf {mode==1 ? ibias : 0}
+* bare reverse-saturated device, current-fed through the choke (paper Fig. 9 comparison)
+Xbare ab bb 0 tar_rs
+Vpb ab 0 dc 0 ac 1
+Lbb bb bfb 1u
+Ib 0 bfb {mode==1 ? ibias : 0}
+Rflb bfb 0 1e12
 Xrep rep rep 0 0 npn13G2 Nx=1
 Irep 0 rep {irep}
 Gs 0 bf rep brs {mode==2 ? 1 : 0}
+Rfl bf 0 1e12
 
-* standard cell, base off at 0 V through the same feed
-Xst s bst 0 tar_std
+* standard-connection unit, off at the same trim level
+Xst s bst vt 0 tar_unit_std
 Vs s 0 dc 0 ac 1
-Lbs bst 0 1u
 
 .control
 set noaskquit
@@ -74,7 +78,7 @@ foreach ib 1 3 10 30 100 300 1000
   alterparam ibias = {$ib*1e-6}
   reset
   ac lin 3 59G 61G
-  let z = v(a)[1]/(-i(Vp)[1])
+  let z = v(ab)[1]/(-i(Vpb)[1])
   let rr = real(z)
   let zp = 50*z/(50+z)
   let gm = mag((zp-50)/(zp+50))

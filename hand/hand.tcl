@@ -195,14 +195,15 @@ proc span_of {ls cn f} {
     expr {720.0*$f*$tau*$NS}
 }
 proc zline {ls cn} { global L C; expr {sqrt($L*$ls/($C*$ls + $cn))} }
-# usable trim levels at a corner: C rising, off conductance <= 150 uS (R_off >= 6.7 kOhm; 31 cells
-# at the limit add 1.8 dB of round-trip loss at the far cell, which M covers: step 5)
+# usable trim levels at a corner: C rising, off conductance <= 250 uS (R_off >= 4 kOhm): 31 cells at
+# the limit add 3.4 dB of round-trip loss at the far cell, which |Gamma| at M = 255 still covers
+# (step 5 checks it with the conductance of the trim each corner actually uses)
 proc trim_levels {c} {
     set out {}; set last 0
     for {set k 0} {$k < 16} {incr k} {
         set kk [format %02d $k]
         set cc [b $c coff_trim_${kk}_ff]; set gg [b $c goff_trim_${kk}_us]
-        if {$gg > 150 || $cc < $last} break
+        if {$gg > 250 || $cc < $last} break
         lappend out $k $cc $gg; set last $cc
     }
     return $out
@@ -298,12 +299,12 @@ foreach iso {19 22 25} {
 set rs [lindex [line_rs_ohm_per_mm $f0 [kit_tm2_rsheet] [design::get tm2_width_um] [design::get tm2_thick_um]] 0]
 set dl [lindex [line_rs_ohm_per_mm $f0 [kit_tm2_rsheet] [design::get tm2_width_um] [design::get tm2_thick_um]] 1]
 set rline [expr {$rs*$ltl*1e3}]
-set gcells [expr {($NC-1)*$GOFF(typ)*1e-6}]
+set gcells [expr {($NC-1)*max($GOFF(typ),$GOFF(slow),$GOFF(fast))*1e-6}]
 set loss_np [expr {2*($rline/(2*$Z0) + $gcells*$Z0/2)}]
 fig line_rs_ohm_per_mm $rs
 fig far_loss_db [expr {8.686*$loss_np}]
 row "TopMetal2 Rs (kit sheet R, skin depth)" [format "%.2f Ohm/mm (delta %.2f um)" $rs $dl]
-row "round-trip loss to the far cell (metal + off cells)" [format "%.2f dB" [expr {8.686*$loss_np}]] "paper: max |Gamma| falls with P (Fig. 21a)"
+row "round-trip loss to the far cell (metal + off cells, worst corner's trim)" [format "%.2f dB" [expr {8.686*$loss_np}]] "paper: max |Gamma| falls with P (Fig. 21a)"
 set g22 [expr {$H(gamma_need_22db)*exp($loss_np)}]
 set g19 [expr {$H(gamma_need_19db)*exp($loss_np)}]
 row "|Gamma_N| the far cell needs: 22 dB / 19 dB" [format "%.3f / %.3f" $g22 $g19]

@@ -10,7 +10,7 @@ namespace eval design {
         n_sections    31
         n_cells       32
         tar_nx        2
-        ls_um         20.18
+        ls_um         20.00
         c_stub_ff     0.30
         trim_bits     4
         trim_step_mv  50

@@ -70,7 +70,7 @@ state: 20 log10(|A + 0.5 Gamma_off| / |A + 0.5 Gamma(M,P)|).
 ## The line model
 The line is not field-solved here: its L and C come from the paper's EM figures, 645 nH/m and
 135 pF/m for a 2.4 um TopMetal2 strip with the ground shifted 10 um aside. `tools/gen_line.tcl`
-writes 31 symmetric pi sections (C/2 - R + L - C/2) of l_s = 20.18 um (spec/design.tcl); node k is
+writes 31 symmetric pi sections (C/2 - R + L - C/2) of l_s = 20.00 um (spec/design.tcl); node k is
 where TAR cell k sits, node 1 the RF port, node 32 the far end with R_T. Loss: series R of
 TopMetal2 with skin effect at 60 GHz (the kit's 11 mOhm/sq x 3 um, current in one skin depth
 around the strip's perimeter: 8.2 Ohm/mm), fixed at f0 (it moves +-3 % across 57-64 GHz); the
@@ -81,8 +81,8 @@ extracted line strip's ground capacitance is removed, so nothing is counted twic
 
 ## Design decisions so far (hand/hand.tcl prints the numbers)
 - The paper's own L', C' give lambda_E = 1292 um at 50 Ohm: its 527 um line spans only 294 deg
-  round trip. Equal 11.36 deg steps (centre of the 20 dB window) need l_s = 20.18 um,
-  l_TL = 626 um with about 2.6 fF per node.
+  round trip. Equal 11.36 deg steps (centre of the 20 dB window) need l_s = 20.00 um,
+  l_TL = 620 um with about 2.6 fF per node.
 - TAR: npn13G2 Nx = 2, reverse saturated; its base is fed through a high impedance at 60 GHz in
   both states (a base AC-grounded shows twice the off capacitance).
 - The span moves +-10 deg over the HBT corners; 20 dB needs it inside a 7.3 deg window. A 4-bit
