@@ -152,7 +152,7 @@ stage tar_cell {
     check tar_cell/coff_row_passes {$rc == 0} $out
     # planted: the reverse-saturated cell flipped to the standard connection (copy in build/faults)
     set src [open [file join $ROOT cells tar tar.spice]]; set t [read $src]; close $src
-    set flip [string map {"XQ1 gnd b rf gnd npn13G2 Nx=2\n.ends tar_rs" "XQ1 rf b gnd gnd npn13G2 Nx=2\n.ends tar_rs"} $t]
+    set flip [string map {".subckt tar_unit rf b vtrim gnd\nXQ1 gnd b rf gnd" ".subckt tar_unit rf b vtrim gnd\nXQ1 rf b gnd gnd"} $t]
     check tar_cell/fault_applied {$flip ne $t} "fault pattern not found in cells/tar/tar.spice"
     set ff [file join $F tar_flipped.spice]; set fh [open $ff w]; puts -nonewline $fh $flip; close $fh
     set fr [file join $F rtar]; file delete -force $fr
