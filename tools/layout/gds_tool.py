@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""Small GDS operations for the layout flow and its planted-fault tests (KLayout API).
+
+  gds_tool.py bbox IN.gds CELL
+      print 'bbox x1 y1 x2 y2 area_um2' of CELL (um, whole hierarchy)
+  gds_tool.py edit IN.gds OUT.gds OP [OP ...]      (OUT must differ from IN: faults go on copies)
+      add:CELL:L/D:x1,y1,x2,y2        add a box on layer L/D to CELL
+      cut:CELL:L/D:x1,y1,x2,y2        remove CELL's own shapes on L/D inside the box
+      swap:CELL:OTHER.gds:CELL2       replace CELL's contents by CELL2 of OTHER.gds
+Coordinates in um. Python only because GDS editing needs KLayout's API; the flow is Tcl.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+
+def layer(ly, spec):
+    l, d = spec.split('/')
+    return ly.layer(int(l), int(d))
+
+
+def box(ly, spec):
+    x1, y1, x2, y2 = (float(v) for v in spec.split(','))
+    return db.DBox(x1, y1, x2, y2).to_itype(ly.dbu)
+
+
+def cell(ly, name):
+    c = ly.cell(name)
+    if c is None:
+        sys.exit(f'gds_tool: no cell {name}')
+    return c
+
+
+def main(argv):
+    if len(argv) < 2:
+        sys.exit(__doc__)
+    if argv[1] == 'bbox' and len(argv) == 4:
+        ly = db.Layout()
+        ly.read(argv[2])
+        b = cell(ly, argv[3]).dbbox()
+        print(f'bbox {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} {b.area():.2f}')
+        return
+    if argv[1] == 'edit' and len(argv) >= 5:
+        src, dst = argv[2], argv[3]
+        if os.path.abspath(src) == os.path.abspath(dst):
+            sys.exit('gds_tool: edit writes a copy; OUT must not be IN')
+        ly = db.Layout()
+        ly.read(src)
+        for op in argv[4:]:
+            kind, rest = op.split(':', 1)
+            if kind == 'add':
+                c, l, b = rest.split(':')
+                cell(ly, c).shapes(layer(ly, l)).insert(box(ly, b))
+            elif kind == 'cut':
+                c, l, b = rest.split(':')
+                cc = cell(ly, c)
+                li = layer(ly, l)
+                reg = db.Region(cc.shapes(li)) - db.Region(box(ly, b))
+                cc.shapes(li).clear()
+                cc.shapes(li).insert(reg)
+            elif kind == 'swap':
+                c, other, c2 = rest.split(':')
+                lo = db.Layout()
+                lo.read(other)
+                target = cell(ly, c)
+                target.clear()
+                target.copy_tree(cell(lo, c2))
+            else:
+                sys.exit(f'gds_tool: unknown op {op}')
+        tmp = dst + '.tmp.gds'
+        ly.write(tmp)
+        os.replace(tmp, dst)
+        return
+    sys.exit(__doc__)
+
+
+if __name__ == '__main__':
+    main(sys.argv)
