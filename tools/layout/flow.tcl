@@ -1,0 +1,200 @@
+#!/usr/bin/env tclsh
+# Glancel layout flow (issue 3): layouts, kit DRC, kit LVS, parasitic extraction.
+#
+#   tclsh tools/layout/flow.tcl layout   PCells (kit) + Magic scripts -> build/layout/*.gds,
+#                                        bounding boxes -> results
+#   tclsh tools/layout/flow.tcl drc      kit DRC (full deck, --no_density) of tar_unit,
+#                                        rfcore_cells and its extraction variant -> results
+#   tclsh tools/layout/flow.tcl lvs      LVS netlists generated from cells/*.spice, kit LVS
+#                                        (deep, sizes compared) of tar_unit, rfcore_cells -> results
+#   tclsh tools/layout/flow.tcl pex      klayout-pex (2.5D, CC) of the extraction variant ->
+#                                        build/pex/rfcore_cells_pex.spice, ngspice smoke deck,
+#                                        node capacitances vs the schematic (build/pex/report.txt)
+# Results (build/results/layout/<name>.typ.txt, 'name = value'): written aside and renamed,
+# only after the tool ran cleanly; the old file is removed before the run.
+#   tar_layout: tar_bbox_um2     rfcore_layout: rfcore_bbox_um2
+#   tar_drc: tar_drc_errors      rfcore_drc: rfcore_drc_errors (full layout + extraction variant)
+#   tar_lvs: tar_lvs_match       rfcore_lvs: rfcore_lvs_match
+source [file join [file dirname [info script]] flowlib.tcl]
+source [file join $glancel::root corners corners.tcl]
+
+set root $glancel::root
+set B [file join $root build]
+set L [file join $B layout]
+set R [file join $B results layout]
+
+proc result {name lines} {
+    global R
+    set t "# written by tools/layout/flow.tcl [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]\n"
+    foreach {k v c} $lines {
+        if {$c ne ""} { append t "# $c\n" }
+        append t "$k = $v\n"
+    }
+    glancel::write_atomic [file join $R $name.typ.txt] $t
+    puts "result $name: [string map {\n { }} [regsub -all -line {^#.*\n} $t {}]]"
+}
+
+proc clear_result {name} { global R; file delete -force [file join $R $name.typ.txt] }
+
+proc need_gds {f} { if {![file exists $f]} { glancel::die "missing $f: run 'make layout' first" } }
+
+proc do_layout {} {
+    global L
+    clear_result tar_layout; clear_result rfcore_layout
+    set t0 [clock milliseconds]
+    layflow::gen_pcells [file join $L pcells.gds]
+    layflow::build $L [file join $L pcells.gds]
+    set tb [layflow::bbox [file join $L tar_unit.gds] tar_unit]
+    set rb [layflow::bbox [file join $L rfcore_cells.gds] rfcore_cells]
+    set pb [layflow::bbox [file join $L rfcore_cells_pex.gds] rfcore_cells]
+    result tar_layout [list tar_bbox_um2 [lindex $tb 4] "tar_unit bbox (um) [lrange $tb 0 3]"]
+    result rfcore_layout [list rfcore_bbox_um2 [lindex $rb 4] \
+        "rfcore_cells bbox (um) [lrange $rb 0 3]; extraction variant [lrange $pb 0 3]"]
+    puts "layout: [expr {([clock milliseconds]-$t0)/1000.0}] s"
+}
+
+proc drc_summary {res} {
+    lassign $res n cats
+    return "$n ([join [lmap {k v} $cats {string cat $k:$v}] {, }])"
+}
+
+proc do_drc {} {
+    global L B
+    clear_result tar_drc; clear_result rfcore_drc
+    foreach f {tar_unit.gds rfcore_cells.gds rfcore_cells_pex.gds} { need_gds [file join $L $f] }
+    set t0 [clock milliseconds]
+    set r [layflow::drc [file join $L tar_unit.gds] tar_unit [file join $L drc_tar_unit]]
+    result tar_drc [list tar_drc_errors [lindex $r 0] "kit DRC, full deck, --no_density: [drc_summary $r]"]
+    set r1 [layflow::drc [file join $L rfcore_cells.gds] rfcore_cells [file join $L drc_rfcore_cells]]
+    set r2 [layflow::drc [file join $L rfcore_cells_pex.gds] rfcore_cells [file join $L drc_rfcore_cells_pex]]
+    result rfcore_drc [list rfcore_drc_errors [expr {[lindex $r1 0] + [lindex $r2 0]}] \
+        "kit DRC, full deck, --no_density: layout [drc_summary $r1]; extraction variant [drc_summary $r2]"]
+    puts "drc: [expr {([clock milliseconds]-$t0)/1000.0}] s"
+}
+
+proc do_lvs {} {
+    global L
+    clear_result tar_lvs; clear_result rfcore_lvs
+    foreach f {tar_unit.gds rfcore_cells.gds} { need_gds [file join $L $f] }
+    set t0 [clock milliseconds]
+    layflow::lvs_netlists $L
+    lassign [layflow::lvs [file join $L tar_unit.gds] tar_unit [file join $L tar_unit.lvs.cir] \
+                 [file join $L lvs_tar_unit]] ok why
+    result tar_lvs [list tar_lvs_match $ok "kit LVS (deep, sizes compared) vs cells/tar/tar.spice: [expr {$ok ? {match} : $why}]"]
+    lassign [layflow::lvs [file join $L rfcore_cells.gds] rfcore_cells [file join $L rfcore_cells.lvs.cir] \
+                 [file join $L lvs_rfcore_cells]] ok why
+    result rfcore_lvs [list rfcore_lvs_match $ok "kit LVS (deep, sizes compared) vs cells/rfcore/rfcore.spice, line nodes = rf: [expr {$ok ? {match} : $why}]"]
+    puts "lvs: [expr {([clock milliseconds]-$t0)/1000.0}] s"
+}
+
+# ---------------------------------------------------------------------------- extraction
+# Read a SPICE file's subckt header (continuations joined): {name ports}
+proc subckt_header {file want} {
+    set fh [open $file]; set text [read $fh]; close $fh
+    regsub -all {\n\+} $text " " text
+    foreach l [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $l -> name ports]} {
+            if {$want eq "" || $name eq $want} { return [list $name [regexp -all -inline {\S+} $ports] $text] }
+        }
+    }
+    error "$file: no .subckt $want"
+}
+
+proc do_pex {} {
+    global L B root env
+    set P [file join $B pex]
+    set kpex [file join $B pex-venv bin kpex]
+    if {![file executable $kpex]} { glancel::die "missing $kpex: run 'make pex-venv' first" }
+    set gds [file join $L rfcore_cells_pex.gds]
+    need_gds $gds
+    set kit [layflow::kit]
+    glancel::need_tool ngspice
+    set out [file join $P rfcore_cells_pex.spice]
+    file delete -force $out [file join $P report.txt]
+    set run [file join $P kpex]
+    file delete -force $run
+    set t0 [clock milliseconds]
+    set rc [layflow::run [file join $P kpex.log] $kpex extract --pdk ihp-sg13g2 --gds $gds \
+                --cell rfcore_cells --2.5D --mode CC --out-dir $run]
+    set tx [expr {([clock milliseconds]-$t0)/1000.0}]
+    set found [glob -nocomplain -directory $run */rfcore_cells_k25d_pex_netlist.spice]
+    if {$rc || [llength $found] != 1} { glancel::die "kpex failed (exit $rc, log [file join $P kpex.log])" }
+    set found [lindex $found 0]
+
+    # the simulation view: kpex's subckt renamed, wrapped with rfcore_cells' ports by name
+    lassign [subckt_header $found rfcore_cells] - kports ktext
+    lassign [subckt_header [file join $root cells rfcore rfcore.spice] rfcore_cells] - sports -
+    set kl [lsort $kports]; set sl [lsort $sports]
+    if {$kl ne $sl} {
+        glancel::die "kpex ports differ from rfcore_cells' by name: extra {[lmap p $kl {expr {$p in $sl ? [continue] : $p}}]} missing {[lmap p $sl {expr {$p in $kl ? [continue] : $p}}]}"
+    }
+    set body [regsub -nocase -line {^(\s*\.subckt\s+)rfcore_cells\M} $ktext {\1rfcore_cells_kpex}]
+    set body [regsub -nocase -line {^(\s*\.ends)\s+rfcore_cells\s*$} $body {\1 rfcore_cells_kpex}]
+    set t "* rfcore_cells_pex: extracted view of rfcore_cells (cells, stubs, R_T, wiring; no line strip)\n"
+    append t "* klayout-pex 2.5D CC of build/layout/rfcore_cells_pex.gds, wrapped by port NAME by\n"
+    append t "* tools/layout/flow.tcl; ports as rfcore_cells in cells/rfcore/rfcore.spice.\n"
+    append t "* Add the line ladder (line31) for the simulation view, as rfcore does.\n\n"
+    append t ".subckt rfcore_cells_pex [join $sports]\n"
+    append t "Xk [join $kports] rfcore_cells_kpex\n.ends rfcore_cells_pex\n\n"
+    append t $body\n
+    glancel::write_atomic $out $t
+
+    # smoke deck: the extracted and the schematic cells side by side, off state at typ;
+    # per-node capacitance at 60 GHz with every node driven by its own source (0 V DC, 1 V AC)
+    set sm [file join $P smoke]
+    file delete -force $sm; file mkdir $sm
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $sm .spiceinit]
+    set d "* smoke: extracted rfcore_cells_pex vs schematic rfcore_cells, off state, typ (bench-only\n"
+    append d "* ideal sources: node drivers 0 V DC / 1 V AC, trim bus at 0.40 V; bases high-Z)\n"
+    append d [corners::spice typ]
+    append d ".include [file join $root cells tar tar.spice]\n.include [file join $root cells rfcore rfcore.spice]\n"
+    append d ".include $out\n"
+    set sports [layflow::schematic_ports [file join $root cells rfcore rfcore.spice] rfcore_cells]
+    set nodes [lsearch -all -inline -regexp $sports {^n([0-9]+|t)$}]
+    foreach nd $nodes { append d "Vs$nd s$nd 0 dc 0 ac 1\nVp$nd p$nd 0 dc 0 ac 1\n" }
+    append d "Vtr vt 0 dc 0.40\n"
+    foreach {inst pfx sub} {XS s rfcore_cells XP p rfcore_cells_pex} {
+        set conn {}
+        foreach p $sports {
+            if {$p in $nodes} { lappend conn $pfx$p } elseif {$p eq "vtrim"} { lappend conn vt } \
+            elseif {$p eq "gnd"} { lappend conn 0 } else { lappend conn $pfx$p }
+        }
+        append d "$inst [join $conn] $sub\n"
+    }
+    append d ".control\nac lin 3 59G 61G\nlet w0 = 2*pi*60e9\n"
+    foreach nd $nodes {
+        append d "let cs = -imag(i(vs$nd)\[1\])/w0*1e15\nlet cp = -imag(i(vp$nd)\[1\])/w0*1e15\n"
+        append d "echo \"NODE $nd \$&cs \$&cp\"\n"
+    }
+    append d ".endc\n.end\n"
+    glancel::write_atomic [file join $sm smoke.cir] $d
+    set rc [catch {exec sh -c "cd '$sm' && exec ngspice -b smoke.cir > ngspice.log 2> ngspice.err"} err]
+    set fh [open [file join $sm ngspice.log]]; set log [read $fh]; close $fh
+    if {$rc || [regexp -line {^\s*(Error|ERROR)\b|[Ee]rror:|no such vector} $log]} {
+        glancel::die "smoke deck failed (see $sm/ngspice.log)"
+    }
+    set rows {}
+    foreach {- k cs cp} [regexp -all -inline -line {^NODE (\S+) (\S+) (\S+)$} $log] { lappend rows $k $cs $cp }
+    if {[llength $rows] != 3*[llength $nodes]} { glancel::die "smoke deck: expected [llength $nodes] node lines (see $sm/ngspice.log)" }
+    set rep "# node capacitance at 60 GHz, off state (trim bus 0.40 V, bases high-Z), typ; fF\n"
+    append rep "# sch: cells/rfcore/rfcore.spice rfcore_cells; pex: build/pex/rfcore_cells_pex.spice\n"
+    append rep "# kpex time [format %.1f $tx] s\n"
+    append rep [format "%-5s %9s %9s %9s\n" node sch pex added]
+    foreach {k cs cp} $rows {
+        append rep [format "%-5s %9.3f %9.3f %9.3f\n" $k $cs $cp [expr {$cp-$cs}]]
+    }
+    glancel::write_atomic [file join $P report.txt] $rep
+    puts -nonewline $rep
+    puts "pex: wrote $out (kpex [format %.1f $tx] s)"
+}
+
+set cmds [expr {[llength $argv] ? $argv : {layout drc lvs}}]
+foreach c $cmds {
+    switch -- $c {
+        layout  { if {[catch do_layout e]} { glancel::die "layout: $e" } }
+        drc     { if {[catch do_drc e]} { glancel::die "drc: $e" } }
+        lvs     { if {[catch do_lvs e]} { glancel::die "lvs: $e" } }
+        pex     { if {[catch do_pex e]} { glancel::die "pex: $e" } }
+        default { glancel::die "usage: flow.tcl ?layout? ?drc? ?lvs? ?pex?" }
+    }
+}
