@@ -1,0 +1,116 @@
+#!/usr/bin/env tclsh
+# Glancel layout tests (issue 3): the real layouts pass the kit's DRC and LVS, and planted
+# faults on copies (build/faults/layout/, never the sources) are caught by the check named in
+# the test's name. Prints only 'PASS <name>' or 'FAIL <name>: <why>'; exits 1 on any FAIL.
+#   tclsh tests/layout.tcl
+# Needs magic, the kit's python with klayout ($KPY or $PYTHON_EXE) and $PDK_ROOT/ihp-sg13g2.
+source [file join [file dirname [info script]] .. tools layout flowlib.tcl]
+
+set root $glancel::root
+set F [file join $root build faults layout]
+set fails 0
+
+proc pass {name} { puts "PASS $name" }
+proc fail {name why} { global fails; incr fails; puts "FAIL $name: [string map {\n { }} $why]" }
+
+# Run a check body; an error inside is a FAIL with the error's text.
+proc check {name body} {
+    if {[catch {uplevel 1 $body} e]} { fail $name $e }
+}
+
+file delete -force $F
+file mkdir $F
+
+# ---- build the real layouts (into the faults folder: the tests own their copies)
+if {[catch {
+    layflow::gen_pcells [file join $F pcells.gds]
+    layflow::build $F [file join $F pcells.gds]
+    set tar [file join $F tar_unit.gds]
+    set rf [file join $F rfcore_cells.gds]
+    set rfx [file join $F rfcore_cells_pex.gds]
+    # the LVS netlists, generated from the schematics as the flow does
+    layflow::lvs_netlists $F
+} e]} {
+    fail layout_build $e
+    exit 1
+}
+set tarnet [file join $F tar_unit.lvs.cir]
+set rfnet [file join $F rfcore_cells.lvs.cir]
+
+# ---- (a) the real layouts
+foreach {name gds top} [list tar_drc_clean $tar tar_unit rfcore_drc_clean $rf rfcore_cells \
+                            rfcore_pex_variant_drc_clean $rfx rfcore_cells] {
+    check $name {
+        lassign [layflow::drc $gds $top [file join $F drc_$name]] n cats
+        if {$n == 0} { pass $name } else { fail $name "$n DRC errors: $cats" }
+    }
+}
+foreach {name gds top net} [list tar_lvs_match $tar tar_unit $tarnet rfcore_lvs_match $rf rfcore_cells $rfnet] {
+    check $name {
+        lassign [layflow::lvs $gds $top $net [file join $F lvs_$name]] ok why
+        if {$ok} { pass $name } else { fail $name "LVS mismatch: $why" }
+    }
+}
+
+set ls [design::get ls_um]
+
+# ---- (b) a TopMetal2 shape 1.5 um beside the line (rule TM2.b: 2.0 um) -> DRC
+set name fault_tm2_spacing_caught_by_drc
+check $name {
+    set g [file join $F $name.gds]
+    # 10 um long, 2.4 um wide, its lower edge 1.5 um above the line's upper edge (y = 2.4)
+    layflow::gds_edit $rf $g add:rfcore_cells:134/0:100,3.9,110,6.3
+    lassign [layflow::drc $g rfcore_cells [file join $F drc_$name]] n cats
+    if {[dict exists $cats TM2.b]} { pass $name } else { fail $name "DRC did not report TM2.b (found $n: $cats)" }
+}
+
+# ---- (c) short: a Via1 where b3's Metal2 crosses the trim bus (Metal1) -> LVS
+set name fault_short_b3_vtrim_caught_by_lvs
+check $name {
+    set g [file join $F $name.gds]
+    set x [expr {2*$ls}]
+    layflow::gds_edit $rf $g add:rfcore_cells:19/0:[expr {$x-0.095}],-12.695,[expr {$x+0.095}],-12.505
+    lassign [layflow::lvs $g rfcore_cells $rfnet [file join $F lvs_$name]] ok why
+    if {!$ok} { pass $name } else { fail $name "LVS matched a layout with b3 shorted to vtrim" }
+}
+
+# ---- (d) open: unit 5's TopMetal2 stub cut between its pad and the line -> LVS
+set name fault_open_stub_n5_caught_by_lvs
+check $name {
+    set g [file join $F $name.gds]
+    set x [expr {4*$ls}]
+    layflow::gds_edit $rf $g cut:rfcore_cells:134/0:[expr {$x-1.5}],-0.9,[expr {$x+1.5}],-0.1
+    lassign [layflow::lvs $g rfcore_cells $rfnet [file join $F lvs_$name]] ok why
+    if {!$ok} { pass $name } else { fail $name "LVS matched a layout with unit 5's stub cut" }
+}
+
+# ---- (e) mis-sized devices in tar_unit -> LVS must pair the device and flag its parameters
+#      (lvsdb status W on the device; the nets around it then show as unresolved)
+set name fault_hbt_nx1_caught_by_lvs_device_params
+check $name {
+    set p [layflow::gen_pcells [file join $F pcells_nx1.gds] {tar_q1=npn13G2:Nx=1}]
+    set g [file join $F $name.gds]
+    layflow::gds_edit $tar $g swap:tar_q1:$p:tar_q1
+    lassign [layflow::lvs $g tar_unit $tarnet [file join $F lvs_$name]] ok why
+    if {$ok} {
+        fail $name "LVS matched an Nx=1 HBT"
+    } elseif {![string match "*devices with differing parameters*" $why]} {
+        fail $name "LVS mismatch, but not on device parameters: $why"
+    } else { pass $name }
+}
+set name fault_rb1_length_caught_by_lvs_device_params
+check $name {
+    # RB1 4 um -> 4.5 um; its far terminal moves 0.5 um, so Metal1 is added to keep the
+    # connection: the only difference left is the length
+    set p [layflow::gen_pcells [file join $F pcells_rb1.gds] {tar_rb1=rhigh:w=0.5u,l=4.5u}]
+    set g [file join $F $name.gds]
+    layflow::gds_edit $tar $g swap:tar_rb1:$p:tar_rb1 add:tar_unit:8/0:4.43,-4.38,5.19,-3.92
+    lassign [layflow::lvs $g tar_unit $tarnet [file join $F lvs_$name]] ok why
+    if {$ok} {
+        fail $name "LVS matched RB1 with l = 4.5 um"
+    } elseif {![string match "*devices with differing parameters*" $why]} {
+        fail $name "LVS mismatch, but not on device parameters: $why"
+    } else { pass $name }
+}
+
+exit [expr {$fails > 0}]
