@@ -100,6 +100,41 @@ proc subckt_header {file want} {
     error "$file: no .subckt $want"
 }
 
+# Sum of the kpex capacitors on each net of an extracted netlist: dict net -> fF
+proc kpex_node_caps {file} {
+    set fh [open $file]; set text [read $fh]; close $fh
+    set d [dict create]
+    foreach {- a b v} [regexp -all -inline -line {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)f\s*$} $text] {
+        dict set d $a [expr {([dict exists $d $a] ? [dict get $d $a] : 0.0) + $v}]
+        dict set d $b [expr {([dict exists $d $b] ? [dict get $d $b] : 0.0) + $v}]
+    }
+    return $d
+}
+
+# kpex of tar_unit with and without its emitter via stack: {rf_total rf_without_stack} in fF
+proc stub_estimate {P kpex} {
+    global L
+    set out {}
+    set gds [file join $L tar_unit.gds]
+    set bare [file join $P tar_unit_nostack.gds]
+    set ops {}
+    foreach l {29/0 30/0 49/0 50/0 66/0 67/0 125/0 126/0 133/0 134/0} { lappend ops cut:tar_unit:$l:-1.5,-1.5,1.5,1.5 }
+    lappend ops clear:tar_unit:134/25 text:tar_unit:10/25:0.5,0:rf
+    layflow::gds_edit $gds $bare {*}$ops
+    foreach g [list $gds $bare] tag {unit bare} {
+        set run [file join $P kpex_$tag]
+        file delete -force $run
+        set rc [layflow::run $run.log $kpex extract --pdk ihp-sg13g2 --gds $g --cell tar_unit \
+                    --2.5D --mode CC --out-dir $run]
+        set f [glob -nocomplain -directory $run */tar_unit_k25d_pex_netlist.spice]
+        if {$rc || [llength $f] != 1} { error "kpex of $g failed (log $run.log)" }
+        set c [kpex_node_caps [lindex $f 0]]
+        if {![dict exists $c rf]} { error "kpex of $g: no capacitance on rf" }
+        lappend out [dict get $c rf]
+    }
+    return $out
+}
+
 proc do_pex {} {
     global L B root env
     set P [file join $B pex]
@@ -173,16 +208,30 @@ proc do_pex {} {
     if {$rc || [regexp -line {^\s*(Error|ERROR)\b|[Ee]rror:|no such vector} $log]} {
         glancel::die "smoke deck failed (see $sm/ngspice.log)"
     }
+    # the emitter connection's share (kpex, tar_unit alone): the unit's rf net with its via
+    # stack and pad, and without them (rf labelled on the emitter's Metal2); the rfcore stub
+    # is the per-node kpex total in rfcore_cells minus the unit's
+    set st [stub_estimate $P $kpex]
+    set kcap [kpex_node_caps $found]
+
     set rows {}
     foreach {- k cs cp} [regexp -all -inline -line {^NODE (\S+) (\S+) (\S+)$} $log] { lappend rows $k $cs $cp }
     if {[llength $rows] != 3*[llength $nodes]} { glancel::die "smoke deck: expected [llength $nodes] node lines (see $sm/ngspice.log)" }
     set rep "# node capacitance at 60 GHz, off state (trim bus 0.40 V, bases high-Z), typ; fF\n"
     append rep "# sch: cells/rfcore/rfcore.spice rfcore_cells; pex: build/pex/rfcore_cells_pex.spice\n"
     append rep "# kpex time [format %.1f $tx] s\n"
-    append rep [format "%-5s %9s %9s %9s\n" node sch pex added]
+    append rep "# kpex: the sum of kpex's capacitors on the node (to substrate, gnd, base, ...)\n"
+    append rep [format "%-5s %9s %9s %9s %9s\n" node sch pex added kpex]
+    set ksum 0.0; set kn 0
     foreach {k cs cp} $rows {
-        append rep [format "%-5s %9.3f %9.3f %9.3f\n" $k $cs $cp [expr {$cp-$cs}]]
+        set kc [expr {[dict exists $kcap $k] ? [dict get $kcap $k] : 0.0}]
+        if {[regexp {^n[0-9]+$} $k]} { set ksum [expr {$ksum + $kc}]; incr kn }
+        append rep [format "%-5s %9.3f %9.3f %9.3f %9.3f\n" $k $cs $cp [expr {$cp-$cs}] $kc]
     }
+    lassign $st unit bare
+    set stub [expr {$ksum/$kn - $unit}]
+    append rep [format "# emitter connection (kpex, fF): kit HBT emitter metal %.3f, via stack Metal2..TopMetal2 + pad %.3f, TopMetal2 stub (mean over nodes) %.3f; stack + stub %.3f\n" \
+                    $bare [expr {$unit-$bare}] $stub [expr {$unit-$bare+$stub}]]
     glancel::write_atomic [file join $P report.txt] $rep
     puts -nonewline $rep
     puts "pex: wrote $out (kpex [format %.1f $tx] s)"

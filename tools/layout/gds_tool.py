@@ -7,6 +7,8 @@
       add:CELL:L/D:x1,y1,x2,y2        add a box on layer L/D to CELL
       cut:CELL:L/D:x1,y1,x2,y2        remove CELL's own shapes on L/D inside the box
       swap:CELL:OTHER.gds:CELL2       replace CELL's contents by CELL2 of OTHER.gds
+      clear:CELL:L/D                  remove all of CELL's own shapes (and texts) on L/D
+      text:CELL:L/D:x,y:STRING        add a text (a pin label) to CELL
 Coordinates in um. Python only because GDS editing needs KLayout's API; the flow is Tcl.
 """
 import os
@@ -66,6 +68,13 @@ def main(argv):
                 target = cell(ly, c)
                 target.clear()
                 target.copy_tree(cell(lo, c2))
+            elif kind == 'clear':
+                c, l = rest.split(':')
+                cell(ly, c).shapes(layer(ly, l)).clear()
+            elif kind == 'text':
+                c, l, xy, t = rest.split(':')
+                x, y = (float(v) for v in xy.split(','))
+                cell(ly, c).shapes(layer(ly, l)).insert(db.DText(t, db.DTrans(x, y)))
             else:
                 sys.exit(f'gds_tool: unknown op {op}')
         tmp = dst + '.tmp.gds'
