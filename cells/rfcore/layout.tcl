@@ -68,7 +68,7 @@ proc rflay::fmt {v} { format %.3f $v }
 proc rflay::draw {variant} {
     variable ls; variable ncell; variable w; variable yl
     variable vt_top; variable vt_bot; variable gnd_top; variable gnd_bot; variable edge
-    variable xr; variable yr; variable xs; variable xe
+    variable xr; variable yr; variable xs; variable xe; variable lead_end
     set dy $tarlay::dy; set ybot $tarlay::ybot
     set xend [fmt [expr {($ncell-1)*$ls}]]
 
@@ -132,8 +132,13 @@ proc rflay::draw {variant} {
         r metal7 $xs 0 $xe $w
         pin rf metal7 $xs 0 [expr {$xs+1.0}] $w
     } else {
-        # nt's landing pad over R_T's TopVia2 (0.5 um enclosure, TopMetal2 2 um minimum)
-        pin nt metal7 [expr {$sx-1.0}] [expr {$sy-1.0}] [expr {$sx+1.0}] [expr {$sy+1.0}]
+        # nt's landing pad over R_T's TopVia2 (0.5 um enclosure, TopMetal2 2 um minimum);
+        # without an end lead R_T sits at node 32: its pad then joins node 32's stub
+        if {$lead_end > 0} {
+            pin nt metal7 [expr {$sx-1.0}] [expr {$sy-1.0}] [expr {$sx+1.0}] [expr {$sy+1.0}]
+        } else {
+            r metal7 [expr {$sx-1.0}] -1.0 [expr {$xend+1.0}] [expr {$sy+1.0}]
+        }
     }
     select clear
 }
