@@ -12,6 +12,7 @@ BENCHES_TYP := tar_cell line_ladder
 CORNERS3    := typ slow fast
 
 .PHONY: all test tools hand spec check corners mc clean line
+include mk/layout.mk
 all: tools hand $(BENCHES_TYP:%=$(B)/results/sch/%.typ.txt)
 	@echo "make: hand analysis in $(B)/hand/report.txt, results in $(B)/results/"
 
@@ -34,7 +35,10 @@ $(B)/results/sch/tar_cell.%.txt: benches/tar_cell.spice cells/tar/tar.spice corn
 $(B)/gen/line31.spice: tools/gen_line.tcl spec/design.tcl
 	$(TCLSH) tools/gen_line.tcl -o $@
 
-$(B)/results/sch/line_ladder.typ.txt: benches/line_ladder.spice $(B)/gen/line31.spice
+$(B)/gen/line31_bare.spice: tools/gen_line.tcl spec/design.tcl
+	$(TCLSH) tools/gen_line.tcl -lead_in 0 -lead_end 0 -o $@
+
+$(B)/results/sch/line_ladder.typ.txt: benches/line_ladder.spice $(B)/gen/line31_bare.spice
 	$(TCLSH) tools/run_bench.tcl line_ladder typ
 
 hand: tools $(CORNERS3:%=$(B)/results/sch/tar_cell.%.txt)

@@ -61,6 +61,7 @@ namespace eval corners {
         append s ".lib cornerRES.lib [dict get $c res]$sfx\n"
         append s ".lib cornerCAP.lib [dict get $c cap]$sfx\n"
         append s ".param vdd_corner=[dict get $c vdd]\n"
+        append s ".param temp_corner=[dict get $c temp]\n"
         append s ".temp [dict get $c temp]\n"
         return $s
     }

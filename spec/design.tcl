@@ -12,6 +12,8 @@ namespace eval design {
         tar_nx        2
         ls_um         20.00
         c_stub_ff     0.30
+        lead_in_um    5.0
+        lead_end_um   10.0
         trim_bits     4
         trim_step_mv  50
         r_t_ohm       50.0

@@ -128,13 +128,13 @@ proc line_check {res} {
     return [list [expr {$ez < 0.02 && $et < 0.02}] [format "Z %.2f vs %.2f Ohm, delay %.3f vs %.3f ps" [dict get $d line_z0_ohm] $z [dict get $d line_delay_ps] $t]]
 }
 stage line {
-    exec $TCL tools/gen_line.tcl -o [file join $B gen line31.spice]
+    exec $TCL tools/gen_line.tcl -lead_in 0 -lead_end 0 -o [file join $B gen line31_bare.spice]
     lassign [run $TCL tools/run_bench.tcl line_ladder typ] rc out
     lassign [line_check [file join $B results sch line_ladder.typ.txt]] good why
     check line/ladder_matches_per_metre {$rc == 0 && $good} "$out $why"
     # planted: a ladder written with C' 20 % high must fail the same check
     set fl [file join $F line31_c20.spice]
-    exec $TCL tools/gen_line.tcl -c 162 -o $fl
+    exec $TCL tools/gen_line.tcl -c 162 -lead_in 0 -lead_end 0 -o $fl
     lassign [run $TCL tools/run_bench.tcl line_ladder typ -dut $fl -results [file join $F rline]] rc out
     lassign [line_check [file join $F rline sch line_ladder.typ.txt]] good why
     check line/fault_c_high_caught {$rc == 0 && !$good} "planted C' +20 % passed: $why"

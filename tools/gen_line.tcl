@@ -7,9 +7,11 @@
 # (tools/line_loss in hand/hand.tcl gives the Ohm/mm figure; default here is the same formula).
 #
 # Model: n symmetric pi sections  C/2 - (R + L) - C/2 ; adjacent halves merge, so the n+1 nodes
-# carry C*l_s inside and C*l_s/2 at both ends. Node k (1..n+1) is where TAR cell k sits;
-# node 1 is the RF port, node n+1 the far end (R_T and cell 32).
-# Ports: n1 .. n<N+1> then gnd. Only the per-metre line is here: the TAR cells, the termination
+# carry C*l_s inside and C*l_s/2 at both ends. Node k (1..n+1) is where TAR cell k sits.
+# Two leads of the same strip: pin -> node 1 (-lead_in um) and node n+1 -> pend (-lead_end um,
+# to R_T). The leads' series inductance matches the end nodes' extra shunt capacitance (cell and
+# R_T parasitics), which would otherwise reflect and ripple the phase steps (hand/hand.tcl).
+# Ports: pin n1 .. n<N+1> pend gnd. Only the per-metre line is here: the TAR cells, the termination
 # and any extracted wiring are added by the caller, so nothing is counted twice.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root spec design.tcl]
@@ -40,14 +42,14 @@ proc line_rs_ohm_per_mm {f_hz rsheet w_um t_um} {
 proc gen_line {args} {
     set o [dict create -l [design::get l_tl_nh_per_m] -c [design::get c_tl_pf_per_m] \
            -len [expr {[design::get n_sections]*[design::get ls_um]}] -n [design::get n_sections] \
-           -rs "" -name line31 -o ""]
+           -rs "" -name line31 -o "" -lead_in [design::get lead_in_um] -lead_end [design::get lead_end_um]]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "gen_line: unknown option $k" }
-        if {$k ni {-name -o -rs} && (![string is double -strict $v] || $v <= 0)} {
+        if {$k ni {-name -o -rs -lead_in -lead_end} && (![string is double -strict $v] || $v <= 0)} {
             error "gen_line: $k must be a positive number, got '$v'"
         }
-        if {$k eq "-rs" && (![string is double -strict $v] || $v < 0)} {
-            error "gen_line: -rs must be a number >= 0 (Ohm/mm), got '$v'"
+        if {$k in {-rs -lead_in -lead_end} && (![string is double -strict $v] || $v < 0)} {
+            error "gen_line: $k must be a number >= 0, got '$v'"
         }
         dict set o $k $v
     }
@@ -61,11 +63,15 @@ proc gen_line {args} {
     set lsec [expr {$lpm*1e-9*$ls*1e-6}]
     set csec [expr {$cpm*1e-12*$ls*1e-6}]
     set rsec [expr {$rs*$ls*1e-3}]
-    set ports {}
+    set lin [dict get $o -lead_in]; set lend [dict get $o -lead_end]
+    set ports {pin}
     for {set k 1} {$k <= $n+1} {incr k} { lappend ports n$k }
+    lappend ports pend
     set s "* $name: loaded-line ladder written by tools/gen_line.tcl -- do not edit\n"
     append s [format "* %d sections of %.4g um, L = %g nH/m, C = %g pF/m, Rs = %.4g Ohm/mm (TopMetal2, skin effect at f0)\n" $n $ls $lpm $cpm $rs]
     append s [format "* per section: L = %.5g pH, C = %.5g fF, R = %.5g Ohm\n" [expr {$lsec*1e12}] [expr {$csec*1e15}] $rsec]
+    append s [format "* leads: %g um from the RF pin to node 1, %g um from node %d to R_T\n" [dict get $o -lead_in] [dict get $o -lead_end] [expr {$n+1}]]
+    append s "* ports: pin (RF pin), n1 .. n[expr {$n+1}] (cell nodes), pend (R_T), gnd\n"
     append s [format ".param %s_zu=%.6g\n" $name [expr {sqrt($lpm*1e-9/($cpm*1e-12))}]]
     append s ".subckt $name [join $ports { }] gnd\n"
     for {set k 1} {$k <= $n} {incr k} {
@@ -76,6 +82,14 @@ proc gen_line {args} {
     for {set k 1} {$k <= $n+1} {incr k} {
         set c [expr {($k == 1 || $k == $n+1) ? $csec/2 : $csec}]
         append s [format "C%d n%d gnd %.6g\n" $k $k $c]
+    }
+    # leads: the strip before node 1 (to the RF pin) and after node n+1 (to R_T), same per-metre
+    # figures, one pi section each; a zero-length lead is a 1 uOhm link (a model connector)
+    foreach {a b len2 tag} [list pin n1 $lin in n[expr {$n+1}] pend $lend end] {
+        if {$len2 == 0} { append s "R$tag $a $b 1e-6\n"; continue }
+        set l2 [expr {$lpm*1e-9*$len2*1e-6}]; set c2 [expr {$cpm*1e-12*$len2*1e-6}]; set r2 [expr {$rs*$len2*1e-3}]
+        append s [format "R%s %s m%s %.6g\nL%s m%s %s %.6g\nC%sa %s gnd %.6g\nC%sb %s gnd %.6g\n" \
+                      $tag $a $tag $r2 $tag $tag $b $l2 $tag $a [expr {$c2/2}] $tag $b [expr {$c2/2}]]
     }
     append s ".ends $name\n"
     if {$out ne ""} { glancel::write_atomic $out $s }

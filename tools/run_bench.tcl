@@ -5,6 +5,7 @@
 # BENCH is a name in benches/ (without .spice). The bench's header line '* dut: a b' names the
 # netlists it includes (repo-relative); -dut replaces them (for example with an extracted netlist
 # or a faulted copy). Measures are the bench's 'MEAS name = value' lines.
+# Lines 'DATA ...' (tables too large for result files) go to the same name with .dat.
 # Result: build/results/<view>/<bench>.<corner>.txt (or <bench>-<tag>.<corner>.txt), written
 # only when the run is clean; any old result of the same name is removed first.
 source [file join [file dirname [info script]] lib.tcl]
@@ -38,7 +39,7 @@ set src [file join $root benches $bench.spice]
 if {![file exists $src]} { glancel::die "unknown bench '$bench' (no benches/$bench.spice)" }
 set name [expr {$tag eq "" ? $bench : "$bench-$tag"}]
 set res [file join $resroot $view $name.$corner.txt]
-file delete -force $res
+file delete -force $res [file rootname $res].dat
 
 set fh [open $src]; set text [read $fh]; close $fh
 if {![llength $duts]} {
@@ -72,8 +73,9 @@ foreach line [split "$log\n$elog" \n] {
 }
 set out "# bench $bench, corner $corner, view $view[expr {$mismatch ? ", mismatch models" : ""}]\n"
 append out "# [join $params { }]\n"
-set n 0
+set n 0; set data ""
 foreach line [split "$log\n$elog" \n] {
+    if {[regexp {^DATA\s+(.*)$} $line -> rest]} { append data "[string trim $rest]\n"; continue }
     if {[regexp {^MEAS\s+(\S+)\s*=\s*(\S*)\s*$} $line -> k v]} {
         if {![string is double -strict $v] || [string match -nocase *nan* $v] || [string match -nocase *inf* $v]} {
             glancel::die "$bench@$corner: measure $k is not a finite number: '$v' (see $run/ngspice.log)"
@@ -85,5 +87,6 @@ foreach line [split "$log\n$elog" \n] {
     }
 }
 if {$n == 0} { glancel::die "$bench@$corner: no measures printed (see $run/ngspice.log)" }
+if {$data ne ""} { glancel::write_atomic [file rootname $res].dat $data } else { file delete -force [file rootname $res].dat }
 glancel::write_atomic $res $out
 puts [format "%-28s %-12s %-4s %3d measures  %5.1f s" $name $corner $view $n [expr {([clock milliseconds]-$t0)/1000.0}]]

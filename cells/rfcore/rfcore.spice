@@ -4,10 +4,12 @@
 *   n32 = far end with R_T). The line strip is modelled by the ladder (tools/gen_line.tcl), so
 *   the simulation view is rfcore = rfcore_cells + line31 (below), and the extracted view is the
 *   extraction of the layout without the strip + line31 (nothing counted twice).
-* R_T: kit rsil, w = 2 um, l = 13 um (49.5 Ohm typ, the loaded line's impedance at the target C).
-* Ports of rfcore_cells: n1..n32, vtrim (off-state trim bus), b1..b32 (TAR bases, from the
-*   steering switches), gnd.
-.subckt rfcore_cells n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 vtrim b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 gnd
+* R_T: kit rsil, w = 2 um, l = 13 um (49.5 Ohm typ, the loaded line's impedance at the target C),
+*   at node nt: the end of the strip's lead past node 32 (spec/design.tcl lead_end_um), whose series
+*   inductance matches the far end's extra shunt capacitance.
+* Ports of rfcore_cells: n1..n32, nt (R_T), vtrim (off-state trim bus), b1..b32 (TAR bases, from
+*   the steering switches), gnd. In the layout n1..n32 and nt are one net, the strip.
+.subckt rfcore_cells n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 nt vtrim b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 gnd
 XT1 n1 b1 vtrim gnd tar_unit
 XT2 n2 b2 vtrim gnd tar_unit
 XT3 n3 b3 vtrim gnd tar_unit
@@ -40,11 +42,12 @@ XT29 n29 b29 vtrim gnd tar_unit
 XT30 n30 b30 vtrim gnd tar_unit
 XT31 n31 b31 vtrim gnd tar_unit
 XT32 n32 b32 vtrim gnd tar_unit
-XRT n32 gnd gnd rsil w=2e-6 l=13e-6
+XRT nt gnd gnd rsil w=2e-6 l=13e-6
 .ends rfcore_cells
 
-* Simulation view: the cells on the ladder. Ports: rf (= n1, the tuner's RF port), vtrim, b1..b32, gnd.
+* Simulation view: the cells on the ladder. Ports: rf (the tuner's RF pin, lead to node 1), vtrim,
+* b1..b32, gnd.
 .subckt rfcore rf vtrim b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 gnd
-XC rf n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 vtrim b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 gnd rfcore_cells
-XL rf n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 gnd line31
+XC n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 nt vtrim b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 gnd rfcore_cells
+XL rf n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 nt gnd line31
 .ends rfcore
