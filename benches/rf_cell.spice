@@ -4,23 +4,26 @@
 * The unit (tar_unit) is a one-port seen from its emitter: its base is fed only through high
 * impedances at 60 GHz. Y_off(k): off, trim bus at k x 50 mV (k = 0..15). Y_on(M): on at
 * magnitude code M (1..255), the bias following the DAC's intended transfer until the bias core
-* lands: I_T = 2 I_DAC, I_DAC = M/255 x 500 uA x T/300.15 K (PTAT), trim bus at 0 V.
+* lands: I_T = M/255 x 3 mA x T/300.15 K (PTAT; the replica here carries I_T itself, the bias
+* core's replica, Nx = 1, carries I_T/16 with a V_T ln 8 offset), trim bus at 0 V.
 * Bench-only ideal elements: Vp (RF port, DC ground, AC 1 V), Vtr (trim bus driver), Lb (the
-* current output's high impedance at 60 GHz), the servo (replica npn13G2 Nx=1 fed by an ideal
-* current, ideal transconductor on the base), as in benches/tar_cell.spice.
+* current output's high impedance at 60 GHz), the servo (replica npn13G2 sized as the TAR (Nx=2) fed by an ideal
+* current; an ideal voltage copy of its V_be drives the base through the choke: at DC the base
+* sits at the replica's voltage, at 60 GHz the choke leaves it floating. NB: a transconductor
+* there instead would force its AC current through the choke and ground the base at 60 GHz), as in benches/tar_cell.spice.
 .include corner.inc
 .include dut.inc
 .param vtrim=0 mcode=0 on=0
-.param idac={mcode/255*500e-6*(temp_corner+273.15)/300.15}
+.param idac={mcode/255*3e-3*(temp_corner+273.15)/300.15}
 
 Xu a b vt 0 tar_unit
 Vp a 0 dc 0 ac 1
 Vtr vt 0 {vtrim}
 Lb b bf 1u
-Xrep rep rep 0 0 npn13G2 Nx=1
+Xrep rep rep 0 0 npn13G2 Nx=2
 Irep 0 rep {on ? idac : 0}
-Gs 0 bf rep b {on ? 1 : 0}
-Rfl bf 0 1e12
+Ev ev 0 rep 0 1
+Rsw ev bf {on ? 1e-3 : 1e9}
 
 .control
 set noaskquit

@@ -9,9 +9,10 @@
 *  - Vtr: the trim bus driver (ideal: DC level and AC ground), vtrim = trim level x 50 mV.
 *  - Lb 1 uH: the high output impedance of the bias core's current output at 60 GHz (DC only).
 *  - Ib: ideal base current into a bare tar_rs (no base network): the paper's Fig. 9 view.
-*  - servo (Xrep, Irep, Gs): a replica npn13G2 Nx=1, diode connected, carries I_T/2; an ideal
-*    transconductor feeds the TAR base until V_b(TAR) = V_be(replica) (the bias core's law,
-*    hand analysis step 5): the TAR's transport current I_T = 2 * I_rep. It also supplies what
+*  - servo (Xrep, Irep, Ev, Rsw): a replica npn13G2 sized as the TAR (Nx=2), diode connected, carries I_T; an ideal
+*    voltage copy of its V_be drives the TAR base through the choke (V_b(TAR) = V_be(replica) at DC,
+*    base floating at 60 GHz; a transconductor there would ground the base at 60 GHz) (the bias core's law,
+*    hand analysis step 5): the TAR's transport current I_T = I_rep. It also supplies what
 *    the base network leaks to the trim bus.
 .include corner.inc
 .include dut.inc
@@ -28,9 +29,10 @@ Vpb ab 0 dc 0 ac 1
 Lbb bb bfb 1u
 Ib 0 bfb {mode==1 ? ibias : 0}
 Rflb bfb 0 1e12
-Xrep rep rep 0 0 npn13G2 Nx=1
+Xrep rep rep 0 0 npn13G2 Nx=2
 Irep 0 rep {irep}
-Gs 0 bf rep brs {mode==2 ? 1 : 0}
+Ev ev 0 rep 0 1
+Rsw ev bf {mode==2 ? 1e-3 : 1e9}
 Rfl bf 0 1e12
 
 * standard-connection unit, off at the same trim level
@@ -88,19 +90,19 @@ end
 
 * --- on state, replica servo: I_T = 2*I_rep
 alterparam mode=2
-foreach ir 5 15 50 150 300 500 750
+foreach ir 10 30 100 300 600 1000 1500 2000 3000 4000 5000
   alterparam irep = {$ir*1e-6}
   reset
   op
   let ibq = -i(Lb)*1e6
-  let it = 2*$ir
+  let it = $ir
   echo "MEAS ibase_it_{$&it}u_ua = $&ibq"
   ac lin 3 59G 61G
   let z = v(a)[1]/(-i(Vp)[1])
   let rr = real(z)
   let zp = 50*z/(50+z)
   let gm = mag((zp-50)/(zp+50))
-  let it = 2*$ir
+  let it = $ir
   echo "MEAS rtune_it_{$&it}u_ohm = $&rr"
   echo "MEAS gamma_it_{$&it}u = $&gm"
 end

@@ -39,6 +39,8 @@ set NS  [design::get n_sections]
 set NC  [design::get n_cells]
 set W0  [expr {2*$PI*$f0}]
 
+# transport currents of the cell bench's replica-law table (uA)
+set ITLIST {10 30 100 300 600 1000 1500 2000 3000 4000 5000}
 # Cell bench results (needed from step 4 on)
 set corners {typ slow fast}
 foreach c $corners {
@@ -186,7 +188,7 @@ foreach c $corners {
 row "C_off rs, typ (Nx = $nx)" [format "%.2f fF" [b typ coff_rs_ff]] "paper: 2 fF (Nx = 3)"
 row "C_off std / rs, typ" [format "%.2f" [expr {[b typ coff_std_ff]/[b typ coff_rs_ff]}]] "paper: about 2 (Fig. 8)"
 puts "   Base termination matters: a base AC-grounded by a low-impedance bias source shows the full"
-puts "   C_je (about 4.6 fF at Nx = 2); the bias feed must stay high-impedance at 60 GHz in both states."
+puts "   C_je (about twice the floating-base figure); the bias feed must stay high-impedance at 60 GHz in both states."
 set cstub [expr {[design::get c_stub_ff]*1e-15}]
 # section delay and span for node capacitance cn (F) and section length ls (m), at frequency f
 proc span_of {ls cn f} {
@@ -286,9 +288,42 @@ foreach fg {57 58 59 60 61 62 63 64} {
 puts "   -> 20 dB holds only near 60 GHz; across 57-64 GHz the depth falls as the span leaves the"
 puts "      window (the brief asks 20 dB at 60 GHz; 57-64 GHz is reported, not a limit)."
 
+# ---------- 4b. the port match --------------------------------------------------------------
+hdr "4b. Line impedance and the match to the 50 Ohm port"
+set ZL [zline $ls $cn]
+puts [format "   Each node carries C_off + %.2f fF of wiring (emitter stub, the device's own emitter metal:" [expr {$cstub*1e15}]]
+puts "   extraction of the Nx = 2 layout). With 11.36 deg steps the section's total capacitance is"
+puts [format "   tau/Z: at 50 Ohm only %.2f fF, less than the node alone, so the line runs at Z_L = %.1f Ohm" [expr {262.9e-15/50*1e15}] $ZL]
+puts "   and a lumped L-match (series: the bare TopMetal2 strip, 69 Ohm; shunt: a MIM capacitor at the"
+puts "   RF pin) brings it to 50 Ohm at 60 GHz. A lossless match keeps |Gamma| as referred to Z_L."
+set Zu [expr {sqrt($L/$C)}]; set bu [expr {$W0*sqrt($L*$C)}]
+set xm ""; set cp ""
+for {set x 0.5} {$x < 300} {set x [expr {$x+0.1}]} {
+    set t [expr {tan($bu*$x*1e-6)}]
+    # Z_in of the strip (Zu, length x) loaded by Z_L: Zu (Z_L + j Zu t)/(Zu + j Z_L t)
+    set nr $ZL; set ni [expr {$Zu*$t}]; set dr $Zu; set di [expr {$ZL*$t}]
+    set d2 [expr {$dr*$dr+$di*$di}]
+    set zr [expr {$Zu*($nr*$dr+$ni*$di)/$d2}]; set zi [expr {$Zu*($ni*$dr-$nr*$di)/$d2}]
+    set m2 [expr {$zr*$zr+$zi*$zi}]
+    set gin [expr {$zr/$m2}]; set bin [expr {-$zi/$m2}]
+    if {$gin <= 1.0/50} { set xm $x; set cp [expr {-$bin/$W0}]; break }
+}
+if {$xm eq "" || $cp < 0} { glancel::die "hand: no L-match found for Z_L = $ZL" }
+fig z_line_ohm $ZL
+fig match_lead_um $xm
+fig match_cp_ff [expr {$cp*1e15}]
+row "line impedance Z_L at the design node capacitance" [format "%.1f Ohm" $ZL] "paper: 50 Ohm"
+row "match: bare strip from the RF pin to node 1" [format "%.1f um (spec/design.tcl: %.1f)" $xm [design::get lead_in_um]]
+row "match: shunt capacitance at the RF pin" [format "%.1f fF (spec/design.tcl: %.1f)" [expr {$cp*1e15}] [design::get c_match_ff]]
+if {abs($xm - [design::get lead_in_um]) > 2 || abs($cp*1e15 - [design::get c_match_ff]) > 1.5} {
+    puts "   WARNING: spec/design.tcl lead_in_um / c_match_ff differ from this match"
+}
+row "termination R_T || trim TAR" [format "%.1f Ohm at every corner" $ZL]
+
 # ---------- 5. |Gamma| range, R_TUNE, bias current, DAC -----------------------------------
 hdr "5. |Gamma| range, R_TUNE, bias current and the DAC"
 puts "   Ideal coupler: |S31| = |S43| = 1/sqrt(2), so B = 0.5 Gamma; cancellation needs |Gamma| = 2|S41|."
+puts [format "   |Gamma| below is referred to the line (Z_L = %.1f Ohm), as the lossless match passes it." $ZL]
 foreach iso {19 22 25} {
     set g [expr {2*pow(10,-$iso/20.0)}]
     set r [expr {$Z0*(1.0/$g - 1)/2.0}]
@@ -300,7 +335,7 @@ set rs [lindex [line_rs_ohm_per_mm $f0 [kit_tm2_rsheet] [design::get tm2_width_u
 set dl [lindex [line_rs_ohm_per_mm $f0 [kit_tm2_rsheet] [design::get tm2_width_um] [design::get tm2_thick_um]] 1]
 set rline [expr {$rs*$ltl*1e3}]
 set gcells [expr {($NC-1)*max($GOFF(typ),$GOFF(slow),$GOFF(fast))*1e-6}]
-set loss_np [expr {2*($rline/(2*$Z0) + $gcells*$Z0/2)}]
+set loss_np [expr {2*($rline/(2*$ZL) + $gcells*$ZL/2)}]
 fig line_rs_ohm_per_mm $rs
 fig far_loss_db [expr {8.686*$loss_np}]
 row "TopMetal2 Rs (kit sheet R, skin depth)" [format "%.2f Ohm/mm (delta %.2f um)" $rs $dl]
@@ -308,16 +343,19 @@ row "round-trip loss to the far cell (metal + off cells, worst corner's trim)" [
 set g22 [expr {$H(gamma_need_22db)*exp($loss_np)}]
 set g19 [expr {$H(gamma_need_19db)*exp($loss_np)}]
 row "|Gamma_N| the far cell needs: 22 dB / 19 dB" [format "%.3f / %.3f" $g22 $g19]
+fig gamma_need_far22 $g22
 puts "   Current-fed base (paper Fig. 9): |Gamma_N| vs I_B at the corners (bench):"
 puts "      I_B (uA)    typ     slow    fast"
 foreach i {1 3 10 30 100 300 1000} {
     puts [format "      %6d    %.3f   %.3f   %.3f" $i [b typ gamma_ib_${i}u] [b slow gamma_ib_${i}u] [b fast gamma_ib_${i}u]]
 }
+# the bench measures |Gamma| against 50 Ohm; re-refer it to the line: R = (50/G - 50)/2, G_L = Z_L/(2R + Z_L)
+proc reref {g} { set r [expr {(50.0/$g - 50.0)/2}]; expr {$::ZL/(2*$r + $::ZL)} }
 # interpolate (log I) the current giving a |Gamma|
 proc i_for {c kind g} {
     set pts {}
-    if {$kind eq "ib"} { set list {1 3 10 30 100 300 1000} } else { set list {10 30 100 300 600 1000 1500} }
-    foreach i $list { lappend pts $i [b $c gamma_${kind}_${i}u] }
+    if {$kind eq "ib"} { set list {1 3 10 30 100 300 1000} } else { set list $::ITLIST }
+    foreach i $list { lappend pts $i [reref [b $c gamma_${kind}_${i}u]] }
     set pi ""; set pg ""
     foreach {i gg} $pts {
         if {$pg ne "" && $pg < $g && $gg >= $g} {
@@ -341,26 +379,27 @@ row "current-fed: I_B range over corners (max/min)" [format "> %.0f : 1" $spread
 puts "   -> a linear base-current DAC cannot hold a fine |Gamma| step at every corner: R_TUNE of the"
 puts "      saturated HBT is V_T/I_T with I_T = beta_sat * I_B, and beta_sat moves about 5x over the corners."
 puts "   Design answer (bias core): set the TAR's transport current, not its base current. A replica"
-puts "   npn13G2 (Nx = 1, diode connected) carries I_DAC = I_T/2; a servo feeds the selected TAR's base"
-puts "   (high-Z current output) until V_b(TAR) = V_be(replica). Then R_TUNE = r_ohm + V_T/I_T, and a"
-puts "   PTAT I_DAC makes V_T/I_T a resistor ratio. Bench (ideal servo), |Gamma_N| vs I_T:"
+puts "   npn13G2 (Nx = 1, diode connected) carries I_DAC = I_T/[design::get replica_ratio] and its V_be plus V_T ln [design::get replica_ratio] (a PTAT"
+puts "   offset) is the target; a servo feeds the selected TAR's base (high-Z current output) until"
+puts "   V_b(TAR) equals it. Then R_TUNE = r_ohm + V_T/I_T, and a PTAT I_DAC makes V_T/I_T a resistor"
+puts "   ratio. Bench (ideal servo, replica carrying I_T itself), |Gamma_N| vs I_T:"
 puts "      I_T (uA)    typ     slow    fast      I_B drawn (uA) typ/slow/fast"
-foreach i {10 30 100 300 600 1000 1500} {
+foreach i $ITLIST {
     puts [format "      %6d    %.3f   %.3f   %.3f      %.2f / %.2f / %.2f" $i [b typ gamma_it_${i}u] [b slow gamma_it_${i}u] [b fast gamma_it_${i}u] \
               [b typ ibase_it_${i}u_ua] [b slow ibase_it_${i}u_ua] [b fast ibase_it_${i}u_ua]]
 }
 set itfs [design::get it_fs_ua]
 set ptat(typ) 1.0; set ptat(slow) [expr {398.15/300.15}]; set ptat(fast) [expr {233.15/300.15}]
-puts [format "   I_T full scale %.0f uA at typ (PTAT: x%.2f at 125 C, x%.2f at -40 C); I_DAC,FS = I_T,FS/2 = %.0f uA" \
-          $itfs $ptat(slow) $ptat(fast) [expr {$itfs/2}]]
+puts [format "   I_T full scale %.0f uA at typ (PTAT: x%.2f at 125 C, x%.2f at -40 C); I_DAC,FS = I_T,FS/%d = %.0f uA" \
+          $itfs $ptat(slow) $ptat(fast) [design::get replica_ratio] [expr {$itfs/[design::get replica_ratio]}]]
 # |Gamma_N| at transport current i (uA), log-interpolated in the bench table
 proc gamma_at {c i} {
-    set list {10 30 100 300 600 1000 1500}
-    for {set j 0} {$j < 6} {incr j} {
+    set list $::ITLIST
+    for {set j 0} {$j < [llength $list]-1} {incr j} {
         set i1 [lindex $list $j]; set i2 [lindex $list [expr {$j+1}]]
         if {$i >= $i1 && $i <= $i2} {
             set t [expr {(log($i)-log($i1))/(log($i2)-log($i1))}]
-            return [expr {[b $c gamma_it_${i1}u] + $t*([b $c gamma_it_${i2}u]-[b $c gamma_it_${i1}u])}]
+            return [reref [expr {[b $c gamma_it_${i1}u] + $t*([b $c gamma_it_${i2}u]-[b $c gamma_it_${i1}u])}]]
         }
     }
     glancel::die "hand: I_T = $i uA outside the bench table"
@@ -382,7 +421,7 @@ foreach c $corners {
     fig rel_step_pct_$c $rel
 }
 puts "   The DAC is linear in current (8 bits, I_DAC = M * I_LSB, PTAT). |Gamma| = Z0/(2 R_TUNE + Z0) with"
-puts "   R_TUNE = r_ohm + V_T/(2 M I_LSB): monotonic, fine steps where the grid needs them (above)."
+puts "   R_TUNE = r_ohm + V_T/(M I_LSB,T): monotonic, fine steps where the grid needs them (above)."
 puts "   Magnitude DNL is measured on I_DAC(M), the DAC's output current at its operating voltage:"
 puts "   it is the quantity the design makes linear, it sets 1/(R_TUNE - r_ohm) directly, and a DNL"
 puts "   below 0.5 LSB there keeps |Gamma|(M) monotonic with steps within 0.5 LSB of the ideal curve."
@@ -414,8 +453,8 @@ row "ours on, I_T = 1 mA (M = 255 typ): R_TUNE, I_b" [format "%.1f Ohm, %.2f uA"
 row "  -> v_t at node A (eqs. 9-10)" [format "%.0f pV/rtHz" $von1] "paper: 340 pV/rtHz"
 puts "   On < off: R_TUNE || R0 shunts R_T's noise; the base shot noise (2 q I_b) is negligible."
 # power budget: replica branch I_DAC,FS (PTAT) + reference, DAC unit and servo overhead
-set idac [expr {$itfs/2*1e-6}]
-set iover 150e-6
+set idac [expr {$itfs/[design::get replica_ratio]*1e-6}]
+set iover 250e-6
 puts [format "   power at M = 255: I_DAC,FS %.0f uA (PTAT) + overhead %.0f uA (reference, DAC bias, servo, trim ladder; budget)" \
           [expr {$idac*1e6}] [expr {$iover*1e6}]]
 foreach {c vdd} {typ 3.3 slow 3.0 fast 3.6} {

@@ -10,14 +10,16 @@ namespace eval design {
         n_sections    31
         n_cells       32
         tar_nx        2
-        ls_um         20.00
-        c_stub_ff     0.30
-        lead_in_um    5.0
-        lead_end_um   10.0
+        ls_um         16.05
+        c_stub_ff     2.15
+        lead_in_um    105.0
+        c_match_ff    21.0
+        lead_end_um   20.0
         trim_bits     4
         trim_step_mv  50
         r_t_ohm       50.0
-        it_fs_ua      1000.0
+        it_fs_ua      3000.0
+        replica_ratio 16
         replica_nx    1
         dac_bits      8
         tm2_width_um  2.4

@@ -128,13 +128,13 @@ proc line_check {res} {
     return [list [expr {$ez < 0.02 && $et < 0.02}] [format "Z %.2f vs %.2f Ohm, delay %.3f vs %.3f ps" [dict get $d line_z0_ohm] $z [dict get $d line_delay_ps] $t]]
 }
 stage line {
-    exec $TCL tools/gen_line.tcl -lead_in 0 -lead_end 0 -o [file join $B gen line31_bare.spice]
+    exec $TCL tools/gen_line.tcl -lead_in 0 -lead_end 0 -stub_ff 0 -o [file join $B gen line31_bare.spice]
     lassign [run $TCL tools/run_bench.tcl line_ladder typ] rc out
     lassign [line_check [file join $B results sch line_ladder.typ.txt]] good why
     check line/ladder_matches_per_metre {$rc == 0 && $good} "$out $why"
     # planted: a ladder written with C' 20 % high must fail the same check
     set fl [file join $F line31_c20.spice]
-    exec $TCL tools/gen_line.tcl -c 162 -lead_in 0 -lead_end 0 -o $fl
+    exec $TCL tools/gen_line.tcl -c 162 -lead_in 0 -lead_end 0 -stub_ff 0 -o $fl
     lassign [run $TCL tools/run_bench.tcl line_ladder typ -dut $fl -results [file join $F rline]] rc out
     lassign [line_check [file join $F rline sch line_ladder.typ.txt]] good why
     check line/fault_c_high_caught {$rc == 0 && !$good} "planted C' +20 % passed: $why"
@@ -200,7 +200,7 @@ stage hand {
     check hand/plain_fails_at_extremes {min([dict get $d plain_depth_slow_db],[dict get $d plain_depth_fast_db]) < 20.0} \
         "the untrimmed design should not hold 20 dB at both extremes"
     check hand/power_budget {max([dict get $d power_budget_typ_mw],[dict get $d power_budget_slow_mw],[dict get $d power_budget_fast_mw]) <= 4.0} "power budget over 4 mW"
-    check hand/m255_reaches_far_cell {min([dict get $d gamma_m255_typ],[dict get $d gamma_m255_slow],[dict get $d gamma_m255_fast]) >= 0.186} "|Gamma| at M=255 short of the far cell's need"
+    check hand/m255_reaches_far_cell {min([dict get $d gamma_m255_typ],[dict get $d gamma_m255_slow],[dict get $d gamma_m255_fast]) >= [dict get $d gamma_need_far22]} "|Gamma| at M=255 short of the far cell's need"
     # planted: line inductance 10 % high in a copy of design.tcl -> the paper figures move
     set fh [open [file join $ROOT spec design.tcl]]; set t [read $fh]; close $fh
     set t2 [regsub {l_tl_nh_per_m\s+645.0} $t {l_tl_nh_per_m 710.0}]

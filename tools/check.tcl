@@ -33,7 +33,7 @@ foreach vdir [glob -nocomplain -type d [file join $resdir *]] {
     set view [file tail $vdir]
     if {$view ni {sch pex layout}} { fatal "$vdir: unknown view folder '$view' (sch, pex or layout)" }
     foreach f [lsort [glob -nocomplain -type f [file join $vdir *]]] {
-        if {[string match *.tmp* $f] || [string match *.dat $f]} continue
+        if {![string match *.txt $f]} continue
         if {![regexp {^([A-Za-z0-9_-]+)\.([A-Za-z0-9_]+)\.txt$} [file tail $f] -> bench corner]} {
             fatal "$f: result file name is not <bench>.<corner>.txt"
         }

@@ -3,13 +3,17 @@
 #   tclsh tools/gamma.tcl CORNER ?-view sch|pex? ?-results DIR? ?-out FILE?
 # Inputs (DIR/<view>/, written by tools/run_bench.tcl):
 #   rf_cell.<corner>.dat : Y_off(k,f) of one unit at trim code k, Y_on(M,f) at magnitude code M
-#   rf_line.<corner>.dat : Gamma at the port of the line with all units off at trim k, and with
-#                          test admittances (100 Ohm, 2 fF) at node P
-# Method: Gamma at the port versus an extra shunt admittance dY at node P is bilinear,
-#   Gamma = (a + b dY)/(1 + c dY); a, b, c follow from the three line runs. The on-state of
-#   unit P is dY = Y_on(M) - Y_off(k). (benches/rf_direct.spice checks this against direct runs.)
-# The trim code k is picked per corner as the radar's calibration would: the code whose 32
-# states leave the smallest widest phase gap at 60 GHz (at M = 96, the middle of the 22 dB grid).
+#   rf_line.<corner>.dat : Gamma at the port of the line with all units off at trim k, with test
+#                          admittances at cell node P (Y1) and at the termination node (Y2)
+# Method: Gamma at the port versus extra shunt admittances Y1 (node P) and Y2 (node nt) is
+#   (a + b Y1 + c Y2 + d Y1 Y2)/(1 + e Y1 + f Y2 + g Y1 Y2); the seven line runs per (k, P) fix
+#   the coefficients. Unit P on at code M: Y1 = Y_on(M) - Y_off(k); termination code c (the
+#   termination TAR at 6c LSB of the DAC): Y2 = Y_on(6c) - Y_off(k).
+#   (benches/rf_direct.spice checks the table against direct simulations.)
+# Coverage is held on Delta(M,P) = Gamma(M,P) - Gamma_off (eq. 13).
+# The trim code k and the termination code c are picked per corner as the radar's calibration
+# would: the pair whose 32 states leave the smallest widest phase gap at 60 GHz (at M = 96, the
+# middle of the 22 dB grid).
 # Outputs: views/gamma/<corner>.tsv (sch) or views/gamma/pex_<corner>.tsv (pex): one header line,
 #   then 'M P re im' (tab separated), M = 0..255, P = 0..32, at 60 GHz and the picked trim;
 #   build/gamma/<view>/<corner>_f<GHz>.tsv: the same per frequency 57..64 GHz (trim re-picked);
@@ -17,13 +21,14 @@
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root corners corners.tcl]
 
-proc usage {} { glancel::die "usage: gamma.tcl CORNER ?-view sch|pex? ?-results DIR? ?-out FILE?" }
+proc usage {} { glancel::die "usage: gamma.tcl CORNER ?-view sch|pex? ?-results DIR? ?-out FILE? ?-force {K C}?" }
 if {[llength $argv] < 1 || [llength $argv] % 2 != 1} usage
 set corner [lindex $argv 0]
 if {[catch {corners::get $corner} e]} { glancel::die $e }
-set view sch; set resroot [file join $glancel::root build results]; set out ""
+set view sch; set resroot [file join $glancel::root build results]; set out ""; set force {}
 foreach {k v} [lrange $argv 1 end] {
-    switch -- $k { -view { set view $v } -results { set resroot $v } -out { set out $v } default usage }
+    switch -- $k { -view { set view $v } -results { set resroot $v } -out { set out $v }
+        -force { set force $v } default usage }
 }
 if {$view ni {sch pex}} { glancel::die "unknown view '$view'" }
 set rdir [file join $resroot $view]
@@ -67,17 +72,20 @@ foreach l [readdat [file join $rdir rf_cell.$corner.dat]] {
 }
 foreach l [readdat [file join $rdir rf_line.$corner.dat]] {
     switch -- [lindex $l 0] {
-        g0 { lassign $l - k f re im; set G0($k,[expr {round($f)}]) [list $re $im] }
-        g  { lassign $l - k p t f re im; set GT($k,$p,$t,[expr {round($f)}]) [list $re $im] }
+        g0 { lassign $l - k u f re im; set G0($k,$u,[expr {round($f)}]) [list $re $im] }
+        g  { lassign $l - k p t u f re im; set GT($k,$p,$t,$u,[expr {round($f)}]) [list $re $im] }
         default { glancel::die "gamma: rf_line: unknown record '[lindex $l 0]'" }
     }
 }
 # completeness: nothing silently skipped
 for {set k 0} {$k < 16} {incr k} {
     foreach f $FREQS {
-        if {![info exists YOFF($k,$f)] || ![info exists G0($k,$f)]} { glancel::die "gamma: trim $k at $f GHz missing from the bench data" }
+        if {![info exists YOFF($k,$f)]} { glancel::die "gamma: Y_off(k=$k, $f GHz) missing from the cell data" }
+        foreach u {0 1 2} { if {![info exists G0($k,$u,$f)]} { glancel::die "gamma: line run k=$k t2=$u at $f GHz missing" } }
         for {set p 1} {$p <= 32} {incr p} {
-            foreach t {1 2} { if {![info exists GT($k,$p,$t,$f)]} { glancel::die "gamma: line run k=$k P=$p t=$t f=$f missing" } }
+            foreach t {1 2} { foreach u {0 1} {
+                if {![info exists GT($k,$p,$t,$u,$f)]} { glancel::die "gamma: line run k=$k P=$p t=$t t2=$u f=$f missing" }
+            } }
         }
     }
 }
@@ -85,32 +93,89 @@ for {set m 1} {$m < 256} {incr m} {
     foreach f $FREQS { if {![info exists YON($m,$f)]} { glancel::die "gamma: Y_on(M=$m, $f GHz) missing" } }
 }
 
-# ---- bilinear coefficients per (k, P, f)
+# ---- coefficients per (k, f) (Y1 = 0 part) and per (k, P, f)
+# complex Gaussian elimination with partial pivoting: rows {c1 .. cn rhs}
+proc csolve {rows} {
+    set n [llength $rows]
+    for {set i 0} {$i < $n} {incr i} {
+        set piv $i; set pm 0
+        for {set r $i} {$r < $n} {incr r} { set m [cabs [lindex $rows $r $i]]; if {$m > $pm} { set pm $m; set piv $r } }
+        if {$pm == 0} { error "singular system" }
+        set tmp [lindex $rows $i]; lset rows $i [lindex $rows $piv]; lset rows $piv $tmp
+        set pr [lindex $rows $i]; set d [lindex $pr $i]
+        for {set r 0} {$r < $n} {incr r} {
+            if {$r == $i} continue
+            set row [lindex $rows $r]; set fct [cdiv [lindex $row $i] $d]
+            if {[cabs $fct] == 0} continue
+            for {set c $i} {$c <= $n} {incr c} { lset row $c [csub [lindex $row $c] [cmul $fct [lindex $pr $c]]] }
+            lset rows $r $row
+        }
+    }
+    set x {}
+    for {set i 0} {$i < $n} {incr i} { lappend x [cdiv [lindex $rows $i $n] [lindex $rows $i $i]] }
+    return $x
+}
+proc tests {f} {
+    set w [expr {2*acos(-1)*$f*1e9}]
+    # Y1 tests: t = 1: 100 Ohm, t = 2: 2 fF; Y2 tests: u = 1: 200 Ohm, u = 2: 2 fF
+    list {0.01 0.0} [list 0.0 [expr {$w*2e-15}]] {0.005 0.0} [list 0.0 [expr {$w*2e-15}]]
+}
+# a, c, f from the three Y1 = 0 runs: a + c Y2 - f G Y2 = G
+proc coeffs0 {k f} {
+    global G0
+    lassign [tests $f] y1a y1b y2a y2b
+    set rows {}
+    foreach u {0 1 2} y2 [list {0 0} $y2a $y2b] {
+        set g $G0($k,$u,$f)
+        lappend rows [list {1 0} $y2 [cmul {-1 0} [cmul $g $y2]] $g]
+    }
+    csolve $rows
+}
+# b, d, e, g from the four runs with Y1 at node P, given a, c, f:
+# b Y1 + d Y1 Y2 - e G Y1 - g G Y1 Y2 = G - a - c Y2 + f G Y2
 proc coeffs {k p f} {
-    global G0 GT
-    set a $G0($k,$f); set g1 $GT($k,$p,1,$f); set g2 $GT($k,$p,2,$f)
-    set y1 [list 0.01 0.0]
-    set y2 [list 0.0 [expr {2*acos(-1)*$f*1e9*2e-15}]]
-    set r1 [csub $g1 $a]; set r2 [csub $g2 $a]
-    set det [cmul [cmul $y1 $y2] [csub $g1 $g2]]
-    set b [cdiv [csub [cmul $r1 [cmul {-1 0} [cmul $y2 $g2]]] [cmul [cmul {-1 0} [cmul $y1 $g1]] $r2]] $det]
-    set c [cdiv [csub [cmul $y1 $r2] [cmul $y2 $r1]] $det]
-    list $a $b $c
+    global GT C0
+    if {![info exists C0($k,$f)]} { set C0($k,$f) [coeffs0 $k $f] }
+    lassign $C0($k,$f) a c ff
+    lassign [tests $f] y1a y1b y2a y2b
+    set rows {}
+    foreach t {1 2} y1 [list $y1a $y1b] {
+        foreach u {0 1} y2 [list {0 0} $y2a] {
+            set g $GT($k,$p,$t,$u,$f)
+            set y12 [cmul $y1 $y2]
+            set rhs [cadd [csub [csub $g $a] [cmul $c $y2]] [cmul $ff [cmul $g $y2]]]
+            lappend rows [list $y1 $y12 [cmul {-1 0} [cmul $g $y1]] [cmul {-1 0} [cmul $g $y12]] $rhs]
+        }
+    }
+    concat [list $a] [csolve $rows] [list $c $ff]
 }
-proc gam {k p m f} {
-    global G0 YON YOFF CO
-    if {$p == 0 || $m == 0} { return $G0($k,$f) }
+# Gamma for trim k, node p (0: tuner off), code m, frequency f, termination code tc
+proc gam {k p m f tc} {
+    global YON YOFF CO C0
+    set y2 {0 0}
+    if {$tc > 0} { set y2 [csub $YON([expr {6*$tc}],$f) $YOFF($k,$f)] }
+    if {$p == 0 || $m == 0} {
+        if {![info exists C0($k,$f)]} { set C0($k,$f) [coeffs0 $k $f] }
+        lassign $C0($k,$f) a c ff
+        return [cdiv [cadd $a [cmul $c $y2]] [cadd {1 0} [cmul $ff $y2]]]
+    }
     if {![info exists CO($k,$p,$f)]} { set CO($k,$p,$f) [coeffs $k $p $f] }
-    lassign $CO($k,$p,$f) a b c
-    set dy [csub $YON($m,$f) $YOFF($k,$f)]
-    cdiv [cadd $a [cmul $b $dy]] [cadd {1 0} [cmul $c $dy]]
+    lassign $CO($k,$p,$f) a b d e g c ff
+    set y1 [csub $YON($m,$f) $YOFF($k,$f)]
+    set y12 [cmul $y1 $y2]
+    set num [cadd [cadd $a [cmul $b $y1]] [cadd [cmul $c $y2] [cmul $d $y12]]]
+    set den [cadd [cadd {1 0} [cmul $e $y1]] [cadd [cmul $ff $y2] [cmul $g $y12]]]
+    cdiv $num $den
 }
-# phase steps P -> P+1 (deg, wrapped to (-180, 180]); coverage figures
-proc coverage {k m f} {
+# phase steps P -> P+1 (deg, wrapped to (-180, 180]); coverage figures. The phases are those of
+# the cancellation vector Delta(M,P) = Gamma(M,P) - Gamma(P=0) (the paper's eq. 13): what the
+# tuner adds to the tuner-off leakage, so a constant off-state reflection does not ripple them.
+proc delta {k p m f tc} { csub [gam $k $p $m $f $tc] [gam $k 0 0 $f $tc] }
+proc coverage {k m f tc} {
     set steps {}
-    set prev [cang [gam $k 1 $m $f]]
+    set prev [cang [delta $k 1 $m $f $tc]]
     for {set p 2} {$p <= 32} {incr p} {
-        set ph [cang [gam $k $p $m $f]]
+        set ph [cang [delta $k $p $m $f $tc]]
         set d [expr {$ph - $prev}]
         while {$d <= -180} { set d [expr {$d+360}] }
         while {$d > 180} { set d [expr {$d-360}] }
@@ -125,44 +190,51 @@ proc coverage {k m f} {
     list $steps $span $wrap $gap $nonmono
 }
 set MREF 96
+# usable trim codes: the off unit's conductance at 60 GHz <= 250 uS (hand/hand.tcl step 4: above it
+# the off cells start to conduct and load the line)
+proc usable {k} { global YOFF; expr {[lindex $YOFF($k,60) 0] <= 250e-6} }
 proc pick_trim {f} {
     global MREF
-    set best ""; set bk 0
+    set best ""; set bk 0; set bc 0
     for {set k 0} {$k < 16} {incr k} {
-        lassign [coverage $k $MREF $f] steps span wrap gap nonmono
-        set score [expr {$gap + 100*$nonmono}]
-        if {$best eq "" || $score < $best} { set best $score; set bk $k }
+        if {![usable $k]} continue
+        for {set tc 0} {$tc < 8} {incr tc} {
+            lassign [coverage $k $MREF $f $tc] steps span wrap gap nonmono
+            set score [expr {$gap + 100*$nonmono}]
+            if {$best eq "" || $score < $best} { set best $score; set bk $k; set bc $tc }
+        }
     }
-    return $bk
+    return [list $bk $bc]
 }
 
 # ---- 60 GHz table at the picked trim
-set kstar [pick_trim 60]
-proc write_table {file k f title} {
+# -force "K C": use trim K and termination code C (diagnostics)
+if {[llength $force] == 2} { lassign $force kstar tstar } else { lassign [pick_trim 60] kstar tstar }
+proc write_table {file k tc f title} {
     set s "# $title\nM\tP\tre\tim\n"
     for {set m 0} {$m < 256} {incr m} {
         for {set p 0} {$p <= 32} {incr p} {
-            lassign [gam $k $p $m $f] re im
+            lassign [gam $k $p $m $f $tc] re im
             append s [format "%d\t%d\t%.6f\t%.6f\n" $m $p $re $im]
         }
     }
     glancel::write_atomic $file $s
 }
-write_table $out $kstar 60 "Glancel Gamma(M,P) at 60 GHz, corner $corner, view $view, trim code $kstar (tools/gamma.tcl; do not edit)"
+write_table $out $kstar $tstar 60 "Glancel Gamma(M,P) at 60 GHz, corner $corner, view $view, trim code $kstar, termination code $tstar (tools/gamma.tcl; do not edit)"
 file mkdir [file join $glancel::root build gamma $view]
 foreach f $FREQS {
-    set kf [pick_trim $f]
-    write_table [file join $glancel::root build gamma $view ${corner}_f$f.tsv] $kf $f "Gamma(M,P) at $f GHz, corner $corner, view $view, trim code $kf"
+    lassign [pick_trim $f] kf tf
+    write_table [file join $glancel::root build gamma $view ${corner}_f$f.tsv] $kf $tf $f "Gamma(M,P) at $f GHz, corner $corner, view $view, trim code $kf, termination code $tf"
 }
 
 # ---- coverage measures: steps printed at M = 96, widest gap over the codes the grids use
-lassign [coverage $kstar $MREF 60] steps span wrap gap nonmono
+lassign [coverage $kstar $MREF 60 $tstar] steps span wrap gap nonmono
 set worstgap $gap; set worstnm $nonmono
 foreach m {48 64 128 160 192 255} {
-    lassign [coverage $kstar $m 60] s2 sp2 w2 g2 n2
+    lassign [coverage $kstar $m 60 $tstar] s2 sp2 w2 g2 n2
     set worstgap [expr {max($worstgap, $g2)}]; set worstnm [expr {max($worstnm, $n2)}]
 }
-set cov "# coverage at 60 GHz, corner $corner, view $view, trim $kstar; steps at M = $MREF\n"
+set cov "# coverage at 60 GHz, corner $corner, view $view, trim $kstar, termination $tstar; steps at M = $MREF\n"
 set i 1
 foreach d $steps { append cov [format "phase_step_%02d_deg = %.4f\n" $i [expr {-$d}]]; incr i }
 append cov [format "phase_span_deg = %.4f\nphase_wrap_gap_deg = %.4f\nphase_max_gap_deg = %.4f\nphase_nonmono_steps = %d\n" $span $wrap $worstgap $worstnm]
@@ -173,16 +245,17 @@ set mfail 0
 for {set p 1} {$p <= 32} {incr p} {
     set last -1
     for {set m 0} {$m < 256} {incr m} {
-        set g [cabs [gam $kstar $p $m 60]]
+        set g [cabs [gam $kstar $p $m 60 $tstar]]
         if {$m > 1 && $g < $last} { incr mfail }
         set last $g
     }
 }
 set gs "# Gamma table summary, corner $corner, view $view\n"
 append gs "trim_code = $kstar\n"
+append gs "term_code = $tstar\n"
 append gs [format "gamma_mono_fail = %d\n" $mfail]
 append gs [format "gamma_max_p1 = %.5f\ngamma_max_p32 = %.5f\ngamma_off_mag = %.5f\n" \
-               [cabs [gam $kstar 1 255 60]] [cabs [gam $kstar 32 255 60]] [cabs [gam $kstar 0 0 60]]]
+               [cabs [gam $kstar 1 255 60 $tstar]] [cabs [gam $kstar 32 255 60 $tstar]] [cabs [gam $kstar 0 0 60 $tstar]]]
 glancel::write_atomic [file join $rdir gamma.$corner.txt] $gs
-puts [format "gamma %-5s %-3s trim %2d  span %.1f  wrap %.2f  widest gap %.2f deg (over M)  nonmono %d  |G| P1 %.3f P32 %.3f off %.4f  |G|(M) falls %d" \
-          $corner $view $kstar $span $wrap $worstgap $worstnm [cabs [gam $kstar 1 255 60]] [cabs [gam $kstar 32 255 60]] [cabs [gam $kstar 0 0 60]] $mfail]
+puts [format "gamma %-5s %-3s trim %2d term %d  span %.1f  wrap %.2f  widest gap %.2f deg (over M)  nonmono %d  |G| P1 %.3f P32 %.3f off %.4f  |G|(M) falls %d" \
+          $corner $view $kstar $tstar $span $wrap $worstgap $worstnm [cabs [gam $kstar 1 255 60 $tstar]] [cabs [gam $kstar 32 255 60 $tstar]] [cabs [gam $kstar 0 0 60 $tstar]] $mfail]

@@ -11,6 +11,9 @@
 # Two leads of the same strip: pin -> node 1 (-lead_in um) and node n+1 -> pend (-lead_end um,
 # to R_T). The leads' series inductance matches the end nodes' extra shunt capacitance (cell and
 # R_T parasitics), which would otherwise reflect and ripple the phase steps (hand/hand.tcl).
+# -stub_ff: the pre-layout estimate of each cell's wiring capacitance (emitter stub and the device's
+# own emitter metal, spec/design.tcl c_stub_ff), added at every cell node for the schematic view;
+# the extracted view is written with -stub_ff 0 because the extraction carries the real wiring.
 # Ports: pin n1 .. n<N+1> pend gnd. Only the per-metre line is here: the TAR cells, the termination
 # and any extracted wiring are added by the caller, so nothing is counted twice.
 source [file join [file dirname [info script]] lib.tcl]
@@ -42,13 +45,14 @@ proc line_rs_ohm_per_mm {f_hz rsheet w_um t_um} {
 proc gen_line {args} {
     set o [dict create -l [design::get l_tl_nh_per_m] -c [design::get c_tl_pf_per_m] \
            -len [expr {[design::get n_sections]*[design::get ls_um]}] -n [design::get n_sections] \
-           -rs "" -name line31 -o "" -lead_in [design::get lead_in_um] -lead_end [design::get lead_end_um]]
+           -rs "" -name line31 -o "" -lead_in [design::get lead_in_um] -lead_end [design::get lead_end_um] \
+           -stub_ff [design::get c_stub_ff]]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "gen_line: unknown option $k" }
-        if {$k ni {-name -o -rs -lead_in -lead_end} && (![string is double -strict $v] || $v <= 0)} {
+        if {$k ni {-name -o -rs -lead_in -lead_end -stub_ff} && (![string is double -strict $v] || $v <= 0)} {
             error "gen_line: $k must be a positive number, got '$v'"
         }
-        if {$k in {-rs -lead_in -lead_end} && (![string is double -strict $v] || $v < 0)} {
+        if {$k in {-rs -lead_in -lead_end -stub_ff} && (![string is double -strict $v] || $v < 0)} {
             error "gen_line: $k must be a number >= 0, got '$v'"
         }
         dict set o $k $v
@@ -71,6 +75,7 @@ proc gen_line {args} {
     append s [format "* %d sections of %.4g um, L = %g nH/m, C = %g pF/m, Rs = %.4g Ohm/mm (TopMetal2, skin effect at f0)\n" $n $ls $lpm $cpm $rs]
     append s [format "* per section: L = %.5g pH, C = %.5g fF, R = %.5g Ohm\n" [expr {$lsec*1e12}] [expr {$csec*1e15}] $rsec]
     append s [format "* leads: %g um from the RF pin to node 1, %g um from node %d to R_T\n" [dict get $o -lead_in] [dict get $o -lead_end] [expr {$n+1}]]
+    append s [format "* pre-layout estimate of each cell's wiring (emitter stub, device metal): %g fF per node\n" [dict get $o -stub_ff]]
     append s "* ports: pin (RF pin), n1 .. n[expr {$n+1}] (cell nodes), pend (R_T), gnd\n"
     append s [format ".param %s_zu=%.6g\n" $name [expr {sqrt($lpm*1e-9/($cpm*1e-12))}]]
     append s ".subckt $name [join $ports { }] gnd\n"
@@ -79,9 +84,11 @@ proc gen_line {args} {
         append s [format "R%d n%d m%d %.6g\n" $k $k $k $rsec]
         append s [format "L%d m%d n%d %.6g\n" $k $k $j $lsec]
     }
+    set stub [expr {[dict get $o -stub_ff]*1e-15}]
     for {set k 1} {$k <= $n+1} {incr k} {
         set c [expr {($k == 1 || $k == $n+1) ? $csec/2 : $csec}]
         append s [format "C%d n%d gnd %.6g\n" $k $k $c]
+        if {$stub > 0} { append s [format "Cs%d n%d gnd %.6g\n" $k $k $stub] }
     }
     # leads: the strip before node 1 (to the RF pin) and after node n+1 (to R_T), same per-metre
     # figures, one pi section each; a zero-length lead is a 1 uOhm link (a model connector)

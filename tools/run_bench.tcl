@@ -56,7 +56,14 @@ set run [file join $root build run [string map {/ _} [file tail $resroot]] $view
 file delete -force $run; file mkdir $run
 file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $run .spiceinit]
 set cinc [corners::spice $corner $mismatch]
-foreach p $params { append cinc ".param $p\n" }
+# -param values override the bench's own defaults: they go last in the netlist, before .control
+set ptext ""
+foreach p $params { append ptext ".param $p\n" }
+if {$ptext ne ""} {
+    set at [string first "\n.control\n" $text]
+    if {$at < 0} { glancel::die "$bench: -param given but the bench has no '.control' line to put it before" }
+    set text "[string range $text 0 $at]* -param overrides (tools/run_bench.tcl)\n$ptext[string range $text [expr {$at+1}] end]"
+}
 glancel::write_atomic [file join $run corner.inc] $cinc
 glancel::write_atomic [file join $run dut.inc] $inc
 glancel::write_atomic [file join $run bench.cir] $text

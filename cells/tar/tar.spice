@@ -1,5 +1,9 @@
 * Glancel TAR cell (tunable active resistor), schematic.
 * npn13G2 from the kit; Nx emitters (0.07 x 0.90 um each). Sized in hand/hand.tcl: Nx = 2.
+* (Nx = 1 was tried after the layout extraction added 2.1 fF of wiring per line node: with its
+*  base floating at 60 GHz its on-resistance floors near 80 Ohm, short of the |Gamma| the far cell
+*  needs at the slow corner. Nx = 2 floors near 42 Ohm; the line takes its larger node capacitance
+*  at a lower impedance with a matching section at the port. See hand/hand.tcl steps 4-5.)
 *
 * tar_rs  : reverse-saturated connection (paper Fig. 7b): emitter on the RF line node,
 *           collector and substrate to ground, base = bias input (high-Z at RF).
