@@ -449,7 +449,7 @@ row "paper on, I_b = 250 uA: R_TUNE that gives 340 pV" [format "%.1f Ohm" $rp] "
 set rt1 [b typ rtune_it_1000u_ohm]; set ib1 [expr {[b typ ibase_it_1000u_ua]*1e-6}]
 set von1 [expr {[von $rt1 $ib1]*1e12}]
 fig noise_on_pv $von1
-row "ours on, I_T = 1 mA (M = 255 typ): R_TUNE, I_b" [format "%.1f Ohm, %.2f uA" $rt1 [expr {$ib1*1e6}]]
+row [format "ours on, I_T = 1 mA (M = %.0f at typ): R_TUNE, I_b" [expr {255.0*1000/$itfs}]] [format "%.1f Ohm, %.2f uA" $rt1 [expr {$ib1*1e6}]]
 row "  -> v_t at node A (eqs. 9-10)" [format "%.0f pV/rtHz" $von1] "paper: 340 pV/rtHz"
 puts "   On < off: R_TUNE || R0 shunts R_T's noise; the base shot noise (2 q I_b) is negligible."
 # power budget: replica branch I_DAC,FS (PTAT) + reference, DAC unit and servo overhead
@@ -464,9 +464,10 @@ foreach {c vdd} {typ 3.3 slow 3.0 fast 3.6} {
 }
 row "worst power budget" [format "%.2f mW" [expr {max($H(power_budget_typ_mw),$H(power_budget_slow_mw),$H(power_budget_fast_mw))}]] "paper: 4 mW"
 set amax 0.04e6
-set strip [expr {$amax/($ltl*1e6 + 40.0)}]
+set llen [expr {$ltl*1e6 + [design::get lead_in_um] + [design::get lead_end_um] + 40.0}]
+set strip [expr {$amax/$llen}]
 fig strip_width_um $strip
-row "area: 0.04 mm2 over l_TL + 40 um (R_T, pins)" [format "strip %.0f um wide" $strip] "paper: 0.04 mm2 (Fig. 5)"
+row "area: 0.04 mm2 over l_TL + leads + 40 um (pins)" [format "%.0f um long: strip %.0f um wide" $llen $strip] "paper: 0.04 mm2 (Fig. 5)"
 puts "   Budget across the strip: line 2.4 um + 10 um to the shifted ground + TAR cells (about 8 um)"
 puts "   + base resistors and steering switches (about 12 um) + decoder (about 18 um); the DAC, the"
 puts "   replica servo and the reference sit at the far end within the 40 um."
