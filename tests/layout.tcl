@@ -53,6 +53,11 @@ foreach {name gds top net} [list tar_lvs_match $tar tar_unit $tarnet rfcore_lvs_
 }
 
 set ls [design::get ls_um]
+# unit 1's vtrim wire (tarlay::vtrim_x of cells/tar/layout.tcl): where the trim bus starts
+set fh [open [file join $root cells tar layout.tcl]]; set t [read $fh]; close $fh
+if {![regexp -line {^\s*variable vtrim_x\s+(\S+)} $t -> tarlay_vtrim_x]} {
+    fail layout_geometry "cells/tar/layout.tcl: no vtrim_x"; exit 1
+}
 
 # ---- (b) a TopMetal2 shape 1.5 um beside the line (rule TM2.b: 2.0 um) -> DRC
 set name fault_tm2_spacing_caught_by_drc
@@ -64,14 +69,17 @@ check $name {
     if {[dict exists $cats TM2.b]} { pass $name } else { fail $name "DRC did not report TM2.b (found $n: $cats)" }
 }
 
-# ---- (c) short: a Via1 where b3's Metal2 crosses the trim bus (Metal1) -> LVS
-set name fault_short_b3_vtrim_caught_by_lvs
+# ---- (c) short: a Via1 where a base's Metal2 (b<K>, the first to cross the trim bus, which
+#      starts at unit 1's vtrim wire) crosses the trim bus (Metal1) -> LVS
+set name fault_short_base_vtrim_caught_by_lvs
 check $name {
     set g [file join $F $name.gds]
-    set x [expr {2*$ls}]
+    set k 1
+    while {($k-1)*$ls < $tarlay_vtrim_x + 1.0} { incr k }
+    set x [expr {($k-1)*$ls}]
     layflow::gds_edit $rf $g add:rfcore_cells:19/0:[expr {$x-0.095}],-12.695,[expr {$x+0.095}],-12.505
     lassign [layflow::lvs $g rfcore_cells $rfnet [file join $F lvs_$name]] ok why
-    if {!$ok} { pass $name } else { fail $name "LVS matched a layout with b3 shorted to vtrim" }
+    if {!$ok} { pass $name } else { fail $name "LVS matched a layout with b$k shorted to vtrim" }
 }
 
 # ---- (d) open: unit 5's TopMetal2 stub cut between its pad and the line -> LVS
@@ -108,6 +116,21 @@ check $name {
     lassign [layflow::lvs $g tar_unit $tarnet [file join $F lvs_$name]] ok why
     if {$ok} {
         fail $name "LVS matched RB1 with l = 4.5 um"
+    } elseif {![string match "*devices with differing parameters*" $why]} {
+        fail $name "LVS mismatch, but not on device parameters: $why"
+    } else { pass $name }
+}
+
+set name fault_mim_size_caught_by_lvs_device_params
+check $name {
+    # the match capacitor XCM 3.7 -> 3.9 um square (same origin: its plates still meet the
+    # TopVia2 and the ground tab): the only difference left is its size
+    set p [layflow::gen_pcells [file join $F pcells_cm.gds] {rfcore_cm=cmim:w=3.9u,l=3.9u}]
+    set g [file join $F $name.gds]
+    layflow::gds_edit $rf $g swap:rfcore_cm:$p:rfcore_cm
+    lassign [layflow::lvs $g rfcore_cells $rfnet [file join $F lvs_$name]] ok why
+    if {$ok} {
+        fail $name "LVS matched a 3.9 um MIM"
     } elseif {![string match "*devices with differing parameters*" $why]} {
         fail $name "LVS mismatch, but not on device parameters: $why"
     } else { pass $name }

@@ -1,24 +1,30 @@
 # Glancel RF core layout: Magic Tcl script (see cells/rfcore/notes.md).
 #
-# Draws cell `rfcore_cells` (schematic: cells/rfcore/rfcore.spice): 32 tar_unit instances
-# along a straight TopMetal2 line (2.4 um wide; l_s = ls_um of spec/design.tcl), unit K's
-# emitter stack joined to the line at node K (x = (K-1) * l_s) by a short TopMetal2 stub. The
-# strip runs from the RF pin (lead_in_um before node 1) to node nt (lead_end_um past node 32,
-# where R_T sits): 31 * l_s + both leads (a lead of 0, or a design without the lead values,
-# ends the strip at the node). R_T (kit rsil w=2u l=13u, the KLayout PCell) from nt to gnd,
-# the trim bus vtrim and the ground bus gnd along the row (ground bus >= 10 um from the line),
-# and the bases b1..b32 brought out on Metal2 to the row's outer edge.
+# Draws cell `rfcore_cells` (schematic: cells/rfcore/rfcore.spice):
+#   - the TopMetal2 strip (2.4 um wide) from the RF pin `rf` through the 32 line nodes
+#     (node K at x = (K-1) * l_s, l_s = ls_um of spec/design.tcl) to node nt (lead_end_um past
+#     node 32); the bare lead from the rf pad to node 1 is lead_in_um long;
+#   - 32 tar_unit instances (XT1..XT32), unit K's emitter stack joined to the strip at node K by
+#     a TopMetal2 stub, identical for every node;
+#   - XTT, a 33rd tar_unit at nt (same stub), its base brought out as pin btt;
+#   - R_T (kit rppd w=12.8u l=2u, KLayout PCell) from nt to gnd, joined to nt through XTT's
+#     emitter pad on TopMetal1;
+#   - XCM (kit cmim 3.7 x 3.7 um, KLayout PCell) at the rf end: its top plate (TopMetal1) under
+#     the rf pad with a TopVia2, its bottom plate (Metal5) to gnd; it lies beyond the strip's
+#     start, so nothing is under the strip;
+#   - the trim bus vtrim and the ground bus gnd along the row (>= 10 um from the strip), bases
+#     b1..b32 and btt on Metal2 to the row's outer edge.
 #
 # Variables (set before sourcing; defaults in brackets):
-#   glancel_variant  full: with the line strip, pins rf vtrim b1..b32 gnd           [full]
-#                    pex:  without the strip; TopMetal2 landing pads n1..n32 at the
-#                          nodes (the stub ends) and nt (over R_T's via stack)
+#   glancel_variant  full: with the strip; pins rf vtrim b1..b32 btt gnd               [full]
+#                    pex:  without the strip; TopMetal2 landing pads labelled rf (the pad over
+#                          XCM), n1..n32 and nt (the stub ends at the nodes)
 #   glancel_pcells   the PCell GDS (tools/layout/gen_pcells.py)   [build/layout/pcells.gds]
 #   glancel_outdir   where the GDS goes                                    [build/layout]
 #   glancel_noquit   set: do not quit Magic at the end
 # Output: rfcore_cells.gds (full) or rfcore_cells_pex.gds (pex); top cell rfcore_cells.
 #
-# Frame: x along the line, node 1 at x = 0; y = 0 is the line's lower edge (line y 0..w).
+# Frame: x along the line, node 1 at x = 0; y = 0 is the strip's lower edge (strip y 0..w).
 
 if {![info exists glancel_variant]} { set glancel_variant full }
 if {$glancel_variant ni {full pex}} { error "glancel_variant must be full or pex, not '$glancel_variant'" }
@@ -34,13 +40,14 @@ namespace eval rflay {
     variable ls    [design::get ls_um]
     variable ncell [design::get n_cells]
     variable w     [design::get tm2_width_um]
-    # the strip's leads (0 when the design has none)
-    variable lead_in  [expr {[catch {design::get lead_in_um} v] ? 0.0 : $v}]
-    variable lead_end [expr {[catch {design::get lead_end_um} v] ? 0.0 : $v}]
-    # strip from xs to xe
-    variable xs [expr {-$lead_in}]
-    variable xe [expr {($ncell-1)*$ls + $lead_end}]
-    # the line's lower edge above the HBT origin of an upper (odd) unit: clears the collector
+    variable lead_in  [design::get lead_in_um]
+    variable lead_end [design::get lead_end_um]
+    # node nt and the strip's ends: the strip reaches 1 um (half a stub) past nt, so that nt's
+    # stub lies under it like every other node's; it starts at xs, lead_in before node 1
+    variable xnt [expr {($ncell-1)*$ls + $lead_end}]
+    variable xs  [expr {-$lead_in}]
+    variable xe  [expr {$xnt + 1.0}]
+    # the strip's lower edge above the HBT origin of an upper (odd) unit: clears the collector
     # Metal1 (top at y = 1.46 in the unit) by 0.54 um
     variable yl    2.0
     # buses below the lowest unit pin (units alternate by tarlay::dy)
@@ -49,97 +56,127 @@ namespace eval rflay {
     variable gnd_top -13.50
     variable gnd_bot -15.50
     variable edge    -15.90
-    # R_T (rsil PCell rotated, body x xr..xr+13, y yr-2..yr), placed beyond unit 32's HBT
-    # ring (pSD to x = node + 5.2; rsil extents 0.53 before its body, 0.5 um space) and
-    # beyond its via stack under the strip's end (x = xe - 1)
-    variable xr [expr {max(($ncell-1)*$ls + 6.23, $xe + 0.6)}]
-    variable yr 2.30
-    # the unit's geometry assumes this pitch range: the next unit's ring clears R1 and the bm
-    # wire, and R2 (31.2 um) of unit K ends before unit K+2's R2 starts (EXTBlock space)
-    if {2*$ls < 31.22 + 0.31 + 0.5} {
-        error "l_s = $ls um is below what the TAR unit layout can be pitched to (16.02 um)"
+    # R_T: rppd PCell unrotated (body x xr..xr+12.8, y yr..yr+2; nt terminal Metal1 on top
+    # y yr+2.13..yr+2.43, gnd terminal below y yr-0.43..yr-0.13), beyond XTT's HBT ring
+    # (x <= xnt+5.2) and above XTT's resistor tracks; its gnd terminal >= 10 um from the strip
+    variable xr [expr {$xnt + 9.0}]
+    variable yr -6.0
+    # XCM: cmim PCell (MIM 0..3.7, Metal5 bottom plate -0.6..4.3, TopMetal1 top plate
+    # -0.04..3.74) placed so that its bottom plate ends where the strip starts (x = xs); the
+    # TopVia2 (1.9 um TopMetal1/TopMetal2 area) as near the strip as the top plate allows
+    # (centre at xm + 2.79 - 0.95), the rf pad TopMetal2 from the via to the strip
+    variable xm [expr {$xs - 4.3}]
+    variable ym -1.8
+    variable tv2x [expr {$xm + 1.84}]
+    variable tv2y [expr {$ym + 2.75}]
+    variable padx [expr {$xm + 0.89}]
+    # checks on what the geometry below assumes
+    # R2 of unit K (EXTBlock 31.22 um) ends before unit K+2's starts (EXTBlock space 0.31, EXTB.b)
+    if {2*$ls < 31.22 + 0.31} {
+        error "l_s = $ls um is below what the TAR unit layout can be pitched to (15.77 um)"
     }
+    # XTT's HBT ring must clear unit 32's (ring 8.55 um wide, pSD space)
+    if {$lead_end < 10.0} { error "lead_end_um = $lead_end: XTT needs >= 10 um from node 32" }
+    # the rf pad (TopVia2 on XCM's top plate) must not reach node 1's stub
+    if {$lead_in < 5.0} { error "lead_in_um = $lead_in: the rf pad needs >= 5 um before node 1" }
 }
 
 proc rflay::r {layer x1 y1 x2 y2} { tarlay::r $layer $x1 $y1 $x2 $y2 }
 proc rflay::pin {name layer x1 y1 x2 y2} { tarlay::pin $name $layer $x1 $y1 $x2 $y2 }
 proc rflay::fmt {v} { format %.3f $v }
 
+# A via stack Metal1 -> Metal5 centred at (x,y): metal pads first, then the cuts (Magic keeps
+# a contact painted over its own metals).
+proc rflay::stack_m1_m5 {x y} {
+    foreach l {metal1 metal2 metal3 metal4 metal5} {
+        r $l [expr {$x-0.45}] [expr {$y-0.45}] [expr {$x+0.45}] [expr {$y+0.45}]
+    }
+    foreach l {via1 via2 via3 via4} {
+        r $l [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    }
+}
+
+# One unit at node x (k: 1..ncell+1, odd = upper): instance, stub, base, gnd and vtrim wiring.
+proc rflay::unit {k x bname} {
+    variable yl; variable edge; variable gnd_bot; variable vt_bot
+    set dy $tarlay::dy
+    set y0 [expr {-$yl - ($k % 2 ? 0 : $dy)}]
+    tarlay::place tar_unit 0 [fmt $x] $y0
+    set ypin [expr {$y0 + $tarlay::ybot}]
+    # stub: the same TopMetal2 rectangle (2 x 4.25 um) for upper and lower units, from the lower
+    # unit's pad bottom to the strip
+    r metal7 [expr {$x-1}] [expr {-$yl - $dy - $tarlay::pad_half}] [expr {$x+1}] 0
+    # base: Metal2 to the outer edge
+    set bx [expr {$x + $tarlay::b_x}]
+    r metal2 [expr {$bx-0.15}] $edge [expr {$bx+0.15}] [expr {$ypin+0.3}]
+    pin $bname metal2 [expr {$bx-0.15}] $edge [expr {$bx+0.15}] [expr {$edge+0.3}]
+    # gnd: Metal2 down to the ground bus, via1 onto it
+    set gx [expr {$x + $tarlay::gnd_x}]
+    r metal2 [expr {$gx-0.15}] [expr {$gnd_bot+0.3}] [expr {$gx+0.15}] [expr {$ypin+0.3}]
+    r via1 [expr {$gx-0.15}] [expr {$gnd_bot+0.5}] [expr {$gx+0.15}] [expr {$gnd_bot+1.5}]
+    # vtrim: Metal1 down to the trim bus
+    set vx [expr {$x + $tarlay::vtrim_x}]
+    r metal1 [expr {$vx-0.13}] $vt_bot [expr {$vx+0.13}] [expr {$ypin+0.3}]
+}
+
 proc rflay::draw {variant} {
     variable ls; variable ncell; variable w; variable yl
     variable vt_top; variable vt_bot; variable gnd_top; variable gnd_bot; variable edge
-    variable xr; variable yr; variable xs; variable xe; variable lead_end
-    set dy $tarlay::dy; set ybot $tarlay::ybot
-    set xend [fmt [expr {($ncell-1)*$ls}]]
+    variable xr; variable yr; variable xs; variable xe; variable xnt
+    variable xm; variable ym; variable tv2x; variable tv2y; variable padx
 
     load rfcore_cells -silent
-    # stubs: identical TopMetal2 rectangles (2 x 4.25 um) for upper and lower units (from the lower unit's
-    # pad bottom to the line), so every node sees the same stub
-    set stub_bot [expr {-$yl - $dy - $tarlay::pad_half}]
+    # ---- the 32 line units and the termination unit XTT at nt
     for {set k 1} {$k <= $ncell} {incr k} {
-        set x [fmt [expr {($k-1)*$ls}]]
-        set y0 [expr {-$yl - ($k % 2 ? 0 : $dy)}]
-        tarlay::place tar_unit 0 $x $y0
-        set ypin [expr {$y0 + $ybot}]
-        # a stub near the strip's end reaches 2 um inside it: a 2 um stub centred on the end
-        # would join the strip through a 1 um neck (TM2.a)
-        set sx1 [expr {min($x - 1, $xe - 2)}]
-        set sx2 [expr {max($x + 1, $xs + 2)}]
-        r metal7 $sx1 $stub_bot $sx2 0
-        # b: Metal2 to the outer edge
-        set bx [expr {$x + $tarlay::b_x}]
-        r metal2 [expr {$bx-0.15}] $edge [expr {$bx+0.15}] [expr {$ypin+0.3}]
-        pin b$k metal2 [expr {$bx-0.15}] $edge [expr {$bx+0.15}] [expr {$edge+0.3}]
-        # gnd: Metal2 down to the ground bus, via1 onto it
-        set gx [expr {$x + $tarlay::gnd_x}]
-        r metal2 [expr {$gx-0.15}] [expr {$gnd_bot+0.3}] [expr {$gx+0.15}] [expr {$ypin+0.3}]
-        r via1 [expr {$gx-0.15}] [expr {$gnd_bot+0.5}] [expr {$gx+0.15}] [expr {$gnd_bot+1.5}]
-        # vtrim: Metal1 down to the trim bus
-        set vx [expr {$x + $tarlay::vtrim_x}]
-        r metal1 [expr {$vx-0.13}] $vt_bot [expr {$vx+0.13}] [expr {$ypin+0.3}]
-        if {$variant eq "pex"} {
-            pin n$k metal7 [expr {$x-1}] -0.5 [expr {$x+1}] 0
-        }
+        set x [expr {($k-1)*$ls}]
+        unit $k $x b$k
+        if {$variant eq "pex"} { pin n$k metal7 [expr {$x-1}] -0.5 [expr {$x+1}] 0 }
     }
-    # buses
-    set gx1 [expr {$tarlay::gnd_x - 0.6}]
-    set gx2 [expr {$xr + 13.6}]
+    unit [expr {$ncell+1}] $xnt btt
+    if {$variant eq "pex"} { pin nt metal7 [expr {$xnt-1}] -0.5 [expr {$xnt+1}] 0 }
+
+    # ---- R_T (rppd), nt side: TopMetal1 bar from XTT's emitter pad (TopMetal1 1.9 um square
+    #      at (xnt, -yl)) to a stack TopMetal1 -> Metal1 onto R_T's upper terminal
+    tarlay::place rfcore_rt 0 $xr $yr
+    set ye [expr {-$yl}]
+    set sx [expr {$xr + 1.0}]
+    r metal6 $xnt [expr {$ye-0.95}] [expr {$sx+0.95}] [expr {$ye+0.95}]
+    stack_m1_m5 $sx $ye
+    r via5 [expr {$sx-0.63}] [expr {$ye-0.63}] [expr {$sx+0.63}] [expr {$ye+0.63}]
+    r metal1 [expr {$sx-0.3}] [expr {$yr+2.13}] [expr {$sx+0.3}] $ye
+    # gnd side: Metal1 below the lower terminal's far end -> via1 -> Metal2 to the ground bus
+    set tx [expr {$xr + 12.2}]
+    r metal1 [expr {$tx-0.4}] [expr {$yr-1.0}] [expr {$tx+0.4}] [expr {$yr-0.13}]
+    r via1 [expr {$tx-0.15}] [expr {$yr-0.9}] [expr {$tx+0.15}] [expr {$yr-0.4}]
+    r metal2 [expr {$tx-0.15}] [expr {$gnd_bot+0.3}] [expr {$tx+0.15}] [expr {$yr-0.35}]
+    r via1 [expr {$tx-0.15}] [expr {$gnd_bot+0.5}] [expr {$tx+0.15}] [expr {$gnd_bot+1.5}]
+
+    # ---- XCM (cmim) at the rf end; TopVia2 from its top plate to the rf pad
+    tarlay::place rfcore_cm 0 $xm $ym
+    r via6 [expr {$tv2x-0.95}] [expr {$tv2y-0.95}] [expr {$tv2x+0.95}] [expr {$tv2y+0.95}]
+    # bottom plate (Metal5 x xm-0.6..xm+4.3, y ym-0.6..) to gnd: a Metal5 tab below it,
+    # a stack Metal5 -> Metal1, Metal1 down to the ground bus
+    set gx [expr {$xm + 0.3}]
+    set gy [expr {$ym - 0.6 - 2.0}]
+    r metal5 [expr {$gx-0.9}] [expr {$gy-0.45}] [expr {$gx+0.9}] [expr {$ym-0.6}]
+    stack_m1_m5 $gx $gy
+    r metal1 [expr {$gx-0.3}] $gnd_top [expr {$gx+0.3}] $gy
+
+    # ---- buses
+    set gx1 [expr {$xm - 0.6}]
+    set gx2 [expr {$tx + 0.6}]
     r metal1 $gx1 $gnd_bot $gx2 $gnd_top
     pin gnd metal1 $gx1 $gnd_bot [expr {$gx1+1.0}] $gnd_top
     set vx1 [expr {$tarlay::vtrim_x - 0.4}]
-    set vx2 [expr {$xend + $tarlay::vtrim_x + 0.4}]
+    set vx2 [expr {$xnt + $tarlay::vtrim_x + 0.4}]
     r metal1 $vx1 $vt_bot $vx2 $vt_top
     pin vtrim metal1 $vx1 $vt_bot [expr {$vx1+1.0}] $vt_top
 
-    # R_T: rsil PCell rotated (terminals x xr-0.33..xr-0.07 and xr+13.07..xr+13.33,
-    # y yr-1.98..yr-0.02); node nt: via stack Metal1 -> TopMetal2 under the strip's end
-    tarlay::place rfcore_rt 90 $xr $yr
-    set sx [expr {$xe - 1.0}]
-    set sy [expr {$w / 2.0}]
-    r via1 [expr {$sx-0.25}] [expr {$sy-0.25}] [expr {$sx+0.25}] [expr {$sy+0.25}]
-    tarlay::stack_m2_tm2 $sx $sy
-    r metal1 [expr {$sx-0.3}] [expr {$sy-0.3}] [expr {$xr-0.07}] [expr {$sy+0.3}]
-    r metal1 [expr {$xr-0.33}] [expr {$yr-1.98}] [expr {$xr-0.07}] [expr {$yr-0.02}]
-    # gnd side: Metal1 terminal -> via1 -> Metal2 down to the ground bus
-    set tx [expr {$xr + 13.25}]
-    r metal1 [expr {$xr+13.07}] [expr {$yr-1.98}] [expr {$xr+13.50}] [expr {$yr-0.02}]
-    r via1 [expr {$tx-0.15}] [expr {$yr-1.5}] [expr {$tx+0.15}] [expr {$yr-0.5}]
-    r metal2 [expr {$tx-0.15}] [expr {$gnd_bot+0.3}] [expr {$tx+0.15}] [expr {$yr-0.45}]
-    r via1 [expr {$tx-0.15}] [expr {$gnd_bot+0.5}] [expr {$tx+0.15}] [expr {$gnd_bot+1.5}]
-
+    # ---- the rf pad (both variants) and the strip (full only)
     if {$variant eq "full"} {
-        # the line: straight TopMetal2 strip from the RF pin through nodes 1..32 to nt
         r metal7 $xs 0 $xe $w
-        pin rf metal7 $xs 0 [expr {$xs+1.0}] $w
-    } else {
-        # nt's landing pad over R_T's TopVia2 (0.5 um enclosure, TopMetal2 2 um minimum);
-        # without an end lead R_T sits at node 32: its pad then joins node 32's stub
-        if {$lead_end > 0} {
-            pin nt metal7 [expr {$sx-1.0}] [expr {$sy-1.0}] [expr {$sx+1.0}] [expr {$sy+1.0}]
-        } else {
-            r metal7 [expr {$sx-1.0}] -1.0 [expr {$xend+1.0}] [expr {$sy+1.0}]
-        }
     }
+    pin rf metal7 $padx 0 $xs $w
     select clear
 }
 

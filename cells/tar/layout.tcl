@@ -28,7 +28,7 @@ namespace eval tarlay {
     variable r2_ox 4.84
     variable r2_oy -6.40
     # R2 track pitch: neighbouring units sit dy apart in rfcore so that their R2s (31.2 um,
-    # longer than the 20.18 um pitch) run in two tracks; EXTBlock space 0.31 (EXTB.b) sets
+    # longer than the pitch l_s) run in two tracks; EXTBlock space 0.31 (EXTB.b) sets
     # dy >= 0.9 + 0.31 and r2_oy <= r1_oy - 0.7 - 0.31 - dy - 0.2. The band y in [r2_oy-dy-0.7,
     # r2_oy+dy+0.2] holds only R2s (own and neighbours') and vertical crossings.
     variable dy 1.25

@@ -7,9 +7,10 @@
 #                                        rfcore_cells and its extraction variant -> results
 #   tclsh tools/layout/flow.tcl lvs      LVS netlists generated from cells/*.spice, kit LVS
 #                                        (deep, sizes compared) of tar_unit, rfcore_cells -> results
-#   tclsh tools/layout/flow.tcl pex      klayout-pex (2.5D, CC) of the extraction variant ->
-#                                        build/pex/rfcore_cells_pex.spice, ngspice smoke deck,
-#                                        node capacitances vs the schematic (build/pex/report.txt)
+#   tclsh tools/layout/flow.tcl pex      klayout-pex (2.5D, CC, MIM black-boxed) of the extraction
+#                                        variant -> build/pex/rfcore_cells_pex.spice (rfcore_cells_pex
+#                                        + a thin rfcore_cells wrapper), ngspice smoke decks, node
+#                                        capacitances vs the schematic (build/pex/report.txt)
 # Results (build/results/layout/<name>.typ.txt, 'name = value'): written aside and renamed,
 # only after the tool ran cleanly; the old file is removed before the run.
 #   tar_layout: tar_bbox_um2     rfcore_layout: rfcore_bbox_um2
@@ -35,6 +36,8 @@ proc result {name lines} {
 }
 
 proc clear_result {name} { global R; file delete -force [file join $R $name.typ.txt] }
+
+proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
 proc need_gds {f} { if {![file exists $f]} { glancel::die "missing $f: run 'make layout' first" } }
 
@@ -149,85 +152,123 @@ proc do_pex {} {
     set run [file join $P kpex]
     file delete -force $run
     set t0 [clock milliseconds]
+    # --blackbox true: the MIM capacitor XCM stays a kit device (cap_cmim, the kit's model and
+    # corners, as in the schematic); without it kpex drops the device and puts its plate
+    # capacitance in as an ideal capacitor
     set rc [layflow::run [file join $P kpex.log] $kpex extract --pdk ihp-sg13g2 --gds $gds \
-                --cell rfcore_cells --2.5D --mode CC --out-dir $run]
+                --cell rfcore_cells --2.5D --mode CC --blackbox true --out-dir $run]
     set tx [expr {([clock milliseconds]-$t0)/1000.0}]
     set found [glob -nocomplain -directory $run */rfcore_cells_k25d_pex_netlist.spice]
     if {$rc || [llength $found] != 1} { glancel::die "kpex failed (exit $rc, log [file join $P kpex.log])" }
     set found [lindex $found 0]
 
-    # the simulation view: kpex's subckt renamed, wrapped with rfcore_cells' ports by name
+    # the simulation view: kpex's subckt renamed rfcore_cells_kpex, wrapped by port NAME as
+    # rfcore_cells_pex (rfcore_cells' ports and order), and a thin rfcore_cells on top of it so
+    # that a bench written for rfcore_cells includes this file instead of rfcore.spice
     lassign [subckt_header $found rfcore_cells] - kports ktext
-    lassign [subckt_header [file join $root cells rfcore rfcore.spice] rfcore_cells] - sports -
+    set sports [layflow::schematic_ports [file join $root cells rfcore rfcore.spice] rfcore_cells]
     set kl [lsort $kports]; set sl [lsort $sports]
     if {$kl ne $sl} {
         glancel::die "kpex ports differ from rfcore_cells' by name: extra {[lmap p $kl {expr {$p in $sl ? [continue] : $p}}]} missing {[lmap p $sl {expr {$p in $kl ? [continue] : $p}}]}"
     }
+    set ncm [regexp -all -nocase -line {^X\S*\s+rf\s+gnd\s+cap_cmim\s} $ktext]
+    if {$ncm != 1} { glancel::die "kpex netlist: expected one cap_cmim from rf to gnd, found $ncm" }
+    # no subckt of the files included beside this one (cells/tar/tar.spice) may be redefined
+    set tarsubs [regexp -all -inline -nocase -line {^\s*\.subckt\s+(\S+)} [readf [file join $root cells tar tar.spice]]]
     set body [regsub -nocase -line {^(\s*\.subckt\s+)rfcore_cells\M} $ktext {\1rfcore_cells_kpex}]
     set body [regsub -nocase -line {^(\s*\.ends)\s+rfcore_cells\s*$} $body {\1 rfcore_cells_kpex}]
-    set t "* rfcore_cells_pex: extracted view of rfcore_cells (cells, stubs, R_T, wiring; no line strip)\n"
-    append t "* klayout-pex 2.5D CC of build/layout/rfcore_cells_pex.gds, wrapped by port NAME by\n"
-    append t "* tools/layout/flow.tcl; ports as rfcore_cells in cells/rfcore/rfcore.spice.\n"
-    append t "* Add the line ladder (line31) for the simulation view, as rfcore does.\n\n"
+    set t "* rfcore_cells_pex: extracted view of rfcore_cells (cells, stubs, pads, R_T, XCM, wiring;\n"
+    append t "* no line strip). klayout-pex 2.5D CC (--blackbox true) of build/layout/rfcore_cells_pex.gds,\n"
+    append t "* wrapped by port NAME by tools/layout/flow.tcl; ports as rfcore_cells in cells/rfcore/rfcore.spice.\n"
+    append t "* rfcore_cells here is a thin wrapper of rfcore_cells_pex: include this file (with\n"
+    append t "* cells/tar/tar.spice) instead of cells/rfcore/rfcore.spice, and add the line ladder (line31).\n\n"
     append t ".subckt rfcore_cells_pex [join $sports]\n"
+    # the wrapper's nets carry the port names, so kpex's ports (any order) connect by name
     append t "Xk [join $kports] rfcore_cells_kpex\n.ends rfcore_cells_pex\n\n"
+    append t ".subckt rfcore_cells [join $sports]\n"
+    append t "Xp [join $sports] rfcore_cells_pex\n.ends rfcore_cells\n\n"
     append t $body\n
+    foreach {- n} $tarsubs {
+        if {[regexp -nocase -line "^\\s*\\.subckt\\s+[string map {. \\.} $n]\\s" $t]} {
+            glancel::die "the extracted netlist defines subckt $n, which cells/tar/tar.spice defines too"
+        }
+    }
     glancel::write_atomic $out $t
 
-    # smoke deck: the extracted and the schematic cells side by side, off state at typ;
-    # per-node capacitance at 60 GHz with every node driven by its own source (0 V DC, 1 V AC)
+    # smoke decks: the schematic and the extracted rfcore_cells (the wrapper a bench uses), off
+    # state at typ; per-node capacitance at 60 GHz with every node (rf, n1..n32, nt) driven by
+    # its own source (0 V DC, 1 V AC), so node-to-node coupling is not counted
     set sm [file join $P smoke]
     file delete -force $sm; file mkdir $sm
     file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $sm .spiceinit]
-    set d "* smoke: extracted rfcore_cells_pex vs schematic rfcore_cells, off state, typ (bench-only\n"
-    append d "* ideal sources: node drivers 0 V DC / 1 V AC, trim bus at 0.40 V; bases high-Z)\n"
-    append d [corners::spice typ]
-    append d ".include [file join $root cells tar tar.spice]\n.include [file join $root cells rfcore rfcore.spice]\n"
-    append d ".include $out\n"
-    set sports [layflow::schematic_ports [file join $root cells rfcore rfcore.spice] rfcore_cells]
-    set nodes [lsearch -all -inline -regexp $sports {^n([0-9]+|t)$}]
-    foreach nd $nodes { append d "Vs$nd s$nd 0 dc 0 ac 1\nVp$nd p$nd 0 dc 0 ac 1\n" }
-    append d "Vtr vt 0 dc 0.40\n"
-    foreach {inst pfx sub} {XS s rfcore_cells XP p rfcore_cells_pex} {
+    set nodes [lsearch -all -inline -regexp $sports {^(rf|n[0-9]+|nt)$}]
+    set logs {}
+    foreach tag {sch pex} {
+        set d "* smoke ($tag): rfcore_cells, off state, typ (bench-only ideal sources: node drivers\n"
+        append d "* 0 V DC / 1 V AC, trim bus at 0.40 V; bases high-Z)\n"
+        append d [corners::spice typ]
+        append d ".include [file join $root cells tar tar.spice]\n"
+        append d ".include [expr {$tag eq "sch" ? [file join $root cells rfcore rfcore.spice] : $out}]\n"
+        foreach nd $nodes { append d "V$nd p$nd 0 dc 0 ac 1\n" }
+        append d "Vtr vt 0 dc 0.40\n"
         set conn {}
         foreach p $sports {
-            if {$p in $nodes} { lappend conn $pfx$p } elseif {$p eq "vtrim"} { lappend conn vt } \
-            elseif {$p eq "gnd"} { lappend conn 0 } else { lappend conn $pfx$p }
+            if {$p eq "vtrim"} { lappend conn vt } elseif {$p eq "gnd"} { lappend conn 0 } else { lappend conn p$p }
         }
-        append d "$inst [join $conn] $sub\n"
-    }
-    append d ".control\nac lin 3 59G 61G\nlet w0 = 2*pi*60e9\n"
-    foreach nd $nodes {
-        append d "let cs = -imag(i(vs$nd)\[1\])/w0*1e15\nlet cp = -imag(i(vp$nd)\[1\])/w0*1e15\n"
-        append d "echo \"NODE $nd \$&cs \$&cp\"\n"
-    }
-    append d ".endc\n.end\n"
-    glancel::write_atomic [file join $sm smoke.cir] $d
-    set rc [catch {exec sh -c "cd '$sm' && exec ngspice -b smoke.cir > ngspice.log 2> ngspice.err"} err]
-    set fh [open [file join $sm ngspice.log]]; set log [read $fh]; close $fh
-    if {$rc || [regexp -line {^\s*(Error|ERROR)\b|[Ee]rror:|no such vector} $log]} {
-        glancel::die "smoke deck failed (see $sm/ngspice.log)"
+        append d "X1 [join $conn] rfcore_cells\n"
+        append d ".control\nac lin 3 59G 61G\nlet w0 = 2*pi*60e9\n"
+        foreach nd $nodes {
+            append d "let c = -imag(i(v$nd)\[1\])/w0*1e15\necho \"NODE $nd \$&c\"\n"
+        }
+        append d ".endc\n.end\n"
+        glancel::write_atomic [file join $sm $tag.cir] $d
+        set rc [catch {exec sh -c "cd '$sm' && exec ngspice -b $tag.cir > $tag.log 2> $tag.err"} err]
+        set log [readf [file join $sm $tag.log]]
+        if {$rc || [regexp -line {^\s*(Error|ERROR)\b|[Ee]rror:|no such vector} $log]} {
+            glancel::die "smoke deck $tag failed (see $sm/$tag.log)"
+        }
+        set rows [regexp -all -inline -line {^NODE (\S+) (\S+)$} $log]
+        if {[llength $rows] != 3*[llength $nodes]} { glancel::die "smoke deck $tag: expected [llength $nodes] node lines (see $sm/$tag.log)" }
+        foreach {- k c} $rows { dict set cap $tag $k $c }
     }
     # the emitter connection's share (kpex, tar_unit alone): the unit's rf net with its via
     # stack and pad, and without them (rf labelled on the emitter's Metal2); the rfcore stub
     # is the per-node kpex total in rfcore_cells minus the unit's
     set st [stub_estimate $P $kpex]
     set kcap [kpex_node_caps $found]
+    # R_T's body: kpex puts the rppd body's capacitance on nt, which the kit's rppd model carries
+    # too (counted twice in the extracted view); measured as the nt total of a kpex run without
+    # the body (R_T reduced to its Metal1 terminals)
+    set nob [file join $P rfcore_cells_pex_nort.gds]
+    layflow::gds_edit $gds $nob keep:rfcore_rt:8/0
+    set run2 [file join $P kpex_nort]
+    file delete -force $run2
+    set rc [layflow::run $run2.log $kpex extract --pdk ihp-sg13g2 --gds $nob --cell rfcore_cells \
+                --2.5D --mode CC --blackbox true --out-dir $run2]
+    set f2 [glob -nocomplain -directory $run2 */rfcore_cells_k25d_pex_netlist.spice]
+    if {$rc || [llength $f2] != 1} { glancel::die "kpex of $nob failed (log $run2.log)" }
+    set k2 [kpex_node_caps [lindex $f2 0]]
+    if {[string match "*rppd*" [readf [lindex $f2 0]]]} { glancel::die "kpex of $nob still finds R_T" }
+    set rtbody [expr {[dict get $kcap nt] - [dict get $k2 nt]}]
 
-    set rows {}
-    foreach {- k cs cp} [regexp -all -inline -line {^NODE (\S+) (\S+) (\S+)$} $log] { lappend rows $k $cs $cp }
-    if {[llength $rows] != 3*[llength $nodes]} { glancel::die "smoke deck: expected [llength $nodes] node lines (see $sm/ngspice.log)" }
     set rep "# node capacitance at 60 GHz, off state (trim bus 0.40 V, bases high-Z), typ; fF\n"
     append rep "# sch: cells/rfcore/rfcore.spice rfcore_cells; pex: build/pex/rfcore_cells_pex.spice\n"
     append rep "# kpex time [format %.1f $tx] s\n"
     append rep "# kpex: the sum of kpex's capacitors on the node (to substrate, gnd, base, ...)\n"
     append rep [format "%-5s %9s %9s %9s %9s\n" node sch pex added kpex]
-    set ksum 0.0; set kn 0
-    foreach {k cs cp} $rows {
+    set ksum 0.0; set kn 0; set amin 1e9; set amax -1e9
+    foreach k $nodes {
+        set cs [dict get $cap sch $k]; set cp [dict get $cap pex $k]
         set kc [expr {[dict exists $kcap $k] ? [dict get $kcap $k] : 0.0}]
-        if {[regexp {^n[0-9]+$} $k]} { set ksum [expr {$ksum + $kc}]; incr kn }
+        if {[regexp {^n[0-9]+$} $k]} {
+            set ksum [expr {$ksum + $kc}]; incr kn
+            set amin [expr {min($amin, $cp-$cs)}]; set amax [expr {max($amax, $cp-$cs)}]
+        }
         append rep [format "%-5s %9.3f %9.3f %9.3f %9.3f\n" $k $cs $cp [expr {$cp-$cs}] $kc]
     }
+    append rep [format "# added wiring capacitance over n1..n%d: %.3f .. %.3f fF (design assumes c_stub_ff = %s fF)\n" \
+                    $kn $amin $amax [design::get c_stub_ff]]
+    append rep [format "# nt: R_T's rppd body seen by kpex %.3f fF (also inside the kit's rppd model: counted twice)\n" $rtbody]
     lassign $st unit bare
     set stub [expr {$ksum/$kn - $unit}]
     append rep [format "# emitter connection (kpex, fF): kit HBT emitter metal %.3f, via stack Metal2..TopMetal2 + pad %.3f, TopMetal2 stub (mean over nodes) %.3f; stack + stub %.3f\n" \

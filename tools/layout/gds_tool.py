@@ -8,6 +8,7 @@
       cut:CELL:L/D:x1,y1,x2,y2        remove CELL's own shapes on L/D inside the box
       swap:CELL:OTHER.gds:CELL2       replace CELL's contents by CELL2 of OTHER.gds
       clear:CELL:L/D                  remove all of CELL's own shapes (and texts) on L/D
+      keep:CELL:L/D                   remove all of CELL's own shapes except those on L/D
       text:CELL:L/D:x,y:STRING        add a text (a pin label) to CELL
 Coordinates in um. Python only because GDS editing needs KLayout's API; the flow is Tcl.
 """
@@ -71,6 +72,13 @@ def main(argv):
             elif kind == 'clear':
                 c, l = rest.split(':')
                 cell(ly, c).shapes(layer(ly, l)).clear()
+            elif kind == 'keep':
+                c, l = rest.split(':')
+                cc = cell(ly, c)
+                li = layer(ly, l)
+                for i in ly.layer_indexes():
+                    if i != li:
+                        cc.shapes(i).clear()
             elif kind == 'text':
                 c, l, xy, t = rest.split(':')
                 x, y = (float(v) for v in xy.split(','))

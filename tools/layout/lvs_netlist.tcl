@@ -8,6 +8,7 @@
 #   X.. c b e s npn13G2 Nx=N        ->  Q.. c b e s npn13G2 we=0.07u le=0.9u Nx=N
 #   X.. a b bn rhigh|rsil|rppd w= l= ->  R.. a b bn rhigh w= l=   (3-terminal poly resistor,
 #                                       terminals _1 _2 _sub; w, l, ps, b, m are compared)
+#   X.. top btm cap_cmim w= l=       ->  C.. top btm cap_cmim w= l=   (kit MIM, 2 terminals)
 # Instances of subcircuits stay X lines (hierarchical LVS: subckt names = layout cell names).
 # -join NET:a,b,c  merges nets a, b, c of CELL into NET (ports merged, first position kept):
 #   the full rfcore layout joins n1..n32 through the TopMetal2 line.
@@ -18,6 +19,7 @@ source [file join [file dirname [info script]] .. lib.tcl]
 
 set kit_bjt {npn13G2 we=0.07u le=0.9u}
 set kit_res {rhigh rsil rppd}
+set kit_cap {cap_cmim}
 
 proc usage {} { glancel::die "usage: lvs_netlist.tcl -o OUT -top CELL ?-join NET:a,b,..? FILE.spice ..." }
 
@@ -70,7 +72,7 @@ proc is_param {w} { expr {[string first = $w] > 0} }
 
 # ---- convert one element line (a word list) of subckt $cell
 proc convert {cell w} {
-    global kit_bjt kit_res subckts
+    global kit_bjt kit_res kit_cap subckts
     set name [lindex $w 0]
     set kind [string toupper [string index $name 0]]
     if {$kind ne "X"} { glancel::die "$cell: element '$name' is not a kit device or subcircuit (no ideal elements in a layout)" }
@@ -100,6 +102,14 @@ proc convert {cell w} {
             if {[string tolower $k] ni {w l m b ps}} { glancel::die "$cell: $name: $model parameter '$k' is not checked by LVS" }
         }
         return [list "R$base" {*}$nodes $model {*}$params]
+    }
+    if {$model in $kit_cap} {
+        if {[llength $nodes] != 2} { glancel::die "$cell: $name: $model needs top bottom" }
+        foreach p $params {
+            lassign [split $p =] k v
+            if {[string tolower $k] ni {w l m}} { glancel::die "$cell: $name: $model parameter '$k' is not checked by LVS" }
+        }
+        return [list "C$base" {*}$nodes $model {*}$params]
     }
     if {[dict exists $subckts $model]} {
         if {[llength $params]} { glancel::die "$cell: $name: parameters on a subcircuit instance" }

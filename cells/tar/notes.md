@@ -9,7 +9,8 @@ RB1 rhigh w=0.5u l=4u (b -> bm), RB2 rhigh w=0.5u l=30u (bm -> vtrim).
 - `tools/layout/gen_pcells.py` (kit python, KLayout API) generates the kit's own device layouts
   from the KLayout PCell library SG13_dev into `build/layout/pcells.gds`, as plain cells:
   `tar_q1` = npn13G2 Nx=2 (Nx read from `spec/design.tcl` tar_nx), `tar_rb1` = rhigh 0.5/4,
-  `tar_rb2` = rhigh 0.5/30, `rfcore_rt` = rsil 2/13 (for the RF core). The cells are renamed so
+  `tar_rb2` = rhigh 0.5/30, and for the RF core `rfcore_rt` = rppd 12.8/2 and `rfcore_cm` =
+  cmim 3.7 x 3.7. The cells are renamed so
   that no cell is called `npn13G2` (that collides with the device name in Magic).
 - `cells/tar/layout.tcl` (Magic Tcl) reads that GDS with `gds readonly true`, places the HBT
   unrotated with its first emitter at the origin, the two rhigh PCells rotated to run along x, and
@@ -31,9 +32,12 @@ RB1 rhigh w=0.5u l=4u (b -> bm), RB2 rhigh w=0.5u l=30u (bm -> vtrim).
   changes only the device size.
 - Base: Metal1 from the lower strip down through the ring's bottom to RB1's left terminal;
   pin `b` on Metal2 (via1 on the base wire) down to the cell's bottom edge y = -8.7.
-- RB1 just below the ring (y -4.6..-3.7), RB2 (31.2 um with heads) in a track below it. RB2 is
-  longer than the 20 um unit pitch, so in the RF core neighbouring units alternate by 1.25 um
-  in y and their RB2s run in two tracks (EXTBlock space 0.31 um, rule EXTB.b). The unit keeps
+- RB1 just below the ring (y -4.6..-3.7), RB2 (31.2 um with heads, EXTBlock 31.22 um) in a
+  track below it. RB2 is longer than the unit pitch l_s (15.95 um), so in the RF core
+  neighbouring units alternate by 1.25 um in y and their RB2s run in two tracks; in one track
+  unit K's RB2 and unit K+2's are 2 l_s - 31.22 = 0.68 um apart (EXTBlock space 0.31 um, rule
+  EXTB.b: l_s >= 15.77 um). At 15.95 um unit K+2's base and ground wires (Metal2) also cross
+  unit K's RB2 body (DRC clean). The unit keeps
   the band of both tracks free except for vertical Metal1/Metal2 crossings over the rhigh
   bodies (DRC clean).
 - vtrim: Metal1 from RB2's far terminal (x = 35.12) down to the bottom edge.
