@@ -11,10 +11,16 @@ B      := build
 BENCHES_TYP := tar_cell line_ladder
 CORNERS3    := typ slow fast
 
-.PHONY: all test tools hand spec check corners mc clean line
+.PHONY: all test tools hand spec check corners mc clean line rfcore
 include mk/layout.mk
 all: tools hand $(BENCHES_TYP:%=$(B)/results/sch/%.typ.txt)
-	@echo "make: hand analysis in $(B)/hand/report.txt, results in $(B)/results/"
+	$(TCLSH) tools/rfcore.tcl typ
+	@echo "make: hand analysis in $(B)/hand/report.txt, results in $(B)/results/, Gamma table views/gamma/typ.tsv"
+
+# RF core characterisation (issue 3) at typ, slow and fast: Gamma tables views/gamma/<corner>.tsv
+rfcore: tools
+	@for c in $(CORNERS3); do $(TCLSH) tools/rfcore.tcl $$c || exit 1; done
+	$(TCLSH) tools/check.tcl -views sch -rows depth22,coverage,phase_mono,coff,noise,node_uniform,gamma_model
 
 # ---- one clear line naming what is missing -------------------------------------------------
 tools:

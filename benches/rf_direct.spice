@@ -4,7 +4,7 @@
 * Checks tools/gamma.tcl's table: the same (M,P) simulated with the real on-cell in the line.
 * Codes: P in plist, M in mlist (set below). Trim bus at vtrim, termination code ttc (pass
 * -param vtrim=... -param ttc=... as tools/gamma.tcl picked them).
-* Bench-only ideal elements: the 50 Ohm port (Vport + Rport), the trim bus driver Vtr, the bias
+* Bench-only ideal elements: the 50 Ohm port (Vport + Rport), L1 (node A's DC return), the trim bus driver Vtr, the bias
 * until the bias core lands: replica npn13G2 sized as the TAR (Nx=2) fed by the DAC's intended current, an ideal
 * transconductor (1 S, limited to +-2 mA so that Newton converges) on the selected base through a
 * 1 uH choke (the current output's high impedance
@@ -14,13 +14,13 @@
 * the selected cell at high current is hard for the first Newton run: go to gmin stepping at once
 .option noopiter
 * termination TAR bias (ideal, the bias core's law): replica npn13G2 sized as the TAR (Nx=2) carrying I_T,tt =
-* 6 ttc LSB of the main DAC (ttc x 6/255 x 3 mA x T/300.15 K), its voltage copied onto btt
+* (ttc+1)/2 LSB of the main DAC ((ttc+1)/2/255 x 3 mA x T/300.15 K), its voltage copied onto btt
 * through a 1 uH choke (as for the cells below)
 .param ttc=0
 Xrtt rtt rtt 0 0 npn13G2 Nx=2 selft=0
-Irtt 0 rtt {max(ttc*6/255*3e-3*(temp_corner+273.15)/300.15, 1e-6)}
+Irtt 0 rtt {(ttc+1)/2/255*3e-3*(temp_corner+273.15)/300.15}
 Ett ett 0 rtt 0 1
-Rtts ett bttc {ttc > 0 ? 1e-3 : 1e9}
+Rtts ett bttc 1e-3
 Ltt bttc btt 1u
 .param vtrim=0 psel=1 mcode=96
 .param idac={mcode/255*3e-3*(temp_corner+273.15)/300.15}
@@ -29,6 +29,9 @@ XL rfp n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n2
 Vtr vt 0 {vtrim}
 Vport src 0 dc 0 ac 1
 Rport src rfp 50
+* node A's DC return: in the radar the coupler's port 2 goes to ground through L1 (paper Sec.
+* III-B); modelled here as an ideal 1 uH to ground (open at 60 GHz, a short at DC)
+L1 rfp 0 1u
 Xrep rep rep 0 0 npn13G2 Nx=2
 Irep 0 rep {idac}
 Ev1 ev1 0 rep 0 1

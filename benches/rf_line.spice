@@ -6,9 +6,9 @@
 * code k (0..15) these runs fix it: Y1 = 0 with Y2 in {0, 1/200 Ohm, j w 2 fF} (t2 = 0, 1, 2), and
 * for every P: Y1 in {1/100 Ohm, j w 2 fF} (t = 1, 2) with Y2 in {0, 1/200 Ohm} (t2 = 0, 1).
 * tools/gamma.tcl then puts Y1 = Y_on(M) - Y_off(k) of the selected cell and Y2 = the termination
-* TAR's Y_on(6c) - Y_off(k) for termination code c, both from benches/rf_cell.spice.
+* TAR's Y_on(c+1) - Y_off(k) for termination code c (0..15), both from benches/rf_cell.spice.
 * (benches/rf_direct.spice checks the result against direct simulations.)
-* Bench-only ideal elements: the 50 Ohm port (Vport + Rport), the trim bus driver Vtr, and the
+* Bench-only ideal elements: the 50 Ohm port (Vport + Rport), L1 (node A's DC return), the trim bus driver Vtr, and the
 * test elements (one or two in circuit at a time, resistors behind 1 nF DC blocks so that the
 * operating point never changes; the others 1e15 Ohm / 1e-24 F).
 * All bases, the termination TAR's too, are left to their base networks (everything off).
@@ -20,6 +20,9 @@ XL rfp n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n2
 Vtr vt 0 {vtrim}
 Vport src 0 dc 0 ac 1
 Rport src rfp 50
+* node A's DC return: in the radar the coupler's port 2 goes to ground through L1 (paper Sec.
+* III-B); modelled here as an ideal 1 uH to ground (open at 60 GHz, a short at DC)
+L1 rfp 0 1u
 RtT nt xtT {tt2==1 ? 200 : 1e15}
 CkT xtT 0 1n
 CtT nt 0 {tt2==2 ? 2e-15 : 1e-24}

@@ -255,21 +255,29 @@ fig l_tl_um [expr {$ltl*1e6}]
 row "l_TL = 31 l_s" [format "%.1f um" [expr {$ltl*1e6}]] "paper: 527 um"
 row "line impedance at the target C" [format "%.2f Ohm" [zline $ls $cn]] "paper: 50 Ohm"
 fig z_loaded_ohm [zline $ls $cn]
-puts "   with the trim, best code per corner (chosen l_s):"
-foreach c $corners {
-    set best 1e9
-    foreach {k cc gg} [trim_levels $c] {
-        set s [span_of $ls [expr {$cc*1e-15+$cstub}] $f0]
-        if {abs($s-$scen) < $best} { set best [expr {abs($s-$scen)}]; set bk $k; set bs $s; set bg $gg }
+# best trim per corner at section length lsx; tag names the figures
+proc trim_pick {lsx tag} {
+    global corners cstub f0 scen TRIMK GOFF
+    foreach c $corners {
+        set best 1e9
+        foreach {k cc gg} [trim_levels $c] {
+            set s [span_of $lsx [expr {$cc*1e-15+$cstub}] $f0]
+            if {abs($s-$scen) < $best} { set best [expr {abs($s-$scen)}]; set bk $k; set bs $s; set bg $gg }
+        }
+        set g [expr {max($bs/31.0, 360.0-$bs)}]
+        set d [expr {-[db20 [expr {sin([rad [expr {$g/2}]])}]]}]
+        puts [format "     %-5s trim %2d (%.2f V)  span %.1f deg (%+.1f)  widest gap %.2f  worst depth %.2f dB  G_off %.0f uS" \
+                  $c $bk [expr {$bk*0.05}] $bs [expr {$bs-$scen}] $g $d $bg]
+        fig ${tag}_span_${c}_deg $bs
+        fig ${tag}_depth_${c}_db $d
+        if {$tag eq "trim"} { set TRIMK($c) $bk; set GOFF($c) $bg }
     }
-    set g [expr {max($bs/31.0, 360.0-$bs)}]
-    set d [expr {-[db20 [expr {sin([rad [expr {$g/2}]])}]]}]
-    puts [format "     %-5s trim %2d (%.2f V)  span %.1f deg (%+.1f)  widest gap %.2f  worst depth %.2f dB  G_off %.0f uS" \
-              $c $bk [expr {$bk*0.05}] $bs [expr {$bs-$scen}] $g $d $bg]
-    fig trim_span_${c}_deg $bs
-    fig trim_depth_${c}_db $d
-    set TRIMK($c) $bk; set GOFF($c) $bg
 }
+puts [format "   with the trim, best code per corner, at the recommended l_s = %.2f um:" [expr {$lsr*1e6}]]
+trim_pick $lsr trimrec
+puts [format "   and at the chosen l_s = %.2f um (spec/design.tcl; the RF-core benches, with the termination" [expr {$ls*1e6}]]
+puts "   and the match in the circuit, centre the corners there):"
+trim_pick $ls trim
 puts "   trim resolution: one 50 mV step moves the span by about"
 set s1 [span_of $ls [expr {[b typ coff_trim_08_ff]*1e-15+$cstub}] $f0]
 set s2 [span_of $ls [expr {[b typ coff_trim_09_ff]*1e-15+$cstub}] $f0]

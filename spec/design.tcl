@@ -10,11 +10,11 @@ namespace eval design {
         n_sections    31
         n_cells       32
         tar_nx        2
-        ls_um         16.05
+        ls_um         15.95
         c_stub_ff     2.15
         lead_in_um    105.0
         c_match_ff    21.0
-        lead_end_um   20.0
+        lead_end_um   22.0
         trim_bits     4
         trim_step_mv  50
         r_t_ohm       50.0

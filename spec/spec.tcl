@@ -117,6 +117,20 @@ namespace eval spec {
             measure rfcore_lvs_match op >= limit 1 unit match
             corners {typ} views {layout} owner layout reason "sign-off rule"
         }
+        node_uniform {
+            brief "the 32 line nodes carry the same off capacitance (RF core, cells without the line)"
+            brief_fig "-" paper_fig "32 identical TAR cells (Fig. 5)"
+            measure node_coff_spread_pct op <= limit 5.0 unit %
+            corners {typ slow fast} views {sch pex} owner rf_nodes
+            reason "a node 5 % off moves its two phase steps by about 0.15 deg, a third of the 0.22 deg step tolerance (hand step 3)"
+        }
+        gamma_model {
+            brief "the Gamma(M,P) table agrees with direct simulation of the RF core"
+            brief_fig "-" paper_fig "-"
+            measure gamma_recon_err op <= limit 0.002 unit 1
+            corners {typ slow fast} views {sch pex} owner rf_direct
+            reason "the table (bilinear model) feeds the depth and coverage checks; 0.002 is 1.2 % of the smallest |Gamma| the 22 dB grid uses (0.16), under 0.1 dB of depth (eq. 7)"
+        }
         steer_err {
             brief "steered current lands in the selected cell"
             brief_fig "within 1/4 LSB" paper_fig "not given"
@@ -143,11 +157,14 @@ namespace eval spec {
         {gline_points}              1     "line runs the line bench wrote"
         {direct_points}             1     "direct (M,P) runs the check bench wrote"
         {trim_code}                 1     "off-capacitance trim code the table uses (0..15)"
-        {term_code}                 1     "termination trim code the table uses (0..7)"
+        {term_code}                 1     "termination trim code the table uses (0..63)"
         {gamma_mono_fail}           codes "(M,P) where |Gamma| falls as M rises"
         {gamma_max_p1}              1     "|Gamma| at M = 255, P = 1"
         {gamma_max_p32}             1     "|Gamma| at M = 255, P = 32"
         {gamma_off_mag}             1     "|Gamma| with the tuner off (P = 0)"
+        {node_coff_min_ff}          fF    "smallest off capacitance of the 32 line nodes"
+        {node_coff_max_ff}          fF    "largest off capacitance of the 32 line nodes"
+        {node_coff_spread_pct}      %     "largest deviation of a node's off capacitance from the mean"
         {gamma_recon_err}           1     "largest |Gamma| difference, Moebius table vs direct simulation"
         {depth22_worst_f[0-9]+_db}  dB    "worst-case depth over the 22 dB grid at f GHz, codes re-picked"
         {line_z0_ohm}               Ohm   "ladder characteristic impedance from the bench"
@@ -163,11 +180,13 @@ namespace eval spec {
         {noise_on_pv}               pV/rtHz "noise at node A, tuner on"
         {noise_off_pv}              pV/rtHz "noise at node A, tuner off"
         {noise_on_minus_off_pv}     pV/rtHz "on minus off"
+        {noise_on_p[0-9]+_pv}       pV/rtHz "noise at node A, cell P on at I_T = 1 mA"
         {dnl_mc_max_lsb}            LSB   "worst |DNL| over the Monte Carlo runs"
         {mono_mc_fail_runs}         runs  "Monte Carlo runs that are not monotonic"
         {phase_max_gap_deg}         deg   "widest phase gap including the wrap-around"
         {phase_nonmono_steps}       steps "phase steps of the wrong sign"
         {phase_span_deg}            deg   "phase span state 1 to 32"
+        {phase_step_dev_deg}        deg   "largest deviation of a phase step from the mean step"
         {phase_wrap_gap_deg}        deg   "wrap-around gap 32 -> 1"
         {phase_step_[0-9]{2}_deg}   deg   "phase step n -> n+1"
         {power_m255_mw}             mW    "supply power at M = 255"

@@ -195,8 +195,8 @@ stage hand {
     set bad [hand_vs_paper $d]
     check hand/reproduces_paper {![llength $bad]} [join $bad "; "]
     check hand/noise_on_below_off {[dict get $d noise_on_pv] < [dict get $d noise_off_pv]} "on [dict get $d noise_on_pv] off [dict get $d noise_off_pv]"
-    check hand/trim_holds_20db {min([dict get $d trim_depth_typ_db],[dict get $d trim_depth_slow_db],[dict get $d trim_depth_fast_db]) >= 20.0} \
-        "trimmed worst depth below 20 dB"
+    check hand/trim_holds_20db {min([dict get $d trimrec_depth_typ_db],[dict get $d trimrec_depth_slow_db],[dict get $d trimrec_depth_fast_db]) >= 20.0} \
+        "trimmed worst depth (recommended l_s) below 20 dB"
     check hand/plain_fails_at_extremes {min([dict get $d plain_depth_slow_db],[dict get $d plain_depth_fast_db]) < 20.0} \
         "the untrimmed design should not hold 20 dB at both extremes"
     check hand/power_budget {max([dict get $d power_budget_typ_mw],[dict get $d power_budget_slow_mw],[dict get $d power_budget_fast_mw]) <= 4.0} "power budget over 4 mW"
@@ -208,6 +208,56 @@ stage hand {
     set d2 [hand_figs -design $fd]
     check hand/fault_applied {$t2 ne $t} "fault pattern not found in spec/design.tcl"
     check hand/fault_l_high_caught {[dict get $d2 rc] == 0 && [llength [hand_vs_paper $d2]] > 0} "a 10 % L' error was not caught"
+}
+
+# ------------------------------------------------------------------ RF core (issue 3)
+# run several commands at once (at most two: CI has two cores); return {cmd rc output} triples
+proc run_parallel {cmds} {
+    set out {}; set running {}
+    set queue $cmds
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < 2 && [llength $queue]} {
+            set queue [lassign $queue c]
+            set fh [open "|$c 2>@1" r]; fconfigure $fh -blocking 1
+            lappend running [list $fh $c]
+        }
+        set r [lindex $running 0]; set running [lrange $running 1 end]
+        lassign $r fh c
+        set txt [read $fh]
+        set rc [catch {close $fh}]
+        lappend out [list $c $rc $txt]
+    }
+    return $out
+}
+stage rfcore {
+    set cmds {}
+    foreach c {typ slow fast} { lappend cmds [list $TCL tools/rfcore.tcl $c] }
+    foreach r [run_parallel $cmds] {
+        lassign $r c rc txt
+        check rfcore/run_[lindex $c end] {$rc == 0} $txt
+    }
+    lassign [run $TCL tools/check.tcl -views sch -rows depth22,coverage,phase_mono,coff,noise,node_uniform,gamma_model] rc out
+    check rfcore/spec_rows_pass {$rc == 0} $out
+    puts [join [lrange [split $out \n] 1 end-1] \n]
+    # the committed Gamma tables are what the flow writes now
+    lassign [run git status --porcelain -- views/gamma] rc out
+    check rfcore/views_current {$rc == 0 && [string trim $out] eq ""} "views/gamma differs from the committed tables (or is not committed): $out"
+    # planted: one cell (unit 10) flipped to the standard connection, in a copy
+    set fc [file join $F rfcore_flip10.spice]
+    set fh [open cells/rfcore/rfcore.spice]; set t [read $fh]; close $fh
+    set t2 [string map {"XT10 n10 b10 vtrim gnd tar_unit\n" "XT10 n10 b10 vtrim gnd tar_unit_std\n"} $t]
+    check rfcore/fault_applied {$t2 ne $t} "pattern for unit 10 not found"
+    set fh [open $fc w]; puts -nonewline $fh $t2; close $fh
+    set fr [file join $F rflip]; file delete -force $fr
+    # held at slow, where the design's phase margin is thinnest (at typ the trim absorbs one flipped
+    # cell: the steps ripple by 0.2 deg and the depth stays above 20 dB)
+    lassign [run $TCL tools/rfcore.tcl slow -cells $fc -results $fr] rc out
+    check rfcore/fault_flow_runs {$rc == 0} $out
+    lassign [run $TCL tools/check.tcl -results $fr -views sch -corners slow -rows node_uniform] rc out
+    check rfcore/fault_flip_caught_by_capacitance {$rc == 1 && [string match "*node_uniform*FAIL*" $out]} $out
+    lassign [run $TCL tools/check.tcl -results $fr -views sch -corners slow -rows coverage,phase_mono] rc out
+    check rfcore/fault_flip_caught_by_phase_steps {$rc == 1 && [string match "*FAIL*" $out]} $out
+    puts "  fault flip10: [lsearch -inline -all [split $out \n] {*FAIL*}]"
 }
 
 # ------------------------------------------------------------------ spec table

@@ -7,13 +7,13 @@
 #                          admittances at cell node P (Y1) and at the termination node (Y2)
 # Method: Gamma at the port versus extra shunt admittances Y1 (node P) and Y2 (node nt) is
 #   (a + b Y1 + c Y2 + d Y1 Y2)/(1 + e Y1 + f Y2 + g Y1 Y2); the seven line runs per (k, P) fix
-#   the coefficients. Unit P on at code M: Y1 = Y_on(M) - Y_off(k); termination code c (the
-#   termination TAR at 6c LSB of the DAC): Y2 = Y_on(6c) - Y_off(k).
+#   the coefficients. Unit P on at code M: Y1 = Y_on(M) - Y_off(k); termination code c (0..63,
+#   the termination TAR always on at (c+1)/2 LSB of the DAC): Y2 = Y_tt(c) - Y_off(k).
 #   (benches/rf_direct.spice checks the table against direct simulations.)
 # Coverage is held on Delta(M,P) = Gamma(M,P) - Gamma_off (eq. 13).
 # The trim code k and the termination code c are picked per corner as the radar's calibration
-# would: the pair whose 32 states leave the smallest widest phase gap at 60 GHz (at M = 96, the
-# middle of the 22 dB grid).
+# would: the pair whose 32 states leave the smallest widest phase gap at 60 GHz (at M = 48 and 96,
+# the range of the 22 dB grid).
 # Outputs: views/gamma/<corner>.tsv (sch) or views/gamma/pex_<corner>.tsv (pex): one header line,
 #   then 'M P re im' (tab separated), M = 0..255, P = 0..32, at 60 GHz and the picked trim;
 #   build/gamma/<view>/<corner>_f<GHz>.tsv: the same per frequency 57..64 GHz (trim re-picked);
@@ -28,7 +28,7 @@ if {[catch {corners::get $corner} e]} { glancel::die $e }
 set view sch; set resroot [file join $glancel::root build results]; set out ""; set force {}
 foreach {k v} [lrange $argv 1 end] {
     switch -- $k { -view { set view $v } -results { set resroot $v } -out { set out $v }
-        -force { set force $v } default usage }
+        -force { set force $v } -verbose { set ::VERB $v } default usage }
 }
 if {$view ni {sch pex}} { glancel::die "unknown view '$view'" }
 set rdir [file join $resroot $view]
@@ -67,6 +67,7 @@ foreach l [readdat [file join $rdir rf_cell.$corner.dat]] {
     switch -- [lindex $l 0] {
         off { lassign $l - k f re im; set YOFF($k,[expr {round($f)}]) [list $re $im] }
         on  { lassign $l - m f re im; set YON($m,[expr {round($f)}]) [list $re $im] }
+        tt  { lassign $l - c f re im; set YTT($c,[expr {round($f)}]) [list $re $im] }
         default { glancel::die "gamma: rf_cell: unknown record '[lindex $l 0]'" }
     }
 }
@@ -91,6 +92,10 @@ for {set k 0} {$k < 16} {incr k} {
 }
 for {set m 1} {$m < 256} {incr m} {
     foreach f $FREQS { if {![info exists YON($m,$f)]} { glancel::die "gamma: Y_on(M=$m, $f GHz) missing" } }
+}
+set NTT 64
+for {set c 0} {$c < $NTT} {incr c} {
+    foreach f $FREQS { if {![info exists YTT($c,$f)]} { glancel::die "gamma: Y_tt(c=$c, $f GHz) missing" } }
 }
 
 # ---- coefficients per (k, f) (Y1 = 0 part) and per (k, P, f)
@@ -151,9 +156,9 @@ proc coeffs {k p f} {
 }
 # Gamma for trim k, node p (0: tuner off), code m, frequency f, termination code tc
 proc gam {k p m f tc} {
-    global YON YOFF CO C0
-    set y2 {0 0}
-    if {$tc > 0} { set y2 [csub $YON([expr {6*$tc}],$f) $YOFF($k,$f)] }
+    global YON YOFF YTT CO C0
+    # termination TAR always on: code tc (0..63) biases it at (tc+1)/2 LSB of the DAC
+    set y2 [csub $YTT($tc,$f) $YOFF($k,$f)]
     if {$p == 0 || $m == 0} {
         if {![info exists C0($k,$f)]} { set C0($k,$f) [coeffs0 $k $f] }
         lassign $C0($k,$f) a c ff
@@ -189,7 +194,8 @@ proc coverage {k m f tc} {
     # span beyond 360 deg: states overlap; the widest gap is then the widest step
     list $steps $span $wrap $gap $nonmono
 }
-set MREF 96
+# the codes the 22 dB grid uses (hand analysis step 5: M = 40 .. 120 over the corners)
+set MREF {48 96}
 # usable trim codes: the off unit's conductance at 60 GHz <= 250 uS (hand/hand.tcl step 4: above it
 # the off cells start to conduct and load the line)
 proc usable {k} { global YOFF; expr {[lindex $YOFF($k,60) 0] <= 250e-6} }
@@ -198,10 +204,18 @@ proc pick_trim {f} {
     set best ""; set bk 0; set bc 0
     for {set k 0} {$k < 16} {incr k} {
         if {![usable $k]} continue
-        for {set tc 0} {$tc < 8} {incr tc} {
-            lassign [coverage $k $MREF $f $tc] steps span wrap gap nonmono
-            set score [expr {$gap + 100*$nonmono}]
+        for {set tc 0} {$tc < $::NTT} {incr tc} {
+            set score 0
+            foreach mr $MREF {
+                lassign [coverage $k $mr $f $tc] steps span wrap gap nonmono
+                set score [expr {max($score, $gap + 100*$nonmono)}]
+            }
             if {$best eq "" || $score < $best} { set best $score; set bk $k; set bc $tc }
+            if {[info exists ::VERB] && $::VERB && $f == 60} {
+                lassign [coverage $k 96 $f $tc] steps span wrap gap nonmono
+                set mx [tcl::mathfunc::max {*}[lmap d $steps {expr {-$d}}]]; set mn [tcl::mathfunc::min {*}[lmap d $steps {expr {-$d}}]]
+                if {$tc % 4 == 0} { puts [format "  k %2d tc %2d span %.1f wrap %.2f steps %.2f..%.2f score %.2f" $k $tc $span $wrap $mn $mx $score] }
+            }
         }
     }
     return [list $bk $bc]
@@ -228,16 +242,24 @@ foreach f $FREQS {
 }
 
 # ---- coverage measures: steps printed at M = 96, widest gap over the codes the grids use
-lassign [coverage $kstar $MREF 60 $tstar] steps span wrap gap nonmono
-set worstgap $gap; set worstnm $nonmono
-foreach m {48 64 128 160 192 255} {
+lassign [coverage $kstar 96 60 $tstar] steps span wrap gap nonmono
+# step uniformity: largest deviation of a step from the mean step
+proc stepdev {steps} {
+    set mean [expr {[tcl::mathop::+ {*}$steps]/double([llength $steps])}]
+    set d 0
+    foreach x $steps { set d [expr {max($d, abs($x - $mean))}] }
+    return $d
+}
+set worstgap $gap; set worstnm $nonmono; set worstdev [stepdev $steps]
+foreach m {48 64 128} {
     lassign [coverage $kstar $m 60 $tstar] s2 sp2 w2 g2 n2
     set worstgap [expr {max($worstgap, $g2)}]; set worstnm [expr {max($worstnm, $n2)}]
+    set worstdev [expr {max($worstdev, [stepdev $s2])}]
 }
-set cov "# coverage at 60 GHz, corner $corner, view $view, trim $kstar, termination $tstar; steps at M = $MREF\n"
+set cov "# coverage at 60 GHz, corner $corner, view $view, trim $kstar, termination $tstar; steps at M = 96, widest gap over M = 48..128\n"
 set i 1
 foreach d $steps { append cov [format "phase_step_%02d_deg = %.4f\n" $i [expr {-$d}]]; incr i }
-append cov [format "phase_span_deg = %.4f\nphase_wrap_gap_deg = %.4f\nphase_max_gap_deg = %.4f\nphase_nonmono_steps = %d\n" $span $wrap $worstgap $worstnm]
+append cov [format "phase_span_deg = %.4f\nphase_wrap_gap_deg = %.4f\nphase_max_gap_deg = %.4f\nphase_nonmono_steps = %d\nphase_step_dev_deg = %.4f\n" $span $wrap $worstgap $worstnm $worstdev]
 glancel::write_atomic [file join $rdir coverage.$corner.txt] $cov
 
 # |Gamma| monotonic in M for every P
@@ -257,5 +279,5 @@ append gs [format "gamma_mono_fail = %d\n" $mfail]
 append gs [format "gamma_max_p1 = %.5f\ngamma_max_p32 = %.5f\ngamma_off_mag = %.5f\n" \
                [cabs [gam $kstar 1 255 60 $tstar]] [cabs [gam $kstar 32 255 60 $tstar]] [cabs [gam $kstar 0 0 60 $tstar]]]
 glancel::write_atomic [file join $rdir gamma.$corner.txt] $gs
-puts [format "gamma %-5s %-3s trim %2d term %d  span %.1f  wrap %.2f  widest gap %.2f deg (over M)  nonmono %d  |G| P1 %.3f P32 %.3f off %.4f  |G|(M) falls %d" \
-          $corner $view $kstar $tstar $span $wrap $worstgap $worstnm [cabs [gam $kstar 1 255 60 $tstar]] [cabs [gam $kstar 32 255 60 $tstar]] [cabs [gam $kstar 0 0 60 $tstar]] $mfail]
+puts [format "gamma %-5s %-3s trim %2d term %d  span %.1f  wrap %.2f  widest gap %.2f deg (over M)  step dev %.3f  nonmono %d  |G| P1 %.3f P32 %.3f off %.4f  |G|(M) falls %d" \
+          $corner $view $kstar $tstar $span $wrap $worstgap $worstdev $worstnm [cabs [gam $kstar 1 255 60 $tstar]] [cabs [gam $kstar 32 255 60 $tstar]] [cabs [gam $kstar 0 0 60 $tstar]] $mfail]

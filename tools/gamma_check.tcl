@@ -1,19 +1,19 @@
 #!/usr/bin/env tclsh
 # Hold the Gamma table (tools/gamma.tcl, bilinear method) against direct simulations.
-#   tclsh tools/gamma_check.tcl CORNER ?-view sch|pex? ?-results DIR?
+#   tclsh tools/gamma_check.tcl CORNER ?-view sch|pex? ?-results DIR? ?-table FILE?
 # Reads DIR/<view>/rf_direct.<corner>.dat (benches/rf_direct.spice run at the table's trim and
 # termination codes) and the 60 GHz table; writes gamma_recon_err (largest |difference|) into
 # DIR/<view>/gammacheck.<corner>.txt.
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root corners corners.tcl]
-if {[llength $argv] < 1 || [llength $argv] % 2 != 1} { glancel::die "usage: gamma_check.tcl CORNER ?-view sch|pex? ?-results DIR?" }
+if {[llength $argv] < 1 || [llength $argv] % 2 != 1} { glancel::die "usage: gamma_check.tcl CORNER ?-view sch|pex? ?-results DIR? ?-table FILE?" }
 set corner [lindex $argv 0]
 if {[catch {corners::get $corner} e]} { glancel::die $e }
-set view sch; set resroot [file join $glancel::root build results]
+set view sch; set resroot [file join $glancel::root build results]; set table ""
 foreach {k v} [lrange $argv 1 end] {
-    switch -- $k { -view { set view $v } -results { set resroot $v } default { glancel::die "unknown option $k" } }
+    switch -- $k { -view { set view $v } -results { set resroot $v } -table { set table $v } default { glancel::die "unknown option $k" } }
 }
-set table [file join $glancel::root views gamma [expr {$view eq "pex" ? "pex_" : ""}]$corner.tsv]
+if {$table eq ""} { set table [file join $glancel::root views gamma [expr {$view eq "pex" ? "pex_" : ""}]$corner.tsv] }
 foreach f [list $table [file join $resroot $view rf_direct.$corner.dat]] {
     if {![file exists $f]} { glancel::die "gamma_check: missing $f" }
 }
