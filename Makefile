@@ -42,7 +42,7 @@ $(B)/gen/line31.spice: tools/gen_line.tcl spec/design.tcl
 	$(TCLSH) tools/gen_line.tcl -o $@
 
 $(B)/gen/line31_bare.spice: tools/gen_line.tcl spec/design.tcl
-	$(TCLSH) tools/gen_line.tcl -lead_in 0 -lead_end 0 -stub_ff 0 -o $@
+	$(TCLSH) tools/gen_line.tcl -lead_in 0 -lead_end 0 -stub_ff 0 -stub_rf_ff 0 -stub_nt_ff 0 -o $@
 
 $(B)/results/sch/line_ladder.typ.txt: benches/line_ladder.spice $(B)/gen/line31_bare.spice
 	$(TCLSH) tools/run_bench.tcl line_ladder typ

@@ -10,11 +10,13 @@ namespace eval design {
         n_sections    31
         n_cells       32
         tar_nx        2
-        ls_um         15.95
-        c_stub_ff     2.15
+        ls_um         15.93
+        c_stub_ff     2.09
+        c_wire_rf_ff  1.24
+        c_wire_nt_ff  4.70
         lead_in_um    105.0
         c_match_ff    21.0
-        lead_end_um   22.0
+        lead_end_um   38.0
         trim_bits     4
         trim_step_mv  50
         r_t_ohm       50.0

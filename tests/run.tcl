@@ -128,13 +128,13 @@ proc line_check {res} {
     return [list [expr {$ez < 0.02 && $et < 0.02}] [format "Z %.2f vs %.2f Ohm, delay %.3f vs %.3f ps" [dict get $d line_z0_ohm] $z [dict get $d line_delay_ps] $t]]
 }
 stage line {
-    exec $TCL tools/gen_line.tcl -lead_in 0 -lead_end 0 -stub_ff 0 -o [file join $B gen line31_bare.spice]
+    exec $TCL tools/gen_line.tcl -lead_in 0 -lead_end 0 -stub_ff 0 -stub_rf_ff 0 -stub_nt_ff 0 -o [file join $B gen line31_bare.spice]
     lassign [run $TCL tools/run_bench.tcl line_ladder typ] rc out
     lassign [line_check [file join $B results sch line_ladder.typ.txt]] good why
     check line/ladder_matches_per_metre {$rc == 0 && $good} "$out $why"
     # planted: a ladder written with C' 20 % high must fail the same check
     set fl [file join $F line31_c20.spice]
-    exec $TCL tools/gen_line.tcl -c 162 -lead_in 0 -lead_end 0 -stub_ff 0 -o $fl
+    exec $TCL tools/gen_line.tcl -c 162 -lead_in 0 -lead_end 0 -stub_ff 0 -stub_rf_ff 0 -stub_nt_ff 0 -o $fl
     lassign [run $TCL tools/run_bench.tcl line_ladder typ -dut $fl -results [file join $F rline]] rc out
     lassign [line_check [file join $F rline sch line_ladder.typ.txt]] good why
     check line/fault_c_high_caught {$rc == 0 && !$good} "planted C' +20 % passed: $why"
@@ -229,16 +229,47 @@ proc run_parallel {cmds} {
     }
     return $out
 }
+source [file join $ROOT tests known_failures.tcl]
+# hold rows against the table per view and corner; known failures are XFAIL, a known failure that
+# passes is a FAIL (the list must be current)
+proc spec_rows {rows views corners resdir tag} {
+    global TCL known_failures
+    foreach v $views {
+        foreach c $corners {
+            lassign [run $TCL tools/check.tcl -results $resdir -views $v -corners $c -rows [join $rows ,]] rc out
+            if {$rc == 2} { bad $tag/$v/$c "checker error: $out"; continue }
+            foreach line [split $out \n] {
+                if {![regexp {^(\S+)\s.*\s(PASS|FAIL)$} $line -> row verdict] || $row eq "row"} continue
+                set key [list $row $v $c]
+                set known [dict exists $known_failures $key]
+                if {$verdict eq "PASS" && !$known} { ok $tag/$row/$v/$c }
+                if {$verdict eq "FAIL" && $known} { ok "$tag/$row/$v/$c (XFAIL: known, tests/known_failures.tcl)" ; puts "  XFAIL $row $v $c: [string trim $line]" }
+                if {$verdict eq "FAIL" && !$known} { bad $tag/$row/$v/$c [string trim $line] }
+                if {$verdict eq "PASS" && $known} { bad $tag/$row/$v/$c "listed as a known failure but passes: update tests/known_failures.tcl" }
+            }
+        }
+    }
+}
+set RFROWS {depth22 coverage phase_mono coff noise node_uniform gamma_model}
+stage layout {
+    lassign [run [lindex [auto_execok make] 0] -s layout drc lvs pex] rc out
+    check layout/flow_runs {$rc == 0} $out
+    lassign [run $TCL tools/check.tcl -views layout -rows drc_tar,lvs_tar,drc_rfcore,lvs_rfcore] rc out
+    check layout/drc_lvs_rows_pass {$rc == 0} $out
+    lassign [run $TCL tests/layout.tcl] rc out
+    foreach l [split [string trim $out] \n] {
+        if {[regexp {^PASS (.*)$} $l -> n]} { ok layout/$n } elseif {[regexp {^FAIL (.*)$} $l -> n]} { bad layout/$n "" } else { puts "  $l" }
+    }
+    check layout/tests_exit {$rc == 0} "tests/layout.tcl exit $rc"
+}
 stage rfcore {
     set cmds {}
-    foreach c {typ slow fast} { lappend cmds [list $TCL tools/rfcore.tcl $c] }
+    foreach v {sch pex} { foreach c {typ slow fast} { lappend cmds [list $TCL tools/rfcore.tcl $c -view $v] } }
     foreach r [run_parallel $cmds] {
         lassign $r c rc txt
-        check rfcore/run_[lindex $c end] {$rc == 0} $txt
+        check rfcore/run_[lindex $c 1]_[lindex $c end] {$rc == 0} $txt
     }
-    lassign [run $TCL tools/check.tcl -views sch -rows depth22,coverage,phase_mono,coff,noise,node_uniform,gamma_model] rc out
-    check rfcore/spec_rows_pass {$rc == 0} $out
-    puts [join [lrange [split $out \n] 1 end-1] \n]
+    spec_rows $RFROWS {sch pex} {typ slow fast} [file join $B results] rfcore
     # the committed Gamma tables are what the flow writes now
     lassign [run git status --porcelain -- views/gamma] rc out
     check rfcore/views_current {$rc == 0 && [string trim $out] eq ""} "views/gamma differs from the committed tables (or is not committed): $out"

@@ -14,6 +14,8 @@
 # -stub_ff: the pre-layout estimate of each cell's wiring capacitance (emitter stub and the device's
 # own emitter metal, spec/design.tcl c_stub_ff), added at every cell node for the schematic view;
 # the extracted view is written with -stub_ff 0 because the extraction carries the real wiring.
+# -stub_rf_ff, -stub_nt_ff: the same for the RF pin (match capacitor's wiring) and the termination
+# node (R_T's and the termination TAR's wiring).
 # Ports: pin n1 .. n<N+1> pend gnd. Only the per-metre line is here: the TAR cells, the termination
 # and any extracted wiring are added by the caller, so nothing is counted twice.
 source [file join [file dirname [info script]] lib.tcl]
@@ -46,13 +48,13 @@ proc gen_line {args} {
     set o [dict create -l [design::get l_tl_nh_per_m] -c [design::get c_tl_pf_per_m] \
            -len [expr {[design::get n_sections]*[design::get ls_um]}] -n [design::get n_sections] \
            -rs "" -name line31 -o "" -lead_in [design::get lead_in_um] -lead_end [design::get lead_end_um] \
-           -stub_ff [design::get c_stub_ff]]
+           -stub_ff [design::get c_stub_ff] -stub_rf_ff [design::get c_wire_rf_ff] -stub_nt_ff [design::get c_wire_nt_ff]]
     foreach {k v} $args {
         if {![dict exists $o $k]} { error "gen_line: unknown option $k" }
-        if {$k ni {-name -o -rs -lead_in -lead_end -stub_ff} && (![string is double -strict $v] || $v <= 0)} {
+        if {$k ni {-name -o -rs -lead_in -lead_end -stub_ff -stub_rf_ff -stub_nt_ff} && (![string is double -strict $v] || $v <= 0)} {
             error "gen_line: $k must be a positive number, got '$v'"
         }
-        if {$k in {-rs -lead_in -lead_end -stub_ff} && (![string is double -strict $v] || $v < 0)} {
+        if {$k in {-rs -lead_in -lead_end -stub_ff -stub_rf_ff -stub_nt_ff} && (![string is double -strict $v] || $v < 0)} {
             error "gen_line: $k must be a number >= 0, got '$v'"
         }
         dict set o $k $v
@@ -75,7 +77,7 @@ proc gen_line {args} {
     append s [format "* %d sections of %.4g um, L = %g nH/m, C = %g pF/m, Rs = %.4g Ohm/mm (TopMetal2, skin effect at f0)\n" $n $ls $lpm $cpm $rs]
     append s [format "* per section: L = %.5g pH, C = %.5g fF, R = %.5g Ohm\n" [expr {$lsec*1e12}] [expr {$csec*1e15}] $rsec]
     append s [format "* leads: %g um from the RF pin to node 1, %g um from node %d to R_T\n" [dict get $o -lead_in] [dict get $o -lead_end] [expr {$n+1}]]
-    append s [format "* pre-layout estimate of each cell's wiring (emitter stub, device metal): %g fF per node\n" [dict get $o -stub_ff]]
+    append s [format "* pre-layout estimate of each cell's wiring (emitter stub, device metal): %g fF per node,\n* %g fF at the RF pin, %g fF at the termination node\n" [dict get $o -stub_ff] [dict get $o -stub_rf_ff] [dict get $o -stub_nt_ff]]
     append s "* ports: pin (RF pin), n1 .. n[expr {$n+1}] (cell nodes), pend (R_T), gnd\n"
     append s [format ".param %s_zu=%.6g\n" $name [expr {sqrt($lpm*1e-9/($cpm*1e-12))}]]
     append s ".subckt $name [join $ports { }] gnd\n"
@@ -97,6 +99,11 @@ proc gen_line {args} {
         set l2 [expr {$lpm*1e-9*$len2*1e-6}]; set c2 [expr {$cpm*1e-12*$len2*1e-6}]; set r2 [expr {$rs*$len2*1e-3}]
         append s [format "R%s %s m%s %.6g\nL%s m%s %s %.6g\nC%sa %s gnd %.6g\nC%sb %s gnd %.6g\n" \
                       $tag $a $tag $r2 $tag $tag $b $l2 $tag $a [expr {$c2/2}] $tag $b [expr {$c2/2}]]
+    }
+    # the wiring at the RF pin (the match capacitor's connection) and at the termination node
+    # (R_T's and the termination TAR's connections): pre-layout estimates, 0 in the extracted view
+    foreach {nd v tag} [list pin [dict get $o -stub_rf_ff] rf pend [dict get $o -stub_nt_ff] nt] {
+        if {$v > 0} { append s [format "Cw%s %s gnd %.6g\n" $tag $nd [expr {$v*1e-15}]] }
     }
     append s ".ends $name\n"
     if {$out ne ""} { glancel::write_atomic $out $s }

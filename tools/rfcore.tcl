@@ -33,9 +33,21 @@ if {$view eq "sch"} {
     set cells [list [file join $R cells tar tar.spice] [expr {$cellsfile ne "" ? $cellsfile : [file join $R cells rfcore rfcore.spice]}]]
 } else {
     set line [file join $gen line31_pex.spice]
-    step $tcl [file join $R tools gen_line.tcl] -stub_ff 0 -o $line
-    set pex [file join $R build pex rfcore_cells_pex.spice]
-    if {![file exists $pex]} { glancel::die "rfcore: no extracted netlist $pex (run make pex)" }
+    step $tcl [file join $R tools gen_line.tcl] -stub_ff 0 -stub_rf_ff 0 -stub_nt_ff 0 -o $line
+    set pex0 [file join $R build pex rfcore_cells_pex.spice]
+    if {![file exists $pex0]} { glancel::die "rfcore: no extracted netlist $pex0 (run make pex)" }
+    # the extraction also writes the poly resistors' body capacitance, which the kit's resistor
+    # models carry themselves: set the kit's post-layout switch (postsim=1) on every rhigh/rppd
+    # instance so that it is counted once
+    set fh [open $pex0]; set t [read $fh]; close $fh
+    set n 0; set out ""
+    foreach l [split $t \n] {
+        if {[regexp {^X\S+ .* (rhigh|rppd|rsil) } $l]} { append l " postsim=1"; incr n }
+        append out $l \n
+    }
+    if {$n == 0} { glancel::die "rfcore: no kit resistors found in $pex0" }
+    set pex [file join $R build pex rfcore_cells_pex.postsim.spice]
+    glancel::write_atomic $pex $out
     set cells [list [file join $R cells tar tar.spice] $pex]
 }
 set dut {}
