@@ -70,27 +70,49 @@ state: 20 log10(|A + 0.5 Gamma_off| / |A + 0.5 Gamma(M,P)|).
 ## The line model
 The line is not field-solved here: its L and C come from the paper's EM figures, 645 nH/m and
 135 pF/m for a 2.4 um TopMetal2 strip with the ground shifted 10 um aside. `tools/gen_line.tcl`
-writes 31 symmetric pi sections (C/2 - R + L - C/2) of l_s = 20.00 um (spec/design.tcl); node k is
-where TAR cell k sits, node 1 the RF port, node 32 the far end with R_T. Loss: series R of
-TopMetal2 with skin effect at 60 GHz (the kit's 11 mOhm/sq x 3 um, current in one skin depth
-around the strip's perimeter: 8.2 Ohm/mm), fixed at f0 (it moves +-3 % across 57-64 GHz); the
-ground return's loss is not modelled. The off cells' loss is in their device model, not in the
-ladder. After extraction, the extracted netlist carries the cells, their stubs and the wiring
-to the line; the line strip's own capacitance to ground is taken from the ladder only (the
-extracted line strip's ground capacitance is removed, so nothing is counted twice).
+writes 31 symmetric pi sections (C/2 - R + L - C/2) of l_s (spec/design.tcl, 15.93 um); node k is
+where TAR cell k sits. Two leads of the same strip: 105 um from the RF pin to node 1 (the series
+arm of the port's L-match) and 38 um from node 32 to the termination node. Loss: series R of
+TopMetal2 with skin effect at 60 GHz (the kit's 11 mOhm/sq x 3 um, current in one skin depth around
+the strip's perimeter: 8.2 Ohm/mm), fixed at f0 (it moves +-3 % across 57-64 GHz); the ground
+return's loss is not modelled. The off cells' loss is in their device models.
+
+What is counted where, so that nothing is counted twice:
+- schematic view: `cells/rfcore/rfcore.spice` (devices) + the ladder with the pre-layout wiring
+  estimates at each node (2.09 fF per cell node, 1.24 fF at the RF pin, 4.7 fF at the termination
+  node; back-annotated from the extraction).
+- extracted view: the layout's extraction *without the strip* (TopMetal2 landing pads per node
+  instead; klayout-pex 2.5D CC) carries stubs, via stacks, the devices' own metal and all device
+  wiring; the ladder is written with zero wiring estimates and supplies the strip alone. The kit's
+  poly-resistor models carry their body capacitance, which the extraction also writes, so the pex
+  view sets the kit's `postsim=1` on every resistor instance.
+
+## The RF core (issue 3)
+`tools/rfcore.tcl CORNER ?-view sch|pex?` runs the RF core's characterisation: the cell's
+admittance (off at every trim code, on at every M, the termination TAR at every code), the line
+with test admittances, the Gamma(M,P) table (views/gamma/<corner>.tsv, pex_<corner>.tsv) with the
+trim and termination codes picked as the radar's calibration would, a direct-simulation check of
+the table, the cancellation over both leakage grids and 57-64 GHz, the node-capacitance
+uniformity and the noise at node A. `make rfcore` runs it at typ, slow and fast.
+
+Known failures are listed, with their reasons, in tests/known_failures.tcl; `make test` reports
+them as XFAIL and fails on any other failing row (and on a listed row that passes).
 
 ## Design decisions so far (hand/hand.tcl prints the numbers)
 - The paper's own L', C' give lambda_E = 1292 um at 50 Ohm: its 527 um line spans only 294 deg
-  round trip. Equal 11.36 deg steps (centre of the 20 dB window) need l_s = 20.00 um,
-  l_TL = 620 um with about 2.6 fF per node.
+  round trip. Equal 11.36 deg steps (centre of the 20 dB window) fix the section's delay.
 - TAR: npn13G2 Nx = 2, reverse saturated; its base is fed through a high impedance at 60 GHz in
   both states (a base AC-grounded shows twice the off capacitance).
-- The span moves +-10 deg over the HBT corners; 20 dB needs it inside a 7.3 deg window. A 4-bit
-  trim of the off cells' DC base voltage (0..0.75 V) holds it at typ, slow and fast with small
-  margin.
+- The layout adds 2.1 fF of wiring per node (emitter stub and the device's own metal), so the
+  node carries about 4.4 fF: at 11.36 deg steps the line runs at 39.4 Ohm, matched to 50 Ohm by
+  the 105 um lead and a 21 fF MIM capacitor at the RF pin.
+- The span moves +-7.7 deg over the HBT corners; 20 dB needs it inside a 7.3 deg window. A 4-bit
+  trim of the off cells' DC base voltage (0..0.75 V) holds typ and slow; at fast it runs out
+  (see the known failures).
+- Far-end reflection ripples the phase steps by about 2|Gamma_T| rad, so the termination is
+  trimmed: R_T (rppd, 46 Ohm) in parallel with a 33rd TAR biased at 1/2..32 LSB (6 bits).
 - R_TUNE of a saturated HBT is V_T/I_T, and I_T/I_B moves about 5x over the corners, so the bias
-  core sets the transport current through a replica (Nx = 1, I_DAC = I_T/2), not the base current.
-  The DAC is linear in current (PTAT), full scale I_T = 1 mA at typ; magnitude DNL is measured on
-  the DAC output current.
+  core sets the transport current through a replica, not the base current. The DAC is linear in
+  current (PTAT), full scale I_T = 3 mA at typ; magnitude DNL is measured on the DAC output current.
 
 Notes on the tools (kit and tool bugs met) are in doc/toolchain.md.
