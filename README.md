@@ -19,7 +19,7 @@ Tools: ngspice (45), magic (8.3), klayout (0.30) and the kit's python with klayo
 and docopt for the kit's run_drc.py/run_lvs.py (`KPY`, default `$PYTHON_EXE`), netgen, xschem,
 openvaf, tclsh 8.6, and the kit at `$PDK_ROOT/ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2`
 itself. What the flow needs beyond (klayout-pex, for extraction) the Makefile installs into
-build/ when the extraction targets arrive.
+build/ (a Python 3.12 venv with klayout-pex, `make pex-venv`).
 
 Other targets: `make hand` (hand analysis report), `make spec` (the specification table),
 `make check` (hold every present result against the table; a missing figure is a FAIL, so this
