@@ -13,6 +13,8 @@ CORNERS3    := typ slow fast
 
 .PHONY: all test tools hand spec check corners mc clean line rfcore
 include mk/layout.mk
+# blocks' own rules (mk/<block>.mk)
+-include $(filter-out mk/layout.mk,$(wildcard mk/*.mk))
 all: tools hand $(BENCHES_TYP:%=$(B)/results/sch/%.typ.txt)
 	$(TCLSH) tools/rfcore.tcl typ
 	@echo "make: hand analysis in $(B)/hand/report.txt, results in $(B)/results/, Gamma table views/gamma/typ.tsv"

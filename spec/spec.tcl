@@ -211,3 +211,8 @@ namespace eval spec {
         error "unknown measure name '$name' (not registered in spec/spec.tcl)"
     }
 }
+
+# Blocks add their own rows and measures in spec/rows_<block>.tcl (each file: 'dict set
+# spec::own ID {...}' and 'lappend spec::measures PATTERN UNIT TEXT'), so that a block's table
+# lives beside the others without everyone editing this file.
+foreach spec::f [lsort [glob -nocomplain [file join [file dirname [info script]] rows_*.tcl]]] { source $spec::f }

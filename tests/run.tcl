@@ -291,6 +291,21 @@ stage rfcore {
     puts "  fault flip10: [lsearch -inline -all [split $out \n] {*FAIL*}]"
 }
 
+# ------------------------------------------------------------------ blocks' own test scripts
+# tests/block_<name>.tcl: each prints 'PASS name' / 'FAIL name: why' lines (other lines are shown)
+# and exits non-zero on a failure; a script that prints no PASS line at all is itself a failure.
+foreach script [lsort [glob -nocomplain [file join $ROOT tests block_*.tcl]]] {
+    set nm [file rootname [file tail $script]]
+    stage $nm {
+        lassign [run $TCL $script] rc out
+        set seen 0
+        foreach l [split [string trim $out] \n] {
+            if {[regexp {^PASS (.*)$} $l -> n]} { ok $nm/$n; incr seen } elseif {[regexp {^FAIL (.*)$} $l -> n]} { bad $nm/$n "" } else { puts "  $l" }
+        }
+        check $nm/exit {$rc == 0 && $seen > 0} "exit $rc, $seen PASS lines"
+    }
+}
+
 # ------------------------------------------------------------------ spec table
 stage spec {
     lassign [run $TCL tools/spec_print.tcl] rc out
