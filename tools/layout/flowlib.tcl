@@ -52,7 +52,15 @@ proc layflow::gen_pcells {out {specs {}}} {
     if {![llength $specs]} { set specs [pcell_specs] }
     kit
     file delete $out
+    # the kit's PCell library writes preprocessed modules to the temp folder under fixed names
+    # and deletes them: two generations at once (parallel flows) race. Give each its own.
+    global env
+    set tmp [file normalize $out.tmp[pid]]; file delete -force $tmp; file mkdir $tmp
+    set old [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : ""}]
+    set env(TMPDIR) $tmp
     set rc [run $out.log [kpy] [file join $here gen_pcells.py] $out {*}$specs]
+    if {$old eq ""} { unset env(TMPDIR) } else { set env(TMPDIR) $old }
+    file delete -force $tmp
     if {$rc || ![file exists $out]} { error "PCell generation failed (log $out.log)" }
     return $out
 }

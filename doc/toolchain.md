@@ -20,3 +20,7 @@
 - Vectors made with `let` before any analysis live in the constants plot and stay visible; ones
   made after an analysis vanish with that plot.
 - In a noise run, `setplot previous` gives the spectrum plot (noise1) after the integrated one.
+- The kit's KLayout PCell library (sg13g2_pycell_lib) writes preprocessed device modules to the
+  temp folder under fixed names (`rfpmosHV_code_pre.py`) and deletes them after import: two PCell
+  generations at once fail with FileNotFoundError. tools/layout/flowlib.tcl gives each run its own
+  TMPDIR.
