@@ -67,9 +67,6 @@ corners: tools
 	  $(TCLSH) tools/run_bench.tcl tar_cell $$c || exit 1; done
 	$(TCLSH) tools/check.tcl -rows coff
 
-mc:
-	@echo "make mc: the 500-run DAC Monte Carlo arrives with the bias core (issue 4); nothing to run yet" >&2; exit 1
-
 test: tools
 	$(TCLSH) tests/run.tcl
 

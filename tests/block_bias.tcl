@@ -1,0 +1,149 @@
+#!/usr/bin/env tclsh
+# Bias core tests (issue 4), run by tests/run.tcl (make test) and make bias-test.
+# Prints 'PASS name' / 'FAIL name: why'; exits 1 on any failure.
+#  - short forms on the schematic: sleep and power, wake, the whole top at 20 codes (DNL of the
+#    carries, |Gamma| through the RF table) at typ, slow and fast; the 40-run fixed-seed Monte
+#    Carlo, start-up ramps and the line step at typ; the rows of the spec table they feed
+#  - planted faults in copies under build/faults (sources untouched), each must fail its row:
+#    DAC MSB mirror (bias_bit128's unit) at half width -> dnl, monotonic, bias_top_dnl;
+#    start-up injector MS opened -> wake, bias_startup; sleep pull-up of the DAC gate line opened
+#    -> sleep
+#  - bad input to the bias tools: one clear error line and a non-zero exit
+# At most two ngspice jobs at once (CI has two cores).
+source [file join [file dirname [info script]] .. tools lib.tcl]
+set ROOT $glancel::root
+cd $ROOT
+set B [file join $ROOT build]
+set F [file join $B faults]
+file mkdir $F
+set TCL [info nameofexecutable]
+set T0 [clock milliseconds]
+set nfail 0; set npass 0
+proc ok {n} { global npass; incr npass; puts "PASS $n" }
+proc bad {n why} { global nfail; incr nfail; puts "FAIL $n: [string map {\n { | }} $why]" }
+proc check {n cond why} { if {[uplevel 1 [list expr $cond]]} { ok $n } else { bad $n $why } }
+proc run {args} {
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+        regsub {\n?child process exited abnormally$} $out {} out
+        return [list $code $out]
+    }
+    return [list 0 $out]
+}
+# run commands two at a time; returns a list of {rc output} in the order given
+proc parallel {cmds {nj 2}} {
+    set res [dict create]; set running {}; set i 0; set queue {}
+    foreach c $cmds { lappend queue [list $i $c]; incr i }
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $nj && [llength $queue]} {
+            set queue [lassign $queue q]
+            lassign $q k c
+            lappend running [list $k [open "|$c 2>@1" r]]
+        }
+        set running [lassign $running r]
+        lassign $r k fh
+        set txt [read $fh]
+        set rc [catch {close $fh}]
+        dict set res $k [list $rc $txt]
+    }
+    set out {}
+    for {set k 0} {$k < $i} {incr k} { lappend out [dict get $res $k] }
+    return $out
+}
+proc stage {name} { global T1; if {[info exists T1]} { puts [format "  stage time %.0f s" [expr {([clock milliseconds]-$T1)/1000.0}]] }; set T1 [clock milliseconds]; puts "-- $name" }
+proc rows {name rows corners {resdir ""} {want 0}} {
+    # hold rows at corners; want 0: every row must pass; want 1: every row must fail
+    global TCL
+    set args [list -views sch -rows [join $rows ,] -corners [join $corners ,]]
+    if {$resdir ne ""} { lappend args -results $resdir }
+    lassign [run $TCL tools/check.tcl {*}$args] rc out
+    if {$rc == 2} { bad $name "checker error: $out"; return }
+    foreach r $rows {
+        set line [lsearch -inline -regexp [split $out \n] "^$r\\s"]
+        if {$line eq ""} { bad $name/$r "row not printed"; continue }
+        set pass [string match "* PASS" [string trimright $line]]
+        if {$want == 0} {
+            check $name/$r {$pass} [string trim $line]
+        } else {
+            check $name/$r {!$pass} "the planted fault passed: [string trim $line]"
+        }
+    }
+}
+set RUN [list $TCL tools/run_bench.tcl]
+
+# ------------------------------------------------------------------ schematic, short forms
+stage "schematic: benches at typ, slow, fast"
+set jobs {}
+foreach c {typ slow fast} { lappend jobs [list bias_power $c] [list bias_wake $c] [list bias_top $c] }
+lappend jobs [list bias_mc typ -mismatch 1 -param nruns=40] [list bias_startup typ] [list bias_line typ]
+set cmds [lmap j $jobs { list {*}$RUN {*}$j }]
+foreach j $jobs r [parallel $cmds] {
+    lassign $r rc txt
+    check run/[join [lrange $j 0 1] /] {$rc == 0} $txt
+}
+foreach c {typ slow fast} {
+    lassign [run $TCL tools/bias_gamma.tcl $c] rc out
+    check gamma/$c {$rc == 0} $out
+    if {$rc == 0} { puts "  $out" }
+}
+rows sch {wake sleep power bias_top_dnl} {typ slow fast}
+rows sch {dnl monotonic bias_startup bias_line} {typ}
+# the Monte Carlo really ran 40 runs with the mismatch models
+set mcres [file join $B results sch bias_mc.typ.txt]
+if {[file exists $mcres]} {
+    set d [glancel::read_results $mcres]
+    check mc/runs {[dict get $d bias_mc_runs] == 40} "bias_mc_runs = [dict get $d bias_mc_runs]"
+    set fh [open $mcres]; set t [read $fh]; close $fh
+    check mc/mismatch_models {[string match "*mismatch models*" $t]} "result header does not say mismatch models"
+    puts "  Monte Carlo (typ, 40 runs): worst |DNL| [dict get $d dnl_mc_max_lsb] LSB, non-monotonic runs [dict get $d mono_mc_fail_runs]"
+} else { bad mc/runs "no result $mcres" }
+
+# ------------------------------------------------------------------ planted faults
+stage "planted faults (copies in build/faults)"
+set fh [open [file join $ROOT cells bias bias.spice]]; set src [read $fh]; close $fh
+proc fault {name from to} {
+    global src F
+    set t [string map [list $from $to] $src]
+    check fault/$name/applied {$t ne $src} "pattern '$from' not found in cells/bias/bias.spice"
+    set f [file join $F bias_$name.spice]
+    set fh [open $f w]; puts -nonewline $fh $t; close $fh
+    return $f
+}
+set tar [file join $ROOT cells tar tar.spice]
+set fmsb [fault msb_half "XU x pg vdd vdd sg13_hv_pmos w=128u l=10u ng=128" "XU x pg vdd vdd sg13_hv_pmos w=64u l=10u ng=64"]
+set fsu  [fault startup_open "XMS q1 z vdd vdd sg13_hv_pmos" "XMS q1_open z vdd vdd sg13_hv_pmos"]
+set fslp [fault sleep_open "XMSD pgd en vdd vdd sg13_hv_pmos" "XMSD pgd_open en vdd vdd sg13_hv_pmos"]
+foreach d {msb startup sleep} { file delete -force [file join $F rbias_$d] }
+set jobs [list \
+    [list bias_mc typ -mismatch 1 -param nruns=3 -dut $fmsb -results [file join $F rbias_msb]] \
+    [list bias_top typ -dut $fmsb -dut $tar -results [file join $F rbias_msb]] \
+    [list bias_wake typ -dut $fsu -dut $tar -results [file join $F rbias_startup]] \
+    [list bias_startup typ -dut $fsu -dut $tar -results [file join $F rbias_startup]] \
+    [list bias_power typ -dut $fslp -dut $tar -results [file join $F rbias_sleep]] ]
+set cmds [lmap j $jobs { list {*}$RUN {*}$j }]
+foreach j $jobs r [parallel $cmds] {
+    lassign $r rc txt
+    check fault/run/[join [lrange $j 0 1] /] {$rc == 0} $txt
+}
+rows fault/msb_half {dnl monotonic bias_top_dnl} {typ} [file join $F rbias_msb] 1
+rows fault/startup_open {wake bias_startup} {typ} [file join $F rbias_startup] 1
+rows fault/sleep_open {sleep} {typ} [file join $F rbias_sleep] 1
+
+# ------------------------------------------------------------------ bad input
+stage "bad input to the bias tools"
+lassign [run $TCL tools/bias_gamma.tcl warm] rc out
+check badinput/gamma_corner {$rc != 0 && [string match "*unknown corner 'warm'*" $out] && [llength [split [string trim $out] \n]] == 1} "rc $rc: $out"
+lassign [run $TCL tools/bias_gamma.tcl typ -results [file join $F nothing]] rc out
+check badinput/gamma_missing {$rc != 0 && [string match "*missing*bias_top*" $out]} "rc $rc: $out"
+lassign [run $TCL tools/bias_run.tcl bias_power] rc out
+check badinput/run_job {$rc != 0 && [string match "*bad job*" $out]} "rc $rc: $out"
+lassign [run $TCL tools/bias_mc_report.tcl [file join $F nothing.dat] -out [file join $F r.md]] rc out
+check badinput/mc_report_missing {$rc != 0 && [string match "*missing*" $out] && ![file exists [file join $F r.md]]} "rc $rc: $out"
+lassign [run $TCL hand/bias.tcl] rc out
+check hand/runs {$rc == 0 && [regexp -line {^HAND dnl_margin_sigma = (\S+)$} $out -> z] && $z > 4.0} "rc $rc"
+
+stage done
+puts [format "block_bias: %d passed, %d failed, %.0f s" $npass $nfail [expr {([clock milliseconds]-$T0)/1000.0}]]
+exit [expr {$nfail ? 1 : 0}]
