@@ -1,0 +1,396 @@
+* Bench: steer one-hot check over all codes, steering error, off-cell leakage at 125 C, static and
+* sleep current of the decoder (issue 5, benches 1 and 3). Short form of make test.
+* dut: cells/tar/tar.spice cells/steer/steer.spice
+*
+* Load: at every output the real TAR unit (cells/tar/tar.spice tar_unit, its own base network to
+* the trim bus), emitters at DC ground (node A's DC return in the radar). The trim bus vt is held
+* at vtr (0.40 V, mid-range of the 0..0.75 V trim) by an ideal source standing for the bias core's
+* trim output.
+* Full scale: I_B(FS), the base current of a reference tar_unit driven as the bias core drives the
+* selected cell at M = 255 (replica npn13G2 Nx = 2 at I_T = 3 mA x T/300.15 K, PTAT, its V_be
+* copied onto the base by an ideal E source, as in benches/rf_cell.spice); LSB = I_B(FS)/255.
+* The bias core's output (isel) is an ideal current source Iin from its own supply node vds
+* (Vds = vdd, so that the decoder's supply current is measured alone), limited at the supply by
+* the clamp diode Dcl (compliance of a PMOS source); Vmi measures what it delivers.
+* Codes: a DC sweep of u = 0..127 in Gray order (one input bit changes per step, which the
+* Newton iteration follows without restarts): en = bit 6, (B5..B0) = bits 5..0 of gray(u).
+* Every code with en = 1 and B5 = 1 must turn on exactly cell P = (B4..B0) + 1 (current into
+* b_P above half the input) and no other; every code with en = 0 or B5 = 0 none. Each failing
+* code counts once (128 codes).
+* Runs: (1, fs) u = 0..127 at the corner, Iin = I_B(FS): one-hot, steering error, static and
+* sleep supply current, isel voltage; (2, low) selected codes (u = 64..95 in steps of ustep) at
+* Iin = 1 LSB: steering error; (3, hot) the same codes at 125 C with the corner's process and
+* supply, Iin = I_B(FS) at 125 C: one-hot, steering error, the off cells' base currents; (4) the
+* same codes at 125 C with Iin = 0. Sleep at 125 C: en = 0, codes 0..63 in steps of ustep.
+* Short form ustep = 4 (8 of the 32 selected codes: the leakage does not depend on which cell is
+* on, only on isel, which is the same for all); -param ustep=1 runs every code.
+* Leakage into the off cells: an off cell's base sits at the trim level, where its base junction
+* draws a little current at 125 C (nA) from the trim bus through its own network and through the
+* steering output, whose switch node is held at vtrim: that current is the RF core's off state,
+* not the decoder's (steer_offbase125_na reports it). What the decoder leaks into the off cells is
+* the change of their currents when the bias current is switched on: offcell_leak_lsb = the
+* largest sum over the 31 off cells of |I_k(Iin = I_B(FS)) - I_k(Iin = 0)|, at 125 C, in the LSB
+* at 125 C (same process and supply).
+* Measures (MEAS):
+*   onehot_errors        codes failing the one-hot rule (fs and hot runs)
+*   steer_error_lsb      worst |I_delivered - I(b_P)| over all selected codes and runs, in the
+*                        LSB of its run (LSB at 125 C for the hot run)
+*   offcell_leak_lsb     the decoder's leakage into the 31 off cells at 125 C (above), in LSB
+*   steer_leak125_na     the same in nA
+*   steer_leak_na        sum of |I(b_k)| over the off cells at the corner's temperature (fs run)
+*   steer_offbase125_na  sum of |I(b_k)| over the off cells at 125 C (run 3)
+*   steer_ifs_ua, steer_lsb_na, steer_ifs125_ua   I_B(FS) and LSB at the corner, I_B(FS) at 125 C
+*   steer_isel_max_v     highest isel voltage over the selected codes (the bias core's compliance)
+*   steer_static_na      decoder supply current with a code held, en = 1, worst code
+*   steer_sleep_na       decoder supply current asleep (en = 0), worst code, at the corner's
+*                        temperature; steer_sleep125_na the same at 125 C
+*   steer_codes_run      codes simulated (128 + 3 x 32/ustep): a guard that the sweeps ran
+* DATA lines: run u en code P_expected n_on P_on I_P/LSB err/LSB leak/nA v_isel/V idd/nA
+* Bench-only ideal elements: Vdd, Vds, the input drivers (B sources: rail-to-rail levels from the
+* sweep source Vu), Iin and Dcl (bias core output), Vtr (trim bus), Vm1..Vm32 (0 V ammeters at the
+* outputs), Vmi (ammeter), the FS reference (Irep, Ev, Vmr).
+.include corner.inc
+.include dut.inc
+.param iin=10u vtr=0.4 ustep=4
+.option klu
+Vdd vdd 0 {vdd_corner}
+* the corner's temperature as a node voltage (read by .control)
+Vtc tc 0 {temp_corner}
+* the code step of the low, hot and 125 C sleep runs (short form 4: every 4th code; -param ustep=1: all)
+Vus us 0 {ustep}
+Vds vds 0 {vdd_corner}
+Vu u 0 0
+Bbit0 bit0 0 V = {vdd_corner}*abs((floor(v(u)/1+0.01)-2*floor(v(u)/2+0.01))-(floor(v(u)/2+0.01)-2*floor(v(u)/4+0.01)))
+Bbit1 bit1 0 V = {vdd_corner}*abs((floor(v(u)/2+0.01)-2*floor(v(u)/4+0.01))-(floor(v(u)/4+0.01)-2*floor(v(u)/8+0.01)))
+Bbit2 bit2 0 V = {vdd_corner}*abs((floor(v(u)/4+0.01)-2*floor(v(u)/8+0.01))-(floor(v(u)/8+0.01)-2*floor(v(u)/16+0.01)))
+Bbit3 bit3 0 V = {vdd_corner}*abs((floor(v(u)/8+0.01)-2*floor(v(u)/16+0.01))-(floor(v(u)/16+0.01)-2*floor(v(u)/32+0.01)))
+Bbit4 bit4 0 V = {vdd_corner}*abs((floor(v(u)/16+0.01)-2*floor(v(u)/32+0.01))-(floor(v(u)/32+0.01)-2*floor(v(u)/64+0.01)))
+Bbit5 bit5 0 V = {vdd_corner}*abs((floor(v(u)/32+0.01)-2*floor(v(u)/64+0.01))-(floor(v(u)/64+0.01)-2*floor(v(u)/128+0.01)))
+Ben en 0 V = {vdd_corner}*abs((floor(v(u)/64+0.01)-2*floor(v(u)/128+0.01))-(floor(v(u)/128+0.01)-2*floor(v(u)/256+0.01)))
+Iin vds im {iin}
+Vmi im isel 0
+Dcl isel vds dcl
+.model dcl d
+XS bit0 bit1 bit2 bit3 bit4 bit5 en isel s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 s18 s19 s20 s21 s22 s23 s24 s25 s26 s27 s28 s29 s30 s31 s32 vt vdd 0 steer
+Vm1 s1 b1 0
+Xt1 0 b1 vt 0 tar_unit
+Vm2 s2 b2 0
+Xt2 0 b2 vt 0 tar_unit
+Vm3 s3 b3 0
+Xt3 0 b3 vt 0 tar_unit
+Vm4 s4 b4 0
+Xt4 0 b4 vt 0 tar_unit
+Vm5 s5 b5 0
+Xt5 0 b5 vt 0 tar_unit
+Vm6 s6 b6 0
+Xt6 0 b6 vt 0 tar_unit
+Vm7 s7 b7 0
+Xt7 0 b7 vt 0 tar_unit
+Vm8 s8 b8 0
+Xt8 0 b8 vt 0 tar_unit
+Vm9 s9 b9 0
+Xt9 0 b9 vt 0 tar_unit
+Vm10 s10 b10 0
+Xt10 0 b10 vt 0 tar_unit
+Vm11 s11 b11 0
+Xt11 0 b11 vt 0 tar_unit
+Vm12 s12 b12 0
+Xt12 0 b12 vt 0 tar_unit
+Vm13 s13 b13 0
+Xt13 0 b13 vt 0 tar_unit
+Vm14 s14 b14 0
+Xt14 0 b14 vt 0 tar_unit
+Vm15 s15 b15 0
+Xt15 0 b15 vt 0 tar_unit
+Vm16 s16 b16 0
+Xt16 0 b16 vt 0 tar_unit
+Vm17 s17 b17 0
+Xt17 0 b17 vt 0 tar_unit
+Vm18 s18 b18 0
+Xt18 0 b18 vt 0 tar_unit
+Vm19 s19 b19 0
+Xt19 0 b19 vt 0 tar_unit
+Vm20 s20 b20 0
+Xt20 0 b20 vt 0 tar_unit
+Vm21 s21 b21 0
+Xt21 0 b21 vt 0 tar_unit
+Vm22 s22 b22 0
+Xt22 0 b22 vt 0 tar_unit
+Vm23 s23 b23 0
+Xt23 0 b23 vt 0 tar_unit
+Vm24 s24 b24 0
+Xt24 0 b24 vt 0 tar_unit
+Vm25 s25 b25 0
+Xt25 0 b25 vt 0 tar_unit
+Vm26 s26 b26 0
+Xt26 0 b26 vt 0 tar_unit
+Vm27 s27 b27 0
+Xt27 0 b27 vt 0 tar_unit
+Vm28 s28 b28 0
+Xt28 0 b28 vt 0 tar_unit
+Vm29 s29 b29 0
+Xt29 0 b29 vt 0 tar_unit
+Vm30 s30 b30 0
+Xt30 0 b30 vt 0 tar_unit
+Vm31 s31 b31 0
+Xt31 0 b31 vt 0 tar_unit
+Vm32 s32 b32 0
+Xt32 0 b32 vt 0 tar_unit
+Vtr vt 0 {vtr}
+* full-scale reference: one tar_unit driven as the bias core drives the selected cell at M = 255
+Xref 0 br vt 0 tar_unit
+Xrep rep rep 0 0 npn13G2 Nx=2
+Irep 0 rep {3e-3*(temp_corner+273.15)/300.15}
+Ev ev 0 rep 0 1
+Vmr ev br 0
+
+.control
+set noaskquit
+* scalars live in the constants plot (made before any analysis)
+let errs = 0
+let worst = 0
+let leakc = 0
+let leak125 = 0
+let vmax = 0
+let istat = 0
+let isleep = 0
+let isleep125 = 0
+let ncodes = 0
+let ifs = 0
+let ifs125 = 0
+let lsbr = 1
+let tmp = 0
+let offb125 = 0
+let store = vector(1024)
+
+* ---- full scale at the corner's temperature
+op
+let tmp = i(Vmr)
+set sifs = "$&tmp"
+let tmp = v(tc)
+set stc = "$&tmp"
+let tmp = v(us)
+set ustep = "$&tmp"
+destroy all
+let ifs = $sifs
+let lsb = ifs/255
+let hot = 0
+if $stc > 124
+  let hot = 1
+end
+* full scale at 125 C (for the hot run)
+if hot < 0.5
+  option temp=125
+  op
+  let tmp = i(Vmr)
+  set sifs125 = "$&tmp"
+  destroy all
+  option temp=$stc
+else
+  set sifs125 = "$sifs"
+end
+let ifs125 = $sifs125
+let lsb125 = ifs125/255
+
+* runs: 1 = fs, 2 = low (1 LSB), 3 = hot (125 C, full scale), 4 = hot at zero current
+foreach run 1 2 3 4
+  if $run = 1
+    let ia = ifs
+    let lsbr = lsb
+  end
+  if $run = 2
+    let ia = lsb
+    let lsbr = lsb
+  end
+  if $run = 3
+    let ia = ifs125
+    let lsbr = lsb125
+  end
+  if $run = 4
+    let ia = 0
+    let lsbr = lsb125
+  end
+  set sia = "$&ia"
+  alterparam iin = $sia
+  reset
+  if $run > 2.5
+    option temp=125
+  else
+    option temp=$stc
+  end
+  if $run = 1
+    dc Vu 0 127 1
+  else
+    dc Vu 64 95 $ustep
+  end
+  let n = length(v(u))
+  let j = 0
+  while j < n
+    let uu = v(u)[j]
+    let enx = 0
+    if v(en)[j] > v(vdd)[j]/2
+      let enx = 1
+    end
+    let code = 0
+    let w = 1
+    foreach bt bit0 bit1 bit2 bit3 bit4 bit5
+      if v($bt)[j] > v(vdd)[j]/2
+        let code = code + w
+      end
+      let w = 2*w
+    end
+    let pexp = 0
+    if enx > 0.5
+      if code > 31.5
+        let pexp = code - 31
+      end
+    end
+    let idl = i(Vmi)[j]
+    if $run = 4
+      let idl = ifs125
+    end
+    let non = 0
+    let kon = 0
+    let ileak = 0
+    let dleak = 0
+    let ip = 0
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+      let ik = i(vm$k)[j]
+      if ik > idl/2
+        let non = non + 1
+        let kon = $k
+      end
+      if pexp = $k
+        let ip = ik
+      else
+        let ileak = ileak + abs(ik)
+        if $run = 3
+          let store[32*j + $k - 1] = ik
+        end
+        if $run = 4
+          let dleak = dleak + abs(store[32*j + $k - 1] - ik)
+        end
+      end
+    end
+    let e = 0
+    if pexp > 0
+      if $run < 3.5
+        let e = abs(idl - ip)/lsbr
+      end
+      if e > worst
+        let worst = e
+      end
+      if v(isel)[j] > vmax
+        let vmax = v(isel)[j]
+      end
+    end
+    let bad = 0
+    let chk = 1
+    if $run = 2
+      let chk = 0
+    end
+    if $run = 4
+      let chk = 0
+    end
+    if chk > 0.5
+      if pexp > 0
+        if non <> 1
+          let bad = 1
+        end
+        if kon <> pexp
+          let bad = 1
+        end
+      else
+        if non > 0
+          let bad = 1
+        end
+      end
+    end
+    let errs = errs + bad
+    let idd = abs(i(Vdd)[j])
+    if $run = 1
+      if pexp > 0
+        if ileak > leakc
+          let leakc = ileak
+        end
+      end
+      if enx > 0.5
+        if idd > istat
+          let istat = idd
+        end
+      else
+        if idd > isleep
+          let isleep = idd
+        end
+      end
+      if hot > 0.5
+        if enx < 0.5
+          if idd > isleep125
+            let isleep125 = idd
+          end
+        end
+      end
+    end
+    if $run = 3
+      if ileak > offb125
+        let offb125 = ileak
+      end
+    end
+    if $run = 4
+      if dleak > leak125
+        let leak125 = dleak
+      end
+    end
+    let ipl = ip/lsbr
+    let lkn = ileak*1e9
+    if $run = 4
+      let lkn = dleak*1e9
+    end
+    let iddn = idd*1e9
+    let vi = v(isel)[j]
+    echo "DATA $run $&uu $&enx $&code $&pexp $&non $&kon $&ipl $&e $&lkn $&vi $&iddn"
+    let ncodes = ncodes + 1
+    if bad > 0.5
+      echo "ONEHOT-FAIL run $run u $&uu en $&enx code $&code expected $&pexp on $&non (cell $&kon)"
+    end
+    let j = j + 1
+  end
+  destroy all
+end
+
+* ---- sleep at 125 C (en = 0, no current from the bias core): every code with en = 0
+if hot < 0.5
+  alterparam iin = 0
+  reset
+  option temp=125
+  dc Vu 0 63 $ustep
+  let isleep125 = vecmax(abs(i(Vdd)))
+  destroy all
+end
+
+let lk = leak125/lsb125
+let x1 = ifs*1e6
+let x2 = lsb*1e9
+let x3 = ifs125*1e6
+let x4 = leak125*1e9
+let x5 = istat*1e9
+let x6 = isleep*1e9
+let x7 = leakc*1e9
+let x8 = isleep125*1e9
+let x9 = offb125*1e9
+echo "MEAS onehot_errors = $&errs"
+echo "MEAS steer_error_lsb = $&worst"
+echo "MEAS offcell_leak_lsb = $&lk"
+echo "MEAS steer_ifs_ua = $&x1"
+echo "MEAS steer_lsb_na = $&x2"
+echo "MEAS steer_ifs125_ua = $&x3"
+echo "MEAS steer_leak125_na = $&x4"
+echo "MEAS steer_leak_na = $&x7"
+echo "MEAS steer_offbase125_na = $&x9"
+echo "MEAS steer_isel_max_v = $&vmax"
+echo "MEAS steer_static_na = $&x5"
+echo "MEAS steer_sleep_na = $&x6"
+echo "MEAS steer_sleep125_na = $&x8"
+echo "MEAS steer_codes_run = $&ncodes"
+.endc
+.end
