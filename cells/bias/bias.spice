@@ -16,16 +16,16 @@
 
 * ------------------------------------------------------------------ logic (static CMOS)
 .subckt bias_inv in out vdd gnd
-XMN out in gnd gnd sg13_hv_nmos w=0.6u l=0.45u
-XMP out in vdd vdd sg13_hv_pmos w=1.2u l=0.4u
+XMN out in gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
+XMP out in vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
 .ends bias_inv
 
 * out = NOR(a, b)
 .subckt bias_nor2 a b out vdd gnd
-XMN1 out a gnd gnd sg13_hv_nmos w=0.6u l=0.45u
-XMN2 out b gnd gnd sg13_hv_nmos w=0.6u l=0.45u
-XMP1 m a vdd vdd sg13_hv_pmos w=2.4u l=0.4u
-XMP2 out b m vdd sg13_hv_pmos w=2.4u l=0.4u
+XMN1 out a gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
+XMN2 out b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
+XMP1 m a vdd vdd sg13_hv_pmos w=2.4u l=0.4u ng=2
+XMP2 out b m vdd sg13_hv_pmos w=2.4u l=0.4u ng=2
 .ends bias_nor2
 
 * ------------------------------------------------------------------ PTAT reference with start-up
@@ -60,16 +60,16 @@ XN4 pgd nd gnd gnd sg13_hv_nmos w=16u l=2u ng=4
 XPD pgd pgd vdd vdd sg13_hv_pmos w=128u l=10u ng=128
 * start-up
 XMY y pg vdd vdd sg13_hv_pmos w=1.5u l=2u
-XMYN y x gnd gnd sg13_hv_nmos w=0.3u l=40u
+XMYN y x gnd gnd sg13_hv_nmos w=0.5u l=40u
 XNOR y enb x vdd gnd bias_nor2
 XIX x z vdd gnd bias_inv
 XMS q1 z vdd vdd sg13_hv_pmos w=0.5u l=4u
 * sleep
-XMSP pg en vdd vdd sg13_hv_pmos w=2u l=0.4u
-XMSD pgd en vdd vdd sg13_hv_pmos w=4u l=0.4u
-XMSQ q1 enb gnd gnd sg13_hv_nmos w=1u l=0.45u
-XMSN nd enb gnd gnd sg13_hv_nmos w=1u l=0.45u
-XMSY y enb gnd gnd sg13_hv_nmos w=0.6u l=0.45u
+XMSP pg en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
+XMSD pgd en vdd vdd sg13_hv_pmos w=4u l=0.4u ng=2
+XMSQ q1 enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
+XMSN nd enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
+XMSY y enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 .ends bias_ref
 
 * ------------------------------------------------------------------ DAC bit: n units + steering
@@ -78,57 +78,57 @@ XMSY y enb gnd gnd sg13_hv_nmos w=0.6u l=0.45u
 XU x pg vdd vdd sg13_hv_pmos w=1u l=10u ng=1
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=0.5u l=0.5u
-XSD gnd ap x vdd sg13_hv_pmos w=0.5u l=0.5u
+XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
 .ends bias_bit1
 .subckt bias_bit2 a out pg vdd gnd
 XU x pg vdd vdd sg13_hv_pmos w=2u l=10u ng=2
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=0.5u l=0.5u
-XSD gnd ap x vdd sg13_hv_pmos w=0.5u l=0.5u
+XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
 .ends bias_bit2
 .subckt bias_bit4 a out pg vdd gnd
 XU x pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=0.5u l=0.5u
-XSD gnd ap x vdd sg13_hv_pmos w=0.5u l=0.5u
+XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
 .ends bias_bit4
 .subckt bias_bit8 a out pg vdd gnd
 XU x pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=1u l=0.5u
-XSD gnd ap x vdd sg13_hv_pmos w=1u l=0.5u
+XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
 .ends bias_bit8
 .subckt bias_bit16 a out pg vdd gnd
 XU x pg vdd vdd sg13_hv_pmos w=16u l=10u ng=16
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u
+XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
 .ends bias_bit16
 .subckt bias_bit32 a out pg vdd gnd
 XU x pg vdd vdd sg13_hv_pmos w=32u l=10u ng=32
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=4u l=0.5u
-XSD gnd ap x vdd sg13_hv_pmos w=4u l=0.5u
+XSO out ab x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+XSD gnd ap x vdd sg13_hv_pmos w=4u l=0.5u ng=2
 .ends bias_bit32
 .subckt bias_bit64 a out pg vdd gnd
 XU x pg vdd vdd sg13_hv_pmos w=64u l=10u ng=64
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=8u l=0.5u
-XSD gnd ap x vdd sg13_hv_pmos w=8u l=0.5u
+XSO out ab x vdd sg13_hv_pmos w=8u l=0.5u ng=2
+XSD gnd ap x vdd sg13_hv_pmos w=8u l=0.5u ng=2
 .ends bias_bit64
 .subckt bias_bit128 a out pg vdd gnd
 XU x pg vdd vdd sg13_hv_pmos w=128u l=10u ng=128
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=16u l=0.5u
-XSD gnd ap x vdd sg13_hv_pmos w=16u l=0.5u
+XSO out ab x vdd sg13_hv_pmos w=16u l=0.5u ng=2
+XSD gnd ap x vdd sg13_hv_pmos w=16u l=0.5u ng=2
 .ends bias_bit128
 
 * 8-bit magnitude DAC: I_DAC = M I_LSB into out
@@ -233,9 +233,9 @@ XPCD pm pg xd vdd sg13_hv_pmos w=40u l=0.5u ng=8
 XPO xo pm vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 XPCO out pg xo vdd sg13_hv_pmos w=40u l=0.5u ng=8
 XRT gnd br vtrim gnd tar_unit
-XSO o enb gnd gnd sg13_hv_nmos w=1u l=0.45u
-XSG g enb gnd gnd sg13_hv_nmos w=1u l=0.45u
-XSP pm en vdd vdd sg13_hv_pmos w=2u l=0.4u
+XSO o enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
+XSG g enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
+XSP pm en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
 .ends bias_servo
 
 * ------------------------------------------------------------------ temperature-compensated trim
@@ -247,8 +247,8 @@ XND pc o gnd gnd sg13_hv_nmos w=2u l=2u
 XPD pc pc vdd vdd sg13_hv_pmos w=8u l=10u ng=8
 XPC r2 pc vdd vdd sg13_hv_pmos w=8u l=10u ng=8
 XR2 r2 gnd gnd rppd w=0.5u l=60u
-XSO o enb gnd gnd sg13_hv_nmos w=1u l=0.45u
-XSP pc en vdd vdd sg13_hv_pmos w=2u l=0.4u
+XSO o enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
+XSP pc en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
 .ends bias_ctat
 
 .subckt bias_trim t0 t1 t2 t3 vtrim pg pc en enb vdd gnd
@@ -269,14 +269,14 @@ XI2 t2 t2b vdd gnd bias_inv
 XJ2 t2b t2p vdd gnd bias_inv
 XI3 t3 t3b vdd gnd bias_inv
 XJ3 t3b t3p vdd gnd bias_inv
-XS0O vr t0b x0 vdd sg13_hv_pmos w=0.5u l=0.5u
-XS0D gnd t0p x0 vdd sg13_hv_pmos w=0.5u l=0.5u
-XS1O vr t1b x1 vdd sg13_hv_pmos w=0.5u l=0.5u
-XS1D gnd t1p x1 vdd sg13_hv_pmos w=0.5u l=0.5u
-XS2O vr t2b x2 vdd sg13_hv_pmos w=0.5u l=0.5u
-XS2D gnd t2p x2 vdd sg13_hv_pmos w=0.5u l=0.5u
-XS3O vr t3b x3 vdd sg13_hv_pmos w=1u l=0.5u
-XS3D gnd t3p x3 vdd sg13_hv_pmos w=1u l=0.5u
+XS0O vr t0b x0 vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XS0D gnd t0p x0 vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XS1O vr t1b x1 vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XS1D gnd t1p x1 vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XS2O vr t2b x2 vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XS2D gnd t2p x2 vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XS3O vr t3b x3 vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XS3D gnd t3p x3 vdd sg13_hv_pmos w=2u l=0.5u ng=2
 XRT vr gnd gnd rppd w=0.5u l=25u
 * buffer: OTA drives the NMOS sink MK (Miller C + nulling R to vtrim); PB pulls up 32 I_LSB
 XA vtrim vr o pg vdd gnd bias_ota
@@ -285,8 +285,8 @@ XPB vtrim pg vdd vdd sg13_hv_pmos w=32u l=10u ng=32
 XCM o om cap_cmim w=25u l=25u
 XRZ om vtrim gnd rppd w=0.5u l=10u
 XCD vtrim gnd cap_cmim w=30u l=30u
-XSO o enb gnd gnd sg13_hv_nmos w=1u l=0.45u
-XSV vtrim enb gnd gnd sg13_hv_nmos w=1u l=0.45u
+XSO o enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
+XSV vtrim enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 .ends bias_trim
 
 * ------------------------------------------------------------------ core: reference, DACs, targets

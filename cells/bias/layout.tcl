@@ -1,0 +1,545 @@
+# Glancel bias core layout (issue 4): Magic Tcl script.
+#
+# Draws cell `bias` from the schematic cells/bias/bias.spice (subckt bias, flattened here; the
+# replica TARs stay instances of the RF core's own cell tar_unit, drawn by cells/tar/layout.tcl).
+# Devices: MOS from Magic's kit generator (magic::gencell sg13g2::sg13_hv_[np]mos, guard ring,
+# gates joined at the top, no gate via); npn13G2, rppd and cmim are the kit's KLayout PCells,
+# generated at build time into the PCell GDS (tools/layout/bias_flow.tcl) and read read-only.
+# Terminal geometry of every device cell is read from its GDS by tools/layout/bias_geom.py.
+#
+# Floor plan (bottom to top): NMOS rows, PMOS rows, the magnitude DAC's unit array, HBT and
+# resistor rows, MIM capacitors, the two replica TARs. Above every row a routing channel: one
+# Metal3 track per net; each terminal drops a Metal2 wire to its net's track (via2). Nets that
+# leave a channel run on Metal4 spines to the right of the rows (via3 at each track); the cell's
+# pins are the spines' top ends (Metal4 labels). Bodies: every MOS ring and HBT substrate ring
+# is strapped (Metal1) to a rail under its row (vdd under PMOS rows, gnd under NMOS/HBT rows).
+# Matching (hand/bias.tcl): the magnitude DAC's bits are split into 16-finger chunks and placed
+# as one array in a common-centroid order (bit 7 on every other chunk, bit 6 on every fourth ..,
+# the low bits in the middle), serpentined over the rows.
+#
+# Variables (set before sourcing): glancel_pcells (PCell GDS), glancel_outdir (where bias.gds,
+# the device GDS and the geometry file go), glancel_noquit, glancel_kpy (the kit's python),
+# glancel_root (the repository).
+
+namespace eval blay {
+    variable rowmax 420.0      ;# row width limit (um)
+    variable gap 2.2           ;# space between device boxes in a row
+    variable tpitch 1.05       ;# channel track pitch (via pads are 0.8 um)
+    variable tw 0.3            ;# signal track / vertical width
+    variable pw 0.8            ;# power track width
+    variable spitch 1.2        ;# spine pitch
+    variable spw 2.4           ;# power spine width
+    variable chunk 16          ;# largest MOS finger count per device cell
+    variable devs {}           ;# flat device list
+    variable netlabels {xc.xtm.dq dq_m xc.xtt.dq dq_t xc.dm dm_m pg pg_dac}
+    variable rows {}           ;# list of rows: {kind devlist}
+    variable terms {}          ;# terminals: {net x y dir} dir up|down
+    variable chan              ;# chan(i) = {ybot ytop}
+}
+
+proc blay::r {layer x1 y1 x2 y2} {
+    if {$x2 < $x1} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y2 < $y1} { set t $y1; set y1 $y2; set y2 $t }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+proc blay::sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+
+# ---------------------------------------------------------------- netlist
+proc blay::parse {file} {
+    set fh [open $file]; set text [read $fh]; close $fh
+    regsub -all {\n\+} $text " " text
+    set subs [dict create]; set cur ""
+    foreach l [split $text \n] {
+        set l [string trim $l]
+        if {$l eq "" || [string index $l 0] eq "*"} continue
+        set w [regexp -all -inline {\S+} $l]
+        set k [string tolower [lindex $w 0]]
+        if {$k eq ".subckt"} { set cur [lindex $w 1]; dict set subs $cur ports [lrange $w 2 end]; dict set subs $cur body {}; continue }
+        if {$k eq ".ends"} { set cur ""; continue }
+        if {$cur ne ""} { dict with subs $cur { lappend body $w } }
+    }
+    return $subs
+}
+proc blay::flatten {subs cell prefix map} {
+    variable devs
+    foreach w [dict get $subs $cell body] {
+        set name [lindex $w 0]; set nodes {}; set params [dict create]
+        foreach t [lrange $w 1 end] {
+            if {[string first = $t] > 0} { lassign [split $t =] k v; dict set params [string tolower $k] $v } else { lappend nodes $t }
+        }
+        set model [lindex $nodes end]; set nodes [lrange $nodes 0 end-1]
+        set nets [lmap n $nodes { expr {[dict exists $map $n] ? [dict get $map $n] : "$prefix$n"} }]
+        set iname "$prefix[string tolower $name]"
+        if {[dict exists $subs $model] && $model ne "tar_unit"} {
+            set m [dict create]
+            foreach p [dict get $subs $model ports] n $nets { dict set m $p $n }
+            flatten $subs $model "$iname." $m
+        } else {
+            lappend devs [list $iname $model $params $nets]
+        }
+    }
+}
+proc blay::um {v} {
+    if {[regexp {^([0-9.eE+-]+)u$} $v -> x]} { return $x }
+    if {[regexp {^[0-9.eE+-]+$} $v]} { return [expr {$v*1e6}] }
+    error "unknown size '$v'"
+}
+
+# ---------------------------------------------------------------- device cells
+proc blay::mos_cell {type wf l nf} {
+    variable moscells
+    set key "$type/$wf/$l/$nf"
+    if {[info exists moscells($key)]} { return $moscells($key) }
+    load blay_scratch -silent
+    set before [cellname list children blay_scratch]
+    variable ngen
+    if {![info exists ngen]} { set ngen 0 }
+    incr ngen
+    box [expr {$ngen*60}]um 0 [expr {$ngen*60}]um 0
+    magic::gencell sg13g2::$type blay_d$ngen w $wf l $l nf $nf guard 1 conn_gates 1 viagate 0 \
+        doports 0 topc 1 botc 1 gtc 0 gbc 1 full_metal 0
+    set new [lmap c [cellname list children blay_scratch] { expr {$c in $before ? [continue] : $c} }]
+    if {[llength $new] != 1} { error "gencell $key made [llength $new] cells" }
+    set moscells($key) [lindex $new 0]
+    return $moscells($key)
+}
+
+# ---------------------------------------------------------------- placement records
+# a placed item: {kind cell x y nets extra}; kind mos/npn/res/cap/tar
+proc blay::items_for {d} {
+    variable chunk
+    lassign $d name model params nets
+    switch -- $model {
+        sg13_hv_pmos - sg13_hv_nmos {
+            set w [um [dict get $params w]]; set l [um [dict get $params l]]
+            set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+            set wf [expr {$w/$ng}]
+            set out {}
+            set left $ng; set k 0
+            while {$left > 0} {
+                set n [expr {min($chunk,$left)}]
+                lappend out [list mos [mos_cell $model $wf $l $n] $nets "$name#$k" $model]
+                set left [expr {$left-$n}]; incr k
+            }
+            return $out
+        }
+        npn13G2 {
+            if {[dict get $params nx] != 1} { error "$name: only Nx=1 HBTs are drawn here (Nx=2: tar_unit)" }
+            return [list [list npn bias_q1 $nets $name $model]]
+        }
+        rppd {
+            set c [format "bias_rppd_%s_%s" [string map {. p} [um [dict get $params w]]] [string map {. p} [um [dict get $params l]]]]
+            return [list [list res $c $nets $name $model]]
+        }
+        cap_cmim {
+            set c [format "bias_cmim_%s_%s" [string map {. p} [um [dict get $params w]]] [string map {. p} [um [dict get $params l]]]]
+            return [list [list cap $c $nets $name $model]]
+        }
+        tar_unit { return [list [list tar tar_unit $nets $name $model]] }
+        default { error "$name: no layout for model $model" }
+    }
+}
+
+# ---------------------------------------------------------------- terminals of a placed item
+# Paints the item's local wiring and records its terminals: lappend terms {net x y dir}
+proc blay::g {cell key} {
+    global biasgeom
+    if {![info exists biasgeom($cell,$key)]} { error "no geometry $key for cell $cell" }
+    return $biasgeom($cell,$key)
+}
+proc blay::term {net x y dir} { variable terms; lappend terms [list $net $x $y $dir] }
+proc blay::place_cell {cell x y {orient 0}} {
+    box 0 0 0 0
+    if {$orient eq "0"} { getcell $cell child 0 0 parent ${x}um ${y}um } else { getcell $cell $orient child 0 0 parent ${x}um ${y}um }
+}
+# the item's box relative to its origin (before placement) and the origin for a bottom-left at (x,y)
+proc blay::item_box {it} {
+    lassign $it kind cell
+    switch -- $kind {
+        res { lassign [g $cell bbox] x1 y1 x2 y2; return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]] }
+        npn - mos - cap { return [g $cell bbox] }
+        tar { return {-3.4 -9.6 35.6 1.2} }
+    }
+}
+proc blay::item_extent {it} {
+    lassign [item_box $it] x1 y1 x2 y2
+    lassign $it kind
+    # room for the wiring each kind adds outside its cell
+    switch -- $kind {
+        mos { set x2 [expr {$x2 + 0.9}]; set y2 [expr {$y2 + 0.9}] }
+        cap { set x1 [expr {$x1 - 2.6}]; set x2 [expr {$x2 + 2.9}] }
+        npn { set y2 [expr {$y2 + 0.2}] }
+        tar { set x1 [expr {$x1 - 1.6}] }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+proc blay::draw_item {it ox oy rail} {
+    lassign $it kind cell nets name model
+    switch -- $kind {
+        mos {
+            place_cell $cell $ox $oy
+            lassign $nets nd ngt ns nb
+            set sd [g $cell sd]
+            set k 0
+            foreach s $sd {
+                lassign $s x1 y1 x2 y2
+                set xc [expr {$ox + ($x1+$x2)/2.0}]
+                term [expr {$k % 2 == 0 ? $ns : $nd}] $xc [expr {$oy + $y2}] up
+                incr k
+            }
+            lassign [g $cell gate] gx1 gy1 gx2 gy2
+            lassign [g $cell ring] rx1 ry1 rx2 ry2
+            lassign [lindex $sd 0] a1 - a2 -
+            lassign [lindex $sd 1] b1 - b2 -
+            set xg [expr {$ox + ($a1+$a2+$b1+$b2)/4.0}]
+            # the jog runs above every ring Metal1 piece; none may lie over the gate's riser
+            set ptop $gy2
+            foreach p [g $cell ringp] {
+                lassign $p px1 py1 px2 py2
+                set ptop [expr {max($ptop,$py2)}]
+                if {$py2 > $gy1 && $ox+$px1 < $xg+0.35 && $ox+$px2 > $xg-0.35} { error "$cell: guard-ring Metal1 over the gate riser" }
+            }
+            set yj [expr {$oy + max($ptop, $ry2 - 0.5) + 0.5}]
+            set xr [expr {$ox + $rx2 + 0.6}]
+            r metal1 [expr {$xg-0.15}] [expr {$oy+$gy1}] [expr {$xg+0.15}] [expr {$yj+0.15}]
+            r metal1 [expr {$xg-0.15}] [expr {$yj-0.15}] [expr {$xr+0.15}] [expr {$yj+0.15}]
+            sq via1 $xr $yj 0.15
+            term $ngt $xr $yj up
+            # body: ring bottom to the rail
+            lassign [g $cell ringbot] qx1 qy1 qx2 qy2
+            set xm [expr {$ox + ($qx1+$qx2)/2.0}]
+            r metal1 [expr {$xm-0.5}] $rail [expr {$xm+0.5}] [expr {$oy+$qy2}]
+            return $nb
+        }
+        npn {
+            place_cell $cell $ox $oy
+            lassign $nets nc nbase ne nsub
+            lassign [g $cell c] cx1 cy1 cx2 cy2
+            lassign [g $cell b] bx1 by1 bx2 by2
+            lassign [g $cell e] ex1 ey1 ex2 ey2
+            lassign [g $cell sub] sx1 sy1 sx2 sy2
+            lassign [g $cell subin] ix1 iy1 ix2 iy2
+            # collector: Metal1 up from the strip, via1, Metal2 up
+            set xc [expr {$ox + $cx2 - 0.3}]
+            r metal1 [expr {$xc-0.15}] [expr {$oy+$cy1}] [expr {$xc+0.15}] [expr {$oy+$cy2+0.5}]
+            sq via1 $xc [expr {$oy+$cy2+0.35}] 0.15
+            term $nc $xc [expr {$oy+$cy2+0.35}] up
+            # emitter: its own Metal2, up from its top edge
+            term $ne [expr {$ox + $ex1 + 0.3}] [expr {$oy+$ey2}] up
+            # base: Metal1 from the strip's left end, via1, Metal2 up
+            set xb [expr {$ox + $bx1 - 0.8}]
+            set yb [expr {$oy + ($by1+$by2)/2.0}]
+            r metal1 [expr {$xb-0.15}] [expr {$oy+$by1}] [expr {$ox+$bx1+0.1}] [expr {$oy+$by2}]
+            r metal1 [expr {$xb-0.15}] [expr {$yb-0.15}] [expr {$xb+0.15}] [expr {$yb+0.15}]
+            sq via1 $xb $yb 0.15
+            term $nbase $xb $yb up
+            # substrate ring: contacts and Metal1 on its two sides, strapped to the rail
+            foreach {a b} [list $sx1 $ix1 $ix2 $sx2] {
+                r psc [expr {$ox+$a+0.1}] [expr {$oy+$sy1+0.2}] [expr {$ox+$b-0.1}] [expr {$oy+$sy2-0.2}]
+                r metal1 [expr {$ox+$a+0.07}] [expr {$oy+$sy1+0.17}] [expr {$ox+$b-0.07}] [expr {$oy+$sy2-0.17}]
+                r metal1 [expr {$ox+$a+0.07}] $rail [expr {$ox+$b-0.07}] [expr {$oy+$sy1+0.5}]
+            }
+            return $nsub
+        }
+        res {
+            place_cell $cell $ox $oy 90
+            foreach p {p1 p2} n [lrange $nets 0 1] {
+                lassign [g $cell $p] x1 y1 x2 y2
+                # rotated 90 (Magic): (x, y) -> (y, -x)
+                set xc [expr {$ox + ($y1+$y2)/2.0}]
+                set yc [expr {$oy - ($x1+$x2)/2.0}]
+                sq via1 $xc $yc 0.15
+                term $n $xc $yc up
+            }
+            return ""
+        }
+        cap {
+            place_cell $cell $ox $oy
+            lassign $nets ntop nbot
+            lassign [g $cell bot] bx1 by1 bx2 by2
+            lassign [g $cell top] tx1 ty1 tx2 ty2
+            set cy [expr {$oy + ($by1+$by2)/2.0}]
+            # bottom plate: Metal5 out to the left, stack down to Metal2
+            set xs [expr {$ox + $bx1 - 1.4}]
+            r metal5 $xs [expr {$cy-0.75}] [expr {$ox+$bx1+0.2}] [expr {$cy+0.75}]
+            foreach v {via4 via3 via2} { sq $v $xs $cy 0.25 }
+            term $nbot $xs $cy up
+            # top plate: TopMetal1 out to the right, stack TopMetal1 -> Metal2
+            set xt [expr {$ox + $bx2 + 1.65}]
+            r metal6 [expr {$ox+$tx2-0.2}] [expr {$cy-0.95}] [expr {$xt+0.95}] [expr {$cy+0.95}]
+            sq via5 $xt $cy 0.63
+            foreach v {via4 via3 via2} { sq $v $xt $cy 0.25 }
+            term $ntop $xt $cy up
+            return ""
+        }
+        tar {
+            place_cell tar_unit $ox $oy
+            lassign $nets nrf nb nvt ng
+            set yb [expr {$oy - 8.70}]
+            term $nb $ox $yb down
+            term $ng [expr {$ox-2.90}] $yb down
+            # vtrim: its Metal1 pin, extended below the cell, via1
+            set xv [expr {$ox + 35.12}]
+            r metal1 [expr {$xv-0.2}] [expr {$yb-0.9}] [expr {$xv+0.2}] [expr {$yb+0.2}]
+            sq via1 $xv [expr {$yb-0.6}] 0.15
+            term $nvt $xv [expr {$yb-0.6}] down
+            # rf (emitter stack, Metal3 at the origin) out to the left, via2, Metal2 down
+            set xr [expr {$ox - 4.4}]
+            r metal3 [expr {$xr-0.25}] [expr {$oy-0.25}] [expr {$ox+0.25}] [expr {$oy+0.25}]
+            sq via2 $xr $oy 0.25
+            term $nrf $xr $oy down
+            return ""
+        }
+    }
+}
+
+# ---------------------------------------------------------------- floor plan
+# rows: list of {kind railnet items}; items placed left to right, bottoms aligned
+proc blay::pack {items railnet kind} {
+    variable rowmax; variable gap
+    set rows {}; set cur {}; set w 0
+    foreach it $items {
+        lassign [item_extent $it] x1 y1 x2 y2
+        set iw [expr {$x2-$x1}]
+        if {$w > 0 && $w + $gap + $iw > $rowmax} { lappend rows [list $kind $railnet $cur]; set cur {}; set w 0 }
+        lappend cur $it
+        set w [expr {$w + ($w > 0 ? $gap : 0) + $iw}]
+    }
+    if {[llength $cur]} { lappend rows [list $kind $railnet $cur] }
+    return $rows
+}
+# the magnitude DAC's unit chunks in common-centroid order (bit 7 on every other slot, bit 6 on
+# every fourth, bit 5 on every eighth, bit 4 and the low bits in the middle), two per row,
+# serpentined
+proc blay::dac_order {items} {
+    set bybit [dict create]
+    foreach it $items {
+        if {![regexp {\.xb([0-9]+)\.xu#} [lindex $it 3] -> b]} { error "not a DAC unit: [lindex $it 3]" }
+        dict lappend bybit $b $it
+    }
+    set low {}
+    foreach b {0 1 2 3 4} { if {[dict exists $bybit $b]} { lappend low {*}[dict get $bybit $b] } }
+    set pat {7 6 7 5 7 6 7 L 7 6 7 5 7 6 7}
+    set seq {}
+    foreach p $pat {
+        if {$p eq "L"} { lappend seq $low; continue }
+        set l [dict get $bybit $p]
+        if {![llength $l]} { error "DAC bit $p: more slots than chunks" }
+        lappend seq [list [lindex $l 0]]
+        dict set bybit $p [lrange $l 1 end]
+    }
+    foreach b {5 6 7} { if {[llength [dict get $bybit $b]]} { error "DAC bit $b: chunks left over" } }
+    # two slots per row; every other row reversed
+    set rows {}
+    for {set i 0} {$i < [llength $seq]} {incr i 2} {
+        set r [concat {*}[lrange $seq $i [expr {$i+1}]]]
+        if {($i/2) % 2} { set r [lreverse $r] }
+        lappend rows [list dac vdd $r]
+    }
+    return $rows
+}
+
+proc blay::build {} {
+    global glancel_pcells glancel_outdir glancel_kpy glancel_root
+    variable devs; variable terms; variable tpitch; variable tw; variable pw; variable spitch; variable spw
+    set subs [parse [file join $glancel_root cells bias bias.spice]]
+    set ports [dict get $subs bias ports]
+    set m [dict create]; foreach p $ports { dict set m $p $p }
+    set devs {}
+    flatten $subs bias "" $m
+    # items per class
+    set dac {}; set pm {}; set nm {}; set hr {}; set caps {}; set tars {}
+    foreach d $devs {
+        foreach it [items_for $d] {
+            lassign $it kind cell nets name model
+            switch -- $kind {
+                mos {
+                    if {[regexp {^xc\.xdm\.xb[0-9]+\.xu#} $name]} { lappend dac $it } elseif {$model eq "sg13_hv_pmos"} { lappend pm $it } else { lappend nm $it }
+                }
+                npn - res { lappend hr $it }
+                cap { lappend caps $it }
+                tar { lappend tars $it }
+            }
+        }
+    }
+    # device geometry: the MOS cells (written from the scratch cell) and the PCells
+    file mkdir $glancel_outdir
+    load blay_scratch
+    set devgds [file join $glancel_outdir bias_devices.gds]
+    gds write $devgds
+    set specs {}
+    foreach it [concat $dac $pm $nm] { lappend specs "[lindex $it 1]:mos" }
+    set geom [file join $glancel_outdir bias_geom.tcl]
+    exec $glancel_kpy [file join $glancel_root tools layout bias_geom.py] $devgds $geom.mos {*}[lsort -unique $specs]
+    set specs {}
+    foreach it [concat $hr $caps] { lappend specs "[lindex $it 1]:[expr {[lindex $it 0] eq "npn" ? "npn" : [lindex $it 0]}]" }
+    exec $glancel_kpy [file join $glancel_root tools layout bias_geom.py] $glancel_pcells $geom.pc {*}[lsort -unique $specs]
+    uplevel #0 [list source $geom.mos]
+    uplevel #0 [list source $geom.pc]
+
+    set rows {}
+    lappend rows {*}[pack $nm gnd nmos]
+    lappend rows {*}[pack $pm vdd pmos]
+    lappend rows {*}[dac_order $dac]
+    lappend rows {*}[pack $hr gnd hbt]
+    lappend rows {*}[pack $caps "" cap]
+    lappend rows {*}[pack $tars "" tar]
+
+    load bias -silent
+    select top cell
+    # ---- place rows bottom-up; a channel above each row except the last (the TARs' pins point down)
+    set terms {}; set y 0.0; set railinfo {}; set xmax 0; set chans {}; set prevx 0.0
+    set nrow [llength $rows]
+    for {set i 0} {$i < $nrow} {incr i} {
+        lassign [lindex $rows $i] kind railnet items
+        set ybase $y
+        if {$railnet ne ""} {
+            set rail [expr {$y + 0.5}]
+            set y [expr {$y + 2.6}]
+        } else { set rail "" }
+        # bottoms aligned at y; the TARs' pins point down into the channel below: they start
+        # right of everything in the row below, so that no two Metal2 drops share an x there
+        set x [expr {$kind eq "tar" ? $prevx + 4.0 : 0.0}]
+        set rowtop $y; set tstart [llength $terms]
+        foreach it $items {
+            lassign [item_extent $it] x1 y1 x2 y2
+            set ox [expr {$x - $x1}]; set oy [expr {$y - $y1}]
+            set body [draw_item $it $ox $oy [expr {$rail eq "" ? 0 : $rail}]]
+            if {$body ne "" && $body ne $railnet} { error "[lindex $it 3]: body $body on a $railnet rail" }
+            set x [expr {$x + ($x2-$x1) + $blay::gap}]
+            set rowtop [expr {max($rowtop, $y + $y2 - $y1)}]
+        }
+        set xmax [expr {max($xmax, $x)}]
+        set prevx $x
+        if {$rail ne ""} { lappend railinfo [list $railnet $rail [expr {$x - $blay::gap}]] }
+        set y [expr {$rowtop + 0.8}]
+        if {$i < $nrow - 1} {
+            # the channel's nets: up terminals of this row, down terminals of the next
+            lappend chans [list $i $y]
+        }
+        set rowinfo($i) [list $tstart [llength $terms] $ybase $rowtop]
+        # reserve the channel after computing its tracks (below)
+        set chanstart($i) $y
+        # tracks: count this row's up nets and the next row's down nets (known from the kinds)
+        if {$i < $nrow - 1} {
+            set nets {}
+            foreach t [lrange $terms $tstart end] { if {[lindex $t 3] eq "up"} { lappend nets [lindex $t 0] } }
+            set nxt [lindex $rows [expr {$i+1}]]
+            if {[lindex $nxt 0] eq "tar"} {
+                foreach it [lindex $nxt 2] { lappend nets {*}[lindex $it 2] }
+            }
+            set nets [lsort -unique $nets]
+            set chanets($i) $nets
+            set y [expr {$y + 0.6 + [llength $nets]*$tpitch + 0.6}]
+        }
+    }
+    set ytop $y
+    # ---- which nets need a spine: in more than one channel, a port, or a rail
+    set where [dict create]
+    for {set i 0} {$i < $nrow - 1} {incr i} { foreach n $chanets($i) { dict lappend where $n $i } }
+    set spines {vdd gnd}
+    foreach n [lsort [dict keys $where]] {
+        if {$n in {vdd gnd}} continue
+        if {[llength [lsort -unique [dict get $where $n]]] > 1 || $n in $ports} { lappend spines $n }
+    }
+    foreach p $ports { if {$p ni $spines} { lappend spines $p } }
+    set sx [expr {$xmax + 4.0}]
+    foreach n $spines {
+        set w [expr {$n in {vdd gnd} ? $spw : $tw}]
+        set spx($n) [expr {$sx + $w/2.0}]
+        set sx [expr {$sx + $w + ($n in {vdd gnd} ? 1.0 : $spitch - $tw)}]
+    }
+    # ---- tracks and verticals
+    foreach n $spines { set spy($n) {} }
+    for {set i 0} {$i < $nrow - 1} {incr i} {
+        set y0 [expr {$chanstart($i) + 0.6}]
+        set k 0
+        foreach n $chanets($i) {
+            set ty [expr {$y0 + $k*$tpitch + $tpitch/2.0}]
+            set trk($i,$n) $ty
+            incr k
+        }
+    }
+    # terminals -> tracks
+    set span [dict create]
+    for {set i 0} {$i < $nrow} {incr i} {
+        lassign $rowinfo($i) a b
+        foreach t [lrange $terms $a [expr {$b-1}]] {
+            lassign $t n x ty dir
+            set c [expr {$dir eq "up" ? $i : $i - 1}]
+            if {![info exists trk($c,$n)]} { error "net $n: no track in channel $c" }
+            set yt $trk($c,$n)
+            r metal2 [expr {$x-$tw/2}] [expr {min($ty,$yt)}] [expr {$x+$tw/2}] [expr {max($ty,$yt)}]
+            sq via2 $x $yt 0.25
+            dict lappend span $c,$n $x
+        }
+    }
+    dict for {cn xs} $span {
+        lassign [split $cn ,] c n
+        set yt $trk($c,$n)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        if {[info exists spx($n)]} {
+            set x2 [expr {$spx($n) + 0.25}]
+            sq via3 $spx($n) $yt 0.25
+            lappend spy($n) $yt
+        }
+        set h [expr {$n in {vdd gnd} ? $pw/2.0 : $tw/2.0}]
+        r metal3 $x1 [expr {$yt-$h}] $x2 [expr {$yt+$h}]
+    }
+    # internal nets named in the layout (the extracted netlist keeps these names; the extracted
+    # view's benches read the DAC current at the replica diode QR, whose node is dq_m)
+    variable netlabels
+    foreach {n lab} $netlabels {
+        set found 0
+        for {set i 0} {$i < $nrow - 1 && !$found} {incr i} {
+            if {[info exists trk($i,$n)] && [dict exists $span $i,$n]} {
+                set xs [dict get $span $i,$n]
+                set x0 [tcl::mathfunc::min {*}$xs]
+                box ${x0}um [expr {$trk($i,$n)-0.1}]um [expr {$x0+0.2}]um [expr {$trk($i,$n)+0.1}]um
+                label $lab c metal3
+                set found 1
+            }
+        }
+        if {!$found} { error "net $n (label $lab): no track" }
+    }
+    # rails to the power spines
+    foreach ri $railinfo {
+        lassign $ri n yr xe
+        r metal1 -1.0 [expr {$yr-0.5}] [expr {$spx($n)+0.5}] [expr {$yr+0.5}]
+        foreach v {via1 via2 via3} { sq $v $spx($n) $yr 0.35 }
+        lappend spy($n) $yr
+    }
+    # spines; ports reach the top edge and carry the pin label
+    foreach n $spines {
+        set w [expr {$n in {vdd gnd} ? $spw : $tw}]
+        set ys $spy($n)
+        if {$n in $ports} { lappend ys [expr {$ytop + 1.0}] }
+        if {[llength $ys] < 2} { error "net $n: a spine that connects one point" }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+        r metal4 [expr {$spx($n)-$w/2}] $y1 [expr {$spx($n)+$w/2}] $y2
+        if {$n in $ports} {
+            box [expr {$spx($n)-$w/2}]um [expr {$y2-0.6}]um [expr {$spx($n)+$w/2}]um ${y2}um
+            label $n c metal4
+            port make
+        }
+    }
+    select clear
+    return [list $xmax $ytop]
+}
+
+# ---------------------------------------------------------------- run
+if {![info exists glancel_root]} { set glancel_root [pwd] }
+if {![info exists glancel_pcells]} { set glancel_pcells [file join $glancel_root build layout bias_pcells.gds] }
+if {![info exists glancel_outdir]} { set glancel_outdir [file join $glancel_root build layout] }
+if {![info exists glancel_kpy]} { set glancel_kpy python3 }
+# the replica TAR: the RF core's own cell (it reads the PCell GDS, which holds its devices too)
+set glancel_write 0
+source [file join $glancel_root cells tar layout.tcl]
+set blay_size [blay::build]
+load bias
+gds write [file join $glancel_outdir bias.gds]
+puts "bias: wrote [file join $glancel_outdir bias.gds] (rows to x = [lindex $blay_size 0], top y = [lindex $blay_size 1])"
+if {![info exists glancel_noquit]} { quit -noprompt }
