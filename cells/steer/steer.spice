@@ -85,7 +85,7 @@ XMS s g isel vdd sg13_hv_pmos w=6e-6 l=0.4e-6 ng=2
 XMT s h isel gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=2
 XMD s act vtrim gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=2
 XR s bd gnd rhigh w=0.5e-6 l=2e-6
-XMQ bd bd gnd gnd sg13_hv_nmos w=4e-6 l=0.45e-6 ng=2
+XMQ bd bd gnd gnd sg13_hv_nmos w=3e-6 l=0.45e-6 ng=6
 .ends steer_dummy
 
 * input buffers, enable, predecoders
