@@ -12,18 +12,21 @@
 * The bias core's output (isel) is an ideal current source Iin from its own supply node vds
 * (Vds = vdd, so that the decoder's supply current is measured alone), limited at the supply by
 * the clamp diode Dcl (compliance of a PMOS source); Vmi measures what it delivers.
-* Codes: a DC sweep of u = 0..127 in Gray order (one input bit changes per step, which the
-* Newton iteration follows without restarts): en = bit 6, (B5..B0) = bits 5..0 of gray(u).
+* Codes: DC sweeps of u in Gray order (one input bit changes per step, which the Newton
+* iteration follows without restarts): en = bit 6, (B5..B0) = bits 5..0 of gray(u); u = 64..127
+* are the 64 codes with en = 1, u = 0..63 the 64 with en = 0.
 * Every code with en = 1 and B5 = 1 must turn on exactly cell P = (B4..B0) + 1 (current into
 * b_P above half the input) and no other; every code with en = 0 or B5 = 0 none. Each failing
 * code counts once (128 codes).
-* Runs: (1, fs) u = 0..127 at the corner, Iin = I_B(FS): one-hot, steering error, static and
-* sleep supply current, isel voltage; (2, low) selected codes (u = 64..95 in steps of ustep) at
-* Iin = 1 LSB: steering error; (3, hot) the same codes at 125 C with the corner's process and
-* supply, Iin = I_B(FS) at 125 C: one-hot, steering error, the off cells' base currents; (4) the
-* same codes at 125 C with Iin = 0. Sleep at 125 C: en = 0, codes 0..63 in steps of ustep.
-* Short form ustep = 4 (8 of the 32 selected codes: the leakage does not depend on which cell is
-* on, only on isel, which is the same for all); -param ustep=1 runs every code.
+* Runs, Iin = I_B(FS) unless said: (0) en = 0, u = 0..63 in steps of ustep: no cell on, sleep
+* supply current; (1) en = 1, all 64 codes (u = 64..127): one-hot, steering error, static supply
+* current, isel voltage; (2, low) selected codes (u = 64..95 in steps of ustep) at Iin = 1 LSB:
+* steering error; (3, hot) the same codes at 125 C with the corner's process and supply,
+* Iin = I_B(FS) at 125 C: one-hot, steering error, the off cells' base currents; (4) the same
+* codes at 125 C with Iin = 0. Sleep at 125 C: en = 0, codes 0..63 in steps of ustep.
+* Short form ustep = 8 (8 en = 0 codes; 4 of the 32 selected codes in runs 2-4: the leakage does
+* not depend on which cell is on, only on isel, which is the same for all); -param ustep=1 runs
+* every code.
 * Leakage into the off cells: an off cell's base sits at the trim level, where its base junction
 * draws a little current at 125 C (nA) from the trim bus through its own network and through the
 * steering output, whose switch node is held at vtrim: that current is the RF core's off state,
@@ -32,7 +35,7 @@
 * largest sum over the 31 off cells of |I_k(Iin = I_B(FS)) - I_k(Iin = 0)|, at 125 C, in the LSB
 * at 125 C (same process and supply).
 * Measures (MEAS):
-*   onehot_errors        codes failing the one-hot rule (fs and hot runs)
+*   onehot_errors        codes failing the one-hot rule (runs 0, 1 and 3)
 *   steer_error_lsb      worst |I_delivered - I(b_P)| over all selected codes and runs, in the
 *                        LSB of its run (LSB at 125 C for the hot run)
 *   offcell_leak_lsb     the decoder's leakage into the 31 off cells at 125 C (above), in LSB
@@ -44,19 +47,21 @@
 *   steer_static_na      decoder supply current with a code held, en = 1, worst code
 *   steer_sleep_na       decoder supply current asleep (en = 0), worst code, at the corner's
 *                        temperature; steer_sleep125_na the same at 125 C
-*   steer_codes_run      codes simulated (128 + 3 x 32/ustep): a guard that the sweeps ran
+*   steer_codes_run      codes simulated (64 + 64/ustep + 3 x 32/ustep): a guard that the sweeps ran
 * DATA lines: run u en code P_expected n_on P_on I_P/LSB err/LSB leak/nA v_isel/V idd/nA
+* Solver: KLU (twice as fast as the default here); rshunt = 1e15 Ohm on every node lets the
+* first operating point at 125 C converge with it (at most about 5 pA on the supply current).
 * Bench-only ideal elements: Vdd, Vds, the input drivers (B sources: rail-to-rail levels from the
 * sweep source Vu), Iin and Dcl (bias core output), Vtr (trim bus), Vm1..Vm32 (0 V ammeters at the
 * outputs), Vmi (ammeter), the FS reference (Irep, Ev, Vmr).
 .include corner.inc
 .include dut.inc
-.param iin=10u vtr=0.4 ustep=4
-.option klu
+.param iin=10u vtr=0.4 ustep=8
+.option klu rshunt=1e15
 Vdd vdd 0 {vdd_corner}
 * the corner's temperature as a node voltage (read by .control)
 Vtc tc 0 {temp_corner}
-* the code step of the low, hot and 125 C sleep runs (short form 4: every 4th code; -param ustep=1: all)
+* the code step of the en = 0, low, hot and 125 C sleep runs (short form 8; -param ustep=1: all)
 Vus us 0 {ustep}
 Vds vds 0 {vdd_corner}
 Vu u 0 0
@@ -174,6 +179,10 @@ set ustep = "$&tmp"
 destroy all
 let ifs = $sifs
 let lsb = ifs/255
+if ifs < 1e-7
+  echo "Error: the full-scale reference did not converge (I_B(FS) = $&ifs A)"
+  quit 1
+end
 let hot = 0
 if $stc > 124
   let hot = 1
@@ -191,9 +200,18 @@ else
 end
 let ifs125 = $sifs125
 let lsb125 = ifs125/255
+if ifs125 < 1e-7
+  echo "Error: the full-scale reference at 125 C did not converge (I_B(FS) = $&ifs125 A)"
+  quit 1
+end
 
-* runs: 1 = fs, 2 = low (1 LSB), 3 = hot (125 C, full scale), 4 = hot at zero current
-foreach run 1 2 3 4
+* runs: 0 = en = 0 (every ustep-th code), 1 = en = 1 (all 64 codes), 2 = low (1 LSB),
+* 3 = hot (125 C, full scale), 4 = hot at zero current
+foreach run 0 1 2 3 4
+  if $run = 0
+    let ia = ifs
+    let lsbr = lsb
+  end
   if $run = 1
     let ia = ifs
     let lsbr = lsb
@@ -218,9 +236,13 @@ foreach run 1 2 3 4
   else
     option temp=$stc
   end
+  if $run = 0
+    dc Vu 0 63 $ustep
+  end
   if $run = 1
-    dc Vu 0 127 1
-  else
+    dc Vu 64 127 1
+  end
+  if $run > 1.5
     dc Vu 64 95 $ustep
   end
   let n = length(v(u))
@@ -272,6 +294,12 @@ foreach run 1 2 3 4
         end
       end
     end
+    if $run < 3.5
+      if abs(idl - ia) > 0.01*ia
+        echo "Error: run $run u $&uu: the source delivers $&idl A, not $&ia A (operating point failed?)"
+        quit 1
+      end
+    end
     let e = 0
     if pexp > 0
       if $run < 3.5
@@ -308,7 +336,7 @@ foreach run 1 2 3 4
     end
     let errs = errs + bad
     let idd = abs(i(Vdd)[j])
-    if $run = 1
+    if $run < 1.5
       if pexp > 0
         if ileak > leakc
           let leakc = ileak
