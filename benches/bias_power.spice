@@ -7,13 +7,16 @@
 *   core's outputs) -> power_m255_mw = V_dd x I_dd + the decoder/steering block's static power
 *   (psteer_uw: static CMOS, leakage only, estimated 0.1 uW at 125 C; cells/steer is not
 *   simulated here: it is another block, still in design).
+* Convergence: asleep, nearly every node of the core floats between off devices; the extracted
+* view's operating point needs ngspice's rshunt (1e14 Ohm from every node to ground), which adds
+* at most (number of nodes) x V_dd / 1e14 Ohm, under 0.1 nA, to the supply current.
 * Bench-only ideal elements: Vdd (supply at the corner), the control inputs (3.3 V CMOS levels
 * from the controller), Rsw/Rswt (the steering block's on path: transmission gate + rhigh
 * isolation resistor, rsw Ohm), the loads are the kit cells (tar_unit, emitter at DC ground).
 .include corner.inc
 .include dut.inc
 .param rsw=8k vsup={vdd_corner} psteer_uw=0.1 awake=0
-.option noopiter
+.option noopiter rshunt=1e14
 
 Vdd vdd 0 {vsup}
 Ven en 0 {vsup*awake}

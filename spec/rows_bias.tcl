@@ -96,3 +96,15 @@ dict set spec::own bias_line {
     corners {typ slow fast} views {sch} owner bias_line
     reason "a supply step during a burst must not hold |Gamma| off its code longer than a wake from sleep does (row wake, 2 us)"
 }
+dict set spec::own drc_bias {
+    brief "bias core layout: KLayout kit DRC, full deck without density"
+    brief_fig "0 errors" paper_fig "-"
+    measure bias_drc_errors op <= limit 0 unit errors
+    corners {typ} views {layout} owner bias_flow reason "sign-off rule (issue 4)"
+}
+dict set spec::own lvs_bias {
+    brief "bias core layout: KLayout kit LVS with device sizes against cells/bias/bias.spice"
+    brief_fig "match" paper_fig "-"
+    measure bias_lvs_match op >= limit 1 unit match
+    corners {typ} views {layout} owner bias_flow reason "sign-off rule (issue 4)"
+}

@@ -6,8 +6,10 @@
 #    Carlo, start-up ramps and the line step at typ; the rows of the spec table they feed
 #  - planted faults in copies under build/faults (sources untouched), each must fail its row:
 #    DAC MSB mirror (bias_bit128's unit) at half width -> dnl, monotonic, bias_top_dnl;
-#    start-up injector MS opened -> wake, bias_startup; sleep pull-up of the DAC gate line opened
-#    -> sleep
+#    start-up injector MS opened -> wake, bias_startup; the DAC gate line's sleep pull-up wired to
+#    ground instead of V_dd (a wrong-rail error) -> sleep
+#  - layout: kit DRC and LVS of build/layout/bias.gds (tools/layout/bias_flow.tcl); planted in GDS
+#    copies: a Metal1 sliver (DRC), two pin spines shorted on Metal4 (LVS)
 #  - bad input to the bias tools: one clear error line and a non-zero exit
 # At most two ngspice jobs at once (CI has two cores).
 source [file join [file dirname [info script]] .. tools lib.tcl]
@@ -114,7 +116,7 @@ proc fault {name from to} {
 set tar [file join $ROOT cells tar tar.spice]
 set fmsb [fault msb_half "XU x pg vdd vdd sg13_hv_pmos w=128u l=10u ng=128" "XU x pg vdd vdd sg13_hv_pmos w=64u l=10u ng=64"]
 set fsu  [fault startup_open "XMS q1 z vdd vdd sg13_hv_pmos" "XMS q1_open z vdd vdd sg13_hv_pmos"]
-set fslp [fault sleep_open "XMSD pgd en vdd vdd sg13_hv_pmos" "XMSD pgd_open en vdd vdd sg13_hv_pmos"]
+set fslp [fault sleep_rail "XMSD pgd en vdd vdd sg13_hv_pmos" "XMSD pgd en gnd vdd sg13_hv_pmos"]
 foreach d {msb startup sleep} { file delete -force [file join $F rbias_$d] }
 set jobs [list \
     [list bias_mc typ -mismatch 1 -param nruns=3 -dut $fmsb -results [file join $F rbias_msb]] \
@@ -129,7 +131,35 @@ foreach j $jobs r [parallel $cmds] {
 }
 rows fault/msb_half {dnl monotonic bias_top_dnl} {typ} [file join $F rbias_msb] 1
 rows fault/startup_open {wake bias_startup} {typ} [file join $F rbias_startup] 1
-rows fault/sleep_open {sleep} {typ} [file join $F rbias_sleep] 1
+rows fault/sleep_rail {sleep} {typ} [file join $F rbias_sleep] 1
+
+# ------------------------------------------------------------------ layout
+stage "layout: DRC, LVS, planted faults"
+set env(KPY) [expr {[info exists env(KPY)] ? $env(KPY) : [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]}]
+lassign [run $TCL tools/layout/bias_flow.tcl layout drc lvs] rc out
+check layout/flow {$rc == 0} $out
+foreach l [split $out \n] { if {[string match "result *" $l]} { puts "  $l" } }
+lassign [run $TCL tools/check.tcl -views layout -rows drc_bias,lvs_bias] rc out
+check layout/rows {$rc == 0} $out
+set pins [file join $B layout bias_pins.txt]
+if {[file exists $pins]} {
+    set fh [open $pins]; set pt [read $fh]; close $fh
+    foreach l [split [string trim $pt] \n] { lassign $l n x y; set PX($n) $x; set PY($n) $y }
+    set g [file join $B layout bias.gds]
+    set fd [file join $F bias_drc_sliver.gds]; set fl [file join $F bias_lvs_short.gds]
+    file delete -force $fd $fl [file join $F rbias_lay]
+    set y0 [expr {$PY(a0) + 0.6}]
+    exec $env(KPY) tools/layout/gds_tool.py edit $g $fd add:bias:8/0:[expr {$PX(a0)}],[expr {$PY(a0)-6}],[expr {$PX(a0)+0.1}],[expr {$PY(a0)-5.9}]
+    exec $env(KPY) tools/layout/gds_tool.py edit $g $fl add:bias:50/0:[expr {$PX(a0)-0.15}],$y0,[expr {$PX(a1)+0.15}],[expr {$y0+0.4}]
+    lassign [run $TCL tools/layout/bias_flow.tcl drc -gds $fd -results [file join $F rbias_lay]] rc out
+    check layout/fault_drc_runs {$rc == 0} $out
+    lassign [run $TCL tools/check.tcl -results [file join $F rbias_lay] -views layout -rows drc_bias] rc out
+    check layout/fault_drc_caught {$rc == 1 && [string match "*drc_bias*FAIL*" $out]} "a Metal1 sliver passed DRC: $out"
+    lassign [run $TCL tools/layout/bias_flow.tcl lvs -gds $fl -results [file join $F rbias_lay]] rc out
+    check layout/fault_lvs_runs {$rc == 0} $out
+    lassign [run $TCL tools/check.tcl -results [file join $F rbias_lay] -views layout -rows lvs_bias] rc out
+    check layout/fault_lvs_caught {$rc == 1 && [string match "*lvs_bias*FAIL*" $out]} "two shorted pins passed LVS: $out"
+} else { bad layout/pins "no $pins" }
 
 # ------------------------------------------------------------------ bad input
 stage "bad input to the bias tools"

@@ -2,7 +2,7 @@
 # Run bias-core benches (issue 4), several at a time.
 #   tclsh tools/bias_run.tcl ?-j N? ?-results DIR? ?-view sch|pex? ?-dut FILE ...? JOB ...
 # JOB is BENCH:CORNER or BENCH:CORNER:mc (the kit's mismatch sections) with an optional
-# ,param=value list: bias_mc:typ:mc,nruns=40. Each job is one tools/run_bench.tcl call; at most N
+# ,param=value list and an optional @TAG (the result file's tag): bias_wake:typ,code=16@m16. Each job is one tools/run_bench.tcl call; at most N
 # (default 2; CI has two cores) run at once. After bias_top jobs, tools/bias_gamma.tcl is run for
 # the same corner and view. Prints each job's line; exit 1 if any job failed (all are run).
 source [file join [file dirname [info script]] lib.tcl]
@@ -24,13 +24,16 @@ set tcl [info nameofexecutable]
 set run [file join $glancel::root tools run_bench.tcl]
 set cmds {}
 foreach j $jobs {
-    set parts [split $j ,]
+    set tag ""
+    if {[regexp {^(.*)@([A-Za-z0-9_]+)$} $j -> j0 tag]} { set jj $j0 } else { set jj $j }
+    set parts [split $jj ,]
     set head [split [lindex $parts 0] :]
     if {[llength $head] < 2 || [llength $head] > 3} { glancel::die "bad job '$j'" }
     lassign $head bench corner mc
     set c [list $tcl $run $bench $corner {*}$common]
     if {$mc eq "mc"} { lappend c -mismatch 1 } elseif {$mc ne ""} { glancel::die "bad job '$j' (third field: mc)" }
     foreach p [lrange $parts 1 end] { lappend c -param $p }
+    if {$tag ne ""} { lappend c -tag $tag }
     lappend cmds [list $j $bench $corner $c]
 }
 set fail 0; set running {}; set queue $cmds

@@ -11,7 +11,7 @@
 # resistor rows, MIM capacitors, the two replica TARs. Above every row a routing channel: one
 # Metal3 track per net; each terminal drops a Metal2 wire to its net's track (via2). Nets that
 # leave a channel run on Metal4 spines to the right of the rows (via3 at each track); the cell's
-# pins are the spines' top ends (Metal4 labels). Bodies: every MOS ring and HBT substrate ring
+# pins are the spines' bottom ends (Metal4 labels). Bodies: every MOS ring and HBT substrate ring
 # is strapped (Metal1) to a rail under its row (vdd under PMOS rows, gnd under NMOS/HBT rows).
 # Matching (hand/bias.tcl): the magnitude DAC's bits are split into 16-finger chunks and placed
 # as one array in a common-centroid order (bit 7 on every other chunk, bit 6 on every fourth ..,
@@ -25,8 +25,8 @@ namespace eval blay {
     variable rowmax 420.0      ;# row width limit (um)
     variable gap 2.2           ;# space between device boxes in a row
     variable tpitch 1.05       ;# channel track pitch (via pads are 0.8 um)
-    variable tw 0.3            ;# signal track / vertical width
-    variable pw 0.8            ;# power track width
+    variable tw 0.3            ;# Metal2 drop / signal spine width
+    variable pw 0.8            ;# track height (that of a via pad)
     variable spitch 1.2        ;# spine pitch
     variable spw 2.4           ;# power spine width
     variable chunk 16          ;# largest MOS finger count per device cell
@@ -34,10 +34,12 @@ namespace eval blay {
     variable netlabels {xc.xtm.dq dq_m xc.xtt.dq dq_t xc.dm dm_m pg pg_dac}
     variable rows {}           ;# list of rows: {kind devlist}
     variable terms {}          ;# terminals: {net x y dir} dir up|down
-    variable chan              ;# chan(i) = {ybot ytop}
+    variable dry 0             ;# 1: draw_item only records terminals (first pass)
 }
 
 proc blay::r {layer x1 y1 x2 y2} {
+    variable dry
+    if {$dry} return
     if {$x2 < $x1} { set t $x1; set x1 $x2; set x2 $t }
     if {$y2 < $y1} { set t $y1; set y1 $y2; set y2 $t }
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -150,6 +152,8 @@ proc blay::g {cell key} {
 }
 proc blay::term {net x y dir} { variable terms; lappend terms [list $net $x $y $dir] }
 proc blay::place_cell {cell x y {orient 0}} {
+    variable dry
+    if {$dry} return
     box 0 0 0 0
     if {$orient eq "0"} { getcell $cell child 0 0 parent ${x}um ${y}um } else { getcell $cell $orient child 0 0 parent ${x}um ${y}um }
 }
@@ -388,78 +392,146 @@ proc blay::build {} {
 
     load bias -silent
     select top cell
-    # ---- place rows bottom-up; a channel above each row except the last (the TARs' pins point down)
-    set terms {}; set y 0.0; set railinfo {}; set xmax 0; set chans {}; set prevx 0.0
+    variable dry; variable gap
+    # ---- pass 1 (nothing painted): x positions, row heights, terminals relative to the row base
     set nrow [llength $rows]
+    set prevx 0.0; set xmax 0.0
     for {set i 0} {$i < $nrow} {incr i} {
         lassign [lindex $rows $i] kind railnet items
-        set ybase $y
-        if {$railnet ne ""} {
-            set rail [expr {$y + 0.5}]
-            set y [expr {$y + 2.6}]
-        } else { set rail "" }
-        # bottoms aligned at y; the TARs' pins point down into the channel below: they start
-        # right of everything in the row below, so that no two Metal2 drops share an x there
+        set yoff [expr {$railnet ne "" ? 2.6 : 0.0}]
+        # the TARs' pins point down into the channel below: they start right of everything in
+        # the row below, so that no two Metal2 drops share an x there
         set x [expr {$kind eq "tar" ? $prevx + 4.0 : 0.0}]
-        set rowtop $y; set tstart [llength $terms]
+        set h $yoff; set pl {}; set terms {}
+        set dry 1
         foreach it $items {
             lassign [item_extent $it] x1 y1 x2 y2
-            set ox [expr {$x - $x1}]; set oy [expr {$y - $y1}]
-            set body [draw_item $it $ox $oy [expr {$rail eq "" ? 0 : $rail}]]
-            if {$body ne "" && $body ne $railnet} { error "[lindex $it 3]: body $body on a $railnet rail" }
-            set x [expr {$x + ($x2-$x1) + $blay::gap}]
-            set rowtop [expr {max($rowtop, $y + $y2 - $y1)}]
+            set ox [expr {$x - $x1}]; set oyr [expr {$yoff - $y1}]
+            draw_item $it $ox $oyr 0.5
+            lappend pl [list $it $ox $oyr]
+            set x [expr {$x + ($x2-$x1) + $gap}]
+            set h [expr {max($h, $yoff + $y2 - $y1)}]
         }
-        set xmax [expr {max($xmax, $x)}]
-        set prevx $x
-        if {$rail ne ""} { lappend railinfo [list $railnet $rail [expr {$x - $blay::gap}]] }
-        set y [expr {$rowtop + 0.8}]
-        if {$i < $nrow - 1} {
-            # the channel's nets: up terminals of this row, down terminals of the next
-            lappend chans [list $i $y]
-        }
-        set rowinfo($i) [list $tstart [llength $terms] $ybase $rowtop]
-        # reserve the channel after computing its tracks (below)
-        set chanstart($i) $y
-        # tracks: count this row's up nets and the next row's down nets (known from the kinds)
-        if {$i < $nrow - 1} {
-            set nets {}
-            foreach t [lrange $terms $tstart end] { if {[lindex $t 3] eq "up"} { lappend nets [lindex $t 0] } }
-            set nxt [lindex $rows [expr {$i+1}]]
-            if {[lindex $nxt 0] eq "tar"} {
-                foreach it [lindex $nxt 2] { lappend nets {*}[lindex $it 2] }
-            }
-            set nets [lsort -unique $nets]
-            set chanets($i) $nets
-            set y [expr {$y + 0.6 + [llength $nets]*$tpitch + 0.6}]
+        set dry 0
+        set xmax [expr {max($xmax, $x)}]; set prevx $x
+        set rowpl($i) $pl; set rowh($i) $h; set rowterms($i) $terms; set rowxend($i) [expr {$x - $gap}]
+    }
+    # ---- channels: channel c (above row c) takes row c's up and row c+1's down terminals
+    set where [dict create]
+    for {set c 0} {$c < $nrow - 1} {incr c} {
+        set cx($c) [dict create]
+        foreach t $rowterms($c) { if {[lindex $t 3] eq "up"} { dict lappend cx($c) [lindex $t 0] [lindex $t 1] } }
+        foreach t $rowterms([expr {$c+1}]) { if {[lindex $t 3] eq "down"} { dict lappend cx($c) [lindex $t 0] [lindex $t 1] } }
+        foreach n [dict keys $cx($c)] { dict lappend where $n $c }
+    }
+    for {set i 0} {$i < $nrow} {incr i} {
+        foreach t $rowterms($i) {
+            if {([lindex $t 3] eq "up" && $i == $nrow - 1) || ([lindex $t 3] eq "down" && $i == 0)} { error "row $i: a terminal with no channel" }
         }
     }
-    set ytop $y
-    # ---- which nets need a spine: in more than one channel, a port, or a rail
-    set where [dict create]
-    for {set i 0} {$i < $nrow - 1} {incr i} { foreach n $chanets($i) { dict lappend where $n $i } }
+    # spines: nets in more than one channel, ports, the supplies. The supplies (wide) run right of
+    # the rows; every other spine runs where its net is (the median of its terminals' x, moved to
+    # the nearest free slot of a 1.2 um grid), so that its tracks stay short
     set spines {vdd gnd}
     foreach n [lsort [dict keys $where]] {
         if {$n in {vdd gnd}} continue
         if {[llength [lsort -unique [dict get $where $n]]] > 1 || $n in $ports} { lappend spines $n }
     }
     foreach p $ports { if {$p ni $spines} { lappend spines $p } }
-    set sx [expr {$xmax + 4.0}]
-    foreach n $spines {
-        set w [expr {$n in {vdd gnd} ? $spw : $tw}]
-        set spx($n) [expr {$sx + $w/2.0}]
-        set sx [expr {$sx + $w + ($n in {vdd gnd} ? 1.0 : $spitch - $tw)}]
-    }
-    # ---- tracks and verticals
-    foreach n $spines { set spy($n) {} }
-    for {set i 0} {$i < $nrow - 1} {incr i} {
-        set y0 [expr {$chanstart($i) + 0.6}]
-        set k 0
-        foreach n $chanets($i) {
-            set ty [expr {$y0 + $k*$tpitch + $tpitch/2.0}]
-            set trk($i,$n) $ty
-            incr k
+    # no spine over (under) a capacitor or a TAR: their via stacks carry Metal4, and a spine
+    # under a plate would couple into it
+    set blocked {}
+    for {set i 0} {$i < $nrow} {incr i} {
+        set kind [lindex [lindex $rows $i] 0]
+        if {$kind ni {cap tar}} continue
+        foreach p $rowpl($i) {
+            lassign $p it ox
+            lassign [item_extent $it] x1 y1 x2 y2
+            lappend blocked [list [expr {$ox + $x1 - 1.5}] [expr {$ox + $x2 + 1.5}] $i]
         }
+    }
+    set used {}
+    set allx [dict create]
+    for {set i 0} {$i < $nrow} {incr i} { foreach t $rowterms($i) { dict lappend allx [lindex $t 0] [lindex $t 1] } }
+    foreach n $spines {
+        if {$n in {vdd gnd}} continue
+        # the rows the spine crosses: from its lowest channel (or the pins under row 0) to its highest
+        set chs [expr {[dict exists $where $n] ? [dict get $where $n] : {0}}]
+        set rlo [expr {$n in $ports ? 0 : [tcl::mathfunc::min {*}$chs] + 1}]
+        set rhi [tcl::mathfunc::max {*}$chs]
+        set xs [lsort -real [expr {[dict exists $allx $n] ? [dict get $allx $n] : [list $xmax]}]]
+        set want [lindex $xs [expr {[llength $xs]/2}]]
+        set k0 [expr {round($want/$spitch)}]
+        for {set d 0} {$d < 2000} {incr d} {
+            foreach k [list [expr {$k0+$d}] [expr {$k0-$d}]] {
+                if {$k < 1} continue
+                set x [expr {$k*$spitch}]
+                if {$k in $used} continue
+                set ok 1
+                foreach b $blocked {
+                    lassign $b b1 b2 br
+                    if {$br >= $rlo && $br <= $rhi && $x > $b1 && $x < $b2} { set ok 0; break }
+                }
+                if {$ok} { set spx($n) $x; lappend used $k; break }
+            }
+            if {[info exists spx($n)]} break
+        }
+        if {![info exists spx($n)]} { error "net $n: no free spine slot" }
+    }
+    set sx [expr {max($xmax, [expr {[llength $used] ? [tcl::mathfunc::max {*}$used]*$spitch : 0}]) + 4.0}]
+    foreach n {vdd gnd} {
+        set spx($n) [expr {$sx + $spw/2.0}]
+        set sx [expr {$sx + $spw + 1.0}]
+    }
+    set xright $sx
+    # tracks: left-edge packing of the nets' x intervals (a net on a spine runs to it); Metal2
+    # drops and Metal3 tracks are on different layers, so intervals are the only constraint
+    for {set c 0} {$c < $nrow - 1} {incr c} {
+        set iv {}
+        dict for {n xs} $cx($c) {
+            if {[info exists spx($n)]} { lappend xs $spx($n) }
+            set a [expr {[tcl::mathfunc::min {*}$xs] - 0.45}]
+            set b [expr {[tcl::mathfunc::max {*}$xs] + 0.45}]
+            lappend iv [list $a $b $n]
+        }
+        set ends {}
+        foreach v [lsort -real -index 0 $iv] {
+            lassign $v a b n
+            set k 0; set put -1
+            foreach e $ends { if {$e + 0.3 < $a} { set put $k; break }; incr k }
+            if {$put < 0} { lappend ends $b; set put [expr {[llength $ends]-1}] } else { lset ends $put $b }
+            set tix($c,$n) $put
+        }
+        set ntr($c) [llength $ends]
+    }
+    # ---- row and channel heights
+    set y 0.0
+    for {set i 0} {$i < $nrow} {incr i} {
+        set rowy($i) $y
+        set y [expr {$y + $rowh($i) + 0.8}]
+        set chanstart($i) $y
+        if {$i < $nrow - 1} { set y [expr {$y + 0.6 + $ntr($i)*$tpitch + 0.6}] }
+        puts [format "ROW %2d %-5s items %3d  width %7.1f  y %6.1f  height %5.1f  tracks %3d" $i [lindex [lindex $rows $i] 0] \
+                  [llength [lindex [lindex $rows $i] 2]] $rowxend($i) $rowy($i) $rowh($i) [expr {$i < $nrow-1 ? $ntr($i) : 0}]]
+    }
+    set ytop $y
+    foreach k [array names tix] {
+        lassign [split $k ,] c n
+        set trk($c,$n) [expr {$chanstart($c) + 0.6 + $tix($k)*$tpitch + $tpitch/2.0}]
+    }
+    # ---- pass 2: draw
+    set terms {}; set railinfo {}
+    for {set i 0} {$i < $nrow} {incr i} {
+        lassign [lindex $rows $i] kind railnet items
+        set rail [expr {$rowy($i) + 0.5}]
+        set tstart [llength $terms]
+        foreach p $rowpl($i) {
+            lassign $p it ox oyr
+            set body [draw_item $it $ox [expr {$rowy($i) + $oyr}] $rail]
+            if {$body ne "" && $body ne $railnet} { error "[lindex $it 3]: body $body on a $railnet rail" }
+        }
+        set rowinfo($i) [list $tstart [llength $terms]]
+        if {$railnet ne ""} { lappend railinfo [list $railnet $rail $rowxend($i)] }
     }
     # terminals -> tracks
     set span [dict create]
@@ -475,18 +547,21 @@ proc blay::build {} {
             dict lappend span $c,$n $x
         }
     }
+    foreach n $spines { set spy($n) {} }
     dict for {cn xs} $span {
         lassign [split $cn ,] c n
         set yt $trk($c,$n)
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
         if {[info exists spx($n)]} {
-            set x2 [expr {$spx($n) + 0.25}]
+            set x1 [expr {min($x1, $spx($n) - 0.25)}]
+            set x2 [expr {max($x2, $spx($n) + 0.25)}]
             sq via3 $spx($n) $yt 0.25
             lappend spy($n) $yt
         }
-        set h [expr {$n in {vdd gnd} ? $pw/2.0 : $tw/2.0}]
-        r metal3 $x1 [expr {$yt-$h}] $x2 [expr {$yt+$h}]
+        # tracks as tall as the via pads (0.8 um): no notches between close pads
+        set x1 [expr {$x1 - 0.15}]; set x2 [expr {$x2 + 0.15}]
+        r metal3 $x1 [expr {$yt-$pw/2.0}] $x2 [expr {$yt+$pw/2.0}]
     }
     # internal nets named in the layout (the extracted netlist keeps these names; the extracted
     # view's benches read the DAC current at the replica diode QR, whose node is dq_m)
@@ -511,21 +586,26 @@ proc blay::build {} {
         foreach v {via1 via2 via3} { sq $v $spx($n) $yr 0.35 }
         lappend spy($n) $yr
     }
-    # spines; ports reach the top edge and carry the pin label
+    # spines; ports reach the bottom edge and carry the pin label
     foreach n $spines {
         set w [expr {$n in {vdd gnd} ? $spw : $tw}]
         set ys $spy($n)
-        if {$n in $ports} { lappend ys [expr {$ytop + 1.0}] }
+        if {$n in $ports} { lappend ys -1.0 }
         if {[llength $ys] < 2} { error "net $n: a spine that connects one point" }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
         r metal4 [expr {$spx($n)-$w/2}] $y1 [expr {$spx($n)+$w/2}] $y2
         if {$n in $ports} {
-            box [expr {$spx($n)-$w/2}]um [expr {$y2-0.6}]um [expr {$spx($n)+$w/2}]um ${y2}um
+            box [expr {$spx($n)-$w/2}]um ${y1}um [expr {$spx($n)+$w/2}]um [expr {$y1+0.6}]um
             label $n c metal4
             port make
         }
     }
+    # the pins' positions (Metal4 spine bottoms), for the planted-fault tests
+    global glancel_outdir
+    set pt ""
+    foreach n $ports { append pt "$n [format %.3f $spx($n)] -1.300\n" }
+    set fh [open [file join $glancel_outdir bias_pins.txt] w]; puts -nonewline $fh $pt; close $fh
     select clear
     return [list $xmax $ytop]
 }

@@ -134,12 +134,19 @@ proc do_pex {} {
         lappend body [join $w]
     }
     if {![llength $kports]} { glancel::die "kpex netlist: no .subckt bias" }
-    if {[lsort $kports] ne [lsort $sports]} {
-        glancel::die "kpex ports differ from bias' by name: kpex {$kports}, schematic {$sports}"
+    foreach p $sports {
+        if {$p ni $kports} { glancel::die "kpex netlist: port $p of the schematic's bias is missing (kpex ports {$kports})" }
     }
+    if {"dq_m" ni $kports} { glancel::die "kpex netlist: no net dq_m (the layout's label on QR's node)" }
     if {$nq != 1} { glancel::die "kpex netlist: expected one diode-connected npn13G2 on dq_m (QR), found $nq" }
-    # QR back through subcircuits named as in the schematic: xc.xtm.xqr
+    # kpex makes ports of labelled internal nets too: in the wrapper they get nodes of their own
+    set conn {}
+    foreach p $kports {
+        if {$p in $sports} { lappend conn $p } else { lappend conn "k_[regsub -all {[^A-Za-z0-9_]} $p {}]" }
+    }
+    set qn [string map {\\ {}} [lindex $qline 1]]
     set qe [lindex $qline 3]; set qs [lindex $qline 4]
+    foreach x [list $qe $qs] { if {$x ni $sports} { glancel::die "kpex netlist: QR's emitter/substrate '$x' is not a port (want gnd)" } }
     set qparams [lrange $qline 6 end]
     set t "* bias_pex: extracted view of the bias core (cell bias of build/layout/bias.gds), klayout-pex\n"
     append t "* 2.5D CC (--blackbox true), written by tools/layout/bias_flow.tcl. Include it with\n"
@@ -148,21 +155,14 @@ proc do_pex {} {
     append t "* subcircuits xc/xtm/xqr so that benches find it under the schematic's name.\n"
     append t "* kpex [format %.1f $tx] s\n\n"
     append t ".subckt bias [join $sports]\n"
-    append t "Xk [join $kports] dq_m $qe $qs bias_kpex\n"
-    append t "Xc dq_m $qe $qs bias_pex_c\n"
+    append t "Xk [join $conn] bias_kpex\n"
+    append t "Xc k_dq_m $qe bias_pex_c\n"
     append t ".ends bias\n\n"
-    append t ".subckt bias_pex_c dq e s\nXtm dq e s bias_pex_tm\n.ends bias_pex_c\n\n"
-    append t ".subckt bias_pex_tm dq e s\nXqr dq dq e s npn13G2 [join $qparams]\n.ends bias_pex_tm\n\n"
-    append t ".subckt bias_kpex [join $kports] dq_m $qe $qs\n"
+    append t ".subckt bias_pex_c dq e\nXtm dq e bias_pex_tm\n.ends bias_pex_c\n\n"
+    append t ".subckt bias_pex_tm dq e\nXqr dq dq e e npn13G2 [join $qparams]\n.ends bias_pex_tm\n\n"
+    append t ".subckt bias_kpex [join $kports]\n"
     append t [join $body \n]\n
     append t ".ends bias_kpex\n"
-    # the ports may not repeat (gnd as a port and as QR's emitter): keep the first
-    set hdr [regexp -inline -line {^\.subckt bias_kpex .*$} $t]
-    set seen {}; set np {}
-    foreach p [lrange [regexp -all -inline {\S+} [lindex $hdr 0]] 2 end] { if {$p ni $seen} { lappend seen $p; lappend np $p } }
-    set t [string map [list [lindex $hdr 0] ".subckt bias_kpex [join $np]"] $t]
-    set inst [regexp -inline -line {^Xk .* bias_kpex$} $t]
-    set t [string map [list [lindex $inst 0] "Xk [join $np] bias_kpex"] $t]
     glancel::write_atomic $out $t
     puts "pex: wrote $out (kpex [format %.1f $tx] s, [llength $body] elements)"
 }
