@@ -27,9 +27,9 @@ set ds [lsort -real [lmap x $runs {lindex $x 1}]]
 set d7 [lmap x $runs {lindex $x 2}]
 set pass 0; set nmono 0
 foreach x $runs { lassign $x r d - m; if {$d < 0.5 && $m == 0} { incr pass }; if {$m} { incr nmono } }
-set mean [expr {([join $ds +])/double($n)}]
-set m7 [expr {([join $d7 +])/double($n)}]
-set s7 [expr {sqrt(([join [lmap x $d7 {expr {($x-$m7)*($x-$m7)}}] +])/($n-1.0))}]
+set mean [expr {[tcl::mathop::+ {*}$ds]/double($n)}]
+set m7 [expr {[tcl::mathop::+ {*}$d7]/double($n)}]
+set s7 [expr {sqrt([tcl::mathop::+ {*}[lmap x $d7 {expr {($x-$m7)*($x-$m7)}}]]/($n-1.0))}]
 proc pct {l p} { set n [llength $l]; lindex $l [expr {min($n-1, int(floor($p*($n-1)+0.5)))}] }
 set hand ""
 if {![catch {exec [info nameofexecutable] [file join $glancel::root hand bias.tcl]} h]} {

@@ -55,20 +55,76 @@ the line) then sits at the same base voltage, whatever its beta, which moves 5x 
   sink + 32-unit pull-up, 1.35 pF decoupling).
 - **Sleep**: `en` low pulls every gate line to its rail and every OTA output to ground.
 
-## Measured (schematic)
+## Layout (cells/bias/layout.tcl, tools/layout/bias_flow.tcl)
 
-Numbers from `make bias` / the block test (build/results/sch); see the final table in the issue
-report. Full scale follows the rppd corner (+-10 %, +170 ppm/K): -11.6 % at slow, +14.7 % at fast.
-The transport current the selected TAR gets against the ideal law: within 1 % at typ over the
-codes (1.9 LSB of I_T at most); at the corners the HBT model's own corner (wcs/bcs series
-resistance) adds -8 % / +17 %: a gain error, which the radar's magnitude calibration takes out
-(bias_gamma_err_cal_lsb: what remains after a one-code gain calibration).
+Generated from the schematic: the Magic script flattens cells/bias/bias.spice, makes every MOS
+with the kit generator (guard ring, gates contacted top and bottom, at most 16 fingers per device
+cell: longer devices are split into parallel chunks), takes npn13G2/rppd/cmim from the kit's
+KLayout PCells and the replica TARs from the RF core's own tar_unit cell. Rows (NMOS, PMOS, the
+DAC array, HBTs and resistors, MIM capacitors, TARs), a channel above each row (one Metal3 track
+per net, tracks shared by nets whose x ranges do not overlap), Metal2 drops, Metal4 spines where a
+net's terminals are (supplies: wide spines at the right edge; pins: spine bottoms, Metal4
+labels). Every MOS ring and HBT substrate ring is strapped to a Metal1 rail under its row.
+Matching: the magnitude DAC's bits 5..7 are 16-finger chunks placed as one array in a
+common-centroid order (7 6 7 5 7 6 7 [4 3 2 1 0] 7 6 7 5 7 6 7, two slots per row, serpentined);
+every bit's centroid is the array's centre in the long direction.
+
+- bounding box 532.6 x 472.8 um = 0.252 mm2 (the L = 10 um unit fingers: 16 of them are 166 um
+  long; ~640 of them in the DAC, the gate-line diode, the termination DAC, the trim and the
+  targets). The hand analysis' 40 um strip at the line's end is not met: this bias core does
+  not fit the 0.04 mm2 tuner outline (see Known limits).
+- kit DRC (full deck, --no_density): 0; kit LVS (deep, W/L/Nx compared, no series/parallel
+  resistor merging): match.
+- extraction: klayout-pex 2.5D CC, MIM black-boxed, 4354 elements, 10 min; the extracted view
+  build/pex/bias_pex.spice reruns the wake, whole-top DNL and sleep/power benches.
+
+## Measured
+
+Schematic (build/results/sch) and extracted view (build/results/pex); typ / slow / fast.
+
+| figure | sch | pex |
+|---|---|---|
+| wake settling to 1/2 LSB, M = 255 (us) | 0.96 / 1.10 / 1.00 | 1.35 / 1.39 / 1.36 |
+| wake, worst of M = 1, 16, 64, 128 (us) | 0.95 / 1.10 / 0.98 (termination TAR) | - |
+| sleep current (nA) | 0.17 / 7.1 / 0.61 | 0.28 / 7.2 / 0.73 |
+| power at M = 255, whole tuner (mW) | 2.18 / 2.63 / 2.11 | 2.18 / 2.62 / 2.11 |
+| DNL of the 8 carries, whole top (LSB) | 0.019 / 0.035 / 0.017 | 0.019 / 0.035 / 0.017 |
+| DAC DNL over all 256 codes (LSB) | 0.019 / 0.034 / 0.017 | - |
+| DAC INL, end-point (LSB) | 0.033 / 0.057 / 0.028 | - |
+| non-monotonic codes (DAC, termination DAC) | 0, 0 at every corner | - |
+| full scale I_DAC (uA; ideal 187.5 / 248.7 / 145.6) | 187.9 / 219.8 / 167.1 (+0.2 / -11.6 / +14.7 %) | - |
+| I_T,eff at M = 255 (uA; ideal 3000 / 3980 / 2330) | 3022 / 3216 / 3131 | - |
+| law error vs the RF tables, in LSB of I_T (max over codes) | 1.9 / 49 / 88 | - |
+| \|Gamma\| error through the RF table, in its local LSB (max) | 1.9 / 58 / 88 | 1.2 / 59 / 86 |
+| ... after a one-code gain calibration | 1.8 / 1.0 / 4.5 | 1.6 / 0.9 / 4.1 |
+| Monte Carlo, 40 runs: worst \|DNL\| (LSB), non-monotonic runs | 0.247 / 0.227 / 0.275, 0 | - |
+| Monte Carlo, 500 runs (typ): yield, worst, sigma(127->128) | 500/500, 0.257, 0.081 (hand 0.079) | - |
+| line step 3.0 -> 3.6 -> 3.0 V: deviation / settled shift (LSB) | 18.3 / 20.5 / 18.1 | - |
+| line step: recovery to 1/2 LSB of the new value (us) | 0.12 / 0.26 / 0.06 | - |
+| start-up, ramps 1 us / 100 us / 1 ms | started every time; 0.05 us after the 1 us ramp | - |
+
+The full scale follows the rppd corner (+-10 %, +170 ppm/K). The transport current the selected
+TAR gets against the ideal law: within 1 % at typ over all codes; at the corners the HBT model's
+own corner (wcs/bcs series resistance, which the rppd R_s copies only in part) adds -8 % / +17 %
+on top of the rppd's full-scale error: a gain error of |Gamma|, which the radar's magnitude
+calibration takes out (the last row: what is left after calibrating the gain at one code).
 
 ## Known limits
 
-- Line regulation: the core's PMOS mirrors (L = 2 um) are not cascoded; 3.0 -> 3.6 V moves the
-  full scale by +3 % (18 LSB of |Gamma| at M = 255). The bench recovers to the new value in
-  0.1 us. Cascoding P1/P2/P3 and N4 (with a bias from the gate line) would take it out.
+- Area: 0.25 mm2. The DAC unit (W 1, L 10 um) is what the mismatch budget asks for (hand/bias.tcl:
+  L = 5 um would lose about one run in 800), and the generic row/channel layout spends about as
+  much again on guard rings, rails and channels. A hand-drawn unit array (shared n-well, no
+  per-chunk ring) would roughly halve it; the tuner's 0.04 mm2 outline would still need the
+  core placed beside the line, not in the 40 um strip at its end.
+- Line regulation: the core's PMOS mirrors (P1/P2/P3, L = 2 um) and N4 are not cascoded;
+  3.0 -> 3.6 V moves the full scale by about +3 % (18..21 LSB of |Gamma| at M = 255). Longer
+  devices (L = 8 um, tried) only took it from 4.0 to 2.9 %: the fix is cascodes on the core's
+  mirrors with a bias from the gate line.
 - HBT mismatch (the kit: a flat 10 % area sigma) between the replica TAR, QR and the selected TAR
   is a per-cell gain error of |Gamma| (about 2.5 mV of V_be, 10 % of I_T); not held here (the
   brief: do not lean on HBT matching); the radar's calibration takes it per cell.
+- The extracted view has no Monte Carlo (the DAC-only cell bias_core of the Monte Carlo bench is
+  not a layout cell): rows dnl/monotonic are held on the schematic.
+- The steering block's on path is modelled in the benches as 8 kOhm (its rhigh isolation resistor
+  is about 6.8 kOhm at typ); the output holds its current to about V_dd - 0.8 V (cascoded mirror),
+  2.0 V at slow with 8 kOhm and 115 uA.
