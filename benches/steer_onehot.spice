@@ -48,6 +48,8 @@
 *   steer_sleep_na       decoder supply current asleep (en = 0), worst code, at the corner's
 *                        temperature; steer_sleep125_na the same at 125 C
 *   steer_codes_run      codes simulated (64 + 64/ustep + 3 x 32/ustep): a guard that the sweeps ran
+* -param quick=1 (the planted-fault runs of tests/block_steer.tcl only) runs run 1 alone; its
+* other measures are then 0 and mean nothing.
 * DATA lines: run u en code P_expected n_on P_on I_P/LSB err/LSB leak/nA v_isel/V idd/nA
 * Solver: KLU (twice as fast as the default here); rshunt = 1e15 Ohm on every node lets the
 * first operating point at 125 C converge with it (at most about 5 pA on the supply current).
@@ -56,13 +58,15 @@
 * outputs), Vmi (ammeter), the FS reference (Irep, Ev, Vmr).
 .include corner.inc
 .include dut.inc
-.param iin=10u vtr=0.4 ustep=8
+.param iin=10u vtr=0.4 ustep=8 quick=0
 .option klu rshunt=1e15
 Vdd vdd 0 {vdd_corner}
 * the corner's temperature as a node voltage (read by .control)
 Vtc tc 0 {temp_corner}
 * the code step of the en = 0, low, hot and 125 C sleep runs (short form 8; -param ustep=1: all)
 Vus us 0 {ustep}
+* quick=1 (planted-fault runs only): run 1 alone (all 64 codes with en = 1: one-hot and steering error)
+Vqk qk 0 {quick}
 Vds vds 0 {vdd_corner}
 Vu u 0 0
 Bbit0 bit0 0 V = {vdd_corner}*abs((floor(v(u)/1+0.01)-2*floor(v(u)/2+0.01))-(floor(v(u)/2+0.01)-2*floor(v(u)/4+0.01)))
@@ -151,24 +155,20 @@ Vmr ev br 0
 
 .control
 set noaskquit
-* scalars live in the constants plot (made before any analysis)
+* scalars in the constants plot (made before any analysis)
 let errs = 0
 let worst = 0
 let leakc = 0
 let leak125 = 0
+let offb125 = 0
 let vmax = 0
 let istat = 0
 let isleep = 0
 let isleep125 = 0
 let ncodes = 0
-let ifs = 0
-let ifs125 = 0
-let lsbr = 1
 let tmp = 0
-let offb125 = 0
-let store = vector(1024)
 
-* ---- full scale at the corner's temperature
+* ---- full scale at the corner's temperature, the corner's temperature, the code step
 op
 let tmp = i(Vmr)
 set sifs = "$&tmp"
@@ -176,6 +176,8 @@ let tmp = v(tc)
 set stc = "$&tmp"
 let tmp = v(us)
 set ustep = "$&tmp"
+let tmp = v(qk)
+set quick = "$&tmp"
 destroy all
 let ifs = $sifs
 let lsb = ifs/255
@@ -183,21 +185,13 @@ if ifs < 1e-7
   echo "Error: the full-scale reference did not converge (I_B(FS) = $&ifs A)"
   quit 1
 end
-let hot = 0
-if $stc > 124
-  let hot = 1
-end
-* full scale at 125 C (for the hot run)
-if hot < 0.5
-  option temp=125
-  op
-  let tmp = i(Vmr)
-  set sifs125 = "$&tmp"
-  destroy all
-  option temp=$stc
-else
-  set sifs125 = "$sifs"
-end
+* full scale at 125 C
+option temp=125
+op
+let tmp = i(Vmr)
+set sifs125 = "$&tmp"
+destroy all
+option temp=$stc
 let ifs125 = $sifs125
 let lsb125 = ifs125/255
 if ifs125 < 1e-7
@@ -206,19 +200,16 @@ if ifs125 < 1e-7
 end
 
 * runs: 0 = en = 0 (every ustep-th code), 1 = en = 1 (all 64 codes), 2 = low (1 LSB),
-* 3 = hot (125 C, full scale), 4 = hot at zero current
-foreach run 0 1 2 3 4
-  if $run = 0
-    let ia = ifs
-    let lsbr = lsb
-  end
-  if $run = 1
-    let ia = ifs
-    let lsbr = lsb
-  end
+* 3 = hot (125 C, full scale), 4 = hot at zero current; each evaluated on whole vectors
+set runs = ( 0 1 2 3 4 )
+if $quick > 0.5
+  set runs = ( 1 )
+end
+foreach run $runs
+  let ia = ifs
+  let lsbr = lsb
   if $run = 2
     let ia = lsb
-    let lsbr = lsb
   end
   if $run = 3
     let ia = ifs125
@@ -229,6 +220,7 @@ foreach run 0 1 2 3 4
     let lsbr = lsb125
   end
   set sia = "$&ia"
+  set slsbr = "$&lsbr"
   alterparam iin = $sia
   reset
   if $run > 2.5
@@ -245,149 +237,118 @@ foreach run 0 1 2 3 4
   if $run > 1.5
     dc Vu 64 95 $ustep
   end
-  let n = length(v(u))
-  let j = 0
-  while j < n
-    let uu = v(u)[j]
-    let enx = 0
-    if v(en)[j] > v(vdd)[j]/2
-      let enx = 1
+  * the code on the inputs, the cell it must turn on (0: none)
+  let half = v(vdd)/2
+  let enx = v(en) gt half
+  let code = (v(bit0) gt half) + 2*(v(bit1) gt half) + 4*(v(bit2) gt half) + 8*(v(bit3) gt half) + 16*(v(bit4) gt half) + 32*(v(bit5) gt half)
+  let sel = enx*(code gt 31.5)
+  let pexp = sel*(code - 31)
+  let idl = i(Vmi)
+  if $run = 4
+    let idl = 0*idl + $sifs125
+  end
+  if $run < 3.5
+    let dev = vecmax(abs(idl - $sia))
+    if dev > 0.01*$sia + 1e-12
+      echo "Error: run $run: the source delivers up to $&dev A off $sia A (operating point failed?)"
+      quit 1
     end
-    let code = 0
-    let w = 1
-    foreach bt bit0 bit1 bit2 bit3 bit4 bit5
-      if v($bt)[j] > v(vdd)[j]/2
-        let code = code + w
-      end
-      let w = 2*w
-    end
-    let pexp = 0
-    if enx > 0.5
-      if code > 31.5
-        let pexp = code - 31
-      end
-    end
-    let idl = i(Vmi)[j]
-    if $run = 4
-      let idl = ifs125
-    end
-    let non = 0
-    let kon = 0
-    let ileak = 0
-    let dleak = 0
-    let ip = 0
-    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
-      let ik = i(vm$k)[j]
-      if ik > idl/2
-        let non = non + 1
-        let kon = $k
-      end
-      if pexp = $k
-        let ip = ik
-      else
-        let ileak = ileak + abs(ik)
-        if $run = 3
-          let store[32*j + $k - 1] = ik
-        end
-        if $run = 4
-          let dleak = dleak + abs(store[32*j + $k - 1] - ik)
-        end
-      end
-    end
-    if $run < 3.5
-      if abs(idl - ia) > 0.01*ia
-        echo "Error: run $run u $&uu: the source delivers $&idl A, not $&ia A (operating point failed?)"
-        quit 1
-      end
-    end
-    let e = 0
-    if pexp > 0
-      if $run < 3.5
-        let e = abs(idl - ip)/lsbr
-      end
-      if e > worst
-        let worst = e
-      end
-      if v(isel)[j] > vmax
-        let vmax = v(isel)[j]
-      end
-    end
-    let bad = 0
-    let chk = 1
-    if $run = 2
-      let chk = 0
-    end
-    if $run = 4
-      let chk = 0
-    end
-    if chk > 0.5
-      if pexp > 0
-        if non <> 1
-          let bad = 1
-        end
-        if kon <> pexp
-          let bad = 1
-        end
-      else
-        if non > 0
-          let bad = 1
-        end
-      end
-    end
-    let errs = errs + bad
-    let idd = abs(i(Vdd)[j])
-    if $run < 1.5
-      if pexp > 0
-        if ileak > leakc
-          let leakc = ileak
-        end
-      end
-      if enx > 0.5
-        if idd > istat
-          let istat = idd
-        end
-      else
-        if idd > isleep
-          let isleep = idd
-        end
-      end
-      if hot > 0.5
-        if enx < 0.5
-          if idd > isleep125
-            let isleep125 = idd
-          end
-        end
-      end
-    end
+  end
+  let non = 0*idl
+  let kon = 0*idl
+  let ip = 0*idl
+  let ileak = 0*idl
+  let dleak = 0*idl
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+    let ik = i(vm$k)
+    let on = ik gt idl/2
+    let non = non + on
+    let kon = kon + $k*on
+    let isk = (pexp gt $k - 0.5)*(pexp lt $k + 0.5)
+    let ip = ip + ik*isk
+    let ileak = ileak + abs(ik)*(1 - isk)
     if $run = 3
-      if ileak > offb125
-        let offb125 = ileak
-      end
+      let h$k = ik
     end
     if $run = 4
-      if dleak > leak125
-        let leak125 = dleak
-      end
+      let dleak = dleak + abs({$p3}.h$k - ik)*(1 - isk)
     end
-    let ipl = ip/lsbr
-    let lkn = ileak*1e9
-    if $run = 4
-      let lkn = dleak*1e9
-    end
-    let iddn = idd*1e9
-    let vi = v(isel)[j]
-    echo "DATA $run $&uu $&enx $&code $&pexp $&non $&kon $&ipl $&e $&lkn $&vi $&iddn"
-    let ncodes = ncodes + 1
-    if bad > 0.5
-      echo "ONEHOT-FAIL run $run u $&uu en $&enx code $&code expected $&pexp on $&non (cell $&kon)"
+  end
+  if $run = 3
+    set p3 = "$curplot"
+  end
+  * one-hot: a selected code turns on exactly its cell, any other code none
+  let wrong = (non gt 1.5) + (non lt 0.5) + (kon gt pexp + 0.5) + (kon lt pexp - 0.5)
+  let bad = sel*(wrong gt 0.5) + (1 - sel)*(non gt 0.5)
+  let e = sel*abs(idl - ip)/$slsbr
+  let vi = sel*v(isel)
+  let idd = abs(i(Vdd))
+  let n = length(idl)
+  if $run = 0
+    let errs = errs + mean(bad)*length(bad)
+    let isleep = vecmax(idd)
+  end
+  if $run = 1
+    let errs = errs + mean(bad)*length(bad)
+    let tmp = vecmax(e)
+    let worst = (worst + tmp + abs(worst - tmp))/2
+    let tmp = vecmax(vi)
+    let vmax = (vmax + tmp + abs(vmax - tmp))/2
+    let leakc = vecmax(sel*ileak)
+    let istat = vecmax(idd)
+  end
+  if $run = 2
+    let tmp = vecmax(e)
+    let worst = (worst + tmp + abs(worst - tmp))/2
+  end
+  if $run = 3
+    let errs = errs + mean(bad)*length(bad)
+    let tmp = vecmax(e)
+    let worst = (worst + tmp + abs(worst - tmp))/2
+    let tmp = vecmax(vi)
+    let vmax = (vmax + tmp + abs(vmax - tmp))/2
+    let offb125 = vecmax(sel*ileak)
+  end
+  if $run = 4
+    let leak125 = vecmax(sel*dleak)
+  end
+  let ncodes = ncodes + n
+  * one DATA line per code: run u en code P_expected n_on P_on I_P/LSB err/LSB leak/nA v_isel idd/nA
+  let ipl = ip/$slsbr
+  let lkn = ileak*1e9
+  if $run = 4
+    let lkn = dleak*1e9
+  end
+  let iddn = idd*1e9
+  let j = 0
+  let uu = v(u)
+  let vis = v(isel)
+  while j < n
+    let d1 = uu[j]
+    let d2 = enx[j]
+    let d3 = code[j]
+    let d4 = pexp[j]
+    let d5 = non[j]
+    let d6 = kon[j]
+    let d7 = ipl[j]
+    let d8 = e[j]
+    let d9 = lkn[j]
+    let d10 = vis[j]
+    let d11 = iddn[j]
+    echo "DATA $run $&d1 $&d2 $&d3 $&d4 $&d5 $&d6 $&d7 $&d8 $&d9 $&d10 $&d11"
+    if bad[j] > 0.5
+      echo "ONEHOT-FAIL run $run u $&d1 en $&d2 code $&d3 expected $&d4 on $&d5 (cell $&d6)"
     end
     let j = j + 1
   end
-  destroy all
+  if $run < 2.5
+    destroy all
+  end
 end
+destroy all
 
-* ---- sleep at 125 C (en = 0, no current from the bias core): every code with en = 0
-if hot < 0.5
+* ---- sleep at 125 C (en = 0, no current from the bias core)
+if $quick < 0.5
   alterparam iin = 0
   reset
   option temp=125

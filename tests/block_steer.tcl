@@ -1,0 +1,190 @@
+#!/usr/bin/env tclsh
+# Phase decoder and bias steering tests (issue 5), run by tests/run.tcl (make test) and
+# make steer-test. Prints 'PASS name' / 'FAIL name: why' (other lines are information); exits 1
+# on any failure. Short form:
+#  - layout (cells/steer/layout.tcl), kit DRC (full deck, no density) and LVS (deep, sizes) of
+#    build/steer/steer.gds; output pitch = the line section l_s; klayout-pex 2.5D CC
+#  - the one-hot bench (benches/steer_onehot.spice: all 64 codes with en = 1, en = 0, the
+#    steering error, the leakage into the off cells at 125 C, sleep current) on the schematic
+#    and on the extracted netlist at typ, slow and fast; the code-change bench
+#    (benches/steer_switch.spice) on the schematic at typ, slow and fast
+#  - the spec rows those results feed (tools/check.tcl): onehot, steer_err, steer_leak,
+#    steer_sleep (sch, pex), steer_overlap, steer_settle (sch), drc_steer, lvs_steer (layout)
+#  - planted faults, in copies under build/faults/steer (sources untouched):
+#    outputs b5 and b6 shorted in the netlist (row 6 drives b5): the one-hot check and the
+#    steering-error check must fail; the same two outputs shorted in the layout (a Metal2 bar
+#    between the b5 and b6 pins): LVS must fail
+# At most two simulations (or tools) at once: CI has two cores.
+source [file join [file dirname [info script]] .. tools lib.tcl]
+set ROOT $glancel::root
+cd $ROOT
+set B [file join $ROOT build]
+set F [file join $B faults steer]
+set TCL [info nameofexecutable]
+set T0 [clock milliseconds]
+set nfail 0
+proc ok {n} { puts "PASS $n" }
+proc bad {n why} { global nfail; incr nfail; puts "FAIL $n: [string map {\n { | }} $why]" }
+proc check {n cond why} { if {[uplevel 1 [list expr $cond]]} { ok $n } else { bad $n $why } }
+proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+proc run {args} {
+    set rc [catch {exec {*}$args 2>@1} out opts]
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 99}]
+        regsub {\n?child process exited abnormally$} $out {} out
+        return [list $code $out]
+    }
+    return [list 0 $out]
+}
+
+# ---- a small job pool: jobs {name deps cmd}; at most NJ at once; a job runs when its deps ended
+# (whatever their exit code: the checks below look at the results). Returns name -> {rc output s}.
+set NJ 2
+proc pool {jobs} {
+    global NJ pool_done pool_run
+    array unset pool_done; array unset pool_run
+    set pending $jobs; set res [dict create]
+    while {[llength $pending] || [array size pool_run]} {
+        set still {}
+        foreach j $pending {
+            lassign $j name deps cmd
+            set ready 1
+            foreach d $deps { if {![dict exists $res $d]} { set ready 0 } }
+            if {$ready && [array size pool_run] < $NJ} {
+                set fh [open "|$cmd 2>@1" r]
+                fconfigure $fh -blocking 0
+                set pool_run($name) [list $fh "" [clock milliseconds]]
+                fileevent $fh readable [list pool_read $name]
+            } else { lappend still $j }
+        }
+        set pending $still
+        if {[array size pool_run]} {
+            vwait pool_done(any)
+            foreach n [array names pool_done] {
+                if {$n eq "any"} continue
+                dict set res $n $pool_done($n)
+                unset pool_done($n)
+            }
+        } elseif {[llength $pending]} {
+            error "job pool: jobs wait on missing dependencies: $pending"
+        }
+    }
+    return $res
+}
+proc pool_read {name} {
+    global pool_run pool_done
+    lassign $pool_run($name) fh buf t0
+    append buf [read $fh]
+    if {[eof $fh]} {
+        fconfigure $fh -blocking 1
+        set rc [catch {close $fh}]
+        unset pool_run($name)
+        set pool_done($name) [list $rc $buf [expr {([clock milliseconds]-$t0)/1000.0}]]
+        set pool_done(any) 1
+    } else {
+        set pool_run($name) [list $fh $buf $t0]
+    }
+}
+
+set KPY [expr {[info exists env(KPY)] && $env(KPY) ne "" ? $env(KPY) : ([info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3")}]
+set env(KPY) $KPY
+set FLOW [list $TCL tools/layout/steer_flow.tcl]
+set PEX [file join $B steer pex steer_pex.spice]
+set TAR [file join $ROOT cells tar tar.spice]
+
+# ---- the planted netlist fault: b5 and b6 shorted (row 6 drives b5; port b6 left open)
+file delete -force $F
+file mkdir $F
+set src [readf [file join $ROOT cells steer steer.spice]]
+set flt [string map {"XR6 na1 nb1 isel b6 vtrim vdd gnd steer_row" "XR6 na1 nb1 isel b5 vtrim vdd gnd steer_row"} $src]
+check fault_netlist_applied {$flt ne $src} "pattern for row 6 not found in cells/steer/steer.spice"
+set fnet [file join $F steer_short_b5_b6.spice]
+glancel::write_atomic $fnet $flt
+
+set jobs {}
+lappend jobs [list layout {} "$FLOW layout drc lvs"]
+lappend jobs [list pex {layout} "$FLOW pex"]
+foreach c {typ slow fast} {
+    lappend jobs [list oh_sch_$c {} "$TCL tools/run_bench.tcl steer_onehot $c"]
+    lappend jobs [list oh_pex_$c {pex} "$TCL tools/run_bench.tcl steer_onehot $c -view pex -dut $TAR -dut $PEX"]
+    lappend jobs [list sw_$c {} "$TCL tools/run_bench.tcl steer_switch $c"]
+}
+lappend jobs [list fault_oh {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut $fnet -param quick=1 -results [file join $F res]"]
+# the layout fault: a Metal2 bar over the b5 and b6 pins (top edge of rows 5 and 6)
+set ls 15.93
+set x5 [expr {4*$ls}]; set x6 [expr {5*$ls}]
+set fgds [file join $F steer_short_b5_b6.gds]
+lappend jobs [list fault_lvs {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fgds add:steer:10/0:[expr {$x5-0.13}],13.45,[expr {$x6+0.13}],13.75"]
+lappend jobs [list fault_lvs_run {fault_lvs} "$FLOW lvs -gds $fgds -out [file join $F lvs] -results [file join $F res]"]
+
+set res [pool $jobs]
+dict for {n r} $res {
+    lassign $r rc out s
+    puts [format "  job %-14s %6.1f s  exit %d" $n $s $rc]
+}
+proc jobok {name} {
+    global res
+    lassign [dict get $res $name] rc out
+    check job_$name {$rc == 0} $out
+    return [expr {$rc == 0}]
+}
+
+# ---- layout
+if {[jobok layout]} {
+    set d [glancel::read_results [file join $B results layout steer_layout.typ.txt]]
+    puts [format "  layout %.2f x %.2f um (%.0f um2), output pitch %s um" [dict get $d steer_width_um] \
+              [dict get $d steer_height_um] [dict get $d steer_bbox_um2] [dict get $d steer_pitch_um]]
+    check pitch_is_line_section {abs([dict get $d steer_pitch_um] - $ls) < 0.001} "pitch [dict get $d steer_pitch_um] um, l_s $ls um"
+    lassign [run $TCL tools/check.tcl -views layout -rows drc_steer,lvs_steer] rc out
+    check drc_lvs_rows {$rc == 0} $out
+}
+jobok pex
+
+# ---- benches and rows
+foreach c {typ slow fast} { jobok oh_sch_$c; jobok oh_pex_$c; jobok sw_$c }
+lassign [run $TCL tools/check.tcl -rows onehot,steer_err,steer_leak,steer_sleep -views sch,pex] rc out
+check rows_onehot_err_leak_sleep {$rc == 0} $out
+foreach l [split $out \n] { if {[regexp {^(onehot|steer_)} $l]} { puts "  $l" } }
+lassign [run $TCL tools/check.tcl -rows steer_overlap,steer_settle -views sch] rc out
+check rows_overlap_settle {$rc == 0} $out
+foreach l [split $out \n] { if {[regexp {^steer_} $l]} { puts "  $l" } }
+foreach v {sch pex} {
+    foreach c {typ slow fast} {
+        set f [file join $B results $v steer_onehot.$c.txt]
+        if {![file exists $f]} continue
+        set d [glancel::read_results $f]
+        puts [format "  %s %-4s one-hot errors %d, steering error %.4f LSB, off-cell leakage at 125 C %.2g LSB, static %.3g nA, sleep %.3g nA (125 C %.3g nA), isel max %.2f V" \
+                  $v $c [dict get $d onehot_errors] [dict get $d steer_error_lsb] [dict get $d offcell_leak_lsb] \
+                  [dict get $d steer_static_na] [dict get $d steer_sleep_na] [dict get $d steer_sleep125_na] [dict get $d steer_isel_max_v]]
+        check codes_run_${v}_$c {[dict get $d steer_codes_run] >= 64} "only [dict get $d steer_codes_run] codes simulated"
+    }
+}
+foreach c {typ slow fast} {
+    set f [file join $B results sch steer_switch.$c.txt]
+    if {![file exists $f]} continue
+    set d [glancel::read_results $f]
+    puts [format "  sch %-4s code change: two-cell peak %.3f FS, second cell %.3f FS, single-cell peak %.3f FS, pin-current peak %.2f FS, settling %.1f ns, %.2f pC per change, supply peak %.2f mA" \
+              $c [dict get $d steer_overlap_fs] [dict get $d steer_second_fs] [dict get $d steer_peak_fs] \
+              [dict get $d steer_pin_peak_fs] [dict get $d steer_settle_ns] [dict get $d steer_switch_pc] [dict get $d steer_idd_peak_ma]]
+}
+
+# ---- planted faults
+if {[jobok fault_oh]} {
+    lassign [run $TCL tools/check.tcl -results [file join $F res] -views sch -corners typ -rows onehot] rc out
+    check fault_short_caught_by_onehot {$rc == 1 && [regexp -line {^onehot\s.*FAIL$} $out]} $out
+    lassign [run $TCL tools/check.tcl -results [file join $F res] -views sch -corners typ -rows steer_err] rc out
+    check fault_short_caught_by_steer_err {$rc == 1 && [regexp -line {^steer_err\s.*FAIL$} $out]} $out
+    set d [glancel::read_results [file join $F res sch steer_onehot.typ.txt]]
+    puts [format "  fault b5-b6 shorted (netlist): one-hot errors %d (design 0), steering error %.1f LSB" [dict get $d onehot_errors] [dict get $d steer_error_lsb]]
+}
+jobok fault_lvs
+if {[jobok fault_lvs_run]} {
+    set d [glancel::read_results [file join $F res layout steer_lvs.typ.txt]]
+    check fault_short_caught_by_lvs {[dict get $d steer_lvs_match] == 0} "LVS matched the layout with b5 and b6 shorted"
+    set why [lindex [regexp -all -inline -line {^# kit LVS.*$} [readf [file join $F res layout steer_lvs.typ.txt]]] 0]
+    puts "  fault b5-b6 shorted (layout): [string range $why 2 end]"
+}
+
+puts [format "  block_steer: %.0f s" [expr {([clock milliseconds]-$T0)/1000.0}]]
+exit [expr {$nfail ? 1 : 0}]
