@@ -21,7 +21,7 @@ Xu a b vt 0 tar_unit
 Vp a 0 dc 0 ac 1
 Vtr vt 0 {vtrim}
 Lb b bf 1u
-Xrep rep rep 0 0 npn13G2 Nx=2
+Xrep rep rep 0 0 npn13G2 Nx=2 selft=0
 Irep 0 rep {on ? idac : 0}
 Ev ev 0 rep 0 1
 Rsw ev bf {on ? 1e-3 : 1e9}

@@ -32,7 +32,7 @@ Rport src rfp 50
 * node A's DC return: in the radar the coupler's port 2 goes to ground through L1 (paper Sec.
 * III-B); modelled here as an ideal 1 uH to ground (open at 60 GHz, a short at DC)
 L1 rfp 0 1u
-Xrep rep rep 0 0 npn13G2 Nx=2
+Xrep rep rep 0 0 npn13G2 Nx=2 selft=0
 Irep 0 rep {idac}
 Ev1 ev1 0 rep 0 1
 Rs1 ev1 bc1 {psel==1 ? 1e-3 : 1e9}

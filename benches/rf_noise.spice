@@ -30,7 +30,7 @@ Gport rfp 0 rfp 0 0.02
 * node A's DC return through the coupler and L1 (paper Sec. III-B): an ideal 1 uH to ground
 L1 rfp 0 1u
 Iin 0 rfp dc 0 ac 1
-Xrep rep rep 0 0 npn13G2 Nx=2
+Xrep rep rep 0 0 npn13G2 Nx=2 selft=0
 Irep 0 rep {idac}
 Ev1 ev1 0 rep 0 1
 Rs1 ev1 bc1 {psel==1 ? 1e-3 : 1e9}

@@ -29,7 +29,7 @@ Vpb ab 0 dc 0 ac 1
 Lbb bb bfb 1u
 Ib 0 bfb {mode==1 ? ibias : 0}
 Rflb bfb 0 1e12
-Xrep rep rep 0 0 npn13G2 Nx=2
+Xrep rep rep 0 0 npn13G2 Nx=2 selft=0
 Irep 0 rep {irep}
 Ev ev 0 rep 0 1
 Rsw ev bf {mode==2 ? 1e-3 : 1e9}

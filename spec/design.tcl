@@ -10,7 +10,7 @@ namespace eval design {
         n_sections    31
         n_cells       32
         tar_nx        2
-        ls_um         15.93
+        ls_um         16.08
         c_stub_ff     2.09
         c_wire_rf_ff  1.24
         c_wire_nt_ff  4.70

@@ -7,7 +7,7 @@
 #   - 32 tar_unit instances (XT1..XT32), unit K's emitter stack joined to the strip at node K by
 #     a TopMetal2 stub, identical for every node;
 #   - XTT, a 33rd tar_unit at nt (same stub), its base brought out as pin btt;
-#   - R_T (kit rppd w=12.8u l=2u, KLayout PCell) from nt to gnd, joined to nt through XTT's
+#   - R_T (kit rppd w=11.6u l=2u, KLayout PCell) from nt to gnd, joined to nt through XTT's
 #     emitter pad on TopMetal1;
 #   - XCM (kit cmim 3.7 x 3.7 um, KLayout PCell) at the rf end: its top plate (TopMetal1) under
 #     the rf pad with a TopVia2, its bottom plate (Metal5) to gnd; it lies beyond the strip's
@@ -56,10 +56,12 @@ namespace eval rflay {
     variable gnd_top -13.50
     variable gnd_bot -15.50
     variable edge    -15.90
-    # R_T: rppd PCell unrotated (body x xr..xr+12.8, y yr..yr+2; nt terminal Metal1 on top
+    # R_T: rppd PCell unrotated (body x xr..xr+rt_w, y yr..yr+2; nt terminal Metal1 on top
     # y yr+2.13..yr+2.43, gnd terminal below y yr-0.43..yr-0.13), beyond XTT's HBT ring
     # (x <= xnt+5.2) and above XTT's resistor tracks; its gnd terminal >= 10 um from the strip
     variable xr [expr {$xnt + 9.0}]
+    # R_T's body width (cells/rfcore/rfcore.spice XRT w; LVS compares it)
+    variable rt_w 11.6
     variable yr -6.0
     # XCM: cmim PCell (MIM 0..3.7, Metal5 bottom plate -0.6..4.3, TopMetal1 top plate
     # -0.04..3.74) placed so that its bottom plate ends where the strip starts (x = xs); the
@@ -122,7 +124,7 @@ proc rflay::unit {k x bname} {
 proc rflay::draw {variant} {
     variable ls; variable ncell; variable w; variable yl
     variable vt_top; variable vt_bot; variable gnd_top; variable gnd_bot; variable edge
-    variable xr; variable yr; variable xs; variable xe; variable xnt
+    variable xr; variable yr; variable xs; variable xe; variable xnt; variable rt_w
     variable xm; variable ym; variable tv2x; variable tv2y; variable padx
 
     load rfcore_cells -silent
@@ -145,7 +147,7 @@ proc rflay::draw {variant} {
     r via5 [expr {$sx-0.63}] [expr {$ye-0.63}] [expr {$sx+0.63}] [expr {$ye+0.63}]
     r metal1 [expr {$sx-0.3}] [expr {$yr+2.13}] [expr {$sx+0.3}] $ye
     # gnd side: Metal1 below the lower terminal's far end -> via1 -> Metal2 to the ground bus
-    set tx [expr {$xr + 12.2}]
+    set tx [expr {$xr + $rt_w - 0.6}]
     r metal1 [expr {$tx-0.4}] [expr {$yr-1.0}] [expr {$tx+0.4}] [expr {$yr-0.13}]
     r via1 [expr {$tx-0.15}] [expr {$yr-0.9}] [expr {$tx+0.15}] [expr {$yr-0.4}]
     r metal2 [expr {$tx-0.15}] [expr {$gnd_bot+0.3}] [expr {$tx+0.15}] [expr {$yr-0.35}]

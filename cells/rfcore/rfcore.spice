@@ -8,7 +8,8 @@
 *   leaves no 50 Ohm solution at 11.4 deg steps); an L-match brings it to 50 Ohm at 60 GHz: the bare
 *   strip from the RF pin to node 1 (the ladder's lead, spec/design.tcl lead_in_um) and XCM, a kit
 *   MIM capacitor (21 fF) from the RF pin to ground.
-* R_T: kit rppd, w = 12.8 um, l = 2 um (46.0 Ohm typ, above Z_L at every corner; rppd, not rsil: rsil moves 34..73 Ohm over the
+* R_T: kit rppd, w = 11.6 um, l = 2 um (50.7 Ohm typ, above Z_L at every corner incl. the fast corner, where the
+*   line runs at its highest impedance and the termination TAR must still have range; rppd, not rsil: rsil moves 34..73 Ohm over the
 *   corners with its temperature coefficient, rppd only by its process spread, +-9 %), in parallel
 *   with a termination TAR (XTT, the same unit as the 32 cells, base btt): the bias core keeps it on
 *   at 1/2..32 LSB of the DAC (6-bit termination code, half-LSB steps) so that R_T || TT matches the line at every corner. A far-end
@@ -52,7 +53,7 @@ XT29 n29 b29 vtrim gnd tar_unit
 XT30 n30 b30 vtrim gnd tar_unit
 XT31 n31 b31 vtrim gnd tar_unit
 XT32 n32 b32 vtrim gnd tar_unit
-XRT nt gnd gnd rppd w=12.8e-6 l=2e-6
+XRT nt gnd gnd rppd w=11.6e-6 l=2e-6
 XCM rf gnd cap_cmim w=3.7e-6 l=3.7e-6
 XTT nt btt vtrim gnd tar_unit
 .ends rfcore_cells

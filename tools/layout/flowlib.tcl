@@ -15,13 +15,13 @@ namespace eval layflow {
     # The kit device layouts used by the cells (KLayout PCells of SG13_dev), named like the
     # cells that cells/tar/layout.tcl and cells/rfcore/layout.tcl place. The resistor and
     # capacitor sizes are those of cells/tar/tar.spice and cells/rfcore/rfcore.spice (LVS
-    # checks them): R_T rppd 12.8/2, the match capacitor XCM cmim 3.7 x 3.7.
+    # checks them): R_T rppd 11.6/2, the match capacitor XCM cmim 3.7 x 3.7.
     proc pcell_specs {} {
         return [list \
             tar_q1=npn13G2:Nx=[design::get tar_nx] \
             tar_rb1=rhigh:w=0.5u,l=4u \
             tar_rb2=rhigh:w=0.5u,l=30u \
-            rfcore_rt=rppd:w=12.8u,l=2u \
+            rfcore_rt=rppd:w=11.6u,l=2u \
             rfcore_cm=cmim:w=3.7u,l=3.7u]
     }
 }

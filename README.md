@@ -70,7 +70,7 @@ state: 20 log10(|A + 0.5 Gamma_off| / |A + 0.5 Gamma(M,P)|).
 ## The line model
 The line is not field-solved here: its L and C come from the paper's EM figures, 645 nH/m and
 135 pF/m for a 2.4 um TopMetal2 strip with the ground shifted 10 um aside. `tools/gen_line.tcl`
-writes 31 symmetric pi sections (C/2 - R + L - C/2) of l_s (spec/design.tcl, 15.93 um); node k is
+writes 31 symmetric pi sections (C/2 - R + L - C/2) of l_s (spec/design.tcl, 16.08 um); node k is
 where TAR cell k sits. Two leads of the same strip: 105 um from the RF pin to node 1 (the series
 arm of the port's L-match) and 38 um from node 32 to the termination node. Loss: series R of
 TopMetal2 with skin effect at 60 GHz (the kit's 11 mOhm/sq x 3 um, current in one skin depth around
@@ -107,10 +107,18 @@ them as XFAIL and fails on any other failing row (and on a listed row that passe
   node carries about 4.4 fF: at 11.36 deg steps the line runs at 39.4 Ohm, matched to 50 Ohm by
   the 105 um lead and a 21 fF MIM capacitor at the RF pin.
 - The span moves +-7.7 deg over the HBT corners; 20 dB needs it inside a 7.3 deg window. A 4-bit
-  trim of the off cells' DC base voltage (0..0.75 V) holds typ and slow; at fast it runs out
-  (see the known failures).
+  trim of the off cells' DC base voltage (0..0.75 V) adds C only, so slow sits at code 0 and fast
+  at code 15: l_s (16.08 um) is set so that both ends land inside the window (spans, extracted:
+  slow 354.2, fast 348.7 deg; window 348.5..355.8), which leaves about 0.1 deg each side.
 - Far-end reflection ripples the phase steps by about 2|Gamma_T| rad, so the termination is
-  trimmed: R_T (rppd, 46 Ohm) in parallel with a 33rd TAR biased at 1/2..32 LSB (6 bits).
+  trimmed: R_T (rppd 11.6/2 um, 50.7 Ohm typ) in parallel with a 33rd TAR biased at 1/2..32 LSB
+  (6 bits). R_T sits above the line's impedance at every corner, the fast one included (there the
+  off cells are smallest and the line runs highest; a 46 Ohm R_T left the code at 0, out of range,
+  and the steps rippled by 0.3 deg), so the termination TAR can always pull it down.
+- The benches' ideal bias (a replica diode at I_T whose voltage drives the base) runs its replica
+  without self-heating (selft=0): the bias core's replica carries I_T/16 and does not heat, while a
+  bench replica at 3 mA does and would understate the current (it had skewed the termination
+  TAR's admittance in the table against the direct simulation by up to 0.0025).
 - R_TUNE of a saturated HBT is V_T/I_T, and I_T/I_B moves about 5x over the corners, so the bias
   core sets the transport current through a replica, not the base current. The DAC is linear in
   current (PTAT), full scale I_T = 3 mA at typ; magnitude DNL is measured on the DAC output current.

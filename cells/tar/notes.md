@@ -33,10 +33,10 @@ RB1 rhigh w=0.5u l=4u (b -> bm), RB2 rhigh w=0.5u l=30u (bm -> vtrim).
 - Base: Metal1 from the lower strip down through the ring's bottom to RB1's left terminal;
   pin `b` on Metal2 (via1 on the base wire) down to the cell's bottom edge y = -8.7.
 - RB1 just below the ring (y -4.6..-3.7), RB2 (31.2 um with heads, EXTBlock 31.22 um) in a
-  track below it. RB2 is longer than the unit pitch l_s (15.95 um), so in the RF core
+  track below it. RB2 is longer than the unit pitch l_s (16.08 um), so in the RF core
   neighbouring units alternate by 1.25 um in y and their RB2s run in two tracks; in one track
   unit K's RB2 and unit K+2's are 2 l_s - 31.22 = 0.68 um apart (EXTBlock space 0.31 um, rule
-  EXTB.b: l_s >= 15.77 um). At 15.95 um unit K+2's base and ground wires (Metal2) also cross
+  EXTB.b: l_s >= 15.77 um). At 15.95..16.08 um unit K+2's base and ground wires (Metal2) also cross
   unit K's RB2 body (DRC clean). The unit keeps
   the band of both tracks free except for vertical Metal1/Metal2 crossings over the rhigh
   bodies (DRC clean).
