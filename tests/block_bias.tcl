@@ -69,7 +69,8 @@ proc rows {name rows corners {resdir ""} {want 0}} {
         if {$want == 0} {
             check $name/$r {$pass} [string trim $line]
         } else {
-            check $name/$r {!$pass} "the planted fault passed: [string trim $line]"
+            # a fault is caught by its figure, not by a missing result
+            check $name/$r {!$pass && ![string match *MISSING* $line]} "the planted fault passed (or left no figure): [string trim $line]"
         }
     }
 }
@@ -154,11 +155,11 @@ if {[file exists $pins]} {
     lassign [run $TCL tools/layout/bias_flow.tcl drc -gds $fd -results [file join $F rbias_lay]] rc out
     check layout/fault_drc_runs {$rc == 0} $out
     lassign [run $TCL tools/check.tcl -results [file join $F rbias_lay] -views layout -rows drc_bias] rc out
-    check layout/fault_drc_caught {$rc == 1 && [string match "*drc_bias*FAIL*" $out]} "a Metal1 sliver passed DRC: $out"
+    check layout/fault_drc_caught {$rc == 1 && [string match "*drc_bias*FAIL*" $out] && ![string match *MISSING* $out]} "a Metal1 sliver passed DRC (or left no figure): $out"
     lassign [run $TCL tools/layout/bias_flow.tcl lvs -gds $fl -results [file join $F rbias_lay]] rc out
     check layout/fault_lvs_runs {$rc == 0} $out
     lassign [run $TCL tools/check.tcl -results [file join $F rbias_lay] -views layout -rows lvs_bias] rc out
-    check layout/fault_lvs_caught {$rc == 1 && [string match "*lvs_bias*FAIL*" $out]} "two shorted pins passed LVS: $out"
+    check layout/fault_lvs_caught {$rc == 1 && [string match "*lvs_bias*FAIL*" $out] && ![string match *MISSING* $out]} "two shorted pins passed LVS (or left no figure): $out"
 } else { bad layout/pins "no $pins" }
 
 # ------------------------------------------------------------------ bad input

@@ -8,7 +8,8 @@
 #   tclsh tools/layout/bias_flow.tcl lvs     kit LVS (deep, sizes compared) against the netlist that
 #                                            tools/layout/bias_lvs_netlist.tcl writes from the schematic
 #   tclsh tools/layout/bias_flow.tcl pex     klayout-pex 2.5D CC (MIM black-boxed) -> build/pex/bias_pex.spice
-#   tclsh tools/layout/bias_flow.tcl ... -gds FILE -results DIR   (the planted-fault tests: a copy)
+#   tclsh tools/layout/bias_flow.tcl ... -gds FILE -results DIR   (the planted-fault tests: a copy;
+#                                            results in DIR/layout)
 # Results (build/results/layout/<name>.typ.txt, written aside and renamed, only after a clean run):
 #   bias_layout: bias_bbox_um2   bias_drc: bias_drc_errors   bias_lvs: bias_lvs_match
 #
@@ -172,7 +173,7 @@ while {[llength $args]} {
     set args [lassign $args a]
     switch -- $a {
         -gds     { set args [lassign $args gds]; set gds [file normalize $gds] }
-        -results { set args [lassign $args R]; set R [file normalize $R] }
+        -results { set args [lassign $args R]; set R [file join [file normalize $R] layout] }
         layout - drc - lvs - pex { lappend cmds $a }
         default  { glancel::die "usage: bias_flow.tcl ?layout? ?drc? ?lvs? ?pex? ?-gds FILE? ?-results DIR?" }
     }
