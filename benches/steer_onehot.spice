@@ -155,6 +155,8 @@ Vmr ev br 0
 
 .control
 set noaskquit
+* one thread: the tests run several benches side by side (CI has two cores)
+set num_threads=1
 * scalars in the constants plot (made before any analysis)
 let errs = 0
 let worst = 0

@@ -127,6 +127,8 @@ Xfit 0 rb vt 0 tar_unit
 
 .control
 set noaskquit
+* one thread: the tests run several benches side by side (CI has two cores)
+set num_threads=1
 let tmp = 0
 * ---- full scale, the trim level, the network conductance of a tar_unit
 op

@@ -14,7 +14,7 @@
 #    outputs b5 and b6 shorted in the netlist (row 6 drives b5): the one-hot check and the
 #    steering-error check must fail; the same two outputs shorted in the layout (a Metal2 bar
 #    between the b5 and b6 pins): LVS must fail
-# At most two simulations (or tools) at once: CI has two cores.
+# At most two simulations (or tools) at once: CI has two cores (STEER_JOBS=3 allows three).
 source [file join [file dirname [info script]] .. tools lib.tcl]
 set ROOT $glancel::root
 cd $ROOT
@@ -40,7 +40,9 @@ proc run {args} {
 
 # ---- a small job pool: jobs {name deps cmd}; at most NJ at once; a job runs when its deps ended
 # (whatever their exit code: the checks below look at the results). Returns name -> {rc output s}.
+# jobs at once: 2 (CI has two cores); STEER_JOBS may raise it to 3 (the machine's limit)
 set NJ 2
+if {[info exists env(STEER_JOBS)] && $env(STEER_JOBS) in {1 2 3}} { set NJ $env(STEER_JOBS) }
 proc pool {jobs} {
     global NJ pool_done pool_run
     array unset pool_done; array unset pool_run
@@ -103,13 +105,23 @@ set fnet [file join $F steer_short_b5_b6.spice]
 glancel::write_atomic $fnet $flt
 
 set jobs {}
-lappend jobs [list layout {} "$FLOW layout drc lvs"]
-lappend jobs [list pex {layout} "$FLOW pex"]
+# order = priority: the extraction and the extracted-view runs are the critical path
+lappend jobs [list layout {} "$FLOW layout"]
+# klayout-pex's venv (make pex-venv) if this is a fresh tree
+if {![file executable [file join $B pex-venv bin kpex]]} {
+    lappend jobs [list venv {} "[lindex [auto_execok make] 0] -s pex-venv"]
+    lappend jobs [list pex {layout venv} "$FLOW pex"]
+} else {
+    lappend jobs [list pex {layout} "$FLOW pex"]
+}
+foreach c {typ slow fast} {
+    lappend jobs [list oh_pex_$c {pex} "$TCL tools/run_bench.tcl steer_onehot $c -view pex -dut $TAR -dut $PEX"]
+}
 foreach c {typ slow fast} {
     lappend jobs [list oh_sch_$c {} "$TCL tools/run_bench.tcl steer_onehot $c"]
-    lappend jobs [list oh_pex_$c {pex} "$TCL tools/run_bench.tcl steer_onehot $c -view pex -dut $TAR -dut $PEX"]
     lappend jobs [list sw_$c {} "$TCL tools/run_bench.tcl steer_switch $c"]
 }
+lappend jobs [list drclvs {layout} "$FLOW drc lvs"]
 lappend jobs [list fault_oh {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut $fnet -param quick=1 -results [file join $F res]"]
 # the layout fault: a Metal2 bar over the b5 and b6 pins (top edge of rows 5 and 6)
 set ls 15.93
@@ -131,7 +143,8 @@ proc jobok {name} {
 }
 
 # ---- layout
-if {[jobok layout]} {
+jobok layout
+if {[jobok drclvs]} {
     set d [glancel::read_results [file join $B results layout steer_layout.typ.txt]]
     puts [format "  layout %.2f x %.2f um (%.0f um2), output pitch %s um" [dict get $d steer_width_um] \
               [dict get $d steer_height_um] [dict get $d steer_bbox_um2] [dict get $d steer_pitch_um]]

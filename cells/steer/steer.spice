@@ -12,8 +12,8 @@
 *   vdd, gnd    3.3 V supply, ground
 * The inputs are named bit0..bit5 and en, not B0..B5 and EN: SPICE and the LVS deck do not tell
 * node names by case, and B1 would be b1 (output 1).
-* Inputs: 3.3 V CMOS (static CMOS, switching threshold near vdd/2, about 1.4..1.8 V over the
-* corners); every control input of the tuner (EN, A0-A7, B0-B5, trim) is a 3.3 V pin, the tuner
+* Inputs: 3.3 V CMOS (static CMOS, switching threshold 1.45..1.67 V over the corners; low <= 1.0 V,
+* high >= 2.1 V); every control input of the tuner (EN, A0-A7, B0-B5, trim) is a 3.3 V pin, the tuner
 * has one supply and no level shifter (notes.md says why).
 *
 * Architecture
@@ -31,12 +31,13 @@
 *     Order of a code change: the old row's pull-down turns on at once and empties the old cell's
 *     base into vtrim while the old gate still conducts (isel dumps into vtrim, never floats);
 *     the new row's gate closes within about 1 ns; the old gate then opens over several ns and
-*     the current moves to the new cell. Two cells never conduct together.
+*     the current moves to the new cell; the old cell's current has mostly gone when the new
+*     one's rises (together below full scale: benches/steer_switch.spice).
 *     An off output: gate open, s held at vtrim, so the base sits at the trim level and the
 *     switch leakage flows into vtrim, not into the cell.
 *   steer_dummy: when act = 0 (bit5 = 0 or en = 0) the same gate routes isel through the same
-*     resistor into a diode-connected nmos, so the bias core's output stays in regulation; off
-*     (act = 1) its switch node is held at vtrim.
+*     resistor into a diode-connected nmos (3 um), so the bias core's output stays in regulation;
+*     off (act = 1) its switch node is held at vtrim.
 * Devices: nmos L >= 0.45 um, pmos L >= 0.40 um; w = total width, ng = fingers.
 
 .subckt steer_inv a y vdd gnd

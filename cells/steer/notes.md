@@ -1,0 +1,144 @@
+# Phase decoder and bias steering (`steer`, issue 5)
+
+Schematic `cells/steer/steer.spice`, layout script `cells/steer/layout.tcl`, flow
+`tools/layout/steer_flow.tcl`, benches `benches/steer_onehot.spice` and
+`benches/steer_switch.spice`, rows and measures `spec/rows_steer.tcl`, make rules `mk/steer.mk`,
+tests `tests/block_steer.tcl`. Numbers below are from `tclsh tests/block_steer.tcl` (short form);
+they are regenerated under `build/results/{sch,pex,layout}/steer_*`.
+
+## What it does
+
+Inputs B0..B5 (pins `bit0..bit5`; `B1` would be the same LVS/SPICE node as output `b1`) and the
+global enable `en`. With `en = 1` and B5 = 1 the bias core's current `isel` goes into TAR base
+`b<P>`, P = (B4..B0) + 1; with B5 = 0 or `en = 0` into no cell (the tuner is the 50 Ohm match
+through R_T) but into an on-chip dummy load, so the bias core stays in regulation. Every off
+output is held at the trim level `vtrim` (the RF core's off state, issue 5: "ground, or the
+span-trim voltage if the RF core uses one"). One 3.3 V supply, sg13_hv devices only, no ideal
+element, no standard cell.
+
+### Input levels
+3.3 V CMOS. The input inverters (pmos 2 um / nmos 1 um) switch at 1.55 V (typ), 1.45 V (slow,
+3.0 V), 1.67 V (fast, 3.6 V); the unity-gain points span 1.21..1.91 V over the three corners, so
+the inputs accept low <= 1.0 V and high >= 2.1 V. No level shifter: the tuner has a single 3.3 V
+supply and every control pin it has (EN and A0-A7 of the bias core, `cells/bias/bias.spice`, the
+trim bits, B0-B5 here) is a 3.3 V CMOS input; a host in 1.2 V logic drives them through its own
+3.3 V I/O, as it does for the bias core. A 1.2 V input would need a 1.2 V supply pin on the tuner
+(issue 6's pin list has none).
+
+### Circuit (per output, `steer_row`)
+- `h = NOR2(na_i, nb_j)` of the active-low predecoder lines (code = i + 4 j); its pull-downs are
+  weak (nmos 0.5/8): `h` rises in about 1 ns when the row is selected, falls over several ns when
+  it is deselected.
+- `g = INV(h)` with a weak pull-up (pmos 0.5/8): falls fast, rises slowly.
+- Transmission gate `isel -> s`: pmos 6u/0.4 (gate `g`), nmos 1u/0.45 (gate `h`): it closes
+  within about 1 ns and opens over several ns.
+- Pull-down pair `s -> vtrim`: two nmos 1u/0.45 in parallel with gates `na_i`, `nb_j` (straight
+  from the predecoder): on as soon as the row is deselected, off as soon as it is selected.
+- Series isolation resistor `s -> b<k>`: kit rhigh 0.5 x 2 um (6.8 kOhm typ, 6.7 slow, 6.0 fast): it keeps
+  the switch node's capacitance off the TAR base at 60 GHz.
+
+Order of a code change: the old row's pull-down turns on at once and empties the old cell's base
+into `vtrim` while the old gate still conducts (so `isel` is never left floating: it dumps into
+`vtrim` for a few ns); the new row's gate closes within about 1 ns; the old gate then opens
+slowly and the current moves to the new cell: the old cell's current has mostly gone when the new
+one's rises, and the two together stay below full scale (table).
+Why this and not a plain make-before-break: the first versions (transmission gates or pmos
+switches driven straight by the decoder, as in the earlier session's schematic, and timed gates
+without the pull-downs) let two cells together take 1.3..1.5 times full scale for a few ns at a
+code change (several times full scale at the base pins): the `isel` node (33 switch drains)
+swings between the old cell's and the new cell's base voltage and dumps its charge into the new
+cell, the old cell's base keeps conducting on its stored charge, and a saturated pmos switch
+makes `isel` follow its gate. Holding the deselected switch node at `vtrim` and timing the gates
+removes these.
+
+`steer_dummy` (B5 = 0 or `en = 0`): the same gate and resistor into a diode-connected nmos
+(3 x 1 um / 0.45). `steer_pre`: input inverters, `act = en AND bit5`, 4 NAND3 (bit0, bit1, act)
+and 8 NAND3 (bit2..bit4) giving `na0..3`, `nb0..7`. All gates pmos 2 um / 0.4, nmos 1..3 um / 0.45.
+
+## Figures (schematic; extracted where stated)
+
+Full scale I_B(FS) (base current of a TAR at M = 255, replica law as in the RF benches) and LSB:
+36.3 uA / 142 nA (typ), 184.8 uA / 725 nA (slow), 9.88 uA / 38.7 nA (fast).
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| one-hot errors, 64 codes en = 1 + en = 0 codes, sch / pex | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| steering error (LSB), sch and pex | 0.0087 | 0.0027 | 0.032 | <= 0.25 |
+| decoder leakage into the 31 off cells at 125 C (LSB at 125 C) | 5e-9 (pex 9e-9) | 3e-9 (pex 6e-9) | 1.6e-8 (pex 2.2e-8) | < 0.25 |
+| off cells' own base current at the trim level, 125 C (nA, from vtrim) | 58.7 | 60.2 | 57.0 | reported |
+| decoder supply current, code held (nA) | 0.089 | 3.46 | 0.50 | reported |
+| decoder supply current asleep, corner temperature (nA) | 0.040 | 2.91 | 0.34 | reported |
+| decoder supply current asleep, 125 C (nA) | 9.3 | 2.9 | 34.3 | <= 100 |
+| code change: two cells together, peak (FS) | 0.64 | 0.73 | 0.96 | <= 1.0 |
+| code change: second cell, peak (FS) | 0.08 | 0.15 | 0.16 | reported |
+| code change: one cell, peak (FS; settling overshoot) | 1.033 | 1.008 | 1.000 | reported |
+| code change: base-pin currents incl. charging, peak (FS) | 1.42 | 1.06 | 3.13 | reported |
+| settling of the steered current to 1/2 LSB (ns, worst change) | 20.0 | 20.8 | 20.8 | <= 50 |
+| charge from vdd per code change (pC) | 3.36 | 2.69 | 3.95 | reported |
+| peak supply current during a change (mA) | 3.12 | 1.75 | 5.16 | reported |
+| highest isel voltage at full scale (V; bias core compliance) | 1.30 | 2.43 | 0.99 | reported |
+
+Switching current: 3..4 pC per code change, i.e. 3..4 uA average at one code change per
+microsecond; between changes and asleep the decoder draws only leakage (static CMOS, no
+reference, no bias). The settling numbers: 12..13 ns for neighbouring and far changes with
+simultaneous input edges, about 20 ns for the far change with the six input edges 1 ns apart
+(intermediate codes pass; their rows open briefly and dump into `vtrim`).
+
+### How it was measured
+- `steer_onehot` (DC): the real `tar_unit` at every output, trim bus 0.40 V, the bias core's
+  output an ideal current source with a clamp diode at the supply; Gray-order DC sweeps (one input
+  bit changes per step) of all 64 codes with `en = 1`, every 8th code with `en = 0`, 4 selected
+  codes at 1 LSB, at 125 C with full scale and with zero current (the leakage is the change of
+  the off cells' currents when the bias current is switched on: what the off cells draw at the
+  trim level comes from `vtrim`, not from the DAC), every 8th code asleep at 125 C.
+  `-param ustep=1` (make steer-long) runs every code in every run.
+- `steer_switch` (transient, M = 255): far (P1 <-> P32), neighbouring with six bits changing
+  (P16 <-> P17), B5 off and on, and a far change with skewed input edges. "Two cells take
+  current" is judged on each cell's DC base current at its instantaneous base voltage (a fitted
+  DC characteristic of `tar_unit`; charging current of the base excluded: it does not bias the
+  cell); the raw pin currents including charging are reported beside it (`steer_pin_peak_fs`):
+  their excursions over full scale are capacitive (the isel node and the switch gates) and last
+  well under 1 ns.
+- Solver notes: KLU (twice as fast here), `rshunt = 1e15` (lets the 125 C operating point
+  converge with KLU; at most about 5 pA on the supply current); Gear integration in the transient.
+
+## Layout
+`cells/steer/layout.tcl` (Magic): one layout cell per schematic subcircuit (hierarchical LVS).
+MOS from Magic's kit generator (guard 0, gates joined, no gate via, no source/drain Metal2; nine
+variants, each generated once as `steer_d_*` and checked against its expected size), rhigh from
+the kit PCell (`gen_pcells.py`, cell `steer_r`). Taps, wells, wiring by the script.
+- `steer_row`: 15.93 x 13.6 um, the line section l_s (`spec/design.tcl ls_um`), rows abut (gnd
+  and vdd rails, NWell run through). Output `b<k>` on Metal2 at the top edge, at x = (k-1) l_s
+  from output 1: the column sits below the RF core with each output under its TAR's base pin.
+- Bus band under the rows: Metal3 tracks isel, vtrim, nb0..7, na0..3; each row reaches its lines
+  with Metal2 stubs.
+- `steer_dummy` left of row 1, `steer_pre` left of it: two gate rows around a Metal3 channel (a
+  small left-edge router in the script assigns the tracks and checks that facing stubs do not
+  meet).
+- Size: 604.2 x 38.2 um (23049 um2); the switch column with its bus band is 510 x 23 um, the
+  predecoder 78 x 38 um, the dummy 16 x 23 um.
+- KLayout kit DRC, full deck, `--no_density`: 0. KLayout kit LVS (deep, sizes compared, strict
+  top ports): match.
+- Extraction: klayout-pex 2.5D CC with a 1 um halo (758 MOS, 33 rhigh with the kit's
+  `postsim=1`, 1479 capacitors; about 2 minutes; the default halo takes three times as long).
+  kpex's netlist is wrapped by port name (`build/steer/pex/steer_pex.spice`, subckt `steer`).
+  The one-hot bench on it: 0 errors at typ, slow, fast; steering error and leakage as in the
+  table. The code-change transient is held on the schematic only (rows `steer_overlap`,
+  `steer_settle`: views sch).
+
+## Planted faults (tests/block_steer.tcl, copies under build/faults/steer)
+- Netlist: outputs b5 and b6 shorted (row 6 drives b5): caught by the one-hot check (2 failing
+  codes) and by the steering-error check (255 LSB: the whole current lands in the wrong cell).
+- Layout: a Metal2 bar across the b5 and b6 pins: LVS fails (`steer_lvs_match = 0`, two nets
+  unresolved).
+
+## For the integration (issue 6)
+- The isolation resistor sits in the switch column: the wire from `b<k>` to the TAR base adds its
+  capacitance straight at the base. The RF core's base must float at 60 GHz (cells/tar notes); the
+  wire should be short, or the resistor moved next to the TAR.
+- `vtrim` takes the old row's dump for a few ns at every code change (up to I_B(FS), below
+  2 pC at slow) and the off cells' junction current at 125 C (about 60 nA): the bias core's trim
+  output is low impedance and decoupled, which this needs.
+- `isel` needs up to 2.43 V at slow (3.0 V supply): 0.57 V left for the bias core's output device.
+- Pins: `bit0..5`, `en` on Metal3 at the predecoder's left edge; `isel`, `vtrim` on Metal3 at the
+  bus band's right end; `vdd`, `gnd` on the Metal1 rails; `b1..b32` on Metal2 at the top edge.
