@@ -95,7 +95,7 @@ Schematic (build/results/sch) and extracted view (build/results/pex); typ / slow
 | full scale I_DAC (uA; ideal 187.5 / 248.7 / 145.6) | 187.9 / 219.8 / 167.1 (+0.2 / -11.6 / +14.7 %) | - |
 | I_T,eff at M = 255 (uA; ideal 3000 / 3980 / 2330) | 3022 / 3216 / 3131 | - |
 | law error vs the RF tables, in LSB of I_T (max over codes) | 1.9 / 49 / 88 | - |
-| \|Gamma\| error through the RF table, in its local LSB (max) | 1.9 / 58 / 88 | 1.2 / 59 / 86 |
+| \|Gamma\| error through the RF table, in its local LSB (max) | 1.9 / 59 / 88 | 1.2 / 59 / 86 |
 | ... after a one-code gain calibration | 1.8 / 1.0 / 4.5 | 1.6 / 0.9 / 4.1 |
 | Monte Carlo, 40 runs: worst \|DNL\| (LSB), non-monotonic runs | 0.247 / 0.227 / 0.275, 0 | - |
 | Monte Carlo, 500 runs (typ): yield, worst, sigma(127->128) | 500/500, 0.257, 0.081 (hand 0.079) | - |
@@ -108,6 +108,15 @@ TAR gets against the ideal law: within 1 % at typ over all codes; at the corners
 own corner (wcs/bcs series resistance, which the rppd R_s copies only in part) adds -8 % / +17 %
 on top of the rppd's full-scale error: a gain error of |Gamma|, which the radar's magnitude
 calibration takes out (the last row: what is left after calibrating the gain at one code).
+
+## Tests
+
+tests/block_bias.tcl (make test, make bias-test): 50 checks, about 9 min on this machine from a
+clean build folder (schematic benches 4 min, planted faults 2.3 min, layout with DRC/LVS and the
+planted layout faults 3 min). Faults caught: DAC MSB unit at half width -> dnl (85 LSB),
+monotonic (3 of 3 runs), bias_top_dnl; start-up injector opened -> wake (never settles: 8.5 us),
+bias_startup (the 1 us ramp stays at zero current); the DAC gate line's sleep pull-up on ground
+-> sleep (459 uA); a Metal1 sliver -> DRC (3); two pins shorted -> LVS (no match).
 
 ## Known limits
 
