@@ -107,13 +107,26 @@ print('%.4f %.4f' % (min(d), max(d)))
     return $dmin
 }
 
+# KLayout 0.30 sometimes dies in the kit's multithreaded decks (SIGSEGV, exit status 11, seen
+# under load): a run that crashed, and only such a run, is repeated once.
+proc retry_crash {what script} {
+    for {set k 0} {1} {incr k} {
+        if {![catch {uplevel 1 $script} r]} { return $r }
+        set logs [glob -nocomplain [file join [lindex [regexp -inline {log (\S+)\)} $r] 1]]]
+        set crashed 0
+        foreach l $logs { if {[regexp {exit status (11|139|-11)|Segmentation fault|signal 11} [readf $l]]} { set crashed 1 } }
+        if {!$crashed || $k >= 1} { error $r }
+        puts "$what: KLayout crashed (log [lindex $logs 0]); repeating the run once"
+    }
+}
+
 # ---------------------------------------------------------------------------- DRC
 proc do_drc {} {
     global gds out
     clear_result steer_drc
     need_gds
     set t0 [clock milliseconds]
-    lassign [layflow::drc $gds steer [file join $out drc]] n cats
+    lassign [retry_crash drc { layflow::drc $gds steer [file join $out drc] }] n cats
     result steer_drc [list steer_drc_errors $n "kit DRC, full deck, --no_density: $n ([join [lmap {k v} $cats {string cat $k:$v}] {, }])"]
     puts "drc: [expr {([clock milliseconds]-$t0)/1000.0}] s"
 }
@@ -165,7 +178,7 @@ proc do_lvs {} {
     set t0 [clock milliseconds]
     set net [file join $out steer.lvs.cir]
     lvs_netlist $netlist $net
-    lassign [layflow::lvs $gds steer $net [file join $out lvs]] ok why
+    lassign [retry_crash lvs { layflow::lvs $gds steer $net [file join $out lvs] }] ok why
     result steer_lvs [list steer_lvs_match $ok "kit LVS (deep, sizes compared) vs [file tail $netlist]: [expr {$ok ? {match} : $why}]"]
     puts "lvs: [expr {([clock milliseconds]-$t0)/1000.0}] s"
 }
