@@ -72,3 +72,8 @@ test: tools
 
 clean:
 	rm -rf $(B)
+
+# planted faults (issue 7): every required fault planted in a copy and caught by its named check
+.PHONY: faults
+faults: tools
+	$(TCLSH) tests/faults.tcl

@@ -133,6 +133,29 @@ foreach j $jobs r [parallel $cmds] {
 rows fault/msb_half {dnl monotonic bias_top_dnl} {typ} [file join $F rbias_msb] 1
 rows fault/startup_open {wake bias_startup} {typ} [file join $F rbias_startup] 1
 rows fault/sleep_rail {sleep} {typ} [file join $F rbias_sleep] 1
+# the required faults' lines for the sign-off gate (tests/faultlib.tcl): caught when every named
+# row fails with a figure
+source [file join $ROOT tests faultlib.tcl]
+proc caught {rows dir} {
+    global TCL
+    lassign [run $TCL tools/check.tcl -views sch -corners typ -rows [join $rows ,] -results $dir] rc out
+    if {$rc != 1} { return 0 }
+    foreach r $rows {
+        set line [lsearch -inline -regexp [split $out \n] "^$r\\s"]
+        if {$line eq "" || [string match "* PASS" [string trimright $line]] || [string match *MISSING* $line]} { return 0 }
+    }
+    return 1
+}
+proc figv {dir bench key} {
+    if {[catch {glancel::read_results [file join $dir sch $bench.typ.txt]} d] || ![dict exists $d $key]} { return ? }
+    dict get $d $key
+}
+set dm [file join $F rbias_msb]; set ds [file join $F rbias_startup]
+puts [faults::line dac_msb_half [caught {dnl monotonic} $dm] "dnl/monotonic rows (40-run MC check, typ)" \
+    "MC worst DNL [figv $dm bias_mc dnl_mc_max_lsb] LSB (limit 0.5), non-monotonic runs [figv $dm bias_mc mono_mc_fail_runs]" \
+    "bias: magnitude DAC MSB mirror at half width (64 of 128 unit fingers)"]
+puts [faults::line startup_open [caught {wake} $ds] "wake row (wake bench, typ)" \
+    "settling [figv $ds bias_wake wake_settle_us] us (limit 2)" "bias: start-up injection device MS opened (drain cut)"]
 
 # ------------------------------------------------------------------ layout
 stage "layout: DRC, LVS, planted faults"

@@ -190,6 +190,11 @@ if {[jobok fault_oh]} {
     check fault_short_caught_by_steer_err {$rc == 1 && [regexp -line {^steer_err\s.*FAIL$} $out]} $out
     set d [glancel::read_results [file join $F res sch steer_onehot.typ.txt]]
     puts [format "  fault b5-b6 shorted (netlist): one-hot errors %d (design 0), steering error %.1f LSB" [dict get $d onehot_errors] [dict get $d steer_error_lsb]]
+    source [file join $ROOT tests faultlib.tcl]
+    lassign [run $TCL tools/check.tcl -results [file join $F res] -views sch -corners typ -rows onehot] rc out
+    puts [faults::line decoder_short [expr {$rc == 1 && [regexp -line {^onehot\s.*FAIL$} $out]}] "onehot row (typ)" \
+        "one-hot errors [dict get $d onehot_errors] (design 0), steering error [format %.1f [dict get $d steer_error_lsb]] LSB" \
+        "steer: outputs b5 and b6 shorted in the netlist"]
 }
 jobok fault_lvs
 if {[jobok fault_lvs_run]} {

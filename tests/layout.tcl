@@ -5,6 +5,7 @@
 #   tclsh tests/layout.tcl
 # Needs magic, the kit's python with klayout ($KPY or $PYTHON_EXE) and $PDK_ROOT/ihp-sg13g2.
 source [file join [file dirname [info script]] .. tools layout flowlib.tcl]
+source [file join [file dirname [info script]] faultlib.tcl]
 
 set root $glancel::root
 set F [file join $root build faults layout]
@@ -66,7 +67,9 @@ check $name {
     # 10 um long, 2.4 um wide, its lower edge 1.5 um above the line's upper edge (y = 2.4)
     layflow::gds_edit $rf $g add:rfcore_cells:134/0:100,3.9,110,6.3
     lassign [layflow::drc $g rfcore_cells [file join $F drc_$name]] n cats
-    if {[dict exists $cats TM2.b]} { pass $name } else { fail $name "DRC did not report TM2.b (found $n: $cats)" }
+    set c [dict exists $cats TM2.b]
+    puts [faults::line tm2_spacing $c "kit DRC" "TM2.b [expr {$c ? [dict get $cats TM2.b] : 0}], $n in all (design 0)" "rfcore: TopMetal2 bar 1.5 um beside the line (rule 2.0 um)"]
+    if {$c} { pass $name } else { fail $name "DRC did not report TM2.b (found $n: $cats)" }
 }
 
 # ---- (c) short: a Via1 where a base's Metal2 (b<K>, the first to cross the trim bus, which
@@ -79,6 +82,7 @@ check $name {
     set x [expr {($k-1)*$ls}]
     layflow::gds_edit $rf $g add:rfcore_cells:19/0:[expr {$x-0.095}],-12.695,[expr {$x+0.095}],-12.505
     lassign [layflow::lvs $g rfcore_cells $rfnet [file join $F lvs_$name]] ok why
+    puts [faults::line lvs_short [expr {!$ok}] "kit LVS" "match $ok (design 1): [string range [string trim $why] 0 120]" "rfcore: via1 shorting b$k to the trim bus"]
     if {!$ok} { pass $name } else { fail $name "LVS matched a layout with b$k shorted to vtrim" }
 }
 
@@ -89,6 +93,7 @@ check $name {
     set x [expr {4*$ls}]
     layflow::gds_edit $rf $g cut:rfcore_cells:134/0:[expr {$x-1.5}],-0.9,[expr {$x+1.5}],-0.1
     lassign [layflow::lvs $g rfcore_cells $rfnet [file join $F lvs_$name]] ok why
+    puts [faults::line lvs_open [expr {!$ok}] "kit LVS" "match $ok (design 1): [string range [string trim $why] 0 120]" "rfcore: unit 5's TopMetal2 stub cut"]
     if {!$ok} { pass $name } else { fail $name "LVS matched a layout with unit 5's stub cut" }
 }
 
@@ -100,6 +105,8 @@ check $name {
     set g [file join $F $name.gds]
     layflow::gds_edit $tar $g swap:tar_q1:$p:tar_q1
     lassign [layflow::lvs $g tar_unit $tarnet [file join $F lvs_$name]] ok why
+    puts [faults::line lvs_missized [expr {!$ok && [string match "*devices with differing parameters*" $why]}] "kit LVS (device parameters)" \
+        "match $ok (design 1): [string range [string trim $why] 0 120]" "tar_unit: the HBT drawn with Nx = 1 (schematic Nx = 2)"]
     if {$ok} {
         fail $name "LVS matched an Nx=1 HBT"
     } elseif {![string match "*devices with differing parameters*" $why]} {

@@ -5,6 +5,8 @@
 # build/faults (must fail). Sources are never modified.
 source [file join [file dirname [info script]] .. tools lib.tcl]
 source [file join $glancel::root corners corners.tcl]
+source [file join $glancel::root tests faultlib.tcl]
+set faultseen {}
 set ROOT $glancel::root
 set B [file join $ROOT build]
 set F [file join $B faults]
@@ -261,6 +263,7 @@ stage layout {
         if {[regexp {^PASS (.*)$} $l -> n]} { ok layout/$n } elseif {[regexp {^FAIL (.*)$} $l -> n]} { bad layout/$n "" } else { puts "  $l" }
     }
     check layout/tests_exit {$rc == 0} "tests/layout.tcl exit $rc"
+    lappend faultseen {*}[faults::parse $out]
 }
 stage rfcore {
     set cmds {}
@@ -273,22 +276,13 @@ stage rfcore {
     # the committed Gamma tables are what the flow writes now
     lassign [run git status --porcelain -- views/gamma] rc out
     check rfcore/views_current {$rc == 0 && [string trim $out] eq ""} "views/gamma differs from the committed tables (or is not committed): $out"
-    # planted: one cell (unit 10) flipped to the standard connection, in a copy
-    set fc [file join $F rfcore_flip10.spice]
-    set fh [open cells/rfcore/rfcore.spice]; set t [read $fh]; close $fh
-    set t2 [string map {"XT10 n10 b10 vtrim gnd tar_unit\n" "XT10 n10 b10 vtrim gnd tar_unit_std\n"} $t]
-    check rfcore/fault_applied {$t2 ne $t} "pattern for unit 10 not found"
-    set fh [open $fc w]; puts -nonewline $fh $t2; close $fh
-    set fr [file join $F rflip]; file delete -force $fr
-    # held at slow, where the design's phase margin is thinnest (at typ the trim absorbs one flipped
-    # cell: the steps ripple by 0.2 deg and the depth stays above 20 dB)
-    lassign [run $TCL tools/rfcore.tcl slow -cells $fc -results $fr] rc out
-    check rfcore/fault_flow_runs {$rc == 0} $out
-    lassign [run $TCL tools/check.tcl -results $fr -views sch -corners slow -rows node_uniform] rc out
-    check rfcore/fault_flip_caught_by_capacitance {$rc == 1 && [string match "*node_uniform*FAIL*" $out]} $out
-    lassign [run $TCL tools/check.tcl -results $fr -views sch -corners slow -rows coverage,phase_mono] rc out
-    check rfcore/fault_flip_caught_by_phase_steps {$rc == 1 && [string match "*FAIL*" $out]} $out
-    puts "  fault flip10: [lsearch -inline -all [split $out \n] {*FAIL*}]"
+    # planted: one cell flipped to the standard connection (tests/fault_rfcore.tcl)
+    lassign [run $TCL tests/fault_rfcore.tcl] rc out
+    foreach l [split [string trim $out] \n] {
+        if {[regexp {^PASS (.*)$} $l -> n]} { ok rfcore/$n } elseif {[regexp {^FAIL (.*)$} $l -> n]} { bad rfcore/$n "" } else { puts "  $l" }
+    }
+    check rfcore/fault_script_exit {$rc == 0} "tests/fault_rfcore.tcl exit $rc"
+    lappend faultseen {*}[faults::parse $out]
 }
 
 # ------------------------------------------------------------------ blocks' own test scripts
@@ -303,6 +297,7 @@ foreach script [lsort [glob -nocomplain [file join $ROOT tests block_*.tcl]]] {
             if {[regexp {^PASS (.*)$} $l -> n]} { ok $nm/$n; incr seen } elseif {[regexp {^FAIL (.*)$} $l -> n]} { bad $nm/$n "" } else { puts "  $l" }
         }
         check $nm/exit {$rc == 0 && $seen > 0} "exit $rc, $seen PASS lines"
+        lappend faultseen {*}[faults::parse $out]
     }
 }
 
@@ -324,6 +319,13 @@ stage spec {
     }
     check spec/rows_complete {![llength $nofig]} [join $nofig ", "]
     check spec/coverage_limit_from_hand {abs([dict get [spec::row coverage] limit] - 2*asin(0.1)*180/acos(-1)) < 0.02} "coverage limit does not follow 2 asin(0.1)"
+}
+
+# ------------------------------------------------------------------ planted faults (issue 7)
+# every fault the sign-off gate requires must have been planted by some stage above and caught
+stage faults {
+    set nb [faults::summary $faultseen]
+    check faults/all_required_caught {$nb == 0} "$nb planted fault(s) escaped or never planted (see the list above)"
 }
 
 # ------------------------------------------------------------------ summary
