@@ -48,8 +48,8 @@
 *   steer_sleep_na       decoder supply current asleep (en = 0), worst code, at the corner's
 *                        temperature; steer_sleep125_na the same at 125 C
 *   steer_codes_run      codes simulated (64 + 64/ustep + 3 x 32/ustep): a guard that the sweeps ran
-* -param quick=1 (the planted-fault runs of tests/block_steer.tcl only) runs run 1 alone; its
-* other measures are then 0 and mean nothing.
+* -param quick=1|2|3 (the planted-fault runs of tests/block_steer.tcl only) runs run 1 alone, the
+* 125 C sleep sweep alone, or runs 3 and 4 alone; the other measures are then 0 and mean nothing.
 * DATA lines: run u en code P_expected n_on P_on I_P/LSB err/LSB leak/nA v_isel/V idd/nA
 * Solver: KLU (twice as fast as the default here); rshunt = 1e15 Ohm on every node lets the
 * first operating point at 125 C converge with it (at most about 5 pA on the supply current).
@@ -65,7 +65,8 @@ Vdd vdd 0 {vdd_corner}
 Vtc tc 0 {temp_corner}
 * the code step of the en = 0, low, hot and 125 C sleep runs (short form 8; -param ustep=1: all)
 Vus us 0 {ustep}
-* quick=1 (planted-fault runs only): run 1 alone (all 64 codes with en = 1: one-hot and steering error)
+* quick (planted-fault runs only): 1 = run 1 alone (all 64 codes with en = 1: one-hot, steering
+* error), 2 = the 125 C sleep sweep alone, 3 = runs 3 and 4 alone (leakage at 125 C)
 Vqk qk 0 {quick}
 Vds vds 0 {vdd_corner}
 Vu u 0 0
@@ -155,6 +156,7 @@ Vmr ev br 0
 
 .control
 set noaskquit
+set dosleep = 0
 * one thread: the tests run several benches side by side (CI has two cores)
 set num_threads=1
 * scalars in the constants plot (made before any analysis)
@@ -204,8 +206,14 @@ end
 * runs: 0 = en = 0 (every ustep-th code), 1 = en = 1 (all 64 codes), 2 = low (1 LSB),
 * 3 = hot (125 C, full scale), 4 = hot at zero current; each evaluated on whole vectors
 set runs = ( 0 1 2 3 4 )
-if $quick > 0.5
+if $quick = 1
   set runs = ( 1 )
+end
+if $quick = 2
+  set runs = ( )
+end
+if $quick = 3
+  set runs = ( 3 4 )
 end
 foreach run $runs
   let ia = ifs
@@ -350,7 +358,13 @@ end
 destroy all
 
 * ---- sleep at 125 C (en = 0, no current from the bias core)
-if $quick < 0.5
+if $quick = 0
+  set dosleep = 1
+end
+if $quick = 2
+  set dosleep = 1
+end
+if $dosleep = 1
   alterparam iin = 0
   reset
   option temp=125

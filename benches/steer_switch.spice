@@ -26,7 +26,8 @@
 *                      / delivered current: reported, not held (see notes.md)
 *   steer_settle_ns    longest time from a code edge until the current into the newly selected
 *                      cell stays within 1/2 LSB of its final value (final: mean of the hold's last
-*                      10 ns; a transition that does not settle reports about 98 ns)
+*                      10 ns): the last moment it is outside; a transition that does not settle
+*                      reports about 98 ns
 *   steer_switch_pc    largest charge drawn from vdd by the decoder in one code change (50 ns window)
 *   steer_idd_peak_ma  peak decoder supply current
 * Bench-only ideal elements: Vdd, Vds, the input drivers (PWL), Ven, Iin and Dcl (bias core
@@ -370,57 +371,57 @@ let tol = $sifs/255/2
 let worst = 0
 let qmax = 0
 meas tran fin1 avg i(vm32) from=190n to=199n
-let d1 = abs(i(vm32) - fin1)
-meas tran ts1 when d1=tol cross=last from=100n to=198n
-let s1 = (ts1-100e-9)*1e9
+let late1 = (abs(i(vm32) - fin1) gt tol)*(time - 100e-9)
+meas tran ts1 max late1 from=100n to=198n
+let s1 = ts1*1e9
 if s1 > worst
   let worst = s1
 end
 echo "DATA settle 1 P32 $&s1"
 meas tran fin2 avg i(vm1) from=290n to=299n
-let d2 = abs(i(vm1) - fin2)
-meas tran ts2 when d2=tol cross=last from=200n to=298n
-let s2 = (ts2-200e-9)*1e9
+let late2 = (abs(i(vm1) - fin2) gt tol)*(time - 200e-9)
+meas tran ts2 max late2 from=200n to=298n
+let s2 = ts2*1e9
 if s2 > worst
   let worst = s2
 end
 echo "DATA settle 2 P1 $&s2"
 meas tran fin3 avg i(vm16) from=390n to=399n
-let d3 = abs(i(vm16) - fin3)
-meas tran ts3 when d3=tol cross=last from=300n to=398n
-let s3 = (ts3-300e-9)*1e9
+let late3 = (abs(i(vm16) - fin3) gt tol)*(time - 300e-9)
+meas tran ts3 max late3 from=300n to=398n
+let s3 = ts3*1e9
 if s3 > worst
   let worst = s3
 end
 echo "DATA settle 3 P16 $&s3"
 meas tran fin4 avg i(vm17) from=490n to=499n
-let d4 = abs(i(vm17) - fin4)
-meas tran ts4 when d4=tol cross=last from=400n to=498n
-let s4 = (ts4-400e-9)*1e9
+let late4 = (abs(i(vm17) - fin4) gt tol)*(time - 400e-9)
+meas tran ts4 max late4 from=400n to=498n
+let s4 = ts4*1e9
 if s4 > worst
   let worst = s4
 end
 echo "DATA settle 4 P17 $&s4"
 meas tran fin5 avg i(vm16) from=590n to=599n
-let d5 = abs(i(vm16) - fin5)
-meas tran ts5 when d5=tol cross=last from=500n to=598n
-let s5 = (ts5-500e-9)*1e9
+let late5 = (abs(i(vm16) - fin5) gt tol)*(time - 500e-9)
+meas tran ts5 max late5 from=500n to=598n
+let s5 = ts5*1e9
 if s5 > worst
   let worst = s5
 end
 echo "DATA settle 5 P16 $&s5"
 meas tran fin7 avg i(vm1) from=790n to=799n
-let d7 = abs(i(vm1) - fin7)
-meas tran ts7 when d7=tol cross=last from=700n to=798n
-let s7 = (ts7-700e-9)*1e9
+let late7 = (abs(i(vm1) - fin7) gt tol)*(time - 700e-9)
+meas tran ts7 max late7 from=700n to=798n
+let s7 = ts7*1e9
 if s7 > worst
   let worst = s7
 end
 echo "DATA settle 7 P1 $&s7"
 meas tran fin8 avg i(vm32) from=890n to=899n
-let d8 = abs(i(vm32) - fin8)
-meas tran ts8 when d8=tol cross=last from=800n to=898n
-let s8 = (ts8-800e-9)*1e9
+let late8 = (abs(i(vm32) - fin8) gt tol)*(time - 800e-9)
+meas tran ts8 max late8 from=800n to=898n
+let s8 = ts8*1e9
 if s8 > worst
   let worst = s8
 end

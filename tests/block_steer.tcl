@@ -13,7 +13,9 @@
 #  - planted faults, in copies under build/faults/steer (sources untouched):
 #    outputs b5 and b6 shorted in the netlist (row 6 drives b5): the one-hot check and the
 #    steering-error check must fail; the same two outputs shorted in the layout (a Metal2 bar
-#    between the b5 and b6 pins): LVS must fail
+#    between the b5 and b6 pins): LVS must fail; and one fault per other check of the block:
+#    a static path asleep (steer_sleep), a conducting off switch (steer_leak), no pull-downs
+#    (steer_overlap), a slow row selection (steer_settle), a Metal2 line 0.1 um wide (DRC)
 # At most two simulations (or tools) at once: CI has two cores (STEER_JOBS=3 allows three).
 source [file join [file dirname [info script]] .. tools lib.tcl]
 set ROOT $glancel::root
@@ -103,6 +105,22 @@ set flt [string map {"XR6 na1 nb1 isel b6 vtrim vdd gnd steer_row" "XR6 na1 nb1 
 check fault_netlist_applied {$flt ne $src} "pattern for row 6 not found in cells/steer/steer.spice"
 set fnet [file join $F steer_short_b5_b6.spice]
 glancel::write_atomic $fnet $flt
+# further planted faults, one for each of the block's other checks:
+#   sleep: the dummy's weak pull-down gate on vdd, a static path asleep -> steer_sleep
+#   leak: row 6's nmos switch gate on vdd, an off switch that conducts -> steer_leak
+#   nopd: the pull-downs to vtrim never on (gates on gnd) -> steer_overlap
+#   slowgate: the row NOR's pmos 0.3/6 (slow selection) -> steer_settle
+set row [string range $src [string first ".subckt steer_row" $src] [expr {[string first ".ends steer_row" $src]+14}]]
+set leaky [string map {".subckt steer_row " ".subckt steer_row_leaky " ".ends steer_row" ".ends steer_row_leaky" "XMT s h isel gnd" "XMT s vdd isel gnd"} $row]
+set fl [dict create \
+    sleep [string map {"XMNH h act gnd gnd sg13_hv_nmos" "XMNH h vdd gnd gnd sg13_hv_nmos"} $src] \
+    leak "[string map {"XR6 na1 nb1 isel b6 vtrim vdd gnd steer_row" "XR6 na1 nb1 isel b6 vtrim vdd gnd steer_row_leaky"} $src]\n$leaky\n" \
+    nopd [string map {"XMDA s na vtrim gnd" "XMDA s gnd vtrim gnd" "XMDB s nb vtrim gnd" "XMDB s gnd vtrim gnd"} $src] \
+    slowgate [string map {"XMPA m na vdd vdd sg13_hv_pmos w=2e-6 l=0.4e-6 ng=2\nXMPB h nb m vdd sg13_hv_pmos w=2e-6 l=0.4e-6 ng=2" "XMPA m na vdd vdd sg13_hv_pmos w=0.3e-6 l=6e-6 ng=1\nXMPB h nb m vdd sg13_hv_pmos w=0.3e-6 l=6e-6 ng=1"} $src]]
+dict for {k t} $fl {
+    check fault_${k}_applied {$t ne $src && [string length $t] >= [string length $src]-20} "pattern for fault $k not found in cells/steer/steer.spice"
+    glancel::write_atomic [file join $F steer_$k.spice] $t
+}
 
 set jobs {}
 # order = priority: the extraction and the extracted-view runs are the critical path
@@ -122,13 +140,21 @@ foreach c {typ slow fast} {
     lappend jobs [list sw_$c {} "$TCL tools/run_bench.tcl steer_switch $c"]
 }
 lappend jobs [list drclvs {layout} "$FLOW drc lvs"]
-lappend jobs [list fault_oh {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut $fnet -param quick=1 -results [file join $F res]"]
+lappend jobs [list fault_oh {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut $fnet -param quick=1 -results [file join $F steer_res]"]
+lappend jobs [list fault_sleep {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut [file join $F steer_sleep.spice] -param quick=2 -results [file join $F steer_res_sleep]"]
+lappend jobs [list fault_leak {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut [file join $F steer_leak.spice] -param quick=3 -results [file join $F steer_res_leak]"]
+lappend jobs [list fault_nopd {} "$TCL tools/run_bench.tcl steer_switch typ -dut $TAR -dut [file join $F steer_nopd.spice] -results [file join $F steer_res_nopd]"]
+lappend jobs [list fault_slowgate {} "$TCL tools/run_bench.tcl steer_switch typ -dut $TAR -dut [file join $F steer_slowgate.spice] -results [file join $F steer_res_slowgate]"]
 # the layout fault: a Metal2 bar over the b5 and b6 pins (top edge of rows 5 and 6)
 set ls 15.93
 set x5 [expr {4*$ls}]; set x6 [expr {5*$ls}]
 set fgds [file join $F steer_short_b5_b6.gds]
 lappend jobs [list fault_lvs {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fgds add:steer:10/0:[expr {$x5-0.13}],13.45,[expr {$x6+0.13}],13.75"]
-lappend jobs [list fault_lvs_run {fault_lvs} "$FLOW lvs -gds $fgds -out [file join $F lvs] -results [file join $F res]"]
+lappend jobs [list fault_lvs_run {fault_lvs} "$FLOW lvs -gds $fgds -out [file join $F lvs] -results [file join $F steer_res]"]
+# a DRC fault: a Metal2 line 0.1 um wide (Metal2 width 0.2) in the free area below the bus band
+set fdrc [file join $F steer_m2_width.gds]
+lappend jobs [list fault_drc {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fdrc add:steer:10/0:300.0,-15.0,300.1,-14.0"]
+lappend jobs [list fault_drc_run {fault_drc} "$FLOW drc -gds $fdrc -out [file join $F drc] -results [file join $F steer_res_drc]"]
 
 set res [pool $jobs]
 dict for {n r} $res {
@@ -182,26 +208,46 @@ foreach c {typ slow fast} {
               [dict get $d steer_pin_peak_fs] [dict get $d steer_settle_ns] [dict get $d steer_switch_pc] [dict get $d steer_idd_peak_ma]]
 }
 
-# ---- planted faults
+# ---- planted faults (each also printed as a FAULT line for the fault summary, tests/faultlib.tcl)
+source [file join $ROOT tests faultlib.tcl]
 if {[jobok fault_oh]} {
-    lassign [run $TCL tools/check.tcl -results [file join $F res] -views sch -corners typ -rows onehot] rc out
+    lassign [run $TCL tools/check.tcl -results [file join $F steer_res] -views sch -corners typ -rows onehot] rc out
     check fault_short_caught_by_onehot {$rc == 1 && [regexp -line {^onehot\s.*FAIL$} $out]} $out
-    lassign [run $TCL tools/check.tcl -results [file join $F res] -views sch -corners typ -rows steer_err] rc out
+    lassign [run $TCL tools/check.tcl -results [file join $F steer_res] -views sch -corners typ -rows steer_err] rc out
     check fault_short_caught_by_steer_err {$rc == 1 && [regexp -line {^steer_err\s.*FAIL$} $out]} $out
-    set d [glancel::read_results [file join $F res sch steer_onehot.typ.txt]]
+    set d [glancel::read_results [file join $F steer_res sch steer_onehot.typ.txt]]
     puts [format "  fault b5-b6 shorted (netlist): one-hot errors %d (design 0), steering error %.1f LSB" [dict get $d onehot_errors] [dict get $d steer_error_lsb]]
-    source [file join $ROOT tests faultlib.tcl]
-    lassign [run $TCL tools/check.tcl -results [file join $F res] -views sch -corners typ -rows onehot] rc out
+    lassign [run $TCL tools/check.tcl -results [file join $F steer_res] -views sch -corners typ -rows onehot] rc out
     puts [faults::line decoder_short [expr {$rc == 1 && [regexp -line {^onehot\s.*FAIL$} $out]}] "onehot row (typ)" \
         "one-hot errors [dict get $d onehot_errors] (design 0), steering error [format %.1f [dict get $d steer_error_lsb]] LSB" \
         "steer: outputs b5 and b6 shorted in the netlist"]
 }
 jobok fault_lvs
 if {[jobok fault_lvs_run]} {
-    set d [glancel::read_results [file join $F res layout steer_lvs.typ.txt]]
+    set d [glancel::read_results [file join $F steer_res layout steer_lvs.typ.txt]]
     check fault_short_caught_by_lvs {[dict get $d steer_lvs_match] == 0} "LVS matched the layout with b5 and b6 shorted"
-    set why [lindex [regexp -all -inline -line {^# kit LVS.*$} [readf [file join $F res layout steer_lvs.typ.txt]]] 0]
+    set why [lindex [regexp -all -inline -line {^# kit LVS.*$} [readf [file join $F steer_res layout steer_lvs.typ.txt]]] 0]
     puts "  fault b5-b6 shorted (layout): [string range $why 2 end]"
+    puts [faults::line steer_lvs_short [expr {[dict get $d steer_lvs_match] == 0}] "LVS (steer_lvs_match)" \
+        "[string range $why 2 end]" "steer: a Metal2 bar across the b5 and b6 pins (layout copy)"]
+}
+
+foreach {k row bench} {sleep steer_sleep steer_onehot leak steer_leak steer_onehot nopd steer_overlap steer_switch slowgate steer_settle steer_switch} {
+    if {![jobok fault_$k]} continue
+    lassign [run $TCL tools/check.tcl -results [file join $F steer_res_$k] -views sch -corners typ -rows $row] rc out
+    check fault_${k}_caught_by_$row {$rc == 1 && [regexp -line "^$row\\s.*FAIL\$" $out]} $out
+    set line [lsearch -inline -regexp [split $out \n] "^$row\\s"]
+    puts "  fault $k: [string trim $line]"
+    set what [dict get {sleep "the dummy's weak pull-down gate on vdd (static path asleep)" leak "row 6's nmos switch gate on vdd (an off switch conducts)" nopd "no pull-down to vtrim in any row" slowgate "the row NOR's pmos 0.3/6 (slow selection)"} $k]
+    puts [faults::line steer_$k [expr {$rc == 1 && [regexp -line "^$row\\s.*FAIL\$" $out]}] "$row row (typ)" [regsub -all {\s+} [string trim $line] { }] "steer: $what"]
+}
+jobok fault_drc
+if {[jobok fault_drc_run]} {
+    set d [glancel::read_results [file join $F steer_res_drc layout steer_drc.typ.txt]]
+    check fault_m2_width_caught_by_drc {[dict get $d steer_drc_errors] > 0} "DRC passed a 0.1 um wide Metal2 line"
+    set why [lindex [regexp -all -inline -line {^# kit DRC.*$} [readf [file join $F steer_res_drc layout steer_drc.typ.txt]]] 0]
+    puts "  fault Metal2 width 0.1 um: $why"
+    puts [faults::line steer_m2_width [expr {[dict get $d steer_drc_errors] > 0}] "DRC (steer_drc_errors)" [string range $why 2 end] "steer: a Metal2 line 0.1 um wide (layout copy)"]
 }
 
 puts [format "  block_steer: %.0f s" [expr {([clock milliseconds]-$T0)/1000.0}]]

@@ -107,16 +107,14 @@ print('%.4f %.4f' % (min(d), max(d)))
     return $dmin
 }
 
-# KLayout 0.30 sometimes dies in the kit's multithreaded decks (SIGSEGV, exit status 11, seen
-# under load): a run that crashed, and only such a run, is repeated once.
+# KLayout 0.30 sometimes dies in the kit's multithreaded decks under load (SIGSEGV, exit status
+# 11; or a deck whose report file never appears): a run that did not finish cleanly is repeated
+# once. A run that finished (with or without violations) is never repeated.
 proc retry_crash {what script} {
     for {set k 0} {1} {incr k} {
         if {![catch {uplevel 1 $script} r]} { return $r }
-        set logs [glob -nocomplain [file join [lindex [regexp -inline {log (\S+)\)} $r] 1]]]
-        set crashed 0
-        foreach l $logs { if {[regexp {exit status (11|139|-11)|Segmentation fault|signal 11} [readf $l]]} { set crashed 1 } }
-        if {!$crashed || $k >= 1} { error $r }
-        puts "$what: KLayout crashed (log [lindex $logs 0]); repeating the run once"
+        if {$k >= 1 || ![string match "*did not run cleanly*" $r]} { error $r }
+        puts "$what: the KLayout run did not finish cleanly ($r); repeating it once"
     }
 }
 
