@@ -147,13 +147,14 @@ proc layflow::gds_edit {in out args} {
 }
 
 # The kit's DRC, full deck without density. Returns {count {category n ...}}.
-proc layflow::drc {gds top rundir} {
+# extra: further run_drc.py options (e.g. --density_thr=2, the deck's thread count).
+proc layflow::drc {gds top rundir {extra {}}} {
     set kit [kit]
     file delete -force $rundir
     file mkdir $rundir
     set log $rundir.log
     set rc [run $log [kpy] [file join $kit libs.tech klayout tech drc run_drc.py] \
-        --path=$gds --topcell=$top --run_dir=$rundir --no_density]
+        --path=$gds --topcell=$top --run_dir=$rundir --no_density {*}$extra]
     # run_drc.py exits 1 when it found violations, 0 when none
     set dbs [glob -nocomplain -directory $rundir *.lyrdb]
     set fh [open $log]; set text [read $fh]; close $fh

@@ -124,7 +124,8 @@ proc do_drc {} {
     clear_result steer_drc
     need_gds
     set t0 [clock milliseconds]
-    lassign [retry_crash drc { layflow::drc $gds steer [file join $out drc] }] n cats
+    # two threads (CI's two cores; KLayout's deck crashed more often with eight under load)
+    lassign [retry_crash drc { layflow::drc $gds steer [file join $out drc] --density_thr=2 }] n cats
     result steer_drc [list steer_drc_errors $n "kit DRC, full deck, --no_density: $n ([join [lmap {k v} $cats {string cat $k:$v}] {, }])"]
     puts "drc: [expr {([clock milliseconds]-$t0)/1000.0}] s"
 }

@@ -127,10 +127,19 @@ the kit PCell (`gen_pcells.py`, cell `steer_r`). Taps, wells, wiring by the scri
   `steer_settle`: views sch).
 
 ## Planted faults (tests/block_steer.tcl, copies under build/faults/steer)
-- Netlist: outputs b5 and b6 shorted (row 6 drives b5): caught by the one-hot check (2 failing
-  codes) and by the steering-error check (255 LSB: the whole current lands in the wrong cell).
-- Layout: a Metal2 bar across the b5 and b6 pins: LVS fails (`steer_lvs_match = 0`, two nets
-  unresolved).
+One for every check the block holds; each is also printed as a FAULT line for the fault summary
+(tests/faultlib.tcl):
+- Netlist, outputs b5 and b6 shorted (row 6 drives b5): one-hot check fails (2 codes) and the
+  steering-error check fails (255 LSB: the whole current lands in the wrong cell). Issue 7's
+  `decoder_short`.
+- Layout, the same short (a Metal2 bar across the b5 and b6 pins): LVS fails (2 nets unresolved).
+- A static path asleep (the dummy's weak pull-down gate on vdd): steer_sleep fails (14 uA).
+- A conducting off switch (row 6's nmos switch gate on vdd): steer_leak fails (3.1 LSB; the
+  one-hot and steering-error checks fail too).
+- No pull-down to vtrim in any row: steer_overlap fails (two cells together 1.17 FS).
+- A slow row selection (the row NOR's pmos 0.3/6 instead of 2/0.4): steer_settle fails (63 ns);
+  the single-cell peak rises to 3.6 FS (the isel node floats before the new gate closes).
+- A Metal2 line 0.1 um wide in a copy of the layout: DRC fails (M2.a, M2.d).
 
 ## For the integration (issue 6)
 - The isolation resistor sits in the switch column: the wire from `b<k>` to the TAR base adds its
