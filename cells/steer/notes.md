@@ -68,19 +68,19 @@ Full scale I_B(FS) (base current of a TAR at M = 255, replica law as in the RF b
 | off cells' own base current at the trim level, 125 C (nA, from vtrim) | 58.7 | 60.2 | 57.0 | reported |
 | decoder supply current, code held (nA) | 0.089 | 3.46 | 0.50 | reported |
 | decoder supply current asleep, corner temperature (nA) | 0.040 | 2.91 | 0.34 | reported |
-| decoder supply current asleep, 125 C (nA) | 9.3 | 2.9 | 34.3 | <= 100 |
+| decoder supply current asleep, 125 C (nA) | 9.3 | 3.9 | 34.3 | <= 100 |
 | code change: two cells together, peak (FS) | 0.64 | 0.73 | 0.96 | <= 1.0 |
 | code change: second cell, peak (FS) | 0.08 | 0.15 | 0.16 | reported |
 | code change: one cell, peak (FS; settling overshoot) | 1.033 | 1.008 | 1.000 | reported |
 | code change: base-pin currents incl. charging, peak (FS) | 1.42 | 1.06 | 3.13 | reported |
-| settling of the steered current to 1/2 LSB (ns, worst change) | 20.0 | 20.8 | 20.8 | <= 50 |
+| settling of the steered current to 1/2 LSB (ns, worst change) | 19.4 | 20.3 | 20.1 | <= 50 |
 | charge from vdd per code change (pC) | 3.36 | 2.69 | 3.95 | reported |
 | peak supply current during a change (mA) | 3.12 | 1.75 | 5.16 | reported |
 | highest isel voltage at full scale (V; bias core compliance) | 1.30 | 2.43 | 0.99 | reported |
 
 Switching current: 3..4 pC per code change, i.e. 3..4 uA average at one code change per
 microsecond; between changes and asleep the decoder draws only leakage (static CMOS, no
-reference, no bias). The settling numbers: 12..13 ns for neighbouring and far changes with
+reference, no bias). The settling numbers: 11..12.5 ns for neighbouring and far changes with
 simultaneous input edges, about 20 ns for the far change with the six input edges 1 ns apart
 (intermediate codes pass; their rows open briefly and dump into `vtrim`).
 
@@ -140,6 +140,13 @@ One for every check the block holds; each is also printed as a FAULT line for th
 - A slow row selection (the row NOR's pmos 0.3/6 instead of 2/0.4): steer_settle fails (63 ns);
   the single-cell peak rises to 3.6 FS (the isel node floats before the new gate closes).
 - A Metal2 line 0.1 um wide in a copy of the layout: DRC fails (M2.a, M2.d).
+
+## Test run time
+`tclsh tests/block_steer.tcl` from a state without any steer result: 632 s here (two jobs at
+once, single-threaded ngspice; the machine shared with other work). The critical path is the
+extraction (about 150 s) followed by the three one-hot runs on the extracted view (about 130 s
+each on two slots); the six one-hot runs dominate (DC sweeps of 64 codes where about half the
+points need gmin stepping because a code change moves two TAR bases by 0.5 V).
 
 ## For the integration (issue 6)
 - The isolation resistor sits in the switch column: the wire from `b<k>` to the TAR base adds its
