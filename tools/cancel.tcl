@@ -113,5 +113,14 @@ if {$dofreq} {
     }
 }
 glancel::write_atomic [file join $resroot $view cancel.$corner.txt] $res
+# per phasor (for the datasheet's plot): grid, leakage phase (deg), isolation (dB), depth (dB)
+set dat "# cancellation depth per phasor at 60 GHz, corner $corner, view $view: grid phase_deg iso_db depth_db\n"
+foreach {gname grid dl} [list g22 $g22 $d22 g1925 $g1925 $d1925] {
+    foreach a $grid d $dl {
+        lassign $a ar ai
+        append dat [format "%s %.2f %.2f %.4f\n" $gname [expr {atan2($ai,$ar)*180.0/acos(-1)}] [expr {-20.0*log10(hypot($ar,$ai))}] $d]
+    }
+}
+glancel::write_atomic [file join $resroot $view cancel.$corner.dat] $dat
 puts [format "cancel %-5s %-3s 22 dB grid worst %.2f median %.2f dB | 19-25 dB worst %.2f median %.2f dB%s" \
           $corner $view [minl $d22] [median $d22] [minl $d1925] [median $d1925] [expr {$fl eq "" ? "" : " | f (GHz):$fl"}]]

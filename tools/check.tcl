@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Hold measured results against the specification table (spec/spec.tcl).
-#   tclsh tools/check.tcl ?-results DIR? ?-rows a,b? ?-views sch,pex? ?-corners typ,slow,fast?
+#   tclsh tools/check.tcl ?-results DIR? ?-rows a,b? ?-views sch,pex? ?-corners typ,slow,fast? ?-md FILE?
+# -md FILE also writes the table as Markdown (one line per row: the brief's figure, our limit, the
+# value per view and corner, the worst margin, the verdict): doc/signoff.md and the datasheet use it.
 # Results: DIR/<view>/<bench>.<corner>.txt, lines 'name = value' (tools/run_bench.tcl writes them).
 # Per row and view: brief figure, our limit, the value at every corner, the worst margin, PASS or
 # FAIL. A missing figure is a FAIL. A malformed result line, an unknown corner or an unknown
@@ -11,14 +13,15 @@ source [file join $glancel::root spec spec.tcl]
 
 proc fatal {msg} { puts stderr "error: $msg"; exit 2 }
 set resdir [file join $glancel::root build results]
-set selrows {}; set selviews {}; set selcorners {}
-if {[llength $argv] % 2} { fatal "usage: check.tcl ?-results DIR? ?-rows a,b? ?-views v,w? ?-corners c,d?" }
+set selrows {}; set selviews {}; set selcorners {}; set mdfile ""
+if {[llength $argv] % 2} { fatal "usage: check.tcl ?-results DIR? ?-rows a,b? ?-views v,w? ?-corners c,d? ?-md FILE?" }
 foreach {k v} $argv {
     switch -- $k {
         -results { set resdir $v }
         -rows    { set selrows [split $v ,] }
         -views   { set selviews [split $v ,] }
         -corners { set selcorners [split $v ,] }
+        -md      { set mdfile $v }
         default  { fatal "unknown option $k" }
     }
 }
@@ -60,6 +63,7 @@ proc holds {v op lim} {
 proc margin {v op lim} { expr {$op in {>= >} ? $v - $lim : ($op eq "==" ? -abs($v-$lim) : $lim - $v)} }
 
 set npass 0; set nfail 0
+set md "| row | brief | brief's figure | paper | our limit | view | typ | slow | fast | worst margin | verdict |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
 puts [format "%-11s %-24s %-15s %-6s %-44s %-9s %s" row brief limit view "measured per corner" margin verdict]
 dict for {id r} $rows {
     if {[llength $selrows] && $id ni $selrows} continue
@@ -70,23 +74,28 @@ dict for {id r} $rows {
     if {![llength $views] || ![llength $corners]} continue
     set m [dict get $r measure]; set op [dict get $r op]; set lim [dict get $r limit]; set u [dict get $r unit]
     foreach view $views {
-        set ok 1; set worst ""; set cells {}
+        set ok 1; set worst ""; set cells {}; set mdc [dict create]
         foreach c $corners {
             if {[dict exists $val $view $c $m]} {
                 set x [dict get $val $view $c $m v]
+                dict set mdc $c [format %.4g $x]
                 set mg [margin $x $op $lim]
                 if {$worst eq "" || $mg < $worst} { set worst $mg }
                 if {![holds $x $op $lim]} { set ok 0 }
                 lappend cells "$c [format %.4g $x]"
             } else {
-                set ok 0; lappend cells "$c MISSING"
+                set ok 0; lappend cells "$c MISSING"; dict set mdc $c MISSING
             }
         }
         set verdict [expr {$ok ? "PASS" : "FAIL"}]
         if {$ok} { incr npass } else { incr nfail }
         puts [format "%-11s %-24s %-15s %-6s %-44s %-9s %s" $id [dict get $r brief_fig] "$op $lim $u" $view \
                   [join $cells ", "] [expr {$worst eq "" ? "-" : [format %.4g $worst]}] $verdict]
+        set mcol {}
+        foreach c {typ slow fast} { lappend mcol [expr {[dict exists $mdc $c] ? [dict get $mdc $c] : "-"}] }
+        append md "| $id | [string map {| /} [dict get $r brief]] | [dict get $r brief_fig] | [string map {| /} [dict get $r paper_fig]] | $m $op $lim $u | $view | [join $mcol { | }] | [expr {$worst eq "" ? "-" : [format %.4g $worst]}] | **$verdict** |\n"
     }
 }
 puts "check: $npass pass, $nfail fail"
+if {$mdfile ne ""} { glancel::write_atomic $mdfile "$md\n$npass pass, $nfail fail\n" }
 exit [expr {$nfail ? 1 : 0}]
