@@ -10,6 +10,13 @@ set R $glancel::root
 set TCL [info nameofexecutable]
 set scripts [list [file join $R tests layout.tcl] [file join $R tests fault_rfcore.tcl]]
 foreach s [lsort [glob -nocomplain [file join $R tests block_*.tcl]]] { lappend scripts $s }
+# -only a,b: run only these scripts (by file name); the required faults they do not plant are
+# still reported as missing, so a partial run never passes
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-only"} {
+    set want [split [lindex $argv 1] ,]
+    foreach w $want { if {[lsearch -exact [lmap s $scripts {file tail $s}] $w] < 0} { glancel::die "faults: no test script '$w'" } }
+    set scripts [lmap s $scripts { expr {[file tail $s] in $want ? $s : [continue]} }]
+} elseif {[llength $argv]} { glancel::die "usage: faults.tcl ?-only script.tcl,...?" }
 set env(GLANCEL_FAULTS_ONLY) 1
 set seen {}; set bad 0
 foreach s $scripts {
