@@ -24,7 +24,9 @@ build/ (a Python 3.12 venv with klayout-pex, `make pex-venv`).
 Other targets: `make hand` (hand analysis report), `make spec` (the specification table),
 `make check` (hold every present result against the table; a missing figure is a FAIL, so this
 is red until every block has landed), `make corners` (full PVT, long), `make mc` (500-run Monte
-Carlo; arrives with the bias core), `make clean`. Everything generated goes to `build/`
+Carlo of the bias core's DAC, report doc/bias_mc.md), `make faults` (every planted fault the
+sign-off requires, each in a copy under build/, with the check that caught it and the figure it
+moved), `make bias` / `make steer` (the blocks' full benches), `make clean`. Everything generated goes to `build/`
 (git-ignored).
 
 ## How the pieces fit
@@ -94,6 +96,23 @@ with test admittances, the Gamma(M,P) table (views/gamma/<corner>.tsv, pex_<corn
 trim and termination codes picked as the radar's calibration would, a direct-simulation check of
 the table, the cancellation over both leakage grids and 57-64 GHz, the node-capacitance
 uniformity and the noise at node A. `make rfcore` runs it at typ, slow and fast.
+
+## Blocks, views and the sign-off gate
+| block | netlist | notes | layout | test |
+|---|---|---|---|---|
+| RF core (line, 32 TAR units, termination, port match) | cells/rfcore/rfcore.spice, cells/tar/tar.spice | cells/rfcore/notes.md, cells/tar/notes.md | cells/rfcore/layout.tcl | tests/run.tcl (rfcore, layout stages), tests/layout.tcl |
+| bias core (reference, DACs, servos, trim) | cells/bias/bias.spice | cells/bias/notes.md | cells/bias/layout.tcl | tests/block_bias.tcl |
+| decoder and steering | cells/steer/steer.spice | cells/steer/notes.md | cells/steer/layout.tcl | tests/block_steer.tcl |
+| tuner (top level) | cells/tuner/tuner.spice | | | benches/tuner_direct.spice |
+
+Views: views/gamma/ (Gamma tables), views/va/glancel_tuner.va (Verilog-A one-port written by
+tools/gen_va.tcl from the extracted typ table; tools/va_check.tcl compiles it with OpenVAF and
+holds it against every (M,P) in ngspice; tests/block_views.tcl).
+
+Planted faults: tests/faultlib.tcl lists the faults the sign-off requires (issue 7); every test
+that plants one prints a `FAULT` line (fault, caught or escaped, check, figure moved), `make test`
+ends with the summary of all of them and fails if one escaped or was never planted. `make faults`
+runs only the tests that plant faults (`tclsh tests/faults.tcl -only layout.tcl` runs a subset).
 
 Known failures are listed, with their reasons, in tests/known_failures.tcl; `make test` reports
 them as XFAIL and fails on any other failing row (and on a listed row that passes).
