@@ -146,7 +146,8 @@ lappend jobs [list fault_leak {} "$TCL tools/run_bench.tcl steer_onehot typ -dut
 lappend jobs [list fault_nopd {} "$TCL tools/run_bench.tcl steer_switch typ -dut $TAR -dut [file join $F steer_nopd.spice] -results [file join $F steer_res_nopd]"]
 lappend jobs [list fault_slowgate {} "$TCL tools/run_bench.tcl steer_switch typ -dut $TAR -dut [file join $F steer_slowgate.spice] -results [file join $F steer_res_slowgate]"]
 # the layout fault: a Metal2 bar over the b5 and b6 pins (top edge of rows 5 and 6)
-set ls 15.93
+source [file join $ROOT spec design.tcl]
+set ls [design::get ls_um]
 set x5 [expr {4*$ls}]; set x6 [expr {5*$ls}]
 set fgds [file join $F steer_short_b5_b6.gds]
 lappend jobs [list fault_lvs {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fgds add:steer:10/0:[expr {$x5-0.13}],13.45,[expr {$x6+0.13}],13.75"]

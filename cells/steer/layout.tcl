@@ -23,8 +23,12 @@
 #   glancel_outdir   where steer.gds is written                 [build/steer]
 #   glancel_noquit   set: do not quit Magic at the end (the flow's wrapper quits)
 
+set steer_root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $steer_root spec design.tcl]
+
 namespace eval stl {
-    variable ls 15.93
+    # the line section l_s (spec/design.tcl ls_um): output b<k> at x = (k-1) l_s
+    variable ls [design::get ls_um]
     # device variants: name -> {gencell type, w per finger, l, nf}
     variable devs {
         P1 {sg13_hv_pmos 1.0 0.4 2}

@@ -104,6 +104,9 @@ print('%.4f %.4f' % (min(d), max(d)))
     glancel::write_atomic $f $py
     lassign [exec [layflow::kpy] $f $gds] dmin dmax
     if {abs($dmax-$dmin) > 0.001} { error "output pitch not uniform: $dmin .. $dmax um" }
+    # the pitch must be the line section of spec/design.tcl (the RF core's base pins)
+    set ls [design::get ls_um]
+    if {abs($dmin-$ls) > 0.001} { error "output pitch $dmin um differs from the line section l_s = $ls um (spec/design.tcl ls_um)" }
     return $dmin
 }
 
