@@ -56,4 +56,26 @@ lassign [run $TCL [file join $R tools gen_va.tcl] -table [file join $F short.tsv
 if {$rc != 0 && [llength [split [string trim $out] \n]] == 1 && [string match "*8447 rows*" $out] && ![file exists [file join $F short.va]]} {
     pass va_bad_table_refused
 } else { fail va_bad_table_refused "rc $rc: $out" }
+# 5. xschem symbols: the committed ones are current, their pins follow the netlists (checked in
+#    xschem), and a symbol with two pins swapped fails the check
+set sd [file join $F sym]
+lassign [run $TCL [file join $R tools gen_sym.tcl] -out $sd] rc out
+puts "  [string map {\n { | }} $out]"
+set same 1
+foreach f [glob -nocomplain [file join $sd *.sym]] {
+    set c [file join $R views sym [file tail $f]]
+    if {![file exists $c] || [slurp $c] ne [slurp $f]} { set same 0 }
+}
+if {$rc == 0 && $same && [llength [glob -nocomplain [file join $sd *.sym]]] == 5} { pass sym_views_current_and_checked } else {
+    fail sym_views_current_and_checked "rc $rc, committed views/sym current: $same: $out" }
+set t [slurp [file join $sd tuner.sym]]
+set t2 [string map {"{name=en dir=inout}" "{name=TMP dir=inout}"} $t]
+set t2 [string map {"{name=vdd dir=inout}" "{name=en dir=inout}"} $t2]
+set t2 [string map {"{name=TMP dir=inout}" "{name=vdd dir=inout}"} $t2]
+set fd [file join $F symbad]; file delete -force $fd; file mkdir $fd
+foreach f [glob [file join $sd *.sym]] { file copy $f $fd }
+set fh [open [file join $fd tuner.sym] w]; puts -nonewline $fh $t2; close $fh
+lassign [run $TCL [file join $R tools gen_sym.tcl] -out $fd -write 0] rc out
+if {$t2 ne $t && $rc != 0 && [string match "*FAIL sym_tuner*" $out]} { pass fault_sym_pins_swapped_caught } else {
+    fail fault_sym_pins_swapped_caught "rc $rc: $out" }
 exit [expr {$fails ? 1 : 0}]
