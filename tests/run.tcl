@@ -117,6 +117,22 @@ stage grids {
     }
 }
 
+# ------------------------------------------------------------------ malformed case files and tables
+# the cancellation script refuses a malformed leakage grid or Gamma table with one error line,
+# exits non-zero and leaves no result behind (tests/cases/cancel/)
+stage bad_cases {
+    set cc [file join $ROOT tests cases cancel]
+    foreach {nm opt pat} [list \
+        grid_fields [list -cases [file join $cc bad_grid]]  {*grid22.tsv:5: want 5 tab-separated fields*} \
+        grid_number [list -cases [file join $cc bad_value]] {*grid22.tsv:5: not a number*} \
+        table_short [list -table [file join $cc short_table.tsv]] {*3 rows, want 8448*} \
+        table_nan   [list -table [file join $cc nan_table.tsv]]   {*nan_table.tsv:3: bad row*}] {
+        set rd [file join $F cancel_$nm]; file delete -force $rd
+        lassign [run $TCL tools/cancel.tcl typ {*}$opt -freq 0 -results $rd] rc out
+        check cancel/$nm {$rc != 0 && [llength [split [string trim $out] \n]] == 1 && [string match $pat $out] && ![file exists [file join $rd sch cancel.typ.txt]]} "rc $rc: $out"
+    }
+}
+
 # ------------------------------------------------------------------ line ladder generator
 proc line_check {res} {
     global ROOT

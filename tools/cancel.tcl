@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # Cancellation (use case 1): pick the best (M,P) for every leakage phasor and report the depth.
-#   tclsh tools/cancel.tcl CORNER ?-view sch|pex? ?-table FILE? ?-results DIR? ?-freq 0|1?
+#   tclsh tools/cancel.tcl CORNER ?-view sch|pex? ?-table FILE? ?-results DIR? ?-freq 0|1? ?-cases DIR?
 # Table: views/gamma/<corner>.tsv (sch) or views/gamma/pex_<corner>.tsv (pex), or -table FILE.
-# Grids: tests/cases/grid22.tsv and grid1925.tsv (format in tests/cases/gen_grids.tcl).
+# Grids: tests/cases/grid22.tsv and grid1925.tsv (format in tests/cases/gen_grids.tcl); -cases DIR
+# reads DIR/grid22.tsv and DIR/grid1925.tsv instead (the bad-input tests).
 # Depth as the paper's eq. 14, relative to the tuner-off state (P = 0):
 #   20 log10(|A + 0.5 Gamma_off| / min over (M,P) |A + 0.5 Gamma(M,P)|).
 # Writes DIR/<view>/cancel.<corner>.txt: worst and median depth per grid, and with -freq 1 the
@@ -10,16 +11,20 @@
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root corners corners.tcl]
 
-proc usage {} { glancel::die "usage: cancel.tcl CORNER ?-view sch|pex? ?-table FILE? ?-results DIR? ?-freq 0|1?" }
+proc usage {} { glancel::die "usage: cancel.tcl CORNER ?-view sch|pex? ?-table FILE? ?-results DIR? ?-freq 0|1? ?-cases DIR?" }
 if {[llength $argv] < 1 || [llength $argv] % 2 != 1} usage
 set corner [lindex $argv 0]
 if {[catch {corners::get $corner} e]} { glancel::die $e }
 set view sch; set table ""; set resroot [file join $glancel::root build results]; set dofreq 1
+set casedir [file join $glancel::root tests cases]
 foreach {k v} [lrange $argv 1 end] {
-    switch -- $k { -view { set view $v } -table { set table $v } -results { set resroot $v } -freq { set dofreq $v } default usage }
+    switch -- $k { -view { set view $v } -table { set table $v } -results { set resroot $v } -freq { set dofreq $v } -cases { set casedir $v } default usage }
 }
 if {$view ni {sch pex}} { glancel::die "unknown view '$view'" }
 if {$table eq ""} { set table [file join $glancel::root views gamma [expr {$view eq "pex" ? "pex_" : ""}]$corner.tsv] }
+
+# a finite number (Tcl's 'string is double' also takes nan and inf)
+proc finite {x} { expr {[string is double -strict $x] && [string tolower $x] ni {nan -nan +nan inf -inf +inf infinity -infinity} && abs(double($x)) < 1e300} }
 
 # read a Gamma table: header 'M P re im', then 256 x 33 rows; anything else is an error
 proc read_table {file} {
@@ -36,7 +41,7 @@ proc read_table {file} {
         if {[llength $f] != 4} { close $fh; glancel::die "cancel: $file:$n: want 4 tab-separated fields" }
         lassign $f m p re im
         if {![string is integer -strict $m] || ![string is integer -strict $p] || $m < 0 || $m > 255 || $p < 0 || $p > 32
-            || ![string is double -strict $re] || ![string is double -strict $im]} {
+            || ![finite $re] || ![finite $im]} {
             close $fh; glancel::die "cancel: $file:$n: bad row '$l'"
         }
         if {[info exists ::G($m,$p)]} { close $fh; glancel::die "cancel: $file:$n: (M,P) = ($m,$p) given twice" }
@@ -57,7 +62,7 @@ proc read_grid {file} {
         }
         set f [split $l \t]
         if {[llength $f] != 5} { close $fh; glancel::die "cancel: $file:$n: want 5 tab-separated fields" }
-        foreach x [lrange $f 1 end] { if {![string is double -strict $x]} { close $fh; glancel::die "cancel: $file:$n: not a number '$x'" } }
+        foreach x [lrange $f 1 end] { if {![finite $x]} { close $fh; glancel::die "cancel: $file:$n: not a number '$x'" } }
         lappend out [lrange $f 3 4]
     }
     close $fh
@@ -94,8 +99,8 @@ proc depths {grid} {
 proc median {l} { set s [lsort -real $l]; set n [llength $s]; expr {$n % 2 ? [lindex $s [expr {$n/2}]] : ([lindex $s [expr {$n/2-1}]]+[lindex $s [expr {$n/2}]])/2.0} }
 proc minl {l} { tcl::mathfunc::min {*}$l }
 
-set g22 [read_grid [file join $glancel::root tests cases grid22.tsv]]
-set g1925 [read_grid [file join $glancel::root tests cases grid1925.tsv]]
+set g22 [read_grid [file join $casedir grid22.tsv]]
+set g1925 [read_grid [file join $casedir grid1925.tsv]]
 read_table $table
 set d22 [depths $g22]; set d1925 [depths $g1925]
 set res "# cancellation, corner $corner, view $view, table [file tail $table]\n"
