@@ -520,18 +520,30 @@ proc stl::slice_cell {variant} {
     select clear
 }
 
-# ------------------------------------------------------------------ bus band and predecoder
-# Metal3 tracks below the rows (y < 0): track t at y = -0.7 - 0.65 t. Fixed: 0 isel, 1 vtrim,
-# 2..5 na0..na3, 6..13 nb0..nb7 (from their source to the column's end); the predecoder's own
-# nets take free stretches of any track (left-edge assignment). Pins reach their track with
-# Metal2 stubs from above (rows, dummy, the predecoder's upper gate row) or from below (its
-# lower gate row) and a Via2.
+# ------------------------------------------------------------------ bus lines and predecoder
+# One frame for everything: y = 0 is the rows' bottom edge, rowH their top edge (the column's
+# top edge, where the outputs are). No bus band below the rows: the bus lines run on Metal4 over
+# the rows, in slots y = 0.4 + 0.42 k (k = 0..15; Metal4 0.2 wide, pitch 0.42). Each row reaches
+# its four lines with a Via2 + Via3 stack (Metal3 pad 0.74 x 0.2) on its own Metal2 pin lines
+# (na x 2.0, nb 5.05, vtrim 10.45, isel 10.95): the slots are where those points are free in
+# Metal3 inside the row (vtrim only at k = 7, isel at k = 9 on its own strap; nb not at k = 4, 5,
+# where its pad would meet the row's na strap at y 2.0..2.3).
 namespace eval stl {
-    variable ntracks 26
-    variable fixed {isel 0 vtrim 1 nb0 2 nb1 3 nb2 4 nb3 5 nb4 6 nb5 7 nb6 8 nb7 9 na0 10 na1 11 na2 12 na3 13}
+    variable pitch 0.42
+    variable slot {vtrim 7 isel 9}
+    variable slots_nb {0 1 2 3 6 8 10 11 12 13 14 15}
+    variable slots_na {4 5 0 1 2 3 6 8 10 11 12 13 14 15}
+    # Via2s of the rows' pin lines onto their own Metal3 straps (y; the dummy's act as na)
+    variable row_vias {na {2.15} nb {2.7} vtrim {} isel {1.32 4.25}}
+    variable outs {na0 na1 na2 na3 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7}
+    variable ext {bit0 bit1 bit2 bit3 bit4 bit5 en}
+    # predecoder: the lower gate row (pins up) has its top edge at yLt, the upper row (flipped,
+    # pins down) spans rowH - gH .. rowH; between them and over the gates' upper parts a Metal3
+    # channel, tracks at the slot grid y(k), kmin..kmax (kept 0.21 from the gates' own Metal3,
+    # which ends 4.92 from a gate's rail edge)
+    variable yLt 0.6
 }
-proc stl::ty {t} { expr {-0.7 - 0.65*$t} }
-proc stl::band_bot {} { variable ntracks; expr {[ty [expr {$ntracks-1}]] - 0.7} }
+proc stl::sy {k} { variable pitch; expr {0.4 + $pitch*$k} }
 
 # Gate instances of steer_pre: name cell inputs output (schematic order)
 namespace eval stl {
@@ -540,11 +552,12 @@ namespace eval stl {
         XI3 steer_inv {bit3} c3   XI4 steer_inv {bit4} c4
         XT0 steer_inv {c0} t0     XT1 steer_inv {c1} t1     XT2 steer_inv {c2} t2
         XT3 steer_inv {c3} t3     XT4 steer_inv {c4} t4
-        XGE steer_nand2 {en bit5} actn   XIE steer_inv {actn} act
+        XIE steer_inv {actn} act
         XGA0 steer_nand3 {c0 c1 act} na0  XGA1 steer_nand3 {t0 c1 act} na1
         XGA2 steer_nand3 {c0 t1 act} na2  XGA3 steer_nand3 {t0 t1 act} na3
     }
     variable pre_upper {
+        XGE steer_nand2 {en bit5} actn
         XGB0 steer_nand3 {c2 c3 c4} nb0  XGB1 steer_nand3 {t2 c3 c4} nb1
         XGB2 steer_nand3 {c2 t3 c4} nb2  XGB3 steer_nand3 {t2 t3 c4} nb3
         XGB4 steer_nand3 {c2 c3 t4} nb4  XGB5 steer_nand3 {t2 c3 t4} nb5
@@ -560,154 +573,222 @@ proc stl::gate_pins {cell x ins out} {
     lappend p $out [expr {$x + 1.655}]
     return $p
 }
-
-# The predecoder cell steer_pre (frame: y = 0 is the band's top edge). Upper gate row (flipped,
-# pins down) on y 0..6.6, lower gate row (pins up) below the band. Returns its width.
-proc stl::pre_cell {} {
-    variable pre_lower; variable pre_upper; variable gwidth; variable gH
-    variable fixed; variable ntracks
-    load steer_pre -silent
-    set yb [band_bot]
-    set ylo [expr {$yb - $gH}]
-    # lower row
-    set x 0.5; set lpins {}
-    foreach {nm cell ins out} $pre_lower {
-        place $cell $x $ylo
-        lappend lpins {*}[gate_pins $cell $x $ins $out]
+proc stl::row_pins {gates x0} {
+    variable gwidth
+    set x $x0; set p {}
+    foreach {nm cell ins out} $gates {
+        lappend p {*}[gate_pins $cell $x $ins $out]
         set x [expr {$x + [dict get $gwidth $cell]}]
     }
-    set lend $x
-    # upper row: the first offset for which no Metal2 stub of the upper row meets one of the
-    # lower row (pins closer than 0.5 um: the upper net's track must lie above the lower one's)
-    set best ""
-    for {set u 0.5} {$u < 8.0} {set u [expr {$u+0.05}]} {
-        set x $u; set up {}
-        foreach {nm cell ins out} $pre_upper {
-            lappend up {*}[gate_pins $cell $x $ins $out]
-            set x [expr {$x + [dict get $gwidth $cell]}]
-        }
-        set W [expr {max($lend, $x) + 2.6}]
-        set track [pre_tracks $lpins $up $W]
-        set ok 1
-        foreach {n1 x1} $up {
-            foreach {n2 x2} $lpins {
-                if {abs($x1-$x2) < 0.5 && ($n1 eq $n2 || [dict get $track $n1] >= [dict get $track $n2])} { set ok 0; break }
-            }
-            if {!$ok} break
-        }
-        if {$ok} { set best $u; break }
-    }
-    if {$best eq ""} { error "steer_pre: no offset of the upper gate row keeps its stubs clear of the lower row's" }
-    set x $best; set upins {}
-    foreach {nm cell ins out} $pre_upper {
-        place $cell $x $gH v
-        lappend upins {*}[gate_pins $cell $x $ins $out]
-        set x [expr {$x + [dict get $gwidth $cell]}]
-    }
-    set uend $x
-    set rowend [expr {max($lend, $uend)}]
-    # power straps and the right margin (abuts steer_dummy)
-    set xv [expr {$rowend + 0.6}]
-    set xg [expr {$rowend + 1.8}]
-    set W [expr {$rowend + 2.6}]
-    # rails: lower row gnd/vdd, upper row vdd (y 0.66..1.1) and gnd (6.06..6.6)
-    r metal1 0.5 $ylo [expr {$xg+0.3}] [expr {$ylo+0.54}]
-    r metal1 0.5 [expr {$ylo+5.5}] [expr {$xv+0.3}] [expr {$ylo+5.94}]
-    r metal1 $best 0.66 [expr {$xv+0.3}] 1.1
-    r metal1 $best 6.06 [expr {$xg+0.3}] 6.6
-    foreach y [list [expr {$ylo+5.72}] 0.88 8.7] { v1 $xv $y v }
-    foreach y [list [expr {$ylo+0.27}] 6.33 0.27] { v1 $xg $y v }
-    vw metal2 $xv [expr {$ylo+5.72}] 8.7 0.26
-    vw metal2 $xg [expr {$ylo+0.27}] 6.33 0.26
-    # stubs to the dummy's rails (gnd y 0..0.54, vdd 8.5..8.9)
-    r metal1 [expr {$xg-0.3}] 0 $W 0.54
-    r metal1 [expr {$xv-0.3}] 8.5 $W 8.9
-
-    set track [pre_tracks $lpins $upins $W]
-    set nets [dict create]
-    foreach {n x} $lpins { dict lappend nets $n [list $x low] }
-    foreach {n x} $upins { dict lappend nets $n [list $x up] }
-    set ext {bit0 bit1 bit2 bit3 bit4 bit5 en}
-    # ---- draw tracks and stubs
-    dict for {n ps} $nets {
-        set t [dict get $track $n]; set y [ty $t]
-        set xs [lmap p $ps {lindex $p 0}]
-        set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
-        if {$n in $ext} { set x1 0.0 }
-        if {$n eq "act" || [dict exists $fixed $n]} { set x2 $W }
-        hw metal3 $x1 $x2 $y 0.3
-        foreach p $ps {
-            lassign $p x side
-            stubvia $x $y [expr {$side eq "up" ? 0.0 : $yb}]
-        }
-        if {$n in $ext} { pin $n metal3 0.0 [expr {$y-0.15}] 0.3 [expr {$y+0.15}] }
-    }
-    foreach n {act na0 na1 na2 na3 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7} {
-        set y [ty [dict get $track $n]]
-        pin $n metal3 [expr {$W-0.3}] [expr {$y-0.15}] $W [expr {$y+0.15}]
-    }
-    pin gnd metal1 [expr {$W-0.3}] 0 $W 0.54
-    pin vdd metal1 [expr {$W-0.3}] 8.5 $W 8.9
-    select clear
-    variable pre_tracks $track
-    return $W
+    return [list $p $x]
 }
 
-# Track assignment of the predecoder's channel: fixed tracks for its outputs (from their pin to
-# the right edge), then left-edge: nets with pins in the lower row only from the bottom track
-# up, the others from the top down. Returns net -> track.
-proc stl::pre_tracks {lpins upins W} {
-    variable fixed; variable ntracks
+# Channel router. lpins/upins: {net x ...} of the lower / upper gate row; W: the cell's width.
+# Every pin reaches its net's track with a Metal2 stub (lower pins up from yLt, upper pins down
+# from rowH - gH; a track over the pin's own gate is reached on the pin line itself) and a Via2
+# with a Metal3 pad 0.74 x 0.2. Outputs na/nb take a slot of their group and go on on Metal4
+# (Via3 on the pad); the other nets run on Metal3 from their leftmost to their rightmost pin
+# (inputs from the left edge, act to the right edge). Checks while assigning (greedy, nets in
+# order of their left end): Metal3 0.21 apart on a track; facing stubs of the two rows closer
+# than 0.47 in x keep 0.21 apart in y. Returns net -> track, or "" when it gets stuck.
+proc stl::route {lpins upins W} {
+    variable gH; variable rowH; variable yLt; variable outs; variable ext
+    variable slots_na; variable slots_nb; variable kmin; variable kmax
+    set yUb [expr {$rowH - $gH}]
     set nets [dict create]
     foreach {n x} $lpins { dict lappend nets $n [list $x low] }
     foreach {n x} $upins { dict lappend nets $n [list $x up] }
-    set occ [dict create]
-    for {set t 0} {$t < $ntracks} {incr t} { dict set occ $t {} }
-    set track [dict create]
-    set ext {bit0 bit1 bit2 bit3 bit4 bit5 en}
-    dict for {n ps} $nets {
-        if {[dict exists $fixed $n]} {
-            set t [dict get $fixed $n]
-            set x1 [tcl::mathfunc::min {*}[lmap p $ps {lindex $p 0}]]
-            dict lappend occ $t [list [expr {$x1-0.6}] 1e9]
-            dict set track $n $t
-        }
-    }
     set order {}
     dict for {n ps} $nets {
-        if {[dict exists $fixed $n]} continue
         set xs [lmap p $ps {lindex $p 0}]
         set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
-        if {$n in $ext} { set x1 0.0 }
-        if {$n eq "act"} { set x2 1e9 }
-        set lowonly [expr {[lsearch -index 1 $ps up] < 0}]
-        lappend order [list $n $x1 $x2 $lowonly]
+        if {$n in $ext} { set x1 -0.37 }
+        if {$n eq "act"} { set x2 [expr {$W + 0.37}] }
+        lappend order [list $n $x1 $x2]
     }
+    set occ [dict create]; set track [dict create]; set used {}
+    set stubs {}
     foreach it [lsort -real -index 1 $order] {
-        lassign $it n x1 x2 lowonly
-        set ts {}
-        for {set t 0} {$t < $ntracks} {incr t} { lappend ts $t }
-        if {$lowonly} { set ts [lreverse $ts] }
-        set got ""
-        foreach t $ts {
-            set free 1
-            foreach iv [dict get $occ $t] {
-                lassign $iv a b
-                if {!($x2+0.6 < $a || $x1-0.6 > $b)} { set free 0; break }
-            }
-            if {$free} { set got $t; break }
+        lassign $it n x1 x2
+        set ps [dict get $nets $n]
+        set sides [lsort -unique [lmap p $ps {lindex $p 1}]]
+        if {$n in $outs} {
+            set cand [lmap k [expr {[string index $n 1] eq "a" ? $slots_na : $slots_nb}] { if {$k in $used} continue; set k }]
+        } elseif {$n eq "act"} {
+            set cand {}; for {set k 0} {$k <= 15} {incr k} { lappend cand $k }
+        } elseif {$sides eq "low"} {
+            set cand {}; for {set k $kmin} {$k <= 15} {incr k} { lappend cand $k }
+        } elseif {$sides eq "up"} {
+            set cand {}; for {set k $kmax} {$k >= 0} {incr k -1} { lappend cand $k }
+        } else {
+            set cand {}; for {set k 0} {$k <= 15} {incr k} { lappend cand $k }
         }
-        if {$got eq ""} { error "steer_pre: no free track for net $n" }
-        dict lappend occ $got [list $x1 $x2]
+        set got ""
+        foreach k $cand {
+            set y [sy $k]
+            # Metal3 on the track
+            set free 1
+            if {[dict exists $occ $k]} {
+                foreach iv [dict get $occ $k] {
+                    lassign $iv a b
+                    if {!($x2 + 0.37 + 0.21 <= $a - 0.37 || $b + 0.37 + 0.21 <= $x1 - 0.37)} { set free 0; break }
+                }
+            }
+            if {!$free} continue
+            # stubs of this net against the other row's stubs placed so far
+            set mine {}
+            foreach p $ps {
+                lassign $p x side
+                if {$side eq "low"} {
+                    lappend mine [list $x low [expr {max($yLt, $y+0.15)}]]
+                } else {
+                    lappend mine [list $x up [expr {min($yUb, $y-0.15)}]]
+                }
+            }
+            foreach s $mine {
+                lassign $s xa sa ea
+                foreach t $stubs {
+                    lassign $t xb sb eb
+                    if {$sa eq $sb || abs($xa-$xb) >= 0.47} continue
+                    set gap [expr {$sa eq "low" ? $eb - $ea : $ea - $eb}]
+                    if {$gap < 0.21} { set free 0; break }
+                }
+                if {!$free} break
+            }
+            if {!$free} continue
+            set got $k
+            break
+        }
+        if {$got eq ""} { return "" }
+        if {$n in $outs} {
+            lappend used $got
+            dict lappend occ $got [list [tcl::mathfunc::min {*}[lmap p $ps {lindex $p 0}]] [tcl::mathfunc::max {*}[lmap p $ps {lindex $p 0}]]]
+        } else {
+            dict lappend occ $got [list $x1 $x2]
+        }
+        lappend stubs {*}$mine
         dict set track $n $got
     }
     return $track
 }
 
+# Via2 + Metal3 pad (0.74 x 0.2, along x) at (x,y); with m4 also Via3 (onto a Metal4 line there)
+proc stl::pad3 {x y {m4 0}} {
+    r metal3 [expr {$x-0.37}] [expr {$y-0.1}] [expr {$x+0.37}] [expr {$y+0.1}]
+    r via2 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    if {$m4} { r via3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
+}
+
+# Landing on a row's (or the dummy's) Metal2 pin line at x, slot y: Via2 + Metal3 pad (+ Via3
+# with m4). vys: where the line has Via2s of its own onto its Metal3 strap (row_vias): a slot
+# closer than 0.45 to one of them lands on that strap instead (the pad joined to it, Via3 only).
+proc stl::land {x y vys m4} {
+    foreach yv $vys {
+        if {abs($y-$yv) < 0.45} {
+            r metal3 [expr {$x-0.37}] [expr {min($y-0.1, $yv-0.15)}] [expr {$x+0.37}] [expr {max($y+0.1, $yv+0.15)}]
+            if {$m4} { r via3 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}] }
+            return
+        }
+    }
+    pad3 $x $y $m4
+}
+
+# The predecoder cell steer_pre, in the rows' frame. Returns its width.
+proc stl::pre_cell {} {
+    variable pre_lower; variable pre_upper; variable gwidth; variable gH; variable rowH
+    variable yLt; variable outs; variable ext; variable kmin; variable kmax; variable slot
+    # the channel's track range from the gates' Metal3 (4.92 from the rail edge)
+    set yUb [expr {$rowH - $gH}]
+    set kmin [expr {int(ceil(($yLt - $gH + 4.92 + 0.21 + 0.1 - 0.4)/0.42 - 1e-9))}]
+    set kmax [expr {int(floor(($yUb + $gH - 4.92 - 0.21 - 0.1 - 0.4)/0.42 + 1e-9))}]
+    load steer_pre -silent
+    lassign [row_pins $pre_lower 0.5] lpins lend
+    # the upper row's offset: the first (of the narrowest) for which the router gets through
+    set best ""
+    for {set u 0.5} {$u < 6.0} {set u [expr {$u+0.05}]} {
+        lassign [row_pins $pre_upper $u] up uend
+        set W [expr {max($lend, $uend) + 2.6}]
+        set track [route $lpins $up $W]
+        if {$track ne ""} { set best $u; break }
+    }
+    if {$best eq ""} { error "steer_pre: the channel router found no offset of the upper gate row" }
+    lassign [row_pins $pre_upper $best] upins uend
+    set ylo [expr {$yLt - $gH}]
+    set x 0.5
+    foreach {nm cell ins out} $pre_lower {
+        place $cell $x $ylo
+        set x [expr {$x + [dict get $gwidth $cell]}]
+    }
+    set x $best
+    foreach {nm cell ins out} $pre_upper {
+        place $cell $x $rowH v
+        set x [expr {$x + [dict get $gwidth $cell]}]
+    }
+    set rowend [expr {max($lend, $uend)}]
+    set xv [expr {$rowend + 0.6}]
+    set xg [expr {$rowend + 1.8}]
+    set W [expr {$rowend + 2.6}]
+    # rails: lower row gnd (ylo..+0.54) and vdd (ylo+5.5..5.94) from the left edge; upper row
+    # (flipped) vdd (rowH-5.94..-5.5) and gnd (rowH-0.54..rowH); Metal2 straps at xv (vdd) and
+    # xg (gnd) join them and the dummy's rails (gnd y 0..0.54, vdd 8.5..8.9)
+    r metal1 0 $ylo [expr {$xg+0.3}] [expr {$ylo+0.54}]
+    r metal1 0 [expr {$ylo+5.5}] [expr {$xv+0.3}] [expr {$ylo+5.94}]
+    r metal1 $best [expr {$rowH-5.94}] [expr {$xv+0.3}] [expr {$rowH-5.5}]
+    r metal1 $best [expr {$rowH-0.54}] [expr {$xg+0.3}] $rowH
+    set yv [list [expr {$ylo+5.72}] [expr {$rowH-5.72}] 8.7]
+    set yg [list [expr {$ylo+0.27}] [expr {$rowH-0.27}] 0.27]
+    foreach y $yv { v1 $xv $y v }
+    foreach y $yg { v1 $xg $y v }
+    vw metal2 $xv [tcl::mathfunc::min {*}$yv] [tcl::mathfunc::max {*}$yv] 0.26
+    vw metal2 $xg [tcl::mathfunc::min {*}$yg] [tcl::mathfunc::max {*}$yg] 0.26
+    r metal1 [expr {$xg-0.3}] 0 $W 0.54
+    r metal1 [expr {$xv-0.3}] 8.5 $W 8.9
+
+    set track [route $lpins $upins $W]
+    set nets [dict create]
+    foreach {n x} $lpins { dict lappend nets $n [list $x low] }
+    foreach {n x} $upins { dict lappend nets $n [list $x up] }
+    dict for {n ps} $nets {
+        set y [sy [dict get $track $n]]
+        set xs [lmap p $ps {lindex $p 0}]
+        set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
+        foreach p $ps {
+            lassign $p x side
+            # the stub: Metal2 0.2 wide over the pin line (Via2 enclosure 0.005)
+            set w 0.2
+            if {$side eq "low" && $y+0.15 > $yLt} {
+                r metal2 [expr {$x-$w/2}] [expr {$yLt-0.1}] [expr {$x+$w/2}] [expr {$y+0.15}]
+            }
+            if {$side eq "up" && $y-0.15 < $yUb} {
+                r metal2 [expr {$x-$w/2}] [expr {$y-0.15}] [expr {$x+$w/2}] [expr {$yUb+0.1}]
+            }
+            pad3 $x $y [expr {$n in $outs}]
+        }
+        if {$n in $outs} {
+            r metal4 [expr {$x1-0.15}] [expr {$y-0.1}] $W [expr {$y+0.1}]
+            pin $n metal4 [expr {$W-0.3}] [expr {$y-0.1}] $W [expr {$y+0.1}]
+            continue
+        }
+        if {$n in $ext} { set x1 0.0 }
+        if {$n eq "act"} { set x2 $W }
+        r metal3 $x1 [expr {$y-0.1}] $x2 [expr {$y+0.1}]
+        if {$n in $ext} { pin $n metal3 0.0 [expr {$y-0.1}] 0.3 [expr {$y+0.1}] }
+        if {$n eq "act"} { pin act metal3 [expr {$W-0.3}] [expr {$y-0.1}] $W [expr {$y+0.1}] }
+    }
+    pin gnd metal1 [expr {$W-0.3}] 0 $W 0.54
+    pin vdd metal1 [expr {$W-0.3}] 8.5 $W 8.9
+    select clear
+    variable pre_tracks $track
+    variable pre_upper_x $best
+    return $W
+}
+
 # ------------------------------------------------------------------ the top cell
+# x = 0 is output 1 (TAR cell 1's base, node 1 of the line): output k at x = (k-1) l_s. The
+# dummy and the predecoder sit left of row 1 (under the line's lead).
 proc stl::top_cell {} {
-    variable ls; variable row_out_x; variable rowH; variable fixed; variable pre_tracks
-    variable row_pins
+    variable ls; variable row_out_x; variable rowH; variable pre_tracks; variable slot
+    variable row_pins; variable row_vias
     load steer -silent
     set X1 [expr {-$row_out_x}]
     set Xd [expr {$X1 - $ls}]
@@ -718,40 +799,47 @@ proc stl::top_cell {} {
     place steer_dummy $Xd 0
     for {set k 1} {$k <= 32} {incr k} { place steer_row [expr {$X1 + ($k-1)*$ls}] 0 }
     set Xe [expr {$X1 + 32*$ls}]
-    # bus tracks from the dummy to the column's end; act to the dummy's act pin
-    foreach n {isel vtrim na0 na1 na2 na3 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7} {
-        set t [expr {[dict exists $pre_tracks $n] ? [dict get $pre_tracks $n] : [dict get $fixed $n]}]
-        if {[dict exists $fixed $n] && $t != [dict get $fixed $n]} { error "steer: net $n off its fixed track" }
-        hw metal3 $Xd [expr {$Xe-0.3}] [ty $t] 0.3
+    # bus lines (Metal4): isel and vtrim over the whole column (pins at the left edge, the
+    # bias core's end open too), na/nb from the predecoder to the last row that takes them
+    foreach n {isel vtrim} {
+        set y [sy [dict get $slot $n]]
+        r metal4 $Xp [expr {$y-0.1}] $Xe [expr {$y+0.1}]
+        pin $n metal4 $Xp [expr {$y-0.1}] [expr {$Xp+0.3}] [expr {$y+0.1}]
     }
-    set tact [dict get $pre_tracks act]
-    hw metal3 $Xd [expr {$Xd+2.3}] [ty $tact] 0.3
-    # stubs: the dummy and the rows
-    stubvia [expr {$Xd+2.3}] [ty $tact] 0.0
-    stubvia [expr {$Xd+10.45}] [ty [dict get $fixed vtrim]] 0.0
-    stubvia [expr {$Xd+10.95}] [ty [dict get $fixed isel]] 0.0
+    set lastx [dict create]
     for {set k 1} {$k <= 32} {incr k} {
         set X [expr {$X1 + ($k-1)*$ls}]
         set i [expr {($k-1) % 4}]; set j [expr {($k-1) / 4}]
         foreach {p x} $row_pins {
             switch -- $p { na { set n na$i } nb { set n nb$j } default { set n $p } }
-            stubvia [expr {$X+$x}] [ty [dict get $fixed $n]] 0.0
+            set t [expr {[dict exists $slot $n] ? [dict get $slot $n] : [dict get $pre_tracks $n]}]
+            land [expr {$X+$x}] [sy $t] [dict get $row_vias $p] 1
+            dict set lastx $n [expr {$X+$x}]
         }
         # the output pin b<k> on the row's out pin
         set xo [expr {$X+$row_out_x}]
         pin b$k metal2 [expr {$xo-0.13}] [expr {$rowH-0.3}] [expr {$xo+0.13}] $rowH
     }
-    # the other pins: inputs at the predecoder's left edge, isel/vtrim, vdd/gnd
+    foreach n {na0 na1 na2 na3 nb0 nb1 nb2 nb3 nb4 nb5 nb6 nb7} {
+        set y [sy [dict get $pre_tracks $n]]
+        r metal4 [expr {$Xd-0.3}] [expr {$y-0.1}] [expr {[dict get $lastx $n]+0.15}] [expr {$y+0.1}]
+    }
+    # the dummy: isel, vtrim from the bus; act on Metal3 from the predecoder's edge
+    land [expr {$Xd+10.45}] [sy [dict get $slot vtrim]] [dict get $row_vias vtrim] 1
+    land [expr {$Xd+10.95}] [sy [dict get $slot isel]] [dict get $row_vias isel] 1
+    set ya [sy [dict get $pre_tracks act]]
+    r metal3 [expr {$Xd-0.3}] [expr {$ya-0.1}] [expr {$Xd+2.3}] [expr {$ya+0.1}]
+    land [expr {$Xd+2.3}] $ya [dict get $row_vias na] 0
+    # inputs at the predecoder's left edge; vdd and gnd on its lower gate row's rails (left edge;
+    # gnd is the bottom edge too)
     foreach n {bit0 bit1 bit2 bit3 bit4 bit5 en} {
-        set y [ty [dict get $pre_tracks $n]]
-        pin $n metal3 $Xp [expr {$y-0.15}] [expr {$Xp+0.3}] [expr {$y+0.15}]
+        set y [sy [dict get $pre_tracks $n]]
+        pin $n metal3 $Xp [expr {$y-0.1}] [expr {$Xp+0.3}] [expr {$y+0.1}]
     }
-    foreach n {isel vtrim} {
-        set y [ty [dict get $fixed $n]]
-        pin $n metal3 [expr {$Xe-0.6}] [expr {$y-0.15}] [expr {$Xe-0.3}] [expr {$y+0.15}]
-    }
-    pin gnd metal1 [expr {$Xe-0.3}] 0 $Xe 0.54
-    pin vdd metal1 [expr {$Xe-0.3}] 8.5 $Xe 8.9
+    variable gH; variable yLt
+    set ylo [expr {$yLt - $gH}]
+    pin gnd metal1 $Xp $ylo [expr {$Xp+0.3}] [expr {$ylo+0.54}]
+    pin vdd metal1 $Xp [expr {$ylo+5.5}] [expr {$Xp+0.3}] [expr {$ylo+5.94}]
     select clear
     return [list $Xp $Xe]
 }
