@@ -48,8 +48,10 @@
 *   steer_sleep_na       decoder supply current asleep (en = 0), worst code, at the corner's
 *                        temperature; steer_sleep125_na the same at 125 C
 *   steer_codes_run      codes simulated (64 + 64/ustep + 3 x 32/ustep): a guard that the sweeps ran
-* -param quick=1|2|3 (the planted-fault runs of tests/block_steer.tcl only) runs run 1 alone, the
-* 125 C sleep sweep alone, or runs 3 and 4 alone; the other measures are then 0 and mean nothing.
+* -param quick=1|2|3|4 (tests/block_steer.tcl) runs run 1 alone (the test's run on the extracted
+* view and the planted short), the 125 C sleep sweep alone, runs 3 and 4 alone, or everything but
+* run 1 (the test's schematic run: the extracted view's run 1 covers the 64 codes); a quick run
+* prints only the measures its runs made (the others are missing, not 0).
 * DATA lines: run u en code P_expected n_on P_on I_P/LSB err/LSB leak/nA v_isel/V idd/nA
 * Solver: KLU (twice as fast as the default here); rshunt = 1e15 Ohm on every node lets the
 * first operating point at 125 C converge with it (at most about 5 pA on the supply current).
@@ -215,6 +217,9 @@ end
 if $quick = 3
   set runs = ( 3 4 )
 end
+if $quick = 4
+  set runs = ( 0 2 3 4 )
+end
 foreach run $runs
   let ia = ifs
   let lsbr = lsb
@@ -364,6 +369,9 @@ end
 if $quick = 2
   set dosleep = 1
 end
+if $quick = 4
+  set dosleep = 1
+end
 if $dosleep = 1
   alterparam iin = 0
   reset
@@ -383,19 +391,69 @@ let x6 = isleep*1e9
 let x7 = leakc*1e9
 let x8 = isleep125*1e9
 let x9 = offb125*1e9
-echo "MEAS onehot_errors = $&errs"
-echo "MEAS steer_error_lsb = $&worst"
-echo "MEAS offcell_leak_lsb = $&lk"
+* only what the runs made is printed (a quick run leaves the other measures out: a figure it did
+* not measure must read MISSING, not 0)
+set did0 = 0
+set did1 = 0
+set did2 = 0
+set did3 = 0
+set did4 = 0
+set didoh = 0
+set diderr = 0
+foreach run $runs
+  if $run = 0
+    set did0 = 1
+  end
+  if $run = 1
+    set did1 = 1
+  end
+  if $run = 2
+    set did2 = 1
+  end
+  if $run = 3
+    set did3 = 1
+  end
+  if $run = 4
+    set did4 = 1
+  end
+end
+if $did0 = 1
+  set didoh = 1
+end
+if $did1 = 1
+  set didoh = 1
+  set diderr = 1
+  echo "MEAS steer_leak_na = $&x7"
+  echo "MEAS steer_static_na = $&x5"
+end
+if $did2 = 1
+  set diderr = 1
+end
+if $did3 = 1
+  set didoh = 1
+  set diderr = 1
+  echo "MEAS steer_offbase125_na = $&x9"
+end
+if $did4 = 1
+  echo "MEAS offcell_leak_lsb = $&lk"
+  echo "MEAS steer_leak125_na = $&x4"
+end
+if $did0 = 1
+  echo "MEAS steer_sleep_na = $&x6"
+end
+if $dosleep = 1
+  echo "MEAS steer_sleep125_na = $&x8"
+end
+if $didoh = 1
+  echo "MEAS onehot_errors = $&errs"
+end
+if $diderr = 1
+  echo "MEAS steer_error_lsb = $&worst"
+  echo "MEAS steer_isel_max_v = $&vmax"
+end
 echo "MEAS steer_ifs_ua = $&x1"
 echo "MEAS steer_lsb_na = $&x2"
 echo "MEAS steer_ifs125_ua = $&x3"
-echo "MEAS steer_leak125_na = $&x4"
-echo "MEAS steer_leak_na = $&x7"
-echo "MEAS steer_offbase125_na = $&x9"
-echo "MEAS steer_isel_max_v = $&vmax"
-echo "MEAS steer_static_na = $&x5"
-echo "MEAS steer_sleep_na = $&x6"
-echo "MEAS steer_sleep125_na = $&x8"
 echo "MEAS steer_codes_run = $&ncodes"
 .endc
 .end

@@ -67,4 +67,5 @@ lappend spec::measures \
 lappend spec::measures \
     {steer_width_um}      um    "layout width along the line (x)" \
     {steer_height_um}     um    "layout height across the line (y)" \
-    {steer_pitch_um}      um    "output pitch of the switch column (must equal the line section l_s)"
+    {steer_pitch_um}      um    "output pitch of the switch column (must equal the line section l_s)" \
+    {steer_x_b1_um}       um    "x of output b1 from the layout cell's origin (for the top-level placer)"

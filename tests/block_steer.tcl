@@ -3,19 +3,25 @@
 # make steer-test. Prints 'PASS name' / 'FAIL name: why' (other lines are information); exits 1
 # on any failure. Short form:
 #  - layout (cells/steer/layout.tcl), kit DRC (full deck, no density) and LVS (deep, sizes) of
-#    build/steer/steer.gds; output pitch = the line section l_s; klayout-pex 2.5D CC
-#  - the one-hot bench (benches/steer_onehot.spice: all 64 codes with en = 1, en = 0, the
-#    steering error, the leakage into the off cells at 125 C, sleep current) on the schematic
-#    and on the extracted netlist at typ, slow and fast; the code-change bench
-#    (benches/steer_switch.spice) on the schematic at typ, slow and fast
-#  - the spec rows those results feed (tools/check.tcl): onehot, steer_err, steer_leak,
-#    steer_sleep (sch, pex), steer_overlap, steer_settle (sch), drc_steer, lvs_steer (layout)
+#    build/steer/steer.gds; output pitch = the line section l_s, outputs at the top edge, inputs
+#    at the left/bottom edge; klayout-pex 2.5D CC
+#  - the one-hot bench (benches/steer_onehot.spice) at typ, slow and fast: on the extracted
+#    netlist every one of the 64 codes with en = 1 (one-hot, steering error; quick=1), on the
+#    schematic the rest (en = 0 codes, steering error at 1 LSB, one-hot, leakage into the off
+#    cells and steering error at 125 C, sleep current; quick=4): the schematic does not repeat the
+#    64 codes the extracted run covers (make steer and make steer-pex run the whole bench on
+#    each view); the code-change bench (benches/steer_switch.spice) on the schematic at typ,
+#    slow and fast
+#  - the spec rows those results feed (tools/check.tcl): onehot, steer_err (sch, pex),
+#    steer_leak, steer_sleep, steer_overlap, steer_settle (sch), drc_steer, lvs_steer (layout)
 #  - planted faults, in copies under build/faults/steer (sources untouched):
 #    outputs b5 and b6 shorted in the netlist (row 6 drives b5): the one-hot check and the
 #    steering-error check must fail; the same two outputs shorted in the layout (a Metal2 bar
 #    between the b5 and b6 pins): LVS must fail; and one fault per other check of the block:
 #    a static path asleep (steer_sleep), a conducting off switch (steer_leak), no pull-downs
-#    (steer_overlap), a slow row selection (steer_settle), a Metal2 line 0.1 um wide (DRC)
+#    (steer_overlap), a slow row selection (steer_settle), a Metal2 line 0.1 um wide (DRC), a
+#    Metal2 shape above the outputs (the pin-place check of the flow)
+# Prints its wall time at the end.
 # At most two simulations (or tools) at once: CI has two cores (STEER_JOBS=3 allows three).
 source [file join [file dirname [info script]] .. tools lib.tcl]
 set ROOT $glancel::root
@@ -132,30 +138,38 @@ if {![file executable [file join $B pex-venv bin kpex]]} {
 } else {
     lappend jobs [list pex {layout} "$FLOW pex"]
 }
+# the extracted view: every one of the 64 codes with en = 1 (one-hot, steering error), quick=1;
+# the schematic: the other runs (en = 0 codes, 1 LSB, 125 C one-hot and leakage, sleep), quick=4
+# (make steer / make steer-pex run the whole bench on both views)
 foreach c {typ slow fast} {
-    lappend jobs [list oh_pex_$c {pex} "$TCL tools/run_bench.tcl steer_onehot $c -view pex -dut $TAR -dut $PEX"]
-}
-foreach c {typ slow fast} {
-    lappend jobs [list oh_sch_$c {} "$TCL tools/run_bench.tcl steer_onehot $c"]
-    lappend jobs [list sw_$c {} "$TCL tools/run_bench.tcl steer_switch $c"]
+    lappend jobs [list oh_pex_$c {pex} "$TCL tools/run_bench.tcl steer_onehot $c -view pex -dut $TAR -dut $PEX -param quick=1"]
 }
 lappend jobs [list drclvs {layout} "$FLOW drc lvs"]
+foreach c {typ slow fast} {
+    lappend jobs [list oh_sch_$c {} "$TCL tools/run_bench.tcl steer_onehot $c -param quick=4"]
+    lappend jobs [list sw_$c {} "$TCL tools/run_bench.tcl steer_switch $c"]
+}
 lappend jobs [list fault_oh {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut $fnet -param quick=1 -results [file join $F steer_res]"]
 lappend jobs [list fault_sleep {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut [file join $F steer_sleep.spice] -param quick=2 -results [file join $F steer_res_sleep]"]
 lappend jobs [list fault_leak {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut [file join $F steer_leak.spice] -param quick=3 -results [file join $F steer_res_leak]"]
 lappend jobs [list fault_nopd {} "$TCL tools/run_bench.tcl steer_switch typ -dut $TAR -dut [file join $F steer_nopd.spice] -results [file join $F steer_res_nopd]"]
 lappend jobs [list fault_slowgate {} "$TCL tools/run_bench.tcl steer_switch typ -dut $TAR -dut [file join $F steer_slowgate.spice] -results [file join $F steer_res_slowgate]"]
-# the layout fault: a Metal2 bar over the b5 and b6 pins (top edge of rows 5 and 6)
+# the layout fault: a Metal2 bar over the b5 and b6 pins (top edge of rows 5 and 6; output k at
+# x = (k-1) l_s from the cell's origin, the rows' top edge at y = 13.6)
 source [file join $ROOT spec design.tcl]
 set ls [design::get ls_um]
 set x5 [expr {4*$ls}]; set x6 [expr {5*$ls}]
 set fgds [file join $F steer_short_b5_b6.gds]
 lappend jobs [list fault_lvs {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fgds add:steer:10/0:[expr {$x5-0.13}],13.45,[expr {$x6+0.13}],13.75"]
 lappend jobs [list fault_lvs_run {fault_lvs} "$FLOW lvs -gds $fgds -out [file join $F lvs] -results [file join $F steer_res]"]
-# a DRC fault: a Metal2 line 0.1 um wide (Metal2 width 0.2) in the free area below the bus band
+# a DRC fault: a Metal2 line 0.1 um wide (Metal2 width 0.2) in the free area below the rows
 set fdrc [file join $F steer_m2_width.gds]
-lappend jobs [list fault_drc {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fdrc add:steer:10/0:300.0,-15.0,300.1,-14.0"]
+lappend jobs [list fault_drc {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fdrc add:steer:10/0:300.0,-5.0,300.1,-4.0"]
 lappend jobs [list fault_drc_run {fault_drc} "$FLOW drc -gds $fdrc -out [file join $F drc] -results [file join $F steer_res_drc]"]
+# a pin-place fault: a Metal2 shape above the outputs (they are no longer at the top edge)
+set fpin [file join $F steer_above_outputs.gds]
+lappend jobs [list fault_pins {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fpin add:steer:10/0:300.0,15.0,300.3,15.5"]
+lappend jobs [list fault_pins_run {fault_pins} "$FLOW pins -gds $fpin -out [file join $F pins]"]
 
 set res [pool $jobs]
 dict for {n r} $res {
@@ -173,31 +187,37 @@ proc jobok {name} {
 jobok layout
 if {[jobok drclvs]} {
     set d [glancel::read_results [file join $B results layout steer_layout.typ.txt]]
-    puts [format "  layout %.2f x %.2f um (%.0f um2), output pitch %s um" [dict get $d steer_width_um] \
-              [dict get $d steer_height_um] [dict get $d steer_bbox_um2] [dict get $d steer_pitch_um]]
+    puts [format "  layout %.2f x %.2f um (%.0f um2), output pitch %s um, output 1 at x = %s um from the origin" \
+              [dict get $d steer_width_um] [dict get $d steer_height_um] [dict get $d steer_bbox_um2] \
+              [dict get $d steer_pitch_um] [dict get $d steer_x_b1_um]]
     check pitch_is_line_section {abs([dict get $d steer_pitch_um] - $ls) < 0.001} "pitch [dict get $d steer_pitch_um] um, l_s $ls um"
     lassign [run $TCL tools/check.tcl -views layout -rows drc_steer,lvs_steer] rc out
     check drc_lvs_rows {$rc == 0} $out
 }
 jobok pex
 
-# ---- benches and rows
+# ---- benches and rows (views as run here: one-hot and steering error on both, leakage and sleep
+# on the schematic)
 foreach c {typ slow fast} { jobok oh_sch_$c; jobok oh_pex_$c; jobok sw_$c }
-lassign [run $TCL tools/check.tcl -rows onehot,steer_err,steer_leak,steer_sleep -views sch,pex] rc out
-check rows_onehot_err_leak_sleep {$rc == 0} $out
+lassign [run $TCL tools/check.tcl -rows onehot,steer_err -views sch,pex] rc out
+check rows_onehot_err {$rc == 0} $out
 foreach l [split $out \n] { if {[regexp {^(onehot|steer_)} $l]} { puts "  $l" } }
+lassign [run $TCL tools/check.tcl -rows steer_leak,steer_sleep -views sch] rc out
+check rows_leak_sleep {$rc == 0} $out
+foreach l [split $out \n] { if {[regexp {^steer_} $l]} { puts "  $l" } }
 lassign [run $TCL tools/check.tcl -rows steer_overlap,steer_settle -views sch] rc out
 check rows_overlap_settle {$rc == 0} $out
 foreach l [split $out \n] { if {[regexp {^steer_} $l]} { puts "  $l" } }
+proc fmtm {d k fmt} { expr {[dict exists $d $k] ? [format $fmt [dict get $d $k]] : "-"} }
 foreach v {sch pex} {
     foreach c {typ slow fast} {
         set f [file join $B results $v steer_onehot.$c.txt]
         if {![file exists $f]} continue
         set d [glancel::read_results $f]
-        puts [format "  %s %-4s one-hot errors %d, steering error %.4f LSB, off-cell leakage at 125 C %.2g LSB, static %.3g nA, sleep %.3g nA (125 C %.3g nA), isel max %.2f V" \
-                  $v $c [dict get $d onehot_errors] [dict get $d steer_error_lsb] [dict get $d offcell_leak_lsb] \
-                  [dict get $d steer_static_na] [dict get $d steer_sleep_na] [dict get $d steer_sleep125_na] [dict get $d steer_isel_max_v]]
-        check codes_run_${v}_$c {[dict get $d steer_codes_run] >= 64} "only [dict get $d steer_codes_run] codes simulated"
+        puts "  $v [format %-4s $c] one-hot errors [fmtm $d onehot_errors %d], steering error [fmtm $d steer_error_lsb %.4f] LSB, off-cell leakage at 125 C [fmtm $d offcell_leak_lsb %.2g] LSB, static [fmtm $d steer_static_na %.3g] nA, sleep [fmtm $d steer_sleep_na %.3g] nA (125 C [fmtm $d steer_sleep125_na %.3g] nA), isel max [fmtm $d steer_isel_max_v %.2f] V"
+        # codes simulated: 64 (run 1) on the extracted view, 8 + 3 x 4 at ustep 8 on the schematic
+        set want [expr {$v eq "pex" ? 64 : 20}]
+        check codes_run_${v}_$c {[dict exists $d steer_codes_run] && [dict get $d steer_codes_run] >= $want} "[fmtm $d steer_codes_run %d] codes simulated, $want expected"
     }
 }
 foreach c {typ slow fast} {
@@ -242,6 +262,10 @@ foreach {k row bench} {sleep steer_sleep steer_onehot leak steer_leak steer_oneh
     set what [dict get {sleep "the dummy's weak pull-down gate on vdd (static path asleep)" leak "row 6's nmos switch gate on vdd (an off switch conducts)" nopd "no pull-down to vtrim in any row" slowgate "the row NOR's pmos 0.3/6 (slow selection)"} $k]
     puts [faults::line steer_$k [expr {$rc == 1 && [regexp -line "^$row\\s.*FAIL\$" $out]}] "$row row (typ)" [regsub -all {\s+} [string trim $line] { }] "steer: $what"]
 }
+jobok fault_pins
+lassign [dict get $res fault_pins_run] rc out
+check fault_pins_caught {$rc != 0 && [string match "*pin places*" $out]} "the pin-place check passed a shape above the outputs: $out"
+puts "  fault Metal2 above the outputs: [lindex [split [string trim $out] \n] end]"
 jobok fault_drc
 if {[jobok fault_drc_run]} {
     set d [glancel::read_results [file join $F steer_res_drc layout steer_drc.typ.txt]]

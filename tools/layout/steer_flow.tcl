@@ -7,13 +7,15 @@
 #   tclsh tools/layout/steer_flow.tcl drc     kit DRC, full deck, --no_density
 #   tclsh tools/layout/steer_flow.tcl lvs     LVS netlist from cells/steer/steer.spice (below), kit
 #                                             LVS (deep, sizes compared, strict top ports)
-#   tclsh tools/layout/steer_flow.tcl pex     klayout-pex 2.5D CC, halo 1 um -> build/steer/pex/steer_pex.spice
-#                                             (the default halo takes three times as long and adds only
-#                                             couplings beyond 1 um)
+#   tclsh tools/layout/steer_flow.tcl pins    the output pitch and pin-place checks alone (of -gds)
+#   tclsh tools/layout/steer_flow.tcl pex     klayout-pex 2.5D CC, halo 0.5 um -> build/steer/pex/steer_pex.spice
+#                                             (halo 1 um takes 1.6 times as long, the default several
+#                                             times; the extracted view feeds DC benches only, where the
+#                                             couplings beyond 0.5 um do not enter)
 #   options: -gds FILE (a copy, for the planted faults), -out DIR (run folder), -results DIR
 #            (result folder; the view folder 'layout' is made inside), -netlist FILE (schematic)
 # Results (<results>/layout/<name>.typ.txt, written aside and renamed after a clean run):
-#   steer_layout: steer_bbox_um2 steer_width_um steer_height_um steer_pitch_um
+#   steer_layout: steer_bbox_um2 steer_width_um steer_height_um steer_pitch_um steer_x_b1_um
 #   steer_drc: steer_drc_errors   steer_lvs: steer_lvs_match
 #
 # The LVS netlist: the kit's LVS reader wants kit devices as elements, not subcircuit calls:
@@ -32,7 +34,7 @@ set B [file join $root build]
 
 proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
-proc usage {} { glancel::die "usage: steer_flow.tcl layout|drc|lvs|pex ... ?-gds FILE? ?-out DIR? ?-results DIR? ?-netlist FILE?" }
+proc usage {} { glancel::die "usage: steer_flow.tcl layout|drc|lvs|pex|pins ... ?-gds FILE? ?-out DIR? ?-results DIR? ?-netlist FILE?" }
 
 set cmds {}; set gds ""; set out [file join $B steer]; set resroot [file join $B results]
 set netlist [file join $root cells steer steer.spice]
@@ -43,7 +45,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -out     { set out [file normalize [lindex $argv [incr i]]] }
         -results { set resroot [file normalize [lindex $argv [incr i]]] }
         -netlist { set netlist [file normalize [lindex $argv [incr i]]] }
-        layout - drc - lvs - pex { lappend cmds $a }
+        layout - drc - lvs - pex - pins { lappend cmds $a }
         default usage
     }
 }
@@ -77,37 +79,67 @@ proc do_layout {} {
     lassign [layflow::bbox $gds steer] x1 y1 x2 y2 a
     # the output pitch: from the b<k> labels of the top cell (Metal2 text)
     set ls [design::get ls_um]
+    lassign [pitch $gds] p xb1
     result steer_layout [list \
         steer_bbox_um2 $a "bbox (um) $x1 $y1 $x2 $y2" \
         steer_width_um [format %.3f [expr {$x2-$x1}]] "along the line" \
         steer_height_um [format %.3f [expr {$y2-$y1}]] "across the line" \
-        steer_pitch_um [pitch $gds] "output pitch from the b1..b32 pin labels (line section l_s = $ls um)"]
+        steer_pitch_um $p "output pitch from the b1..b32 pin labels (line section l_s = $ls um)" \
+        steer_x_b1_um [format %.3f $xb1] "x of output b1 from the cell's origin (output k at x_b1 + (k-1) l_s; bbox left edge [format %.3f [expr {$x1-$xb1}]] um from b1): place the origin on TAR cell 1's base"]
     puts "layout: [expr {([clock milliseconds]-$t0)/1000.0}] s"
 }
 
-# The output pitch: the b<k> labels' x positions must step by one value (returned).
+# The output pitch and the pins' places, from the top cell's pin labels: the b<k> labels' x must
+# step by one value, the line section l_s of spec/design.tcl (the RF core's base pins); every
+# b<k> must sit at the top edge (the RF core above reaches them), every input (bit0..bit5, en,
+# isel, vtrim, vdd, gnd) at the left or the bottom edge (within 0.5 um of the bounding box; the
+# kit's thick-oxide layer reaches 0.17 um past the devices). Returns {pitch x_b1}: x_b1 is output
+# 1's x from the cell's origin.
 proc pitch {gds} {
     set py {
 import sys, klayout.db as db
 ly = db.Layout(); ly.read(sys.argv[1]); top = ly.cell('steer')
-xs = {}
+bb = top.dbbox()
+xs = {}; pins = {}
 for li in ly.layer_indices():
     for s in top.shapes(li).each():
-        if s.is_text() and s.text_string.startswith('b') and s.text_string[1:].isdigit():
-            xs[int(s.text_string[1:])] = s.text_pos.x * ly.dbu
+        if s.is_text():
+            t = s.text_string; p = (s.text_pos.x * ly.dbu, s.text_pos.y * ly.dbu)
+            pins[t] = p
+            if t.startswith('b') and t[1:].isdigit():
+                xs[int(t[1:])] = p[0]
 if sorted(xs) != list(range(1, 33)):
     sys.exit('pins b1..b32 not all found: %s' % sorted(xs))
+bad = []
+for k in range(1, 33):
+    if pins['b%d' % k][1] < bb.top - 0.5:
+        bad.append('b%d at y %.2f, top edge %.2f' % (k, pins['b%d' % k][1], bb.top))
+for n in ['bit0', 'bit1', 'bit2', 'bit3', 'bit4', 'bit5', 'en', 'isel', 'vtrim', 'vdd', 'gnd']:
+    if n not in pins:
+        bad.append(n + ' missing')
+    elif pins[n][0] > bb.left + 0.5 and pins[n][1] > bb.bottom + 0.5:
+        bad.append('%s at (%.2f, %.2f), not at the left or bottom edge' % (n, pins[n][0], pins[n][1]))
+if bad:
+    sys.exit('pin places: ' + '; '.join(bad))
 d = [xs[k + 1] - xs[k] for k in range(1, 32)]
-print('%.4f %.4f' % (min(d), max(d)))
+print('%.4f %.4f %.4f' % (min(d), max(d), xs[1]))
 }
     set f [file join [file dirname $gds] pitch.py]
     glancel::write_atomic $f $py
-    lassign [exec [layflow::kpy] $f $gds] dmin dmax
+    lassign [exec [layflow::kpy] $f $gds] dmin dmax xb1
     if {abs($dmax-$dmin) > 0.001} { error "output pitch not uniform: $dmin .. $dmax um" }
     # the pitch must be the line section of spec/design.tcl (the RF core's base pins)
     set ls [design::get ls_um]
     if {abs($dmin-$ls) > 0.001} { error "output pitch $dmin um differs from the line section l_s = $ls um (spec/design.tcl ls_um)" }
-    return $dmin
+    return [list $dmin $xb1]
+}
+
+# the pitch and pin-place checks alone, on -gds (the planted fault of tests/block_steer.tcl)
+proc do_pins {} {
+    global gds
+    need_gds
+    lassign [pitch $gds] p xb1
+    puts "pins: output pitch $p um, b1 at x = $xb1 um, outputs at the top edge, inputs at the left/bottom edge"
 }
 
 # KLayout 0.30 sometimes dies in the kit's multithreaded decks under load (SIGSEGV, exit status
@@ -200,7 +232,7 @@ proc do_pex {} {
     file delete -force $run
     set t0 [clock milliseconds]
     set rc [layflow::run [file join $P kpex.log] $kpex extract --pdk ihp-sg13g2 --gds $gds \
-                --cell steer --2.5D --mode CC --halo 1 --out-dir $run]
+                --cell steer --2.5D --mode CC --halo 0.5 --out-dir $run]
     set tx [expr {([clock milliseconds]-$t0)/1000.0}]
     set found [glob -nocomplain -directory $run */steer_k25d_pex_netlist.spice]
     if {$rc || [llength $found] != 1} { glancel::die "kpex failed (exit $rc, log [file join $P kpex.log])" }
