@@ -10,8 +10,8 @@
 #    schematic the rest (en = 0 codes, steering error at 1 LSB, one-hot, leakage into the off
 #    cells and steering error at 125 C, sleep current; quick=4): the schematic does not repeat the
 #    64 codes the extracted run covers (make steer and make steer-pex run the whole bench on
-#    each view); the code-change bench (benches/steer_switch.spice) on the schematic at typ,
-#    slow and fast
+#    each view); the code-change bench (benches/steer_switch.spice) on the schematic at typ
+#    and fast (the smallest margin; make steer adds slow)
 #  - the spec rows those results feed (tools/check.tcl): onehot, steer_err (sch, pex),
 #    steer_leak, steer_sleep, steer_overlap, steer_settle (sch), drc_steer, lvs_steer (layout)
 #  - planted faults, in copies under build/faults/steer (sources untouched):
@@ -145,9 +145,11 @@ foreach c {typ slow fast} {
     lappend jobs [list oh_pex_$c {pex} "$TCL tools/run_bench.tcl steer_onehot $c -view pex -dut $TAR -dut $PEX -param quick=1"]
 }
 lappend jobs [list drclvs {layout} "$FLOW drc lvs"]
+# the code-change transient at typ (the planted faults' reference) and fast (the smallest margin
+# of the two-cell peak); make steer runs slow as well
 foreach c {typ slow fast} {
     lappend jobs [list oh_sch_$c {} "$TCL tools/run_bench.tcl steer_onehot $c -param quick=4"]
-    lappend jobs [list sw_$c {} "$TCL tools/run_bench.tcl steer_switch $c"]
+    if {$c ne "slow"} { lappend jobs [list sw_$c {} "$TCL tools/run_bench.tcl steer_switch $c"] }
 }
 lappend jobs [list fault_oh {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut $fnet -param quick=1 -results [file join $F steer_res]"]
 lappend jobs [list fault_sleep {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut [file join $F steer_sleep.spice] -param quick=2 -results [file join $F steer_res_sleep]"]
@@ -198,14 +200,15 @@ jobok pex
 
 # ---- benches and rows (views as run here: one-hot and steering error on both, leakage and sleep
 # on the schematic)
-foreach c {typ slow fast} { jobok oh_sch_$c; jobok oh_pex_$c; jobok sw_$c }
+foreach c {typ slow fast} { jobok oh_sch_$c; jobok oh_pex_$c }
+foreach c {typ fast} { jobok sw_$c }
 lassign [run $TCL tools/check.tcl -rows onehot,steer_err -views sch,pex] rc out
 check rows_onehot_err {$rc == 0} $out
 foreach l [split $out \n] { if {[regexp {^(onehot|steer_)} $l]} { puts "  $l" } }
 lassign [run $TCL tools/check.tcl -rows steer_leak,steer_sleep -views sch] rc out
 check rows_leak_sleep {$rc == 0} $out
 foreach l [split $out \n] { if {[regexp {^steer_} $l]} { puts "  $l" } }
-lassign [run $TCL tools/check.tcl -rows steer_overlap,steer_settle -views sch] rc out
+lassign [run $TCL tools/check.tcl -rows steer_overlap,steer_settle -views sch -corners typ,fast] rc out
 check rows_overlap_settle {$rc == 0} $out
 foreach l [split $out \n] { if {[regexp {^steer_} $l]} { puts "  $l" } }
 proc fmtm {d k fmt} { expr {[dict exists $d $k] ? [format $fmt [dict get $d $k]] : "-"} }
@@ -220,7 +223,7 @@ foreach v {sch pex} {
         check codes_run_${v}_$c {[dict exists $d steer_codes_run] && [dict get $d steer_codes_run] >= $want} "[fmtm $d steer_codes_run %d] codes simulated, $want expected"
     }
 }
-foreach c {typ slow fast} {
+foreach c {typ fast} {
     set f [file join $B results sch steer_switch.$c.txt]
     if {![file exists $f]} continue
     set d [glancel::read_results $f]

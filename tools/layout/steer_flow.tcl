@@ -218,6 +218,31 @@ proc do_lvs {} {
 }
 
 # ---------------------------------------------------------------------------- extraction
+# MOS devices of the schematic's top cell steer, through its subcircuit hierarchy
+proc schematic_mos {src} {
+    set sub {}; set cur ""
+    foreach raw [split [readf $src] \n] {
+        set t [string trim $raw]
+        if {$t eq "" || [string index $t 0] eq "*"} continue
+        set w [regexp -all -inline {\S+} $t]
+        switch -- [string tolower [lindex $w 0]] {
+            .subckt { set cur [lindex $w 1]; dict set sub $cur {} ; continue }
+            .ends   { set cur ""; continue }
+        }
+        if {$cur eq "" || [string toupper [string index $t 0]] ne "X"} continue
+        set nodes [lmap x [lrange $w 1 end] { expr {[string first = $x] > 0 ? [continue] : $x} }]
+        dict lappend sub $cur [lindex $nodes end]
+    }
+    proc count_in {sub c} {
+        set n 0
+        foreach m [dict get $sub $c] {
+            if {[string match sg13_hv_*mos $m]} { incr n } elseif {[dict exists $sub $m]} { incr n [count_in $sub $m] }
+        }
+        return $n
+    }
+    return [count_in $sub steer]
+}
+
 proc do_pex {} {
     global gds out root B netlist
     need_gds
@@ -245,25 +270,64 @@ proc do_pex {} {
         if {$p ni $kports} { glancel::die "kpex netlist: port $p of the schematic's steer is missing (kpex ports {$kports})" }
     }
     set body {}; set nr 0; set nm 0; set nc 0
+    # kpex lists every finger of a MOS as a device of its own; parallel fingers (same gate, bulk,
+    # model, L and the same two source/drain nets) are merged into one device with ng = fingers,
+    # w = their sum and the junction areas/perimeters added per net, as the kit's LVS combines
+    # them: the extracted view then has the schematic's devices (checked below) and simulates as
+    # fast as the schematic (the figures do not move: each finger sees the same voltages)
+    set mos [dict create]; set order {}
     foreach l [split $flat \n] {
         if {[regexp {^\.SUBCKT|^\.ENDS|^\*|^\s*$|^\.end} $l]} continue
         if {[regexp {^X\S+ .* rhigh } $l]} { append l " postsim=1"; incr nr }
-        if {[regexp {^X\S+ .* sg13_hv_[np]mos } $l]} { incr nm }
+        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$} $l -> nm_ d g s_ b model pars]} {
+            incr nm
+            set p [dict create]
+            foreach kv [regexp -all -inline {\S+} $pars] {
+                lassign [split $kv =] k v
+                dict set p [string tolower $k] $v
+            }
+            foreach k {w l as ad ps pd} { if {![dict exists $p $k]} { glancel::die "kpex netlist: $nm_ has no $k= ($l)" } }
+            set key [list $model $g $b [dict get $p l] [lsort [list $d $s_]]]
+            if {![dict exists $mos $key]} {
+                dict set mos $key [dict create name $nm_ d $d s $s_ ng 0 w 0 as 0 ad 0 ps 0 pd 0]
+                lappend order $key
+            }
+            set m [dict get $mos $key]
+            set same [expr {[dict get $m s] eq $s_}]
+            dict set m ng [expr {[dict get $m ng] + 1}]
+            dict set m w [expr {[dict get $m w] + [dict get $p w]}]
+            dict set m as [expr {[dict get $m as] + [dict get $p [expr {$same ? "as" : "ad"}]]}]
+            dict set m ad [expr {[dict get $m ad] + [dict get $p [expr {$same ? "ad" : "as"}]]}]
+            dict set m ps [expr {[dict get $m ps] + [dict get $p [expr {$same ? "ps" : "pd"}]]}]
+            dict set m pd [expr {[dict get $m pd] + [dict get $p [expr {$same ? "pd" : "ps"}]]}]
+            dict set mos $key $m
+            continue
+        }
         if {[regexp {^C} $l]} { incr nc }
         lappend body $l
     }
+    foreach key $order {
+        set m [dict get $mos $key]
+        lassign $key model g b len
+        lappend body [format "%s %s %s %s %s %s w=%.4g l=%s ng=%d as=%.4g ad=%.4g ps=%.4g pd=%.4g" \
+            [dict get $m name] [dict get $m d] $g [dict get $m s] $b $model [dict get $m w] $len \
+            [dict get $m ng] [dict get $m as] [dict get $m ad] [dict get $m ps] [dict get $m pd]]
+    }
+    set nmerged [llength $order]
+    # the schematic's MOS count (X lines of sg13_hv devices, per subcircuit times its instances)
+    set nsch [schematic_mos $netlist]
     if {$nr != 33} { glancel::die "kpex netlist: $nr rhigh resistors, expected 33 (32 rows and the dummy)" }
-    if {$nm < 100} { glancel::die "kpex netlist: only $nm MOS devices" }
+    if {$nmerged != $nsch} { glancel::die "kpex netlist: $nm MOS fingers merge into $nmerged devices, the schematic has $nsch" }
     # the wrapper: schematic ports by name; kpex's other ports get nodes of their own
     set conn [lmap p $kports { expr {$p in $sports ? $p : "nc_[string map {$ _ \\ {}} $p]"} }]
     set t "* steer, extracted view: klayout-pex 2.5D CC of [file tail $gds] ([llength $body] elements:\n"
-    append t "* $nm MOS, $nr rhigh with postsim=1, $nc capacitors), wrapped by port name by\n"
+    append t "* $nm MOS fingers merged into $nmerged devices, $nr rhigh with postsim=1, $nc capacitors), wrapped by port name by\n"
     append t "* tools/layout/steer_flow.tcl; ports as subckt steer of cells/steer/steer.spice. kpex [format %.1f $tx] s\n\n"
     append t ".subckt steer [join $sports]\n"
     append t "Xk [join $conn] steer_kpex\n.ends steer\n\n"
     append t ".subckt steer_kpex [join $kports]\n[join $body \n]\n.ends steer_kpex\n"
     glancel::write_atomic $pexf $t
-    puts "pex: wrote $pexf (kpex [format %.1f $tx] s: $nm MOS, $nr rhigh, $nc capacitors)"
+    puts "pex: wrote $pexf (kpex [format %.1f $tx] s: $nm MOS fingers = $nmerged devices, $nr rhigh, $nc capacitors)"
 }
 
 foreach c $cmds {
