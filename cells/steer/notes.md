@@ -106,25 +106,50 @@ simultaneous input edges, about 20 ns for the far change with the six input edge
 `cells/steer/layout.tcl` (Magic): one layout cell per schematic subcircuit (hierarchical LVS).
 MOS from Magic's kit generator (guard 0, gates joined, no gate via, no source/drain Metal2; nine
 variants, each generated once as `steer_d_*` and checked against its expected size), rhigh from
-the kit PCell (`gen_pcells.py`, cell `steer_r`). Taps, wells, wiring by the script.
-- `steer_row`: 15.93 x 13.6 um, the line section l_s (`spec/design.tcl ls_um`), rows abut (gnd
-  and vdd rails, NWell run through). Output `b<k>` on Metal2 at the top edge, at x = (k-1) l_s
-  from output 1: the column sits below the RF core with each output under its TAR's base pin.
-- Bus band under the rows: Metal3 tracks isel, vtrim, nb0..7, na0..3; each row reaches its lines
-  with Metal2 stubs.
-- `steer_dummy` left of row 1, `steer_pre` left of it: two gate rows around a Metal3 channel (a
-  small left-edge router in the script assigns the tracks and checks that facing stubs do not
-  meet).
-- Size: 604.2 x 38.2 um (23049 um2); the switch column with its bus band is 510 x 23 um, the
-  predecoder 78 x 38 um, the dummy 16 x 23 um.
+the kit PCell (`gen_pcells.py`, cell `steer_r`, at the row's top edge under the output). Taps,
+wells, wiring by the script. Frame: the cell's origin is output 1 (x) and the rows' bottom edge
+(y); output k at x = (k-1) l_s, so the origin goes on TAR cell 1's base (node 1 of the line;
+`steer_x_b1_um` = 0 in the layout result).
+- `steer_row`: l_s x 13.6 um (`spec/design.tcl ls_um` = 16.08 um), rows abut (gnd and vdd rails,
+  NWell run through). Output `b<k>` on Metal2 at the top edge (the column's top edge).
+- No bus band: the 14 bus lines (na0..3, nb0..7, isel, vtrim) run on Metal4 over the rows, 0.2 um
+  wide at a 0.42 um pitch, y = 0.4 .. 6.7 um. Each row reaches its four lines with a Via2 + Via3
+  stack on its own Metal2 pin lines (na x 2.0, nb 5.05, vtrim 10.45, isel 10.95); the slots are
+  where those points are free in the row's Metal3 (vtrim only at y 3.34, isel on its own strap at
+  4.18; nb not at 2.08/2.5, next to the row's na strap; a slot within 0.45 um of a pin line's own
+  Via2 lands on that strap with a Via3 alone). isel and vtrim run over the whole column.
+- `steer_dummy` (l_s x 13.6) left of row 1; `steer_pre` left of it, under the line's lead
+  (x = -103.7 .. -30.2 um from output 1): two gate rows, the lower one (pins up) below the rows'
+  frame, the upper one (flipped, pins down) level with the rows, a Metal3 channel between them
+  on the same 0.42 um grid. A small greedy router in the script (`stl::route`) assigns the
+  tracks: nets in order of their left end, Metal3 0.21 um apart on a track, facing Metal2 stubs
+  of the two rows kept 0.21 um apart; the outputs na/nb take a Metal4 slot of their group at their
+  pin (Via3 on the pad) and run on into the column; `act` goes on Metal3 to the dummy. The upper
+  row's offset is the first for which the router gets through.
+- Size: 604.24 x 19.94 um (12049 um2; was 604.2 x 38.2 um, 23049 um2). The height is the
+  predecoder's: two gate rows of 6.6 um and a 6.4 um channel (19.6 um, plus the kit's
+  thick-oxide layer 0.17 um past the devices at both edges); the switch column alone is 13.6 um
+  (13.94 um with the thick oxide). Widths: rows 514.6 um (x -14.15 .. 500.4), dummy 16.1 um,
+  predecoder 73.5 um.
+- Pins: `b1..b32` Metal2 at the top edge; `bit0..5`, `en` Metal3 at the left edge; `isel`,
+  `vtrim` Metal4 at the left edge (the bus runs along the whole column, its right end at
+  x = 500.4 um is open for the bias core); `vdd`, `gnd` Metal1 on the predecoder's lower rails at
+  the left edge (`gnd` also the bottom edge). The flow checks the places from the pin labels
+  (outputs within 0.5 um of the top edge, inputs of the left or bottom edge) besides the pitch.
 - KLayout kit DRC, full deck, `--no_density`: 0. KLayout kit LVS (deep, sizes compared, strict
   top ports): match.
-- Extraction: klayout-pex 2.5D CC with a 1 um halo (758 MOS, 33 rhigh with the kit's
-  `postsim=1`, 1479 capacitors; about 2 minutes; the default halo takes three times as long).
-  kpex's netlist is wrapped by port name (`build/steer/pex/steer_pex.spice`, subckt `steer`).
-  The one-hot bench on it: 0 errors at typ, slow, fast; steering error and leakage as in the
-  table. The code-change transient is held on the schematic only (rows `steer_overlap`,
-  `steer_settle`: views sch).
+- Extraction: klayout-pex 2.5D CC with a 0.2 um halo (758 MOS fingers, 33 rhigh with the kit's
+  `postsim=1`, about 2050 capacitors; about 100 s; a 0.5 um halo takes 1.4 times as long, 1 um
+  2.2 times: the Metal4 bus over the rows makes many fringe pairs; the halo bounds the lateral
+  couplings only, every overlap capacitance is kept). The extracted view feeds DC
+  benches only, where the capacitances do not enter. kpex's netlist is wrapped by port name
+  (`build/steer/pex/steer_pex.spice`, subckt `steer`); kpex lists every finger as a device, the
+  wrapper merges parallel fingers (same gate, bulk, L and source/drain nets) into one device with
+  ng and w summed, as the kit's LVS does, and checks that this gives the schematic's 426 MOS: the
+  one-hot run on the extracted view then takes as long as on the schematic (43 s instead of 95 s
+  at typ). The one-hot bench on it: 0 errors at typ, slow, fast over all 64 codes with en = 1;
+  steering error as on the schematic. The code-change transient is held on the schematic only
+  (rows `steer_overlap`, `steer_settle`: views sch).
 
 ## Planted faults (tests/block_steer.tcl, copies under build/faults/steer)
 One for every check the block holds; each is also printed as a FAULT line for the fault summary
@@ -140,6 +165,8 @@ One for every check the block holds; each is also printed as a FAULT line for th
 - A slow row selection (the row NOR's pmos 0.3/6 instead of 2/0.4): steer_settle fails (63 ns);
   the single-cell peak rises to 3.6 FS (the isel node floats before the new gate closes).
 - A Metal2 line 0.1 um wide in a copy of the layout: DRC fails (M2.a, M2.d).
+- A Metal2 shape above the outputs in a copy of the layout: the flow's pin-place check fails (the
+  outputs are no longer at the top edge).
 
 ## Test run time
 `tclsh tests/block_steer.tcl` from a state without any steer result: 632 s here (two jobs at
@@ -156,5 +183,8 @@ points need gmin stepping because a code change moves two TAR bases by 0.5 V).
   2 pC at slow) and the off cells' junction current at 125 C (about 60 nA): the bias core's trim
   output is low impedance and decoupled, which this needs.
 - `isel` needs up to 2.43 V at slow (3.0 V supply): 0.57 V left for the bias core's output device.
-- Pins: `bit0..5`, `en` on Metal3 at the predecoder's left edge; `isel`, `vtrim` on Metal3 at the
-  bus band's right end; `vdd`, `gnd` on the Metal1 rails; `b1..b32` on Metal2 at the top edge.
+- Pins: `bit0..5`, `en` on Metal3 and `isel`, `vtrim` on Metal4 at the left edge (the isel/vtrim
+  bus also open at the right end, x = 500.4 um, for the bias core); `vdd`, `gnd` on Metal1 at the
+  left edge; `b1..b32` on Metal2 at the top edge, output k at x = (k-1) l_s from the cell's
+  origin (`steer_x_b1_um`): place the origin on TAR cell 1's base. The predecoder sits under
+  the line's 105 um lead (x >= -103.7 um).
