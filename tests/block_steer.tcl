@@ -10,8 +10,8 @@
 #    schematic the rest (en = 0 codes, steering error at 1 LSB, one-hot, leakage into the off
 #    cells and steering error at 125 C, sleep current; quick=4): the schematic does not repeat the
 #    64 codes the extracted run covers (make steer and make steer-pex run the whole bench on
-#    each view); the code-change bench (benches/steer_switch.spice) on the schematic at typ
-#    and fast (the smallest margin; make steer adds slow)
+#    each view); the code-change bench (benches/steer_switch.spice) on the schematic at fast
+#    (the smallest margin; make steer runs all three)
 #  - the spec rows those results feed (tools/check.tcl): onehot, steer_err (sch, pex),
 #    steer_leak, steer_sleep, steer_overlap, steer_settle (sch), drc_steer, lvs_steer (layout)
 #  - planted faults, in copies under build/faults/steer (sources untouched):
@@ -145,12 +145,14 @@ foreach c {typ slow fast} {
     lappend jobs [list oh_pex_$c {pex} "$TCL tools/run_bench.tcl steer_onehot $c -view pex -dut $TAR -dut $PEX -param quick=1"]
 }
 lappend jobs [list drclvs {layout} "$FLOW drc lvs"]
-# the code-change transient at typ (the planted faults' reference) and fast (the smallest margin
-# of the two-cell peak); make steer runs slow as well
+# (the schematic's runs every 16th code: 4 en = 0 codes, 2 selected codes in each of the 1 LSB,
+# 125 C and zero-current runs, 4 sleep codes at 125 C; the leakage does not depend on the cell)
+# the code-change transient at fast, the smallest margin of the two-cell peak (make steer runs
+# typ, slow and fast; the planted faults run it at typ)
 foreach c {typ slow fast} {
-    lappend jobs [list oh_sch_$c {} "$TCL tools/run_bench.tcl steer_onehot $c -param quick=4"]
-    if {$c ne "slow"} { lappend jobs [list sw_$c {} "$TCL tools/run_bench.tcl steer_switch $c"] }
+    lappend jobs [list oh_sch_$c {} "$TCL tools/run_bench.tcl steer_onehot $c -param quick=4 -param ustep=16"]
 }
+lappend jobs [list sw_fast {} "$TCL tools/run_bench.tcl steer_switch fast"]
 lappend jobs [list fault_oh {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut $fnet -param quick=1 -results [file join $F steer_res]"]
 lappend jobs [list fault_sleep {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut [file join $F steer_sleep.spice] -param quick=2 -results [file join $F steer_res_sleep]"]
 lappend jobs [list fault_leak {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut [file join $F steer_leak.spice] -param quick=3 -results [file join $F steer_res_leak]"]
@@ -164,10 +166,12 @@ set x5 [expr {4*$ls}]; set x6 [expr {5*$ls}]
 set fgds [file join $F steer_short_b5_b6.gds]
 lappend jobs [list fault_lvs {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fgds add:steer:10/0:[expr {$x5-0.13}],13.45,[expr {$x6+0.13}],13.75"]
 lappend jobs [list fault_lvs_run {fault_lvs} "$FLOW lvs -gds $fgds -out [file join $F lvs] -results [file join $F steer_res]"]
-# a DRC fault: a Metal2 line 0.1 um wide (Metal2 width 0.2) in the free area below the rows
+# a DRC fault: a Metal2 line 0.1 um wide (Metal2 width 0.2) in a free part of the row cell; the
+# kit deck runs on that cell alone (the design's run above covers it inside steer; a third of
+# the time of the whole column)
 set fdrc [file join $F steer_m2_width.gds]
-lappend jobs [list fault_drc {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fdrc add:steer:10/0:300.0,-5.0,300.1,-4.0"]
-lappend jobs [list fault_drc_run {fault_drc} "$FLOW drc -gds $fdrc -out [file join $F drc] -results [file join $F steer_res_drc]"]
+lappend jobs [list fault_drc {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fdrc add:steer_row:10/0:7.0,10.0,7.1,11.0"]
+lappend jobs [list fault_drc_run {fault_drc} "$FLOW drc -gds $fdrc -cell steer_row -out [file join $F drc] -results [file join $F steer_res_drc]"]
 # a pin-place fault: a Metal2 shape above the outputs (they are no longer at the top edge)
 set fpin [file join $F steer_above_outputs.gds]
 lappend jobs [list fault_pins {layout} "$KPY tools/layout/gds_tool.py edit [file join $B steer steer.gds] $fpin add:steer:10/0:300.0,15.0,300.3,15.5"]
@@ -201,14 +205,14 @@ jobok pex
 # ---- benches and rows (views as run here: one-hot and steering error on both, leakage and sleep
 # on the schematic)
 foreach c {typ slow fast} { jobok oh_sch_$c; jobok oh_pex_$c }
-foreach c {typ fast} { jobok sw_$c }
+jobok sw_fast
 lassign [run $TCL tools/check.tcl -rows onehot,steer_err -views sch,pex] rc out
 check rows_onehot_err {$rc == 0} $out
 foreach l [split $out \n] { if {[regexp {^(onehot|steer_)} $l]} { puts "  $l" } }
 lassign [run $TCL tools/check.tcl -rows steer_leak,steer_sleep -views sch] rc out
 check rows_leak_sleep {$rc == 0} $out
 foreach l [split $out \n] { if {[regexp {^steer_} $l]} { puts "  $l" } }
-lassign [run $TCL tools/check.tcl -rows steer_overlap,steer_settle -views sch -corners typ,fast] rc out
+lassign [run $TCL tools/check.tcl -rows steer_overlap,steer_settle -views sch -corners fast] rc out
 check rows_overlap_settle {$rc == 0} $out
 foreach l [split $out \n] { if {[regexp {^steer_} $l]} { puts "  $l" } }
 proc fmtm {d k fmt} { expr {[dict exists $d $k] ? [format $fmt [dict get $d $k]] : "-"} }
@@ -218,12 +222,12 @@ foreach v {sch pex} {
         if {![file exists $f]} continue
         set d [glancel::read_results $f]
         puts "  $v [format %-4s $c] one-hot errors [fmtm $d onehot_errors %d], steering error [fmtm $d steer_error_lsb %.4f] LSB, off-cell leakage at 125 C [fmtm $d offcell_leak_lsb %.2g] LSB, static [fmtm $d steer_static_na %.3g] nA, sleep [fmtm $d steer_sleep_na %.3g] nA (125 C [fmtm $d steer_sleep125_na %.3g] nA), isel max [fmtm $d steer_isel_max_v %.2f] V"
-        # codes simulated: 64 (run 1) on the extracted view, 8 + 3 x 4 at ustep 8 on the schematic
-        set want [expr {$v eq "pex" ? 64 : 20}]
+        # codes simulated: 64 (run 1) on the extracted view, 4 + 3 x 2 at ustep 16 on the schematic
+        set want [expr {$v eq "pex" ? 64 : 10}]
         check codes_run_${v}_$c {[dict exists $d steer_codes_run] && [dict get $d steer_codes_run] >= $want} "[fmtm $d steer_codes_run %d] codes simulated, $want expected"
     }
 }
-foreach c {typ fast} {
+foreach c {fast} {
     set f [file join $B results sch steer_switch.$c.txt]
     if {![file exists $f]} continue
     set d [glancel::read_results $f]
@@ -272,7 +276,8 @@ puts "  fault Metal2 above the outputs: [lindex [split [string trim $out] \n] en
 jobok fault_drc
 if {[jobok fault_drc_run]} {
     set d [glancel::read_results [file join $F steer_res_drc layout steer_drc.typ.txt]]
-    check fault_m2_width_caught_by_drc {[dict get $d steer_drc_errors] > 0} "DRC passed a 0.1 um wide Metal2 line"
+    set why0 [readf [file join $F steer_res_drc layout steer_drc.typ.txt]]
+    check fault_m2_width_caught_by_drc {[dict get $d steer_drc_errors] > 0 && [string match "*M2.a*" $why0]} "DRC passed a 0.1 um wide Metal2 line: $why0"
     set why [lindex [regexp -all -inline -line {^# kit DRC.*$} [readf [file join $F steer_res_drc layout steer_drc.typ.txt]]] 0]
     puts "  fault Metal2 width 0.1 um: $why"
     puts [faults::line steer_m2_width [expr {[dict get $d steer_drc_errors] > 0}] "DRC (steer_drc_errors)" [string range $why 2 end] "steer: a Metal2 line 0.1 um wide (layout copy)"]

@@ -14,7 +14,8 @@
 #                                             only, where no capacitance enters; the halo bounds the
 #                                             lateral couplings, overlap capacitances are all kept)
 #   options: -gds FILE (a copy, for the planted faults), -out DIR (run folder), -results DIR
-#            (result folder; the view folder 'layout' is made inside), -netlist FILE (schematic)
+#            (result folder; the view folder 'layout' is made inside), -netlist FILE (schematic),
+#            -cell NAME (drc: check this cell of the GDS alone; the planted DRC fault sits in steer_row)
 # Results (<results>/layout/<name>.typ.txt, written aside and renamed after a clean run):
 #   steer_layout: steer_bbox_um2 steer_width_um steer_height_um steer_pitch_um steer_x_b1_um
 #   steer_drc: steer_drc_errors   steer_lvs: steer_lvs_match
@@ -35,9 +36,9 @@ set B [file join $root build]
 
 proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
-proc usage {} { glancel::die "usage: steer_flow.tcl layout|drc|lvs|pex|pins ... ?-gds FILE? ?-out DIR? ?-results DIR? ?-netlist FILE?" }
+proc usage {} { glancel::die "usage: steer_flow.tcl layout|drc|lvs|pex|pins ... ?-gds FILE? ?-out DIR? ?-results DIR? ?-netlist FILE? ?-cell NAME?" }
 
-set cmds {}; set gds ""; set out [file join $B steer]; set resroot [file join $B results]
+set cmds {}; set gds ""; set out [file join $B steer]; set resroot [file join $B results]; set cell steer
 set netlist [file join $root cells steer steer.spice]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
@@ -46,6 +47,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -out     { set out [file normalize [lindex $argv [incr i]]] }
         -results { set resroot [file normalize [lindex $argv [incr i]]] }
         -netlist { set netlist [file normalize [lindex $argv [incr i]]] }
+        -cell    { set cell [lindex $argv [incr i]] }
         layout - drc - lvs - pex - pins { lappend cmds $a }
         default usage
     }
@@ -156,13 +158,13 @@ proc retry_crash {what script} {
 
 # ---------------------------------------------------------------------------- DRC
 proc do_drc {} {
-    global gds out
+    global gds out cell
     clear_result steer_drc
     need_gds
     set t0 [clock milliseconds]
     # two threads (CI's two cores; KLayout's deck crashed more often with eight under load)
-    lassign [retry_crash drc { layflow::drc $gds steer [file join $out drc] --density_thr=2 }] n cats
-    result steer_drc [list steer_drc_errors $n "kit DRC, full deck, --no_density: $n ([join [lmap {k v} $cats {string cat $k:$v}] {, }])"]
+    lassign [retry_crash drc { layflow::drc $gds $cell [file join $out drc] --density_thr=2 }] n cats
+    result steer_drc [list steer_drc_errors $n "kit DRC, full deck, --no_density[expr {$cell ne "steer" ? ", cell $cell alone" : ""}]: $n ([join [lmap {k v} $cats {string cat $k:$v}] {, }])"]
     puts "drc: [expr {([clock milliseconds]-$t0)/1000.0}] s"
 }
 
