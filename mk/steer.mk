@@ -4,7 +4,7 @@
 #                      then the block's rows of the spec table
 #   make steer-layout  cells/steer/layout.tcl (Magic, kit devices) -> $(B)/steer/steer.gds
 #   make steer-drc     kit DRC, full deck, --no_density        make steer-lvs  kit LVS, deep, sizes
-#   make steer-pex     klayout-pex 2.5D CC (halo 0.2 um, parallel fingers merged) ->
+#   make steer-pex     klayout-pex 2.5D CC (halo 0.3 um, parallel fingers merged) ->
 #                      $(B)/steer/pex/steer_pex.spice, then the whole one-hot bench on the extracted
 #                      view at typ, slow and fast (make steer-test runs its 64-code part only)
 #   make steer-long    the one-hot bench with every code in every run (-param ustep=1), schematic

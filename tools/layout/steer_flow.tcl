@@ -8,11 +8,11 @@
 #   tclsh tools/layout/steer_flow.tcl lvs     LVS netlist from cells/steer/steer.spice (below), kit
 #                                             LVS (deep, sizes compared, strict top ports)
 #   tclsh tools/layout/steer_flow.tcl pins    the output pitch and pin-place checks alone (of -gds)
-#   tclsh tools/layout/steer_flow.tcl pex     klayout-pex 2.5D CC, halo 0.2 um -> build/steer/pex/steer_pex.spice
-#                                             (halo 1 um takes 2.2 times as long, 0.5 um 1.4 times, the
-#                                             default several times; the extracted view feeds DC benches
-#                                             only, where no capacitance enters; the halo bounds the
-#                                             lateral couplings, overlap capacitances are all kept)
+#   tclsh tools/layout/steer_flow.tcl pex     klayout-pex 2.5D CC, halo 0.3 um -> build/steer/pex/steer_pex.spice
+#                                             (the nearest neighbours at the layout's 0.21..0.22 um
+#                                             spacings are inside it: isel 177 fF in all, 200 fF with
+#                                             1 um, which takes twice as long, 137 fF with 0.2 um; the
+#                                             extracted view feeds DC benches only)
 #   options: -gds FILE (a copy, for the planted faults), -out DIR (run folder), -results DIR
 #            (result folder; the view folder 'layout' is made inside), -netlist FILE (schematic),
 #            -cell NAME (drc: check this cell of the GDS alone; the planted DRC fault sits in steer_row)
@@ -260,7 +260,7 @@ proc do_pex {} {
     file delete -force $run
     set t0 [clock milliseconds]
     set rc [layflow::run [file join $P kpex.log] $kpex extract --pdk ihp-sg13g2 --gds $gds \
-                --cell steer --2.5D --mode CC --halo 0.2 --out-dir $run]
+                --cell steer --2.5D --mode CC --halo 0.3 --out-dir $run]
     set tx [expr {([clock milliseconds]-$t0)/1000.0}]
     set found [glob -nocomplain -directory $run */steer_k25d_pex_netlist.spice]
     if {$rc || [llength $found] != 1} { glancel::die "kpex failed (exit $rc, log [file join $P kpex.log])" }

@@ -138,10 +138,11 @@ wells, wiring by the script. Frame: the cell's origin is output 1 (x) and the ro
   (outputs within 0.5 um of the top edge, inputs of the left or bottom edge) besides the pitch.
 - KLayout kit DRC, full deck, `--no_density`: 0. KLayout kit LVS (deep, sizes compared, strict
   top ports): match.
-- Extraction: klayout-pex 2.5D CC with a 0.2 um halo (758 MOS fingers, 33 rhigh with the kit's
-  `postsim=1`, about 2050 capacitors; about 100 s; a 0.5 um halo takes 1.4 times as long, 1 um
-  2.2 times: the Metal4 bus over the rows makes many fringe pairs; the halo bounds the lateral
-  couplings only, every overlap capacitance is kept). The extracted view feeds DC
+- Extraction: klayout-pex 2.5D CC with a 0.3 um halo (758 MOS fingers, 33 rhigh with the kit's
+  `postsim=1`, 2055 capacitors; about 110 s). The halo bounds the lateral couplings (every overlap
+  capacitance is kept); 0.3 um holds the nearest neighbours at the layout's 0.21..0.22 um
+  spacings: isel's capacitance in all is 177 fF (1 um halo: 200 fF and twice the time, the Metal4
+  bus over the rows making many fringe pairs; 0.5 um: 181 fF; 0.2 um: 137 fF). The extracted view feeds DC
   benches only, where the capacitances do not enter. kpex's netlist is wrapped by port name
   (`build/steer/pex/steer_pex.spice`, subckt `steer`); kpex lists every finger as a device, the
   wrapper merges parallel fingers (same gate, bulk, L and source/drain nets) into one device with
