@@ -56,6 +56,8 @@ removes these.
 and 8 NAND3 (bit2..bit4) giving `na0..3`, `nb0..7`. All gates pmos 2 um / 0.4, nmos 1..3 um / 0.45.
 
 ## Figures (schematic; extracted where stated)
+Extracted view: the compact layout (604.2 x 19.9 um), klayout-pex halo 0.3 um, parallel fingers
+merged, whole one-hot bench (make steer-pex) at typ, slow, fast.
 
 Full scale I_B(FS) (base current of a TAR at M = 255, replica law as in the RF benches) and LSB:
 36.3 uA / 142 nA (typ), 184.8 uA / 725 nA (slow), 9.88 uA / 38.7 nA (fast).
@@ -64,11 +66,11 @@ Full scale I_B(FS) (base current of a TAR at M = 255, replica law as in the RF b
 |---|---|---|---|---|
 | one-hot errors, 64 codes en = 1 + en = 0 codes, sch / pex | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | steering error (LSB), sch and pex | 0.0087 | 0.0027 | 0.032 | <= 0.25 |
-| decoder leakage into the 31 off cells at 125 C (LSB at 125 C) | 5e-9 (pex 9e-9) | 3e-9 (pex 6e-9) | 1.6e-8 (pex 2.2e-8) | < 0.25 |
+| decoder leakage into the 31 off cells at 125 C (LSB at 125 C) | 5.1e-9 (pex 5.0e-9) | 2.8e-9 (pex 2.8e-9) | 1.6e-8 (pex 1.6e-8) | < 0.25 |
 | off cells' own base current at the trim level, 125 C (nA, from vtrim) | 58.7 | 60.2 | 57.0 | reported |
 | decoder supply current, code held (nA) | 0.089 | 3.46 | 0.50 | reported |
 | decoder supply current asleep, corner temperature (nA) | 0.040 | 2.91 | 0.34 | reported |
-| decoder supply current asleep, 125 C (nA) | 9.3 | 3.9 | 34.3 | <= 100 |
+| decoder supply current asleep, 125 C (nA), sch and pex | 9.3 | 3.9 | 34.3 | <= 100 |
 | code change: two cells together, peak (FS) | 0.64 | 0.73 | 0.96 | <= 1.0 |
 | code change: second cell, peak (FS) | 0.08 | 0.15 | 0.16 | reported |
 | code change: one cell, peak (FS; settling overshoot) | 1.033 | 1.008 | 1.000 | reported |
@@ -91,7 +93,9 @@ simultaneous input edges, about 20 ns for the far change with the six input edge
   codes at 1 LSB, at 125 C with full scale and with zero current (the leakage is the change of
   the off cells' currents when the bias current is switched on: what the off cells draw at the
   trim level comes from `vtrim`, not from the DAC), every 8th code asleep at 125 C.
-  `-param ustep=1` (make steer-long) runs every code in every run.
+  `-param ustep=1` (make steer-long) runs every code in every run. `-param quick=1..4` runs parts
+  (tests/block_steer.tcl: quick=1, the 64 codes with en = 1, on the extracted view; quick=4, all
+  the rest, on the schematic); a part prints only the measures it made.
 - `steer_switch` (transient, M = 255): far (P1 <-> P32), neighbouring with six bits changing
   (P16 <-> P17), B5 off and on, and a far change with skewed input edges. "Two cells take
   current" is judged on each cell's DC base current at its instantaneous base voltage (a fitted
@@ -170,11 +174,26 @@ One for every check the block holds; each is also printed as a FAULT line for th
   outputs are no longer at the top edge).
 
 ## Test run time
-`tclsh tests/block_steer.tcl` from a state without any steer result: 632 s here (two jobs at
-once, single-threaded ngspice; the machine shared with other work). The critical path is the
-extraction (about 150 s) followed by the three one-hot runs on the extracted view (about 130 s
-each on two slots); the six one-hot runs dominate (DC sweeps of 64 codes where about half the
-points need gmin stepping because a code change moves two TAR bases by 0.5 V).
+`tclsh tests/block_steer.tcl` from a state without any steer result, two jobs at once
+(single-threaded ngspice; the machine shared with other work, load about 10 on 8 threads):
+TESTTIME (it was 632 s). What it runs, job times of that run: layout 3 s; kit DRC + LVS 44 s;
+klayout-pex 107 s (the critical path: the extracted view's three one-hot runs follow it, 40, 58,
+44 s); the schematic's one-hot rest-runs 22, 28, 19 s; the code-change transient at fast 36 s;
+planted faults: the netlist short 42 s (all 64 codes), sleep 9 s, leak 12 s, no pull-down 33 s,
+slow gate 34 s, LVS 7 s, DRC on steer_row 21 s, pin places < 1 s. The run is CPU-bound (the job
+times add up to twice the wall time). What brought it down:
+- the extracted netlist's parallel fingers merged (426 devices instead of 758): the 64-code run on
+  the extracted view 40..58 s instead of 90..110 s;
+- the 64 codes with en = 1 run on the extracted view only; the schematic runs the other parts of
+  the bench (`-param quick=4`, every 16th code): 20..28 s instead of 60..70 s;
+- extraction halo 0.3 um (107 s; 1 um: 220 s with this layout);
+- the code-change transient at fast only (the smallest margin; the planted faults run it at typ);
+- the planted DRC fault checked on the row cell alone.
+After the test alone, `make check` reads the figures the test did not make as MISSING (steer_leak
+and steer_sleep on the extracted view, steer_overlap and steer_settle at typ and slow): `make
+steer` and `make steer-pex` make them. Still CPU-bound by the one-hot DC sweeps: about half of the codes need gmin stepping (a code change
+moves two TAR bases by 0.5 V), which no solver option tried (itl2, gmin, gminsteps, rshunt, a
+finer sweep with ramped inputs) avoided.
 
 ## For the integration (issue 6)
 - The isolation resistor sits in the switch column: the wire from `b<k>` to the TAR base adds its
