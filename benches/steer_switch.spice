@@ -34,12 +34,15 @@
 * output), Vtr (trim bus), Vm1..Vm32 and Vmi (ammeters), the reference (Vrb; Irep, Ev, Vmr).
 .include corner.inc
 .include dut.inc
-.param vtr=0.4
+.param vtr=0.4 quick=0
 .option klu method=gear
 Vdd vdd 0 {vdd_corner}
 Vds vds 0 {vdd_corner}
 Ven en 0 {vdd_corner}
 Vtc tc 0 {temp_corner}
+* quick = 1 (the planted-fault runs of tests/block_steer.tcl only): the first code change alone
+* (P1 -> P32, to 200 ns); every measure then covers that change only
+Vqk qk 0 {quick}
 Vb0 bit0 0 PWL(0n {0*vdd_corner} 100n {0*vdd_corner} 100.2n {1*vdd_corner} 200n {1*vdd_corner} 200.2n {0*vdd_corner} 300n {0*vdd_corner} 300.2n {1*vdd_corner} 400n {1*vdd_corner} 400.2n {0*vdd_corner} 500n {0*vdd_corner} 500.2n {1*vdd_corner} 600n {1*vdd_corner} 600.2n {0*vdd_corner} 800n {0*vdd_corner} 800.2n {1*vdd_corner})
 Vb1 bit1 0 PWL(0n {0*vdd_corner} 100n {0*vdd_corner} 100.2n {1*vdd_corner} 200n {1*vdd_corner} 200.2n {0*vdd_corner} 300n {0*vdd_corner} 300.2n {1*vdd_corner} 400n {1*vdd_corner} 400.2n {0*vdd_corner} 500n {0*vdd_corner} 500.2n {1*vdd_corner} 600n {1*vdd_corner} 600.2n {0*vdd_corner} 801n {0*vdd_corner} 801.2n {1*vdd_corner})
 Vb2 bit2 0 PWL(0n {0*vdd_corner} 100n {0*vdd_corner} 100.2n {1*vdd_corner} 200n {1*vdd_corner} 200.2n {0*vdd_corner} 300n {0*vdd_corner} 300.2n {1*vdd_corner} 400n {1*vdd_corner} 400.2n {0*vdd_corner} 500n {0*vdd_corner} 500.2n {1*vdd_corner} 600n {1*vdd_corner} 600.2n {0*vdd_corner} 802n {0*vdd_corner} 802.2n {1*vdd_corner})
@@ -139,6 +142,12 @@ let tmp = v(vt)
 set svt = "$&tmp"
 let tmp = -i(Vrb)/(0.5-v(vt))
 set sgnet = "$&tmp"
+let tmp = v(qk)
+set quick = "$&tmp"
+set tend = 900n
+if $quick = 1
+  set tend = 200n
+end
 destroy all
 * ---- the DC base current of a tar_unit against its base voltage
 dc Vrb 0.5 1.3 0.001
@@ -155,7 +164,7 @@ set sihfs = "$&ihfs"
 destroy all
 alterparam ifs = $sifs
 reset
-tran 0.1n 900n 0 1n
+tran 0.1n $tend 0 1n
 let t1c = 0*time
 let t2c = 0*time
 let ipos = 0*time
@@ -359,13 +368,13 @@ let two = t2c ge lsbc
 let ov2 = two*(t1c+t2c)/cref
 let sec = t2c/cref
 let one = t1c/cref
-meas tran pk1 max one from=95n to=900n
+meas tran pk1 max one from=95n to=$tend
 let opin = ipos/idel
-meas tran ovl max ov2 from=95n to=900n
-meas tran sec2 max sec from=95n to=900n
-meas tran pinpk max opin from=95n to=900n
+meas tran ovl max ov2 from=95n to=$tend
+meas tran sec2 max sec from=95n to=$tend
+meas tran pinpk max opin from=95n to=$tend
 let idd = -i(Vdd)
-meas tran iddpk max idd from=95n to=900n
+meas tran iddpk max idd from=95n to=$tend
 meas tran iddst avg idd from=80n to=98n
 let tol = $sifs/255/2
 let worst = 0
@@ -378,6 +387,7 @@ if s1 > worst
   let worst = s1
 end
 echo "DATA settle 1 P32 $&s1"
+if $quick = 0
 meas tran fin2 avg i(vm1) from=290n to=299n
 let late2 = (abs(i(vm1) - fin2) gt tol)*(time - 200e-9)
 meas tran ts2 max late2 from=200n to=298n
@@ -426,12 +436,14 @@ if s8 > worst
   let worst = s8
 end
 echo "DATA settle 8 P32 $&s8"
+end
 meas tran q1 integ idd from=100n to=150n
 let qq = q1 - iddst*50e-9
 if qq > qmax
   let qmax = qq
 end
 echo "DATA charge 1 $&qq"
+if $quick = 0
 meas tran q2 integ idd from=200n to=250n
 let qq = q2 - iddst*50e-9
 if qq > qmax
@@ -474,6 +486,7 @@ if qq > qmax
   let qmax = qq
 end
 echo "DATA charge 8 $&qq"
+end
 let x1 = qmax*1e12
 let x2 = iddpk*1e3
 echo "MEAS steer_overlap_fs = $&ovl"

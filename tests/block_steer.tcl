@@ -156,8 +156,9 @@ lappend jobs [list sw_fast {} "$TCL tools/run_bench.tcl steer_switch fast"]
 lappend jobs [list fault_oh {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut $fnet -param quick=1 -results [file join $F steer_res]"]
 lappend jobs [list fault_sleep {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut [file join $F steer_sleep.spice] -param quick=2 -results [file join $F steer_res_sleep]"]
 lappend jobs [list fault_leak {} "$TCL tools/run_bench.tcl steer_onehot typ -dut $TAR -dut [file join $F steer_leak.spice] -param quick=3 -results [file join $F steer_res_leak]"]
-lappend jobs [list fault_nopd {} "$TCL tools/run_bench.tcl steer_switch typ -dut $TAR -dut [file join $F steer_nopd.spice] -results [file join $F steer_res_nopd]"]
-lappend jobs [list fault_slowgate {} "$TCL tools/run_bench.tcl steer_switch typ -dut $TAR -dut [file join $F steer_slowgate.spice] -results [file join $F steer_res_slowgate]"]
+# (the code-change faults on the first change alone, P1 -> P32: quick=1 of steer_switch)
+lappend jobs [list fault_nopd {} "$TCL tools/run_bench.tcl steer_switch typ -dut $TAR -dut [file join $F steer_nopd.spice] -param quick=1 -results [file join $F steer_res_nopd]"]
+lappend jobs [list fault_slowgate {} "$TCL tools/run_bench.tcl steer_switch typ -dut $TAR -dut [file join $F steer_slowgate.spice] -param quick=1 -results [file join $F steer_res_slowgate]"]
 # the layout fault: a Metal2 bar over the b5 and b6 pins (top edge of rows 5 and 6; output k at
 # x = (k-1) l_s from the cell's origin, the rows' top edge at y = 13.6)
 source [file join $ROOT spec design.tcl]

@@ -166,9 +166,11 @@ One for every check the block holds; each is also printed as a FAULT line for th
 - A static path asleep (the dummy's weak pull-down gate on vdd): steer_sleep fails (14 uA).
 - A conducting off switch (row 6's nmos switch gate on vdd): steer_leak fails (3.1 LSB; the
   one-hot and steering-error checks fail too).
-- No pull-down to vtrim in any row: steer_overlap fails (two cells together 1.17 FS).
-- A slow row selection (the row NOR's pmos 0.3/6 instead of 2/0.4): steer_settle fails (63 ns);
-  the single-cell peak rises to 3.6 FS (the isel node floats before the new gate closes).
+- No pull-down to vtrim in any row: steer_overlap fails (two cells together 1.17 FS over the
+  whole sequence; the test runs the first change alone, `-param quick=1` of steer_switch: 1.045 FS).
+- A slow row selection (the row NOR's pmos 0.3/6 instead of 2/0.4): steer_settle fails (63 ns;
+  61.5 ns on the first change); the single-cell peak rises to 3.6 FS (the isel node floats
+  before the new gate closes).
 - A Metal2 line 0.1 um wide in a copy of the layout: DRC fails (M2.a, M2.d).
 - A Metal2 shape above the outputs in a copy of the layout: the flow's pin-place check fails (the
   outputs are no longer at the top edge).
