@@ -177,20 +177,23 @@ One for every check the block holds; each is also printed as a FAULT line for th
 
 ## Test run time
 `tclsh tests/block_steer.tcl` from a state without any steer result, two jobs at once
-(single-threaded ngspice; the machine shared with other work, load about 10 on 8 threads):
-TESTTIME (it was 632 s). What it runs, job times of that run: layout 3 s; kit DRC + LVS 44 s;
-klayout-pex 107 s (the critical path: the extracted view's three one-hot runs follow it, 40, 58,
-44 s); the schematic's one-hot rest-runs 22, 28, 19 s; the code-change transient at fast 36 s;
-planted faults: the netlist short 42 s (all 64 codes), sleep 9 s, leak 12 s, no pull-down 33 s,
-slow gate 34 s, LVS 7 s, DRC on steer_row 21 s, pin places < 1 s. The run is CPU-bound (the job
-times add up to twice the wall time). What brought it down:
+(single-threaded ngspice) on this machine shared with other work: 291 s with a load of about 10
+on its 8 threads, 430 s with a load of 15 (it was 632 s). The run is CPU-bound: the jobs add up
+to twice the wall time (about 560 s of job time at load 10, 850 s at load 15), so on two free
+cores it would take about half the job time (not measured: the machine was never free; at load 10
+that half is 280 s, and the jobs run slower under load). Job times at load 10:
+layout 3 s; kit DRC + LVS 44 s; klayout-pex 107 s (halo 0.2 um then; the critical path: the extracted view's
+three one-hot runs follow it, 40, 58, 44 s); the schematic's one-hot rest-runs 22, 28, 19 s;
+the code-change transient at fast 36 s; planted faults: the netlist short 42 s (all 64 codes),
+sleep 9 s, leak 12 s, no pull-down and slow gate 33 s each (24 s each on the first change alone,
+as now), LVS 7 s, DRC on steer_row 21 s, pin places < 1 s. What brought it down:
 - the extracted netlist's parallel fingers merged (426 devices instead of 758): the 64-code run on
   the extracted view 40..58 s instead of 90..110 s;
 - the 64 codes with en = 1 run on the extracted view only; the schematic runs the other parts of
   the bench (`-param quick=4`, every 16th code): 20..28 s instead of 60..70 s;
-- extraction halo 0.3 um (107 s; 1 um: 220 s with this layout);
+- extraction halo 0.3 um (about 110 s; 1 um: about 220 s with this layout);
 - the code-change transient at fast only (the smallest margin; the planted faults run it at typ);
-- the planted DRC fault checked on the row cell alone.
+- the planted DRC fault checked on the row cell alone, the code-change faults on the first change.
 After the test alone, `make check` reads the figures the test did not make as MISSING (steer_leak
 and steer_sleep on the extracted view, steer_overlap and steer_settle at typ and slow): `make
 steer` and `make steer-pex` make them. Still CPU-bound by the one-hot DC sweeps: about half of the codes need gmin stepping (a code change
