@@ -9,15 +9,17 @@
 # the rhigh resistors from the kit's KLayout PCell (tools/layout/gen_pcells.py, cells steer_r*,
 # read read-only from the PCell GDS). Taps, wells, wiring and pins are painted here.
 #
-# Floorplan (x along the line, y across it):
+# Floorplan (x along the line, y across it; origin = output 1 at the rows' bottom edge):
 #   the switch column: 32 steer_row cells side by side at the line section pitch l_s
 #   (spec/design.tcl ls_um): output k (pin b<k>, top edge) at x = (k-1) l_s, so the column sits
 #   below the RF core with each output under its TAR's base pin. Rows abut: their gnd and vdd
-#   rails (Metal1) run through. Below the rows a bus band: 14 Metal3 lines (na0..3, nb0..7,
-#   isel, vtrim) along x; each row reaches its lines with Metal2 stubs and Via2.
-#   steer_dummy at the column's left end (x < 0), steer_pre left of it; the predecoder outputs
-#   run into the bus band.
-#
+#   rails (Metal1) run through. No bus band: the 14 bus lines (na0..3, nb0..7, isel, vtrim) run on
+#   Metal4 over the rows; each row reaches its lines with Via2 + Via3 stacks on its own Metal2
+#   pin lines. steer_dummy at the column's left end (x < 0), steer_pre left of it (under the
+#   line's lead): two gate rows around a Metal3 channel, the upper row level with the rows, the
+#   lower one below them; its outputs go up to their Metal4 lines in the channel.
+#   Size 604.2 x 19.9 um: the height is the predecoder's.
+
 # Variables (set before sourcing; defaults in brackets):
 #   glancel_pcells   PCell GDS with steer_r (rhigh 0.5/2)        [build/steer/pcells.gds]
 #   glancel_outdir   where steer.gds is written                 [build/steer]
