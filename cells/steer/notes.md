@@ -178,7 +178,7 @@ One for every check the block holds; each is also printed as a FAULT line for th
 ## Test run time
 `tclsh tests/block_steer.tcl` from a state without any steer result, two jobs at once
 (single-threaded ngspice) on this machine shared with other work: 291 s with a load of about 10
-on its 8 threads, 430 s with a load of 15 (it was 632 s). The run is CPU-bound: the jobs add up
+on its 8 threads, 334 s at 13..14, 430 s at 15 (it was 632 s). The run is CPU-bound: the jobs add up
 to twice the wall time (about 560 s of job time at load 10, 850 s at load 15), so on two free
 cores it would take about half the job time (not measured: the machine was never free; at load 10
 that half is 280 s, and the jobs run slower under load). Job times at load 10:
