@@ -7,13 +7,17 @@
 #   tclsh tools/layout/steer_flow.tcl drc     kit DRC, full deck, --no_density
 #   tclsh tools/layout/steer_flow.tcl lvs     LVS netlist from cells/steer/steer.spice (below), kit
 #                                             LVS (deep, sizes compared, strict top ports)
-#   tclsh tools/layout/steer_flow.tcl pex     klayout-pex 2.5D CC, halo 1 um -> build/steer/pex/steer_pex.spice
-#                                             (the default halo takes three times as long and adds only
-#                                             couplings beyond 1 um)
+#   tclsh tools/layout/steer_flow.tcl pins    the output pitch and pin-place checks alone (of -gds)
+#   tclsh tools/layout/steer_flow.tcl pex     klayout-pex 2.5D CC, halo 0.3 um -> build/steer/pex/steer_pex.spice
+#                                             (the nearest neighbours at the layout's 0.21..0.22 um
+#                                             spacings are inside it: isel 177 fF in all, 200 fF with
+#                                             1 um, which takes twice as long, 137 fF with 0.2 um; the
+#                                             extracted view feeds DC benches only)
 #   options: -gds FILE (a copy, for the planted faults), -out DIR (run folder), -results DIR
-#            (result folder; the view folder 'layout' is made inside), -netlist FILE (schematic)
+#            (result folder; the view folder 'layout' is made inside), -netlist FILE (schematic),
+#            -cell NAME (drc: check this cell of the GDS alone; the planted DRC fault sits in steer_row)
 # Results (<results>/layout/<name>.typ.txt, written aside and renamed after a clean run):
-#   steer_layout: steer_bbox_um2 steer_width_um steer_height_um steer_pitch_um
+#   steer_layout: steer_bbox_um2 steer_width_um steer_height_um steer_pitch_um steer_x_b1_um
 #   steer_drc: steer_drc_errors   steer_lvs: steer_lvs_match
 #
 # The LVS netlist: the kit's LVS reader wants kit devices as elements, not subcircuit calls:
@@ -32,9 +36,9 @@ set B [file join $root build]
 
 proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 
-proc usage {} { glancel::die "usage: steer_flow.tcl layout|drc|lvs|pex ... ?-gds FILE? ?-out DIR? ?-results DIR? ?-netlist FILE?" }
+proc usage {} { glancel::die "usage: steer_flow.tcl layout|drc|lvs|pex|pins ... ?-gds FILE? ?-out DIR? ?-results DIR? ?-netlist FILE? ?-cell NAME?" }
 
-set cmds {}; set gds ""; set out [file join $B steer]; set resroot [file join $B results]
+set cmds {}; set gds ""; set out [file join $B steer]; set resroot [file join $B results]; set cell steer
 set netlist [file join $root cells steer steer.spice]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
@@ -43,7 +47,8 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -out     { set out [file normalize [lindex $argv [incr i]]] }
         -results { set resroot [file normalize [lindex $argv [incr i]]] }
         -netlist { set netlist [file normalize [lindex $argv [incr i]]] }
-        layout - drc - lvs - pex { lappend cmds $a }
+        -cell    { set cell [lindex $argv [incr i]] }
+        layout - drc - lvs - pex - pins { lappend cmds $a }
         default usage
     }
 }
@@ -77,37 +82,67 @@ proc do_layout {} {
     lassign [layflow::bbox $gds steer] x1 y1 x2 y2 a
     # the output pitch: from the b<k> labels of the top cell (Metal2 text)
     set ls [design::get ls_um]
+    lassign [pitch $gds] p xb1
     result steer_layout [list \
         steer_bbox_um2 $a "bbox (um) $x1 $y1 $x2 $y2" \
         steer_width_um [format %.3f [expr {$x2-$x1}]] "along the line" \
         steer_height_um [format %.3f [expr {$y2-$y1}]] "across the line" \
-        steer_pitch_um [pitch $gds] "output pitch from the b1..b32 pin labels (line section l_s = $ls um)"]
+        steer_pitch_um $p "output pitch from the b1..b32 pin labels (line section l_s = $ls um)" \
+        steer_x_b1_um [format %.3f $xb1] "x of output b1 from the cell's origin (output k at x_b1 + (k-1) l_s; bbox left edge [format %.3f [expr {$x1-$xb1}]] um from b1): place the origin on TAR cell 1's base"]
     puts "layout: [expr {([clock milliseconds]-$t0)/1000.0}] s"
 }
 
-# The output pitch: the b<k> labels' x positions must step by one value (returned).
+# The output pitch and the pins' places, from the top cell's pin labels: the b<k> labels' x must
+# step by one value, the line section l_s of spec/design.tcl (the RF core's base pins); every
+# b<k> must sit at the top edge (the RF core above reaches them), every input (bit0..bit5, en,
+# isel, vtrim, vdd, gnd) at the left or the bottom edge (within 0.5 um of the bounding box; the
+# kit's thick-oxide layer reaches 0.17 um past the devices). Returns {pitch x_b1}: x_b1 is output
+# 1's x from the cell's origin.
 proc pitch {gds} {
     set py {
 import sys, klayout.db as db
 ly = db.Layout(); ly.read(sys.argv[1]); top = ly.cell('steer')
-xs = {}
+bb = top.dbbox()
+xs = {}; pins = {}
 for li in ly.layer_indices():
     for s in top.shapes(li).each():
-        if s.is_text() and s.text_string.startswith('b') and s.text_string[1:].isdigit():
-            xs[int(s.text_string[1:])] = s.text_pos.x * ly.dbu
+        if s.is_text():
+            t = s.text_string; p = (s.text_pos.x * ly.dbu, s.text_pos.y * ly.dbu)
+            pins[t] = p
+            if t.startswith('b') and t[1:].isdigit():
+                xs[int(t[1:])] = p[0]
 if sorted(xs) != list(range(1, 33)):
     sys.exit('pins b1..b32 not all found: %s' % sorted(xs))
+bad = []
+for k in range(1, 33):
+    if pins['b%d' % k][1] < bb.top - 0.5:
+        bad.append('b%d at y %.2f, top edge %.2f' % (k, pins['b%d' % k][1], bb.top))
+for n in ['bit0', 'bit1', 'bit2', 'bit3', 'bit4', 'bit5', 'en', 'isel', 'vtrim', 'vdd', 'gnd']:
+    if n not in pins:
+        bad.append(n + ' missing')
+    elif pins[n][0] > bb.left + 0.5 and pins[n][1] > bb.bottom + 0.5:
+        bad.append('%s at (%.2f, %.2f), not at the left or bottom edge' % (n, pins[n][0], pins[n][1]))
+if bad:
+    sys.exit('pin places: ' + '; '.join(bad))
 d = [xs[k + 1] - xs[k] for k in range(1, 32)]
-print('%.4f %.4f' % (min(d), max(d)))
+print('%.4f %.4f %.4f' % (min(d), max(d), xs[1]))
 }
     set f [file join [file dirname $gds] pitch.py]
     glancel::write_atomic $f $py
-    lassign [exec [layflow::kpy] $f $gds] dmin dmax
+    lassign [exec [layflow::kpy] $f $gds] dmin dmax xb1
     if {abs($dmax-$dmin) > 0.001} { error "output pitch not uniform: $dmin .. $dmax um" }
     # the pitch must be the line section of spec/design.tcl (the RF core's base pins)
     set ls [design::get ls_um]
     if {abs($dmin-$ls) > 0.001} { error "output pitch $dmin um differs from the line section l_s = $ls um (spec/design.tcl ls_um)" }
-    return $dmin
+    return [list $dmin $xb1]
+}
+
+# the pitch and pin-place checks alone, on -gds (the planted fault of tests/block_steer.tcl)
+proc do_pins {} {
+    global gds
+    need_gds
+    lassign [pitch $gds] p xb1
+    puts "pins: output pitch $p um, b1 at x = $xb1 um, outputs at the top edge, inputs at the left/bottom edge"
 }
 
 # KLayout 0.30 sometimes dies in the kit's multithreaded decks under load (SIGSEGV, exit status
@@ -123,13 +158,13 @@ proc retry_crash {what script} {
 
 # ---------------------------------------------------------------------------- DRC
 proc do_drc {} {
-    global gds out
+    global gds out cell
     clear_result steer_drc
     need_gds
     set t0 [clock milliseconds]
     # two threads (CI's two cores; KLayout's deck crashed more often with eight under load)
-    lassign [retry_crash drc { layflow::drc $gds steer [file join $out drc] --density_thr=2 }] n cats
-    result steer_drc [list steer_drc_errors $n "kit DRC, full deck, --no_density: $n ([join [lmap {k v} $cats {string cat $k:$v}] {, }])"]
+    lassign [retry_crash drc { layflow::drc $gds $cell [file join $out drc] --density_thr=2 }] n cats
+    result steer_drc [list steer_drc_errors $n "kit DRC, full deck, --no_density[expr {$cell ne "steer" ? ", cell $cell alone" : ""}]: $n ([join [lmap {k v} $cats {string cat $k:$v}] {, }])"]
     puts "drc: [expr {([clock milliseconds]-$t0)/1000.0}] s"
 }
 
@@ -186,6 +221,31 @@ proc do_lvs {} {
 }
 
 # ---------------------------------------------------------------------------- extraction
+# MOS devices of the schematic's top cell steer, through its subcircuit hierarchy
+proc schematic_mos {src} {
+    set sub {}; set cur ""
+    foreach raw [split [readf $src] \n] {
+        set t [string trim $raw]
+        if {$t eq "" || [string index $t 0] eq "*"} continue
+        set w [regexp -all -inline {\S+} $t]
+        switch -- [string tolower [lindex $w 0]] {
+            .subckt { set cur [lindex $w 1]; dict set sub $cur {} ; continue }
+            .ends   { set cur ""; continue }
+        }
+        if {$cur eq "" || [string toupper [string index $t 0]] ne "X"} continue
+        set nodes [lmap x [lrange $w 1 end] { expr {[string first = $x] > 0 ? [continue] : $x} }]
+        dict lappend sub $cur [lindex $nodes end]
+    }
+    proc count_in {sub c} {
+        set n 0
+        foreach m [dict get $sub $c] {
+            if {[string match sg13_hv_*mos $m]} { incr n } elseif {[dict exists $sub $m]} { incr n [count_in $sub $m] }
+        }
+        return $n
+    }
+    return [count_in $sub steer]
+}
+
 proc do_pex {} {
     global gds out root B netlist
     need_gds
@@ -200,7 +260,7 @@ proc do_pex {} {
     file delete -force $run
     set t0 [clock milliseconds]
     set rc [layflow::run [file join $P kpex.log] $kpex extract --pdk ihp-sg13g2 --gds $gds \
-                --cell steer --2.5D --mode CC --halo 1 --out-dir $run]
+                --cell steer --2.5D --mode CC --halo 0.3 --out-dir $run]
     set tx [expr {([clock milliseconds]-$t0)/1000.0}]
     set found [glob -nocomplain -directory $run */steer_k25d_pex_netlist.spice]
     if {$rc || [llength $found] != 1} { glancel::die "kpex failed (exit $rc, log [file join $P kpex.log])" }
@@ -213,25 +273,64 @@ proc do_pex {} {
         if {$p ni $kports} { glancel::die "kpex netlist: port $p of the schematic's steer is missing (kpex ports {$kports})" }
     }
     set body {}; set nr 0; set nm 0; set nc 0
+    # kpex lists every finger of a MOS as a device of its own; parallel fingers (same gate, bulk,
+    # model, L and the same two source/drain nets) are merged into one device with ng = fingers,
+    # w = their sum and the junction areas/perimeters added per net, as the kit's LVS combines
+    # them: the extracted view then has the schematic's devices (checked below) and simulates as
+    # fast as the schematic (the figures do not move: each finger sees the same voltages)
+    set mos [dict create]; set order {}
     foreach l [split $flat \n] {
         if {[regexp {^\.SUBCKT|^\.ENDS|^\*|^\s*$|^\.end} $l]} continue
         if {[regexp {^X\S+ .* rhigh } $l]} { append l " postsim=1"; incr nr }
-        if {[regexp {^X\S+ .* sg13_hv_[np]mos } $l]} { incr nm }
+        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_hv_[np]mos)\s+(.*)$} $l -> nm_ d g s_ b model pars]} {
+            incr nm
+            set p [dict create]
+            foreach kv [regexp -all -inline {\S+} $pars] {
+                lassign [split $kv =] k v
+                dict set p [string tolower $k] $v
+            }
+            foreach k {w l as ad ps pd} { if {![dict exists $p $k]} { glancel::die "kpex netlist: $nm_ has no $k= ($l)" } }
+            set key [list $model $g $b [dict get $p l] [lsort [list $d $s_]]]
+            if {![dict exists $mos $key]} {
+                dict set mos $key [dict create name $nm_ d $d s $s_ ng 0 w 0 as 0 ad 0 ps 0 pd 0]
+                lappend order $key
+            }
+            set m [dict get $mos $key]
+            set same [expr {[dict get $m s] eq $s_}]
+            dict set m ng [expr {[dict get $m ng] + 1}]
+            dict set m w [expr {[dict get $m w] + [dict get $p w]}]
+            dict set m as [expr {[dict get $m as] + [dict get $p [expr {$same ? "as" : "ad"}]]}]
+            dict set m ad [expr {[dict get $m ad] + [dict get $p [expr {$same ? "ad" : "as"}]]}]
+            dict set m ps [expr {[dict get $m ps] + [dict get $p [expr {$same ? "ps" : "pd"}]]}]
+            dict set m pd [expr {[dict get $m pd] + [dict get $p [expr {$same ? "pd" : "ps"}]]}]
+            dict set mos $key $m
+            continue
+        }
         if {[regexp {^C} $l]} { incr nc }
         lappend body $l
     }
+    foreach key $order {
+        set m [dict get $mos $key]
+        lassign $key model g b len
+        lappend body [format "%s %s %s %s %s %s w=%.4g l=%s ng=%d as=%.4g ad=%.4g ps=%.4g pd=%.4g" \
+            [dict get $m name] [dict get $m d] $g [dict get $m s] $b $model [dict get $m w] $len \
+            [dict get $m ng] [dict get $m as] [dict get $m ad] [dict get $m ps] [dict get $m pd]]
+    }
+    set nmerged [llength $order]
+    # the schematic's MOS count (X lines of sg13_hv devices, per subcircuit times its instances)
+    set nsch [schematic_mos $netlist]
     if {$nr != 33} { glancel::die "kpex netlist: $nr rhigh resistors, expected 33 (32 rows and the dummy)" }
-    if {$nm < 100} { glancel::die "kpex netlist: only $nm MOS devices" }
+    if {$nmerged != $nsch} { glancel::die "kpex netlist: $nm MOS fingers merge into $nmerged devices, the schematic has $nsch" }
     # the wrapper: schematic ports by name; kpex's other ports get nodes of their own
     set conn [lmap p $kports { expr {$p in $sports ? $p : "nc_[string map {$ _ \\ {}} $p]"} }]
     set t "* steer, extracted view: klayout-pex 2.5D CC of [file tail $gds] ([llength $body] elements:\n"
-    append t "* $nm MOS, $nr rhigh with postsim=1, $nc capacitors), wrapped by port name by\n"
+    append t "* $nm MOS fingers merged into $nmerged devices, $nr rhigh with postsim=1, $nc capacitors), wrapped by port name by\n"
     append t "* tools/layout/steer_flow.tcl; ports as subckt steer of cells/steer/steer.spice. kpex [format %.1f $tx] s\n\n"
     append t ".subckt steer [join $sports]\n"
     append t "Xk [join $conn] steer_kpex\n.ends steer\n\n"
     append t ".subckt steer_kpex [join $kports]\n[join $body \n]\n.ends steer_kpex\n"
     glancel::write_atomic $pexf $t
-    puts "pex: wrote $pexf (kpex [format %.1f $tx] s: $nm MOS, $nr rhigh, $nc capacitors)"
+    puts "pex: wrote $pexf (kpex [format %.1f $tx] s: $nm MOS fingers = $nmerged devices, $nr rhigh, $nc capacitors)"
 }
 
 foreach c $cmds {
