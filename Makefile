@@ -1,7 +1,8 @@
 # Glancel -- 60 GHz leakage-cancelling impedance tuner on IHP SG13G2.
 #   make        the main job: tool check, hand analysis, the benches that exist, at typ
 #   make test   the test suite CI runs (ends with 'N passed, M failed')
-# Other targets: hand spec check corners mc clean. Everything generated goes to build/.
+# Other targets: hand spec check corners mc clean; views datasheet signoff (mk/views.mk).
+# Everything generated goes to build/.
 SHELL  := /bin/bash
 TCLSH  ?= tclsh
 KPY    ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -17,7 +18,8 @@ include mk/layout.mk
 -include $(filter-out mk/layout.mk,$(wildcard mk/*.mk))
 all: tools hand $(BENCHES_TYP:%=$(B)/results/sch/%.typ.txt)
 	$(TCLSH) tools/rfcore.tcl typ
-	@echo "make: hand analysis in $(B)/hand/report.txt, results in $(B)/results/, Gamma table views/gamma/typ.tsv"
+	$(MAKE) --no-print-directory datasheet-typ
+	@echo "make: hand analysis in $(B)/hand/report.txt, results in $(B)/results/, Gamma table views/gamma/typ.tsv, datasheet (typ) $(B)/datasheet/typ/datasheet.md"
 
 # RF core characterisation (issue 3) at typ, slow and fast: Gamma tables views/gamma/<corner>.tsv
 rfcore: tools

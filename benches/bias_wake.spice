@@ -144,5 +144,23 @@ echo "MEAS bias_wake_term_us = $&w3"
 echo "MEAS bias_wake_band_uv = $&b1"
 echo "MEAS bias_wake_tband_uv = $&b3"
 echo "MEAS wake_settle_us = $&ws"
+* the waveforms for the datasheet (tools/datasheet.tcl): about 400 points to the window's end,
+* 'DATA wave t/us v(bl)/V I_DAC/uA v(blt)/V', and the final values with their half-LSB bands,
+* 'DATA final fin_bl tol_bl fin_idac/uA tol_idac/uA fin_blt tol_blt'
+let f0 = fin[0]
+let f1 = fin[1]*1e6
+let f2 = fin[2]
+let t2 = tol2*1e6
+echo "DATA final $&f0 $&tol1 $&f1 $&t2 $&f2 $&tol3"
+let stp = floor(n/400) + 1
+let kk = 0
+while kk <= n
+  let w0 = time[kk]*1e6
+  let w1 = sig1[kk]
+  let w2 = sig2[kk]*1e6
+  let w3 = sig3[kk]
+  echo "DATA wave $&w0 $&w1 $&w2 $&w3"
+  let kk = kk + stp
+end
 .endc
 .end

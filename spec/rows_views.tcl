@@ -9,3 +9,18 @@ dict set spec::own va_model {
 lappend spec::measures {va_max_err} 1 "largest |Gamma_model - Gamma_table| over all (M,P), Verilog-A view in ngspice"
 lappend spec::measures {va_points} 1 "(M,P) points the Verilog-A check simulated"
 lappend spec::measures {va_fit_max_err} 1 "largest residual of the Verilog-A model's fit to the table"
+# LEF abstracts (tools/gen_lef.tcl, held by tools/lef_check.tcl): size = the GDS bounding box, every
+# netlist port a pin with its shapes, obstructions present
+dict set spec::own lef_rfcore {
+    brief "LEF of the RF core from Magic: size, pins on their layers, obstructions, held against the GDS and cells/rfcore/rfcore.spice"
+    brief_fig "size, pins, obstructions" paper_fig "-"
+    measure rfcore_lef_errors op <= limit 0 unit checks
+    corners {typ} views {layout} owner lef_check reason "issue 8: the integrator places the block from its LEF"
+}
+dict set spec::own lef_tuner {
+    brief "LEF of the whole tuner from Magic: size, pins on their layers, obstructions, held against the GDS and cells/tuner/tuner.spice"
+    brief_fig "size, pins, obstructions" paper_fig "-"
+    measure tuner_lef_errors op <= limit 0 unit checks
+    corners {typ} views {layout} owner lef_check reason "issue 8: the integrator places the tuner from its LEF"
+}
+lappend spec::measures {[a-z0-9]+_lef_errors} checks "failed LEF checks (macro, size against the GDS, pins against the netlist, obstructions)"

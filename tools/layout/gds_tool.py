@@ -10,6 +10,8 @@
       clear:CELL:L/D                  remove all of CELL's own shapes (and texts) on L/D
       keep:CELL:L/D                   remove all of CELL's own shapes except those on L/D
       text:CELL:L/D:x,y:STRING        add a text (a pin label) to CELL
+  gds_tool.py render IN.gds CELL OUT.png WIDTH HEIGHT LYP [x1,y1,x2,y2]
+      draw CELL (all levels, the kit's layer colours LYP) into a PNG, the whole cell or the box (um)
 Coordinates in um. Python only because GDS editing needs KLayout's API; the flow is Tcl.
 """
 import os
@@ -88,6 +90,27 @@ def main(argv):
         tmp = dst + '.tmp.gds'
         ly.write(tmp)
         os.replace(tmp, dst)
+        return
+    if argv[1] == 'render' and len(argv) in (8, 9):
+        import klayout.lay as lay
+        src, top, out, w, h, lyp = argv[2:8]
+        view = lay.LayoutView()
+        view.set_config('background-color', '#ffffff')
+        view.set_config('grid-visible', 'false')
+        view.set_config('text-visible', 'false')
+        idx = view.load_layout(src, True)
+        cv = view.cellview(idx)
+        cell(cv.layout(), top)
+        cv.set_cell_name(top)
+        view.load_layer_props(lyp)
+        view.max_hier()
+        if len(argv) == 9:
+            view.zoom_box(db.DBox(*(float(v) for v in argv[8].split(','))))
+        else:
+            view.zoom_fit()
+        tmp = out + '.tmp.png'
+        view.save_image(tmp, int(w), int(h))
+        os.replace(tmp, out)
         return
     sys.exit(__doc__)
 

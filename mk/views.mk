@@ -1,0 +1,67 @@
+# Glancel hand-over views, datasheet and sign-off report (issues 8 and 6). Included from the main
+# Makefile (B, TCLSH, KPY, exported PDK).
+#   make views         xschem symbols (views/sym), Verilog-A (views/va, checked in ngspice), LEFs
+#   make lef           LEF of every block whose GDS exists (views/lef/<block>.lef), each checked
+#                      against its GDS and netlist (tools/lef_check.tcl); make lef-<block> for one
+#   make datasheet     doc/datasheet.md + doc/img/*.png from the results at DS_CORNERS, DS_VIEW
+#                      (it runs nothing: a missing result is named with the target that makes it)
+#   make datasheet-typ the typ benches it needs, then the datasheet at typ into $(B)/datasheet/typ
+#                      (what 'make' ends with; doc/ is only written by 'make datasheet')
+#   make signoff       doc/signoff.md from the results (tools/signoff.tcl; it runs nothing)
+#   make gnuplot       install gnuplot-nox with apt-get when gnuplot is missing
+DS_VIEW    ?= sch
+DS_CORNERS ?= typ,slow,fast
+
+.PHONY: views sym va lef datasheet datasheet-typ signoff gnuplot
+views: sym va lef
+
+sym: tools
+	$(TCLSH) tools/gen_sym.tcl
+
+va: tools
+	$(TCLSH) tools/gen_va.tcl
+	$(TCLSH) tools/va_check.tcl
+	$(TCLSH) tools/check.tcl -rows va_model -views sch -corners typ
+
+# LEF blocks: GDS, top cell, netlist, .subckt, and the pins that are inputs (globs)
+LEF_rfcore   := $(B)/layout/rfcore_cells.gds rfcore_cells cells/rfcore/rfcore.spice rfcore
+LEF_bias     := $(B)/layout/bias.gds bias cells/bias/bias.spice bias
+LEF_IN_bias  := en a[0-7] c[0-5] t[0-3]
+LEF_steer    := $(B)/steer/steer.gds steer cells/steer/steer.spice steer
+LEF_IN_steer := bit[0-5] en
+LEF_tuner    := $(B)/tuner/tuner.gds tuner cells/tuner/tuner.spice tuner
+LEF_IN_tuner := en bit[0-5] a[0-7] c[0-5] t[0-3]
+# the RF core always (its layout is built here); the others when their GDS exists
+LEF_BLOCKS   := rfcore $(foreach b,bias steer tuner,$(if $(wildcard $(word 1,$(LEF_$b))),$b))
+
+lef: $(LEF_BLOCKS:%=lef-%)
+lef-rfcore: layout
+lef-%:
+	@[ -n "$(LEF_$*)" ] || { echo "lef: unknown block '$*' (no LEF_$* in mk/views.mk)" >&2; exit 1; }
+	$(TCLSH) tools/gen_lef.tcl -gds $(word 1,$(LEF_$*)) -cell $(word 2,$(LEF_$*)) -out views/lef/$*.lef -inputs '$(LEF_IN_$*)'
+	KPY='$(KPY)' $(TCLSH) tools/lef_check.tcl -lef views/lef/$*.lef -gds $(word 1,$(LEF_$*)) -cell $(word 2,$(LEF_$*)) \
+	    -netlist $(word 3,$(LEF_$*)) -subckt $(word 4,$(LEF_$*)) -name $*
+
+gnuplot:
+	@command -v gnuplot >/dev/null 2>&1 && exit 0; \
+	echo "gnuplot not found: installing gnuplot-nox with apt-get"; \
+	command -v apt-get >/dev/null 2>&1 || { echo "missing: gnuplot (no apt-get on this system: install gnuplot by its package manager)" >&2; exit 1; }; \
+	S=; [ "$$(id -u)" = 0 ] || S=sudo; \
+	$$S apt-get install -y -q gnuplot-nox >/dev/null 2>&1 || { $$S apt-get update -q >/dev/null 2>&1; $$S apt-get install -y -q gnuplot-nox; } \
+	  || { echo "missing: gnuplot (apt-get install gnuplot-nox failed: install it by hand)" >&2; exit 1; }; \
+	command -v gnuplot >/dev/null 2>&1 || { echo "missing: gnuplot (installed gnuplot-nox but no gnuplot on PATH)" >&2; exit 1; }
+
+datasheet: tools gnuplot
+	KPY='$(KPY)' $(TCLSH) tools/datasheet.tcl -view $(DS_VIEW) -corners $(DS_CORNERS)
+
+# the typ inputs of the datasheet that 'make' does not build otherwise
+DS_TYP := $(B)/results/sch/bias_wake.typ.txt $(B)/results/sch/bias_dc.typ.txt $(B)/results/sch/bias_power.typ.txt \
+          $(B)/results/sch/bias_mc.typ.txt
+$(B)/results/sch/bias_%.typ.txt: benches/bias_%.spice cells/bias/bias.spice cells/tar/tar.spice corners/corners.tcl
+	$(TCLSH) tools/run_bench.tcl bias_$* typ $(if $(filter mc,$*),-mismatch 1)
+
+datasheet-typ: tools gnuplot layout $(DS_TYP)
+	KPY='$(KPY)' $(TCLSH) tools/datasheet.tcl -view sch -corners typ -out $(B)/datasheet/typ/datasheet.md -img $(B)/datasheet/typ/img
+
+signoff:
+	$(TCLSH) tools/signoff.tcl
