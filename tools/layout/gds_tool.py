@@ -10,6 +10,7 @@
       clear:CELL:L/D                  remove all of CELL's own shapes (and texts) on L/D
       keep:CELL:L/D                   remove all of CELL's own shapes except those on L/D
       text:CELL:L/D:x,y:STRING        add a text (a pin label) to CELL
+      untext:CELL:STRING              remove CELL's own texts STRING on every layer (drop a pin label)
   gds_tool.py render IN.gds CELL OUT.png WIDTH HEIGHT LYP [x1,y1,x2,y2]
       draw CELL (all levels, the kit's layer colours LYP) into a PNG, the whole cell or the box (um)
 Coordinates in um. Python only because GDS editing needs KLayout's API; the flow is Tcl.
@@ -85,6 +86,18 @@ def main(argv):
                 c, l, xy, t = rest.split(':')
                 x, y = (float(v) for v in xy.split(','))
                 cell(ly, c).shapes(layer(ly, l)).insert(db.DText(t, db.DTrans(x, y)))
+            elif kind == 'untext':
+                c, t = rest.split(':')
+                cc = cell(ly, c)
+                n = 0
+                for i in ly.layer_indexes():
+                    sh = cc.shapes(i)
+                    drop = [x for x in sh.each() if x.is_text() and x.text_string == t]
+                    for x in drop:
+                        sh.erase(x)
+                    n += len(drop)
+                if n == 0:
+                    sys.exit(f'gds_tool: no text {t} in {c}')
             else:
                 sys.exit(f'gds_tool: unknown op {op}')
         tmp = dst + '.tmp.gds'
