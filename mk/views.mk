@@ -54,14 +54,19 @@ gnuplot:
 datasheet: tools gnuplot
 	KPY='$(KPY)' $(TCLSH) tools/datasheet.tcl -view $(DS_VIEW) -corners $(DS_CORNERS)
 
-# the typ inputs of the datasheet that 'make' does not build otherwise
-DS_TYP := $(B)/results/sch/bias_wake.typ.txt $(B)/results/sch/bias_dc.typ.txt $(B)/results/sch/bias_power.typ.txt \
-          $(B)/results/sch/bias_mc.typ.txt
-$(B)/results/sch/bias_%.typ.txt: benches/bias_%.spice cells/bias/bias.spice cells/tar/tar.spice corners/corners.tcl
-	$(TCLSH) tools/run_bench.tcl bias_$* typ $(if $(filter mc,$*),-mismatch 1)
+# the typ inputs of the datasheet that 'make' does not build otherwise; its Monte Carlo is a short
+# one (DS_MC_RUNS runs, aside in $(B)/datasheet/typ/mc: the 40-run one is make bias's)
+DS_MC_RUNS ?= 8
+DS_TYP := $(B)/results/sch/bias_wake.typ.txt $(B)/results/sch/bias_dc.typ.txt $(B)/results/sch/bias_power.typ.txt
+$(B)/results/sch/bias_wake.typ.txt $(B)/results/sch/bias_dc.typ.txt $(B)/results/sch/bias_power.typ.txt: \
+  $(B)/results/sch/%.typ.txt: benches/%.spice cells/bias/bias.spice cells/tar/tar.spice corners/corners.tcl
+	$(TCLSH) tools/run_bench.tcl $* typ
+$(B)/datasheet/typ/mc/sch/bias_mc.typ.txt: benches/bias_mc.spice cells/bias/bias.spice corners/corners.tcl
+	$(TCLSH) tools/run_bench.tcl bias_mc typ -mismatch 1 -param nruns=$(DS_MC_RUNS) -results $(B)/datasheet/typ/mc
 
-datasheet-typ: tools gnuplot layout $(DS_TYP)
-	KPY='$(KPY)' $(TCLSH) tools/datasheet.tcl -view sch -corners typ -out $(B)/datasheet/typ/datasheet.md -img $(B)/datasheet/typ/img
+datasheet-typ: tools gnuplot layout $(DS_TYP) $(B)/datasheet/typ/mc/sch/bias_mc.typ.txt
+	KPY='$(KPY)' $(TCLSH) tools/datasheet.tcl -view sch -corners typ -out $(B)/datasheet/typ/datasheet.md \
+	    -img $(B)/datasheet/typ/img -mcresults $(B)/datasheet/typ/mc
 
 signoff:
 	$(TCLSH) tools/signoff.tcl

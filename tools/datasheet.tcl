@@ -2,7 +2,9 @@
 # The tuner's datasheet (issue 8): Markdown with PNG figures, every table and figure made here from
 # the flow's results (gnuplot for the plots, KLayout for the layout render), nothing by hand.
 #   tclsh tools/datasheet.tcl ?-view sch|pex? ?-corners typ,slow,fast? ?-out FILE? ?-img DIR?
-#                             ?-results DIR?
+#                             ?-results DIR? ?-mcresults DIR?
+# -mcresults: where the Monte Carlo result (sch/bias_mc.C.dat) is read (default the results folder;
+# the quick typ datasheet of 'make' runs a shorter Monte Carlo aside, the caption gives the count).
 # Defaults: -view sch, -corners typ,slow,fast, -out doc/datasheet.md, -img doc/img.
 # -view selects the RF core's results (Gamma table, cancellation, phase steps, noise) and the wake
 # transient; the magnitude DNL is always the schematic's (the mismatch Monte Carlo runs there).
@@ -18,17 +20,19 @@
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root corners corners.tcl]
 source [file join $glancel::root spec spec.tcl]
+source [file join $glancel::root spec design.tcl]
 set R $glancel::root
-proc usage {} { glancel::die "usage: datasheet.tcl ?-view sch|pex? ?-corners typ,slow,fast? ?-out FILE? ?-img DIR? ?-results DIR?" }
+proc usage {} { glancel::die "usage: datasheet.tcl ?-view sch|pex? ?-corners typ,slow,fast? ?-out FILE? ?-img DIR? ?-results DIR? ?-mcresults DIR?" }
 set view sch; set corners {typ slow fast}; set out [file join $R doc datasheet.md]; set img [file join $R doc img]
-set resroot [file join $R build results]
+set resroot [file join $R build results]; set mcroot ""
 if {[llength $argv] % 2} usage
 foreach {k v} $argv {
     switch -- $k {
         -view { set view $v } -corners { set corners [split $v ,] } -out { set out [file normalize $v] }
-        -img { set img [file normalize $v] } -results { set resroot [file normalize $v] } default usage
+        -img { set img [file normalize $v] } -results { set resroot [file normalize $v] } -mcresults { set mcroot [file normalize $v] } default usage
     }
 }
+if {$mcroot eq ""} { set mcroot $resroot }
 if {$view ni {sch pex}} { glancel::die "datasheet: unknown view '$view' (sch or pex)" }
 foreach c $corners { if {[catch {corners::get $c} e]} { glancel::die "datasheet: $e" } }
 if {"typ" ni $corners} { glancel::die "datasheet: the corners must include typ" }
@@ -56,7 +60,7 @@ foreach c $corners {
     set in(wake,$c)  [need [file join $resroot $view bias_wake.$c.dat] $biastarget]
     set in(power,$c) [need [file join $resroot $view bias_power.$c.txt] $biastarget]
     set in(dc,$c)    [need [file join $resroot sch bias_dc.$c.dat] "make bias"]
-    set in(mc,$c)    [need [file join $resroot sch bias_mc.$c.dat] "make bias"]
+    set in(mc,$c)    [need [file join $mcroot sch bias_mc.$c.dat] "make bias"]
 }
 set in(gds) [need [file join $R build layout rfcore_cells.gds] "make layout"]
 set in(tgds) [file join $R build tuner tuner.gds]
@@ -137,7 +141,8 @@ foreach l [split [slurp $in(gamma)] \n] {
 if {[dict size $G] != 256*33} { glancel::die "datasheet: $in(gamma): [dict size $G] rows, want 8448" }
 regexp {trim code (\d+), termination code (\d+)} [slurp $in(gamma)] -> gtrim gterm
 proc gmag {m p} { lassign [dict get $::G $m,$p] a b; expr {hypot($a,$b)} }
-proc gph {m p} { lassign [dict get $::G $m,$p] a b; expr {atan2($b,$a)*180/acos(-1)} }
+# phase of the cancellation vector Delta = Gamma(M,P) - Gamma_off (paper eq. 13, as tools/gamma.tcl)
+proc gph {m p} { lassign [dict get $::G $m,$p] a b; lassign [dict get $::G 0,0] a0 b0; expr {atan2($b-$b0,$a-$a0)*180/acos(-1)} }
 # polar / Smith: constant-M curves over P, constant-P over M
 set d ""
 foreach m {16 32 64 96 128 192 255} {
@@ -151,25 +156,21 @@ foreach p {1 5 9 13 17 21 25 29} {
     append d "\n"
 }
 spit [file join $W gamma_p.dat] $d
-set d ""
-for {set p 1} {$p <= 32} {incr p} { for {set m 1} {$m <= 255} {incr m} { lassign [dict get $G $m,$p] a b; append d "$a $b\n" } }
-spit [file join $W gamma_all.dat] $d
 lassign [dict get $G 0,0] g0r g0i
 set gmax [expr {max([gmag 255 1],[gmag 255 32])}]
 set lim [expr {ceil($gmax*10+0.5)/10.0}]
 gp gamma_polar "set size square
-set terminal pngcairo size 640,640 font 'Sans,10' noenhanced
+set terminal pngcairo size 820,620 font 'Sans,10' noenhanced
 set output '[file join $W gamma_polar.tmp.png]'
 set title 'Gamma(M,P) at 60 GHz, typ, $vname view (trim $gtrim, termination $gterm)'
 set xrange \[-$lim:$lim\]; set yrange \[-$lim:$lim\]
 set xlabel 'Re Gamma'; set ylabel 'Im Gamma'; set grid
 set parametric; set trange \[0:2*pi\]
-set key outside bottom center horizontal
+set key outside right top
 # Smith chart arcs near the centre: constant resistance r (circle centre r/(1+r), radius 1/(1+r)) and reactance x
 plot for \[r in '0.6 0.8 1.25 1.6'\] (real(r)/(1+real(r)))+cos(t)/(1+real(r)), sin(t)/(1+real(r)) w l lc rgb '#dddddd' notitle, \\
      for \[x in '-4 -2 2 4'\] 1+cos(t)/real(x), 1/real(x)+sin(t)/real(x) w l lc rgb '#dddddd' notitle, \\
      for \[g in '0.1 0.2 0.3'\] real(g)*cos(t), real(g)*sin(t) w l lc rgb '#999999' dt 2 notitle, \\
-     '[file join $W gamma_all.dat]' u 1:2 w dots lc rgb '#9ecae1' title 'all (M,P), M 1..255', \\
      '[file join $W gamma_p.dat]' u 1:2 w l lc rgb '#6baed6' title 'P = 1,5,..,29 over M', \\
      '[file join $W gamma_m.dat]' u 1:2 w lp pt 7 ps 0.4 lc rgb '#08306b' title 'M = 16,32,64,96,128,192,255 over P', \\
      '-' u 1:2 w p pt 6 ps 2 lc rgb '#d62728' title 'off (B5 = 0)'
@@ -190,7 +191,7 @@ foreach m {0 1 2 4 8 16 32 64 96 128 160 192 224 255} {
     set bits [string map {" " ""} [format %08s [format %b $m]]]
     append magtab [format "| %d | %s | %.3f | %.4f | %.4f | %.4f |\n" $m $bits [expr {$fs*$m/255.0}] [gmag $m 1] [gmag $m 16] [gmag $m 32]]
 }
-set phtab "| P | B5 | B4..B0 | phase of Gamma at M = 96 (deg) | step to P+1 (deg) |\n|---|---|---|---|---|\n"
+set phtab "| P | B5 | B4..B0 | phase of Gamma - Gamma_off at M = 96 (deg) | step to P+1 (deg) |\n|---|---|---|---|---|\n"
 append phtab "| off | 0 | any | - (\\|Gamma_off\\| = [format %.4f [expr {hypot($g0r,$g0i)}]]) | - |\n"
 for {set p 1} {$p <= 32} {incr p} {
     set bits [format %05s [format %b [expr {$p-1}]]]
@@ -201,8 +202,10 @@ for {set p 1} {$p <= 32} {incr p} {
 # ---- cancellation depth over the phasor grids (tools/cancel.tcl's per-phasor output)
 set d22 ""; set d19 ""; set lastiso ""
 foreach l [split [slurp $in(cancel)] \n] {
-    if {[regexp {^g22 (\S+) (\S+) (\S+)$} $l -> ph iso dep]} { append d22 "$ph $dep\n" }
+    # leakage phase 0..360 deg (the grids run 0, 1, .. 359 deg)
+    if {[regexp {^g22 (\S+) (\S+) (\S+)$} $l -> ph iso dep]} { append d22 "[expr {$ph < -0.001 ? $ph+360 : $ph}] $dep\n" }
     if {[regexp {^g1925 (\S+) (\S+) (\S+)$} $l -> ph iso dep]} {
+        set ph [expr {$ph < -0.001 ? $ph+360 : $ph}]
         if {$lastiso ne "" && $iso ne $lastiso} { append d19 "\n" }
         set lastiso $iso; append d19 "$ph $iso $dep\n"
     }
@@ -215,13 +218,13 @@ set w22 [res [need $cres $rftarget] depth22_worst_db]
 gp cancel_depth "set terminal pngcairo size 800,640 font 'Sans,10' noenhanced
 set output '[file join $W cancel_depth.tmp.png]'
 set multiplot layout 2,1 title 'cancellation depth at 60 GHz, best (M,P) per leakage phasor, typ, $vname view'
-set xrange \[-180:180\]; set xtics 45; set grid
-set ylabel 'depth (dB)'; set key bottom right
+set xrange \[0:360\]; set xtics 45; set grid
+set ylabel 'depth (dB)'; set key top right opaque box; set yrange \[15:*\]
 set title '22 dB isolation grid (360 phasors): worst [format %.2f $w22] dB'
 plot '[file join $W cancel22.dat]' u 1:2 w l lw 1.5 lc rgb '#1f77b4' title 'depth', 20 w l dt 2 lc rgb '#d62728' title 'limit 20 dB'
 set title '19..25 dB isolation grid (2520 phasors)'
 set ylabel 'isolation (dB)'; set xlabel 'leakage phase (deg)'
-set cblabel 'depth (dB)'; set palette rgbformulae 22,13,-31; set yrange \[18.5:25.5\]
+unset key; set cblabel 'depth (dB)'; set palette rgbformulae 22,13,-31; set yrange \[18.5:25.5\]; set cbrange \[15:45\]
 plot '[file join $W cancel1925.dat]' u 1:2:3 w image notitle
 unset multiplot"
 
@@ -229,12 +232,16 @@ unset multiplot"
 set d ""; set plot {}; set captions {}
 foreach c $corners {
     for {set n 1} {$n <= 31} {incr n} { append d "$n [res $in(cov,$c) phase_step_[format %02d $n]_deg]\n" }
-    append d "32 [res $in(cov,$c) phase_wrap_gap_deg]\n\n\n"
+    append d "\n\n32 [res $in(cov,$c) phase_wrap_gap_deg]\n\n\n"
     lappend captions "$c: span [format %.1f [res $in(cov,$c) phase_span_deg]] deg, widest gap [format %.2f [res $in(cov,$c) phase_max_gap_deg]] deg"
 }
 spit [file join $W phase_steps.dat] $d
 set i 0
-foreach c $corners { lappend plot "'[file join $W phase_steps.dat]' index $i u 1:2 w lp pt 7 ps 0.6 lw 1.5 lc rgb '[dict get $ccol $c]' title '$c'"; incr i }
+foreach c $corners {
+    lappend plot "'[file join $W phase_steps.dat]' index [expr {2*$i}] u 1:2 w lp pt 7 ps 0.6 lw 1.5 lc rgb '[dict get $ccol $c]' title '$c'" \
+                 "'' index [expr {2*$i+1}] u 1:2 w p pt 5 ps 1.2 lc rgb '[dict get $ccol $c]' title '$c wrap 32 -> 1'"
+    incr i
+}
 set lim [dict get [spec::row coverage] limit]
 lappend plot "$lim w l dt 2 lc rgb 'black' title 'widest gap allowed ($lim deg)'"
 gp phase_steps "set title 'phase steps P -> P+1 at 60 GHz, M = 96, $vname view (32: wrap-around gap 32 -> 1)'
@@ -264,8 +271,10 @@ foreach c $corners {
     incr i
 }
 spit [file join $W wake.dat] $d
-gp wake "set title 'wake from sleep at M = 255 (en rises at 0.5 us): distance from the final value, $vname view'
-set xlabel 'time (us)'; set ylabel 'error (LSB of |Gamma|)'; set grid; set key outside right top
+gp wake "set terminal pngcairo size 800,560 font 'Sans,10' noenhanced
+set output '[file join $W wake.tmp.png]'
+set title 'wake from sleep, M = 255, en rises at 0.5 us ($vname view)'
+set xlabel 'time (us)'; set ylabel 'distance from final value (LSB of |Gamma|)'; set grid; set key below maxrows 3
 set xrange \[0:4\]; set yrange \[-3:3\]
 set object 1 rect from 0,-0.5 to 4,0.5 fc rgb '#e5f5e0' fs solid 0.6 behind
 set arrow from 2.5,-3 to 2.5,3 nohead dt 2 lc rgb 'black'
@@ -334,7 +343,7 @@ set rbb [res [need [file join $resroot layout rfcore_layout.typ.txt] "make layou
 set tunerfig ""
 if {[file exists $in(tgds)]} {
     render $in(tgds) tuner layout_tuner 800 800
-    set tunerfig "\n![the whole tuner](img/layout_tuner.png)\n\n*The whole tuner (build/tuner/tuner.gds).*\n"
+    set tunerfig "\n!\[the whole tuner](img/layout_tuner.png)\n\n*The whole tuner (build/tuner/tuner.gds).*\n"
 } else {
     set tunerfig "\nThe whole tuner's layout is not built yet (build/tuner/tuner.gds); the RF core is shown.\n"
 }
@@ -386,7 +395,7 @@ termination $gterm (picked at typ as the radar's calibration would).
 $phtab
 ### Magnitude map
 $magtab
-![magnitude map](img/magnitude_map.png)
+!\[magnitude map](img/magnitude_map.png)
 
 ## Specification
 Every row of the brief with the brief's and the paper's figure beside our limit (spec/spec.tcl) and
@@ -395,38 +404,38 @@ the value per corner from build/results (tools/check.tcl); a missing figure is a
 $spectab
 ## Figures
 
-![Gamma(M,P)](img/gamma_polar.png)
+!\[Gamma(M,P)](img/gamma_polar.png)
 
 *Gamma(M,P) at 60 GHz on the reflection plane with Smith-chart arcs, from [rel $in(gamma)].*
 
-![cancellation depth](img/cancel_depth.png)
+!\[cancellation depth](img/cancel_depth.png)
 
 *Cancellation depth (paper eq. 14, against the tuner-off state) for every leakage phasor of the
 two grids (tests/cases), the best (M,P) picked per phasor (tools/cancel.tcl).*
 
-![phase steps](img/phase_steps.png)
+!\[phase steps](img/phase_steps.png)
 
 *Phase steps at [join $corners {, }]: [join $captions {; }].*
 
-![wake](img/wake.png)
+!\[wake](img/wake.png)
 
 *Wake from sleep (benches/bias_wake.spice): the selected TAR's base voltage, the DAC current and
 the termination TAR's base, each as its distance from the final value in LSB of |Gamma| (the
 shaded band is the 1/2 LSB the row asks within 2 us).*
 
-![DNL](img/dnl.png)
+!\[DNL](img/dnl.png)
 
 *Magnitude DAC DNL: nominal over all codes (benches/bias_dc.spice) and per Monte Carlo run
 (benches/bias_mc.spice; doc/bias_mc.md has the 500-run statistics).*
 
-![noise](img/noise.png)
+!\[noise](img/noise.png)
 
 *Noise voltage at node A (benches/rf_noise.spice, paper Fig. 12): tuner off and on with cell 1 or
 cell 32 at I_T = 1 mA.*
 
-![RF core layout](img/layout_rfcore.png)
+!\[RF core layout](img/layout_rfcore.png)
 
-![RF core layout, detail](img/layout_rfcore_detail.png)
+!\[RF core layout, detail](img/layout_rfcore_detail.png)
 
 *The RF core (build/layout/rfcore_cells.gds, bounding box [format %.0f $rbb] um2): TopMetal2 line
 with the 32 TAR units below it, the termination at the right; detail: the first two units.*
