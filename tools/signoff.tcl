@@ -18,7 +18,10 @@ foreach {k v} $argv {
     switch -- $k { -results { set resdir [file normalize $v] } -out { set out [file normalize $v] } default { fatal "unknown option $k" } }
 }
 # the blocks whose layout is signed off (DRC, LVS, area), the tuner last
-set blocks {tar "TAR unit cell" rfcore "RF core" bias "bias core" steer "decoder and steering" tuner "whole tuner"}
+# (result measures <block>_drc_errors, <block>_lvs_match, <block>_bbox_um2 in build/results/layout/;
+# tunerfill: the tuner as a finished tile with fill, kit DRC with density: tunerfill_drc_errors)
+set blocks {tar "TAR unit cell" rfcore "RF core" bias "bias core" steer "decoder and steering" tuner "whole tuner"
+            tunerfill "whole tuner, finished tile with fill, DRC with density"}
 
 # ---- read every result file (same rules as tools/check.tcl)
 set val [dict create]; set nfiles 0
@@ -68,11 +71,13 @@ dict for {id r} [spec::all_rows] {
 }
 
 # ---- DRC, LVS and area per block
-set lt "| block | DRC errors (kit deck, no density) | LVS (kit, sizes compared) | bounding box (um2) | verdict |\n|---|---|---|---|---|\n"
+set lt "| block | DRC errors (kit deck; no density, except the finished tile) | LVS (kit, sizes compared) | bounding box (um2) | verdict |\n|---|---|---|---|---|\n"
 set lfail 0
 foreach {b name} $blocks {
     set cells {}; set ok 1
-    foreach {k kind} [list ${b}_drc_errors drc ${b}_lvs_match lvs ${b}_bbox_um2 bbox] {
+    set need [list ${b}_drc_errors drc ${b}_lvs_match lvs ${b}_bbox_um2 bbox]
+    if {$b eq "tunerfill"} { set need [list ${b}_drc_errors drc] }
+    foreach {k kind} $need {
         if {![dict exists $val layout typ $k]} { set ok 0; lappend cells MISSING; continue }
         set x [dict get $val layout typ $k]
         switch $kind {
@@ -81,6 +86,7 @@ foreach {b name} $blocks {
             bbox { lappend cells [format %.0f $x] }
         }
     }
+    if {$b eq "tunerfill"} { lappend cells "(as tuner)" "(as tuner)" }
     if {!$ok} { incr lfail }
     append lt "| $name (`$b`) | [join $cells { | }] | **[expr {$ok ? "PASS" : "FAIL"}]** |\n"
 }

@@ -107,7 +107,17 @@ uniformity and the noise at node A. `make rfcore` runs it at typ, slow and fast.
 
 Views: views/gamma/ (Gamma tables), views/va/glancel_tuner.va (Verilog-A one-port written by
 tools/gen_va.tcl from the extracted typ table; tools/va_check.tcl compiles it with OpenVAF and
-holds it against every (M,P) in ngspice; tests/block_views.tcl).
+holds it against every (M,P) in ngspice; tests/block_views.tcl), views/sym/ (xschem symbols,
+tools/gen_sym.tcl), views/lef/ (LEF abstracts from Magic, tools/gen_lef.tcl, each held by
+tools/lef_check.tcl: SIZE = the GDS bounding box, every netlist port a pin, obstructions; rows
+lef_<block>). `make views` writes them all (mk/views.mk).
+
+Datasheet and sign-off: `make datasheet` writes doc/datasheet.md and doc/img/*.png from the results
+(tools/datasheet.tcl: gnuplot, installed as gnuplot-nox by `make gnuplot` if missing, and a KLayout
+render of the layout); it runs no bench, and stops naming the make target of any missing input.
+`make` ends with the same datasheet at typ in build/datasheet/typ/ (with a short Monte Carlo).
+`make signoff` writes doc/signoff.md (tools/signoff.tcl): every specification row at sch and pex,
+typ/slow/fast, with margin and verdict, DRC/LVS/area per block; a missing result is a FAIL.
 
 Planted faults: tests/faultlib.tcl lists the faults the sign-off requires (issue 7); every test
 that plants one prints a `FAULT` line (fault, caught or escaped, check, figure moved), `make test`
