@@ -38,7 +38,8 @@ lef: $(LEF_BLOCKS:%=lef-%)
 lef-rfcore: layout
 lef-%:
 	@[ -n "$(LEF_$*)" ] || { echo "lef: unknown block '$*' (no LEF_$* in mk/views.mk)" >&2; exit 1; }
-	$(TCLSH) tools/gen_lef.tcl -gds $(word 1,$(LEF_$*)) -cell $(word 2,$(LEF_$*)) -out views/lef/$*.lef -inputs '$(LEF_IN_$*)'
+	KPY='$(KPY)' $(TCLSH) tools/gen_lef.tcl -gds $(word 1,$(LEF_$*)) -cell $(word 2,$(LEF_$*)) -out views/lef/$*.lef -inputs '$(LEF_IN_$*)' \
+	    -netlist $(word 3,$(LEF_$*)) -subckt $(word 4,$(LEF_$*))
 	KPY='$(KPY)' $(TCLSH) tools/lef_check.tcl -lef views/lef/$*.lef -gds $(word 1,$(LEF_$*)) -cell $(word 2,$(LEF_$*)) \
 	    -netlist $(word 3,$(LEF_$*)) -subckt $(word 4,$(LEF_$*)) -name $*
 

@@ -96,7 +96,7 @@ if {![file exists $gds]} {
 }
 set ld [file join $F lef]; file mkdir $ld
 set lef [file join $ld rfcore.lef]
-lassign [run $TCL [file join $R tools gen_lef.tcl] -gds $gds -cell rfcore_cells -out $lef -log [file join $ld good.log]] rc out
+lassign [run $TCL [file join $R tools gen_lef.tcl] -gds $gds -cell rfcore_cells -netlist [file join $R cells rfcore rfcore.spice] -subckt rfcore -out $lef -log [file join $ld good.log]] rc out
 set cur [expr {$rc == 0 && [file exists $lef] && [slurp $lef] eq [slurp [file join $R views lef rfcore.lef]]}]
 lassign [run env KPY=$kpy $TCL [file join $R tools lef_check.tcl] -lef [file join $R views lef rfcore.lef] -gds $gds -cell rfcore_cells \
     -netlist [file join $R cells rfcore rfcore.spice] -subckt rfcore -name rfcore -results [file join $ld good]] rc2 out2
@@ -106,7 +106,7 @@ if {$cur && $rc2 == 0} { pass lef_rfcore_current_and_checked } else {
 # planted: the label of pin b7 dropped from a GDS copy
 set bad [file join $ld nob7.gds]
 lassign [run $kpy [file join $R tools layout gds_tool.py] edit $gds $bad untext:rfcore_cells:b7] rc out
-lassign [run $TCL [file join $R tools gen_lef.tcl] -gds $bad -cell rfcore_cells -out [file join $ld nob7.lef] -log [file join $ld nob7.log]] rc out
+lassign [run $TCL [file join $R tools gen_lef.tcl] -gds $bad -cell rfcore_cells -netlist [file join $R cells rfcore rfcore.spice] -subckt rfcore -out [file join $ld nob7.lef] -log [file join $ld nob7.log]] rc out
 lassign [run env KPY=$kpy $TCL [file join $R tools lef_check.tcl] -lef [file join $ld nob7.lef] -gds $bad -cell rfcore_cells \
     -netlist [file join $R cells rfcore rfcore.spice] -subckt rfcore -name rfcore -results [file join $ld nob7]] rc2 out2
 set caught [expr {$rc2 == 1 && [regexp {FAIL lef_rfcore_pins: ports without a PIN: \{b7\}} $out2]}]

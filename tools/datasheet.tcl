@@ -357,7 +357,7 @@ set sup "| corner | supply | temperature | sleep current (uA) | power at M = 255
 foreach c $corners {
     set cd [corners::get $c]
     set wk [res [file join $resroot $view bias_wake.$c.txt] wake_settle_us]
-    append sup [format "| %s | %.1f V | %s C | %.3f | %.2f | %.2f |\n" $c [dict get $cd vdd] [dict get $cd temp] \
+    append sup [format "| %s | %.1f V | %s C | %.3g | %.2f | %.2f |\n" $c [dict get $cd vdd] [dict get $cd temp] \
         [res $in(power,$c) sleep_current_ua] [res $in(power,$c) power_m255_mw] $wk]
 }
 
