@@ -130,6 +130,15 @@ lassign [run $TCL [file join $R tools signoff.tcl] -results $er -out [file join 
 set md [expr {[file exists [file join $F signoff.md]] ? [slurp [file join $F signoff.md]] : ""}]
 if {$rc == 1 && [string match "*NOT SIGNED OFF*" $md] && ![regexp {\*\*PASS\*\*} $md] && [string match "*| MISSING |*" $md]} {
     pass signoff_missing_is_fail } else { fail signoff_missing_is_fail "rc $rc: $out" }
+# a figure that misses its limit fails its row even with every other corner present
+set fr [file join $F oneoff]; file mkdir [file join $fr sch] [file join $fr pex]
+foreach v {sch pex} { foreach c {typ slow fast} {
+    set fh [open [file join $fr $v cancel.$c.txt] w]
+    puts $fh "depth22_worst_db = [expr {$v eq "pex" && $c eq "slow" ? 19.9 : 21.0}]"; close $fh } }
+lassign [run $TCL [file join $R tools signoff.tcl] -results $fr -out [file join $F signoff2.md]] rc out
+set md [expr {[file exists [file join $F signoff2.md]] ? [slurp [file join $F signoff2.md]] : ""}]
+if {$rc == 1 && [regexp {\| depth22 \|[^\n]*\| \*\*19\.9\*\* \|[^\n]*\*\*FAIL\*\* \|} $md]} { pass signoff_row_fails_on_one_corner } else {
+    fail signoff_row_fails_on_one_corner "rc $rc: $out" }
 lassign [run $TCL [file join $R tools datasheet.tcl] -results $er -corners typ -out [file join $F ds.md] -img [file join $F img]] rc out
 if {$rc != 0 && ![file exists [file join $F ds.md]] && [string match "*missing*bias_wake.typ.dat: run 'make bias'*" $out]} {
     pass datasheet_missing_input_refused } else { fail datasheet_missing_input_refused "rc $rc: $out" }
