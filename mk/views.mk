@@ -3,13 +3,14 @@
 #   make views         xschem symbols (views/sym), Verilog-A (views/va, checked in ngspice), LEFs
 #   make lef           LEF of every block whose GDS exists (views/lef/<block>.lef), each checked
 #                      against its GDS and netlist (tools/lef_check.tcl); make lef-<block> for one
-#   make datasheet     doc/datasheet.md + doc/img/*.png from the results at DS_CORNERS, DS_VIEW
+#   make datasheet     doc/datasheet.md + doc/img/*.png from the results at DS_CORNERS, DS_VIEW (pex:
+#                      the extracted RF core and bias core; DS_VIEW=sch for the schematic)
 #                      (it runs nothing: a missing result is named with the target that makes it)
 #   make datasheet-typ the typ benches it needs, then the datasheet at typ into $(B)/datasheet/typ
 #                      (what 'make' ends with; doc/ is only written by 'make datasheet')
 #   make signoff       doc/signoff.md from the results (tools/signoff.tcl; it runs nothing)
 #   make gnuplot       install gnuplot-nox with apt-get when gnuplot is missing
-DS_VIEW    ?= sch
+DS_VIEW    ?= pex
 DS_CORNERS ?= typ,slow,fast
 
 .PHONY: views sym va lef datasheet datasheet-typ signoff gnuplot

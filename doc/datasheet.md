@@ -1,7 +1,7 @@
 # Glancel: 60 GHz leakage-cancelling impedance tuner, IHP SG13G2 - datasheet
 
 Written by tools/datasheet.tcl (make datasheet) from the flow's results; do not edit by hand.
-Source revision 6fbd141; RF figures from the **schematic view** at typ, slow, fast. Corners: typ =
+Source revision adc1d17; RF figures from the **extracted view** at typ, slow, fast. Corners: typ =
 tt/typ models, 3.3 V, 27 C; slow = ss/wcs, 3.0 V, 125 C; fast = ff/bcs, 3.6 V, -40 C.
 
 A one-port that terminates the coupled port of the radar's rat-race coupler and reflects a phasor
@@ -46,9 +46,9 @@ From cells/tuner/tuner.spice (the LVS netlist; the same order as views/sym/tuner
 ## Supply and bias
 | corner | supply | temperature | sleep current (uA) | power at M = 255 (mW) | wake (us) |
 |---|---|---|---|---|---|
-| typ | 3.3 V | 27 C | 0.000 | 2.18 | 0.96 |
-| slow | 3.0 V | 125 C | 0.007 | 2.63 | 1.10 |
-| fast | 3.6 V | -40 C | 0.001 | 2.11 | 1.00 |
+| typ | 3.3 V | 27 C | 0.000278 | 2.18 | 1.35 |
+| slow | 3.0 V | 125 C | 0.00717 | 2.62 | 1.39 |
+| fast | 3.6 V | -40 C | 0.000732 | 2.11 | 1.36 |
 
 Asleep (en = 0) every bias current is off; awake, the supply current is the bias core's and the
 selected cell's transport current I_T = M/255 x 3000.0 uA (typ, PTAT) through the
@@ -58,63 +58,63 @@ steering column.
 Phase: P = (B4..B0) + 1 selects TAR cell P (one-hot, exactly one cell on) when B5 = 1; B5 = 0 or
 en = 0 turns every cell off. Magnitude: M = A7..A0 sets the selected cell's transport current,
 linear in M; |Gamma| follows it smoothly and monotonically. The termination (C5..C0) and the
-off-capacitance trim (T3..T0) are set once by calibration; this table uses trim 7 and
-termination 27 (picked at typ as the radar's calibration would).
+off-capacitance trim (T3..T0) are set once by calibration; this table uses trim 6 and
+termination 24 (picked at typ as the radar's calibration would).
 
 ### Phase map (M = 96)
 | P | B5 | B4..B0 | phase of Gamma - Gamma_off at M = 96 (deg) | step to P+1 (deg) |
 |---|---|---|---|---|
-| off | 0 | any | - (\|Gamma_off\| = 0.0278) | - |
-| 1 | 1 | 00000 | 106.71 | 11.28 |
-| 2 | 1 | 00001 | 95.43 | 11.27 |
-| 3 | 1 | 00010 | 84.16 | 11.27 |
-| 4 | 1 | 00011 | 72.90 | 11.26 |
-| 5 | 1 | 00100 | 61.64 | 11.25 |
-| 6 | 1 | 00101 | 50.38 | 11.25 |
-| 7 | 1 | 00110 | 39.13 | 11.24 |
-| 8 | 1 | 00111 | 27.89 | 11.24 |
-| 9 | 1 | 01000 | 16.65 | 11.24 |
-| 10 | 1 | 01001 | 5.41 | 11.24 |
-| 11 | 1 | 01010 | -5.83 | 11.24 |
-| 12 | 1 | 01011 | -17.06 | 11.24 |
-| 13 | 1 | 01100 | -28.30 | 11.24 |
-| 14 | 1 | 01101 | -39.53 | 11.24 |
-| 15 | 1 | 01110 | -50.78 | 11.25 |
-| 16 | 1 | 01111 | -62.02 | 11.25 |
-| 17 | 1 | 10000 | -73.28 | 11.26 |
-| 18 | 1 | 10001 | -84.53 | 11.27 |
-| 19 | 1 | 10010 | -95.80 | 11.27 |
-| 20 | 1 | 10011 | -107.07 | 11.28 |
-| 21 | 1 | 10100 | -118.35 | 11.29 |
-| 22 | 1 | 10101 | -129.64 | 11.29 |
-| 23 | 1 | 10110 | -140.93 | 11.3 |
-| 24 | 1 | 10111 | -152.23 | 11.3 |
-| 25 | 1 | 11000 | -163.53 | 11.31 |
-| 26 | 1 | 11001 | -174.84 | 11.31 |
-| 27 | 1 | 11010 | 173.85 | 11.31 |
-| 28 | 1 | 11011 | 162.55 | 11.3 |
-| 29 | 1 | 11100 | 151.24 | 11.3 |
-| 30 | 1 | 11101 | 139.94 | 11.3 |
-| 31 | 1 | 11110 | 128.65 | 11.29 |
-| 32 | 1 | 11111 | 117.36 | wrap to P = 1: 10.64 |
+| off | 0 | any | - (\|Gamma_off\| = 0.0289) | - |
+| 1 | 1 | 00000 | 106.84 | 11.24 |
+| 2 | 1 | 00001 | 95.60 | 11.24 |
+| 3 | 1 | 00010 | 84.36 | 11.24 |
+| 4 | 1 | 00011 | 73.13 | 11.23 |
+| 5 | 1 | 00100 | 61.89 | 11.23 |
+| 6 | 1 | 00101 | 50.66 | 11.23 |
+| 7 | 1 | 00110 | 39.43 | 11.23 |
+| 8 | 1 | 00111 | 28.20 | 11.23 |
+| 9 | 1 | 01000 | 16.97 | 11.23 |
+| 10 | 1 | 01001 | 5.74 | 11.23 |
+| 11 | 1 | 01010 | -5.49 | 11.23 |
+| 12 | 1 | 01011 | -16.73 | 11.24 |
+| 13 | 1 | 01100 | -27.96 | 11.24 |
+| 14 | 1 | 01101 | -39.20 | 11.24 |
+| 15 | 1 | 01110 | -50.45 | 11.25 |
+| 16 | 1 | 01111 | -61.70 | 11.25 |
+| 17 | 1 | 10000 | -72.95 | 11.26 |
+| 18 | 1 | 10001 | -84.21 | 11.26 |
+| 19 | 1 | 10010 | -95.47 | 11.27 |
+| 20 | 1 | 10011 | -106.74 | 11.27 |
+| 21 | 1 | 10100 | -118.01 | 11.27 |
+| 22 | 1 | 10101 | -129.29 | 11.28 |
+| 23 | 1 | 10110 | -140.56 | 11.28 |
+| 24 | 1 | 10111 | -151.84 | 11.28 |
+| 25 | 1 | 11000 | -163.12 | 11.28 |
+| 26 | 1 | 11001 | -174.39 | 11.27 |
+| 27 | 1 | 11010 | 174.33 | 11.27 |
+| 28 | 1 | 11011 | 163.07 | 11.27 |
+| 29 | 1 | 11100 | 151.80 | 11.26 |
+| 30 | 1 | 11101 | 140.54 | 11.25 |
+| 31 | 1 | 11110 | 129.29 | 11.25 |
+| 32 | 1 | 11111 | 118.04 | wrap to P = 1: 11.20 |
 
 ### Magnitude map
 | M | A7..A0 | I_T (ideal law, mA at typ) | \|Gamma\| P = 1 | \|Gamma\| P = 16 | \|Gamma\| P = 32 |
 |---|---|---|---|---|---|
-| 0 | 00000000 | 0.000 | 0.0278 | 0.0278 | 0.0278 |
-| 1 | 00000001 | 0.012 | 0.0220 | 0.0337 | 0.0241 |
-| 2 | 00000010 | 0.024 | 0.0173 | 0.0410 | 0.0210 |
-| 4 | 00000100 | 0.047 | 0.0183 | 0.0544 | 0.0208 |
-| 8 | 00001000 | 0.094 | 0.0375 | 0.0770 | 0.0337 |
-| 16 | 00010000 | 0.188 | 0.0717 | 0.1098 | 0.0607 |
-| 32 | 00100000 | 0.376 | 0.1152 | 0.1503 | 0.0966 |
-| 64 | 01000000 | 0.753 | 0.1620 | 0.1933 | 0.1355 |
-| 96 | 01100000 | 1.129 | 0.1891 | 0.2181 | 0.1581 |
-| 128 | 10000000 | 1.506 | 0.2080 | 0.2355 | 0.1739 |
-| 160 | 10100000 | 1.882 | 0.2225 | 0.2487 | 0.1860 |
-| 192 | 11000000 | 2.259 | 0.2340 | 0.2593 | 0.1957 |
-| 224 | 11100000 | 2.635 | 0.2436 | 0.2680 | 0.2037 |
-| 255 | 11111111 | 3.000 | 0.2513 | 0.2751 | 0.2102 |
+| 0 | 00000000 | 0.000 | 0.0289 | 0.0289 | 0.0289 |
+| 1 | 00000001 | 0.012 | 0.0227 | 0.0351 | 0.0250 |
+| 2 | 00000010 | 0.024 | 0.0174 | 0.0424 | 0.0214 |
+| 4 | 00000100 | 0.047 | 0.0170 | 0.0559 | 0.0202 |
+| 8 | 00001000 | 0.094 | 0.0358 | 0.0785 | 0.0323 |
+| 16 | 00010000 | 0.188 | 0.0702 | 0.1113 | 0.0592 |
+| 32 | 00100000 | 0.376 | 0.1139 | 0.1517 | 0.0951 |
+| 64 | 01000000 | 0.753 | 0.1608 | 0.1947 | 0.1340 |
+| 96 | 01100000 | 1.129 | 0.1880 | 0.2195 | 0.1566 |
+| 128 | 10000000 | 1.506 | 0.2070 | 0.2368 | 0.1725 |
+| 160 | 10100000 | 1.882 | 0.2215 | 0.2500 | 0.1846 |
+| 192 | 11000000 | 2.259 | 0.2331 | 0.2606 | 0.1943 |
+| 224 | 11100000 | 2.635 | 0.2426 | 0.2693 | 0.2023 |
+| 255 | 11111111 | 3.000 | 0.2504 | 0.2763 | 0.2087 |
 
 ![magnitude map](img/magnitude_map.png)
 
@@ -125,24 +125,24 @@ the value per corner from build/results (tools/check.tcl); a missing figure is a
 | row | brief | brief's figure | paper | our limit | view | typ | slow | fast | worst margin | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|
 | depth22 | worst-case cancellation depth over the 22 dB leakage grid, typ and both extreme corners, after extraction | >= 20 dB | about 20 dB worst case (eq. 7, Fig. 10); 27 dB measured at 60 GHz | depth22_worst_db >= 20.0 dB | sch | 20.17 | 20.04 | 20.1 | 0.044 | **PASS** |
-| depth22 | worst-case cancellation depth over the 22 dB leakage grid, typ and both extreme corners, after extraction | >= 20 dB | about 20 dB worst case (eq. 7, Fig. 10); 27 dB measured at 60 GHz | depth22_worst_db >= 20.0 dB | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| depth22 | worst-case cancellation depth over the 22 dB leakage grid, typ and both extreme corners, after extraction | >= 20 dB | about 20 dB worst case (eq. 7, Fig. 10); 27 dB measured at 60 GHz | depth22_worst_db >= 20.0 dB | pex | 20.2 | 20.05 | 20.26 | 0.0534 | **PASS** |
 | wake | wake from sleep: reference and DAC output settle to 1/2 LSB of /Gamma/ within 2 us, all corners | <= 2 us | not given (the paper's tuner does not sleep) | wake_settle_us <= 2.0 us | sch | 0.9624 | 1.099 | 0.9986 | 0.9009 | **PASS** |
-| wake | wake from sleep: reference and DAC output settle to 1/2 LSB of /Gamma/ within 2 us, all corners | <= 2 us | not given (the paper's tuner does not sleep) | wake_settle_us <= 2.0 us | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| wake | wake from sleep: reference and DAC output settle to 1/2 LSB of /Gamma/ within 2 us, all corners | <= 2 us | not given (the paper's tuner does not sleep) | wake_settle_us <= 2.0 us | pex | 1.351 | 1.395 | 1.359 | 0.6051 | **PASS** |
 | sleep | supply current asleep (enable low), every corner including 125 C | <= 1 uA | not given | sleep_current_ua <= 1.0 uA | sch | 0.0001651 | 0.007064 | 0.0006105 | 0.9929 | **PASS** |
-| sleep | supply current asleep (enable low), every corner including 125 C | <= 1 uA | not given | sleep_current_ua <= 1.0 uA | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| sleep | supply current asleep (enable low), every corner including 125 C | <= 1 uA | not given | sleep_current_ua <= 1.0 uA | pex | 0.0002776 | 0.007166 | 0.0007325 | 0.9928 | **PASS** |
 | noise | noise at node A with the tuner on does not exceed the tuner off, at I_BIAS = 1 mA | on <= off | off 450 pV/rtHz, on 340 pV/rtHz (eqs. 9-10) | noise_on_minus_off_pv <= 0.0 pV/rtHz | sch | -1.892 | -1.953 | -4.122 | 1.892 | **PASS** |
-| noise | noise at node A with the tuner on does not exceed the tuner off, at I_BIAS = 1 mA | on <= off | off 450 pV/rtHz, on 340 pV/rtHz (eqs. 9-10) | noise_on_minus_off_pv <= 0.0 pV/rtHz | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| noise | noise at node A with the tuner on does not exceed the tuner off, at I_BIAS = 1 mA | on <= off | off 450 pV/rtHz, on 340 pV/rtHz (eqs. 9-10) | noise_on_minus_off_pv <= 0.0 pV/rtHz | pex | -1.991 | -1.744 | -4.897 | 1.744 | **PASS** |
 | dnl | magnitude DNL in a 40-run fixed-seed mismatch Monte Carlo (500 in make mc) | < 0.5 LSB | 8-bit magnitude (A0-A7), DNL not given | dnl_mc_max_lsb < 0.5 LSB | sch | 0.2471 | 0.2274 | 0.2754 | 0.2246 | **PASS** |
 | dnl | magnitude DNL in a 40-run fixed-seed mismatch Monte Carlo (500 in make mc) | < 0.5 LSB | 8-bit magnitude (A0-A7), DNL not given | dnl_mc_max_lsb < 0.5 LSB | pex | MISSING | MISSING | MISSING | - | **FAIL** |
 | monotonic | magnitude code monotonic in every Monte Carlo run | monotonic | not given | mono_mc_fail_runs <= 0 runs | sch | 0 | 0 | 0 | 0 | **PASS** |
 | monotonic | magnitude code monotonic in every Monte Carlo run | monotonic | not given | mono_mc_fail_runs <= 0 runs | pex | MISSING | MISSING | MISSING | - | **FAIL** |
 | coverage | 32 phase states cover 360 deg | 360 deg | about 11 deg per step (Sec. III-B); 527 um line | phase_max_gap_deg <= 11.46 deg | sch | 11.31 | 11.45 | 11.44 | 0.0118 | **PASS** |
-| coverage | 32 phase states cover 360 deg | 360 deg | about 11 deg per step (Sec. III-B); 527 um line | phase_max_gap_deg <= 11.46 deg | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| coverage | 32 phase states cover 360 deg | 360 deg | about 11 deg per step (Sec. III-B); 527 um line | phase_max_gap_deg <= 11.46 deg | pex | 11.28 | 11.45 | 11.4 | 0.0148 | **PASS** |
 | phase_mono | phase steps monotonic | monotonic | not given | phase_nonmono_steps <= 0 steps | sch | 0 | 0 | 0 | 0 | **PASS** |
-| phase_mono | phase steps monotonic | monotonic | not given | phase_nonmono_steps <= 0 steps | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| phase_mono | phase steps monotonic | monotonic | not given | phase_nonmono_steps <= 0 steps | pex | 0 | 0 | 0 | 0 | **PASS** |
 | coff | reverse-saturated TAR off capacitance below the standard connection's | C_off,rs < C_off,std | about 2 fF vs 4 fF, half (Fig. 8) | coff_rs_over_std < 1.0 ratio | sch | 0.484 | 0.458 | 0.491 | 0.509 | **PASS** |
 | power | power with the whole tuner biased at M = 255 | <= 4 mW | 4 mW at 3.3 V (Table 3) | power_m255_mw <= 4.0 mW | sch | 2.178 | 2.627 | 2.109 | 1.373 | **PASS** |
-| power | power with the whole tuner biased at M = 255 | <= 4 mW | 4 mW at 3.3 V (Table 3) | power_m255_mw <= 4.0 mW | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| power | power with the whole tuner biased at M = 255 | <= 4 mW | 4 mW at 3.3 V (Table 3) | power_m255_mw <= 4.0 mW | pex | 2.179 | 2.624 | 2.112 | 1.376 | **PASS** |
 | area | tuner bounding box, line included | <= 0.04 mm2 | 0.04 mm2 | area_mm2 <= 0.04 mm2 | layout | MISSING | - | - | - | **FAIL** |
 | steer_leak | leakage into all 31 off cells together, at 125 C | < 1/4 LSB | not given | offcell_leak_lsb < 0.25 LSB | sch | MISSING | MISSING | MISSING | - | **FAIL** |
 | steer_leak | leakage into all 31 off cells together, at 125 C | < 1/4 LSB | not given | offcell_leak_lsb < 0.25 LSB | pex | MISSING | MISSING | MISSING | - | **FAIL** |
@@ -153,16 +153,16 @@ the value per corner from build/results (tools/check.tcl); a missing figure is a
 | drc_rfcore | RF core layout (line, 32 units, R_T): KLayout kit DRC, full deck without density | 0 errors | - | rfcore_drc_errors <= 0 errors | layout | 0 | - | - | 0 | **PASS** |
 | lvs_rfcore | RF core layout: KLayout kit LVS with device sizes against cells/rfcore/rfcore.spice | match | - | rfcore_lvs_match >= 1 match | layout | 1 | - | - | 0 | **PASS** |
 | node_uniform | the 32 line nodes carry the same off capacitance (RF core, cells without the line) | - | 32 identical TAR cells (Fig. 5) | node_coff_spread_pct <= 5.0 % | sch | 1.054e-11 | 4.388e-11 | 1.31e-11 | 5 | **PASS** |
-| node_uniform | the 32 line nodes carry the same off capacitance (RF core, cells without the line) | - | 32 identical TAR cells (Fig. 5) | node_coff_spread_pct <= 5.0 % | pex | 0.3996 | MISSING | MISSING | 4.6 | **FAIL** |
+| node_uniform | the 32 line nodes carry the same off capacitance (RF core, cells without the line) | - | 32 identical TAR cells (Fig. 5) | node_coff_spread_pct <= 5.0 % | pex | 0.3996 | 0.3227 | 0.4063 | 4.594 | **PASS** |
 | gamma_model | the Gamma(M,P) table agrees with direct simulation of the RF core | - | - | gamma_recon_err <= 0.002 1 | sch | 0.000746 | 0.000978 | 0.000797 | 0.001022 | **PASS** |
-| gamma_model | the Gamma(M,P) table agrees with direct simulation of the RF core | - | - | gamma_recon_err <= 0.002 1 | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| gamma_model | the Gamma(M,P) table agrees with direct simulation of the RF core | - | - | gamma_recon_err <= 0.002 1 | pex | 0.000759 | 0.001471 | 0.000854 | 0.000529 | **PASS** |
 | steer_err | steered current lands in the selected cell | within 1/4 LSB | not given | steer_error_lsb <= 0.25 LSB | sch | MISSING | MISSING | MISSING | - | **FAIL** |
 | steer_err | steered current lands in the selected cell | within 1/4 LSB | not given | steer_error_lsb <= 0.25 LSB | pex | MISSING | MISSING | MISSING | - | **FAIL** |
 | bias_dnl_all | magnitude DAC DNL over all 256 codes, nominal devices (DC transfer) | < 0.5 LSB | not given | bias_dnl_max_lsb < 0.5 LSB | sch | 0.01851 | 0.03356 | 0.01683 | 0.4664 | **PASS** |
 | bias_mono_all | magnitude DAC monotonic over all 256 codes, nominal devices | monotonic | not given | bias_mono_fail_codes <= 0 codes | sch | 0 | 0 | 0 | 0 | **PASS** |
 | bias_tdac_mono | termination DAC (6 bits) monotonic over all 64 codes | monotonic | not given | bias_tdac_mono_fail_codes <= 0 codes | sch | 0 | 0 | 0 | 0 | **PASS** |
 | bias_top_dnl | magnitude DNL of the major carries with the whole bias core in place (schematic and extracted) | < 0.5 LSB | not given | bias_top_dnl_max_lsb < 0.5 LSB | sch | MISSING | MISSING | MISSING | - | **FAIL** |
-| bias_top_dnl | magnitude DNL of the major carries with the whole bias core in place (schematic and extracted) | < 0.5 LSB | not given | bias_top_dnl_max_lsb < 0.5 LSB | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| bias_top_dnl | magnitude DNL of the major carries with the whole bias core in place (schematic and extracted) | < 0.5 LSB | not given | bias_top_dnl_max_lsb < 0.5 LSB | pex | 0.01909 | 0.03498 | 0.01703 | 0.465 | **PASS** |
 | bias_fs_low | DAC full scale against the ideal PTAT law 3 mA/16 x T/300.15 K: not below | - | - | bias_fs_err_pct >= -20.0 % | sch | 0.209 | -11.63 | 14.73 | 8.367 | **PASS** |
 | bias_fs_high | DAC full scale against the ideal PTAT law: not above | - | - | bias_fs_err_pct <= 20.0 % | sch | 0.209 | -11.63 | 14.73 | 5.267 | **PASS** |
 | bias_startup | start-up with supply ramps of 1 us, 100 us, 1 ms: never left in the zero-current state | starts every time | not given | bias_startup_fail <= 0 ramps | sch | MISSING | MISSING | MISSING | - | **FAIL** |
@@ -179,13 +179,13 @@ the value per corner from build/results (tools/check.tcl); a missing figure is a
 | lef_rfcore | LEF of the RF core from Magic: size, pins on their layers, obstructions, held against the GDS and cells/rfcore/rfcore.spice | size, pins, obstructions | - | rfcore_lef_errors <= 0 checks | layout | 0 | - | - | 0 | **PASS** |
 | lef_tuner | LEF of the whole tuner from Magic: size, pins on their layers, obstructions, held against the GDS and cells/tuner/tuner.spice | size, pins, obstructions | - | tuner_lef_errors <= 0 checks | layout | MISSING | - | - | - | **FAIL** |
 
-22 pass, 32 fail
+32 pass, 22 fail
 
 ## Figures
 
 ![Gamma(M,P)](img/gamma_polar.png)
 
-*Gamma(M,P) at 60 GHz on the reflection plane with Smith-chart arcs, from views/gamma/typ.tsv.*
+*Gamma(M,P) at 60 GHz on the reflection plane with Smith-chart arcs, from views/gamma/pex_typ.tsv.*
 
 ![cancellation depth](img/cancel_depth.png)
 
@@ -194,7 +194,7 @@ two grids (tests/cases), the best (M,P) picked per phasor (tools/cancel.tcl).*
 
 ![phase steps](img/phase_steps.png)
 
-*Phase steps at typ, slow, fast: typ: span 349.4 deg, widest gap 11.31 deg; slow: span 353.5 deg, widest gap 11.45 deg; fast: span 349.2 deg, widest gap 11.44 deg.*
+*Phase steps at typ, slow, fast: typ: span 348.8 deg, widest gap 11.28 deg; slow: span 354.2 deg, widest gap 11.45 deg; fast: span 348.7 deg, widest gap 11.40 deg.*
 
 ![wake](img/wake.png)
 
