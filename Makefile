@@ -13,6 +13,8 @@ BENCHES_TYP := tar_cell line_ladder
 CORNERS3    := typ slow fast
 
 .PHONY: all test tools hand spec check corners mc clean line rfcore
+# the included block rules come first: without this the first of them (layout) was the default
+.DEFAULT_GOAL := all
 include mk/layout.mk
 # blocks' own rules (mk/<block>.mk)
 -include $(filter-out mk/layout.mk,$(wildcard mk/*.mk))
