@@ -1,7 +1,7 @@
 # Glancel: 60 GHz leakage-cancelling impedance tuner, IHP SG13G2 - datasheet
 
 Written by tools/datasheet.tcl (make datasheet) from the flow's results; do not edit by hand.
-Source revision adc1d17; RF figures from the **extracted view** at typ, slow, fast. Corners: typ =
+Source revision ff6ae20; RF figures from the **extracted view** at typ, slow, fast. Corners: typ =
 tt/typ models, 3.3 V, 27 C; slow = ss/wcs, 3.0 V, 125 C; fast = ff/bcs, 3.6 V, -40 C.
 
 A one-port that terminates the coupled port of the radar's rat-race coupler and reflects a phasor
@@ -144,10 +144,10 @@ the value per corner from build/results (tools/check.tcl); a missing figure is a
 | power | power with the whole tuner biased at M = 255 | <= 4 mW | 4 mW at 3.3 V (Table 3) | power_m255_mw <= 4.0 mW | sch | 2.178 | 2.627 | 2.109 | 1.373 | **PASS** |
 | power | power with the whole tuner biased at M = 255 | <= 4 mW | 4 mW at 3.3 V (Table 3) | power_m255_mw <= 4.0 mW | pex | 2.179 | 2.624 | 2.112 | 1.376 | **PASS** |
 | area | tuner bounding box, line included | <= 0.04 mm2 | 0.04 mm2 | area_mm2 <= 0.04 mm2 | layout | MISSING | - | - | - | **FAIL** |
-| steer_leak | leakage into all 31 off cells together, at 125 C | < 1/4 LSB | not given | offcell_leak_lsb < 0.25 LSB | sch | MISSING | MISSING | MISSING | - | **FAIL** |
-| steer_leak | leakage into all 31 off cells together, at 125 C | < 1/4 LSB | not given | offcell_leak_lsb < 0.25 LSB | pex | MISSING | MISSING | MISSING | - | **FAIL** |
-| onehot | exactly one cell on when B5 = 1, none when B5 = 0, all 64 codes | 0 errors | 5-32 decoder with enable B5 | onehot_errors <= 0 codes | sch | MISSING | MISSING | MISSING | - | **FAIL** |
-| onehot | exactly one cell on when B5 = 1, none when B5 = 0, all 64 codes | 0 errors | 5-32 decoder with enable B5 | onehot_errors <= 0 codes | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| steer_leak | leakage into all 31 off cells together, at 125 C | < 1/4 LSB | not given | offcell_leak_lsb < 0.25 LSB | sch | 5.073e-9 | 2.792e-9 | 1.601e-8 | 0.25 | **PASS** |
+| steer_leak | leakage into all 31 off cells together, at 125 C | < 1/4 LSB | not given | offcell_leak_lsb < 0.25 LSB | pex | 9.293e-9 | 5.574e-9 | 2.181e-8 | 0.25 | **PASS** |
+| onehot | exactly one cell on when B5 = 1, none when B5 = 0, all 64 codes | 0 errors | 5-32 decoder with enable B5 | onehot_errors <= 0 codes | sch | 0 | 0 | 0 | 0 | **PASS** |
+| onehot | exactly one cell on when B5 = 1, none when B5 = 0, all 64 codes | 0 errors | 5-32 decoder with enable B5 | onehot_errors <= 0 codes | pex | 0 | 0 | 0 | 0 | **PASS** |
 | drc_tar | TAR unit cell layout: KLayout kit DRC, full deck without density | 0 errors | - | tar_drc_errors <= 0 errors | layout | 0 | - | - | 0 | **PASS** |
 | lvs_tar | TAR unit cell layout: KLayout kit LVS with device sizes against cells/tar/tar.spice | match | - | tar_lvs_match >= 1 match | layout | 1 | - | - | 0 | **PASS** |
 | drc_rfcore | RF core layout (line, 32 units, R_T): KLayout kit DRC, full deck without density | 0 errors | - | rfcore_drc_errors <= 0 errors | layout | 0 | - | - | 0 | **PASS** |
@@ -156,30 +156,30 @@ the value per corner from build/results (tools/check.tcl); a missing figure is a
 | node_uniform | the 32 line nodes carry the same off capacitance (RF core, cells without the line) | - | 32 identical TAR cells (Fig. 5) | node_coff_spread_pct <= 5.0 % | pex | 0.3996 | 0.3227 | 0.4063 | 4.594 | **PASS** |
 | gamma_model | the Gamma(M,P) table agrees with direct simulation of the RF core | - | - | gamma_recon_err <= 0.002 1 | sch | 0.000746 | 0.000978 | 0.000797 | 0.001022 | **PASS** |
 | gamma_model | the Gamma(M,P) table agrees with direct simulation of the RF core | - | - | gamma_recon_err <= 0.002 1 | pex | 0.000759 | 0.001471 | 0.000854 | 0.000529 | **PASS** |
-| steer_err | steered current lands in the selected cell | within 1/4 LSB | not given | steer_error_lsb <= 0.25 LSB | sch | MISSING | MISSING | MISSING | - | **FAIL** |
-| steer_err | steered current lands in the selected cell | within 1/4 LSB | not given | steer_error_lsb <= 0.25 LSB | pex | MISSING | MISSING | MISSING | - | **FAIL** |
+| steer_err | steered current lands in the selected cell | within 1/4 LSB | not given | steer_error_lsb <= 0.25 LSB | sch | 0.008695 | 0.002697 | 0.0319 | 0.2181 | **PASS** |
+| steer_err | steered current lands in the selected cell | within 1/4 LSB | not given | steer_error_lsb <= 0.25 LSB | pex | 0.008696 | 0.002697 | 0.0319 | 0.2181 | **PASS** |
 | bias_dnl_all | magnitude DAC DNL over all 256 codes, nominal devices (DC transfer) | < 0.5 LSB | not given | bias_dnl_max_lsb < 0.5 LSB | sch | 0.01851 | 0.03356 | 0.01683 | 0.4664 | **PASS** |
 | bias_mono_all | magnitude DAC monotonic over all 256 codes, nominal devices | monotonic | not given | bias_mono_fail_codes <= 0 codes | sch | 0 | 0 | 0 | 0 | **PASS** |
 | bias_tdac_mono | termination DAC (6 bits) monotonic over all 64 codes | monotonic | not given | bias_tdac_mono_fail_codes <= 0 codes | sch | 0 | 0 | 0 | 0 | **PASS** |
-| bias_top_dnl | magnitude DNL of the major carries with the whole bias core in place (schematic and extracted) | < 0.5 LSB | not given | bias_top_dnl_max_lsb < 0.5 LSB | sch | MISSING | MISSING | MISSING | - | **FAIL** |
+| bias_top_dnl | magnitude DNL of the major carries with the whole bias core in place (schematic and extracted) | < 0.5 LSB | not given | bias_top_dnl_max_lsb < 0.5 LSB | sch | 0.0191 | 0.03498 | 0.01705 | 0.465 | **PASS** |
 | bias_top_dnl | magnitude DNL of the major carries with the whole bias core in place (schematic and extracted) | < 0.5 LSB | not given | bias_top_dnl_max_lsb < 0.5 LSB | pex | 0.01909 | 0.03498 | 0.01703 | 0.465 | **PASS** |
 | bias_fs_low | DAC full scale against the ideal PTAT law 3 mA/16 x T/300.15 K: not below | - | - | bias_fs_err_pct >= -20.0 % | sch | 0.209 | -11.63 | 14.73 | 8.367 | **PASS** |
 | bias_fs_high | DAC full scale against the ideal PTAT law: not above | - | - | bias_fs_err_pct <= 20.0 % | sch | 0.209 | -11.63 | 14.73 | 5.267 | **PASS** |
-| bias_startup | start-up with supply ramps of 1 us, 100 us, 1 ms: never left in the zero-current state | starts every time | not given | bias_startup_fail <= 0 ramps | sch | MISSING | MISSING | MISSING | - | **FAIL** |
-| bias_line | supply step 3.0 -> 3.6 -> 3.0 V (1 us edges) while awake: recovery to 1/2 LSB of /Gamma/ | print it | not given | bias_line_recover_us <= 2.0 us | sch | MISSING | MISSING | MISSING | - | **FAIL** |
-| drc_bias | bias core layout: KLayout kit DRC, full deck without density | 0 errors | - | bias_drc_errors <= 0 errors | layout | MISSING | - | - | - | **FAIL** |
-| lvs_bias | bias core layout: KLayout kit LVS with device sizes against cells/bias/bias.spice | match | - | bias_lvs_match >= 1 match | layout | MISSING | - | - | - | **FAIL** |
-| steer_overlap | code change (neighbouring, far, B5 on/off, skewed inputs): no moment where two cells together take more than the full-scale current | <= full scale | not given | steer_overlap_fs <= 1.0 FS | sch | MISSING | MISSING | MISSING | - | **FAIL** |
-| steer_settle | settling time of the steered current after a code change, to 1/2 LSB | report | not given | steer_settle_ns <= 50 ns | sch | MISSING | MISSING | MISSING | - | **FAIL** |
-| steer_sleep | in sleep the decoder draws leakage only: decoder supply current asleep at 125 C | leakage only | not given | steer_sleep125_na <= 100 nA | sch | MISSING | MISSING | MISSING | - | **FAIL** |
-| steer_sleep | in sleep the decoder draws leakage only: decoder supply current asleep at 125 C | leakage only | not given | steer_sleep125_na <= 100 nA | pex | MISSING | MISSING | MISSING | - | **FAIL** |
-| drc_steer | decoder and switch column layout: KLayout kit DRC, full deck without density | 0 errors | - | steer_drc_errors <= 0 errors | layout | MISSING | - | - | - | **FAIL** |
-| lvs_steer | decoder and switch column layout: KLayout kit LVS with device sizes against cells/steer/steer.spice | match | - | steer_lvs_match >= 1 match | layout | MISSING | - | - | - | **FAIL** |
-| va_model | Verilog-A one-port against the extracted Gamma table, every (M,P) at 60 GHz, typ | < 0.005 | - | va_max_err < 0.005 1 | sch | MISSING | - | - | - | **FAIL** |
+| bias_startup | start-up with supply ramps of 1 us, 100 us, 1 ms: never left in the zero-current state | starts every time | not given | bias_startup_fail <= 0 ramps | sch | 0 | 0 | 0 | 0 | **PASS** |
+| bias_line | supply step 3.0 -> 3.6 -> 3.0 V (1 us edges) while awake: recovery to 1/2 LSB of /Gamma/ | print it | not given | bias_line_recover_us <= 2.0 us | sch | 0.1225 | 0.2575 | 0.0575 | 1.742 | **PASS** |
+| drc_bias | bias core layout: KLayout kit DRC, full deck without density | 0 errors | - | bias_drc_errors <= 0 errors | layout | 0 | - | - | 0 | **PASS** |
+| lvs_bias | bias core layout: KLayout kit LVS with device sizes against cells/bias/bias.spice | match | - | bias_lvs_match >= 1 match | layout | 1 | - | - | 0 | **PASS** |
+| steer_overlap | code change (neighbouring, far, B5 on/off, skewed inputs): no moment where two cells together take more than the full-scale current | <= full scale | not given | steer_overlap_fs <= 1.0 FS | sch | 0.6427 | 0.7309 | 0.9581 | 0.04194 | **PASS** |
+| steer_settle | settling time of the steered current after a code change, to 1/2 LSB | report | not given | steer_settle_ns <= 50 ns | sch | 19.37 | 20.34 | 20.13 | 29.66 | **PASS** |
+| steer_sleep | in sleep the decoder draws leakage only: decoder supply current asleep at 125 C | leakage only | not given | steer_sleep125_na <= 100 nA | sch | 9.306 | 3.946 | 34.32 | 65.68 | **PASS** |
+| steer_sleep | in sleep the decoder draws leakage only: decoder supply current asleep at 125 C | leakage only | not given | steer_sleep125_na <= 100 nA | pex | 9.318 | 3.957 | 34.33 | 65.67 | **PASS** |
+| drc_steer | decoder and switch column layout: KLayout kit DRC, full deck without density | 0 errors | - | steer_drc_errors <= 0 errors | layout | 0 | - | - | 0 | **PASS** |
+| lvs_steer | decoder and switch column layout: KLayout kit LVS with device sizes against cells/steer/steer.spice | match | - | steer_lvs_match >= 1 match | layout | 1 | - | - | 0 | **PASS** |
+| va_model | Verilog-A one-port against the extracted Gamma table, every (M,P) at 60 GHz, typ | < 0.005 | - | va_max_err < 0.005 1 | sch | 2.642e-6 | - | - | 0.004997 | **PASS** |
 | lef_rfcore | LEF of the RF core from Magic: size, pins on their layers, obstructions, held against the GDS and cells/rfcore/rfcore.spice | size, pins, obstructions | - | rfcore_lef_errors <= 0 checks | layout | 0 | - | - | 0 | **PASS** |
 | lef_tuner | LEF of the whole tuner from Magic: size, pins on their layers, obstructions, held against the GDS and cells/tuner/tuner.spice | size, pins, obstructions | - | tuner_lef_errors <= 0 checks | layout | MISSING | - | - | - | **FAIL** |
 
-32 pass, 22 fail
+50 pass, 4 fail
 
 ## Figures
 
