@@ -1,7 +1,8 @@
 # Glancel hand-over views, datasheet and sign-off report (issues 8 and 6). Included from the main
 # Makefile (B, TCLSH, KPY, exported PDK).
 #   make views         xschem symbols (views/sym), Verilog-A (views/va, checked in ngspice), LEFs
-#   make lef           LEF of every block whose GDS exists (views/lef/<block>.lef), each checked
+#   make lef           LEF of every block whose GDS exists (views/lef/{rfcore,tuner}.lef, committed;
+#                      $(B)/lef/{bias,steer}.lef), each checked
 #                      against its GDS and netlist (tools/lef_check.tcl); make lef-<block> for one
 #   make datasheet     doc/datasheet.md + doc/img/*.png from the results at DS_CORNERS, DS_VIEW (pex:
 #                      the extracted RF core and bias core; DS_VIEW=sch for the schematic)
@@ -32,6 +33,12 @@ LEF_steer    := $(B)/steer/steer.gds steer cells/steer/steer.spice steer
 LEF_IN_steer := bit[0-5] en
 LEF_tuner    := $(B)/tuner/tuner.gds tuner cells/tuner/tuner.spice tuner
 LEF_IN_tuner := en bit[0-5] a[0-7] c[0-5] t[0-3]
+# where each LEF goes: the hand-over views (RF core, tuner) are committed under views/lef; the
+# blocks inside the tuner get theirs in $(B)/lef (regenerated with their layouts, never stale)
+LEF_DIR_rfcore := views/lef
+LEF_DIR_tuner  := views/lef
+LEF_DIR_bias   := $(B)/lef
+LEF_DIR_steer  := $(B)/lef
 # the RF core always (its layout is built here); the others when their GDS exists
 LEF_BLOCKS   := rfcore $(foreach b,bias steer tuner,$(if $(wildcard $(word 1,$(LEF_$b))),$b))
 
@@ -39,9 +46,9 @@ lef: $(LEF_BLOCKS:%=lef-%)
 lef-rfcore: layout
 lef-%:
 	@[ -n "$(LEF_$*)" ] || { echo "lef: unknown block '$*' (no LEF_$* in mk/views.mk)" >&2; exit 1; }
-	KPY='$(KPY)' $(TCLSH) tools/gen_lef.tcl -gds $(word 1,$(LEF_$*)) -cell $(word 2,$(LEF_$*)) -out views/lef/$*.lef -inputs '$(LEF_IN_$*)' \
+	KPY='$(KPY)' $(TCLSH) tools/gen_lef.tcl -gds $(word 1,$(LEF_$*)) -cell $(word 2,$(LEF_$*)) -out $(LEF_DIR_$*)/$*.lef -inputs '$(LEF_IN_$*)' \
 	    -netlist $(word 3,$(LEF_$*)) -subckt $(word 4,$(LEF_$*))
-	KPY='$(KPY)' $(TCLSH) tools/lef_check.tcl -lef views/lef/$*.lef -gds $(word 1,$(LEF_$*)) -cell $(word 2,$(LEF_$*)) \
+	KPY='$(KPY)' $(TCLSH) tools/lef_check.tcl -lef $(LEF_DIR_$*)/$*.lef -gds $(word 1,$(LEF_$*)) -cell $(word 2,$(LEF_$*)) \
 	    -netlist $(word 3,$(LEF_$*)) -subckt $(word 4,$(LEF_$*)) -name $*
 
 gnuplot:
