@@ -236,18 +236,28 @@ foreach c $corners {
     lappend captions "$c: span [format %.1f [res $in(cov,$c) phase_span_deg]] deg, widest gap [format %.2f [res $in(cov,$c) phase_max_gap_deg]] deg"
 }
 spit [file join $W phase_steps.dat] $d
-set i 0
+set i 0; set plot2 {}
 foreach c $corners {
-    lappend plot "'[file join $W phase_steps.dat]' index [expr {2*$i}] u 1:2 w lp pt 7 ps 0.6 lw 1.5 lc rgb '[dict get $ccol $c]' title '$c'" \
-                 "'' index [expr {2*$i+1}] u 1:2 w p pt 5 ps 1.2 lc rgb '[dict get $ccol $c]' title '$c wrap 32 -> 1'"
+    lappend plot "'[file join $W phase_steps.dat]' index [expr {2*$i}] u 1:2 w lp pt 7 ps 0.6 lw 1.5 lc rgb '[dict get $ccol $c]' title '$c'"
+    lappend plot2 "'' index [expr {2*$i+1}] u ($i+1):2 w p pt 5 ps 1.5 lc rgb '[dict get $ccol $c]' notitle"
     incr i
 }
 set lim [dict get [spec::row coverage] limit]
 lappend plot "$lim w l dt 2 lc rgb 'black' title 'widest gap allowed ($lim deg)'"
-gp phase_steps "set title 'phase steps P -> P+1 at 60 GHz, M = 96, $vname view (32: wrap-around gap 32 -> 1)'
-set xlabel 'step n (P = n -> n+1)'; set ylabel 'step (deg)'; set grid; set key bottom left
-set xrange \[0.5:32.5\]
-plot [join $plot {, }]"
+set plot2 [lreplace $plot2 0 0 [string map [list "'' index" "'[file join $W phase_steps.dat]' index"] [lindex $plot2 0]]]
+lappend plot2 "$lim w l dt 2 lc rgb 'black' notitle"
+set xt [join [lmap c $corners { set k [expr {[lsearch $corners $c]+1}]; string cat "'$c' $k" }] ,]
+gp phase_steps "set multiplot title 'phase steps at 60 GHz, M = 96, $vname view'
+set grid; set ylabel 'deg'
+set origin 0,0; set size 0.75,0.95
+set title 'step P -> P+1'; set xlabel 'step n (P = n -> n+1)'; set key bottom right
+set xrange \[0.5:31.5\]
+plot [join $plot {, }]
+set origin 0.75,0; set size 0.25,0.95
+set title 'wrap-around gap 32 -> 1'; set xlabel 'corner'; unset ylabel
+set xrange \[0.5:[expr {[llength $corners]+0.5}]\]; set xtics ($xt); set yrange \[0:*\]
+plot [join $plot2 {, }]
+unset multiplot"
 
 # ---- wake transient: each output's distance from its final value, in LSB (its band is 1/2 LSB)
 set d ""; set i 0; set plot {}

@@ -1,7 +1,7 @@
 # Glancel: 60 GHz leakage-cancelling impedance tuner, IHP SG13G2 - datasheet
 
 Written by tools/datasheet.tcl (make datasheet) from the flow's results; do not edit by hand.
-Source revision ff6ae20; RF figures from the **extracted view** at typ, slow, fast. Corners: typ =
+Source revision 66ba570; RF figures from the **extracted view** at typ, slow, fast. Corners: typ =
 tt/typ models, 3.3 V, 27 C; slow = ss/wcs, 3.0 V, 125 C; fast = ff/bcs, 3.6 V, -40 C.
 
 A one-port that terminates the coupled port of the radar's rat-race coupler and reflects a phasor
