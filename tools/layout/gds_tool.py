@@ -3,6 +3,11 @@
 
   gds_tool.py bbox IN.gds CELL
       print 'bbox x1 y1 x2 y2 area_um2' of CELL (um, whole hierarchy)
+  gds_tool.py pins IN.gds CELL
+      one line per text label of CELL's own shapes (pin labels, layer L/25 or L/0):
+      'pin NAME L x y sx1 sy1 sx2 sy2 bx1 bx2' - L the drawing layer (L/0), (x,y) the label,
+      s* the smallest own L/0 shape under the label, bx1..bx2 the x extent of the merged own
+      L/0 shapes under the label within that shape's y band (a bus's ends)
   gds_tool.py edit IN.gds OUT.gds OP [OP ...]      (OUT must differ from IN: faults go on copies)
       add:CELL:L/D:x1,y1,x2,y2        add a box on layer L/D to CELL
       cut:CELL:L/D:x1,y1,x2,y2        remove CELL's own shapes on L/D inside the box
@@ -43,6 +48,41 @@ def main(argv):
         ly.read(argv[2])
         b = cell(ly, argv[3]).dbbox()
         print(f'bbox {b.left:.3f} {b.bottom:.3f} {b.right:.3f} {b.top:.3f} {b.area():.2f}')
+        return
+    if argv[1] == 'pins' and len(argv) == 4:
+        ly = db.Layout()
+        ly.read(argv[2])
+        top = cell(ly, argv[3])
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            for t in top.shapes(li).each():
+                if not t.is_text():
+                    continue
+                dl = ly.find_layer(info.layer, 0)
+                if dl is None:
+                    sys.exit(f'gds_tool: label {t.text_string}: no drawing layer {info.layer}/0')
+                pt = t.text.trans.disp
+                probe = db.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1)
+                best = None
+                for s in top.shapes(dl).each_touching(probe):
+                    if s.is_text():
+                        continue
+                    b = s.bbox()
+                    if best is None or b.area() < best.area():
+                        best = b
+                if best is None:
+                    sys.exit(f'gds_tool: label {t.text_string} at {pt} has no {info.layer}/0 shape of {argv[3]} under it')
+                band = db.Box(-10**9, best.bottom, 10**9, best.top)
+                reg = (db.Region(top.shapes(dl)).merged() & db.Region(band))
+                bx = None
+                for poly in reg.each():
+                    if poly.bbox().overlaps(probe):
+                        bx = poly.bbox()
+                u = ly.dbu
+                sb = best
+                print(f'pin {t.text_string} {info.layer} {pt.x*u:.3f} {pt.y*u:.3f} '
+                      f'{sb.left*u:.3f} {sb.bottom*u:.3f} {sb.right*u:.3f} {sb.top*u:.3f} '
+                      f'{bx.left*u:.3f} {bx.right*u:.3f}')
         return
     if argv[1] == 'edit' and len(argv) >= 5:
         src, dst = argv[2], argv[3]

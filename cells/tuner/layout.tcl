@@ -1,0 +1,248 @@
+# Glancel tuner (issue 6): top-level layout, Magic Tcl. Places the three blocks as they were
+# generated (their GDS read read-only, written back unchanged) and routes them:
+#   rfcore_cells (the line, 32 TAR units, termination, match; cells/rfcore/layout.tcl)
+#   steer        (decoder and steering column; cells/steer/layout.tcl)
+#   bias         (bias core; cells/bias/layout.tcl)
+# Nothing is hard-coded about the blocks: their bounding boxes and pins (label, layer, the
+# shape under it, the bus it sits on) come from the generated GDS (tools/layout/gds_tool.py pins,
+# passed in by tools/layout/tuner_flow.tcl), so compacted blocks drop in.
+#
+# Variables (set by the flow):
+#   glancel_blocks   dict block -> {gds GDS cell CELL bbox {x1 y1 x2 y2} pins {name {L x y sx1 sy1 sx2 sy2 bx1 bx2} ...}}
+#                    for the blocks rfcore, steer, bias
+#   glancel_outdir   output folder; glancel_variant full|pex (pex: the RF core's extraction variant,
+#                    no strip; the output is tuner_pex.gds, otherwise tuner.gds), top cell 'tuner'
+#   glancel_noquit   set: do not quit
+#
+# Frame: the RF core's (node 1 at x = 0, the strip's lower edge at y = 0).
+# Floorplan:
+#   - rfcore at the origin; the steering column right under it, its outputs b1..b32 under the TAR
+#     bases (the x positions must agree: checked), joined by Metal2 bridges across a gap.
+#   - bias right of both (x beyond the RF core's and the column's right-hand drops), its bottom
+#     level with the column's bottom; its pins are on its bottom edge (Metal4).
+#   - a routing channel under the column and the bias: Metal3 tracks isel, vtrim, btt, en, vdd,
+#     gnd; Metal4 drops from every block pin onto its track (via3 only on the own track).
+#   - the column's inputs bit0..bit5 on Metal3 stubs to the tuner's left edge (pins); en, vdd, gnd
+#     pins at the left end of their tracks; a0..a7, c0..c5, t0..t3 on the bias' Metal4 drops
+#     extended to the tuner's bottom edge; rf on the RF core's pad.
+# No metal but the blocks' own is within the RF core's outline: every route is below the RF
+# core's bottom edge (13.5 um and more from the strip) or beyond its right end.
+
+namespace eval tun {
+    variable gmap {8 metal1 10 metal2 30 metal3 50 metal4 67 metal5 126 metal6 134 metal7}
+    variable gap_rs 1.0     ;# RF core bottom -> column top
+    variable gap_b 3.0      ;# right-hand drops -> bias
+    variable tw 0.5         ;# signal track / drop width
+    variable pw 2.0         ;# power track width
+    variable tsp 0.6        ;# track spacing
+}
+
+proc tun::f {v} { return [format %.3fum $v] }
+proc tun::r {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    box [f $x1] [f $y1] [f $x2] [f $y2]
+    paint $layer
+}
+proc tun::pin {name layer x1 y1 x2 y2} {
+    r $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+proc tun::place {cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [f $x] [f $y]
+}
+# one via (layer via1..via3) of 0.4 x 0.4 with 0.6 x 0.6 pads on both metals at (x,y)
+proc tun::via {k x y} {
+    set lo metal$k; set hi metal[expr {$k+1}]
+    r $lo [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    r $hi [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    r via$k [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+proc tun::stack {x y from to} {
+    for {set k $from} {$k < $to} {incr k} { via $k $x $y }
+}
+
+proc tun::blk {b key} { global glancel_blocks; return [dict get $glancel_blocks $b $key] }
+# a pin of block b, moved by the block's offset: {layer x y sx1 sy1 sx2 sy2 bx1 bx2}
+proc tun::pinof {b name} {
+    variable off
+    set p [blk $b pins]
+    if {![dict exists $p $name]} { error "block $b has no pin $name" }
+    lassign [dict get $off $b] dx dy
+    lassign [dict get $p $name] l x y sx1 sy1 sx2 sy2 bx1 bx2
+    return [list $l [expr {$x+$dx}] [expr {$y+$dy}] [expr {$sx1+$dx}] [expr {$sy1+$dy}] \
+                [expr {$sx2+$dx}] [expr {$sy2+$dy}] [expr {$bx1+$dx}] [expr {$bx2+$dx}]]
+}
+proc tun::bboxof {b} {
+    variable off
+    lassign [dict get $off $b] dx dy
+    lassign [blk $b bbox] x1 y1 x2 y2
+    return [list [expr {$x1+$dx}] [expr {$y1+$dy}] [expr {$x2+$dx}] [expr {$y2+$dy}]]
+}
+proc tun::mname {gdsl} {
+    variable gmap
+    if {![dict exists $gmap $gdsl]} { error "no Magic layer for GDS layer $gdsl" }
+    return [dict get $gmap $gdsl]
+}
+
+proc tun::draw {variant} {
+    variable off; variable gap_rs; variable gap_b; variable tw; variable pw; variable tsp
+    global glancel_blocks
+    foreach b {rfcore steer bias} {
+        gds readonly true
+        gds noduplicates true
+        gds read [blk $b gds]
+    }
+    load tuner -silent
+
+    # ---- placement
+    set off [dict create rfcore {0 0}]
+    lassign [blk rfcore bbox] rx1 ry1 rx2 ry2
+    lassign [blk steer bbox] sx1 sy1 sx2 sy2
+    set p1 [dict get [blk rfcore pins] b1]; set q1 [dict get [blk steer pins] b1]
+    set dxs [expr {[lindex $p1 1] - [lindex $q1 1]}]
+    set dys [expr {$ry1 - $gap_rs - $sy2}]
+    dict set off steer [list $dxs $dys]
+    lassign [bboxof steer] Sx1 Sy1 Sx2 Sy2
+    # the column's right-hand drops: isel, vtrim, gnd, vdd
+    set xd0 [expr {$Sx2 + 1.5}]
+    set xdrop [dict create isel $xd0 vtrim [expr {$xd0+1.5}] gnd [expr {$xd0+3.0}] vdd [expr {$xd0+4.5}]]
+    lassign [blk bias bbox] bx1 by1 bx2 by2
+    set xb [expr {max($rx2, $xd0+4.5+0.5) + $gap_b - $bx1}]
+    set ybb [expr {$Sy1 - $by1}]
+    dict set off bias [list $xb $ybb]
+    lassign [bboxof bias] Bx1 By1 Bx2 By2
+    place [blk rfcore cell] 0 0
+    place [blk steer cell] $dxs $dys
+    place [blk bias cell] $xb $ybb
+    load tuner -silent
+
+    # ---- b1..b32: Metal2 bridges, column output -> TAR base
+    for {set k 1} {$k <= 32} {incr k} {
+        lassign [pinof rfcore b$k] l x y ax1 ay1 ax2 ay2
+        lassign [pinof steer b$k] l2 x2 y2 cx1 cy1 cx2 cy2
+        if {$l != 10 || $l2 != 10} { error "b$k: expected Metal2 pins (rfcore $l, steer $l2)" }
+        if {abs($x - $x2) > 0.001} { error "b$k: column output at x = $x2, TAR base at x = $x (pitch differs)" }
+        r metal2 [expr {max($ax1,$cx1)}] $cy1 [expr {min($ax2,$cx2)}] $ay2
+    }
+
+    # ---- the channel
+    set ytop [expr {min($Sy1, $By1) - 1.0}]
+    set tracks {isel 0 vtrim 0 btt 0 en 0 vdd 1 gnd 1}
+    set y $ytop; set ty [dict create]; set tww [dict create]
+    foreach {n pwr} $tracks {
+        set w [expr {$pwr ? $pw : $tw}]
+        dict set ty $n [expr {$y - $w/2.0}]; dict set tww $n $w
+        set y [expr {$y - $w - $tsp}]
+    }
+    set yedge [expr {$y + $tsp - 1.0}]
+    set xL [expr {min($rx1, $Sx1) - 2.5}]
+    # drops: net -> list of x (Metal4 verticals from the source down to the track)
+    set drops [dict create]
+    proc ::tun::drop {n x ysrc w} {
+        upvar 1 ty ty drops drops
+        set yt [dict get $ty $n]
+        r metal4 [expr {$x-$w/2.0}] $ysrc [expr {$x+$w/2.0}] $yt
+        # via3 at the track: as wide as the drop
+        r metal3 [expr {$x-$w/2.0-0.1}] [expr {$yt-0.3}] [expr {$x+$w/2.0+0.1}] [expr {$yt+0.3}]
+        r metal4 [expr {$x-$w/2.0}] [expr {$yt-0.3}] [expr {$x+$w/2.0}] [expr {$yt+0.3}]
+        r via3 [expr {$x-$w/2.0+0.05}] [expr {$yt-0.2}] [expr {$x+$w/2.0-0.05}] [expr {$yt+0.2}]
+        dict lappend drops $n $x
+    }
+
+    # the column, right end: isel, vtrim (Metal3) -> stubs right, via3, drop
+    foreach n {isel vtrim} {
+        lassign [pinof steer $n] l x y ax1 ay1 ax2 ay2
+        if {$l != 30} { error "steer pin $n: expected Metal3" }
+        set xd [dict get $xdrop $n]
+        r metal3 [expr {$ax2-0.3}] $ay1 [expr {$xd+0.3}] $ay2
+        via 3 $xd $y
+        drop $n $xd $y $tw
+    }
+    # vdd, gnd (Metal1 rails) -> stubs right, stack to Metal4, drop
+    foreach n {gnd vdd} {
+        lassign [pinof steer $n] l x y ax1 ay1 ax2 ay2
+        if {$l != 8} { error "steer pin $n: expected Metal1" }
+        set xd [dict get $xdrop $n]
+        set yc [expr {($ay1+$ay2)/2.0}]
+        r metal1 [expr {$ax2-0.3}] $ay1 [expr {$xd+0.3}] $ay2
+        stack $xd $yc 1 4
+        drop $n $xd $yc $tw
+    }
+    # the RF core: btt (Metal2 at its bottom edge), vtrim and gnd (Metal1 buses: at their right ends)
+    lassign [pinof rfcore btt] l x y ax1 ay1 ax2 ay2
+    if {$l != 10} { error "rfcore pin btt: expected Metal2" }
+    set yb [expr {$ay1 - 0.5}]
+    r metal2 $ax1 $yb $ax2 $ay2
+    stack $x $yb 2 4
+    drop btt $x $yb $tw
+    foreach n {vtrim gnd} {
+        lassign [pinof rfcore $n] l x y ax1 ay1 ax2 ay2 ex1 ex2
+        if {$l != 8} { error "rfcore pin $n: expected Metal1" }
+        set xd [expr {$ex2 - 0.45}]
+        set yc [expr {($ay1+$ay2)/2.0}]
+        stack $xd $yc 1 4
+        drop $n $xd $yc $tw
+    }
+    # the bias: its pins on the bottom edge (Metal4): drops as wide as the pin
+    foreach {n net} {isel isel itt btt vtrim vtrim en en vdd vdd gnd gnd} {
+        lassign [pinof bias $n] l x y ax1 ay1 ax2 ay2
+        if {$l != 50} { error "bias pin $n: expected Metal4" }
+        if {$ay1 > $By1 + 0.5} { error "bias pin $n is not on the bias' bottom edge" }
+        drop $net [expr {($ax1+$ax2)/2.0}] $ay1 [expr {$ax2-$ax1}]
+    }
+    # the column's inputs: Metal3 stubs to the left edge; en also down to its track
+    set xen [expr {$Sx1 - 1.2}]
+    foreach n {bit0 bit1 bit2 bit3 bit4 bit5 en} {
+        lassign [pinof steer $n] l x y ax1 ay1 ax2 ay2
+        if {$l != 30} { error "steer pin $n: expected Metal3" }
+        if {$n eq "en"} {
+            r metal3 [expr {$xen-0.3}] $ay1 [expr {$ax1+0.3}] $ay2
+            r metal3 [expr {$xen-0.2}] [expr {$y-0.2}] [expr {$xen+0.2}] [expr {$y+0.2}]
+            r metal4 [expr {$xen-0.25}] [expr {$y-0.25}] [expr {$xen+0.25}] [expr {$y+0.25}]
+            r via3 [expr {$xen-0.2}] [expr {$y-0.2}] [expr {$xen+0.2}] [expr {$y+0.2}]
+            drop en $xen $y $tw
+        } else {
+            r metal3 $xL $ay1 [expr {$ax1+0.3}] $ay2
+            pin $n metal3 $xL $ay1 [expr {$xL+0.5}] $ay2
+        }
+    }
+    # the drops of different nets must keep apart (Metal4 space 0.21 plus the via pads)
+    set all {}
+    dict for {n xs} $drops { foreach x $xs { lappend all [list $x $n] } }
+    set all [lsort -real -index 0 $all]
+    for {set i 1} {$i < [llength $all]} {incr i} {
+        lassign [lindex $all [expr {$i-1}]] xa na; lassign [lindex $all $i] xc nc
+        if {$na ne $nc && $xc - $xa < 1.0} { error "drops of $na and $nc only [expr {$xc-$xa}] um apart" }
+    }
+    # the tracks
+    dict for {n xs} $drops {
+        set x1 [::tcl::mathfunc::min {*}$xs]; set x2 [::tcl::mathfunc::max {*}$xs]
+        if {$n in {en vdd gnd}} { set x1 $xL }
+        set w [dict get $tww $n]; set yt [dict get $ty $n]
+        r metal3 [expr {$x1-0.4}] [expr {$yt-$w/2.0}] [expr {$x2+0.4}] [expr {$yt+$w/2.0}]
+        if {$n in {en vdd gnd}} { pin $n metal3 $xL [expr {$yt-$w/2.0}] [expr {$xL+0.5}] [expr {$yt+$w/2.0}] }
+    }
+    # the bias' control inputs: Metal4 to the bottom edge, pins there
+    foreach n {a0 a1 a2 a3 a4 a5 a6 a7 c0 c1 c2 c3 c4 c5 t0 t1 t2 t3} {
+        lassign [pinof bias $n] l x y ax1 ay1 ax2 ay2
+        if {$l != 50} { error "bias pin $n: expected Metal4" }
+        r metal4 $ax1 $yedge $ax2 $ay1
+        pin $n metal4 $ax1 $yedge $ax2 [expr {$yedge+0.5}]
+    }
+    # rf: on the RF core's pad, at the label
+    lassign [pinof rfcore rf] l x y ax1 ay1 ax2 ay2
+    if {$l != 134} { error "rfcore pin rf: expected TopMetal2" }
+    pin rf metal7 [expr {max($ax1, $x-1.0)}] $ay1 [expr {min($ax2, $x+1.0)}] $ay2
+    select clear
+}
+
+tun::draw $glancel_variant
+load tuner
+file mkdir $glancel_outdir
+set out [file join $glancel_outdir [expr {$glancel_variant eq "full" ? "tuner.gds" : "tuner_pex.gds"}]]
+gds write $out
+puts "tuner ($glancel_variant): wrote $out"
+if {![info exists glancel_noquit]} { quit -noprompt }
