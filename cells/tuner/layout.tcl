@@ -157,8 +157,10 @@ proc tun::draw {variant} {
         lassign [pinof steer $n] l x y ax1 ay1 ax2 ay2
         if {$l != 30} { error "steer pin $n: expected Metal3" }
         set xd [dict get $xdrop $n]
-        r metal3 [expr {$ax2-0.3}] $ay1 [expr {$xd+0.3}] $ay2
-        via 3 $xd $y
+        r metal3 [expr {$ax2-0.3}] $ay1 [expr {$xd+0.25}] $ay2
+        # the via inside the stub's band (the neighbouring stub is 0.35 um away)
+        r metal4 [expr {$xd-0.25}] $ay1 [expr {$xd+0.25}] $ay2
+        r via3 [expr {$xd-0.25}] $ay1 [expr {$xd+0.25}] $ay2
         drop $n $xd $y $tw
     }
     # vdd, gnd (Metal1 rails) -> stubs right, stack to Metal4, drop
@@ -181,8 +183,12 @@ proc tun::draw {variant} {
     foreach n {vtrim gnd} {
         lassign [pinof rfcore $n] l x y ax1 ay1 ax2 ay2 ex1 ex2
         if {$l != 8} { error "rfcore pin $n: expected Metal1" }
-        set xd [expr {$ex2 - 0.45}]
+        # just past the bus' end (the RF core's own vias near it stay clear), the bus extended
         set yc [expr {($ay1+$ay2)/2.0}]
+        if {$n eq "gnd"} {
+            set xd [expr {$ex2 + 0.8}]
+            r metal1 [expr {$ex2-0.3}] $ay1 [expr {$xd+0.3}] $ay2
+        } else { set xd [expr {$ex2 - 0.45}] }
         stack $xd $yc 1 4
         drop $n $xd $yc $tw
     }
@@ -236,6 +242,15 @@ proc tun::draw {variant} {
     lassign [pinof rfcore rf] l x y ax1 ay1 ax2 ay2
     if {$l != 134} { error "rfcore pin rf: expected TopMetal2" }
     pin rf metal7 [expr {max($ax1, $x-1.0)}] $ay1 [expr {min($ax2, $x+1.0)}] $ay2
+    # the extraction variant: the line nodes' landing pads (no strip) as top-level pins, where the
+    # ladder model of the line connects in the extracted view
+    if {$variant eq "pex"} {
+        foreach n [dict keys [blk rfcore pins]] {
+            if {![regexp {^n([0-9]+|t)$} $n]} continue
+            lassign [pinof rfcore $n] l x y ax1 ay1 ax2 ay2
+            pin $n [mname $l] $ax1 $ay1 $ax2 $ay2
+        }
+    }
     select clear
 }
 

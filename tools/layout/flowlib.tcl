@@ -148,13 +148,14 @@ proc layflow::gds_edit {in out args} {
 
 # The kit's DRC, full deck without density. Returns {count {category n ...}}.
 # extra: further run_drc.py options (e.g. --density_thr=2, the deck's thread count).
-proc layflow::drc {gds top rundir {extra {}}} {
+proc layflow::drc {gds top rundir {extra {}} {density 0}} {
     set kit [kit]
+    set nd [expr {$density ? {} : {--no_density}}]
     file delete -force $rundir
     file mkdir $rundir
     set log $rundir.log
     set rc [run $log [kpy] [file join $kit libs.tech klayout tech drc run_drc.py] \
-        --path=$gds --topcell=$top --run_dir=$rundir --no_density {*}$extra]
+        --path=$gds --topcell=$top --run_dir=$rundir {*}$nd {*}$extra]
     # run_drc.py exits 1 when it found violations, 0 when none
     set dbs [glob -nocomplain -directory $rundir *.lyrdb]
     set fh [open $log]; set text [read $fh]; close $fh
@@ -175,6 +176,9 @@ proc layflow::drc {gds top rundir {extra {}}} {
     if {($rc == 1) != ($n > 0)} { error "DRC of $top: exit code $rc disagrees with $n items in the lyrdb" }
     return [list $n $cats]
 }
+
+# The kit's DRC, full deck WITH density (a finished, filled tile only). Same return as drc.
+proc layflow::drc_density {gds top rundir {extra {}}} { return [drc $gds $top $rundir $extra 1] }
 
 # The kit's LVS with device sizes compared (no series/parallel resistor merging, strict top
 # ports). Returns {match reason}: match 1/0 from the log's verdict; reason from the lvsdb.

@@ -8,6 +8,9 @@
       'pin NAME L x y sx1 sy1 sx2 sy2 bx1 bx2' - L the drawing layer (L/0), (x,y) the label,
       s* the smallest own L/0 shape under the label, bx1..bx2 the x extent of the merged own
       L/0 shapes under the label within that shape's y band (a bus's ends)
+  gds_tool.py count IN.gds CELL L/D x1,y1,x2,y2
+      print 'count N AREA': shapes on L/D of CELL's whole hierarchy overlapping the box, and
+      the area (um2) they cover inside it
   gds_tool.py edit IN.gds OUT.gds OP [OP ...]      (OUT must differ from IN: faults go on copies)
       add:CELL:L/D:x1,y1,x2,y2        add a box on layer L/D to CELL
       cut:CELL:L/D:x1,y1,x2,y2        remove CELL's own shapes on L/D inside the box
@@ -83,6 +86,21 @@ def main(argv):
                 print(f'pin {t.text_string} {info.layer} {pt.x*u:.3f} {pt.y*u:.3f} '
                       f'{sb.left*u:.3f} {sb.bottom*u:.3f} {sb.right*u:.3f} {sb.top*u:.3f} '
                       f'{bx.left*u:.3f} {bx.right*u:.3f}')
+        return
+    if argv[1] == 'count' and len(argv) == 6:
+        ly = db.Layout()
+        ly.read(argv[2])
+        top = cell(ly, argv[3])
+        l, d = argv[4].split('/')
+        li = ly.find_layer(int(l), int(d))
+        b = box(ly, argv[5])
+        if li is None:
+            print('count 0 0')
+            return
+        reg = db.Region(top.begin_shapes_rec(li))
+        sel = reg.interacting(db.Region(b))
+        area = (reg & db.Region(b)).area() * ly.dbu * ly.dbu
+        print(f'count {sel.count()} {area:.3f}')
         return
     if argv[1] == 'edit' and len(argv) >= 5:
         src, dst = argv[2], argv[3]

@@ -149,6 +149,68 @@ proc do_drc {} {
     puts "drc: [secs $t0] s"
 }
 
+
+# ---------------------------------------------------------------------------- the finished tile
+# prBoundary (189/0) = the bounding box; the kit's KLayout filler (filler.py: Activ/GatPoly,
+# Metal1..5, TopMetal1/2) fills only inside an EdgeSeal (39/0) ring, so a ring is added around the
+# box for the fill run and removed after it. The line's band (the strip's box grown by keep_um
+# on every side) carries the kit's no-fill marks (<layer>/23) on every fill layer: no fill under
+# or beside the line. Then the full deck with density.
+set keep_um 10.0
+proc line_box {} {
+    # the strip: the TopMetal2 shape under the RF core's rf label, in the tuner's frame (the RF
+    # core sits at the tuner's origin: cells/tuner/layout.tcl)
+    global B
+    set g [file join $B layout rfcore_cells.gds]
+    foreach l [split [exec [layflow::kpy] [file join $layflow::here gds_tool.py] pins $g rfcore_cells] \n] {
+        if {[regexp {^pin rf 134 \S+ \S+ (\S+) (\S+) (\S+) (\S+)} $l -> x1 y1 x2 y2]} { return [list $x1 $y1 $x2 $y2] }
+    }
+    error "no TopMetal2 rf pin in $g"
+}
+proc do_tile {} {
+    global gds out keep_um
+    clear_result tile_drc
+    need_gds
+    glancel::need_tool klayout
+    set kit [layflow::kit]
+    set t0 [clock milliseconds]
+    lassign [layflow::bbox $gds tuner] x1 y1 x2 y2
+    lassign [line_box] lx1 ly1 lx2 ly2
+    set band [list [expr {$lx1-$keep_um}] [expr {$ly1-$keep_um}] [expr {$lx2+$keep_um}] [expr {$ly2+$keep_um}]]
+    set ops [list add:tuner:189/0:$x1,$y1,$x2,$y2]
+    foreach r [list [list [expr {$x1-1}] [expr {$y1-1}] [expr {$x2+1}] $y1] [list [expr {$x1-1}] $y2 [expr {$x2+1}] [expr {$y2+1}]] \
+                   [list [expr {$x1-1}] $y1 $x1 $y2] [list $x2 $y1 [expr {$x2+1}] $y2]] {
+        lappend ops add:tuner:39/0:[join $r ,]
+    }
+    set nofill {1 5 8 10 30 50 67 126 134}
+    foreach l $nofill { lappend ops add:tuner:$l/23:[join $band ,] }
+    set in [file join $out tile_in.gds]
+    set filled [file join $out tile_filled.gds]
+    set tile [file join $out tuner_tile.gds]
+    file delete -force $filled $tile
+    layflow::gds_edit $gds $in {*}$ops
+    set t1 [clock milliseconds]
+    set rc [layflow::run [file join $out fill.log] klayout -n sg13g2 -zz \
+                -r [file join $kit libs.tech klayout tech scripts filler.py] -rd output_file=$filled $in]
+    if {$rc || ![file exists $filled]} { error "the kit's filler failed (exit $rc, log [file join $out fill.log])" }
+    set tfill [secs $t1]
+    layflow::gds_edit $filled $tile clear:tuner:39/0
+    # fill inside the band: none may be there
+    set inband 0; set nfill 0
+    foreach l $nofill {
+        lassign [exec [layflow::kpy] [file join $layflow::here gds_tool.py] count $tile tuner $l/22 [join $band ,]] - n a
+        incr inband $n
+        lassign [exec [layflow::kpy] [file join $layflow::here gds_tool.py] count $tile tuner $l/22 $x1,$y1,$x2,$y2] - n a
+        incr nfill $n
+    }
+    if {$nfill == 0} { error "the filler placed no fill (log [file join $out fill.log])" }
+    if {$inband} { error "$inband fill shapes inside the line's keep-out band" }
+    set t2 [clock milliseconds]
+    lassign [retry_crash tile { layflow::drc_density $tile tuner [file join $out drc_tile] --density_thr=2 }] n c
+    result tile_drc [list tile_drc_errors $n "kit DRC, full deck WITH density, on the filled tile ([file tail $tile]: $nfill fill shapes, none within $keep_um um of the line, fill [format %s $tfill] s): $n ([cats $c])"]
+    puts "tile: [secs $t0] s (fill $tfill s, DRC [secs $t2] s)"
+}
+
 # ---------------------------------------------------------------------------- LVS
 # The LVS netlist: cells/tuner/tuner.spice's top with the RF core's instance (subckt rfcore =
 # rfcore_cells + the line ladder) replaced by rfcore_cells with every line node on rf (in the
@@ -219,6 +281,83 @@ proc do_lvs {} {
     lassign [retry_crash lvs { layflow::lvs $gds tuner $net [file join $out lvs] }] ok why
     result tuner_lvs [list tuner_lvs_match $ok "kit LVS (deep, sizes compared, strict top ports) vs cells/tuner/tuner.spice: [expr {$ok ? {match} : $why}]"]
     puts "lvs: [secs $t0] s"
+}
+
+
+# ---------------------------------------------------------------------------- extraction
+# The extracted view, as the RF core's (README, cells/rfcore/notes.md): klayout-pex 2.5D CC of
+# the extraction variant (build/tuner/tuner_pex.gds: the RF core without the strip, TopMetal2
+# landing pads n1..n32, nt as top-level pins), MIM black-boxed (cap_cmim stays a kit device),
+# plus the line ladder written with zero wiring estimates (tools/gen_line.tcl -stub_ff 0
+# -stub_rf_ff 0 -stub_nt_ff 0): the ladder carries the strip alone, the extraction everything
+# else. kpex flattens and orders its ports as it likes: the wrapper 'tuner' (the schematic's
+# ports) connects them by name. As in the blocks' views: postsim=1 on every kit poly resistor
+# (kpex writes the body capacitance the model would add again), selft=0 on the bias core's Nx=1
+# HBTs (as in cells/bias/bias.spice).
+proc do_pex {} {
+    global out root B
+    set pg [file join $out tuner_pex.gds]
+    if {![file exists $pg]} { glancel::die "missing $pg: run the layout step first" }
+    set kpex [file join $B pex-venv bin kpex]
+    if {![file executable $kpex]} { glancel::die "missing $kpex: run 'make pex-venv' first" }
+    layflow::kit
+    set P [file join $out pex]
+    set pexf [file join $P tuner_pex.spice]
+    file delete -force $pexf
+    file mkdir $P
+    set run [file join $P kpex]
+    file delete -force $run
+    set t0 [clock milliseconds]
+    set rc [layflow::run [file join $P kpex.log] $kpex extract --pdk ihp-sg13g2 --gds $pg \
+                --cell tuner --2.5D --mode CC --blackbox true --out-dir $run]
+    set tx [secs $t0]
+    set found [glob -nocomplain -directory $run */tuner_k25d_pex_netlist.spice]
+    if {$rc || [llength $found] != 1} { glancel::die "kpex failed (exit $rc, log [file join $P kpex.log])" }
+    set text [readf [lindex $found 0]]
+    regsub -all {\n\+} $text " " flat
+    if {![regexp -line {^\.SUBCKT\s+tuner\s+(.*)$} $flat -> kp]} { glancel::die "kpex netlist: no .SUBCKT tuner" }
+    set kports [regexp -all -inline {\S+} $kp]
+    set sports [layflow::schematic_ports [file join $root cells tuner tuner.spice] tuner]
+    set lnodes {}
+    for {set k 1} {$k <= 32} {incr k} { lappend lnodes n$k }
+    lappend lnodes nt
+    foreach p [concat $sports $lnodes] {
+        if {$p ni $kports} { glancel::die "kpex netlist: port $p missing (kpex ports {$kports})" }
+    }
+    set body {}; set cnt [dict create]
+    foreach l [split $flat \n] {
+        if {[regexp {^\.SUBCKT|^\.ENDS|^\*|^\s*$|^\.end} $l]} continue
+        set w [regexp -all -inline {\S+} $l]
+        set model ""
+        foreach t [lrange $w 1 end] { if {[string first = $t] < 0} { set model $t } }
+        if {$model in {rppd rhigh rsil}} { lappend w postsim=1 }
+        if {$model eq "npn13G2" && [lsearch -exact $w Nx=1] >= 0} { lappend w selft=0 }
+        if {[string match C* [lindex $w 0]]} { set model C }
+        dict incr cnt $model
+        lappend body [join $w]
+    }
+    foreach {m want} {npn13G2 1 cap_cmim 1 sg13_hv_nmos 100 sg13_hv_pmos 100 rhigh 33 rppd 1} {
+        if {![dict exists $cnt $m] || [dict get $cnt $m] < $want} { glancel::die "kpex netlist: [expr {[dict exists $cnt $m] ? [dict get $cnt $m] : 0}] $m devices" }
+    }
+    # the ladder: the strip alone
+    set lad [file join $P line_pex.spice]
+    exec [info nameofexecutable] [file join $root tools gen_line.tcl] -stub_ff 0 -stub_rf_ff 0 -stub_nt_ff 0 \
+        -name tuner_line -o $lad
+    set conn [lmap p $kports { expr {$p in $sports || $p in $lnodes ? $p : "nc_[regsub -all {[^A-Za-z0-9_]} $p {}]"} }]
+    set t "* tuner, extracted view: klayout-pex 2.5D CC (--blackbox true) of build/tuner/tuner_pex.gds (the RF\n"
+    append t "* core without the strip) + the line ladder (tools/gen_line.tcl, zero wiring estimates: the strip\n"
+    append t "* alone), wrapped by port name by tools/layout/tuner_flow.tcl; ports as subckt tuner of\n"
+    append t "* cells/tuner/tuner.spice. postsim=1 on the poly resistors, selft=0 on the Nx=1 HBTs. kpex $tx s.\n"
+    append t "* devices: [join [lmap {k v} $cnt {string cat $k=$v}] {, }]\n\n"
+    append t ".subckt tuner [join $sports]\n"
+    append t "Xk [join $conn] tuner_kpex\n"
+    append t "XL rf [join $lnodes] gnd tuner_line\n"
+    append t ".ends tuner\n\n"
+    regsub -all {\n\+} [readf $lad] " " ladt
+    append t [join [lmap l [split $ladt \n] { expr {[string match {.include*} $l] ? [continue] : $l} }] \n]\n
+    append t ".subckt tuner_kpex [join $kports]\n[join $body \n]\n.ends tuner_kpex\n"
+    glancel::write_atomic $pexf $t
+    puts "pex: wrote $pexf (kpex $tx s; [join [lmap {k v} $cnt {string cat $k=$v}] {, }])"
 }
 
 foreach c $cmds {
