@@ -183,7 +183,18 @@ proc do_tile {} {
         lappend ops add:tuner:39/0:[join $r ,]
     }
     set nofill {1 5 8 10 30 50 67 126 134}
-    foreach l $nofill { lappend ops add:tuner:$l/23:[join $band ,] }
+    foreach l $nofill {
+        if {$l != 5} { lappend ops add:tuner:$l/23:[join $band ,]; continue }
+        # GatPoly:nofill may not be larger than 400 x 400 um (rule GFil.i): pieces of at most
+        # 390 um with 2 um gaps (narrower than a GatPoly fill shape, 5 um)
+        lassign $band bx1 by1 bx2 by2
+        set np [expr {int(ceil(($bx2-$bx1+2.0)/392.0))}]
+        set pl [expr {($bx2-$bx1 - 2.0*($np-1))/$np}]
+        for {set i 0} {$i < $np} {incr i} {
+            set a [expr {$bx1 + $i*($pl+2.0)}]
+            lappend ops add:tuner:5/23:$a,$by1,[expr {$a+$pl}],$by2
+        }
+    }
     set in [file join $out tile_in.gds]
     set filled [file join $out tile_filled.gds]
     set tile [file join $out tuner_tile.gds]
@@ -358,6 +369,50 @@ proc do_pex {} {
     append t ".subckt tuner_kpex [join $kports]\n[join $body \n]\n.ends tuner_kpex\n"
     glancel::write_atomic $pexf $t
     puts "pex: wrote $pexf (kpex $tx s; [join [lmap {k v} $cnt {string cat $k=$v}] {, }])"
+}
+
+
+# ---------------------------------------------------------------------------- smoke
+# benches/tuner_direct.spice at typ on the schematic and on the extracted tuner (its default
+# (M,P) points), results under build/tuner/smoke; Gamma compared point by point (report
+# build/tuner/smoke/report.txt). A smoke run: the use-case benches on the extracted tuner are
+# issue 6's sign-off, not this step.
+proc do_smoke {} {
+    global out root B
+    set pexf [file join $out pex tuner_pex.spice]
+    if {![file exists $pexf]} { glancel::die "missing $pexf: run the pex step first" }
+    set S [file join $out smoke]
+    file mkdir $S
+    set line [file join $B gen line31.spice]
+    if {![file exists $line]} { exec [info nameofexecutable] [file join $root tools gen_line.tcl] -o $line }
+    set rb [list [info nameofexecutable] [file join $root tools run_bench.tcl] tuner_direct typ -results $S]
+    set tm [dict create]
+    foreach v {sch pex} {
+        set t0 [clock milliseconds]
+        set args [expr {$v eq "sch" ? {} : [list -view pex -dut [file join $root cells tar tar.spice] -dut $pexf]}]
+        set rc [layflow::run [file join $S $v.log] {*}$rb {*}$args]
+        if {$rc} { glancel::die "tuner_direct ($v) failed (log [file join $S $v.log])" }
+        dict set tm $v [secs $t0]
+        foreach l [split [readf [file join $S $v tuner_direct.typ.dat]] \n] {
+            if {[regexp {^DATA tuner (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $l -> m p f re im idd]} {
+                dict set g $v [list $m $p [format %.0f $f]] [list $re $im $idd]
+            }
+        }
+    }
+    set rep "# tuner_direct at typ: Gamma at the RF pin, schematic vs extracted (run times sch [dict get $tm sch] s, pex [dict get $tm pex] s)\n"
+    append rep [format "%4s %3s %5s %8s %8s %8s %8s %9s %9s %8s\n" M P f_GHz mag_sch ph_sch mag_pex ph_pex "|dGamma|" Idd_sch_uA Idd_pex_uA]
+    set worst 0.0
+    foreach k [lsort -dictionary [dict keys [dict get $g sch]]] {
+        if {![dict exists $g pex $k]} { glancel::die "smoke: point $k missing on the extracted view" }
+        lassign [dict get $g sch $k] a b i1; lassign [dict get $g pex $k] c d i2
+        set d2 [expr {hypot($a-$c, $b-$d)}]
+        set worst [expr {max($worst, $d2)}]
+        append rep [format "%4s %3s %5s %8.4f %8.2f %8.4f %8.2f %9.4f %9.1f %8.1f\n" {*}$k \
+            [expr {hypot($a,$b)}] [expr {atan2($b,$a)*180/acos(-1)}] [expr {hypot($c,$d)}] [expr {atan2($d,$c)*180/acos(-1)}] $d2 $i1 $i2]
+    }
+    append rep "# worst |Gamma_pex - Gamma_sch| = [format %.4f $worst]\n"
+    glancel::write_atomic [file join $S report.txt] $rep
+    puts $rep
 }
 
 foreach c $cmds {
