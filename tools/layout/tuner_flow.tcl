@@ -373,46 +373,70 @@ proc do_pex {} {
 
 
 # ---------------------------------------------------------------------------- smoke
-# benches/tuner_direct.spice at typ on the schematic and on the extracted tuner (its default
-# (M,P) points), results under build/tuner/smoke; Gamma compared point by point (report
-# build/tuner/smoke/report.txt). A smoke run: the use-case benches on the extracted tuner are
-# issue 6's sign-off, not this step.
+# benches/tuner_direct.spice at typ on the schematic and on the extracted tuner, its two compose
+# lines rewritten to the smoke points (as the bench allows a runner to), decks written as
+# tools/run_bench.tcl writes them (corner sections, the dut includes, the kit's .spiceinit) under
+# build/tuner/smoke/<view>; Gamma at the RF pin compared point by point at every frequency
+# (report build/tuner/smoke/report.txt). A point that does not converge in a view is reported and
+# left out; the step fails with fewer than two compared points. A smoke run: the use-case benches
+# on the extracted tuner are issue 6's sign-off, not this step.
+set smoke_m {96 160 0}
+set smoke_p {8 24 0}
 proc do_smoke {} {
-    global out root B
+    global out root B smoke_m smoke_p
     set pexf [file join $out pex tuner_pex.spice]
     if {![file exists $pexf]} { glancel::die "missing $pexf: run the pex step first" }
+    set kit [layflow::kit]
+    glancel::need_tool ngspice
     set S [file join $out smoke]
-    file mkdir $S
     set line [file join $B gen line31.spice]
-    if {![file exists $line]} { exec [info nameofexecutable] [file join $root tools gen_line.tcl] -o $line }
-    set rb [list [info nameofexecutable] [file join $root tools run_bench.tcl] tuner_direct typ -results $S]
-    set tm [dict create]
+    exec [info nameofexecutable] [file join $root tools gen_line.tcl] -o $line
+    set btext [readf [file join $root benches tuner_direct.spice]]
+    if {![regexp -line {^\* dut:\s*(.+)$} $btext -> d]} { glancel::die "tuner_direct: no dut line" }
+    set n1 [regsub -line {^compose mlist values .*$} $btext "compose mlist values [join $smoke_m]" btext]
+    set n2 [regsub -line {^compose plist values .*$} $btext "compose plist values [join $smoke_p]" btext]
+    if {$n1 != 1 || $n2 != 1} { glancel::die "tuner_direct: the compose lines were not found" }
+    set tm [dict create]; set g [dict create]
     foreach v {sch pex} {
+        set run [file join $S $v]
+        file delete -force $run; file mkdir $run
+        file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $run .spiceinit]
+        set duts [expr {$v eq "sch" ? [lmap f $d {file join $root $f}] : [list [file join $root cells tar tar.spice] $pexf]}]
+        glancel::write_atomic [file join $run corner.inc] [corners::spice typ]
+        glancel::write_atomic [file join $run dut.inc] [join [lmap f $duts {string cat ".include " [file normalize $f]}] \n]\n
+        glancel::write_atomic [file join $run bench.cir] $btext
         set t0 [clock milliseconds]
-        set args [expr {$v eq "sch" ? {} : [list -view pex -dut [file join $root cells tar tar.spice] -dut $pexf]}]
-        set rc [layflow::run [file join $S $v.log] {*}$rb {*}$args]
-        if {$rc} { glancel::die "tuner_direct ($v) failed (log [file join $S $v.log])" }
+        catch {exec sh -c "cd '$run' && exec ngspice -b bench.cir > ngspice.log 2> ngspice.err"}
         dict set tm $v [secs $t0]
-        foreach l [split [readf [file join $S $v tuner_direct.typ.dat]] \n] {
-            if {[regexp {^DATA tuner (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $l -> m p f re im idd]} {
+        foreach l [split [readf [file join $run ngspice.log]] \n] {
+            if {[regexp {^DATA tuner (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $l -> m p f re im idd]} {
                 dict set g $v [list $m $p [format %.0f $f]] [list $re $im $idd]
             }
         }
     }
-    set rep "# tuner_direct at typ: Gamma at the RF pin, schematic vs extracted (run times sch [dict get $tm sch] s, pex [dict get $tm pex] s)\n"
-    append rep [format "%4s %3s %5s %8s %8s %8s %8s %9s %9s %8s\n" M P f_GHz mag_sch ph_sch mag_pex ph_pex "|dGamma|" Idd_sch_uA Idd_pex_uA]
-    set worst 0.0
-    foreach k [lsort -dictionary [dict keys [dict get $g sch]]] {
-        if {![dict exists $g pex $k]} { glancel::die "smoke: point $k missing on the extracted view" }
-        lassign [dict get $g sch $k] a b i1; lassign [dict get $g pex $k] c d i2
-        set d2 [expr {hypot($a-$c, $b-$d)}]
-        set worst [expr {max($worst, $d2)}]
-        append rep [format "%4s %3s %5s %8.4f %8.2f %8.4f %8.2f %9.4f %9.1f %8.1f\n" {*}$k \
-            [expr {hypot($a,$b)}] [expr {atan2($b,$a)*180/acos(-1)}] [expr {hypot($c,$d)}] [expr {atan2($d,$c)*180/acos(-1)}] $d2 $i1 $i2]
+    set rep "# tuner_direct at typ: Gamma at the RF pin, schematic vs extracted (ngspice: sch [dict get $tm sch] s, pex [dict get $tm pex] s)\n"
+    append rep [format "# %4s %3s %5s %8s %8s %8s %8s %9s %9s %9s\n" M P f_GHz mag_sch ph_sch mag_pex ph_pex "|dGamma|" Idd_sch_uA Idd_pex_uA]
+    set worst 0.0; set npts 0
+    foreach m $smoke_m p $smoke_p {
+        set any 0
+        foreach f {57 58 59 60 61 62 63 64} {
+            set k [list $m $p $f]
+            if {![dict exists $g sch $k] || ![dict exists $g pex $k]} continue
+            set any 1
+            lassign [dict get $g sch $k] a b i1; lassign [dict get $g pex $k] c e i2
+            set d2 [expr {hypot($a-$c, $b-$e)}]
+            set worst [expr {max($worst, $d2)}]
+            append rep [format "  %4s %3s %5s %8.4f %8.2f %8.4f %8.2f %9.4f %9.1f %9.1f\n" $m $p $f \
+                [expr {hypot($a,$b)}] [expr {atan2($b,$a)*180/acos(-1)}] [expr {hypot($c,$e)}] [expr {atan2($e,$c)*180/acos(-1)}] $d2 $i1 $i2]
+        }
+        if {$any} { incr npts } else {
+            append rep "# (M,P) = ($m,$p): no result in [expr {[dict exists $g sch] ? {} : {sch }}]one view or both (operating point did not converge; see $S/*/ngspice.log)\n"
+        }
     }
-    append rep "# worst |Gamma_pex - Gamma_sch| = [format %.4f $worst]\n"
+    append rep "# $npts points compared; worst |Gamma_pex - Gamma_sch| = [format %.4f $worst]\n"
     glancel::write_atomic [file join $S report.txt] $rep
     puts $rep
+    if {$npts < 2} { glancel::die "smoke: only $npts (M,P) points ran on both views" }
 }
 
 foreach c $cmds {

@@ -1,0 +1,81 @@
+# Tuner, the whole block laid out (`tuner`, issue 6)
+
+Schematic `cells/tuner/tuner.spice`; layout script `cells/tuner/layout.tcl` (Magic Tcl); flow
+`tools/layout/tuner_flow.tcl`; make rules `mk/tuner.mk`; test `tests/block_tuner.tcl`.
+
+## How it is built
+
+`tuner_flow.tcl layout` runs the three blocks' layout steps (tools/layout/flow.tcl,
+steer_flow.tcl, bias_flow.tcl; `-reuse` takes their GDS in build/ as they are), reads each
+block's bounding box and pins from its GDS (`tools/layout/gds_tool.py pins`: label, layer, the
+shape under the label and the bus it sits on) and hands them to `cells/tuner/layout.tcl`, which
+reads the three GDS read-only (written back unchanged), places them and routes. Nothing about the
+blocks is hard-coded, so compacted blocks drop in; the script stops if a pin it routes is missing
+or on another layer, if the column's outputs do not line up with the TAR bases, or if two drops of
+different nets come closer than 1 um.
+
+Frame: the RF core's (node 1 at x = 0, the strip's lower edge at y = 0).
+- RF core at the origin; the line straight on TopMetal2 (not folded), 2.4 um, lead_in 105 um +
+  31 l_s + lead_end (cells/rfcore/notes.md).
+- Steering column under it, 1 um below the RF core's bottom edge, its outputs b1..b32 under the
+  TAR base pins (same x, checked): Metal2 bridges across the gap.
+- Bias core to the right of both (beyond the RF core's right end and the column's right-hand
+  drops, 3 um gap), its bottom level with the column's bottom; its pins are on its bottom edge
+  (Metal4).
+- Routing channel under the column and the bias: Metal3 tracks isel, vtrim, btt, en (0.5 um),
+  vdd, gnd (2 um); Metal4 drops from every block pin onto its own track (via3 only there):
+  column isel/vtrim (Metal3 stubs out of its right end), column vdd/gnd (Metal1 rails, stacks),
+  RF core btt (Metal2 pin, stack), RF core vtrim and gnd (at their buses' right ends), bias isel,
+  itt (= btt), vtrim, en, vdd, gnd (drops as wide as the pins).
+- Pins (labels as cells/tuner/tuner.spice): rf on the RF core's TopMetal2 pad; bit0..bit5 on
+  Metal3 stubs at the left edge; en, vdd, gnd at the left end of their tracks (Metal3); a0..a7,
+  c0..c5, t0..t3 on the bias' Metal4 drops at the bottom edge.
+- Around the line: every route is below the RF core's bottom edge (13.5 um and more from the
+  strip) or beyond its right end; the bias core starts 37 um beyond the strip's end. The only
+  metal within the RF core's outline is the RF core's own.
+- Extraction variant `tuner_pex.gds`: the same with the RF core's extraction variant (no strip;
+  TopMetal2 landing pads n1..n32, nt as top-level pins).
+
+## Figures (today's blocks: bias 532.6 x 472.8 um, steer 609.0 x 38.2 um)
+
+| item | figure |
+|---|---|
+| bounding box | 1220.5 x 483.8 um = 590463 um2 = **0.590 mm2** (limit 0.04: FAIL until the compact bias and steering land) |
+| kit DRC, full deck, --no_density | **0** (about 115 s on 2 threads) |
+| finished tile: kit filler + full deck with density | **0** (fill 10 s, DRC 160 s; 150k fill shapes) |
+| kit LVS vs cells/tuner/tuner.spice (deep, sizes, strict ports) | **match** (about 30 s); every block compared as its own circuit (rfcore_cells, tar_unit, steer and its cells, bias) |
+| klayout-pex 2.5D CC of the extraction variant | 1036 s (17 min) alone, under load; 566 nmos, 1152 pmos, 47 npn13G2, 103 rhigh, 15 rppd, 6 cap_cmim, 5875 C |
+
+What sets the area today: the bias core (0.25 mm2 by itself) beside the RF core (682 um long).
+With the compact blocks the other helpers aim at (bias <= 360 x 38 um, steer <= 610 x 20 um) this
+floorplan gives about (2.9 + 681.9 + 3 + 360) x (18.4 + 1 + 20 + 11.2) um = 1048 x 50.5 um =
+0.053 mm2: the bias then sits in the band of the RF core and the column (its 38 um span up to
+the RF core's top), and what is left over the limit is the routing channel under the column
+(11.2 um: six Metal3 tracks, 4 x 0.5 + 2 x 2 um, 0.6 um spaces, and the pin edge). 0.04 mm2 at
+1048 um width allows 38.2 um of height, i.e. no channel: the compact blocks must face each other
+with their pins (column isel/vtrim/vdd/gnd at its right end against pins on the bias' left edge;
+the RF core's btt, vtrim, gnd at its right end above them), and the floorplan rule in
+cells/tuner/layout.tcl (tun::draw: bias beside, bottom level with the column, channel below) is
+the one place to change then.
+
+### The finished tile
+prBoundary (189/0) on the bounding box; the kit's filler (`libs.tech/klayout/tech/scripts/filler.py`,
+Activ/GatPoly, Metal1..5, TopMetal1/2) fills only inside an EdgeSeal ring, so a ring is added for
+the fill run and removed after it. The line's band (the strip's box grown by 10 um on every side,
+the paper's ground distance) carries the kit's no-fill marks (`<layer>/23`) on every fill layer;
+GatPoly's no-fill is cut in pieces of at most 390 um (rule GFil.i: at most 400 x 400 um). The flow
+counts the fill shapes inside the band (must be 0) and stops if it is not.
+
+### The extracted view
+`build/tuner/pex/tuner_pex.spice`: `.subckt tuner` with the schematic's ports, kpex's flat netlist
+(`tuner_kpex`, connected by port name) and the line ladder `tuner_line` (tools/gen_line.tcl with
+zero wiring estimates: the strip alone; the extraction carries stubs, pads, devices and wiring),
+as the RF core's extracted view (README "The line model"). postsim=1 on every kit poly resistor,
+selft=0 on the Nx=1 HBTs (the bias core's, as in its schematic). MIM black-boxed (cap_cmim stays
+a kit device).
+
+## Planted faults (tests/block_tuner.tcl, copies under build/faults/tuner)
+- TopMetal2 bar 1.5 um above the line -> DRC TM2.b (`tm2_spacing`).
+- b5 and b6 shorted by a Metal2 bar between the column and the RF core -> LVS (`lvs_short`).
+- the btt route (RF core -> bias core) cut in its Metal4 drop -> LVS (`lvs_open`).
+- every TAR HBT drawn with Nx = 1 -> LVS, device parameters (`lvs_missized`).
