@@ -88,8 +88,11 @@ set g_nx [file join $F fault_nx1.gds]
 layflow::gds_edit $gds $g_nx swap:tar_q1:$p1:tar_q1
 
 # ---- DRC (background): the real tuner, then the TopMetal2 fault
-set pid_drc [exec sh -c "[join $flow] drc -gds $gds -out $F/drc_clean -results $F/drc_clean >& $F/drc_clean.log; \
-    [join $flow] drc -gds $g_tm2 -out $F/drc_tm2 -results $F/drc_tm2 >& $F/drc_tm2.log" &]
+# (make faults sets GLANCEL_FAULTS_ONLY: the clean DRC, which plants nothing, is skipped there)
+set faults_only [expr {[info exists env(GLANCEL_FAULTS_ONLY)] && $env(GLANCEL_FAULTS_ONLY) ne ""}]
+set sh "[join $flow] drc -gds $g_tm2 -out $F/drc_tm2 -results $F/drc_tm2 > $F/drc_tm2.log 2>&1"
+if {!$faults_only} { set sh "[join $flow] drc -gds $gds -out $F/drc_clean -results $F/drc_clean > $F/drc_clean.log 2>&1; $sh" }
+set pid_drc [exec sh -c $sh &]
 
 # ---- LVS (foreground): the real tuner and the three faults
 check tuner_lvs_match {
@@ -104,6 +107,7 @@ foreach {name id g what} [list \
     check $name {
         set d [flow_run lvs $g $name]
         lassign [res $d tuner_lvs tuner_lvs_match] ok why
+        regsub {^.*?\.spice: } $why {} why
         set caught [expr {$ok == 0}]
         if {$id eq "lvs_missized"} { set caught [expr {$caught && [string match "*differing parameters*" $why]}] }
         puts [faults::line $id $caught "kit LVS" "match $ok (design 1): [string range $why 0 120]" $what]
@@ -113,10 +117,10 @@ foreach {name id g what} [list \
 
 # ---- wait for the DRC job
 while {[running $pid_drc]} { after 2000 }
-check tuner_drc_clean {
+if {!$faults_only} { check tuner_drc_clean {
     lassign [res $F/drc_clean tuner_drc tuner_drc_errors] n why
     if {$n == 0} { pass tuner_drc_clean } else { fail tuner_drc_clean $why }
-}
+} }
 check fault_tm2_spacing_caught_by_drc {
     lassign [res $F/drc_tm2 tuner_drc tuner_drc_errors] n why
     set c [regexp {TM2\.b:([0-9]+)} $why -> k]
