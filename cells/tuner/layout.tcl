@@ -22,9 +22,13 @@
 #     level with the column's bottom; its pins are on its bottom edge (Metal4).
 #   - a routing channel under the column and the bias: Metal3 tracks isel, vtrim, btt, en, vdd,
 #     gnd; Metal4 drops from every block pin onto its track (via3 only on the own track).
-#   - the column's inputs bit0..bit5 on Metal3 stubs to the tuner's left edge (pins); en, vdd, gnd
-#     pins at the left end of their tracks; a0..a7, c0..c5, t0..t3 on the bias' Metal4 drops
-#     extended to the tuner's bottom edge; rf on the RF core's pad.
+#   - the column's other pins (isel, vtrim, en, vdd, gnd, bit0..bit5, on whichever side edge and
+#     Metal1..Metal4) leave it at the nearer side edge on their own layer and turn down on Metal4
+#     outside it (lowest signal nearest, supplies outermost): nets to their tracks, bit0..bit5 to
+#     the tuner's bottom edge (pins there).
+#   - pins: en, vdd, gnd at the left end of their tracks; a0..a7, c0..c5, t0..t3 on the bias'
+#     Metal4 drops extended to the bottom edge; bit0..bit5 at the bottom edge; rf on the RF
+#     core's pad.
 # No metal but the blocks' own is within the RF core's outline: every route is below the RF
 # core's bottom edge (13.5 um and more from the strip) or beyond its right end.
 
@@ -106,11 +110,33 @@ proc tun::draw {variant} {
     set dys [expr {$ry1 - $gap_rs - $sy2}]
     dict set off steer [list $dxs $dys]
     lassign [bboxof steer] Sx1 Sy1 Sx2 Sy2
-    # the column's right-hand drops: isel, vtrim, gnd, vdd
-    set xd0 [expr {$Sx2 + 1.5}]
-    set xdrop [dict create isel $xd0 vtrim [expr {$xd0+1.5}] gnd [expr {$xd0+3.0}] vdd [expr {$xd0+4.5}]]
+    # the column's exits: every pin but the outputs leaves the column at its nearer side edge
+    # on its own layer, turns down on Metal4 at a drop x outside the column and runs to its
+    # channel track (nets) or to the tuner's bottom edge (bit0..bit5, pins there). Per side the
+    # signals are ordered by y (the lowest nearest the column), the supplies outside them, so
+    # that no stub meets another net's drop or via stack on its layer.
+    set exits [dict create left {} right {}]
+    foreach n {isel vtrim en vdd gnd bit0 bit1 bit2 bit3 bit4 bit5} {
+        lassign [pinof steer $n] l x y
+        set side [expr {$x - $Sx1 < $Sx2 - $x ? "left" : "right"}]
+        dict lappend exits $side [list $n $y [expr {$n in {vdd gnd}}]]
+    }
+    set xdrop [dict create]; set dmax [dict create left 0 right 0]
+    foreach side {left right} {
+        set d 1.5
+        set order [lsort -command {apply {{a b} {
+            set c [expr {[lindex $a 2] - [lindex $b 2]}]
+            if {$c} { return $c }
+            expr {[lindex $a 1] < [lindex $b 1] ? -1 : ([lindex $a 1] > [lindex $b 1] ? 1 : 0)} }}} [dict get $exits $side]]
+        foreach e $order {
+            set n [lindex $e 0]
+            dict set xdrop $n [expr {$side eq "left" ? $Sx1 - $d : $Sx2 + $d}]
+            dict set dmax $side $d
+            set d [expr {$d + 1.2}]
+        }
+    }
     lassign [blk bias bbox] bx1 by1 bx2 by2
-    set xb [expr {max($rx2, $xd0+4.5+0.5) + $gap_b - $bx1}]
+    set xb [expr {max($rx2, $Sx2 + [dict get $dmax right] + 0.5) + $gap_b - $bx1}]
     set ybb [expr {$Sy1 - $by1}]
     dict set off bias [list $xb $ybb]
     lassign [bboxof bias] Bx1 By1 Bx2 By2
@@ -138,7 +164,7 @@ proc tun::draw {variant} {
         set y [expr {$y - $w - $tsp}]
     }
     set yedge [expr {$y + $tsp - 1.0}]
-    set xL [expr {min($rx1, $Sx1) - 2.5}]
+    set xL [expr {min($rx1, $Sx1 - [dict get $dmax left]) - 1.5}]
     # drops: net -> list of x (Metal4 verticals from the source down to the track)
     set drops [dict create]
     proc ::tun::drop {n x ysrc w} {
@@ -152,26 +178,36 @@ proc tun::draw {variant} {
         dict lappend drops $n $x
     }
 
-    # the column, right end: isel, vtrim (Metal3) -> stubs right, via3, drop
-    foreach n {isel vtrim} {
+    # the column's exits (planned above): stub, via stack to Metal4 inside the pin's band, drop
+    set bitdrops {}
+    foreach n {isel vtrim en vdd gnd bit0 bit1 bit2 bit3 bit4 bit5} {
         lassign [pinof steer $n] l x y ax1 ay1 ax2 ay2
-        if {$l != 30} { error "steer pin $n: expected Metal3" }
+        set k [lsearch -exact {8 10 30 50} $l]
+        if {$k < 0} { error "steer pin $n on GDS layer $l: Metal1..Metal4 expected" }
+        incr k
+        set ml [mname $l]
         set xd [dict get $xdrop $n]
-        r metal3 [expr {$ax2-0.3}] $ay1 [expr {$xd+0.25}] $ay2
-        # the via inside the stub's band (the neighbouring stub is 0.35 um away)
-        r metal4 [expr {$xd-0.25}] $ay1 [expr {$xd+0.25}] $ay2
-        r via3 [expr {$xd-0.25}] $ay1 [expr {$xd+0.25}] $ay2
-        drop $n $xd $y $tw
-    }
-    # vdd, gnd (Metal1 rails) -> stubs right, stack to Metal4, drop
-    foreach n {gnd vdd} {
-        lassign [pinof steer $n] l x y ax1 ay1 ax2 ay2
-        if {$l != 8} { error "steer pin $n: expected Metal1" }
-        set xd [dict get $xdrop $n]
+        set h [expr {$ay2 - $ay1}]
         set yc [expr {($ay1+$ay2)/2.0}]
-        r metal1 [expr {$ax2-0.3}] $ay1 [expr {$xd+0.3}] $ay2
-        stack $xd $yc 1 4
-        drop $n $xd $yc $tw
+        # stub from the pin shape out past the drop
+        if {$xd < $ax1} { r $ml [expr {$xd-0.25}] $ay1 $ax2 $ay2 } else { r $ml $ax1 $ay1 [expr {$xd+0.25}] $ay2 }
+        # via stack inside the band: pads as tall as the band, wide enough for the metal area rule
+        set ph [expr {max($h, 0.2)}]
+        set pwid [expr {max(0.4, 0.16/$ph)}]
+        for {set j $k} {$j < 4} {incr j} {
+            foreach m [list metal$j metal[expr {$j+1}]] {
+                r $m [expr {$xd-$pwid/2}] [expr {$yc-$ph/2}] [expr {$xd+$pwid/2}] [expr {$yc+$ph/2}]
+            }
+            set vh [expr {min($ph, 0.3)}]
+            r via$j [expr {$xd-0.15}] [expr {$yc-$vh/2}] [expr {$xd+0.15}] [expr {$yc+$vh/2}]
+        }
+        if {[string match bit* $n]} {
+            r metal4 [expr {$xd-0.15}] $yedge [expr {$xd+0.15}] [expr {$yc+$ph/2}]
+            pin $n metal4 [expr {$xd-0.15}] $yedge [expr {$xd+0.15}] [expr {$yedge+0.5}]
+            lappend bitdrops $n $xd
+        } else {
+            drop $n $xd $yc 0.3
+        }
     }
     # the RF core: btt (Metal2 at its bottom edge), vtrim and gnd (Metal1 buses: at their right ends)
     lassign [pinof rfcore btt] l x y ax1 ay1 ax2 ay2
@@ -199,25 +235,10 @@ proc tun::draw {variant} {
         if {$ay1 > $By1 + 0.5} { error "bias pin $n is not on the bias' bottom edge" }
         drop $net [expr {($ax1+$ax2)/2.0}] $ay1 [expr {$ax2-$ax1}]
     }
-    # the column's inputs: Metal3 stubs to the left edge; en also down to its track
-    set xen [expr {$Sx1 - 1.2}]
-    foreach n {bit0 bit1 bit2 bit3 bit4 bit5 en} {
-        lassign [pinof steer $n] l x y ax1 ay1 ax2 ay2
-        if {$l != 30} { error "steer pin $n: expected Metal3" }
-        if {$n eq "en"} {
-            r metal3 [expr {$xen-0.3}] $ay1 [expr {$ax1+0.3}] $ay2
-            r metal3 [expr {$xen-0.2}] [expr {$y-0.2}] [expr {$xen+0.2}] [expr {$y+0.2}]
-            r metal4 [expr {$xen-0.25}] [expr {$y-0.25}] [expr {$xen+0.25}] [expr {$y+0.25}]
-            r via3 [expr {$xen-0.2}] [expr {$y-0.2}] [expr {$xen+0.2}] [expr {$y+0.2}]
-            drop en $xen $y $tw
-        } else {
-            r metal3 $xL $ay1 [expr {$ax1+0.3}] $ay2
-            pin $n metal3 $xL $ay1 [expr {$xL+0.5}] $ay2
-        }
-    }
     # the drops of different nets must keep apart (Metal4 space 0.21 plus the via pads)
     set all {}
     dict for {n xs} $drops { foreach x $xs { lappend all [list $x $n] } }
+    foreach {n x} $bitdrops { lappend all [list $x $n] }
     set all [lsort -real -index 0 $all]
     for {set i 1} {$i < [llength $all]} {incr i} {
         lassign [lindex $all [expr {$i-1}]] xa na; lassign [lindex $all $i] xc nc

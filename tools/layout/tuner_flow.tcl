@@ -20,7 +20,9 @@
 #                                             schematic's ports; the line from the ladder)
 #   tclsh tools/layout/tuner_flow.tcl smoke   benches/tuner_direct.spice at typ on the schematic and on
 #                                             the extracted tuner: Gamma at a few (M,P)
-#   options: -gds FILE (a copy, for the planted faults: drc/lvs), -out DIR, -results DIR, -reuse
+#   options: -gds FILE (a copy, for the planted faults: drc/lvs), -out DIR, -results DIR, -reuse,
+#            -block NAME=GDS (layout: take block NAME - steer, bias, rfcore, rfcore_pex - from GDS,
+#            e.g. a compacted block from another branch; implies -reuse)
 # Results (<results>/layout/<name>.typ.txt, written aside and renamed after a clean run):
 #   tuner_layout: tuner_bbox_um2 area_mm2 (spec row 'area')
 #   tuner_drc: tuner_drc_errors    tile_drc: tile_drc_errors (with density, filled)
@@ -35,6 +37,7 @@ proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 proc usage {} { glancel::die "usage: tuner_flow.tcl layout|drc|tile|lvs|pex|smoke ... ?-gds FILE? ?-out DIR? ?-results DIR? ?-reuse?" }
 
 set cmds {}; set gds ""; set out [file join $B tuner]; set resroot [file join $B results]; set reuse 0
+set blockover [dict create]
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
@@ -42,6 +45,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         -out     { set out [file normalize [lindex $argv [incr i]]] }
         -results { set resroot [file normalize [lindex $argv [incr i]]] }
         -reuse   { set reuse 1 }
+        -block   { lassign [split [lindex $argv [incr i]] =] bk bg; dict set blockover $bk [file normalize $bg]; set reuse 1 }
         layout - drc - tile - lvs - pex - smoke { lappend cmds $a }
         default usage
     }
@@ -66,12 +70,13 @@ proc secs {t0} { format %.1f [expr {([clock milliseconds]-$t0)/1000.0}] }
 
 # The blocks: GDS, top cell (the extraction variant of the RF core for tuner_pex.gds)
 proc block_gds {} {
-    global B
-    return [dict create \
+    global B blockover
+    return [dict merge [dict create \
         rfcore     [list [file join $B layout rfcore_cells.gds] rfcore_cells] \
         rfcore_pex [list [file join $B layout rfcore_cells_pex.gds] rfcore_cells] \
         steer      [list [file join $B steer steer.gds] steer] \
-        bias       [list [file join $B layout bias.gds] bias]]
+        bias       [list [file join $B layout bias.gds] bias]] \
+        [dict map {k v} $blockover { list $v [expr {$k in {rfcore rfcore_pex} ? "rfcore_cells" : $k}] }]]
 }
 
 # Bounding box and pins of a block, from its GDS: {gds G cell C bbox {..} pins {name {...}}}
