@@ -36,23 +36,31 @@ Frame: the RF core's (node 1 at x = 0, the strip's lower edge at y = 0).
 - Extraction variant `tuner_pex.gds`: the same with the RF core's extraction variant (no strip;
   TopMetal2 landing pads n1..n32, nt as top-level pins).
 
-## Figures (today's blocks: bias 532.6 x 472.8 um, steer 609.0 x 38.2 um)
+## Figures (today's blocks on this branch: bias 532.6 x 472.8 um, steer 609.0 x 38.2 um)
 
 | item | figure |
 |---|---|
-| bounding box | 1220.5 x 483.8 um = 590463 um2 = **0.590 mm2** (limit 0.04: FAIL until the compact bias and steering land) |
-| kit DRC, full deck, --no_density | **0** (about 115 s on 2 threads) |
-| finished tile: kit filler + full deck with density | **0** (fill 10 s, DRC 160 s; 150k fill shapes) |
-| kit LVS vs cells/tuner/tuner.spice (deep, sizes, strict ports) | **match** (about 30 s); every block compared as its own circuit (rfcore_cells, tar_unit, steer and its cells, bias) |
-| klayout-pex 2.5D CC of the extraction variant | 1036 s (17 min) alone, under load; 566 nmos, 1152 pmos, 47 npn13G2, 103 rhigh, 15 rppd, 6 cap_cmim, 5875 C |
+| bounding box | 1226.8 x 483.8 um = 593501 um2 = **0.594 mm2** (spec row `area`, limit 0.04: FAIL until the compact bias lands) |
+| kit DRC, full deck, --no_density | **0** (80..115 s, 2 threads, machine shared) |
+| finished tile: kit filler + full deck with density | **0** (fill 9 s, DRC 140..160 s; about 150k fill shapes, none within 10 um of the line) |
+| kit LVS vs cells/tuner/tuner.spice (deep, sizes, strict ports) | **match** (12..30 s); every block compared as its own circuit (rfcore_cells, tar_unit, steer and its cells, bias) |
+| klayout-pex 2.5D CC of the extraction variant | 1036 s (17 min) under load; 566 nmos, 1152 pmos, 47 npn13G2, 103 rhigh, 15 rppd, 6 cap_cmim, 5875 C |
+| smoke: tuner_direct at typ, sch vs pex, (M,P) = (96,8), (160,24), (0,0), 57..64 GHz | worst \|Gamma_pex - Gamma_sch\| 0.0101; at 60 GHz (96,8): 0.179 / 23.8 deg sch, 0.176 / 25.5 deg pex; (160,24): 0.222 / -145.4 deg, 0.224 / -147.4 deg; (0,0): 0.026 / -125 deg, 0.028 / -145 deg; I_dd 605 / 620 / 592 uA, pex +1 uA |
+
+The compact steering column of branch steer-s11 (604.2 x 19.9 um, every pin at its left edge)
+was dropped in with `tuner_flow.tcl layout -block steer=<its GDS>`: DRC 0, LVS match, no change
+to the script.
 
 What sets the area today: the bias core (0.25 mm2 by itself) beside the RF core (682 um long).
 With the compact blocks the other helpers aim at (bias <= 360 x 38 um, steer <= 610 x 20 um) this
-floorplan gives about (2.9 + 681.9 + 3 + 360) x (18.4 + 1 + 20 + 11.2) um = 1048 x 50.5 um =
-0.053 mm2: the bias then sits in the band of the RF core and the column (its 38 um span up to
+floorplan gives about (9 + 681.9 + 3 + 360) x (18.4 + 1 + 20 + 11) um = 1054 x 50.4 um =
+0.053 mm2 (the 9 um: the column's left-hand exits): the bias then sits in the band of the RF core and the column (its 38 um span up to
 the RF core's top), and what is left over the limit is the routing channel under the column
 (11.2 um: six Metal3 tracks, 4 x 0.5 + 2 x 2 um, 0.6 um spaces, and the pin edge). 0.04 mm2 at
-1048 um width allows 38.2 um of height, i.e. no channel: the compact blocks must face each other
+1054 um width allows 38 um of height, less than the RF core, the gap and the 20 um column
+already take (39.3 um): even without a channel the side-by-side plan is about 0.041 mm2, so the
+0.04 mm2 needs the column under 18.5 um or the bias narrower than about 330 um as well, and no
+channel: the compact blocks must face each other
 with their pins (column isel/vtrim/vdd/gnd at its right end against pins on the bias' left edge;
 the RF core's btt, vtrim, gnd at its right end above them), and the floorplan rule in
 cells/tuner/layout.tcl (tun::draw: bias beside, bottom level with the column, channel below) is
