@@ -385,8 +385,8 @@ proc do_pex {} {
 # (report build/tuner/smoke/report.txt). A point that does not converge in a view is reported and
 # left out; the step fails with fewer than two compared points. A smoke run: the use-case benches
 # on the extracted tuner are issue 6's sign-off, not this step.
-set smoke_m {96 160 0}
-set smoke_p {8 24 0}
+set smoke_m {96 64 160 0}
+set smoke_p {8 20 24 0}
 proc do_smoke {} {
     global out root B smoke_m smoke_p
     set pexf [file join $out pex tuner_pex.spice]
@@ -398,28 +398,48 @@ proc do_smoke {} {
     exec [info nameofexecutable] [file join $root tools gen_line.tcl] -o $line
     set btext [readf [file join $root benches tuner_direct.spice]]
     if {![regexp -line {^\* dut:\s*(.+)$} $btext -> d]} { glancel::die "tuner_direct: no dut line" }
-    set n1 [regsub -line {^compose mlist values .*$} $btext "compose mlist values [join $smoke_m]" btext]
-    set n2 [regsub -line {^compose plist values .*$} $btext "compose plist values [join $smoke_p]" btext]
-    if {$n1 != 1 || $n2 != 1} { glancel::die "tuner_direct: the compose lines were not found" }
-    set tm [dict create]; set g [dict create]
-    foreach v {sch pex} {
-        set run [file join $S $v]
-        file delete -force $run; file mkdir $run
-        file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $run .spiceinit]
-        set duts [expr {$v eq "sch" ? [lmap f $d {file join $root $f}] : [list [file join $root cells tar tar.spice] $pexf]}]
-        glancel::write_atomic [file join $run corner.inc] [corners::spice typ]
-        glancel::write_atomic [file join $run dut.inc] [join [lmap f $duts {string cat ".include " [file normalize $f]}] \n]\n
-        glancel::write_atomic [file join $run bench.cir] $btext
-        set t0 [clock milliseconds]
-        catch {exec sh -c "cd '$run' && exec ngspice -b bench.cir > ngspice.log 2> ngspice.err"}
-        dict set tm $v [secs $t0]
-        foreach l [split [readf [file join $run ngspice.log]] \n] {
-            if {[regexp {^DATA tuner (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $l -> m p f re im idd]} {
-                dict set g $v [list $m $p [format %.0f $f]] [list $re $im $idd]
+    set at [string first "\n.control\n" $btext]
+    if {$at < 0} { glancel::die "tuner_direct: no .control line" }
+    file delete -force $S
+    # one deck per point and view, the point's code also as the bench's start parameters (its first
+    # operating point is then already at the point); the two views of a point run at once
+    set tm [dict create sch 0.0 pex 0.0]; set g [dict create]
+    foreach m $smoke_m p $smoke_p {
+        set t $btext
+        # (two equal values: ngspice makes a one-value compose a scalar, which the bench indexes)
+        set n1 [regsub -line {^compose mlist values .*$} $t "compose mlist values $m $m" t]
+        set n2 [regsub -line {^compose plist values .*$} $t "compose plist values $p $p" t]
+        if {$n1 != 1 || $n2 != 1} { glancel::die "tuner_direct: the compose lines were not found" }
+        set at [string first "\n.control\n" $t]
+        set t "[string range $t 0 $at]* smoke point (tools/layout/tuner_flow.tcl)\n.param mcode=$m pcode=$p\n[string range $t [expr {$at+1}] end]"
+        set pids {}
+        foreach v {sch pex} {
+            set run [file join $S ${v}_${m}_$p]
+            file mkdir $run
+            file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $run .spiceinit]
+            set duts [expr {$v eq "sch" ? [lmap f $d {file join $root $f}] : [list [file join $root cells tar tar.spice] $pexf]}]
+            glancel::write_atomic [file join $run corner.inc] [corners::spice typ]
+            glancel::write_atomic [file join $run dut.inc] [join [lmap f $duts {string cat ".include " [file normalize $f]}] \n]\n
+            glancel::write_atomic [file join $run bench.cir] $t
+            lappend pids $v [exec sh -c "cd '$run' && exec ngspice -b bench.cir > ngspice.log 2> ngspice.err" &] [clock milliseconds]
+        }
+        foreach {v pid t0} $pids {
+            while {![catch {exec kill -0 $pid}]} { after 1000 }
+            dict set tm $v [expr {[dict get $tm $v] + ([clock milliseconds]-$t0)/1000.0}]
+            # a deck error (not a convergence failure) stops the step
+            foreach l [split [readf [file join $S ${v}_${m}_$p ngspice.err]] \n] {
+                if {[regexp {[Ee]rror} $l] && ![regexp -nocase {timestep too small|op failed|gmin|source stepping} $l]} {
+                    glancel::die "smoke ($v, M $m, P $p): ngspice: [string trim $l] (see [file join $S ${v}_${m}_$p])"
+                }
+            }
+            foreach l [split [readf [file join $S ${v}_${m}_$p ngspice.log]] \n] {
+                if {[regexp {^DATA tuner (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$} $l -> mm pp f re im idd]} {
+                    dict set g $v [list $mm $pp [format %.0f $f]] [list $re $im $idd]
+                }
             }
         }
     }
-    set rep "# tuner_direct at typ: Gamma at the RF pin, schematic vs extracted (ngspice: sch [dict get $tm sch] s, pex [dict get $tm pex] s)\n"
+    set rep "# tuner_direct at typ: Gamma at the RF pin, schematic vs extracted (ngspice: sch [format %.0f [dict get $tm sch]] s, pex [format %.0f [dict get $tm pex]] s)\n"
     append rep [format "# %4s %3s %5s %8s %8s %8s %8s %9s %9s %9s\n" M P f_GHz mag_sch ph_sch mag_pex ph_pex "|dGamma|" Idd_sch_uA Idd_pex_uA]
     set worst 0.0; set npts 0
     foreach m $smoke_m p $smoke_p {
@@ -435,7 +455,7 @@ proc do_smoke {} {
                 [expr {hypot($a,$b)}] [expr {atan2($b,$a)*180/acos(-1)}] [expr {hypot($c,$e)}] [expr {atan2($e,$c)*180/acos(-1)}] $d2 $i1 $i2]
         }
         if {$any} { incr npts } else {
-            append rep "# (M,P) = ($m,$p): no result in [expr {[dict exists $g sch] ? {} : {sch }}]one view or both (operating point did not converge; see $S/*/ngspice.log)\n"
+            append rep "# (M,P) = ($m,$p): no result in [expr {[dict exists $g sch] ? {} : {sch }}]one view or both (operating point did not converge; see $S/*_${m}_$p/ngspice.log)\n"
         }
     }
     append rep "# $npts points compared; worst |Gamma_pex - Gamma_sch| = [format %.4f $worst]\n"
