@@ -45,7 +45,25 @@ Frame: the RF core's (node 1 at x = 0, the strip's lower edge at y = 0).
 | finished tile: kit filler + full deck with density | **0** (fill 9 s, DRC 140..160 s; about 150k fill shapes, none within 10 um of the line) |
 | kit LVS vs cells/tuner/tuner.spice (deep, sizes, strict ports) | **match** (12..30 s); every block compared as its own circuit (rfcore_cells, tar_unit, steer and its cells, bias) |
 | klayout-pex 2.5D CC of the extraction variant | 1036 s (17 min) under load; 566 nmos, 1152 pmos, 47 npn13G2, 103 rhigh, 15 rppd, 6 cap_cmim, 5875 C |
-| smoke: tuner_direct at typ, sch vs pex, (M,P) = (96,8), (160,24), (0,0), 57..64 GHz | worst \|Gamma_pex - Gamma_sch\| 0.0101; at 60 GHz (96,8): 0.179 / 23.8 deg sch, 0.176 / 25.5 deg pex; (160,24): 0.222 / -145.4 deg, 0.224 / -147.4 deg; (0,0): 0.026 / -125 deg, 0.028 / -145 deg; I_dd 605 / 620 / 592 uA, pex +1 uA |
+| klayout-pex, second run (after the exit rework) | 800 s |
+| smoke: benches/tuner_direct.spice at typ, sch vs pex, 57..64 GHz (one deck per point, rshunt 1e12) | worst \|Gamma_pex - Gamma_sch\| = 0.0101 (at (0,0), 64 GHz); ngspice sch 251 s, pex 430 s, two at once |
+
+Smoke points at 60 GHz (|Gamma| / phase, schematic -> extracted; I_dd):
+
+| (M,P) | schematic | extracted | \|dGamma\| | I_dd sch / pex (uA) |
+|---|---|---|---|---|
+| (96,8) | 0.1791 / 23.75 deg | 0.1756 / 25.45 deg | 0.0063 | 605.4 / 606.3 |
+| (64,20) | 0.1828 / -105.93 deg | 0.1809 / -108.35 deg | 0.0079 | 600.7 / 601.7 |
+| (160,24) | 0.2217 / -145.44 deg | 0.2242 / -147.41 deg | 0.0080 | 619.7 / 620.4 |
+| (0,0) off | 0.0259 / -125.1 deg | 0.0278 / -145.1 deg | 0.0095 | 591.5 / 592.5 |
+
+The extracted tuner's phases move by 1.7..2.4 deg at these nodes and the off state by 0.0095:
+the extraction carries the whole wiring (the column's output wires and Metal2 bridges at the TAR
+bases included, which the RF core's own extraction does not see); the use-case benches on the
+extracted tuner (issue 6's sign-off) will say what this does to coverage and depth. Without the
+solver's rshunt the extracted tuner's operating point at (64,20) and (160,24) did not converge
+(an Nx=1 HBT of the bias core; the schematic converged, the bench's default (255,16) did not even
+there): the smoke decks set `.option rshunt=1e12` on both views.
 
 The compact steering column of branch steer-s11 (604.2 x 19.9 um, every pin at its left edge)
 was dropped in with `tuner_flow.tcl layout -block steer=<its GDS>`: DRC 0, LVS match, no change
@@ -87,3 +105,8 @@ a kit device).
 - b5 and b6 shorted by a Metal2 bar between the column and the RF core -> LVS (`lvs_short`).
 - the btt route (RF core -> bias core) cut in its Metal4 drop -> LVS (`lvs_open`).
 - every TAR HBT drawn with Nx = 1 -> LVS, device parameters (`lvs_missized`).
+
+About 200 s on 2 cores (`taskset -c 0,1`): the block layouts and the tuner (about 20 s), then the
+clean DRC and the TopMetal2 fault's DRC in the background beside the four LVS runs. Under
+`GLANCEL_FAULTS_ONLY` (make faults) the clean DRC is skipped (93 s). tests/run.tcl and
+tests/faults.tcl pick the script up by their tests/block_*.tcl glob.
