@@ -65,7 +65,7 @@ solver's rshunt the extracted tuner's operating point at (64,20) and (160,24) di
 (an Nx=1 HBT of the bias core; the schematic converged, the bench's default (255,16) did not even
 there): the smoke decks set `.option rshunt=1e12` on both views.
 
-The compact steering column of branch steer-s11 (604.2 x 19.9 um, every pin at its left edge)
+The compact steering column from the steering work (604.2 x 19.9 um, every pin at its left edge)
 was dropped in with `tuner_flow.tcl layout -block steer=<its GDS>`: DRC 0, LVS match, no change
 to the script.
 
