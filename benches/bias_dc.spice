@@ -9,7 +9,7 @@
 * 20 codes by benches/bias_top.spice).
 * Method: a DC sweep of the code (index 0..255, 0.1 steps; the bits that change ramp over
 * code + 0.1 .. + 0.9). I_DAC = the emitter current of the magnitude target's replica diode QR
-* (the DAC current's only path to ground), read at integer codes. A second sweep steps the
+* (the DAC current's only path to ground), read where the sweep value is the integer code. A second sweep steps the
 * termination code 0..63 (magnitude code 128): I_DACT = the termination target's replica pair.
 * Measures: full scale (I_DAC(255), ideal 3 mA/16 x T/300.15 K), INL (end-point line), DNL,
 * non-monotonic codes; the same DNL and monotonicity for the termination DAC. DATA lines
@@ -19,7 +19,10 @@
 .include corner.inc
 .include dut.inc
 .param vsup={vdd_corner}
-.option noopiter
+* rshunt: 1e12 Ohm from every node to ground (1 pA at 1 V, under 1e-5 of an LSB per node): gives
+* the series nodes of the thermometer decoder's off stacks (held only by leakage) a DC path; without
+* it the DC sweep settles those nodes badly and drags the reference off by up to 0.5 LSB
+.option noopiter rshunt=1e12
 
 Vdd vdd 0 {vsup}
 Ven en 0 {vsup}
@@ -52,16 +55,24 @@ let npts = length(ie)
 let tk0 = v(tk)[0]
 let idac = vector(256)
 let m = 0
-* a sweep that stopped early leaves idac at 0 from there on: the end-point LSB and the DNL show it
-if npts >= 2551
+let sw = v(code)
+let swend = sw[npts-1]
+let j = 0
+* a sweep that stopped early leaves idac at 0 from there on: the end-point LSB and the DNL show it.
+* Codes are read where the sweep value is the integer code (ngspice may insert points where a
+* step does not converge, so the index is searched, not computed)
+if swend > 254.9
   while m < 256
-    let idac[m] = ie[10*m]
+    while sw[j] < m - 1e-3
+      let j = j + 1
+    end
+    let idac[m] = ie[j]
     let a1 = idac[m]*1e6
     echo "DATA mag $&m $&a1"
     let m = m + 1
   end
 end
-let ok = npts ge 2551
+let ok = swend gt 254.9
 echo "MEAS bias_dc_sweep_ok = $&ok"
 let code = vector(256)
 let lsb = (idac[255] - idac[0])/255
@@ -88,15 +99,21 @@ let iet = -@q.xc.xtt.xqra.qnpn13g2[ie] - @q.xc.xtt.xqrb.qnpn13g2[ie]
 let npt = length(iet)
 let idt = vector(64)
 let c = 0
-if npt >= 631
+let swt = v(tc)
+let swtend = swt[npt-1]
+let j = 0
+if swtend > 62.9
   while c < 64
-    let idt[c] = iet[10*c]
+    while swt[j] < c - 1e-3
+      let j = j + 1
+    end
+    let idt[c] = iet[j]
     let a1 = idt[c]*1e6
     echo "DATA term $&c $&a1"
     let c = c + 1
   end
 end
-let okt = npt ge 631
+let okt = swtend gt 62.9
 echo "MEAS bias_dc_tsweep_ok = $&okt"
 let tlsb = (idt[63] - idt[0])/63
 let tdnl = (idt[1,63] - idt[0,62])/tlsb - 1

@@ -4,20 +4,23 @@
 * current: enable buffer, PTAT reference with start-up, the 8-bit DAC on its gate line and the
 * replica-diode target that loads the DAC output, the very subcircuit the top instantiates. The
 * servos and the trim (not in the DAC current's path) are left out: their loops make a DC code
-* sweep of the whole top converge slowly (the full top's DNL is in benches/bias_dnl.spice).
+* sweep of the whole top converge slowly (the whole top's carries are in benches/bias_top.spice).
 * Run with the kit's _mismatch model sections (tools/run_bench.tcl -mismatch 1): every MOS, HBT
 * and resistor instance draws its own mismatch; 'setseed {seed}' then 'reset' makes the draw
 * reproducible, and each later 'reset' draws the next run.
-* Per run, one DC sweep of a code sequence: 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 (index
-* idx = 0..15; between two codes the changing bits ramp over idx + 0.1 .. + 0.9, 0.1 steps; the
-* DAC output current I_DAC is the emitter current of the replica diode QR, read at integer idx).
-* From it, with LSB = (I(255) - I(0))/255, the DNL of the eight transitions 0->1, 1->2, 3->4, 7->8,
-* .., 127->128. Every code step j -> j+1 of a binary DAC switches bits 0..k on and off in the same
-* pattern as one of these (k = the lowest zero bit of j), so its random (mismatch) part is the one
-* measured here; what depends on where the step sits (the output voltage's effect on the bit
-* currents) is systematic and is measured over all 256 codes by benches/bias_dc.spice at nominal
-* (bias_dnl_max_lsb, about 0.02 LSB). dnl of a run = the largest |DNL| of the eight; a run is
-* non-monotonic if one of them is < -1.
+* Per run, one DC sweep of a code sequence: 0 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 159 160
+* 191 192 223 224 255 (index idx = 0..23; between two codes the changing bits ramp over
+* idx + 0.1 .. + 0.9, swept in 0.2 steps; the DAC output current I_DAC is the emitter current of the
+* replica diode QR, read where the sweep value is the integer idx: ngspice may insert points
+* where a step does not converge). From it, with LSB = (I(255) - I(0))/255, the DNL of the
+* twelve carries: the binary ones 0->1, 1->2, 3->4, 7->8, 15->16 and the seven segment carries
+* 32k-1 -> 32k (k = 1..7: segment k on, bits 0..4 off). Every code step j -> j+1 of the segmented
+* DAC switches its sources in the pattern of one of these (a step inside a segment is a binary
+* carry of bits 0..4 with the same devices; 32k-1 -> 32k is the only step that brings a segment
+* in), so its random (mismatch) part is the one measured here; what depends on where the step sits
+* (the output voltage's effect on the sources) is systematic and is measured over all 256 codes
+* by benches/bias_dc.spice at nominal (bias_dnl_max_lsb). dnl of a run = the largest |DNL| of the
+* twelve; a run is non-monotonic if one of them is < -1.
 * Prints DATA 'mc RUN DNL_MAX DNL_127_128 DNL_MIN MONO' per run, and the figures over all runs.
 * Parameters: nruns (40), seed (fixed).
 * Bench-only ideal elements: Vdd (supply at the corner), Ven, Bak (the controller's code inputs,
@@ -26,19 +29,22 @@
 .include corner.inc
 .include dut.inc
 .param vsup={vdd_corner} nruns=40 seed=1
-.option noopiter
+* rshunt: 1e12 Ohm from every node to ground (1 pA at 1 V, under 1e-5 of an LSB per node): gives
+* the series nodes of the thermometer decoder's off stacks (held only by leakage) a DC path; without
+* it the DC sweep settles those nodes badly and drags the reference off by up to 0.5 LSB
+.option noopiter rshunt=1e12
 
 Vdd vdd 0 {vsup}
 Ven en 0 {vsup}
 Vidx idx 0 0
-Ba0 a0 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,1, 1,1, 1.1,1, 1.9,0, 2,0, 2.1,0, 2.9,1, 3,1, 3.1,1, 3.9,0, 4,0, 4.1,0, 4.9,1, 5,1, 5.1,1, 5.9,0, 6,0, 6.1,0, 6.9,1, 7,1, 7.1,1, 7.9,0, 8,0, 8.1,0, 8.9,1, 9,1, 9.1,1, 9.9,0, 10,0, 10.1,0, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1)
-Ba1 a1 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,1, 2,1, 2.1,1, 2.9,1, 3,1, 3.1,1, 3.9,0, 4,0, 4.1,0, 4.9,1, 5,1, 5.1,1, 5.9,0, 6,0, 6.1,0, 6.9,1, 7,1, 7.1,1, 7.9,0, 8,0, 8.1,0, 8.9,1, 9,1, 9.1,1, 9.9,0, 10,0, 10.1,0, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1)
-Ba2 a2 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,1, 4,1, 4.1,1, 4.9,1, 5,1, 5.1,1, 5.9,0, 6,0, 6.1,0, 6.9,1, 7,1, 7.1,1, 7.9,0, 8,0, 8.1,0, 8.9,1, 9,1, 9.1,1, 9.9,0, 10,0, 10.1,0, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1)
-Ba3 a3 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,0, 4,0, 4.1,0, 4.9,0, 5,0, 5.1,0, 5.9,1, 6,1, 6.1,1, 6.9,1, 7,1, 7.1,1, 7.9,0, 8,0, 8.1,0, 8.9,1, 9,1, 9.1,1, 9.9,0, 10,0, 10.1,0, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1)
-Ba4 a4 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,0, 4,0, 4.1,0, 4.9,0, 5,0, 5.1,0, 5.9,0, 6,0, 6.1,0, 6.9,0, 7,0, 7.1,0, 7.9,1, 8,1, 8.1,1, 8.9,1, 9,1, 9.1,1, 9.9,0, 10,0, 10.1,0, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1)
-Ba5 a5 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,0, 4,0, 4.1,0, 4.9,0, 5,0, 5.1,0, 5.9,0, 6,0, 6.1,0, 6.9,0, 7,0, 7.1,0, 7.9,0, 8,0, 8.1,0, 8.9,0, 9,0, 9.1,0, 9.9,1, 10,1, 10.1,1, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1)
-Ba6 a6 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,0, 4,0, 4.1,0, 4.9,0, 5,0, 5.1,0, 5.9,0, 6,0, 6.1,0, 6.9,0, 7,0, 7.1,0, 7.9,0, 8,0, 8.1,0, 8.9,0, 9,0, 9.1,0, 9.9,0, 10,0, 10.1,0, 10.9,0, 11,0, 11.1,0, 11.9,1, 12,1, 12.1,1, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1)
-Ba7 a7 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,0, 4,0, 4.1,0, 4.9,0, 5,0, 5.1,0, 5.9,0, 6,0, 6.1,0, 6.9,0, 7,0, 7.1,0, 7.9,0, 8,0, 8.1,0, 8.9,0, 9,0, 9.1,0, 9.9,0, 10,0, 10.1,0, 10.9,0, 11,0, 11.1,0, 11.9,0, 12,0, 12.1,0, 12.9,0, 13,0, 13.1,0, 13.9,1, 14,1, 14.1,1, 14.9,1, 15,1)
+Ba0 a0 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,1, 1,1, 1.1,1, 1.9,0, 2,0, 2.1,0, 2.9,1, 3,1, 3.1,1, 3.9,0, 4,0, 4.1,0, 4.9,1, 5,1, 5.1,1, 5.9,0, 6,0, 6.1,0, 6.9,1, 7,1, 7.1,1, 7.9,0, 8,0, 8.1,0, 8.9,1, 9,1, 9.1,1, 9.9,0, 10,0, 10.1,0, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1, 15.1,1, 15.9,0, 16,0, 16.1,0, 16.9,1, 17,1, 17.1,1, 17.9,0, 18,0, 18.1,0, 18.9,1, 19,1, 19.1,1, 19.9,0, 20,0, 20.1,0, 20.9,1, 21,1, 21.1,1, 21.9,0, 22,0, 22.1,0, 22.9,1, 23,1)
+Ba1 a1 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,1, 2,1, 2.1,1, 2.9,1, 3,1, 3.1,1, 3.9,0, 4,0, 4.1,0, 4.9,1, 5,1, 5.1,1, 5.9,0, 6,0, 6.1,0, 6.9,1, 7,1, 7.1,1, 7.9,0, 8,0, 8.1,0, 8.9,1, 9,1, 9.1,1, 9.9,0, 10,0, 10.1,0, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1, 15.1,1, 15.9,0, 16,0, 16.1,0, 16.9,1, 17,1, 17.1,1, 17.9,0, 18,0, 18.1,0, 18.9,1, 19,1, 19.1,1, 19.9,0, 20,0, 20.1,0, 20.9,1, 21,1, 21.1,1, 21.9,0, 22,0, 22.1,0, 22.9,1, 23,1)
+Ba2 a2 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,1, 4,1, 4.1,1, 4.9,1, 5,1, 5.1,1, 5.9,0, 6,0, 6.1,0, 6.9,1, 7,1, 7.1,1, 7.9,0, 8,0, 8.1,0, 8.9,1, 9,1, 9.1,1, 9.9,0, 10,0, 10.1,0, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1, 15.1,1, 15.9,0, 16,0, 16.1,0, 16.9,1, 17,1, 17.1,1, 17.9,0, 18,0, 18.1,0, 18.9,1, 19,1, 19.1,1, 19.9,0, 20,0, 20.1,0, 20.9,1, 21,1, 21.1,1, 21.9,0, 22,0, 22.1,0, 22.9,1, 23,1)
+Ba3 a3 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,0, 4,0, 4.1,0, 4.9,0, 5,0, 5.1,0, 5.9,1, 6,1, 6.1,1, 6.9,1, 7,1, 7.1,1, 7.9,0, 8,0, 8.1,0, 8.9,1, 9,1, 9.1,1, 9.9,0, 10,0, 10.1,0, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1, 15.1,1, 15.9,0, 16,0, 16.1,0, 16.9,1, 17,1, 17.1,1, 17.9,0, 18,0, 18.1,0, 18.9,1, 19,1, 19.1,1, 19.9,0, 20,0, 20.1,0, 20.9,1, 21,1, 21.1,1, 21.9,0, 22,0, 22.1,0, 22.9,1, 23,1)
+Ba4 a4 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,0, 4,0, 4.1,0, 4.9,0, 5,0, 5.1,0, 5.9,0, 6,0, 6.1,0, 6.9,0, 7,0, 7.1,0, 7.9,1, 8,1, 8.1,1, 8.9,1, 9,1, 9.1,1, 9.9,0, 10,0, 10.1,0, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,1, 13,1, 13.1,1, 13.9,0, 14,0, 14.1,0, 14.9,1, 15,1, 15.1,1, 15.9,0, 16,0, 16.1,0, 16.9,1, 17,1, 17.1,1, 17.9,0, 18,0, 18.1,0, 18.9,1, 19,1, 19.1,1, 19.9,0, 20,0, 20.1,0, 20.9,1, 21,1, 21.1,1, 21.9,0, 22,0, 22.1,0, 22.9,1, 23,1)
+Ba5 a5 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,0, 4,0, 4.1,0, 4.9,0, 5,0, 5.1,0, 5.9,0, 6,0, 6.1,0, 6.9,0, 7,0, 7.1,0, 7.9,0, 8,0, 8.1,0, 8.9,0, 9,0, 9.1,0, 9.9,1, 10,1, 10.1,1, 10.9,1, 11,1, 11.1,1, 11.9,0, 12,0, 12.1,0, 12.9,0, 13,0, 13.1,0, 13.9,1, 14,1, 14.1,1, 14.9,1, 15,1, 15.1,1, 15.9,0, 16,0, 16.1,0, 16.9,0, 17,0, 17.1,0, 17.9,1, 18,1, 18.1,1, 18.9,1, 19,1, 19.1,1, 19.9,0, 20,0, 20.1,0, 20.9,0, 21,0, 21.1,0, 21.9,1, 22,1, 22.1,1, 22.9,1, 23,1)
+Ba6 a6 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,0, 4,0, 4.1,0, 4.9,0, 5,0, 5.1,0, 5.9,0, 6,0, 6.1,0, 6.9,0, 7,0, 7.1,0, 7.9,0, 8,0, 8.1,0, 8.9,0, 9,0, 9.1,0, 9.9,0, 10,0, 10.1,0, 10.9,0, 11,0, 11.1,0, 11.9,1, 12,1, 12.1,1, 12.9,1, 13,1, 13.1,1, 13.9,1, 14,1, 14.1,1, 14.9,1, 15,1, 15.1,1, 15.9,0, 16,0, 16.1,0, 16.9,0, 17,0, 17.1,0, 17.9,0, 18,0, 18.1,0, 18.9,0, 19,0, 19.1,0, 19.9,1, 20,1, 20.1,1, 20.9,1, 21,1, 21.1,1, 21.9,1, 22,1, 22.1,1, 22.9,1, 23,1)
+Ba7 a7 0 V={vsup}*pwl(v(idx), 0,0, 0.1,0, 0.9,0, 1,0, 1.1,0, 1.9,0, 2,0, 2.1,0, 2.9,0, 3,0, 3.1,0, 3.9,0, 4,0, 4.1,0, 4.9,0, 5,0, 5.1,0, 5.9,0, 6,0, 6.1,0, 6.9,0, 7,0, 7.1,0, 7.9,0, 8,0, 8.1,0, 8.9,0, 9,0, 9.1,0, 9.9,0, 10,0, 10.1,0, 10.9,0, 11,0, 11.1,0, 11.9,0, 12,0, 12.1,0, 12.9,0, 13,0, 13.1,0, 13.9,0, 14,0, 14.1,0, 14.9,0, 15,0, 15.1,0, 15.9,1, 16,1, 16.1,1, 16.9,1, 17,1, 17.1,1, 17.9,1, 18,1, 18.1,1, 18.9,1, 19,1, 19.1,1, 19.9,1, 20,1, 20.1,1, 20.9,1, 21,1, 21.1,1, 21.9,1, 22,1, 22.1,1, 22.9,1, 23,1)
 Vc0 c0 0 {vsup}
 Vc1 c1 0 {vsup}
 Vc2 c2 0 {vsup}
@@ -54,49 +60,38 @@ set noaskquit
 * the seed must be a literal here: it is the bench's fixed seed (1)
 setseed 1
 reset
-let seq = vector(16)
-let seq[0] = 0
-let seq[1] = 1
-let seq[2] = 2
-let seq[3] = 3
-let seq[4] = 4
-let seq[5] = 7
-let seq[6] = 8
-let seq[7] = 15
-let seq[8] = 16
-let seq[9] = 31
-let seq[10] = 32
-let seq[11] = 63
-let seq[12] = 64
-let seq[13] = 127
-let seq[14] = 128
-let seq[15] = 255
 let code = vector(256)
 * loop state lives in vectors of the constants plot (made before any analysis), assigned by index
 let ctl = vector(4)*0
 let ctl[1] = 1
-let ic = vector(16)
+let ic = vector(24)
 while ctl[0] < ctl[1]
   save all @q.xc.xtm.xqr.qnpn13g2[ie]
-  dc vidx 0 15 0.1
+  dc vidx 0 23.01 0.2
   if ctl[0] = 0
     let ctl[1] = floor(v(nr)[0] + 0.5)
   end
   let ie = -@q.xc.xtm.xqr.qnpn13g2[ie]
   let npts = length(ie)
-  if npts < 151
+  let sw = v(idx)
+  let swend = sw[npts-1]
+  if swend < 22.9
     let rr = ctl[0] + 1
     echo "bias_mc: run $&rr: the code sweep stopped after $&npts points"
     let ic = ic*0 + 1
   else
     let i = 0
-    while i < 16
-      let ic[i] = ie[10*i]
+    let j = 0
+    while i < 24
+      while sw[j] < i - 1e-3
+        let j = j + 1
+      end
+      let ic[i] = ie[j]
       let i = i + 1
     end
   end
-  let lsb = (ic[15] - ic[0])/255
-  let ddv = vector(8)
+  let lsb = (ic[23] - ic[0])/255
+  let ddv = vector(12)
   let ddv[0] = (ic[1] - ic[0])/lsb - 1
   let ddv[1] = (ic[2] - ic[1])/lsb - 1
   let ddv[2] = (ic[4] - ic[3])/lsb - 1
@@ -105,14 +100,18 @@ while ctl[0] < ctl[1]
   let ddv[5] = (ic[10] - ic[9])/lsb - 1
   let ddv[6] = (ic[12] - ic[11])/lsb - 1
   let ddv[7] = (ic[14] - ic[13])/lsb - 1
+  let ddv[8] = (ic[16] - ic[15])/lsb - 1
+  let ddv[9] = (ic[18] - ic[17])/lsb - 1
+  let ddv[10] = (ic[20] - ic[19])/lsb - 1
+  let ddv[11] = (ic[22] - ic[21])/lsb - 1
   let ddir = vecmax(abs(ddv))
   let dmin = vecmin(ddv)
-  let d7 = ddv[7]
+  let d7 = ddv[8]
   let mono = 0
   if dmin < -1
     let mono = 1
   end
-  if npts < 151
+  if swend < 22.9
     let ddir = 99
     let mono = 1
   end

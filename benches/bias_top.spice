@@ -3,13 +3,14 @@
 * assumed, and the DNL of the major carries with every block of the top in place (also the DNL
 * bench of the extracted view).
 * dut: cells/bias/bias.spice cells/tar/tar.spice
-* Codes: 0 1 2 3 4 7 8 15 16 31 32 63 64 96 127 128 160 192 224 255 (operating point at each).
+* Codes: 0 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 159 160 191 192 223 224 255 (operating point
+* at each): every carry class of the segmented DAC (benches/bias_mc.spice) and the law's span.
 *   I_DAC     the DAC output current (emitter current of the replica diode QR)
 *   I_T,eff   the transport current the RF tables' law assigns to the base voltage the bias core
 *             gives the selected TAR: an npn13G2 Nx=2 diode held at that base voltage (law meter)
 *   I_T,ideal M/255 x 3 mA x T/300.15 K (tools/rfcore.tcl, benches/rf_cell.spice)
-* DATA 'top M idac_ua it_ua itideal_ua isel_ua vsel'. Measures: bias_top_dnl_max_lsb (the eight
-* carries 0->1 .. 127->128 on I_DAC), bias_law_err_max_lsb (largest |I_T,eff - I_T,ideal| in LSB of
+* DATA 'top M idac_ua it_ua itideal_ua isel_ua vsel'. Measures: bias_top_dnl_max_lsb (the twelve
+* carries 0->1 .. 15->16 and 32k-1 -> 32k on I_DAC), bias_law_err_max_lsb (largest |I_T,eff - I_T,ideal| in LSB of
 * I_T, codes >= 1), bias_law_gain_err_pct (at 255), bias_law_shape_err_lsb (after the gain error
 * is removed), bias_fs_it_ua, bias_isel_fs_ua (the selected base current at 255).
 * Bench-only ideal elements: Vdd (supply at the corner), Ven and the code inputs (the controller's
@@ -19,7 +20,10 @@
 .include corner.inc
 .include dut.inc
 .param rsw=8k vsup={vdd_corner} tcode=15 trimc=8
-.option noopiter
+* rshunt: 1e12 Ohm from every node to ground (1 pA at 1 V, under 1e-5 of an LSB per node): gives
+* the series nodes of the thermometer decoder's off stacks (held only by leakage) a DC path; without
+* it the DC sweep settles those nodes badly and drags the reference off by up to 0.5 LSB
+.option noopiter rshunt=1e12
 
 Vdd vdd 0 {vsup}
 Ven en 0 {vsup}
@@ -55,7 +59,7 @@ Rtk tk 0 1meg
 
 .control
 set noaskquit
-let seq = vector(20)
+let seq = vector(24)
 let seq[0] = 0
 let seq[1] = 1
 let seq[2] = 2
@@ -69,17 +73,21 @@ let seq[9] = 31
 let seq[10] = 32
 let seq[11] = 63
 let seq[12] = 64
-let seq[13] = 96
-let seq[14] = 127
-let seq[15] = 128
-let seq[16] = 160
-let seq[17] = 192
-let seq[18] = 224
-let seq[19] = 255
-let idac = vector(20)
-let it = vector(20)
-let iti = vector(20)
-let isl = vector(20)
+let seq[13] = 95
+let seq[14] = 96
+let seq[15] = 127
+let seq[16] = 128
+let seq[17] = 159
+let seq[18] = 160
+let seq[19] = 191
+let seq[20] = 192
+let seq[21] = 223
+let seq[22] = 224
+let seq[23] = 255
+let idac = vector(24)
+let it = vector(24)
+let iti = vector(24)
+let isl = vector(24)
 let cst = vector(2)
 op
 let cst[0] = v(vdd)
@@ -87,7 +95,7 @@ let cst[1] = v(tk)
 destroy all
 let vs = cst[0]
 let i = 0
-while i < 20
+while i < 24
   let m = seq[i]
   let v0 = vs*(floor(m/1) - 2*floor(m/2))
   alter va0 dc = $&v0
@@ -119,9 +127,9 @@ while i < 20
   destroy all
   let i = i + 1
 end
-let n = 19
+let n = 23
 let lsb = (idac[n] - idac[0])/255
-let dd = vector(8)
+let dd = vector(12)
 let dd[0] = (idac[1] - idac[0])/lsb - 1
 let dd[1] = (idac[2] - idac[1])/lsb - 1
 let dd[2] = (idac[4] - idac[3])/lsb - 1
@@ -129,7 +137,11 @@ let dd[3] = (idac[6] - idac[5])/lsb - 1
 let dd[4] = (idac[8] - idac[7])/lsb - 1
 let dd[5] = (idac[10] - idac[9])/lsb - 1
 let dd[6] = (idac[12] - idac[11])/lsb - 1
-let dd[7] = (idac[15] - idac[14])/lsb - 1
+let dd[7] = (idac[14] - idac[13])/lsb - 1
+let dd[8] = (idac[16] - idac[15])/lsb - 1
+let dd[9] = (idac[18] - idac[17])/lsb - 1
+let dd[10] = (idac[20] - idac[19])/lsb - 1
+let dd[11] = (idac[22] - idac[21])/lsb - 1
 let dmax = vecmax(abs(dd))
 let lsbt = iti[n]/255
 let lawe = (it[1,n] - iti[1,n])/lsbt

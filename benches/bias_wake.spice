@@ -19,7 +19,7 @@
 .include dut.inc
 .param rsw=8k vsup={vdd_corner} code=255 tcode=15 trimc=8 opflag=0 dstep=0
 .param cx={code-dstep} tx={tcode-dstep}
-.option noopiter method=gear rshunt=1e14
+.option noopiter method=gear rshunt=1e12
 
 Vdd vdd 0 {vsup}
 Ven en 0 PWL(0 {vsup*opflag} 0.5u {vsup*opflag} 0.51u {vsup})

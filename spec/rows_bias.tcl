@@ -36,7 +36,7 @@ lappend spec::measures \
     {bias_startup_r[0-9]+_ok}    1     "start-up with a supply ramp of t_r us: 1 if the core started" \
     {bias_startup_r[0-9]+_us}    us    "start-up: time after the ramp until I_DAC stays within 1 % of its DC value" \
     {bias_startup_fail}          ramps "supply ramps after which the core sits in its zero-current state" \
-    {bias_top_dnl_max_lsb}       LSB   "largest |DNL| of the eight major carries, whole top, nominal devices" \
+    {bias_top_dnl_max_lsb}       LSB   "largest |DNL| of the twelve carry classes (segmented DAC), whole top, nominal devices" \
     {bias_gamma_err_max_lsb}     LSB   "|Gamma| at the bias core's I_T vs the RF table's ideal law, largest over codes and P, in the table's local step" \
     {bias_gamma_err_cal_lsb}     LSB   "the same with the full-scale (gain) error removed" \
     {bias_gamma_meff_max}        1     "largest effective code M x I_T,eff/I_T,ideal"

@@ -16,17 +16,65 @@
 
 * ------------------------------------------------------------------ logic (static CMOS)
 .subckt bias_inv in out vdd gnd
-XMN out in gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
-XMP out in vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
+XMN out in gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMP out in vdd vdd sg13_hv_pmos w=1u l=0.4u
 .ends bias_inv
 
 * out = NOR(a, b)
 .subckt bias_nor2 a b out vdd gnd
-XMN1 out a gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
-XMN2 out b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
-XMP1 m a vdd vdd sg13_hv_pmos w=2.4u l=0.4u ng=2
-XMP2 out b m vdd sg13_hv_pmos w=2.4u l=0.4u ng=2
+XMN1 out a gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMN2 out b gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMP1 m a vdd vdd sg13_hv_pmos w=2u l=0.4u
+XMP2 out b m vdd sg13_hv_pmos w=2u l=0.4u
 .ends bias_nor2
+
+* out = NOR(a, b, c)
+.subckt bias_nor3 a b c out vdd gnd
+XMN1 out a gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMN2 out b gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMN3 out c gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMP1 m1 a vdd vdd sg13_hv_pmos w=3u l=0.4u
+XMP2 m2 b m1 vdd sg13_hv_pmos w=3u l=0.4u
+XMP3 out c m2 vdd sg13_hv_pmos w=3u l=0.4u
+.ends bias_nor3
+
+* out = NAND(a, b)
+.subckt bias_nand2 a b out vdd gnd
+XMN1 m a gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMN2 out b m gnd sg13_hv_nmos w=2u l=0.45u
+XMP1 out a vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMP2 out b vdd vdd sg13_hv_pmos w=1u l=0.4u
+.ends bias_nand2
+
+* out = NAND(a, b, c)
+.subckt bias_nand3 a b c out vdd gnd
+XMN1 m1 a gnd gnd sg13_hv_nmos w=3u l=0.45u
+XMN2 m2 b m1 gnd sg13_hv_nmos w=3u l=0.45u
+XMN3 out c m2 gnd sg13_hv_nmos w=3u l=0.45u
+XMP1 out a vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMP2 out b vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMP3 out c vdd vdd sg13_hv_pmos w=1u l=0.4u
+.ends bias_nand3
+
+* out = NOT(a | (b & c))
+.subckt bias_aoi21 a b c out vdd gnd
+XMN1 out a gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMN2 m b gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMN3 out c m gnd sg13_hv_nmos w=2u l=0.45u
+XMP1 p a vdd vdd sg13_hv_pmos w=2u l=0.4u
+XMP2 out b p vdd sg13_hv_pmos w=2u l=0.4u
+XMP3 out c p vdd sg13_hv_pmos w=2u l=0.4u
+.ends bias_aoi21
+
+* out = NOT(a & (b | c))
+.subckt bias_oai21 a b c out vdd gnd
+XMN1 m a gnd gnd sg13_hv_nmos w=2u l=0.45u
+XMN2 out b m gnd sg13_hv_nmos w=2u l=0.45u
+XMN3 out c m gnd sg13_hv_nmos w=2u l=0.45u
+XMP1 out a vdd vdd sg13_hv_pmos w=1u l=0.4u
+XMP2 p b vdd vdd sg13_hv_pmos w=2u l=0.4u
+XMP3 out c p vdd sg13_hv_pmos w=2u l=0.4u
+.ends bias_oai21
 
 * ------------------------------------------------------------------ PTAT reference with start-up
 * Core: Q1 (1 x npn13G2 Nx=1, diode) and Q2 (8 x Nx=1, emitter resistor R1 = 4 x R_u in parallel):
@@ -56,8 +104,8 @@ XR1D e2 gnd gnd rppd w=0.5u l=19u
 * distribution to pgd
 XP3 nd pg vdd vdd sg13_hv_pmos w=6u l=2u ng=2
 XN3 nd nd gnd gnd sg13_hv_nmos w=4u l=2u
-XN4 pgd nd gnd gnd sg13_hv_nmos w=16u l=2u ng=4
-XPD pgd pgd vdd vdd sg13_hv_pmos w=128u l=10u ng=128
+XN4 pgd nd gnd gnd sg13_hv_nmos w=4u l=2u
+XPD pgd pgd vdd vdd sg13_hv_pmos w=16u l=5u ng=4
 * start-up
 XMY y pg vdd vdd sg13_hv_pmos w=1.5u l=2u
 XMYN y x gnd gnd sg13_hv_nmos w=0.5u l=40u
@@ -72,80 +120,92 @@ XMSN nd enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 XMSY y enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 .ends bias_ref
 
-* ------------------------------------------------------------------ DAC bit: n units + steering
-* sw: PMOS switch pair; a = 1 steers the bit's current to out, a = 0 to gnd (the sources stay on).
+* ------------------------------------------------------------------ DAC sources and switches
+* Unit: W/L = 0.1 at I_LSB (the old W 1 / L 10 unit's current density: same gate-line voltage);
+* matching per LSB of gate area 2.5 um2 (hand/bias.tcl). The sources are fingers of W 4 L 5 (8 units
+* each); the binary LSBs below 8 units are single fingers of L 10 with W 0.96 / 2 / 4.08 um, sized by
+* simulation to 1 / 2 / 4 units of the W 4 L 5 finger within 0.2 % at typ/slow/fast.
+* sw: PMOS switch pair; a = 1 steers the source's current to out, a = 0 to gnd (sources stay on).
 .subckt bias_bit1 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+XU x pg vdd vdd sg13_hv_pmos w=0.96u l=10u
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSO out ab x vdd sg13_hv_pmos w=1u l=0.5u
+XSD gnd ap x vdd sg13_hv_pmos w=1u l=0.5u
 .ends bias_bit1
 .subckt bias_bit2 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=2u l=10u ng=2
+XU x pg vdd vdd sg13_hv_pmos w=2u l=10u
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSO out ab x vdd sg13_hv_pmos w=1u l=0.5u
+XSD gnd ap x vdd sg13_hv_pmos w=1u l=0.5u
 .ends bias_bit2
 .subckt bias_bit4 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
+XU x pg vdd vdd sg13_hv_pmos w=4.08u l=10u
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSO out ab x vdd sg13_hv_pmos w=1u l=0.5u
+XSD gnd ap x vdd sg13_hv_pmos w=1u l=0.5u
 .ends bias_bit4
 .subckt bias_bit8 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XU x pg vdd vdd sg13_hv_pmos w=4u l=5u
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u
+XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u
 .ends bias_bit8
 .subckt bias_bit16 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=16u l=10u ng=16
+XU x pg vdd vdd sg13_hv_pmos w=8u l=5u ng=2
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u
+XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u
 .ends bias_bit16
-.subckt bias_bit32 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=32u l=10u ng=32
-XI1 a ab vdd gnd bias_inv
-XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=4u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=4u l=0.5u ng=2
-.ends bias_bit32
-.subckt bias_bit64 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=64u l=10u ng=64
-XI1 a ab vdd gnd bias_inv
-XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=8u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=8u l=0.5u ng=2
-.ends bias_bit64
-.subckt bias_bit128 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=128u l=10u ng=128
-XI1 a ab vdd gnd bias_inv
-XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=16u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=16u l=0.5u ng=2
-.ends bias_bit128
+* thermometer segment: 32 units; sb low = on (sb from the decoder)
+.subckt bias_seg32 sb out pg vdd gnd
+XU x pg vdd vdd sg13_hv_pmos w=16u l=5u ng=4
+XI2 sb sp vdd gnd bias_inv
+XSO out sb x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+XSD gnd sp x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+.ends bias_seg32
 
-* 8-bit magnitude DAC: I_DAC = M I_LSB into out
+* 8-bit magnitude DAC, segmented: a0..a4 binary (1..16 units), a5..a7 thermometer-decoded to seven
+* segments of 32 units (segment k on when the code's top three bits m >= k). I_DAC = M I_LSB into out.
+* Worst carry 31 -> 32 (and every 32k-1 -> 32k): one segment against bits 0..4, 63 units in all.
 .subckt bias_dac8 a0 a1 a2 a3 a4 a5 a6 a7 out pg vdd gnd
 XB0 a0 out pg vdd gnd bias_bit1
 XB1 a1 out pg vdd gnd bias_bit2
 XB2 a2 out pg vdd gnd bias_bit4
 XB3 a3 out pg vdd gnd bias_bit8
 XB4 a4 out pg vdd gnd bias_bit16
-XB5 a5 out pg vdd gnd bias_bit32
-XB6 a6 out pg vdd gnd bias_bit64
-XB7 a7 out pg vdd gnd bias_bit128
+XD1 a5 a6 a7 s1b vdd gnd bias_nor3
+XD2 a6 a7 s2b vdd gnd bias_nor2
+XD3 a7 a6 a5 s3b vdd gnd bias_aoi21
+XD4 a7 s4b vdd gnd bias_inv
+XD5 a7 a6 a5 s5b vdd gnd bias_oai21
+XD6 a7 a6 s6b vdd gnd bias_nand2
+XD7 a5 a6 a7 s7b vdd gnd bias_nand3
+XS1 s1b out pg vdd gnd bias_seg32
+XS2 s2b out pg vdd gnd bias_seg32
+XS3 s3b out pg vdd gnd bias_seg32
+XS4 s4b out pg vdd gnd bias_seg32
+XS5 s5b out pg vdd gnd bias_seg32
+XS6 s6b out pg vdd gnd bias_seg32
+XS7 s7b out pg vdd gnd bias_seg32
 .ends bias_dac8
+
+* bit of 32 units (termination DAC's MSB)
+.subckt bias_bit32 a out pg vdd gnd
+XU x pg vdd vdd sg13_hv_pmos w=16u l=5u ng=4
+XI1 a ab vdd gnd bias_inv
+XI2 ab ap vdd gnd bias_inv
+XSO out ab x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+XSD gnd ap x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+.ends bias_bit32
 
 * 6-bit termination DAC: (c+1) I_LSB into out (one unit always on)
 .subckt bias_dac6 c0 c1 c2 c3 c4 c5 out pg vdd gnd
-XU0 out pg vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+XU0 out pg vdd vdd sg13_hv_pmos w=0.96u l=10u
 XB0 c0 out pg vdd gnd bias_bit1
 XB1 c1 out pg vdd gnd bias_bit2
 XB2 c2 out pg vdd gnd bias_bit4
@@ -159,9 +219,9 @@ XB5 c5 out pg vdd gnd bias_bit32
 * The NMOS mirror (NOD diode fed by PF, NO sink) takes I_o back out of node d, so that the
 * replica carries I_DAC alone. R_s (rsil + rppd) copies the Nx=2 diode's series drop.
 .subckt bias_tgt din tgt pg vdd gnd
-XPO tgt pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XPO tgt pg vdd vdd sg13_hv_pmos w=4u l=5u
 XRO tgt din gnd rppd w=0.5u l=18u
-XPF nf pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XPF nf pg vdd vdd sg13_hv_pmos w=4u l=5u
 XNOD nf nf gnd gnd sg13_hv_nmos w=6u l=4u
 XNO din nf gnd gnd sg13_hv_nmos w=6u l=4u
 XRS din dq gnd rppd w=4u l=2.68u
@@ -170,9 +230,9 @@ XQR dq dq gnd gnd npn13G2 Nx=1 selft=0
 
 * termination: replica 2 x Nx=1 (twice the area: I_T,tt = 8 I_x), R_s halved (two in parallel)
 .subckt bias_tgt2 din tgt pg vdd gnd
-XPO tgt pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XPO tgt pg vdd vdd sg13_hv_pmos w=4u l=5u
 XRO tgt din gnd rppd w=0.5u l=18u
-XPF nf pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XPF nf pg vdd vdd sg13_hv_pmos w=4u l=5u
 XNOD nf nf gnd gnd sg13_hv_nmos w=6u l=4u
 XNO din nf gnd gnd sg13_hv_nmos w=6u l=4u
 XRSA din dq gnd rppd w=4u l=2.68u
@@ -185,7 +245,7 @@ XQRB dq dq gnd gnd npn13G2 Nx=1 selft=0
 * PMOS-input OTA, NMOS mirror load: o rises when pos > neg. Tail from the PTAT gate line pg:
 * bias_ota 4 units (2.9 uA), bias_ota1 1 unit (0.74 uA).
 .subckt bias_ota pos neg o pg vdd gnd
-XPT s pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
+XPT s pg vdd vdd sg13_hv_pmos w=2u l=5u
 XPA n1 pos s vdd sg13_hv_pmos w=10u l=4u ng=2
 XPB o neg s vdd sg13_hv_pmos w=10u l=4u ng=2
 XNA n1 n1 gnd gnd sg13_hv_nmos w=4u l=8u
@@ -193,7 +253,7 @@ XNB o n1 gnd gnd sg13_hv_nmos w=4u l=8u
 .ends bias_ota
 
 .subckt bias_ota1 pos neg o pg vdd gnd
-XPT s pg vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+XPT s pg vdd vdd sg13_hv_pmos w=0.5u l=5.5u
 XPA n1 pos s vdd sg13_hv_pmos w=10u l=4u ng=2
 XPB o neg s vdd sg13_hv_pmos w=10u l=4u ng=2
 XNA n1 n1 gnd gnd sg13_hv_nmos w=4u l=8u
@@ -203,7 +263,7 @@ XNB o n1 gnd gnd sg13_hv_nmos w=4u l=8u
 * four-unit tail with a narrow input pair (strong inversion): about the gm of bias_ota1 with four
 * times its output current, for a loop that must slew its output at wake (the CTAT loop)
 .subckt bias_ota4n pos neg o pg vdd gnd
-XPT s pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
+XPT s pg vdd vdd sg13_hv_pmos w=2u l=5u
 XPA n1 pos s vdd sg13_hv_pmos w=1u l=4u
 XPB o neg s vdd sg13_hv_pmos w=1u l=4u
 XNA n1 n1 gnd gnd sg13_hv_nmos w=4u l=8u
@@ -224,7 +284,7 @@ XNB o n1 gnd gnd sg13_hv_nmos w=4u l=8u
 .subckt bias_servo tgt out vtrim pg en enb vdd gnd
 XA br tgt o pg vdd gnd bias_ota1
 XMC g o gnd gnd sg13_hv_nmos w=2u l=1u
-XPL g pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
+XPL g pg vdd vdd sg13_hv_pmos w=2u l=5u
 XCC o oc cap_cmim w=8u l=8u
 XRZ oc g gnd rppd w=0.5u l=20u
 XMF pm g br gnd sg13_hv_nmos w=20u l=0.5u ng=4
@@ -244,8 +304,8 @@ XSP pm en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
 XA q1 r2 o pg vdd gnd bias_ota4n
 XCC o gnd cap_cmim w=26u l=26u
 XND pc o gnd gnd sg13_hv_nmos w=2u l=2u
-XPD pc pc vdd vdd sg13_hv_pmos w=8u l=10u ng=8
-XPC r2 pc vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XPD pc pc vdd vdd sg13_hv_pmos w=4u l=5u
+XPC r2 pc vdd vdd sg13_hv_pmos w=4u l=5u
 XR2 r2 gnd gnd rppd w=0.5u l=60u
 XSO o enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 XSP pc en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
@@ -253,14 +313,14 @@ XSP pc en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
 
 .subckt bias_trim t0 t1 t2 t3 vtrim pg pc en enb vdd gnd
 * 4-bit reference: units of (1 PTAT + 1 CTAT) current into R_T (rppd)
-XU0P x0 pg vdd vdd sg13_hv_pmos w=1u l=10u ng=1
-XU0C x0 pc vdd vdd sg13_hv_pmos w=1u l=10u ng=1
-XU1P x1 pg vdd vdd sg13_hv_pmos w=2u l=10u ng=2
-XU1C x1 pc vdd vdd sg13_hv_pmos w=2u l=10u ng=2
-XU2P x2 pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
-XU2C x2 pc vdd vdd sg13_hv_pmos w=4u l=10u ng=4
-XU3P x3 pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
-XU3C x3 pc vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XU0P x0 pg vdd vdd sg13_hv_pmos w=0.96u l=10u
+XU0C x0 pc vdd vdd sg13_hv_pmos w=0.96u l=10u
+XU1P x1 pg vdd vdd sg13_hv_pmos w=2u l=10u
+XU1C x1 pc vdd vdd sg13_hv_pmos w=2u l=10u
+XU2P x2 pg vdd vdd sg13_hv_pmos w=4.08u l=10u
+XU2C x2 pc vdd vdd sg13_hv_pmos w=4.08u l=10u
+XU3P x3 pg vdd vdd sg13_hv_pmos w=4u l=5u
+XU3C x3 pc vdd vdd sg13_hv_pmos w=4u l=5u
 XI0 t0 t0b vdd gnd bias_inv
 XJ0 t0b t0p vdd gnd bias_inv
 XI1 t1 t1b vdd gnd bias_inv
@@ -281,7 +341,7 @@ XRT vr gnd gnd rppd w=0.5u l=25u
 * buffer: OTA drives the NMOS sink MK (Miller C + nulling R to vtrim); PB pulls up 32 I_LSB
 XA vtrim vr o pg vdd gnd bias_ota
 XMK vtrim o gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4
-XPB vtrim pg vdd vdd sg13_hv_pmos w=32u l=10u ng=32
+XPB vtrim pg vdd vdd sg13_hv_pmos w=16u l=5u ng=4
 XCM o om cap_cmim w=25u l=25u
 XRZ om vtrim gnd rppd w=0.5u l=10u
 XCD vtrim gnd cap_cmim w=30u l=30u

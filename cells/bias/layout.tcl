@@ -313,35 +313,23 @@ proc blay::pack {items railnet kind} {
     if {[llength $cur]} { lappend rows [list $kind $railnet $cur] }
     return $rows
 }
-# the magnitude DAC's unit chunks in common-centroid order (bit 7 on every other slot, bit 6 on
-# every fourth, bit 5 on every eighth, bit 4 and the low bits in the middle), two per row,
-# serpentined
+# the magnitude DAC's sources in a symmetric order: the seven 32-unit segments alternate about the
+# binary LSB sources in the middle (S7 S5 S3 S1 [b4 .. b0] S2 S4 S6), so that a linear gradient
+# along the row moves the segments' mean by at most half a segment pitch from the centre
 proc blay::dac_order {items} {
-    set bybit [dict create]
+    set by [dict create]
     foreach it $items {
-        if {![regexp {\.xb([0-9]+)\.xu#} [lindex $it 3] -> b]} { error "not a DAC unit: [lindex $it 3]" }
-        dict lappend bybit $b $it
+        if {![regexp {\.x([bs])([0-9]+)\.xu#} [lindex $it 3] -> k n]} { error "not a DAC source: [lindex $it 3]" }
+        dict lappend by $k$n $it
     }
-    set low {}
-    foreach b {0 1 2 3 4} { if {[dict exists $bybit $b]} { lappend low {*}[dict get $bybit $b] } }
-    set pat {7 6 7 5 7 6 7 L 7 6 7 5 7 6 7}
     set seq {}
-    foreach p $pat {
-        if {$p eq "L"} { lappend seq $low; continue }
-        set l [dict get $bybit $p]
-        if {![llength $l]} { error "DAC bit $p: more slots than chunks" }
-        lappend seq [list [lindex $l 0]]
-        dict set bybit $p [lrange $l 1 end]
+    foreach k {s7 s5 s3 s1 b4 b3 b2 b1 b0 s2 s4 s6} {
+        if {![dict exists $by $k]} { error "DAC source $k missing" }
+        lappend seq {*}[dict get $by $k]
+        dict unset by $k
     }
-    foreach b {5 6 7} { if {[llength [dict get $bybit $b]]} { error "DAC bit $b: chunks left over" } }
-    # two slots per row; every other row reversed
-    set rows {}
-    for {set i 0} {$i < [llength $seq]} {incr i 2} {
-        set r [concat {*}[lrange $seq $i [expr {$i+1}]]]
-        if {($i/2) % 2} { set r [lreverse $r] }
-        lappend rows [list dac vdd $r]
-    }
-    return $rows
+    if {[dict size $by]} { error "DAC sources left over: [dict keys $by]" }
+    return [pack $seq vdd dac]
 }
 
 proc blay::build {} {
@@ -359,7 +347,7 @@ proc blay::build {} {
             lassign $it kind cell nets name model
             switch -- $kind {
                 mos {
-                    if {[regexp {^xc\.xdm\.xb[0-9]+\.xu#} $name]} { lappend dac $it } elseif {$model eq "sg13_hv_pmos"} { lappend pm $it } else { lappend nm $it }
+                    if {[regexp {^xc\.xdm\.x[bs][0-9]+\.xu#} $name]} { lappend dac $it } elseif {$model eq "sg13_hv_pmos"} { lappend pm $it } else { lappend nm $it }
                 }
                 npn - res { lappend hr $it }
                 cap { lappend caps $it }
