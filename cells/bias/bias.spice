@@ -28,53 +28,15 @@ XMP1 m a vdd vdd sg13_hv_pmos w=2u l=0.4u
 XMP2 out b m vdd sg13_hv_pmos w=2u l=0.4u
 .ends bias_nor2
 
-* out = NOR(a, b, c)
-.subckt bias_nor3 a b c out vdd gnd
-XMN1 out a gnd gnd sg13_hv_nmos w=1u l=0.45u
-XMN2 out b gnd gnd sg13_hv_nmos w=1u l=0.45u
-XMN3 out c gnd gnd sg13_hv_nmos w=1u l=0.45u
-XMP1 m1 a vdd vdd sg13_hv_pmos w=3u l=0.4u
-XMP2 m2 b m1 vdd sg13_hv_pmos w=3u l=0.4u
-XMP3 out c m2 vdd sg13_hv_pmos w=3u l=0.4u
-.ends bias_nor3
-
-* out = NAND(a, b)
-.subckt bias_nand2 a b out vdd gnd
-XMN1 m a gnd gnd sg13_hv_nmos w=2u l=0.45u
-XMN2 out b m gnd sg13_hv_nmos w=2u l=0.45u
-XMP1 out a vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMP2 out b vdd vdd sg13_hv_pmos w=1u l=0.4u
-.ends bias_nand2
-
-* out = NAND(a, b, c)
-.subckt bias_nand3 a b c out vdd gnd
-XMN1 m1 a gnd gnd sg13_hv_nmos w=3u l=0.45u
-XMN2 m2 b m1 gnd sg13_hv_nmos w=3u l=0.45u
-XMN3 out c m2 gnd sg13_hv_nmos w=3u l=0.45u
-XMP1 out a vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMP2 out b vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMP3 out c vdd vdd sg13_hv_pmos w=1u l=0.4u
-.ends bias_nand3
-
-* out = NOT(a | (b & c))
-.subckt bias_aoi21 a b c out vdd gnd
-XMN1 out a gnd gnd sg13_hv_nmos w=1u l=0.45u
-XMN2 m b gnd gnd sg13_hv_nmos w=2u l=0.45u
-XMN3 out c m gnd sg13_hv_nmos w=2u l=0.45u
-XMP1 p a vdd vdd sg13_hv_pmos w=2u l=0.4u
-XMP2 out b p vdd sg13_hv_pmos w=2u l=0.4u
-XMP3 out c p vdd sg13_hv_pmos w=2u l=0.4u
-.ends bias_aoi21
-
-* out = NOT(a & (b | c))
-.subckt bias_oai21 a b c out vdd gnd
-XMN1 m a gnd gnd sg13_hv_nmos w=2u l=0.45u
-XMN2 out b m gnd sg13_hv_nmos w=2u l=0.45u
-XMN3 out c m gnd sg13_hv_nmos w=2u l=0.45u
-XMP1 out a vdd vdd sg13_hv_pmos w=1u l=0.4u
-XMP2 p b vdd vdd sg13_hv_pmos w=2u l=0.4u
-XMP3 out c p vdd sg13_hv_pmos w=2u l=0.4u
-.ends bias_oai21
+* out = s ? i1 : i0 (two transmission gates; sb = NOT s). The decoder is built of these: a mux
+* output is always driven through one conducting gate, so no node of the decoder is left held only
+* by leakage (the series stacks of NAND/NOR gates are, and they make the DC code sweeps crawl)
+.subckt bias_mux s sb i1 i0 out vdd gnd
+XN1 i1 s out gnd sg13_hv_nmos w=1u l=0.45u
+XP1 i1 sb out vdd sg13_hv_pmos w=1u l=0.4u
+XN0 i0 sb out gnd sg13_hv_nmos w=1u l=0.45u
+XP0 i0 s out vdd sg13_hv_pmos w=1u l=0.4u
+.ends bias_mux
 
 * ------------------------------------------------------------------ PTAT reference with start-up
 * Core: Q1 (1 x npn13G2 Nx=1, diode) and Q2 (8 x Nx=1, emitter resistor R1 = 4 x R_u in parallel):
@@ -178,13 +140,18 @@ XB1 a1 out pg vdd gnd bias_bit2
 XB2 a2 out pg vdd gnd bias_bit4
 XB3 a3 out pg vdd gnd bias_bit8
 XB4 a4 out pg vdd gnd bias_bit16
-XD1 a5 a6 a7 s1b vdd gnd bias_nor3
-XD2 a6 a7 s2b vdd gnd bias_nor2
-XD3 a7 a6 a5 s3b vdd gnd bias_aoi21
+* thermometer decoder (active low: skb low = segment k on), t_k = (m >= k), m = 4 a7 + 2 a6 + a5:
+* t4 = a7, t2 = a6 ? 1 : t4, t6 = a6 ? t4 : 0, t1 = a5 ? 1 : t2, t3 = a5 ? t2 : t4,
+* t5 = a5 ? t4 : t6, t7 = a5 ? t6 : 0
 XD4 a7 s4b vdd gnd bias_inv
-XD5 a7 a6 a5 s5b vdd gnd bias_oai21
-XD6 a7 a6 s6b vdd gnd bias_nand2
-XD7 a5 a6 a7 s7b vdd gnd bias_nand3
+XD5 a5 a5b vdd gnd bias_inv
+XD6 a6 a6b vdd gnd bias_inv
+XM2 a6 a6b gnd s4b s2b vdd gnd bias_mux
+XM6 a6 a6b s4b vdd s6b vdd gnd bias_mux
+XM1 a5 a5b gnd s2b s1b vdd gnd bias_mux
+XM3 a5 a5b s2b s4b s3b vdd gnd bias_mux
+XM5 a5 a5b s4b s6b s5b vdd gnd bias_mux
+XM7 a5 a5b s6b vdd s7b vdd gnd bias_mux
 XS1 s1b out pg vdd gnd bias_seg32
 XS2 s2b out pg vdd gnd bias_seg32
 XS3 s3b out pg vdd gnd bias_seg32

@@ -32,6 +32,7 @@ namespace eval blay {
     variable chunk 16          ;# largest MOS finger count per device cell
     variable devs {}           ;# flat device list
     variable netlabels {xc.xtm.dq dq_m xc.xtt.dq dq_t xc.dm dm_m pg pg_dac}
+    variable toppins {isel itt vtrim}  ;# pins at the top edge (to the RF core and the steering column)
     variable rows {}           ;# list of rows: {kind devlist}
     variable terms {}          ;# terminals: {net x y dir} dir up|down
     variable dry 0             ;# 1: draw_item only records terminals (first pass)
@@ -163,7 +164,7 @@ proc blay::item_box {it} {
     switch -- $kind {
         res { lassign [g $cell bbox] x1 y1 x2 y2; return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]] }
         npn - mos - cap { return [g $cell bbox] }
-        tar { return {-3.4 -9.6 35.6 1.2} }
+        tar { return {-35.6 -1.2 3.4 9.6} }
     }
 }
 proc blay::item_extent {it} {
@@ -174,7 +175,7 @@ proc blay::item_extent {it} {
         mos { set x2 [expr {$x2 + 0.9}]; set y2 [expr {$y2 + 0.9}] }
         cap { set x1 [expr {$x1 - 2.6}]; set x2 [expr {$x2 + 2.9}] }
         npn { set y2 [expr {$y2 + 0.2}] }
-        tar { set x1 [expr {$x1 - 1.6}] }
+        tar { set x2 [expr {$x2 + 1.6}] }
     }
     return [list $x1 $y1 $x2 $y2]
 }
@@ -278,21 +279,22 @@ proc blay::draw_item {it ox oy rail} {
             return ""
         }
         tar {
-            place_cell tar_unit $ox $oy
+            # rotated by 180 degrees: the cell's bottom-edge pins face up, into the channel above
+            place_cell tar_unit $ox $oy 180
             lassign $nets nrf nb nvt ng
-            set yb [expr {$oy - 8.70}]
-            term $nb $ox $yb down
-            term $ng [expr {$ox-2.90}] $yb down
-            # vtrim: its Metal1 pin, extended below the cell, via1
-            set xv [expr {$ox + 35.12}]
-            r metal1 [expr {$xv-0.2}] [expr {$yb-0.9}] [expr {$xv+0.2}] [expr {$yb+0.2}]
-            sq via1 $xv [expr {$yb-0.6}] 0.15
-            term $nvt $xv [expr {$yb-0.6}] down
-            # rf (emitter stack, Metal3 at the origin) out to the left, via2, Metal2 down
-            set xr [expr {$ox - 4.4}]
-            r metal3 [expr {$xr-0.25}] [expr {$oy-0.25}] [expr {$ox+0.25}] [expr {$oy+0.25}]
+            set yb [expr {$oy + 8.70}]
+            term $nb $ox $yb up
+            term $ng [expr {$ox+2.90}] $yb up
+            # vtrim: its Metal1 pin, extended above the cell, via1
+            set xv [expr {$ox - 35.12}]
+            r metal1 [expr {$xv-0.2}] [expr {$yb-0.2}] [expr {$xv+0.2}] [expr {$yb+0.9}]
+            sq via1 $xv [expr {$yb+0.6}] 0.15
+            term $nvt $xv [expr {$yb+0.6}] up
+            # rf (emitter stack, Metal3 at the origin) out to the right, via2, Metal2 up
+            set xr [expr {$ox + 4.4}]
+            r metal3 [expr {$ox-0.25}] [expr {$oy-0.25}] [expr {$xr+0.25}] [expr {$oy+0.25}]
             sq via2 $xr $oy 0.25
-            term $nrf $xr $oy down
+            term $nrf $xr $oy up
             return ""
         }
     }
@@ -329,12 +331,12 @@ proc blay::dac_order {items} {
         dict unset by $k
     }
     if {[dict size $by]} { error "DAC sources left over: [dict keys $by]" }
-    return [pack $seq vdd dac]
+    return $seq
 }
 
 proc blay::build {} {
     global glancel_pcells glancel_outdir glancel_kpy glancel_root
-    variable devs; variable terms; variable tpitch; variable tw; variable pw; variable spitch; variable spw
+    variable devs; variable terms; variable tpitch; variable tw; variable pw; variable spitch; variable spw; variable toppins
     set subs [parse [file join $glancel_root cells bias bias.spice]]
     set ports [dict get $subs bias ports]
     set m [dict create]; foreach p $ports { dict set m $p $p }
@@ -370,13 +372,13 @@ proc blay::build {} {
     uplevel #0 [list source $geom.mos]
     uplevel #0 [list source $geom.pc]
 
+    # rows: the MIM capacitors and the replica TARs (no rail) at the bottom, then the NMOS, HBT and
+    # resistor rows (ground rail), then the PMOS rows with the DAC's sources last (supply rail); each
+    # row filled up to rowmax
     set rows {}
-    lappend rows {*}[pack $nm gnd nmos]
-    lappend rows {*}[pack $pm vdd pmos]
-    lappend rows {*}[dac_order $dac]
-    lappend rows {*}[pack $hr gnd hbt]
-    lappend rows {*}[pack $caps "" cap]
-    lappend rows {*}[pack $tars "" tar]
+    lappend rows {*}[pack [concat $caps $tars] "" captar]
+    lappend rows {*}[pack [concat $nm $hr] gnd nmos]
+    lappend rows {*}[pack [concat $pm [dac_order $dac]] vdd pmos]
 
     load bias -silent
     select top cell
@@ -389,7 +391,7 @@ proc blay::build {} {
         set yoff [expr {$railnet ne "" ? 2.6 : 0.0}]
         # the TARs' pins point down into the channel below: they start right of everything in
         # the row below, so that no two Metal2 drops share an x there
-        set x [expr {$kind eq "tar" ? $prevx + 4.0 : 0.0}]
+        set x 0.0
         set h $yoff; set pl {}; set terms {}
         set dry 1
         foreach it $items {
@@ -404,17 +406,18 @@ proc blay::build {} {
         set xmax [expr {max($xmax, $x)}]; set prevx $x
         set rowpl($i) $pl; set rowh($i) $h; set rowterms($i) $terms; set rowxend($i) [expr {$x - $gap}]
     }
-    # ---- channels: channel c (above row c) takes row c's up and row c+1's down terminals
+    # ---- channels: channel c (above row c) takes row c's up and row c+1's down terminals (the top
+    # row has a channel of its own above it)
     set where [dict create]
-    for {set c 0} {$c < $nrow - 1} {incr c} {
+    for {set c 0} {$c < $nrow} {incr c} {
         set cx($c) [dict create]
         foreach t $rowterms($c) { if {[lindex $t 3] eq "up"} { dict lappend cx($c) [lindex $t 0] [lindex $t 1] } }
-        foreach t $rowterms([expr {$c+1}]) { if {[lindex $t 3] eq "down"} { dict lappend cx($c) [lindex $t 0] [lindex $t 1] } }
+        if {$c + 1 < $nrow} { foreach t $rowterms([expr {$c+1}]) { if {[lindex $t 3] eq "down"} { dict lappend cx($c) [lindex $t 0] [lindex $t 1] } } }
         foreach n [dict keys $cx($c)] { dict lappend where $n $c }
     }
     for {set i 0} {$i < $nrow} {incr i} {
         foreach t $rowterms($i) {
-            if {([lindex $t 3] eq "up" && $i == $nrow - 1) || ([lindex $t 3] eq "down" && $i == 0)} { error "row $i: a terminal with no channel" }
+            if {[lindex $t 3] eq "down" && $i == 0} { error "row $i: a terminal with no channel" }
         }
     }
     # spines: nets in more than one channel, ports, the supplies. The supplies (wide) run right of
@@ -445,8 +448,8 @@ proc blay::build {} {
         if {$n in {vdd gnd}} continue
         # the rows the spine crosses: from its lowest channel (or the pins under row 0) to its highest
         set chs [expr {[dict exists $where $n] ? [dict get $where $n] : {0}}]
-        set rlo [expr {$n in $ports ? 0 : [tcl::mathfunc::min {*}$chs] + 1}]
-        set rhi [tcl::mathfunc::max {*}$chs]
+        set rlo [expr {$n in $ports && $n ni $toppins ? 0 : [tcl::mathfunc::min {*}$chs] + 1}]
+        set rhi [expr {$n in $toppins ? $nrow - 1 : [tcl::mathfunc::max {*}$chs]}]
         set xs [lsort -real [expr {[dict exists $allx $n] ? [dict get $allx $n] : [list $xmax]}]]
         set want [lindex $xs [expr {[llength $xs]/2}]]
         set k0 [expr {round($want/$spitch)}]
@@ -474,7 +477,7 @@ proc blay::build {} {
     set xright $sx
     # tracks: left-edge packing of the nets' x intervals (a net on a spine runs to it); Metal2
     # drops and Metal3 tracks are on different layers, so intervals are the only constraint
-    for {set c 0} {$c < $nrow - 1} {incr c} {
+    for {set c 0} {$c < $nrow} {incr c} {
         set iv {}
         dict for {n xs} $cx($c) {
             if {[info exists spx($n)]} { lappend xs $spx($n) }
@@ -498,9 +501,9 @@ proc blay::build {} {
         set rowy($i) $y
         set y [expr {$y + $rowh($i) + 0.8}]
         set chanstart($i) $y
-        if {$i < $nrow - 1} { set y [expr {$y + 0.6 + $ntr($i)*$tpitch + 0.6}] }
+        set y [expr {$y + 0.6 + $ntr($i)*$tpitch + 0.6}]
         puts [format "ROW %2d %-5s items %3d  width %7.1f  y %6.1f  height %5.1f  tracks %3d" $i [lindex [lindex $rows $i] 0] \
-                  [llength [lindex [lindex $rows $i] 2]] $rowxend($i) $rowy($i) $rowh($i) [expr {$i < $nrow-1 ? $ntr($i) : 0}]]
+                  [llength [lindex [lindex $rows $i] 2]] $rowxend($i) $rowy($i) $rowh($i) $ntr($i)]
     }
     set ytop $y
     foreach k [array names tix] {
@@ -556,7 +559,7 @@ proc blay::build {} {
     variable netlabels
     foreach {n lab} $netlabels {
         set found 0
-        for {set i 0} {$i < $nrow - 1 && !$found} {incr i} {
+        for {set i 0} {$i < $nrow && !$found} {incr i} {
             if {[info exists trk($i,$n)] && [dict exists $span $i,$n]} {
                 set xs [dict get $span $i,$n]
                 set x0 [tcl::mathfunc::min {*}$xs]
@@ -578,12 +581,17 @@ proc blay::build {} {
     foreach n $spines {
         set w [expr {$n in {vdd gnd} ? $spw : $tw}]
         set ys $spy($n)
-        if {$n in $ports} { lappend ys -1.0 }
+        if {$n in $toppins} { lappend ys [expr {$ytop + 1.0}] } elseif {$n in $ports} { lappend ys -1.0 }
         if {[llength $ys] < 2} { error "net $n: a spine that connects one point" }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
         r metal4 [expr {$spx($n)-$w/2}] $y1 [expr {$spx($n)+$w/2}] $y2
-        if {$n in $ports} {
+        if {$n in $toppins} {
+            box [expr {$spx($n)-$w/2}]um [expr {$y2-0.6}]um [expr {$spx($n)+$w/2}]um ${y2}um
+            label $n c metal4
+            port make
+            set piny($n) [expr {$y2 - 0.3}]
+        } elseif {$n in $ports} {
             box [expr {$spx($n)-$w/2}]um ${y1}um [expr {$spx($n)+$w/2}]um [expr {$y1+0.6}]um
             label $n c metal4
             port make
@@ -592,7 +600,7 @@ proc blay::build {} {
     # the pins' positions (Metal4 spine bottoms), for the planted-fault tests
     global glancel_outdir
     set pt ""
-    foreach n $ports { append pt "$n [format %.3f $spx($n)] -1.300\n" }
+    foreach n $ports { append pt "$n [format %.3f $spx($n)] [format %.3f [expr {[info exists piny($n)] ? $piny($n) : -1.3}]]\n" }
     set fh [open [file join $glancel_outdir bias_pins.txt] w]; puts -nonewline $fh $pt; close $fh
     select clear
     return [list $xmax $ytop]
