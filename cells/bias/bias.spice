@@ -269,7 +269,7 @@ XSP pm en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
 * CTAT current: OTA holds V(r2) = V(q1) (= V_be of Q1): I_c = V_be/R_2 in PC; pc is the CTAT gate line.
 .subckt bias_ctat q1 pc pg en enb vdd gnd
 XA q1 r2 o pg vdd gnd bias_ota4n
-XCC o gnd cap_cmim w=26u l=26u
+XCC o gnd cap_cmim w=56u l=12u
 XND pc o gnd gnd sg13_hv_nmos w=2u l=2u
 XPD pc pc vdd vdd sg13_hv_pmos w=4u l=5u
 XPC r2 pc vdd vdd sg13_hv_pmos w=4u l=5u
@@ -309,9 +309,9 @@ XRT vr gnd gnd rppd w=0.5u l=25u
 XA vtrim vr o pg vdd gnd bias_ota
 XMK vtrim o gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4
 XPB vtrim pg vdd vdd sg13_hv_pmos w=16u l=5u ng=4
-XCM o om cap_cmim w=25u l=25u
+XCM o om cap_cmim w=52u l=12u
 XRZ om vtrim gnd rppd w=0.5u l=10u
-XCD vtrim gnd cap_cmim w=30u l=30u
+XCD vtrim gnd cap_cmim w=75u l=12u
 XSO o enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 XSV vtrim enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 .ends bias_trim

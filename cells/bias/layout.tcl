@@ -22,11 +22,11 @@
 # glancel_root (the repository).
 
 namespace eval blay {
-    variable rowmax 420.0      ;# row width limit (um)
+    variable rowmax 340.0      ;# row width limit (um)
     variable gap 2.2           ;# space between device boxes in a row
-    variable tpitch 1.05       ;# channel track pitch (via pads are 0.8 um)
+    variable tpitch 0.7        ;# channel track pitch (tracks 0.42 um, Metal3 space 0.28)
     variable tw 0.3            ;# Metal2 drop / signal spine width
-    variable pw 0.8            ;# track height (that of a via pad)
+    variable pw 0.42           ;# track height (via pads are 0.3 um)
     variable spitch 1.2        ;# spine pitch
     variable spw 2.4           ;# power spine width
     variable chunk 16          ;# largest MOS finger count per device cell
@@ -334,6 +334,11 @@ proc blay::dac_order {items} {
     return $seq
 }
 
+proc blay::by_height {items} {
+    set k {}
+    foreach it $items { lassign [item_extent $it] x1 y1 x2 y2; lappend k [list [expr {$y2-$y1}] $it] }
+    return [lmap p [lsort -real -decreasing -index 0 $k] { lindex $p 1 }]
+}
 proc blay::build {} {
     global glancel_pcells glancel_outdir glancel_kpy glancel_root
     variable devs; variable terms; variable tpitch; variable tw; variable pw; variable spitch; variable spw; variable toppins
@@ -372,13 +377,12 @@ proc blay::build {} {
     uplevel #0 [list source $geom.mos]
     uplevel #0 [list source $geom.pc]
 
-    # rows: the MIM capacitors and the replica TARs (no rail) at the bottom, then the NMOS, HBT and
-    # resistor rows (ground rail), then the PMOS rows with the DAC's sources last (supply rail); each
-    # row filled up to rowmax
+    # rows: the ground-rail group (MIM capacitors, replica TARs, NMOS, HBTs, resistors) at the bottom,
+    # then the supply-rail group (PMOS, the DAC's sources last, in their own order); each group
+    # sorted by height (rows of like heights), each row filled up to rowmax
     set rows {}
-    lappend rows {*}[pack [concat $caps $tars] "" captar]
-    lappend rows {*}[pack [concat $nm $hr] gnd nmos]
-    lappend rows {*}[pack [concat $pm [dac_order $dac]] vdd pmos]
+    lappend rows {*}[pack [by_height [concat $caps $tars $nm $hr]] gnd nmos]
+    lappend rows {*}[pack [concat [by_height $pm] [dac_order $dac]] vdd pmos]
 
     load bias -silent
     select top cell
@@ -433,10 +437,9 @@ proc blay::build {} {
     # under a plate would couple into it
     set blocked {}
     for {set i 0} {$i < $nrow} {incr i} {
-        set kind [lindex [lindex $rows $i] 0]
-        if {$kind ni {cap tar}} continue
         foreach p $rowpl($i) {
             lassign $p it ox
+            if {[lindex $it 0] ni {cap tar}} continue
             lassign [item_extent $it] x1 y1 x2 y2
             lappend blocked [list [expr {$ox + $x1 - 1.5}] [expr {$ox + $x2 + 1.5}] $i]
         }
@@ -534,7 +537,7 @@ proc blay::build {} {
             if {![info exists trk($c,$n)]} { error "net $n: no track in channel $c" }
             set yt $trk($c,$n)
             r metal2 [expr {$x-$tw/2}] [expr {min($ty,$yt)}] [expr {$x+$tw/2}] [expr {max($ty,$yt)}]
-            sq via2 $x $yt 0.25
+            sq via2 $x $yt 0.15
             dict lappend span $c,$n $x
         }
     }
@@ -547,10 +550,10 @@ proc blay::build {} {
         if {[info exists spx($n)]} {
             set x1 [expr {min($x1, $spx($n) - 0.25)}]
             set x2 [expr {max($x2, $spx($n) + 0.25)}]
-            sq via3 $spx($n) $yt 0.25
+            sq via3 $spx($n) $yt 0.15
             lappend spy($n) $yt
         }
-        # tracks as tall as the via pads (0.8 um): no notches between close pads
+        # tracks taller than the via pads: no notches between close pads
         set x1 [expr {$x1 - 0.15}]; set x2 [expr {$x2 + 0.15}]
         r metal3 $x1 [expr {$yt-$pw/2.0}] $x2 [expr {$yt+$pw/2.0}]
     }
