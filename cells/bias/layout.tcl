@@ -23,7 +23,7 @@
 
 namespace eval blay {
     variable rowmax 340.0      ;# row width limit (um)
-    variable gap 2.2           ;# space between device boxes in a row
+    variable gap 0.4           ;# space between device boxes in a row
     variable tpitch 0.7        ;# channel track pitch (tracks 0.42 um, Metal3 space 0.28)
     variable tw 0.3            ;# Metal2 drop / signal spine width
     variable pw 0.42           ;# track height (via pads are 0.3 um)
@@ -335,6 +335,8 @@ proc blay::dac_order {items} {
 }
 
 proc blay::by_height {items} {
+    global env
+    if {[info exists env(BLAY_ORDER)] && $env(BLAY_ORDER) eq "name"} { return [lsort -dictionary -index 3 $items] }
     set k {}
     foreach it $items { lassign [item_extent $it] x1 y1 x2 y2; lappend k [list [expr {$y2-$y1}] $it] }
     return [lmap p [lsort -real -decreasing -index 0 $k] { lindex $p 1 }]
@@ -383,6 +385,14 @@ proc blay::build {} {
     set rows {}
     lappend rows {*}[pack [by_height [concat $caps $tars $nm $hr]] gnd nmos]
     lappend rows {*}[pack [concat [by_height $pm] [dac_order $dac]] vdd pmos]
+    # within a row, the items by instance name (a subcircuit's devices side by side: short tracks),
+    # the DAC's sources kept in their order at the row's end
+    set rows [lmap r $rows {
+        lassign $r kind rail items
+        set dacs [lmap it $items { expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.xu#} [lindex $it 3]] ? $it : [continue]} }]
+        set other [lmap it $items { expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.xu#} [lindex $it 3]] ? [continue] : $it} }]
+        list $kind $rail [concat [lsort -dictionary -index 3 $other] $dacs]
+    }]
 
     load bias -silent
     select top cell
