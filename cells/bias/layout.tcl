@@ -22,7 +22,7 @@
 # glancel_root (the repository).
 
 namespace eval blay {
-    variable rowmax 340.0      ;# row width limit (um)
+    variable rowmax 349.0      ;# row width limit (um)
     variable gap 0.4           ;# space between device boxes in a row
     variable tpitch 0.7        ;# channel track pitch (tracks 0.42 um, Metal3 space 0.28)
     variable tw 0.3            ;# Metal2 drop / signal spine width
@@ -32,7 +32,7 @@ namespace eval blay {
     variable chunk 16          ;# largest MOS finger count per device cell
     variable devs {}           ;# flat device list
     variable netlabels {xc.xtm.dq dq_m xc.xtt.dq dq_t xc.dm dm_m pg pg_dac}
-    variable toppins {isel itt vtrim}  ;# pins at the top edge (to the RF core and the steering column)
+    variable toppins {isel itt vtrim}  ;# pins at the left edge (to the RF core and the steering column)
     variable rows {}           ;# list of rows: {kind devlist}
     variable terms {}          ;# terminals: {net x y dir} dir up|down
     variable dry 0             ;# 1: draw_item only records terminals (first pass)
@@ -164,7 +164,7 @@ proc blay::item_box {it} {
     switch -- $kind {
         res { lassign [g $cell bbox] x1 y1 x2 y2; return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]] }
         npn - mos - cap { return [g $cell bbox] }
-        tar { return {-35.6 -1.2 3.4 9.6} }
+        tar { return {-3.4 -9.6 35.6 1.2} }
     }
 }
 proc blay::item_extent {it} {
@@ -172,10 +172,10 @@ proc blay::item_extent {it} {
     lassign $it kind
     # room for the wiring each kind adds outside its cell
     switch -- $kind {
-        mos { set x2 [expr {$x2 + 0.9}]; set y2 [expr {$y2 + 0.9}] }
+        mos { set x2 [expr {$x2 + 0.8}]; set y2 [expr {$y2 + 0.9}] }
         cap { set x1 [expr {$x1 - 2.6}]; set x2 [expr {$x2 + 2.9}] }
         npn { set y2 [expr {$y2 + 0.2}] }
-        tar { set x2 [expr {$x2 + 1.6}] }
+        tar { set x1 [expr {$x1 - 1.6}] }
     }
     return [list $x1 $y1 $x2 $y2]
 }
@@ -269,32 +269,31 @@ proc blay::draw_item {it ox oy rail} {
             set xs [expr {$ox + $bx1 - 1.4}]
             r metal5 $xs [expr {$cy-0.75}] [expr {$ox+$bx1+0.2}] [expr {$cy+0.75}]
             foreach v {via4 via3 via2} { sq $v $xs $cy 0.25 }
-            term $nbot $xs $cy up
+            term $nbot $xs $cy down
             # top plate: TopMetal1 out to the right, stack TopMetal1 -> Metal2
             set xt [expr {$ox + $bx2 + 1.65}]
             r metal6 [expr {$ox+$tx2-0.2}] [expr {$cy-0.95}] [expr {$xt+0.95}] [expr {$cy+0.95}]
             sq via5 $xt $cy 0.63
             foreach v {via4 via3 via2} { sq $v $xt $cy 0.25 }
-            term $ntop $xt $cy up
+            term $ntop $xt $cy down
             return ""
         }
         tar {
-            # rotated by 180 degrees: the cell's bottom-edge pins face up, into the channel above
-            place_cell tar_unit $ox $oy 180
+            place_cell tar_unit $ox $oy
             lassign $nets nrf nb nvt ng
-            set yb [expr {$oy + 8.70}]
-            term $nb $ox $yb up
-            term $ng [expr {$ox+2.90}] $yb up
-            # vtrim: its Metal1 pin, extended above the cell, via1
-            set xv [expr {$ox - 35.12}]
-            r metal1 [expr {$xv-0.2}] [expr {$yb-0.2}] [expr {$xv+0.2}] [expr {$yb+0.9}]
-            sq via1 $xv [expr {$yb+0.6}] 0.15
-            term $nvt $xv [expr {$yb+0.6}] up
-            # rf (emitter stack, Metal3 at the origin) out to the right, via2, Metal2 up
-            set xr [expr {$ox + 4.4}]
-            r metal3 [expr {$ox-0.25}] [expr {$oy-0.25}] [expr {$xr+0.25}] [expr {$oy+0.25}]
+            set yb [expr {$oy - 8.70}]
+            term $nb $ox $yb down
+            term $ng [expr {$ox-2.90}] $yb down
+            # vtrim: its Metal1 pin, extended below the cell, via1
+            set xv [expr {$ox + 35.12}]
+            r metal1 [expr {$xv-0.2}] [expr {$yb-0.9}] [expr {$xv+0.2}] [expr {$yb+0.2}]
+            sq via1 $xv [expr {$yb-0.6}] 0.15
+            term $nvt $xv [expr {$yb-0.6}] down
+            # rf (emitter stack, Metal3 at the origin) out to the left, via2, Metal2 down
+            set xr [expr {$ox - 4.4}]
+            r metal3 [expr {$xr-0.25}] [expr {$oy-0.25}] [expr {$ox+0.25}] [expr {$oy+0.25}]
             sq via2 $xr $oy 0.25
-            term $nrf $xr $oy up
+            term $nrf $xr $oy down
             return ""
         }
     }
@@ -321,7 +320,7 @@ proc blay::pack {items railnet kind} {
 proc blay::dac_order {items} {
     set by [dict create]
     foreach it $items {
-        if {![regexp {\.x([bs])([0-9]+)\.xu#} [lindex $it 3] -> k n]} { error "not a DAC source: [lindex $it 3]" }
+        if {![regexp {\.x([bs])([0-9]+)\.x(u|so|sd)#} [lindex $it 3] -> k n]} { error "not a DAC source: [lindex $it 3]" }
         dict lappend by $k$n $it
     }
     set seq {}
@@ -340,6 +339,70 @@ proc blay::by_height {items} {
     set k {}
     foreach it $items { lassign [item_extent $it] x1 y1 x2 y2; lappend k [list [expr {$y2-$y1}] $it] }
     return [lmap p [lsort -real -decreasing -index 0 $k] { lindex $p 1 }]
+}
+# items grouped by their subcircuit instance (the name without the device), the groups by their
+# tallest item; within a group by name
+proc blay::by_cluster {items} {
+    set g [dict create]
+    foreach it $items { dict lappend g [regsub {\.[^.]*$} [lindex $it 3] ""] $it }
+    set k {}
+    dict for {n l} $g {
+        set h 0
+        foreach it $l { lassign [item_extent $it] x1 y1 x2 y2; set h [expr {max($h, $y2-$y1)}] }
+        lappend k [list $h $n [lsort -dictionary -index 3 $l]]
+    }
+    set out {}
+    foreach c [lsort -real -decreasing -index 0 [lsort -dictionary -index 1 $k]] { lappend out {*}[lindex $c 2] }
+    return $out
+}
+proc blay::termx {rows} {
+    variable gap; variable dry; variable terms
+    set tx [dict create]
+    set dry 1
+    foreach r $rows {
+        lassign $r kind railnet items
+        set x 0.0
+        foreach it $items {
+            lassign [item_extent $it] x1 y1 x2 y2
+            set terms {}
+            draw_item $it [expr {$x - $x1}] 0.0 0.5
+            foreach t $terms { dict lappend tx [lindex $t 0] [list [lindex $it 3] [lindex $t 1]] }
+            set x [expr {$x + ($x2-$x1) + $gap}]
+        }
+    }
+    set dry 0
+    set terms {}
+    return $tx
+}
+proc blay::barycentre {rows rounds} {
+    for {set k 0} {$k < $rounds} {incr k} {
+        set tx [termx $rows]
+        set rows [lmap r $rows {
+            lassign $r kind rail items
+            set keyed {}; set dacs {}
+            set i 0
+            foreach it $items {
+                if {[regexp {^xc\.xdm\.x[bs][0-9]+\.x(u|so|sd)#} [lindex $it 3]]} { lappend dacs $it; continue }
+                set sum 0.0; set n 0
+                foreach net [lsort -unique [lindex $it 2]] {
+                    if {![dict exists $tx $net] || [llength [dict get $tx $net]] > 24} continue
+                    foreach p [dict get $tx $net] {
+                        if {[lindex $p 0] eq [lindex $it 3]} continue
+                        set sum [expr {$sum + [lindex $p 1]}]; incr n
+                    }
+                }
+                # an item with no such net keeps its place
+                set key [expr {$n ? $sum/$n : -1}]
+                lappend keyed [list $key $i $it]
+                incr i
+            }
+            # items with no key stay in order between their neighbours: give them the previous key
+            set prev 0.0
+            set keyed [lmap e $keyed { lassign $e key i it; if {$key < 0} { set key $prev }; set prev $key; list $key $i $it }]
+            list $kind $rail [concat [lmap e [lsort -real -index 0 $keyed] { lindex $e 2 }] $dacs]
+        }]
+    }
+    return $rows
 }
 proc blay::build {} {
     global glancel_pcells glancel_outdir glancel_kpy glancel_root
@@ -382,17 +445,26 @@ proc blay::build {} {
     # rows: the ground-rail group (MIM capacitors, replica TARs, NMOS, HBTs, resistors) at the bottom,
     # then the supply-rail group (PMOS, the DAC's sources last, in their own order); each group
     # sorted by height (rows of like heights), each row filled up to rowmax
+    # the DAC's switch pairs go with their sources (clusters by subcircuit instance)
+    set dsw {}; set pm2 {}
+    foreach it $pm { if {[regexp {^xc\.xdm\.x[bs][0-9]+\.xs[od]#} [lindex $it 3]]} { lappend dsw $it } else { lappend pm2 $it } }
     set rows {}
-    lappend rows {*}[pack [by_height [concat $caps $tars $nm $hr]] gnd nmos]
-    lappend rows {*}[pack [concat [by_height $pm] [dac_order $dac]] vdd pmos]
+    lappend rows {*}[pack [by_height [concat $nm $hr]] gnd nmos]
+    lappend rows {*}[pack [concat [by_cluster $pm2] [dac_order [concat $dac $dsw]]] vdd pmos]
     # within a row, the items by instance name (a subcircuit's devices side by side: short tracks),
-    # the DAC's sources kept in their order at the row's end
+    # the DAC's sources and switches kept in their order at the row's end
     set rows [lmap r $rows {
         lassign $r kind rail items
-        set dacs [lmap it $items { expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.xu#} [lindex $it 3]] ? $it : [continue]} }]
-        set other [lmap it $items { expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.xu#} [lindex $it 3]] ? [continue] : $it} }]
+        set dacs [lmap it $items { expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.x(u|so|sd)#} [lindex $it 3]] ? $it : [continue]} }]
+        set other [lmap it $items { expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.x(u|so|sd)#} [lindex $it 3]] ? [continue] : $it} }]
         list $kind $rail [concat [lsort -dictionary -index 3 $other] $dacs]
     }]
+    # then a few rounds of barycentre ordering: each row's items (not the DAC's) by the mean x of
+    # the other terminals of their nets (nets of at most 24 terminals; the supplies and the gate
+    # lines are everywhere), so that the two halves of a CMOS gate, in different rows, line up
+    set rows [barycentre $rows 12]
+    # the MIM capacitors and the replica TARs (no rail, pins down) on top
+    lappend rows {*}[pack [concat $caps $tars] "" captar]
 
     load bias -silent
     select top cell
@@ -403,15 +475,30 @@ proc blay::build {} {
     for {set i 0} {$i < $nrow} {incr i} {
         lassign [lindex $rows $i] kind railnet items
         set yoff [expr {$railnet ne "" ? 2.6 : 0.0}]
-        # the TARs' pins point down into the channel below: they start right of everything in
-        # the row below, so that no two Metal2 drops share an x there
         set x 0.0
         set h $yoff; set pl {}; set terms {}
         set dry 1
+        # x of the row below's up terminals: a down terminal of this row keeps 0.8 um from them
+        set below {}
+        if {$i > 0} { foreach t $rowterms([expr {$i-1}]) { if {[lindex $t 3] eq "up"} { lappend below [lindex $t 1] } } }
         foreach it $items {
             lassign [item_extent $it] x1 y1 x2 y2
-            set ox [expr {$x - $x1}]; set oyr [expr {$yoff - $y1}]
-            draw_item $it $ox $oyr 0.5
+            set oyr [expr {$yoff - $y1}]
+            for {set try 0} {$try < 400} {incr try} {
+                set ox [expr {$x - $x1}]
+                set n0 [llength $terms]
+                draw_item $it $ox $oyr 0.5
+                set clash 0
+                foreach t [lrange $terms $n0 end] {
+                    if {[lindex $t 3] ne "down"} continue
+                    foreach xb $below { if {abs($xb - [lindex $t 1]) < 0.8} { set clash 1; break } }
+                    if {$clash} break
+                }
+                if {!$clash} break
+                set terms [lrange $terms 0 [expr {$n0-1}]]
+                set x [expr {$x + 0.1}]
+            }
+            if {$clash} { error "[lindex $it 3]: no place clear of the row below's drops" }
             lappend pl [list $it $ox $oyr]
             set x [expr {$x + ($x2-$x1) + $gap}]
             set h [expr {max($h, $yoff + $y2 - $y1)}]
@@ -442,7 +529,15 @@ proc blay::build {} {
         if {$n in {vdd gnd}} continue
         if {[llength [lsort -unique [dict get $where $n]]] > 1 || $n in $ports} { lappend spines $n }
     }
-    foreach p $ports { if {$p ni $spines} { lappend spines $p } }
+    foreach p $ports { if {$p ni $spines && $p ni $toppins} { lappend spines $p } }
+    # the pins to the RF core and the steering column leave at the left edge, on their track in the
+    # highest channel they use (a spine only if they use more than one)
+    foreach n $toppins {
+        if {![dict exists $where $n]} { error "pin $n: no terminal" }
+        set ctop($n) [tcl::mathfunc::max {*}[dict get $where $n]]
+        dict lappend cx($ctop($n)) $n -0.6
+        if {[llength [lsort -unique [dict get $where $n]]] < 2} { set spines [lsearch -all -inline -not -exact $spines $n] }
+    }
     # no spine over (under) a capacitor or a TAR: their via stacks carry Metal4, and a spine
     # under a plate would couple into it
     set blocked {}
@@ -462,7 +557,7 @@ proc blay::build {} {
         # the rows the spine crosses: from its lowest channel (or the pins under row 0) to its highest
         set chs [expr {[dict exists $where $n] ? [dict get $where $n] : {0}}]
         set rlo [expr {$n in $ports && $n ni $toppins ? 0 : [tcl::mathfunc::min {*}$chs] + 1}]
-        set rhi [expr {$n in $toppins ? $nrow - 1 : [tcl::mathfunc::max {*}$chs]}]
+        set rhi [tcl::mathfunc::max {*}$chs]
         set xs [lsort -real [expr {[dict exists $allx $n] ? [dict get $allx $n] : [list $xmax]}]]
         set want [lindex $xs [expr {[llength $xs]/2}]]
         set k0 [expr {round($want/$spitch)}]
@@ -470,6 +565,8 @@ proc blay::build {} {
             foreach k [list [expr {$k0+$d}] [expr {$k0-$d}]] {
                 if {$k < 1} continue
                 set x [expr {$k*$spitch}]
+                # spines stay over the rows (the cell's width is the rows' and the power spines')
+                if {$x > $xmax - 1.0} continue
                 if {$k in $used} continue
                 set ok 1
                 foreach b $blocked {
@@ -507,6 +604,8 @@ proc blay::build {} {
             set tix($c,$n) $put
         }
         set ntr($c) [llength $ends]
+        global env
+        if {[info exists env(BLAY_DEBUG)]} { foreach v [lsort -real -index 0 $iv] { puts [format "CH %d %-22s %7.1f %7.1f  %7.1f" $c [lindex $v 2] [lindex $v 0] [lindex $v 1] [expr {[lindex $v 1]-[lindex $v 0]}]] } }
     }
     # ---- row and channel heights
     set y 0.0
@@ -552,6 +651,7 @@ proc blay::build {} {
         }
     }
     foreach n $spines { set spy($n) {} }
+    foreach n $toppins { dict lappend span $ctop($n),$n -0.6 }
     dict for {cn xs} $span {
         lassign [split $cn ,] c n
         set yt $trk($c,$n)
@@ -594,17 +694,12 @@ proc blay::build {} {
     foreach n $spines {
         set w [expr {$n in {vdd gnd} ? $spw : $tw}]
         set ys $spy($n)
-        if {$n in $toppins} { lappend ys [expr {$ytop + 1.0}] } elseif {$n in $ports} { lappend ys -1.0 }
+        if {$n in $ports && $n ni $toppins} { lappend ys -1.0 }
         if {[llength $ys] < 2} { error "net $n: a spine that connects one point" }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
         r metal4 [expr {$spx($n)-$w/2}] $y1 [expr {$spx($n)+$w/2}] $y2
-        if {$n in $toppins} {
-            box [expr {$spx($n)-$w/2}]um [expr {$y2-0.6}]um [expr {$spx($n)+$w/2}]um ${y2}um
-            label $n c metal4
-            port make
-            set piny($n) [expr {$y2 - 0.3}]
-        } elseif {$n in $ports} {
+        if {$n in $ports && $n ni $toppins} {
             box [expr {$spx($n)-$w/2}]um ${y1}um [expr {$spx($n)+$w/2}]um [expr {$y1+0.6}]um
             label $n c metal4
             port make
@@ -613,7 +708,17 @@ proc blay::build {} {
     # the pins' positions (Metal4 spine bottoms), for the planted-fault tests
     global glancel_outdir
     set pt ""
-    foreach n $ports { append pt "$n [format %.3f $spx($n)] [format %.3f [expr {[info exists piny($n)] ? $piny($n) : -1.3}]]\n" }
+    foreach n $toppins {
+        set yt $trk($ctop($n),$n)
+        box -0.75um [expr {$yt-0.2}]um -0.35um [expr {$yt+0.2}]um
+        label $n c metal3
+        port make
+        set pinx($n) -0.55; set piny($n) $yt
+    }
+    foreach n $ports {
+        if {![info exists pinx($n)]} { set pinx($n) $spx($n); set piny($n) -1.3 }
+        append pt "$n [format %.3f $pinx($n)] [format %.3f $piny($n)]\n"
+    }
     set fh [open [file join $glancel_outdir bias_pins.txt] w]; puts -nonewline $fh $pt; close $fh
     select clear
     return [list $xmax $ytop]
