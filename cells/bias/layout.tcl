@@ -618,6 +618,23 @@ proc blay::build {} {
                   [llength [lindex [lindex $rows $i] 2]] $rowxend($i) $rowy($i) $rowh($i) $ntr($i)]
     }
     set ytop $y
+    # where the area goes: the items' boxes per kind (printed to the log)
+    set ak [dict create]
+    for {set i 0} {$i < $nrow} {incr i} {
+        foreach p $rowpl($i) {
+            lassign $p it
+            lassign [item_extent $it] x1 y1 x2 y2
+            set k [lindex $it 0]
+            if {$k eq "mos"} { set k [expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.xu#} [lindex $it 3]] ? "dac sources" : [lindex $it 4]}] }
+            if {![dict exists $ak $k]} { dict set ak $k 0.0 }
+            dict set ak $k [expr {[dict get $ak $k] + ($x2-$x1)*($y2-$y1)}]
+        }
+    }
+    set tot 0.0; set ntrk 0
+    dict for {k a} $ak { puts [format "AREA %-14s %8.0f um2" $k $a]; set tot [expr {$tot + $a}] }
+    for {set i 0} {$i < $nrow} {incr i} { incr ntrk $ntr($i) }
+    puts [format "AREA %-14s %8.0f um2 (items' boxes)" total $tot]
+    puts [format "AREA channels: %d tracks, %.1f um of the height" $ntrk [expr {$ntrk*$tpitch + $nrow*1.2}]]
     foreach k [array names tix] {
         lassign [split $k ,] c n
         set trk($c,$n) [expr {$chanstart($c) + 0.6 + $tix($k)*$tpitch + $tpitch/2.0}]
