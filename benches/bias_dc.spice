@@ -19,9 +19,8 @@
 .include corner.inc
 .include dut.inc
 .param vsup={vdd_corner}
-* rshunt: 1e12 Ohm from every node to ground (1 pA at 1 V, under 1e-5 of an LSB per node): gives
-* the series nodes of the thermometer decoder's off stacks (held only by leakage) a DC path; without
-* it the DC sweep settles those nodes badly and drags the reference off by up to 0.5 LSB
+* rshunt: 1e12 Ohm from every node to ground (1 pA at 1 V, under 1e-5 of an LSB per node): a DC
+* path for nodes held only by leakage, so that the operating points converge
 .option noopiter rshunt=1e12
 
 Vdd vdd 0 {vsup}

@@ -1,10 +1,12 @@
 * Bench: magnitude DAC Monte Carlo (issue 4, bench 2, use case 4): DNL and monotonicity per run.
 * dut: cells/bias/bias.spice
-* Device under test: bias_core, the part of the top cell (cells/bias/bias.spice) that sets the DAC
-* current: enable buffer, PTAT reference with start-up, the 8-bit DAC on its gate line and the
-* replica-diode target that loads the DAC output, the very subcircuit the top instantiates. The
-* servos and the trim (not in the DAC current's path) are left out: their loops make a DC code
-* sweep of the whole top converge slowly (the whole top's carries are in benches/bias_top.spice).
+* Device under test: the magnitude DAC (bias_dac8: sources, switches, thermometer decoder) and the
+* replica-diode target that loads its output (bias_tgt), the very subcircuits the top instantiates,
+* on a copy of the reference's gate-line diode (XPD of bias_ref) fed with the reference current.
+* The reference itself (a PTAT core with start-up) is left out: its mismatch moves every source
+* together (a gain, no DNL), and its operating point makes each point of the code sweep slow; the
+* servos and the trim are not in the DAC current's path (the whole top's carries, reference
+* included, are in benches/bias_top.spice).
 * Run with the kit's _mismatch model sections (tools/run_bench.tcl -mismatch 1): every MOS, HBT
 * and resistor instance draws its own mismatch; 'setseed {seed}' then 'reset' makes the draw
 * reproducible, and each later 'reset' draws the next run.
@@ -23,15 +25,14 @@
 * twelve; a run is non-monotonic if one of them is < -1.
 * Prints DATA 'mc RUN DNL_MAX DNL_127_128 DNL_MIN MONO' per run, and the figures over all runs.
 * Parameters: nruns (40), seed (fixed).
-* Bench-only ideal elements: Vdd (supply at the corner), Ven, Bak (the controller's code inputs,
+* Bench-only ideal elements: Ipd (the reference current), Vdd (supply at the corner), Ven, Bak (the controller's code inputs,
 * 3.3 V CMOS levels, as a function of the swept index), Vnr/Vsd (run count and seed as node
 * voltages for the control script).
 .include corner.inc
 .include dut.inc
 .param vsup={vdd_corner} nruns=40 seed=1
-* rshunt: 1e12 Ohm from every node to ground (1 pA at 1 V, under 1e-5 of an LSB per node): gives
-* the series nodes of the thermometer decoder's off stacks (held only by leakage) a DC path; without
-* it the DC sweep settles those nodes badly and drags the reference off by up to 0.5 LSB
+* rshunt: 1e12 Ohm from every node to ground (1 pA at 1 V, under 1e-5 of an LSB per node): a DC
+* path for nodes held only by leakage, so that the operating points converge
 .option noopiter rshunt=1e12
 
 Vdd vdd 0 {vsup}
@@ -51,7 +52,11 @@ Vc2 c2 0 {vsup}
 Vc3 c3 0 {vsup}
 Vc4 c4 0 0
 Vc5 c5 0 0
-XC vdd 0 en a0 a1 a2 a3 a4 a5 a6 a7 c0 c1 c2 c3 c4 c5 tm tt pg q1 enp enb bias_core
+* bench copy of the gate-line diode (bias_ref's XPD), fed with the reference current (I_ref, PTAT)
+Ipd pg 0 {23.5e-6*(temp_corner+273.15)/300.15}
+XPD pg pg vdd vdd sg13_hv_pmos w=16u l=5u ng=4
+XDM a0 a1 a2 a3 a4 a5 a6 a7 dm pg vdd 0 bias_dac8
+XTM dm tm pg vdd 0 bias_tgt
 Vnr nr 0 {nruns}
 Rnr nr 0 1meg
 
@@ -66,12 +71,12 @@ let ctl = vector(4)*0
 let ctl[1] = 1
 let ic = vector(24)
 while ctl[0] < ctl[1]
-  save all @q.xc.xtm.xqr.qnpn13g2[ie]
+  save all @q.xtm.xqr.qnpn13g2[ie]
   dc vidx 0 23.01 0.2
   if ctl[0] = 0
     let ctl[1] = floor(v(nr)[0] + 0.5)
   end
-  let ie = -@q.xc.xtm.xqr.qnpn13g2[ie]
+  let ie = -@q.xtm.xqr.qnpn13g2[ie]
   let npts = length(ie)
   let sw = v(idx)
   let swend = sw[npts-1]

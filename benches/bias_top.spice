@@ -1,4 +1,4 @@
-* Bench: the whole bias core at 20 magnitude codes (issue 4, bench 1, top level): the transport
+* Bench: the whole bias core at 24 magnitude codes (issue 4, bench 1, top level): the transport
 * current each code gives the selected TAR through the servo against the ideal law the RF tables
 * assumed, and the DNL of the major carries with every block of the top in place (also the DNL
 * bench of the extracted view).
@@ -20,9 +20,8 @@
 .include corner.inc
 .include dut.inc
 .param rsw=8k vsup={vdd_corner} tcode=15 trimc=8
-* rshunt: 1e12 Ohm from every node to ground (1 pA at 1 V, under 1e-5 of an LSB per node): gives
-* the series nodes of the thermometer decoder's off stacks (held only by leakage) a DC path; without
-* it the DC sweep settles those nodes badly and drags the reference off by up to 0.5 LSB
+* rshunt: 1e12 Ohm from every node to ground (1 pA at 1 V, under 1e-5 of an LSB per node): a DC
+* path for nodes held only by leakage, so that the operating points converge
 .option noopiter rshunt=1e12
 
 Vdd vdd 0 {vsup}

@@ -30,34 +30,43 @@ set ilsb [expr {$itfs/$ratio/$nfs}]
 puts [format "  I_T,FS %.0f uA at 27 C, replica ratio %d: I_DAC,FS %.1f uA, I_LSB %.4f uA (PTAT)" $itfs $ratio [expr {$itfs/$ratio}] $ilsb]
 fig i_lsb_ua $ilsb
 
-# ---- unit device: W = 1 um, L = 10 um; gm/I_D at I_LSB from an operating point of the unit at typ
-# (benches: the unit on the gate line at V_SG = 1.38 V carries 0.735 uA with gm = 2.01 uS)
-set W 1.0; set L 10.0; set gmid 2.73
-set svt [expr {$avt/sqrt($W*$L)}]
-set sb  [expr {$ab/sqrt($W*$L)}]
-puts [format "  unit W = %.1f um, L = %.1f um (area %.0f um2): sigma V_T %.2f mV, gm/I_D %.2f /V (strong inversion, V_ov about 0.73 V)" \
-          $W $L [expr {$W*$L}] [expr {$svt*1e3}] $gmid]
-# sigma of the current of an n-unit device (one instance of width n W), relative, and absolute in LSB
-proc sig_rel {n} {
-    global gmid svt sb dw dl W L
-    set a [expr {$gmid*$svt/sqrt($n)}]; set b [expr {$sb/sqrt($n)}]
-    set c [expr {$dw/($n*$W*1e-6)}];    set d [expr {$dl/($L*1e-6)}]
+# ---- unit: W/L = 0.1 at I_LSB (the gate line's voltage: V_ov about 0.73 V, gm/I_D 2.73 /V at typ from
+# an operating point of the unit; every source of the DAC runs at this current density).
+# Sources (cells/bias/bias.spice): fingers of W 4 L 5 um (8 units each); the three binary LSBs are single
+# fingers of L 10 um (W 0.96 / 2 / 4.08 um, sized by simulation to 1 / 2 / 4 units within 0.2 %).
+set gmid 2.73
+# sigma of the current of one instance (total width Wt um, length Lt um), relative
+proc sig_inst {Wt Lt} {
+    global gmid avt ab dw dl
+    set a [expr {$gmid*$avt/sqrt($Wt*$Lt)}]; set b [expr {$ab/sqrt($Wt*$Lt)}]
+    set c [expr {$dw/($Wt*1e-6)}];          set d [expr {$dl/($Lt*1e-6)}]
     expr {sqrt($a*$a + $b*$b + $c*$c + $d*$d)}
 }
-puts [format "  one unit: sigma I/I = %.3f %% (V_T %.3f %%, beta %.3f %%, dW %.3f %%, dL %.3f %%)" \
-          [expr {100*[sig_rel 1]}] [expr {100*$gmid*$svt}] [expr {100*$sb}] [expr {100*$dw/($W*1e-6)}] [expr {100*$dl/($L*1e-6)}]]
-fig unit_sigma_pct [expr {100*[sig_rel 1]}]
-# DNL of the carry 2^k - 1 -> 2^k: bit k against bits 0..k-1 (independent instances)
-puts "  DNL of the major carries (sigma, LSB), binary DAC, bit k = one instance of 2^k units:"
+# absolute sigma in LSB of a source of n units
+proc sig_lsb {n Wt Lt} { expr {$n*[sig_inst $Wt $Lt]} }
+set f1 [sig_inst 4.0 5.0]
+puts [format "  finger W 4 L 5 um (8 units, 20 um2: 2.5 um2 per LSB): sigma I/I = %.3f %% (V_T %.3f %%, beta %.3f %%, dL %.3f %%)" \
+          [expr {100*$f1}] [expr {100*$gmid*$avt/sqrt(20.0)}] [expr {100*$ab/sqrt(20.0)}] [expr {100*$dl/5e-6}]]
+fig unit_sigma_pct [expr {100*$f1}]
+# the sources: {name units W_total L}
+set srcs {{b0 1 0.96 10} {b1 2 2.0 10} {b2 4 4.08 10} {b3 8 4.0 5} {b4 16 8.0 5}}
+set seg {s 32 16.0 5}
+puts "  DNL of the carries (sigma, LSB), segmented DAC: a0..a4 binary, a5..a7 -> 7 segments of 32 units:"
 set worst 0
-for {set k 1} {$k < $bits} {incr k} {
-    set n [expr {1<<$k}]
-    set v [expr {pow($n*[sig_rel $n],2)}]
-    for {set i 0} {$i < $k} {incr i} { set m [expr {1<<$i}]; set v [expr {$v + pow($m*[sig_rel $m],2)}] }
-    set s [expr {sqrt($v)}]
-    puts [format "    %3d -> %3d   sigma %.3f LSB" [expr {$n-1}] $n $s]
-    set worst [expr {max($worst,$s)}]
+for {set k 1} {$k <= 4} {incr k} {
+    lassign [lindex $srcs $k] nm n w l
+    set v [expr {pow([sig_lsb $n $w $l],2)}]
+    for {set i 0} {$i < $k} {incr i} { lassign [lindex $srcs $i] - m w2 l2; set v [expr {$v + pow([sig_lsb $m $w2 $l2],2)}] }
+    set sg [expr {sqrt($v)}]
+    puts [format "    %3d -> %3d   sigma %.3f LSB" [expr {$n-1}] $n $sg]
+    set worst [expr {max($worst,$sg)}]
 }
+lassign $seg - n w l
+set v [expr {pow([sig_lsb $n $w $l],2)}]
+foreach sr $srcs { lassign $sr - m w2 l2; set v [expr {$v + pow([sig_lsb $m $w2 $l2],2)}] }
+set sgs [expr {sqrt($v)}]
+puts [format "    32k-1 -> 32k (k = 1..7: one segment on, a0..a4 off; 63 units)   sigma %.3f LSB" $sgs]
+set worst [expr {max($worst,$sgs)}]
 fig dnl_sigma_worst_lsb $worst
 set z [expr {0.5/$worst}]
 # two-sided Gaussian tail P(|x| > z sigma) (Abramowitz-Stegun 7.1.26 for erfc)
@@ -68,33 +77,26 @@ proc tail2 {z} {
     return $y
 }
 set p [expr {[tail2 $z]}]
-puts [format "  worst carry (127 -> 128): 0.5 LSB is %.1f sigma; P(|DNL| > 0.5 LSB) = %.1e per run (that carry)" $z $p]
-puts [format "  -> expected failures: %.1e in 40 runs, %.1e in 500 runs" [expr {40*$p}] [expr {500*$p}]]
+puts [format "  worst carry (a segment carry): 0.5 LSB is %.1f sigma; P(|DNL| > 0.5 LSB) = %.1e per carry and run" $z $p]
+puts [format "  -> expected failures (7 segment carries): %.1e in 40 runs, %.1e in 500 runs" [expr {7*40*$p}] [expr {7*500*$p}]]
 fig dnl_margin_sigma $z
-# the same for a shorter unit at the same W and current: strong inversion, V_ov ~ sqrt(L), gm/I_D ~ 1/V_ov
-proc worst_for {Lx} {
-    global L gmid svt sb avt ab W bits
-    set saveL $L; set saveg $gmid; set savev $svt; set saveb $sb
-    set gmid [expr {$saveg*sqrt($saveL/$Lx)}]; set L $Lx
-    set svt [expr {$avt/sqrt($W*$Lx)}]; set sb [expr {$ab/sqrt($W*$Lx)}]
-    set n 128; set v [expr {pow($n*[sig_rel $n],2)}]
-    for {set i 0} {$i < 7} {incr i} { set m [expr {1<<$i}]; set v [expr {$v + pow($m*[sig_rel $m],2)}] }
-    set L $saveL; set gmid $saveg; set svt $savev; set sb $saveb
-    return [expr {sqrt($v)}]
-}
-foreach Lx {5.0 2.5} {
-    set s [worst_for $Lx]
-    puts [format "  a unit of L = %.1f um (W = 1 um): worst carry sigma %.3f LSB, 0.5 LSB = %.1f sigma, P = %.1e per run" \
-              $Lx $s [expr {0.5/$s}] [tail2 [expr {0.5/$s}]]]
-}
-puts "  -> L = 10 um keeps every run of a 500-run Monte Carlo well inside 0.5 LSB; at L = 5 um about one"
-puts "     run in 800 would fail (half a run expected in 500), with no margin left for layout gradients."
+# the same unit as a plain binary DAC (bit k = one instance of 2^k units, W 4 L 5 fingers): the
+# 127 -> 128 carry brings 255 units into play, and the dL of the 128-unit instance (correlated over
+# its 16 fingers) adds 128 x 0.06 % on its own
+set v [expr {pow([sig_lsb 128 64.0 5],2)}]
+foreach sr [concat $srcs {{b5 32 16.0 5} {b6 64 32.0 5}}] { lassign $sr - m w2 l2; set v [expr {$v + pow([sig_lsb $m $w2 $l2],2)}] }
+set sgb [expr {sqrt($v)}]
+puts [format "  the same sources as a binary DAC: 127 -> 128 sigma %.3f LSB, 0.5 LSB = %.1f sigma, P = %.1e per run" \
+          $sgb [expr {0.5/$sgb}] [tail2 [expr {0.5/$sgb}]]]
+puts "  -> the segments keep the worst carry at 63 units: the unit's gate area is 2.5 um2 per LSB (the"
+puts "     binary DAC of the first design needed W 1 L 10 um, 10 um2 per LSB, for 6.3 sigma)."
+fig dnl_sigma_binary_same_unit_lsb $sgb
 # ---- reference: I_ref = V_T ln 8 / R1, R1 = four rppd units in parallel
 set kT 0.025865; set rsh 260.0; set wu 0.5; set lu 19.0
 set ru [expr {$rsh*$lu/($wu+0.006) + 2*35e-6/($wu*1e-6)}]
 set iref [expr {$kT*log(8)/($ru/4)}]
 puts [format "  reference: R_u = rppd %.1f x %.1f um = %.0f Ohm (typ), R1 = R_u/4: V_T ln 8 / R1 = %.1f uA" $wu $lu $ru [expr {$iref*1e6}]]
-puts [format "    the DAC gate line carries 4 I_ref into 128 unit fingers: I_LSB = I_ref/32 = %.3f uA (simulated 0.735 uA:" [expr {$iref/32*1e6}]]
+puts [format "    the DAC gate line carries I_ref into a 32-unit diode: I_LSB = I_ref/32 = %.3f uA (simulated 0.735 uA:" [expr {$iref/32*1e6}]]
 puts "    the core's base currents and the mirrors' V_DS add about 8 %; R_u was set by simulation)"
 fig iref_hand_ua [expr {$iref*1e6}]
 puts "    rppd: +-10 % over the kit's corners (res_bcs/res_wcs), +170 ppm/K: the full scale follows the"
@@ -102,11 +104,12 @@ puts "    resistor's corner (-12 % at slow, +14 % at fast); the radar's calibrat
 
 # ---- power at M = 255 (typ): core currents
 set idac [expr {$itfs/$ratio}]
-set icore [expr {4*$iref*1e6 + $iref*1e6 + $iref*1e6}]
+set icore [expr {$iref*1e6 + $iref*1e6 + $iref*1e6}]
 puts [format "  supply current, typ, M = 255 (estimate): DAC %.0f uA (always on: steered to the target or to" $idac]
-puts [format "    ground) + termination DAC (64 units) %.0f uA + reference and gate line %.0f uA + targets 2 x 12 uA" \
-          [expr {64*$ilsb}] $icore]
+puts [format "    ground) + termination DAC (64 units) %.0f uA + reference and gate line (I_ref in the core, P3 and" \
+          [expr {64*$ilsb}]]
+puts [format "    the gate-line diode) %.0f uA + targets 2 x 12 uA" $icore]
 puts "    + servos (2 x (1 + 4) units + the base currents: 40 uA at M = 255) + CTAT 24 uA + trim 30 uA"
 set itot [expr {$idac + 64*$ilsb + $icore + 24 + 2*5*$ilsb + 40 + 24 + 30 + 12}]
-puts [format "    = %.0f uA: %.2f mW at 3.3 V (simulated: 660 uA, 2.18 mW)" $itot [expr {3.3*$itot/1e3}]]
+puts [format "    = %.0f uA: %.2f mW at 3.3 V (simulated: 590 uA, 1.95 mW)" $itot [expr {3.3*$itot/1e3}]]
 fig power_hand_mw [expr {3.3*$itot/1e3}]

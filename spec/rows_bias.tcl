@@ -39,7 +39,9 @@ lappend spec::measures \
     {bias_top_dnl_max_lsb}       LSB   "largest |DNL| of the twelve carry classes (segmented DAC), whole top, nominal devices" \
     {bias_gamma_err_max_lsb}     LSB   "|Gamma| at the bias core's I_T vs the RF table's ideal law, largest over codes and P, in the table's local step" \
     {bias_gamma_err_cal_lsb}     LSB   "the same with the full-scale (gain) error removed" \
-    {bias_gamma_meff_max}        1     "largest effective code M x I_T,eff/I_T,ideal"
+    {bias_gamma_meff_max}        1     "largest effective code M x I_T,eff/I_T,ideal" \
+    {bias_width_um}              um    "bias core layout: bounding box width (floor plan: <= 360 um)" \
+    {bias_height_um}             um    "bias core layout: bounding box height (floor plan: <= 38 um)"
 
 # ---- rows of our own (issue 4). Reasons say where each limit comes from.
 dict set spec::own bias_dnl_all {

@@ -5,7 +5,7 @@
 #    carries, |Gamma| through the RF table) at typ, slow and fast; the 40-run fixed-seed Monte
 #    Carlo, start-up ramps and the line step at typ; the rows of the spec table they feed
 #  - planted faults in copies under build/faults (sources untouched), each must fail its row:
-#    DAC MSB mirror (bias_bit128's unit) at half width -> dnl, monotonic, bias_top_dnl;
+#    one DAC thermometer segment (XS4, 32 units) at half width -> dnl, monotonic, bias_top_dnl;
 #    start-up injector MS opened -> wake, bias_startup; the DAC gate line's sleep pull-up wired to
 #    ground instead of V_dd (a wrong-rail error) -> sleep
 #  - layout: kit DRC and LVS of build/layout/bias.gds (tools/layout/bias_flow.tcl); planted in GDS
@@ -106,16 +106,29 @@ if {[file exists $mcres]} {
 # ------------------------------------------------------------------ planted faults
 stage "planted faults (copies in build/faults)"
 set fh [open [file join $ROOT cells bias bias.spice]]; set src [read $fh]; close $fh
-proc fault {name from to} {
+proc fault {name args} {
     global src F
-    set t [string map [list $from $to] $src]
-    check fault/$name/applied {$t ne $src} "pattern '$from' not found in cells/bias/bias.spice"
+    set t $src
+    foreach {from to} $args {
+        set t2 [string map [list $from $to] $t]
+        check fault/$name/applied {$t2 ne $t} "pattern '$from' not found in cells/bias/bias.spice"
+        set t $t2
+    }
     set f [file join $F bias_$name.spice]
     set fh [open $f w]; puts -nonewline $fh $t; close $fh
     return $f
 }
 set tar [file join $ROOT cells tar tar.spice]
-set fmsb [fault msb_half "XU x pg vdd vdd sg13_hv_pmos w=128u l=10u ng=128" "XU x pg vdd vdd sg13_hv_pmos w=64u l=10u ng=64"]
+# one thermometer segment (segment 4, on from code 128) at half width: a copy of bias_seg32 with
+# half the source, instantiated for XS4 only
+set fmsb [fault msb_half "XS4 s4b out pg vdd gnd bias_seg32" "XS4 s4b out pg vdd gnd bias_seg32h" \
+    ".subckt bias_seg32 sb out pg vdd gnd" ".subckt bias_seg32h sb out pg vdd gnd
+XU x pg vdd vdd sg13_hv_pmos w=8u l=5u ng=2
+XI2 sb sp vdd gnd bias_inv
+XSO out sb x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+XSD gnd sp x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+.ends bias_seg32h
+.subckt bias_seg32 sb out pg vdd gnd"]
 set fsu  [fault startup_open "XMS q1 z vdd vdd sg13_hv_pmos" "XMS q1_open z vdd vdd sg13_hv_pmos"]
 set fslp [fault sleep_rail "XMSD pgd en vdd vdd sg13_hv_pmos" "XMSD pgd en gnd vdd sg13_hv_pmos"]
 foreach d {msb startup sleep} { file delete -force [file join $F rbias_$d] }
@@ -153,7 +166,7 @@ proc figv {dir bench key} {
 set dm [file join $F rbias_msb]; set ds [file join $F rbias_startup]
 puts [faults::line dac_msb_half [caught {dnl monotonic} $dm] "dnl/monotonic rows (40-run MC check, typ)" \
     "MC worst DNL [figv $dm bias_mc dnl_mc_max_lsb] LSB (limit 0.5), non-monotonic runs [figv $dm bias_mc mono_mc_fail_runs]" \
-    "bias: magnitude DAC MSB mirror at half width (64 of 128 unit fingers)"]
+    "bias: magnitude DAC segment 4 (32 units, on from code 128) at half width"]
 puts [faults::line startup_open [caught {wake} $ds] "wake row (wake bench, typ)" \
     "settling [figv $ds bias_wake wake_settle_us] us (limit 2)" "bias: start-up injection device MS opened (drain cut)"]
 

@@ -11,7 +11,8 @@
 #   tclsh tools/layout/bias_flow.tcl ... -gds FILE -results DIR   (the planted-fault tests: a copy;
 #                                            results in DIR/layout)
 # Results (build/results/layout/<name>.typ.txt, written aside and renamed, only after a clean run):
-#   bias_layout: bias_bbox_um2   bias_drc: bias_drc_errors   bias_lvs: bias_lvs_match
+#   bias_layout: bias_bbox_um2, bias_width_um, bias_height_um   bias_drc: bias_drc_errors
+#   bias_lvs: bias_lvs_match
 #
 # The extracted view (build/pex/bias_pex.spice) is what the benches include instead of
 # cells/bias/bias.spice (with cells/tar/tar.spice): subckt bias with the schematic's ports. kpex
@@ -68,7 +69,9 @@ proc do_layout {} {
         [list glancel_pcells $pc glancel_outdir $L glancel_kpy [layflow::kpy] glancel_root $root] \
         $gds [file join $L magic_bias.log]
     set b [layflow::bbox $gds bias]
-    result bias_layout [list bias_bbox_um2 [lindex $b 4] "bias bbox (um) [lrange $b 0 3]"]
+    lassign $b x1 y1 x2 y2 a
+    result bias_layout [list bias_bbox_um2 $a "bias bbox (um) [lrange $b 0 3]" \
+        bias_width_um [format %.3f [expr {$x2-$x1}]] "" bias_height_um [format %.3f [expr {$y2-$y1}]] ""]
     puts "layout: [expr {([clock milliseconds]-$t0)/1000.0}] s"
 }
 
