@@ -37,9 +37,10 @@ if {![catch {exec [info nameofexecutable] [file join $glancel::root hand bias.tc
 }
 set t "# Magnitude DAC Monte Carlo (issue 4, \`make mc\`)\n\n"
 append t "Bench benches/bias_mc.spice ($hdr), the kit's mismatch model sections on every device,\n"
-append t "fixed seed. Per run: |DNL| of the eight major-carry classes of the 8-bit binary DAC (every\n"
-append t "code step flips bits in the pattern of one of them; the position-dependent part is\n"
-append t "systematic and held over all 256 codes by benches/bias_dc.spice, about 0.02 LSB).\n"
+append t "fixed seed. Per run: |DNL| of the twelve carry classes of the segmented 8-bit DAC (0->1,\n"
+append t "1->2, 3->4, 7->8, 15->16 and the seven segment carries 32k-1 -> 32k; every code step switches\n"
+append t "sources in the pattern of one of them; the position-dependent part is systematic and held over\n"
+append t "all 256 codes by benches/bias_dc.spice, about 0.02 LSB).\n"
 append t "Written by tools/bias_mc_report.tcl; the table of runs stays in build/.\n\n"
 append t "| figure | value |\n|---|---|\n"
 append t "| runs | $n |\n"
@@ -47,8 +48,8 @@ append t [format "| yield (every carry \\|DNL\\| < 0.5 LSB, monotonic) | %d / %d
 append t "| non-monotonic runs | $nmono |\n"
 append t [format "| worst \\|DNL\\| per run: mean / median / 90 %% / 99 %% / max | %.3f / %.3f / %.3f / %.3f / %.3f LSB |\n" \
               $mean [pct $ds 0.5] [pct $ds 0.9] [pct $ds 0.99] [lindex $ds end]]
-append t [format "| DNL of 127 -> 128: mean / sigma | %+.3f / %.3f LSB |\n" $m7 $s7]
-if {$hand ne ""} { append t [format "| hand analysis (hand/bias.tcl): sigma of 127 -> 128 | %.3f LSB |\n" $hand] }
+append t [format "| DNL of 127 -> 128 (segment 4 carry): mean / sigma | %+.3f / %.3f LSB |\n" $m7 $s7]
+if {$hand ne ""} { append t [format "| hand analysis (hand/bias.tcl): sigma of a segment carry | %.3f LSB |\n" $hand] }
 append t "\nDistribution of the worst \\|DNL\\| per run:\n\n| \\|DNL\\| (LSB) | runs |\n|---|---|\n"
 set edges {0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 1e9}
 for {set i 0} {$i < [llength $edges]-1} {incr i} {

@@ -23,19 +23,31 @@ the line) then sits at the same base voltage, whatever its beta, which moves 5x 
 ## Blocks and sizes
 
 - **Reference** (`bias_ref`): PTAT core Q1 (Nx=1 diode) / Q2 (8 x Nx=1) with R1 = 4 rppd 0.5 x 19 um
-  in parallel: I_ref = 22.9 uA at typ. P1/P2/P3 6/2 um, N3/N4 1:4, PD (128 unit fingers, W 1 L 10)
+  in parallel: I_ref = 23.5 uA at typ. P1/P2/P3 6/2 um, N3/N4 1:1, PD (32 units: 4 fingers W 4 L 5)
   makes the DAC gate line `pg`: I_LSB = 0.735 uA at 27 C (PTAT). Start-up: MY (a copy of the core
   current) pulls `y` high once the core runs; until then NOR(y, enb) -> MS (W 0.5 L 4) injects
   current into q1. Once started the start-up path carries no current (y at V_dd, MS off); asleep
   everything is off. The core's HBTs and the replica diodes run with the kit model's self-heating
   off (selft=0): they dissipate under 0.2 mW, and the model's thermal node at near-zero current
   makes ngspice stop transients ("timestep too small").
-- **Magnitude DAC** (`bias_dac8`): binary, bit k = one device of 2^k unit fingers (W 1 um, L 10 um
-  each) on `pg`, PMOS steering pair (to the target or to ground), sources always on.
-  Unit size from the kit's mismatch data (hand/bias.tcl): A_VT 4.5 mV um, A_beta 0.4 % um,
-  dW = dL = 3 nm per instance; gm/I_D 2.73 /V at I_LSB: one unit sigma 0.51 %; the 127 -> 128 carry
-  sigma 0.079 LSB: 0.5 LSB is 6.3 sigma. (L = 5 um: 3.2 sigma, about one run in 800 fails.)
-- **Termination DAC** (`bias_dac6`): the same units, 6 bits plus one unit always on:
+- **Unit**: every current source on `pg` runs at W/L = 0.1 per unit (the first design's W 1 L 10 um
+  unit's current density: the same gate-line voltage, gm/I_D 2.73 /V), drawn as fingers of W 4 L 5 um
+  (8 units, 20 um2: 2.5 um2 of gate per LSB, a quarter of the first design). Sources below 8 units
+  are single fingers of L 10 um with W 0.96 / 2 / 4.08 um: 1 / 2 / 4 units of the W 4 L 5 finger
+  within 0.2 % at typ/slow/fast (a simulated ratio; the narrow-width and length effects are stable
+  over the corners to 0.1 %). Non-matching uses (OTA tails, loads) take W 0.5 L 5.5 (1 unit) or
+  W 2 L 5 (4 units).
+- **Magnitude DAC** (`bias_dac8`): segmented. a0..a4 binary (1, 2, 4, 8, 16 units), a5..a7 decoded
+  to a thermometer code of seven segments of 32 units (W 16 L 5, 4 fingers); each source has a PMOS
+  steering pair (to the target or to ground), sources always on. Decoder: three inverters and six
+  transmission-gate muxes (t4 = a7, t2 = a6 ? 1 : t4, t6 = a6 ? t4 : 0, t1/t3/t5/t7 from a5 between
+  their neighbours): no node of it is held only by leakage (NAND/NOR stacks were, and made every DC
+  code sweep crawl and land off by up to 0.5 LSB). Matching (hand/bias.tcl, kit data A_VT 4.5 mV um,
+  A_beta 0.4 % um, dW = dL = 3 nm per instance): the worst carry is a segment carry 32k-1 -> 32k,
+  a segment against bits 0..4 (63 units): sigma 0.067 LSB, 0.5 LSB = 7.5 sigma. The same sources as
+  a binary DAC would give 0.157 LSB at 127 -> 128 (3.2 sigma): the segmentation is what lets the unit
+  shrink 4x.
+- **Termination DAC** (`bias_dac6`): the same sources (binary, 1..32 units), plus one unit always on:
   (c+1) units into its target (two Nx=1 replica diodes: twice the area for the Nx=2 TAR at
   (c+1)/2 LSB of I_T).
 - **Targets** (`bias_tgt`, `bias_tgt2`): QR (Nx=1) + R_s (rppd 4 x 2.68 um) + R_o (rppd 0.5 x 18 um)
@@ -52,30 +64,40 @@ the line) then sits at the same base voltage, whatever its beta, which moves 5x 
 - **CTAT and trim** (`bias_ctat`, `bias_trim`): an OTA (bias_ota4n: four-unit tail, narrow input
   pair: the gm of a one-unit OTA with four times its slew) holds V_be(Q1) across an rppd: CTAT gate
   line `pc`; the trim sums k (PTAT + CTAT) units into an rppd, buffered onto `vtrim` (OTA + NMOS
-  sink + 32-unit pull-up, 1.35 pF decoupling).
+  sink + 32-unit pull-up, 1.35 pF decoupling). The MIM capacitors are drawn 12 um tall at the
+  first design's areas (75 x 12, 52 x 12, 56 x 12 um for 30 x 30, 25 x 25, 26 x 26): one row.
 - **Sleep**: `en` low pulls every gate line to its rail and every OTA output to ground.
 
 ## Layout (cells/bias/layout.tcl, tools/layout/bias_flow.tcl)
 
 Generated from the schematic: the Magic script flattens cells/bias/bias.spice, makes every MOS
 with the kit generator (guard ring, gates contacted top and bottom, at most 16 fingers per device
-cell: longer devices are split into parallel chunks), takes npn13G2/rppd/cmim from the kit's
-KLayout PCells and the replica TARs from the RF core's own tar_unit cell. Rows (NMOS, PMOS, the
-DAC array, HBTs and resistors, MIM capacitors, TARs), a channel above each row (one Metal3 track
-per net, tracks shared by nets whose x ranges do not overlap), Metal2 drops, Metal4 spines where a
-net's terminals are (supplies: wide spines at the right edge; pins: spine bottoms, Metal4
-labels). Every MOS ring and HBT substrate ring is strapped to a Metal1 rail under its row.
-Matching: the magnitude DAC's bits 5..7 are 16-finger chunks placed as one array in a
-common-centroid order (7 6 7 5 7 6 7 [4 3 2 1 0] 7 6 7 5 7 6 7, two slots per row, serpentined);
-every bit's centroid is the array's centre in the long direction.
+cell), takes npn13G2/rppd/cmim from the kit's KLayout PCells and the replica TARs from the RF core's
+own tar_unit cell. Rows with a channel above each (one Metal3 track per net, 0.7 um pitch, tracks
+shared by nets whose x ranges do not overlap), Metal2 drops, Metal4 spines where a net's terminals
+are (supplies: wide spines at the right edge). Floor plan, bottom to top: the ground-rail group
+(NMOS, HBTs, resistors), the supply-rail group (PMOS, the DAC's sources and switch pairs last, in
+the order S7 S5 S3 S1 [b4 .. b0] S2 S4 S6 so that a linear gradient along the row moves the
+segments' mean by at most half a segment pitch from the centre), and a rail-less top row with
+the MIM capacitors and the two replica TARs (their pins drop into the channel below, kept 0.8 um
+clear of the drops from the row below). Each group is sorted by height (rows of like heights,
+filled to 349 um), then each row is ordered by a few rounds of barycentre ordering (items by the
+mean x of their nets' other terminals: the NMOS and PMOS halves of a gate, in different rows,
+line up and their tracks stay short). Pins: vdd, gnd, en, a0..a7, c0..c5, t0..t3 on the bottom
+edge (Metal4 spine ends); isel, itt, vtrim on the left edge (Metal3, their track in the highest
+channel they use), towards the steering column and the RF core.
 
-- bounding box 532.6 x 472.8 um = 0.252 mm2 (the L = 10 um unit fingers: 16 of them are 166 um
-  long; ~640 of them in the DAC, the gate-line diode, the termination DAC, the trim and the
-  targets). The hand analysis' 40 um strip at the line's end is not met: this bias core does
-  not fit the 0.04 mm2 tuner outline (see Known limits).
+- bounding box 359.3 x 147.6 um = 0.0530 mm2 (first design 532.6 x 472.8 um = 0.252 mm2). The
+  floor plan's slot at the RF core's end (width <= 360 um, height <= 38 um, 13700 um2) is not
+  met: height 147.6 um, 3.9x the slot's area. Where it goes (build/layout/magic_bias.log, AREA
+  lines): the items' own boxes add up to 15100 um2, more than the slot on their own -- PMOS
+  (mirrors, OTAs, switches, logic) 6400, MIM 2950, NMOS 2240, the DAC's sources 1750, the two TARs
+  880, HBTs 590, resistors 290 -- each MOS carries its own guard ring (the generator's ring and
+  the rail strap are about 2.5 um on each side: a W 1 um logic device is 3.5 x 4 um), rows are as
+  tall as their tallest item (row fill 56 %), and the 79 channel tracks take 65 um of the height.
 - kit DRC (full deck, --no_density): 0; kit LVS (deep, W/L/Nx compared, no series/parallel
   resistor merging): match.
-- extraction: klayout-pex 2.5D CC, MIM black-boxed, 4354 elements, 10 min; the extracted view
+- extraction: klayout-pex 2.5D CC, MIM black-boxed, 3252 elements, 9 min; the extracted view
   build/pex/bias_pex.spice reruns the wake, whole-top DNL and sleep/power benches.
 
 ## Measured
