@@ -106,24 +106,21 @@ Schematic (build/results/sch) and extracted view (build/results/pex); typ / slow
 
 | figure | sch | pex |
 |---|---|---|
-| wake settling to 1/2 LSB, M = 255 (us) | 0.96 / 1.10 / 1.00 | 1.35 / 1.39 / 1.36 |
-| wake, worst of M = 1, 16, 64, 128 (us) | 0.95 / 1.10 / 0.98 (termination TAR) | - |
-| sleep current (nA) | 0.17 / 7.1 / 0.61 | 0.28 / 7.2 / 0.73 |
-| power at M = 255, whole tuner (mW) | 2.18 / 2.63 / 2.11 | 2.18 / 2.62 / 2.11 |
-| DNL of the 8 carries, whole top (LSB) | 0.019 / 0.035 / 0.017 | 0.019 / 0.035 / 0.017 |
-| DAC DNL over all 256 codes (LSB) | 0.019 / 0.034 / 0.017 | - |
-| DAC INL, end-point (LSB) | 0.033 / 0.057 / 0.028 | - |
+| wake settling to 1/2 LSB, M = 255 (us) | 0.92 / 1.06 / 0.84 | 0.99 / 1.14 / 1.02 |
+| sleep current (nA; slow is 125 C) | 0.16 / 5.6 / 0.52 | 0.18 / 5.6 / 0.54 |
+| power at M = 255, whole tuner (mW) | 1.95 / 2.38 / 1.89 | 1.95 / 2.37 / 1.89 |
+| DNL of the 12 carry classes, whole top (LSB) | 0.017 / 0.050 / 0.044 | 0.017 / 0.050 / 0.044 |
+| DAC DNL over all 256 codes (LSB) | 0.017 / 0.049 / 0.044 | - |
+| DAC INL, end-point (LSB) | 0.035 / 0.074 / 0.045 | - |
 | non-monotonic codes (DAC, termination DAC) | 0, 0 at every corner | - |
-| full scale I_DAC (uA; ideal 187.5 / 248.7 / 145.6) | 187.9 / 219.8 / 167.1 (+0.2 / -11.6 / +14.7 %) | - |
-| I_T,eff at M = 255 (uA; ideal 3000 / 3980 / 2330) | 3022 / 3216 / 3131 | - |
-| law error vs the RF tables, in LSB of I_T (max over codes) | 1.9 / 49 / 88 | - |
-| \|Gamma\| error through the RF table, in its local LSB (max) | 1.9 / 59 / 88 | 1.2 / 59 / 86 |
-| ... after a one-code gain calibration | 1.8 / 1.0 / 4.5 | 1.6 / 0.9 / 4.1 |
-| Monte Carlo, 40 runs: worst \|DNL\| (LSB), non-monotonic runs | 0.247 / 0.227 / 0.275, 0 | - |
-| Monte Carlo, 500 runs (typ): yield, worst, sigma(127->128) | 500/500, 0.257, 0.081 (hand 0.079) | - |
-| line step 3.0 -> 3.6 -> 3.0 V: deviation / settled shift (LSB) | 18.3 / 20.5 / 18.1 | - |
-| line step: recovery to 1/2 LSB of the new value (us) | 0.12 / 0.26 / 0.06 | - |
-| start-up, ramps 1 us / 100 us / 1 ms | started every time; 0.05 us after the 1 us ramp | - |
+| full scale I_DAC (uA; ideal 187.5 / 248.7 / 145.6) | 187.9 / 219.7 / 167.1 (+0.2 / -11.7 / +14.8 %) | - |
+| I_T,eff at M = 255 (uA; ideal 3000 / 3980 / 2330) | 3023 / 3215 / 3132 | 3009 / 3203 / 3115 |
+| \|Gamma\| error through the RF table, in its local LSB (max) | 1.9 / 59 / 88 | 1.1 / 61 / 86 |
+| ... after a one-code gain calibration | 1.8 / 1.0 / 4.4 | 1.6 / 0.9 / 4.1 |
+| Monte Carlo, 40 runs: worst \|DNL\| (LSB), non-monotonic runs | MC_TYP / MC_SLOW / MC_FAST, 0 | - |
+| line step 3.0 -> 3.6 -> 3.0 V: deviation / settled shift (LSB) | LINE_DEV | - |
+| line step: recovery to 1/2 LSB of the new value (us) | LINE_REC | - |
+| start-up, ramps 1 us / 100 us / 1 ms | STARTUP | - |
 
 The full scale follows the rppd corner (+-10 %, +170 ppm/K). The transport current the selected
 TAR gets against the ideal law: within 1 % at typ over all codes; at the corners the HBT model's
@@ -142,11 +139,17 @@ bias_startup (the 1 us ramp stays at zero current); the DAC gate line's sleep pu
 
 ## Known limits
 
-- Area: 0.25 mm2. The DAC unit (W 1, L 10 um) is what the mismatch budget asks for (hand/bias.tcl:
-  L = 5 um would lose about one run in 800), and the generic row/channel layout spends about as
-  much again on guard rings, rails and channels. A hand-drawn unit array (shared n-well, no
-  per-chunk ring) would roughly halve it; the tuner's 0.04 mm2 outline would still need the
-  core placed beside the line, not in the 40 um strip at its end.
+- Area: 0.053 mm2 (359.3 x 147.6 um), down from 0.252 mm2; the floor plan's 360 x 38 um slot
+  (13700 um2) at the RF core's end is not met. The circuit side is done: gate area 2.5 um2 per LSB
+  (segmented DAC), a 32-unit gate-line diode, 12 um tall MIMs. What is left is the layout style:
+  the items' own boxes already add up to 15100 um2 (per-device guard rings from the kit
+  generator: a W 1 um logic device is 3.5 x 4 um; about 300 MOS items), rows are as tall as their
+  tallest item (56 % filled), and one Metal3 track per net and channel takes 65 um of the height.
+  To reach the slot: devices without their own rings in shared wells (one n-well per PMOS row, tap
+  strips: roughly halves the MOS boxes), the CMOS gates as abutted N/P pairs (the logic's nets stop
+  crossing rows), routing on two layers over the devices instead of channels, and the MIM
+  capacitors (2950 um2 of boxes) over the MOS rows (Metal5/TopMetal1 only). A 38 um tall strip then
+  holds about three device rows.
 - Line regulation: the core's PMOS mirrors (P1/P2/P3, L = 2 um) and N4 are not cascoded;
   3.0 -> 3.6 V moves the full scale by about +3 % (18..21 LSB of |Gamma| at M = 255). Longer
   devices (L = 8 um, tried) only took it from 4.0 to 2.9 %: the fix is cascodes on the core's
