@@ -130,12 +130,18 @@ calibration takes out (the last row: what is left after calibrating the gain at 
 
 ## Tests
 
-tests/block_bias.tcl (make test, make bias-test): 50 checks, about 9 min on this machine from a
-clean build folder (schematic benches 4 min, planted faults 2.3 min, layout with DRC/LVS and the
-planted layout faults 3 min). Faults caught: DAC MSB unit at half width -> dnl (85 LSB),
-monotonic (3 of 3 runs), bias_top_dnl; start-up injector opened -> wake (never settles: 8.5 us),
-bias_startup (the 1 us ramp stays at zero current); the DAC gate line's sleep pull-up on ground
--> sleep (459 uA); a Metal1 sliver -> DRC (3); two pins shorted -> LVS (no match).
+tests/block_bias.tcl (make test, make bias-test): 46 checks. Every bench and the layout flow (with
+its planted layout faults, one job: 'tclsh tests/block_bias.tcl -layout') run in one pool, longest
+first, two at a time (a new job starts when any ends). Short forms: wake, sleep and power at typ,
+slow and fast; the whole top (24 codes, |Gamma| through the RF table), the 40-run Monte Carlo,
+start-up ramps and the line step at typ (make bias: all of them at the three corners). Time:
+XX. Faults caught: DAC segment 4 (32 units) at half width -> dnl (MC worst 17.1 LSB),
+monotonic (3 of 3 runs), bias_top_dnl; start-up injector opened -> wake (never settles: 8.5 us);
+the DAC gate line's sleep pull-up on ground -> sleep; a Metal1 sliver -> DRC; two pins shorted ->
+LVS (no match). With MS cut the core still starts on a supply ramp (bias_startup passes: it leaves
+the zero state through the ramp and leakage within the 10 us window), but not on a wake from sleep,
+so the start-up fault is held by the wake row; the bias_startup row has no planted fault of its own
+now (open: a fault that keeps the core in its zero state on a ramp).
 
 ## Known limits
 
