@@ -135,7 +135,9 @@ its planted layout faults, one job: 'tclsh tests/block_bias.tcl -layout') run in
 first, two at a time (a new job starts when any ends). Short forms: wake, sleep and power at typ,
 slow and fast; the whole top (24 codes, |Gamma| through the RF table), the 40-run Monte Carlo,
 start-up ramps and the line step at typ (make bias: all of them at the three corners). Time:
-XX. Faults caught: DAC segment 4 (32 units) at half width -> dnl (MC worst 17.1 LSB),
+237 s from a clean result folder on this shared machine (load about 8; ngspice runs two threads
+per job); the longest jobs are the layout flow with its faults (about 100 s), the 40-run Monte
+Carlo and the start-up ramps. Faults caught: DAC segment 4 (32 units) at half width -> dnl (MC worst 17.1 LSB),
 monotonic (3 of 3 runs), bias_top_dnl; start-up injector opened -> wake (never settles: 8.5 us);
 the DAC gate line's sleep pull-up on ground -> sleep; a Metal1 sliver -> DRC; two pins shorted ->
 LVS (no match). With MS cut the core still starts on a supply ramp (bias_startup passes: it leaves
