@@ -117,9 +117,9 @@ Schematic (build/results/sch) and extracted view (build/results/pex); typ / slow
 | I_T,eff at M = 255 (uA; ideal 3000 / 3980 / 2330) | 3023 / 3215 / 3132 | 3009 / 3203 / 3115 |
 | \|Gamma\| error through the RF table, in its local LSB (max) | 1.9 / 59 / 88 | 1.1 / 61 / 86 |
 | ... after a one-code gain calibration | 1.8 / 1.0 / 4.4 | 1.6 / 0.9 / 4.1 |
-| Monte Carlo, 40 runs: worst \|DNL\| (LSB), non-monotonic runs | MC_TYP / MC_SLOW / MC_FAST, 0 | - |
-| line step 3.0 -> 3.6 -> 3.0 V: deviation / settled shift (LSB) | LINE_DEV | - |
-| line step: recovery to 1/2 LSB of the new value (us) | LINE_REC | - |
+| Monte Carlo, 40 runs: worst \|DNL\| (LSB), non-monotonic runs | 0.207 / 0.152 / 0.268, 0 | - |
+| line step 3.0 -> 3.6 -> 3.0 V: deviation / settled shift (LSB) | 18.5 / 21.0 / 18.2, 18.5 / 21.0 / 17.9 | - |
+| line step: recovery to 1/2 LSB of the new value (us) | 0.10 / 0.25 / 0.07 | - |
 | start-up, ramps 1 us / 100 us / 1 ms | STARTUP | - |
 
 The full scale follows the rppd corner (+-10 %, +170 ppm/K). The transport current the selected
@@ -135,7 +135,7 @@ its planted layout faults, one job: 'tclsh tests/block_bias.tcl -layout') run in
 first, two at a time (a new job starts when any ends). Short forms: wake, sleep and power at typ,
 slow and fast; the whole top (24 codes, |Gamma| through the RF table), the 40-run Monte Carlo,
 start-up ramps and the line step at typ (make bias: all of them at the three corners). Time:
-237 s from a clean result folder on this shared machine (load about 8; ngspice runs two threads
+237 s on this shared machine (load about 8; ngspice runs two threads
 per job); the longest jobs are the layout flow with its faults (about 100 s), the 40-run Monte
 Carlo and the start-up ramps. Faults caught: DAC segment 4 (32 units) at half width -> dnl (MC worst 17.1 LSB),
 monotonic (3 of 3 runs), bias_top_dnl; start-up injector opened -> wake (never settles: 8.5 us);
@@ -165,8 +165,11 @@ now (open: a fault that keeps the core in its zero state on a ramp).
 - HBT mismatch (the kit: a flat 10 % area sigma) between the replica TAR, QR and the selected TAR
   is a per-cell gain error of |Gamma| (about 2.5 mV of V_be, 10 % of I_T); not held here (the
   brief: do not lean on HBT matching); the radar's calibration takes it per cell.
-- The extracted view has no Monte Carlo (the DAC-only cell bias_core of the Monte Carlo bench is
-  not a layout cell): rows dnl/monotonic are held on the schematic.
+- The extracted view has no Monte Carlo (the Monte Carlo bench's DAC and target, bias_dac8 and
+  bias_tgt, are not layout cells of their own): rows dnl/monotonic are held on the schematic.
+- The Monte Carlo bench feeds the DAC's gate-line diode from a bench current source (the reference
+  left out: its mismatch is a gain, and its operating point made every sweep point slow); the
+  whole top with the reference is held at nominal by bias_top (12 carry classes).
 - The steering block's on path is modelled in the benches as 8 kOhm (its rhigh isolation resistor
   is about 6.8 kOhm at typ); the output holds its current to about V_dd - 0.8 V (cascoded mirror),
   2.0 V at slow with 8 kOhm and 115 uA.
