@@ -16,7 +16,10 @@
 .include corner.inc
 .include dut.inc
 .param rsw=8k vsup={vdd_corner} code=255 tcode=15 trimc=8 tramp=1u ramp=0
-.option noopiter method=gear
+* rshunt 1e12 Ohm from every node to ground (1 pA at 1 V) and reltol 1e-4: the ramps at fast
+* (-40 C) pass through supplies where the core's HBTs carry almost nothing; with the defaults the
+* transient stopped there (timestep too small at Q1)
+.option noopiter method=gear rshunt=1e12 reltol=1e-4
 
 Vdd vdd 0 PWL(0 {vsup*(1-ramp)} {tramp} {vsup} {tramp+20u} {vsup})
 Ben en 0 V=v(vdd)
