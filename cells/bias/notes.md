@@ -120,7 +120,7 @@ Schematic (build/results/sch) and extracted view (build/results/pex); typ / slow
 | Monte Carlo, 40 runs: worst \|DNL\| (LSB), non-monotonic runs | 0.207 / 0.152 / 0.268, 0 | - |
 | line step 3.0 -> 3.6 -> 3.0 V: deviation / settled shift (LSB) | 18.5 / 21.0 / 18.2, 18.5 / 21.0 / 17.9 | - |
 | line step: recovery to 1/2 LSB of the new value (us) | 0.10 / 0.25 / 0.07 | - |
-| start-up, ramps 1 us / 100 us / 1 ms | STARTUP | - |
+| start-up, ramps 1 us / 100 us / 1 ms | started every time at every corner; 0.05 / 0.01 / 0.06 us after the 1 us ramp | - |
 
 The full scale follows the rppd corner (+-10 %, +170 ppm/K). The transport current the selected
 TAR gets against the ideal law: within 1 % at typ over all codes; at the corners the HBT model's
