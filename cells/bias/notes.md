@@ -60,12 +60,15 @@ the line) then sits at the same base voltage, whatever its beta, which moves 5x 
   codes). MF's drain current, the base current, is sensed by the cascoded PMOS mirror PD/PCD and
   copied by PO/PCO to the output (cascode gates on `pg`: compliance to about V_dd - 0.8 V).
   Loop gain (voltage + current injection, typ/slow/fast): crossover 1.4..3.8 MHz at M = 255
-  (phase margin 56..74 deg), 3.7..5.8 MHz at M = 0..1 (44..52 deg).
+  (phase margin 56..74 deg), 3.7..5.8 MHz at M = 0..1 (44..52 deg) -- figures of the first
+  design; the tail and the load are now W 0.5 L 5.5 and W 2 L 5 at the same currents and the loop
+  gain was not measured again (the wake, line-step and whole-top benches pass at every corner).
 - **CTAT and trim** (`bias_ctat`, `bias_trim`): an OTA (bias_ota4n: four-unit tail, narrow input
   pair: the gm of a one-unit OTA with four times its slew) holds V_be(Q1) across an rppd: CTAT gate
   line `pc`; the trim sums k (PTAT + CTAT) units into an rppd, buffered onto `vtrim` (OTA + NMOS
   sink + 32-unit pull-up, 1.35 pF decoupling). The MIM capacitors are drawn 12 um tall at the
-  first design's areas (75 x 12, 52 x 12, 56 x 12 um for 30 x 30, 25 x 25, 26 x 26): one row.
+  first design's areas (75 x 12, 52 x 12, 56 x 12 um for 30 x 30, 25 x 25, 26 x 26; the longer
+  perimeter adds a few % of capacitance): one row.
 - **Sleep**: `en` low pulls every gate line to its rail and every OTA output to ground.
 
 ## Layout (cells/bias/layout.tcl, tools/layout/bias_flow.tcl)
