@@ -121,6 +121,7 @@ Schematic (build/results/sch) and extracted view (build/results/pex); typ / slow
 | \|Gamma\| error through the RF table, in its local LSB (max) | 1.9 / 59 / 88 | 1.1 / 61 / 86 |
 | ... after a one-code gain calibration | 1.8 / 1.0 / 4.4 | 1.6 / 0.9 / 4.1 |
 | Monte Carlo, 40 runs: worst \|DNL\| (LSB), non-monotonic runs | 0.207 / 0.152 / 0.268, 0 | - |
+| Monte Carlo, 500 runs (typ, make mc): yield, worst, sigma(127->128) | 500/500, 0.335, 0.066 (hand 0.067) | - |
 | line step 3.0 -> 3.6 -> 3.0 V: deviation / settled shift (LSB) | 18.5 / 21.0 / 18.2, 18.5 / 21.0 / 17.9 | - |
 | line step: recovery to 1/2 LSB of the new value (us) | 0.10 / 0.25 / 0.07 | - |
 | start-up, ramps 1 us / 100 us / 1 ms | started every time at every corner; 0.05 / 0.01 / 0.06 us after the 1 us ramp | - |
