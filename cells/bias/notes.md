@@ -139,7 +139,7 @@ its planted layout faults, one job: 'tclsh tests/block_bias.tcl -layout') run in
 first, two at a time (a new job starts when any ends). Short forms: wake, sleep and power at typ,
 slow and fast; the whole top (24 codes, |Gamma| through the RF table), the 40-run Monte Carlo,
 start-up ramps and the line step at typ (make bias: all of them at the three corners). Time:
-237 s on this shared machine (load about 8; ngspice runs two threads
+237 s and 307 s in two runs on this shared machine (load 8..10; ngspice runs two threads
 per job); the longest jobs are the layout flow with its faults (about 100 s), the 40-run Monte
 Carlo and the start-up ramps. Faults caught: DAC segment 4 (32 units) at half width -> dnl (MC worst 17.1 LSB),
 monotonic (3 of 3 runs), bias_top_dnl; start-up injector opened -> wake (never settles: 8.5 us);
