@@ -16,17 +16,27 @@
 
 * ------------------------------------------------------------------ logic (static CMOS)
 .subckt bias_inv in out vdd gnd
-XMN out in gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
-XMP out in vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
+XMN out in gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMP out in vdd vdd sg13_hv_pmos w=1u l=0.4u
 .ends bias_inv
 
 * out = NOR(a, b)
 .subckt bias_nor2 a b out vdd gnd
-XMN1 out a gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
-XMN2 out b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
-XMP1 m a vdd vdd sg13_hv_pmos w=2.4u l=0.4u ng=2
-XMP2 out b m vdd sg13_hv_pmos w=2.4u l=0.4u ng=2
+XMN1 out a gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMN2 out b gnd gnd sg13_hv_nmos w=1u l=0.45u
+XMP1 m a vdd vdd sg13_hv_pmos w=2u l=0.4u
+XMP2 out b m vdd sg13_hv_pmos w=2u l=0.4u
 .ends bias_nor2
+
+* out = s ? i1 : i0 (two transmission gates; sb = NOT s). The decoder is built of these: a mux
+* output is always driven through one conducting gate, so no node of the decoder is left held only
+* by leakage (the series stacks of NAND/NOR gates are, and they make the DC code sweeps crawl)
+.subckt bias_mux s sb i1 i0 out vdd gnd
+XN1 i1 s out gnd sg13_hv_nmos w=1u l=0.45u
+XP1 i1 sb out vdd sg13_hv_pmos w=1u l=0.4u
+XN0 i0 sb out gnd sg13_hv_nmos w=1u l=0.45u
+XP0 i0 s out vdd sg13_hv_pmos w=1u l=0.4u
+.ends bias_mux
 
 * ------------------------------------------------------------------ PTAT reference with start-up
 * Core: Q1 (1 x npn13G2 Nx=1, diode) and Q2 (8 x Nx=1, emitter resistor R1 = 4 x R_u in parallel):
@@ -56,8 +66,8 @@ XR1D e2 gnd gnd rppd w=0.5u l=19u
 * distribution to pgd
 XP3 nd pg vdd vdd sg13_hv_pmos w=6u l=2u ng=2
 XN3 nd nd gnd gnd sg13_hv_nmos w=4u l=2u
-XN4 pgd nd gnd gnd sg13_hv_nmos w=16u l=2u ng=4
-XPD pgd pgd vdd vdd sg13_hv_pmos w=128u l=10u ng=128
+XN4 pgd nd gnd gnd sg13_hv_nmos w=4u l=2u
+XPD pgd pgd vdd vdd sg13_hv_pmos w=16u l=5u ng=4
 * start-up
 XMY y pg vdd vdd sg13_hv_pmos w=1.5u l=2u
 XMYN y x gnd gnd sg13_hv_nmos w=0.5u l=40u
@@ -72,80 +82,97 @@ XMSN nd enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 XMSY y enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 .ends bias_ref
 
-* ------------------------------------------------------------------ DAC bit: n units + steering
-* sw: PMOS switch pair; a = 1 steers the bit's current to out, a = 0 to gnd (the sources stay on).
+* ------------------------------------------------------------------ DAC sources and switches
+* Unit: W/L = 0.1 at I_LSB (the old W 1 / L 10 unit's current density: same gate-line voltage);
+* matching per LSB of gate area 2.5 um2 (hand/bias.tcl). The sources are fingers of W 4 L 5 (8 units
+* each); the binary LSBs below 8 units are single fingers of L 10 with W 0.96 / 2 / 4.08 um, sized by
+* simulation to 1 / 2 / 4 units of the W 4 L 5 finger within 0.2 % at typ/slow/fast.
+* sw: PMOS switch pair; a = 1 steers the source's current to out, a = 0 to gnd (sources stay on).
 .subckt bias_bit1 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+XU x pg vdd vdd sg13_hv_pmos w=0.96u l=10u
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSO out ab x vdd sg13_hv_pmos w=1u l=0.5u
+XSD gnd ap x vdd sg13_hv_pmos w=1u l=0.5u
 .ends bias_bit1
 .subckt bias_bit2 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=2u l=10u ng=2
+XU x pg vdd vdd sg13_hv_pmos w=2u l=10u
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSO out ab x vdd sg13_hv_pmos w=1u l=0.5u
+XSD gnd ap x vdd sg13_hv_pmos w=1u l=0.5u
 .ends bias_bit2
 .subckt bias_bit4 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
+XU x pg vdd vdd sg13_hv_pmos w=4.08u l=10u
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSO out ab x vdd sg13_hv_pmos w=1u l=0.5u
+XSD gnd ap x vdd sg13_hv_pmos w=1u l=0.5u
 .ends bias_bit4
 .subckt bias_bit8 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XU x pg vdd vdd sg13_hv_pmos w=4u l=5u
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u
+XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u
 .ends bias_bit8
 .subckt bias_bit16 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=16u l=10u ng=16
+XU x pg vdd vdd sg13_hv_pmos w=8u l=5u ng=2
 XI1 a ab vdd gnd bias_inv
 XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u ng=2
+XSO out ab x vdd sg13_hv_pmos w=2u l=0.5u
+XSD gnd ap x vdd sg13_hv_pmos w=2u l=0.5u
 .ends bias_bit16
-.subckt bias_bit32 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=32u l=10u ng=32
-XI1 a ab vdd gnd bias_inv
-XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=4u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=4u l=0.5u ng=2
-.ends bias_bit32
-.subckt bias_bit64 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=64u l=10u ng=64
-XI1 a ab vdd gnd bias_inv
-XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=8u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=8u l=0.5u ng=2
-.ends bias_bit64
-.subckt bias_bit128 a out pg vdd gnd
-XU x pg vdd vdd sg13_hv_pmos w=128u l=10u ng=128
-XI1 a ab vdd gnd bias_inv
-XI2 ab ap vdd gnd bias_inv
-XSO out ab x vdd sg13_hv_pmos w=16u l=0.5u ng=2
-XSD gnd ap x vdd sg13_hv_pmos w=16u l=0.5u ng=2
-.ends bias_bit128
+* thermometer segment: 32 units; sb low = on (sb from the decoder)
+.subckt bias_seg32 sb out pg vdd gnd
+XU x pg vdd vdd sg13_hv_pmos w=16u l=5u ng=4
+XI2 sb sp vdd gnd bias_inv
+XSO out sb x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+XSD gnd sp x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+.ends bias_seg32
 
-* 8-bit magnitude DAC: I_DAC = M I_LSB into out
+* 8-bit magnitude DAC, segmented: a0..a4 binary (1..16 units), a5..a7 thermometer-decoded to seven
+* segments of 32 units (segment k on when the code's top three bits m >= k). I_DAC = M I_LSB into out.
+* Worst carry 31 -> 32 (and every 32k-1 -> 32k): one segment against bits 0..4, 63 units in all.
 .subckt bias_dac8 a0 a1 a2 a3 a4 a5 a6 a7 out pg vdd gnd
 XB0 a0 out pg vdd gnd bias_bit1
 XB1 a1 out pg vdd gnd bias_bit2
 XB2 a2 out pg vdd gnd bias_bit4
 XB3 a3 out pg vdd gnd bias_bit8
 XB4 a4 out pg vdd gnd bias_bit16
-XB5 a5 out pg vdd gnd bias_bit32
-XB6 a6 out pg vdd gnd bias_bit64
-XB7 a7 out pg vdd gnd bias_bit128
+* thermometer decoder (active low: skb low = segment k on), t_k = (m >= k), m = 4 a7 + 2 a6 + a5:
+* t4 = a7, t2 = a6 ? 1 : t4, t6 = a6 ? t4 : 0, t1 = a5 ? 1 : t2, t3 = a5 ? t2 : t4,
+* t5 = a5 ? t4 : t6, t7 = a5 ? t6 : 0
+XD4 a7 s4b vdd gnd bias_inv
+XD5 a5 a5b vdd gnd bias_inv
+XD6 a6 a6b vdd gnd bias_inv
+XM2 a6 a6b gnd s4b s2b vdd gnd bias_mux
+XM6 a6 a6b s4b vdd s6b vdd gnd bias_mux
+XM1 a5 a5b gnd s2b s1b vdd gnd bias_mux
+XM3 a5 a5b s2b s4b s3b vdd gnd bias_mux
+XM5 a5 a5b s4b s6b s5b vdd gnd bias_mux
+XM7 a5 a5b s6b vdd s7b vdd gnd bias_mux
+XS1 s1b out pg vdd gnd bias_seg32
+XS2 s2b out pg vdd gnd bias_seg32
+XS3 s3b out pg vdd gnd bias_seg32
+XS4 s4b out pg vdd gnd bias_seg32
+XS5 s5b out pg vdd gnd bias_seg32
+XS6 s6b out pg vdd gnd bias_seg32
+XS7 s7b out pg vdd gnd bias_seg32
 .ends bias_dac8
+
+* bit of 32 units (termination DAC's MSB)
+.subckt bias_bit32 a out pg vdd gnd
+XU x pg vdd vdd sg13_hv_pmos w=16u l=5u ng=4
+XI1 a ab vdd gnd bias_inv
+XI2 ab ap vdd gnd bias_inv
+XSO out ab x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+XSD gnd ap x vdd sg13_hv_pmos w=4u l=0.5u ng=2
+.ends bias_bit32
 
 * 6-bit termination DAC: (c+1) I_LSB into out (one unit always on)
 .subckt bias_dac6 c0 c1 c2 c3 c4 c5 out pg vdd gnd
-XU0 out pg vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+XU0 out pg vdd vdd sg13_hv_pmos w=0.96u l=10u
 XB0 c0 out pg vdd gnd bias_bit1
 XB1 c1 out pg vdd gnd bias_bit2
 XB2 c2 out pg vdd gnd bias_bit4
@@ -159,9 +186,9 @@ XB5 c5 out pg vdd gnd bias_bit32
 * The NMOS mirror (NOD diode fed by PF, NO sink) takes I_o back out of node d, so that the
 * replica carries I_DAC alone. R_s (rsil + rppd) copies the Nx=2 diode's series drop.
 .subckt bias_tgt din tgt pg vdd gnd
-XPO tgt pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XPO tgt pg vdd vdd sg13_hv_pmos w=4u l=5u
 XRO tgt din gnd rppd w=0.5u l=18u
-XPF nf pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XPF nf pg vdd vdd sg13_hv_pmos w=4u l=5u
 XNOD nf nf gnd gnd sg13_hv_nmos w=6u l=4u
 XNO din nf gnd gnd sg13_hv_nmos w=6u l=4u
 XRS din dq gnd rppd w=4u l=2.68u
@@ -170,9 +197,9 @@ XQR dq dq gnd gnd npn13G2 Nx=1 selft=0
 
 * termination: replica 2 x Nx=1 (twice the area: I_T,tt = 8 I_x), R_s halved (two in parallel)
 .subckt bias_tgt2 din tgt pg vdd gnd
-XPO tgt pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XPO tgt pg vdd vdd sg13_hv_pmos w=4u l=5u
 XRO tgt din gnd rppd w=0.5u l=18u
-XPF nf pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XPF nf pg vdd vdd sg13_hv_pmos w=4u l=5u
 XNOD nf nf gnd gnd sg13_hv_nmos w=6u l=4u
 XNO din nf gnd gnd sg13_hv_nmos w=6u l=4u
 XRSA din dq gnd rppd w=4u l=2.68u
@@ -185,7 +212,7 @@ XQRB dq dq gnd gnd npn13G2 Nx=1 selft=0
 * PMOS-input OTA, NMOS mirror load: o rises when pos > neg. Tail from the PTAT gate line pg:
 * bias_ota 4 units (2.9 uA), bias_ota1 1 unit (0.74 uA).
 .subckt bias_ota pos neg o pg vdd gnd
-XPT s pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
+XPT s pg vdd vdd sg13_hv_pmos w=2u l=5u
 XPA n1 pos s vdd sg13_hv_pmos w=10u l=4u ng=2
 XPB o neg s vdd sg13_hv_pmos w=10u l=4u ng=2
 XNA n1 n1 gnd gnd sg13_hv_nmos w=4u l=8u
@@ -193,7 +220,7 @@ XNB o n1 gnd gnd sg13_hv_nmos w=4u l=8u
 .ends bias_ota
 
 .subckt bias_ota1 pos neg o pg vdd gnd
-XPT s pg vdd vdd sg13_hv_pmos w=1u l=10u ng=1
+XPT s pg vdd vdd sg13_hv_pmos w=0.5u l=5.5u
 XPA n1 pos s vdd sg13_hv_pmos w=10u l=4u ng=2
 XPB o neg s vdd sg13_hv_pmos w=10u l=4u ng=2
 XNA n1 n1 gnd gnd sg13_hv_nmos w=4u l=8u
@@ -203,7 +230,7 @@ XNB o n1 gnd gnd sg13_hv_nmos w=4u l=8u
 * four-unit tail with a narrow input pair (strong inversion): about the gm of bias_ota1 with four
 * times its output current, for a loop that must slew its output at wake (the CTAT loop)
 .subckt bias_ota4n pos neg o pg vdd gnd
-XPT s pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
+XPT s pg vdd vdd sg13_hv_pmos w=2u l=5u
 XPA n1 pos s vdd sg13_hv_pmos w=1u l=4u
 XPB o neg s vdd sg13_hv_pmos w=1u l=4u
 XNA n1 n1 gnd gnd sg13_hv_nmos w=4u l=8u
@@ -224,7 +251,7 @@ XNB o n1 gnd gnd sg13_hv_nmos w=4u l=8u
 .subckt bias_servo tgt out vtrim pg en enb vdd gnd
 XA br tgt o pg vdd gnd bias_ota1
 XMC g o gnd gnd sg13_hv_nmos w=2u l=1u
-XPL g pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
+XPL g pg vdd vdd sg13_hv_pmos w=2u l=5u
 XCC o oc cap_cmim w=8u l=8u
 XRZ oc g gnd rppd w=0.5u l=20u
 XMF pm g br gnd sg13_hv_nmos w=20u l=0.5u ng=4
@@ -242,10 +269,10 @@ XSP pm en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
 * CTAT current: OTA holds V(r2) = V(q1) (= V_be of Q1): I_c = V_be/R_2 in PC; pc is the CTAT gate line.
 .subckt bias_ctat q1 pc pg en enb vdd gnd
 XA q1 r2 o pg vdd gnd bias_ota4n
-XCC o gnd cap_cmim w=26u l=26u
+XCC o gnd cap_cmim w=56u l=12u
 XND pc o gnd gnd sg13_hv_nmos w=2u l=2u
-XPD pc pc vdd vdd sg13_hv_pmos w=8u l=10u ng=8
-XPC r2 pc vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XPD pc pc vdd vdd sg13_hv_pmos w=4u l=5u
+XPC r2 pc vdd vdd sg13_hv_pmos w=4u l=5u
 XR2 r2 gnd gnd rppd w=0.5u l=60u
 XSO o enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 XSP pc en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
@@ -253,14 +280,14 @@ XSP pc en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=2
 
 .subckt bias_trim t0 t1 t2 t3 vtrim pg pc en enb vdd gnd
 * 4-bit reference: units of (1 PTAT + 1 CTAT) current into R_T (rppd)
-XU0P x0 pg vdd vdd sg13_hv_pmos w=1u l=10u ng=1
-XU0C x0 pc vdd vdd sg13_hv_pmos w=1u l=10u ng=1
-XU1P x1 pg vdd vdd sg13_hv_pmos w=2u l=10u ng=2
-XU1C x1 pc vdd vdd sg13_hv_pmos w=2u l=10u ng=2
-XU2P x2 pg vdd vdd sg13_hv_pmos w=4u l=10u ng=4
-XU2C x2 pc vdd vdd sg13_hv_pmos w=4u l=10u ng=4
-XU3P x3 pg vdd vdd sg13_hv_pmos w=8u l=10u ng=8
-XU3C x3 pc vdd vdd sg13_hv_pmos w=8u l=10u ng=8
+XU0P x0 pg vdd vdd sg13_hv_pmos w=0.96u l=10u
+XU0C x0 pc vdd vdd sg13_hv_pmos w=0.96u l=10u
+XU1P x1 pg vdd vdd sg13_hv_pmos w=2u l=10u
+XU1C x1 pc vdd vdd sg13_hv_pmos w=2u l=10u
+XU2P x2 pg vdd vdd sg13_hv_pmos w=4.08u l=10u
+XU2C x2 pc vdd vdd sg13_hv_pmos w=4.08u l=10u
+XU3P x3 pg vdd vdd sg13_hv_pmos w=4u l=5u
+XU3C x3 pc vdd vdd sg13_hv_pmos w=4u l=5u
 XI0 t0 t0b vdd gnd bias_inv
 XJ0 t0b t0p vdd gnd bias_inv
 XI1 t1 t1b vdd gnd bias_inv
@@ -281,10 +308,10 @@ XRT vr gnd gnd rppd w=0.5u l=25u
 * buffer: OTA drives the NMOS sink MK (Miller C + nulling R to vtrim); PB pulls up 32 I_LSB
 XA vtrim vr o pg vdd gnd bias_ota
 XMK vtrim o gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4
-XPB vtrim pg vdd vdd sg13_hv_pmos w=32u l=10u ng=32
-XCM o om cap_cmim w=25u l=25u
+XPB vtrim pg vdd vdd sg13_hv_pmos w=16u l=5u ng=4
+XCM o om cap_cmim w=52u l=12u
 XRZ om vtrim gnd rppd w=0.5u l=10u
-XCD vtrim gnd cap_cmim w=30u l=30u
+XCD vtrim gnd cap_cmim w=75u l=12u
 XSO o enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 XSV vtrim enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=2
 .ends bias_trim

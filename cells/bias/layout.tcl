@@ -22,16 +22,17 @@
 # glancel_root (the repository).
 
 namespace eval blay {
-    variable rowmax 420.0      ;# row width limit (um)
-    variable gap 2.2           ;# space between device boxes in a row
-    variable tpitch 1.05       ;# channel track pitch (via pads are 0.8 um)
+    variable rowmax 349.0      ;# row width limit (um)
+    variable gap 0.4           ;# space between device boxes in a row
+    variable tpitch 0.7        ;# channel track pitch (tracks 0.42 um, Metal3 space 0.28)
     variable tw 0.3            ;# Metal2 drop / signal spine width
-    variable pw 0.8            ;# track height (that of a via pad)
+    variable pw 0.42           ;# track height (via pads are 0.3 um)
     variable spitch 1.2        ;# spine pitch
     variable spw 2.4           ;# power spine width
     variable chunk 16          ;# largest MOS finger count per device cell
     variable devs {}           ;# flat device list
     variable netlabels {xc.xtm.dq dq_m xc.xtt.dq dq_t xc.dm dm_m pg pg_dac}
+    variable toppins {isel itt vtrim}  ;# pins at the left edge (to the RF core and the steering column)
     variable rows {}           ;# list of rows: {kind devlist}
     variable terms {}          ;# terminals: {net x y dir} dir up|down
     variable dry 0             ;# 1: draw_item only records terminals (first pass)
@@ -171,7 +172,7 @@ proc blay::item_extent {it} {
     lassign $it kind
     # room for the wiring each kind adds outside its cell
     switch -- $kind {
-        mos { set x2 [expr {$x2 + 0.9}]; set y2 [expr {$y2 + 0.9}] }
+        mos { set x2 [expr {$x2 + 0.8}]; set y2 [expr {$y2 + 0.9}] }
         cap { set x1 [expr {$x1 - 2.6}]; set x2 [expr {$x2 + 2.9}] }
         npn { set y2 [expr {$y2 + 0.2}] }
         tar { set x1 [expr {$x1 - 1.6}] }
@@ -268,13 +269,13 @@ proc blay::draw_item {it ox oy rail} {
             set xs [expr {$ox + $bx1 - 1.4}]
             r metal5 $xs [expr {$cy-0.75}] [expr {$ox+$bx1+0.2}] [expr {$cy+0.75}]
             foreach v {via4 via3 via2} { sq $v $xs $cy 0.25 }
-            term $nbot $xs $cy up
+            term $nbot $xs $cy down
             # top plate: TopMetal1 out to the right, stack TopMetal1 -> Metal2
             set xt [expr {$ox + $bx2 + 1.65}]
             r metal6 [expr {$ox+$tx2-0.2}] [expr {$cy-0.95}] [expr {$xt+0.95}] [expr {$cy+0.95}]
             sq via5 $xt $cy 0.63
             foreach v {via4 via3 via2} { sq $v $xt $cy 0.25 }
-            term $ntop $xt $cy up
+            term $ntop $xt $cy down
             return ""
         }
         tar {
@@ -313,40 +314,99 @@ proc blay::pack {items railnet kind} {
     if {[llength $cur]} { lappend rows [list $kind $railnet $cur] }
     return $rows
 }
-# the magnitude DAC's unit chunks in common-centroid order (bit 7 on every other slot, bit 6 on
-# every fourth, bit 5 on every eighth, bit 4 and the low bits in the middle), two per row,
-# serpentined
+# the magnitude DAC's sources in a symmetric order: the seven 32-unit segments alternate about the
+# binary LSB sources in the middle (S7 S5 S3 S1 [b4 .. b0] S2 S4 S6), so that a linear gradient
+# along the row moves the segments' mean by at most half a segment pitch from the centre
 proc blay::dac_order {items} {
-    set bybit [dict create]
+    set by [dict create]
     foreach it $items {
-        if {![regexp {\.xb([0-9]+)\.xu#} [lindex $it 3] -> b]} { error "not a DAC unit: [lindex $it 3]" }
-        dict lappend bybit $b $it
+        if {![regexp {\.x([bs])([0-9]+)\.x(u|so|sd)#} [lindex $it 3] -> k n]} { error "not a DAC source: [lindex $it 3]" }
+        dict lappend by $k$n $it
     }
-    set low {}
-    foreach b {0 1 2 3 4} { if {[dict exists $bybit $b]} { lappend low {*}[dict get $bybit $b] } }
-    set pat {7 6 7 5 7 6 7 L 7 6 7 5 7 6 7}
     set seq {}
-    foreach p $pat {
-        if {$p eq "L"} { lappend seq $low; continue }
-        set l [dict get $bybit $p]
-        if {![llength $l]} { error "DAC bit $p: more slots than chunks" }
-        lappend seq [list [lindex $l 0]]
-        dict set bybit $p [lrange $l 1 end]
+    foreach k {s7 s5 s3 s1 b4 b3 b2 b1 b0 s2 s4 s6} {
+        if {![dict exists $by $k]} { error "DAC source $k missing" }
+        lappend seq {*}[dict get $by $k]
+        dict unset by $k
     }
-    foreach b {5 6 7} { if {[llength [dict get $bybit $b]]} { error "DAC bit $b: chunks left over" } }
-    # two slots per row; every other row reversed
-    set rows {}
-    for {set i 0} {$i < [llength $seq]} {incr i 2} {
-        set r [concat {*}[lrange $seq $i [expr {$i+1}]]]
-        if {($i/2) % 2} { set r [lreverse $r] }
-        lappend rows [list dac vdd $r]
+    if {[dict size $by]} { error "DAC sources left over: [dict keys $by]" }
+    return $seq
+}
+
+proc blay::by_height {items} {
+    global env
+    if {[info exists env(BLAY_ORDER)] && $env(BLAY_ORDER) eq "name"} { return [lsort -dictionary -index 3 $items] }
+    set k {}
+    foreach it $items { lassign [item_extent $it] x1 y1 x2 y2; lappend k [list [expr {$y2-$y1}] $it] }
+    return [lmap p [lsort -real -decreasing -index 0 $k] { lindex $p 1 }]
+}
+# items grouped by their subcircuit instance (the name without the device), the groups by their
+# tallest item; within a group by name
+proc blay::by_cluster {items} {
+    set g [dict create]
+    foreach it $items { dict lappend g [regsub {\.[^.]*$} [lindex $it 3] ""] $it }
+    set k {}
+    dict for {n l} $g {
+        set h 0
+        foreach it $l { lassign [item_extent $it] x1 y1 x2 y2; set h [expr {max($h, $y2-$y1)}] }
+        lappend k [list $h $n [lsort -dictionary -index 3 $l]]
+    }
+    set out {}
+    foreach c [lsort -real -decreasing -index 0 [lsort -dictionary -index 1 $k]] { lappend out {*}[lindex $c 2] }
+    return $out
+}
+proc blay::termx {rows} {
+    variable gap; variable dry; variable terms
+    set tx [dict create]
+    set dry 1
+    foreach r $rows {
+        lassign $r kind railnet items
+        set x 0.0
+        foreach it $items {
+            lassign [item_extent $it] x1 y1 x2 y2
+            set terms {}
+            draw_item $it [expr {$x - $x1}] 0.0 0.5
+            foreach t $terms { dict lappend tx [lindex $t 0] [list [lindex $it 3] [lindex $t 1]] }
+            set x [expr {$x + ($x2-$x1) + $gap}]
+        }
+    }
+    set dry 0
+    set terms {}
+    return $tx
+}
+proc blay::barycentre {rows rounds} {
+    for {set k 0} {$k < $rounds} {incr k} {
+        set tx [termx $rows]
+        set rows [lmap r $rows {
+            lassign $r kind rail items
+            set keyed {}; set dacs {}
+            set i 0
+            foreach it $items {
+                if {[regexp {^xc\.xdm\.x[bs][0-9]+\.x(u|so|sd)#} [lindex $it 3]]} { lappend dacs $it; continue }
+                set sum 0.0; set n 0
+                foreach net [lsort -unique [lindex $it 2]] {
+                    if {![dict exists $tx $net] || [llength [dict get $tx $net]] > 24} continue
+                    foreach p [dict get $tx $net] {
+                        if {[lindex $p 0] eq [lindex $it 3]} continue
+                        set sum [expr {$sum + [lindex $p 1]}]; incr n
+                    }
+                }
+                # an item with no such net keeps its place
+                set key [expr {$n ? $sum/$n : -1}]
+                lappend keyed [list $key $i $it]
+                incr i
+            }
+            # items with no key stay in order between their neighbours: give them the previous key
+            set prev 0.0
+            set keyed [lmap e $keyed { lassign $e key i it; if {$key < 0} { set key $prev }; set prev $key; list $key $i $it }]
+            list $kind $rail [concat [lmap e [lsort -real -index 0 $keyed] { lindex $e 2 }] $dacs]
+        }]
     }
     return $rows
 }
-
 proc blay::build {} {
     global glancel_pcells glancel_outdir glancel_kpy glancel_root
-    variable devs; variable terms; variable tpitch; variable tw; variable pw; variable spitch; variable spw
+    variable devs; variable terms; variable tpitch; variable tw; variable pw; variable spitch; variable spw; variable toppins
     set subs [parse [file join $glancel_root cells bias bias.spice]]
     set ports [dict get $subs bias ports]
     set m [dict create]; foreach p $ports { dict set m $p $p }
@@ -359,7 +419,7 @@ proc blay::build {} {
             lassign $it kind cell nets name model
             switch -- $kind {
                 mos {
-                    if {[regexp {^xc\.xdm\.xb[0-9]+\.xu#} $name]} { lappend dac $it } elseif {$model eq "sg13_hv_pmos"} { lappend pm $it } else { lappend nm $it }
+                    if {[regexp {^xc\.xdm\.x[bs][0-9]+\.xu#} $name]} { lappend dac $it } elseif {$model eq "sg13_hv_pmos"} { lappend pm $it } else { lappend nm $it }
                 }
                 npn - res { lappend hr $it }
                 cap { lappend caps $it }
@@ -382,13 +442,29 @@ proc blay::build {} {
     uplevel #0 [list source $geom.mos]
     uplevel #0 [list source $geom.pc]
 
+    # rows: the ground-rail group (MIM capacitors, replica TARs, NMOS, HBTs, resistors) at the bottom,
+    # then the supply-rail group (PMOS, the DAC's sources last, in their own order); each group
+    # sorted by height (rows of like heights), each row filled up to rowmax
+    # the DAC's switch pairs go with their sources (clusters by subcircuit instance)
+    set dsw {}; set pm2 {}
+    foreach it $pm { if {[regexp {^xc\.xdm\.x[bs][0-9]+\.xs[od]#} [lindex $it 3]]} { lappend dsw $it } else { lappend pm2 $it } }
     set rows {}
-    lappend rows {*}[pack $nm gnd nmos]
-    lappend rows {*}[pack $pm vdd pmos]
-    lappend rows {*}[dac_order $dac]
-    lappend rows {*}[pack $hr gnd hbt]
-    lappend rows {*}[pack $caps "" cap]
-    lappend rows {*}[pack $tars "" tar]
+    lappend rows {*}[pack [by_height [concat $nm $hr]] gnd nmos]
+    lappend rows {*}[pack [concat [by_cluster $pm2] [dac_order [concat $dac $dsw]]] vdd pmos]
+    # within a row, the items by instance name (a subcircuit's devices side by side: short tracks),
+    # the DAC's sources and switches kept in their order at the row's end
+    set rows [lmap r $rows {
+        lassign $r kind rail items
+        set dacs [lmap it $items { expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.x(u|so|sd)#} [lindex $it 3]] ? $it : [continue]} }]
+        set other [lmap it $items { expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.x(u|so|sd)#} [lindex $it 3]] ? [continue] : $it} }]
+        list $kind $rail [concat [lsort -dictionary -index 3 $other] $dacs]
+    }]
+    # then a few rounds of barycentre ordering: each row's items (not the DAC's) by the mean x of
+    # the other terminals of their nets (nets of at most 24 terminals; the supplies and the gate
+    # lines are everywhere), so that the two halves of a CMOS gate, in different rows, line up
+    set rows [barycentre $rows 12]
+    # the MIM capacitors and the replica TARs (no rail, pins down) on top
+    lappend rows {*}[pack [concat $caps $tars] "" captar]
 
     load bias -silent
     select top cell
@@ -399,15 +475,30 @@ proc blay::build {} {
     for {set i 0} {$i < $nrow} {incr i} {
         lassign [lindex $rows $i] kind railnet items
         set yoff [expr {$railnet ne "" ? 2.6 : 0.0}]
-        # the TARs' pins point down into the channel below: they start right of everything in
-        # the row below, so that no two Metal2 drops share an x there
-        set x [expr {$kind eq "tar" ? $prevx + 4.0 : 0.0}]
+        set x 0.0
         set h $yoff; set pl {}; set terms {}
         set dry 1
+        # x of the row below's up terminals: a down terminal of this row keeps 0.8 um from them
+        set below {}
+        if {$i > 0} { foreach t $rowterms([expr {$i-1}]) { if {[lindex $t 3] eq "up"} { lappend below [lindex $t 1] } } }
         foreach it $items {
             lassign [item_extent $it] x1 y1 x2 y2
-            set ox [expr {$x - $x1}]; set oyr [expr {$yoff - $y1}]
-            draw_item $it $ox $oyr 0.5
+            set oyr [expr {$yoff - $y1}]
+            for {set try 0} {$try < 400} {incr try} {
+                set ox [expr {$x - $x1}]
+                set n0 [llength $terms]
+                draw_item $it $ox $oyr 0.5
+                set clash 0
+                foreach t [lrange $terms $n0 end] {
+                    if {[lindex $t 3] ne "down"} continue
+                    foreach xb $below { if {abs($xb - [lindex $t 1]) < 0.8} { set clash 1; break } }
+                    if {$clash} break
+                }
+                if {!$clash} break
+                set terms [lrange $terms 0 [expr {$n0-1}]]
+                set x [expr {$x + 0.1}]
+            }
+            if {$clash} { error "[lindex $it 3]: no place clear of the row below's drops" }
             lappend pl [list $it $ox $oyr]
             set x [expr {$x + ($x2-$x1) + $gap}]
             set h [expr {max($h, $yoff + $y2 - $y1)}]
@@ -416,17 +507,18 @@ proc blay::build {} {
         set xmax [expr {max($xmax, $x)}]; set prevx $x
         set rowpl($i) $pl; set rowh($i) $h; set rowterms($i) $terms; set rowxend($i) [expr {$x - $gap}]
     }
-    # ---- channels: channel c (above row c) takes row c's up and row c+1's down terminals
+    # ---- channels: channel c (above row c) takes row c's up and row c+1's down terminals (the top
+    # row has a channel of its own above it)
     set where [dict create]
-    for {set c 0} {$c < $nrow - 1} {incr c} {
+    for {set c 0} {$c < $nrow} {incr c} {
         set cx($c) [dict create]
         foreach t $rowterms($c) { if {[lindex $t 3] eq "up"} { dict lappend cx($c) [lindex $t 0] [lindex $t 1] } }
-        foreach t $rowterms([expr {$c+1}]) { if {[lindex $t 3] eq "down"} { dict lappend cx($c) [lindex $t 0] [lindex $t 1] } }
+        if {$c + 1 < $nrow} { foreach t $rowterms([expr {$c+1}]) { if {[lindex $t 3] eq "down"} { dict lappend cx($c) [lindex $t 0] [lindex $t 1] } } }
         foreach n [dict keys $cx($c)] { dict lappend where $n $c }
     }
     for {set i 0} {$i < $nrow} {incr i} {
         foreach t $rowterms($i) {
-            if {([lindex $t 3] eq "up" && $i == $nrow - 1) || ([lindex $t 3] eq "down" && $i == 0)} { error "row $i: a terminal with no channel" }
+            if {[lindex $t 3] eq "down" && $i == 0} { error "row $i: a terminal with no channel" }
         }
     }
     # spines: nets in more than one channel, ports, the supplies. The supplies (wide) run right of
@@ -437,15 +529,22 @@ proc blay::build {} {
         if {$n in {vdd gnd}} continue
         if {[llength [lsort -unique [dict get $where $n]]] > 1 || $n in $ports} { lappend spines $n }
     }
-    foreach p $ports { if {$p ni $spines} { lappend spines $p } }
+    foreach p $ports { if {$p ni $spines && $p ni $toppins} { lappend spines $p } }
+    # the pins to the RF core and the steering column leave at the left edge, on their track in the
+    # highest channel they use (a spine only if they use more than one)
+    foreach n $toppins {
+        if {![dict exists $where $n]} { error "pin $n: no terminal" }
+        set ctop($n) [tcl::mathfunc::max {*}[dict get $where $n]]
+        dict lappend cx($ctop($n)) $n -0.6
+        if {[llength [lsort -unique [dict get $where $n]]] < 2} { set spines [lsearch -all -inline -not -exact $spines $n] }
+    }
     # no spine over (under) a capacitor or a TAR: their via stacks carry Metal4, and a spine
     # under a plate would couple into it
     set blocked {}
     for {set i 0} {$i < $nrow} {incr i} {
-        set kind [lindex [lindex $rows $i] 0]
-        if {$kind ni {cap tar}} continue
         foreach p $rowpl($i) {
             lassign $p it ox
+            if {[lindex $it 0] ni {cap tar}} continue
             lassign [item_extent $it] x1 y1 x2 y2
             lappend blocked [list [expr {$ox + $x1 - 1.5}] [expr {$ox + $x2 + 1.5}] $i]
         }
@@ -457,7 +556,7 @@ proc blay::build {} {
         if {$n in {vdd gnd}} continue
         # the rows the spine crosses: from its lowest channel (or the pins under row 0) to its highest
         set chs [expr {[dict exists $where $n] ? [dict get $where $n] : {0}}]
-        set rlo [expr {$n in $ports ? 0 : [tcl::mathfunc::min {*}$chs] + 1}]
+        set rlo [expr {$n in $ports && $n ni $toppins ? 0 : [tcl::mathfunc::min {*}$chs] + 1}]
         set rhi [tcl::mathfunc::max {*}$chs]
         set xs [lsort -real [expr {[dict exists $allx $n] ? [dict get $allx $n] : [list $xmax]}]]
         set want [lindex $xs [expr {[llength $xs]/2}]]
@@ -466,6 +565,8 @@ proc blay::build {} {
             foreach k [list [expr {$k0+$d}] [expr {$k0-$d}]] {
                 if {$k < 1} continue
                 set x [expr {$k*$spitch}]
+                # spines stay over the rows (the cell's width is the rows' and the power spines')
+                if {$x > $xmax - 1.0} continue
                 if {$k in $used} continue
                 set ok 1
                 foreach b $blocked {
@@ -486,7 +587,7 @@ proc blay::build {} {
     set xright $sx
     # tracks: left-edge packing of the nets' x intervals (a net on a spine runs to it); Metal2
     # drops and Metal3 tracks are on different layers, so intervals are the only constraint
-    for {set c 0} {$c < $nrow - 1} {incr c} {
+    for {set c 0} {$c < $nrow} {incr c} {
         set iv {}
         dict for {n xs} $cx($c) {
             if {[info exists spx($n)]} { lappend xs $spx($n) }
@@ -503,6 +604,8 @@ proc blay::build {} {
             set tix($c,$n) $put
         }
         set ntr($c) [llength $ends]
+        global env
+        if {[info exists env(BLAY_DEBUG)]} { foreach v [lsort -real -index 0 $iv] { puts [format "CH %d %-22s %7.1f %7.1f  %7.1f" $c [lindex $v 2] [lindex $v 0] [lindex $v 1] [expr {[lindex $v 1]-[lindex $v 0]}]] } }
     }
     # ---- row and channel heights
     set y 0.0
@@ -510,11 +613,28 @@ proc blay::build {} {
         set rowy($i) $y
         set y [expr {$y + $rowh($i) + 0.8}]
         set chanstart($i) $y
-        if {$i < $nrow - 1} { set y [expr {$y + 0.6 + $ntr($i)*$tpitch + 0.6}] }
+        set y [expr {$y + 0.6 + $ntr($i)*$tpitch + 0.6}]
         puts [format "ROW %2d %-5s items %3d  width %7.1f  y %6.1f  height %5.1f  tracks %3d" $i [lindex [lindex $rows $i] 0] \
-                  [llength [lindex [lindex $rows $i] 2]] $rowxend($i) $rowy($i) $rowh($i) [expr {$i < $nrow-1 ? $ntr($i) : 0}]]
+                  [llength [lindex [lindex $rows $i] 2]] $rowxend($i) $rowy($i) $rowh($i) $ntr($i)]
     }
     set ytop $y
+    # where the area goes: the items' boxes per kind (printed to the log)
+    set ak [dict create]
+    for {set i 0} {$i < $nrow} {incr i} {
+        foreach p $rowpl($i) {
+            lassign $p it
+            lassign [item_extent $it] x1 y1 x2 y2
+            set k [lindex $it 0]
+            if {$k eq "mos"} { set k [expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.xu#} [lindex $it 3]] ? "dac sources" : [lindex $it 4]}] }
+            if {![dict exists $ak $k]} { dict set ak $k 0.0 }
+            dict set ak $k [expr {[dict get $ak $k] + ($x2-$x1)*($y2-$y1)}]
+        }
+    }
+    set tot 0.0; set ntrk 0
+    dict for {k a} $ak { puts [format "AREA %-14s %8.0f um2" $k $a]; set tot [expr {$tot + $a}] }
+    for {set i 0} {$i < $nrow} {incr i} { incr ntrk $ntr($i) }
+    puts [format "AREA %-14s %8.0f um2 (items' boxes)" total $tot]
+    puts [format "AREA channels: %d tracks, %.1f um of the height" $ntrk [expr {$ntrk*$tpitch + $nrow*1.2}]]
     foreach k [array names tix] {
         lassign [split $k ,] c n
         set trk($c,$n) [expr {$chanstart($c) + 0.6 + $tix($k)*$tpitch + $tpitch/2.0}]
@@ -543,11 +663,12 @@ proc blay::build {} {
             if {![info exists trk($c,$n)]} { error "net $n: no track in channel $c" }
             set yt $trk($c,$n)
             r metal2 [expr {$x-$tw/2}] [expr {min($ty,$yt)}] [expr {$x+$tw/2}] [expr {max($ty,$yt)}]
-            sq via2 $x $yt 0.25
+            sq via2 $x $yt 0.15
             dict lappend span $c,$n $x
         }
     }
     foreach n $spines { set spy($n) {} }
+    foreach n $toppins { dict lappend span $ctop($n),$n -0.6 }
     dict for {cn xs} $span {
         lassign [split $cn ,] c n
         set yt $trk($c,$n)
@@ -556,10 +677,10 @@ proc blay::build {} {
         if {[info exists spx($n)]} {
             set x1 [expr {min($x1, $spx($n) - 0.25)}]
             set x2 [expr {max($x2, $spx($n) + 0.25)}]
-            sq via3 $spx($n) $yt 0.25
+            sq via3 $spx($n) $yt 0.15
             lappend spy($n) $yt
         }
-        # tracks as tall as the via pads (0.8 um): no notches between close pads
+        # tracks taller than the via pads: no notches between close pads
         set x1 [expr {$x1 - 0.15}]; set x2 [expr {$x2 + 0.15}]
         r metal3 $x1 [expr {$yt-$pw/2.0}] $x2 [expr {$yt+$pw/2.0}]
     }
@@ -568,7 +689,7 @@ proc blay::build {} {
     variable netlabels
     foreach {n lab} $netlabels {
         set found 0
-        for {set i 0} {$i < $nrow - 1 && !$found} {incr i} {
+        for {set i 0} {$i < $nrow && !$found} {incr i} {
             if {[info exists trk($i,$n)] && [dict exists $span $i,$n]} {
                 set xs [dict get $span $i,$n]
                 set x0 [tcl::mathfunc::min {*}$xs]
@@ -590,12 +711,12 @@ proc blay::build {} {
     foreach n $spines {
         set w [expr {$n in {vdd gnd} ? $spw : $tw}]
         set ys $spy($n)
-        if {$n in $ports} { lappend ys -1.0 }
+        if {$n in $ports && $n ni $toppins} { lappend ys -1.0 }
         if {[llength $ys] < 2} { error "net $n: a spine that connects one point" }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
         r metal4 [expr {$spx($n)-$w/2}] $y1 [expr {$spx($n)+$w/2}] $y2
-        if {$n in $ports} {
+        if {$n in $ports && $n ni $toppins} {
             box [expr {$spx($n)-$w/2}]um ${y1}um [expr {$spx($n)+$w/2}]um [expr {$y1+0.6}]um
             label $n c metal4
             port make
@@ -604,7 +725,17 @@ proc blay::build {} {
     # the pins' positions (Metal4 spine bottoms), for the planted-fault tests
     global glancel_outdir
     set pt ""
-    foreach n $ports { append pt "$n [format %.3f $spx($n)] -1.300\n" }
+    foreach n $toppins {
+        set yt $trk($ctop($n),$n)
+        box -0.75um [expr {$yt-0.2}]um -0.35um [expr {$yt+0.2}]um
+        label $n c metal3
+        port make
+        set pinx($n) -0.55; set piny($n) $yt
+    }
+    foreach n $ports {
+        if {![info exists pinx($n)]} { set pinx($n) $spx($n); set piny($n) -1.3 }
+        append pt "$n [format %.3f $pinx($n)] [format %.3f $piny($n)]\n"
+    }
     set fh [open [file join $glancel_outdir bias_pins.txt] w]; puts -nonewline $fh $pt; close $fh
     select clear
     return [list $xmax $ytop]
