@@ -10,14 +10,17 @@
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root corners corners.tcl]
 
-proc usage {} { glancel::die "usage: cancel.tcl CORNER ?-view sch|pex? ?-table FILE? ?-results DIR? ?-freq 0|1?" }
+proc usage {} { glancel::die "usage: cancel.tcl CORNER ?-view sch|pex? ?-table FILE? ?-results DIR? ?-freq 0|1? ?-fdir DIR?" }
 if {[llength $argv] < 1 || [llength $argv] % 2 != 1} usage
 set corner [lindex $argv 0]
 if {[catch {corners::get $corner} e]} { glancel::die $e }
-set view sch; set table ""; set resroot [file join $glancel::root build results]; set dofreq 1
+set view sch; set table ""; set resroot [file join $glancel::root build results]; set dofreq 1; set fdir ""
 foreach {k v} [lrange $argv 1 end] {
-    switch -- $k { -view { set view $v } -table { set table $v } -results { set resroot $v } -freq { set dofreq $v } default usage }
+    switch -- $k { -view { set view $v } -table { set table $v } -results { set resroot $v } -freq { set dofreq $v }
+        -fdir { set fdir $v } default usage }
 }
+# -fdir DIR: the per-frequency tables (tools/gamma.tcl -fdir), default build/gamma/<view>
+if {$fdir eq ""} { set fdir [file join $glancel::root build gamma $view] }
 if {$view ni {sch pex}} { glancel::die "unknown view '$view'" }
 if {$table eq ""} { set table [file join $glancel::root views gamma [expr {$view eq "pex" ? "pex_" : ""}]$corner.tsv] }
 
@@ -104,7 +107,7 @@ append res [format "depth1925_worst_db = %.4f\ndepth1925_median_db = %.4f\n" [mi
 set fl ""
 if {$dofreq} {
     foreach f {57 58 59 60 61 62 63 64} {
-        set ft [file join $glancel::root build gamma $view ${corner}_f$f.tsv]
+        set ft [file join $fdir ${corner}_f$f.tsv]
         array unset G
         read_table $ft
         set w [minl [depths $g22]]

@@ -18,17 +18,25 @@
 #   then 'M P re im' (tab separated), M = 0..255, P = 0..32, at 60 GHz and the picked trim;
 #   build/gamma/<view>/<corner>_f<GHz>.tsv: the same per frequency 57..64 GHz (trim re-picked);
 #   DIR/<view>/coverage.<corner>.txt and gamma.<corner>.txt: measures for the checker.
+# Tuner level (tools/tuner_gamma.tcl): -cell BENCH and -line BENCH read the data of other benches
+#   (benches/tuner_cell.spice, tuner_line.spice: the same records, with the real blocks' loading and
+#   law), -fdir DIR puts the per-frequency tables there, -label TEXT heads the table. Extra records
+#   of such a cell bench: 'offt k f re im' (the termination TAR's off admittance when it differs from
+#   the line cells' Y_off: Y2 = Y_tt(c) - Y_offt(k)) and 'on 0 f re im' (code 0 with a cell selected
+#   is not the tuner-off state when the bias core's code-0 current is not zero).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root corners corners.tcl]
 
-proc usage {} { glancel::die "usage: gamma.tcl CORNER ?-view sch|pex? ?-results DIR? ?-out FILE? ?-force {K C}?" }
+proc usage {} { glancel::die "usage: gamma.tcl CORNER ?-view sch|pex? ?-results DIR? ?-out FILE? ?-force {K C}? ?-cell BENCH? ?-line BENCH? ?-fdir DIR? ?-label TEXT?" }
 if {[llength $argv] < 1 || [llength $argv] % 2 != 1} usage
 set corner [lindex $argv 0]
 if {[catch {corners::get $corner} e]} { glancel::die $e }
 set view sch; set resroot [file join $glancel::root build results]; set out ""; set force {}
+set cellb rf_cell; set lineb rf_line; set fdir ""; set label "Glancel Gamma(M,P)"
 foreach {k v} [lrange $argv 1 end] {
     switch -- $k { -view { set view $v } -results { set resroot $v } -out { set out $v }
-        -force { set force $v } -verbose { set ::VERB $v } default usage }
+        -force { set force $v } -verbose { set ::VERB $v } -cell { set cellb $v } -line { set lineb $v }
+        -fdir { set fdir $v } -label { set label $v } default usage }
 }
 if {$view ni {sch pex}} { glancel::die "unknown view '$view'" }
 set rdir [file join $resroot $view]
@@ -63,15 +71,16 @@ proc readdat {f} {
     return $rows
 }
 set FREQS {57 58 59 60 61 62 63 64}
-foreach l [readdat [file join $rdir rf_cell.$corner.dat]] {
+foreach l [readdat [file join $rdir $cellb.$corner.dat]] {
     switch -- [lindex $l 0] {
         off { lassign $l - k f re im; set YOFF($k,[expr {round($f)}]) [list $re $im] }
+        offt { lassign $l - k f re im; set YOFFT($k,[expr {round($f)}]) [list $re $im] }
         on  { lassign $l - m f re im; set YON($m,[expr {round($f)}]) [list $re $im] }
         tt  { lassign $l - c f re im; set YTT($c,[expr {round($f)}]) [list $re $im] }
         default { glancel::die "gamma: rf_cell: unknown record '[lindex $l 0]'" }
     }
 }
-foreach l [readdat [file join $rdir rf_line.$corner.dat]] {
+foreach l [readdat [file join $rdir $lineb.$corner.dat]] {
     switch -- [lindex $l 0] {
         g0 { lassign $l - k u f re im; set G0($k,$u,[expr {round($f)}]) [list $re $im] }
         g  { lassign $l - k p t u f re im; set GT($k,$p,$t,$u,[expr {round($f)}]) [list $re $im] }
@@ -92,6 +101,14 @@ for {set k 0} {$k < 16} {incr k} {
 }
 for {set m 1} {$m < 256} {incr m} {
     foreach f $FREQS { if {![info exists YON($m,$f)]} { glancel::die "gamma: Y_on(M=$m, $f GHz) missing" } }
+}
+# the termination TAR's own off admittance (tuner level) and the selected cell at code 0: all or none
+set HAVE_OFFT [info exists YOFFT(0,60)]; set HAVE_ON0 [info exists YON(0,60)]
+for {set k 0} {$k < 16} {incr k} {
+    foreach f $FREQS {
+        if {$HAVE_OFFT && ![info exists YOFFT($k,$f)]} { glancel::die "gamma: Y_offt(k=$k, $f GHz) missing" }
+        if {$HAVE_ON0 && ![info exists YON(0,$f)]} { glancel::die "gamma: Y_on(M=0, $f GHz) missing" }
+    }
 }
 set NTT 64
 for {set c 0} {$c < $NTT} {incr c} {
@@ -156,10 +173,10 @@ proc coeffs {k p f} {
 }
 # Gamma for trim k, node p (0: tuner off), code m, frequency f, termination code tc
 proc gam {k p m f tc} {
-    global YON YOFF YTT CO C0
+    global YON YOFF YOFFT YTT CO C0 HAVE_OFFT HAVE_ON0
     # termination TAR always on: code tc (0..63) biases it at (tc+1)/2 LSB of the DAC
-    set y2 [csub $YTT($tc,$f) $YOFF($k,$f)]
-    if {$p == 0 || $m == 0} {
+    set y2 [csub $YTT($tc,$f) [expr {$HAVE_OFFT ? $YOFFT($k,$f) : $YOFF($k,$f)}]]
+    if {$p == 0 || ($m == 0 && !$HAVE_ON0)} {
         if {![info exists C0($k,$f)]} { set C0($k,$f) [coeffs0 $k $f] }
         lassign $C0($k,$f) a c ff
         return [cdiv [cadd $a [cmul $c $y2]] [cadd {1 0} [cmul $ff $y2]]]
@@ -234,11 +251,12 @@ proc write_table {file k tc f title} {
     }
     glancel::write_atomic $file $s
 }
-write_table $out $kstar $tstar 60 "Glancel Gamma(M,P) at 60 GHz, corner $corner, view $view, trim code $kstar, termination code $tstar (tools/gamma.tcl; do not edit)"
-file mkdir [file join $glancel::root build gamma $view]
+write_table $out $kstar $tstar 60 "$label at 60 GHz, corner $corner, view $view, trim code $kstar, termination code $tstar (tools/gamma.tcl; do not edit)"
+if {$fdir eq ""} { set fdir [file join $glancel::root build gamma $view] }
+file mkdir $fdir
 foreach f $FREQS {
     lassign [pick_trim $f] kf tf
-    write_table [file join $glancel::root build gamma $view ${corner}_f$f.tsv] $kf $tf $f "Gamma(M,P) at $f GHz, corner $corner, view $view, trim code $kf, termination code $tf"
+    write_table [file join $fdir ${corner}_f$f.tsv] $kf $tf $f "Gamma(M,P) at $f GHz, corner $corner, view $view, trim code $kf, termination code $tf"
 }
 
 # ---- coverage measures: steps printed at M = 96, widest gap over the codes the grids use
