@@ -10,7 +10,7 @@
 * the coupler's port 2 goes to ground through L1), Vdd, and the control inputs (ideal 0/vdd levels).
 .include corner.inc
 .include dut.inc
-.option klu
+.option klu noopiter rshunt=1e15
 .param mcode=0 pcode=0 tcode=0 ccode=32
 .param npair=4 vm1=255 vp1=16 vm2=96 vp2=8 vm3=32 vp3=30 vm4=0 vp4=0 vm5=0 vp5=0 vm6=0 vp6=0 vm7=0 vp7=0 vm8=0 vp8=0
 * the (M,P) list as node voltages for the control script (bench-only sources)

@@ -3,10 +3,11 @@
 * steering column, and the base voltage and transport current it sets; the termination output; the
 * trim bus.
 * dut: cells/tar/tar.spice cells/steer/steer.spice cells/bias/bias.spice
-* measures: law_points (DATA lines: law M isel_ua vb_v it_ua idac_ua / tlaw c itt_ua vbt_v itt_ua / vtrim k v)
+* measures: law_points (DATA lines: law M isel_ua vb_v ie_ua idac_ua iteff_ua / tlaw c itt_ua vbt_v itt_ua / vtrim k v)
 * The circuit is the tuner's DC state without the line: bias core (isel, itt, vtrim), steering
 * column with cell 1 selected (B5 = 1, B4..B0 = 0), a tar_unit on every output and on btt, emitters
-* at DC ground (in the tuner the line and node A's L1 return them to ground).
+* at DC ground (in the tuner the line and node A's L1 return them to ground). ie: the measured cell's
+* emitter current; iteff: the law meter's current (below).
 * Method: one operating point per code (the code bits set by altering ideal sources) at sampled codes:
 * magnitude M in {0 1 2 4 8 16 32 48 64 96 128 160 192 224 255} at trim code tcal and termination
 * code ccal; termination c in {0 1 3 7 15 31 63} at M = mref; trim k in {0 1 2 4 8 15}.
@@ -19,7 +20,7 @@
 * levels), Ve1/Vet (0 V current meters).
 .include corner.inc
 .include dut.inc
-.option klu
+.option klu noopiter rshunt=1e15
 .param vsup={vdd_corner} tcal=8 ccal=32 mref=128
 .func bit(x,k) {floor(x/pow(2,k)) - 2*floor(x/pow(2,k+1))}
 Vdd vdd 0 {vsup}
@@ -91,6 +92,12 @@ XU29 0 b29 vtrim 0 tar_unit
 XU30 0 b30 vtrim 0 tar_unit
 XU31 0 b31 vtrim 0 tar_unit
 XU32 0 b32 vtrim 0 tar_unit
+* law meter (as benches/bias_top.spice): the transport current the RF tables' ideal law assigns to the
+* base voltage the bias core gives cell 1: an npn13G2 Nx=2 diode (selft=0, as the RF benches' replica)
+* held at that voltage by an ideal copy (bench-only Eit)
+Eit mi 0 b1 0 1
+Vmi mi mq 0
+XQM mq mq 0 0 npn13G2 Nx=2 selft=0
 Vmt itt btt 0
 Vet et 0 0
 XTT et btt vtrim 0 tar_unit
@@ -142,7 +149,8 @@ while i < length(ml)
   let a2 = v(b1)
   let a3 = i(ve1)*1e6
   let a4 = -@q.xb.xc.xtm.xqr.qnpn13g2[ie]*1e6
-  echo "DATA law $&m $&a1 $&a2 $&a3 $&a4"
+  let a5 = i(vmi)*1e6
+  echo "DATA law $&m $&a1 $&a2 $&a3 $&a4 $&a5"
   let npts = npts + 1
   destroy all
   let i = i + 1

@@ -2,10 +2,13 @@
 * core's termination output at btt, 57-64 GHz (the bench models of the blocks' loading used by the
 * tuner-level Gamma table, tools/tuner_gamma.tcl).
 * dut: cells/steer/steer.spice cells/bias/bias.spice cells/tar/tar.spice
-* measures: ysteer_points (DATA lines: ys STATE OUT f re im; STATE on|off|itt, OUT 1..32, 33 = btt)
+* measures: ysteer_points (DATA lines: ys STATE OUT f re im; STATE on|off|itt, OUT 1..32, 33 = btt; mutual r)
 * The bias core and the steering column as in cells/tuner/tuner.spice, at magnitude code mref,
 * termination code ccal, trim code tcal. Every output b1..b32 and btt is an S-parameter port (ngspice
-* sp analysis, ports z0 = 50 Ohm) whose DC level is the TAR base voltage there: the selected output
+* sp analysis, ports z0 = 50 Ohm: outputs 1, 2, 3, 16, 17, 31, 32 and btt; ngspice's sp slows down
+* steeply beyond about 8 ports; the other outputs are held by plain sources at the same level, which is
+* an AC short as the Y definition wants; tools/tuner_gamma.tcl gives them the nearest measured output's
+* admittance) whose DC level is the TAR base voltage there: the selected output
 * at vbon, the off outputs at vboff (the trim bus level: an off TAR base carries no current), btt at
 * vbtt (values from benches/tuner_law.spice at the same codes, passed as -param). The ports take the
 * DC currents the TAR bases would take. Y_kk is the admittance the block puts on base k with the other
@@ -49,42 +52,46 @@ XS bit0 bit1 bit2 bit3 bit4 bit5 en isel b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 
 Vq1 b1 0 dc {vbon} ac 0 portnum 1 z0 50
 Vq2 b2 0 dc {vboff} ac 0 portnum 2 z0 50
 Vq3 b3 0 dc {vboff} ac 0 portnum 3 z0 50
-Vq4 b4 0 dc {vboff} ac 0 portnum 4 z0 50
-Vq5 b5 0 dc {vboff} ac 0 portnum 5 z0 50
-Vq6 b6 0 dc {vboff} ac 0 portnum 6 z0 50
-Vq7 b7 0 dc {vboff} ac 0 portnum 7 z0 50
-Vq8 b8 0 dc {vboff} ac 0 portnum 8 z0 50
-Vq9 b9 0 dc {vboff} ac 0 portnum 9 z0 50
-Vq10 b10 0 dc {vboff} ac 0 portnum 10 z0 50
-Vq11 b11 0 dc {vboff} ac 0 portnum 11 z0 50
-Vq12 b12 0 dc {vboff} ac 0 portnum 12 z0 50
-Vq13 b13 0 dc {vboff} ac 0 portnum 13 z0 50
-Vq14 b14 0 dc {vboff} ac 0 portnum 14 z0 50
-Vq15 b15 0 dc {vboff} ac 0 portnum 15 z0 50
-Vq16 b16 0 dc {vboff} ac 0 portnum 16 z0 50
-Vq17 b17 0 dc {vboff} ac 0 portnum 17 z0 50
-Vq18 b18 0 dc {vboff} ac 0 portnum 18 z0 50
-Vq19 b19 0 dc {vboff} ac 0 portnum 19 z0 50
-Vq20 b20 0 dc {vboff} ac 0 portnum 20 z0 50
-Vq21 b21 0 dc {vboff} ac 0 portnum 21 z0 50
-Vq22 b22 0 dc {vboff} ac 0 portnum 22 z0 50
-Vq23 b23 0 dc {vboff} ac 0 portnum 23 z0 50
-Vq24 b24 0 dc {vboff} ac 0 portnum 24 z0 50
-Vq25 b25 0 dc {vboff} ac 0 portnum 25 z0 50
-Vq26 b26 0 dc {vboff} ac 0 portnum 26 z0 50
-Vq27 b27 0 dc {vboff} ac 0 portnum 27 z0 50
-Vq28 b28 0 dc {vboff} ac 0 portnum 28 z0 50
-Vq29 b29 0 dc {vboff} ac 0 portnum 29 z0 50
-Vq30 b30 0 dc {vboff} ac 0 portnum 30 z0 50
-Vq31 b31 0 dc {vboff} ac 0 portnum 31 z0 50
-Vq32 b32 0 dc {vboff} ac 0 portnum 32 z0 50
-Vq33 itt 0 dc {vbtt} ac 0 portnum 33 z0 50
+Vq4 b4 0 dc {vboff}
+Vq5 b5 0 dc {vboff}
+Vq6 b6 0 dc {vboff}
+Vq7 b7 0 dc {vboff}
+Vq8 b8 0 dc {vboff}
+Vq9 b9 0 dc {vboff}
+Vq10 b10 0 dc {vboff}
+Vq11 b11 0 dc {vboff}
+Vq12 b12 0 dc {vboff}
+Vq13 b13 0 dc {vboff}
+Vq14 b14 0 dc {vboff}
+Vq15 b15 0 dc {vboff}
+Vq16 b16 0 dc {vboff} ac 0 portnum 4 z0 50
+Vq17 b17 0 dc {vboff} ac 0 portnum 5 z0 50
+Vq18 b18 0 dc {vboff}
+Vq19 b19 0 dc {vboff}
+Vq20 b20 0 dc {vboff}
+Vq21 b21 0 dc {vboff}
+Vq22 b22 0 dc {vboff}
+Vq23 b23 0 dc {vboff}
+Vq24 b24 0 dc {vboff}
+Vq25 b25 0 dc {vboff}
+Vq26 b26 0 dc {vboff}
+Vq27 b27 0 dc {vboff}
+Vq28 b28 0 dc {vboff}
+Vq29 b29 0 dc {vboff}
+Vq30 b30 0 dc {vboff}
+Vq31 b31 0 dc {vboff} ac 0 portnum 6 z0 50
+Vq32 b32 0 dc {vboff} ac 0 portnum 7 z0 50
+Vq33 itt 0 dc {vbtt} ac 0 portnum 8 z0 50
 
 .control
 set noaskquit
 let npts = 0
 let mut = 0
 let run = 0
+let i = 0
+let k = 0
+let ol = vector(8)
+compose ol values 1 2 3 16 17 31 32 33
 while run < 2
   if run = 1
 * cell 2 selected: B0 = 1; b1 to the off level, b2 to the on level
@@ -102,10 +109,11 @@ while run < 2
     alter vq2 dc = $s1
   end
   sp lin 8 57G 64G
-  let k = 1
-  while k <= 33
-    set kk = "$&k"
-    let y = y_$kk_$kk
+  let i = 1
+  while i <= 8
+    set ii = "$&i"
+    let k = ol[i-1]
+    let y = y_{$ii}_{$ii}
     let j = 0
     while j < 8
       let fg = real(frequency[j])/1e9
@@ -123,19 +131,14 @@ while run < 2
       let j = j + 1
     end
     let npts = npts + 1
-    let k = k + 1
+    let i = i + 1
   end
-* largest mutual admittance relative to the self admittance, at 60 GHz (index 3), neighbours
-  let k = 1
-  while k < 32
-    let k2 = k + 1
-    set ka = "$&k"
-    set kb = "$&k2"
-    let r = abs(y_$ka_$kb[3])/abs(y_$ka_$ka[3])
+* largest mutual admittance between neighbouring measured outputs (1-2, 2-3, 16-17, 31-32), 60 GHz
+  foreach pr 1_2 2_3 4_5 6_7
+    let r = abs(y_{$pr}[3])/abs(y_1_1[3])
     if r > mut
       let mut = r
     end
-    let k = k + 1
   end
   destroy all
   let run = run + 1

@@ -7,9 +7,9 @@
 dict set spec::own tuner_gamma_valid {
     brief "the tuner-level Gamma table agrees with direct simulation of the whole tuner (real bias core, steering, RF core)"
     brief_fig "-" paper_fig "-"
-    measure tuner_valid_err op <= limit 0.02 unit 1
+    measure tuner_valid_err op <= limit 0.005 unit 1
     corners {typ slow fast} views {sch pex} owner tuner_direct
-    reason "the table feeds the depth and coverage figures; 0.02 is 12 % of the smallest |Gamma| the 22 dB grid uses (0.16). The composed table is built from bench models of the blocks' small-signal loading (per-output admittances); the direct bench is the whole netlist. 0.02 of |dGamma| moves the depth of a 22 dB phasor by at most 20 log10(1 + 0.5*0.02/0.08)... the checker guards model errors, not depth (the depth row does)"
+    reason "the depth and coverage figures are computed on the table, so its distance from the whole tuner bounds how far they can be from the tuner's own: at 22 dB isolation 20 dB leaves a residual of 0.0079 (|A|/10), the table adds at most 0.5 x 0.005 = 0.0025 to it. 0.005 is also under a third of the RF core table's own distance from the whole tuner (0.010-0.018 at typ, the effects this table adds) and 3 % of the smallest |Gamma| the 22 dB grid uses (0.16)"
 }
 lappend spec::measures \
     {law_points}            1   "codes the bias-law bench read (256 + 64 + 16)" \
@@ -19,4 +19,8 @@ lappend spec::measures \
     {tuner_meff_255}        1   "M_eff at code 255: the ideal-law code with the same transport current" \
     {tuner_it_fs_ua}        uA  "transport current of the selected TAR at M = 255 (bias core law)" \
     {tuner_steer_dcoff_ff}  fF  "steering column: added off capacitance per off cell at 60 GHz (at the emitter)" \
-    {tuner_steer_dgoff_us}  uS  "steering column: added off conductance per off cell at 60 GHz (at the emitter)"
+    {tuner_steer_dgoff_us}  uS  "steering column: added off conductance per off cell at 60 GHz (at the emitter)" \
+    {tuner_law_interp_lsb}  LSB "bias-law interpolation check: held-out magnitude codes (48, 160) vs their neighbours' interpolation, in LSB of the base current" \
+    {tuner_vtrim_sup_mv}    mV  "trim bus at code 15 vs the sum of its four bits (superposition used for the other codes)" \
+    {tuner_model_fit_rel}   1   "largest relative residual of the blocks' G + jwC bench models over 57-64 GHz" \
+    {tuner_model_mutual}    1   "largest neighbour mutual admittance of the steering outputs relative to the self admittance (not modelled)"

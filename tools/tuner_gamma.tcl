@@ -242,6 +242,31 @@ proc zline_to_g {zfile gfile} {
     glancel::write_atomic $gfile "[join $out \n]\n"
 }
 
+# piecewise-linear interpolation of the sampled law (array name in the caller) over codes lo..hi,
+# in log(code + off) (off = 0: magnitude, code 0 taken as sampled; off = 1: termination) and log of
+# the value for currents (arrays whose name starts with SI), linear in the value otherwise; codes in
+# the list 'skip' are left out of the samples (hold-out check). Returns a dict code -> value.
+proc lawfit {arrname lo hi skip {off 0}} {
+    upvar 1 $arrname A
+    set codes [lsort -integer [array names A]]
+    set codes [lmap c $codes { if {$c in $skip} continue; set c }]
+    set logv [string match SI* $arrname]
+    set out {}
+    for {set m $lo} {$m <= $hi} {incr m} {
+        if {[info exists A($m)] && $m ni $skip} { dict set out $m $A($m); continue }
+        set a ""; set b ""
+        foreach c $codes { if {$c + $off > 0 && $c < $m} { set a $c }; if {$c > $m && $b eq ""} { set b $c } }
+        if {$a eq "" || $b eq ""} { error "lawfit: code $m outside the samples of $arrname" }
+        set t [expr {(log($m+$off) - log($a+$off))/(log($b+$off) - log($a+$off))}]
+        if {$logv} {
+            dict set out $m [expr {exp(log($A($a)) + $t*(log($A($b)) - log($A($a))))}]
+        } else {
+            dict set out $m [expr {$A($a) + $t*($A($b) - $A($a))}]
+        }
+    }
+    return $out
+}
+
 # ---------------------------------------------------------------- one pass at trim code tcal
 proc onepass {tcal ccal} {
     global rb res rdir gdir corner view tar steer bias rfcells line mref mstep lawscale tcl R fdir table notes nj
@@ -249,17 +274,41 @@ proc onepass {tcal ccal} {
     # (b) the law: DC sweeps of the bias core with the steering column and the TAR loads
     runpar [list [list {*}$rb tuner_law $corner {*}$res -dut $tar -dut $steer -dut $bias \
         -param tcal=$tcal -param ccal=$ccal -param mref=$mref]]
-    set IL {}; set VB {}; set IT {}; set ITL {}; set VBT {}; set VT {}
     foreach l [readdat [file join $rdir tuner_law.$corner.dat]] {
         switch -- [lindex $l 0] {
-            law   { lassign $l - m a v it; dict set IL $m [expr {$a*1e-6*$lawscale}]; dict set VB $m $v; dict set IT $m $it }
-            tlaw  { lassign $l - c a v it; dict set ITL $c [expr {$a*1e-6*$lawscale}]; dict set VBT $c $v }
-            vtrim { lassign $l - k v; dict set VT $k $v }
+            law   { lassign $l - m a v ie idac it; set m [expr {int(round($m))}]; set SIL($m) [expr {$a*1e-6}]; set SVB($m) $v; set SIT($m) [expr {$it*1e-6}] }
+            tlaw  { lassign $l - c a v it; set c [expr {int(round($c))}]; set SITL($c) [expr {$a*1e-6}]; set SVBT($c) $v }
+            vtrim { lassign $l - k v; set SVT([expr {int(round($k))}]) $v }
         }
     }
-    if {[dict size $IL] != 256 || [dict size $ITL] != 64 || [dict size $VT] != 16} {
-        glancel::die "tuner_gamma: law incomplete ([dict size $IL] magnitude, [dict size $ITL] termination, [dict size $VT] trim codes)"
+    foreach {arr n} {SIL 15 SITL 7 SVT 6} {
+        if {[array size $arr] != $n} { glancel::die "tuner_gamma: law incomplete: [array size $arr] of $n sampled codes ($arr)" }
     }
+    # the codes between the samples: currents and base voltages piecewise linear in log(I) and V vs
+    # log(code) (magnitude: log M, termination: log(c+1): both DACs are linear in current); the trim
+    # bus by superposition of its four binary bits. Check: the held-out samples M = 48, 160 against
+    # the interpolation of their neighbours, trim code 15 against the sum of its bits.
+    set IL [lawfit SIL 0 255 {}]; set VB [lawfit SVB 0 255 {}]; set IT [lawfit SIT 0 255 {}]
+    set ho 0
+    foreach mh {48 160} {
+        set d [lawfit SIL 0 255 $mh]
+        set e [expr {abs([dict get $d $mh] - $SIL($mh))/($SIL(255)/255.0)}]
+        set ho [expr {max($ho,$e)}]
+    }
+    set ITL [lawfit SITL 0 63 {} 1]; set VBT [lawfit SVBT 0 63 {} 1]
+    set VT {}
+    for {set k 0} {$k < 16} {incr k} {
+        set v $SVT(0)
+        foreach q {0 1 2 3} { if {($k >> $q) & 1} { set v [expr {$v + $SVT([expr {1<<$q}]) - $SVT(0)}] } }
+        dict set VT $k $v
+    }
+    set vterr [expr {abs([dict get $VT 15] - $SVT(15))*1e3}]
+    foreach k {0 1 2 4 8 15} { dict set VT $k $SVT($k) }
+    if {$lawscale != 1.0} {
+        dict for {m v} $IL { dict set IL $m [expr {$v*$lawscale}] }
+        dict for {c v} $ITL { dict set ITL $c [expr {$v*$lawscale}] }
+    }
+    set ::LAWCHK [list $ho $vterr]
     # (a) the blocks' output admittances at the TAR bases, at the law's base voltages
     set vbon [dict get $VB $mref]; set vboff [dict get $VT $tcal]; set vbtt [dict get $VBT $ccal]
     runpar [list [list {*}$rb tuner_yout $corner {*}$res -dut $steer -dut $bias -dut $tar \
@@ -281,9 +330,13 @@ proc onepass {tcal ccal} {
     }
     set lineports ""; set linebody ""
     for {set k 1} {$k <= 32} {incr k} {
-        set st [expr {[info exists YS(off,$k,60)] ? "off" : ""}]
-        if {$st eq ""} { glancel::die "tuner_gamma: no off admittance at output $k" }
-        lassign [gc $YS(off,$k,60)] g c
+        # outputs without a port of their own take the nearest measured output's admittance
+        set km ""
+        foreach cand [lsort -integer [lmap x [array names YS off,*,60] {lindex [split $x ,] 1}]] {
+            if {$km eq "" || abs($cand-$k) < abs($km-$k)} { set km $cand }
+        }
+        if {$km eq ""} { glancel::die "tuner_gamma: no off admittance measured" }
+        lassign [gc $YS(off,$km,60)] g c
         if {$g <= 0 || $c < 0} { glancel::die "tuner_gamma: output $k off: G = $g S, C = $c F (not passive; the model would not hold)" }
         append lineports " b$k"
         append linebody [format "Rg%d b%d x%d %.6g\nCb%d x%d gnd 1n\nCc%d b%d gnd %.6g\n" $k $k $k [expr {1.0/$g}] $k $k $k $k $c]
@@ -367,12 +420,12 @@ set calnote [expr {$kstar == $tcal ? "" : " (law read at trim $tcal: not converg
 
 # ---------------------------------------------------------------- law figures
 set T [expr {[dict get [corners::get $corner] temp] + 273.15}]
-set itfs [dict get $IT 255]
+set itfs [expr {[dict get $IT 255]*1e6}]
 set iideal [expr {3e-3*$T/300.15*1e6}]
 set meff [expr {255.0*$itfs/$iideal}]
 # the code whose transport current is nearest 1 mA (noise, I_BIAS = 1 mA)
 set m1 1; set best 1e9
-dict for {m it} $IT { if {abs($it-1000.0) < $best} { set best [expr {abs($it-1000.0)}]; set m1 $m } }
+dict for {m it} $IT { set it [expr {$it*1e6}]; if {abs($it-1000.0) < $best} { set best [expr {abs($it-1000.0)}]; set m1 $m } }
 
 # ---------------------------------------------------------------- validation against the whole tuner
 set vres ""
@@ -419,6 +472,8 @@ set sum "# tools/tuner_gamma.tcl $corner $view: trim $kstar, termination $cstar$
 append sum "# law: I_T(255) = [format %.1f $itfs] uA (ideal law [format %.1f $iideal] uA); code nearest I_T = 1 mA: $m1\n"
 append sum [format "# bench models: fit residual %.3g, neighbour mutual %.3g\n" $fitres $mut]
 append sum $vl
+lassign $::LAWCHK lawho vterr
+append sum [format "tuner_law_interp_lsb = %.4f\ntuner_vtrim_sup_mv = %.4f\ntuner_model_fit_rel = %.5f\ntuner_model_mutual = %.5f\n" $lawho $vterr $fitres $mut]
 append sum [format "tuner_meff_255 = %.4f\ntuner_it_fs_ua = %.3f\ntuner_steer_dcoff_ff = %.5f\ntuner_steer_dgoff_us = %.4f\n" $meff $itfs $dcoff $dgoff]
 if {$npt > 0} { append sum [format "tuner_valid_err = %.6f\ntuner_valid_points = %d\n" $worst $npt] }
 glancel::write_atomic [file join $rdir tuner_gamma.$corner.txt] $sum
