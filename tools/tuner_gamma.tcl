@@ -28,6 +28,8 @@
 # -valid LIST: (M,P) pairs for the direct check, flat list "M P M P ..." (default 8 pairs; "" skips).
 # -lawscale X: planted fault: the bias core's per-code currents scaled by X (not the netlist).
 # -steer FILE: another steering netlist (planted faults).
+# -ttiso 1: what-if, not the netlist: the bias core's termination output (itt) reaching btt through an
+#   isolation resistor as the steering's outputs do (the steering's on-state output model on btt).
 # -tcal K: first guess of the trim code (default: the RF core's table at this corner and view).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root corners corners.tcl]
@@ -37,14 +39,14 @@ if {[llength $argv] < 1 || [llength $argv] % 2 != 1} usage
 set corner [lindex $argv 0]
 if {[catch {corners::get $corner} e]} { glancel::die $e }
 set view sch; set resdir ""; set mstep 1; set dofreq 1; set donoise 1; set nj 2; set lawscale 1.0
-set steerfile ""; set tcal ""; set maxiter 2
+set steerfile ""; set tcal ""; set maxiter 2; set TTISO 0; set LAWMISS {}
 set valid {255 16 128 1 96 32 64 8 48 24 200 12 32 30 0 0}
 foreach {k v} [lrange $argv 1 end] {
     switch -- $k {
         -view { set view $v } -results { set resdir [file normalize $v] } -mstep { set mstep $v }
         -valid { set valid $v } -noise { set donoise $v } -freq { set dofreq $v } -j { set nj $v }
         -lawscale { set lawscale $v } -steer { set steerfile [file normalize $v] } -tcal { set tcal $v }
-        -iter { set maxiter $v }
+        -iter { set maxiter $v } -ttiso { set TTISO $v }
         default usage
     }
 }
@@ -143,6 +145,7 @@ if {$view eq "sch"} {
 }
 if {$steerfile ne ""} { set steer $steerfile; lappend notes "steering netlist [file tail $steerfile]" }
 if {$lawscale != 1.0} { lappend notes "law scaled by $lawscale (planted fault)" }
+if {$TTISO} { lappend notes "WHAT-IF: termination output through an isolation resistor (not the netlist)"; if {$committed} { glancel::die "-ttiso is a what-if: give -results DIR" } }
 set rb [list $tcl [file join $R tools run_bench.tcl]]
 set res [list -results $resdir -view $view]
 
@@ -272,18 +275,45 @@ proc onepass {tcal ccal} {
     global rb res rdir gdir corner view tar steer bias rfcells line mref mstep lawscale tcl R fdir table notes nj
     say "tuner_gamma $corner $view: pass at trim code $tcal, termination code $ccal"
     # (b) the law: DC sweeps of the bias core with the steering column and the TAR loads
-    runpar [list [list {*}$rb tuner_law $corner {*}$res -dut $tar -dut $steer -dut $bias \
-        -param tcal=$tcal -param ccal=$ccal -param mref=$mref]]
-    foreach l [readdat [file join $rdir tuner_law.$corner.dat]] {
+    # an operating point that does not converge (ngspice: gmin, source stepping and the transient
+    # start all failed) leaves its code out: the run then fails, and its DATA lines are read from the
+    # log; the interpolation uses the other samples and the missing codes are named in the results
+    set lawcmd [list {*}$rb tuner_law $corner {*}$res -dut $tar -dut $steer -dut $bias \
+        -param tcal=$tcal -param ccal=$ccal -param mref=$mref]
+    set t0 [clock milliseconds]
+    set lawdat [file join $rdir tuner_law.$corner.dat]
+    if {[catch {exec {*}$lawcmd 2>@1} out]} {
+        set log [file join $::R build run [file tail [file dirname $rdir]] $view tuner_law $corner ngspice.log]
+        if {![file exists $log]} { glancel::die "tuner_gamma: $out" }
+        set fh [open $log]; set t [read $fh]; close $fh
+        set d ""; set miss {}
+        foreach l [split $t \n] {
+            if {![regexp {^DATA\s+(.*)$} $l -> r]} continue
+            set r [string trim $r]
+            set ok 1; foreach x [lrange $r 1 end] { if {![string is double -strict $x]} { set ok 0 } }
+            if {$ok && [llength $r] >= 3} { append d "$r\n" } else { lappend miss [lrange $r 0 1] }
+        }
+        glancel::write_atomic $lawdat $d
+        lappend ::LAWMISS {*}$miss
+        say "tuner_law $corner $view: operating points that did not converge, left out: $miss"
+    } else { say $out }
+    foreach l [readdat $lawdat] {
         switch -- [lindex $l 0] {
             law   { lassign $l - m a v ie idac it; set m [expr {int(round($m))}]; set SIL($m) [expr {$a*1e-6}]; set SVB($m) $v; set SIT($m) [expr {$it*1e-6}] }
             tlaw  { lassign $l - c a v it; set c [expr {int(round($c))}]; set SITL($c) [expr {$a*1e-6}]; set SVBT($c) $v }
             vtrim { lassign $l - k v; set SVT([expr {int(round($k))}]) $v }
         }
     }
-    foreach {arr n} {SIL 15 SITL 7 SVT 6} {
-        if {[array size $arr] != $n} { glancel::die "tuner_gamma: law incomplete: [array size $arr] of $n sampled codes ($arr)" }
+    foreach {arr need} {SIL {0 1 255} SITL {0 63} SVT {0 15}} {
+        foreach c $need { if {![info exists ${arr}($c)]} { glancel::die "tuner_gamma: law sample $arr code $c missing (no converged operating point)" } }
     }
+    # the trim bits' weights: from the one-bit codes, or from code 15 and the other three bits
+    foreach q {1 2 4 8} { if {![info exists SVT($q)]} {
+        set v [expr {$SVT(15) + 3*$SVT(0)}]
+        foreach o {1 2 4 8} { if {$o != $q} { if {![info exists SVT($o)]} { glancel::die "tuner_gamma: two trim samples missing" }; set v [expr {$v - $SVT($o)}] } }
+        set SVT($q) $v; set SVT_DERIVED $q
+    } }
+    if {![info exists SVB($mref)]} { set SVB($mref) [dict get [lawfit SVB 0 255 {}] $mref] }
     # the codes between the samples: currents and base voltages piecewise linear in log(I) and V vs
     # log(code) (magnitude: log M, termination: log(c+1): both DACs are linear in current); the trim
     # bus by superposition of its four binary bits. Check: the held-out samples M = 48, 160 against
@@ -291,6 +321,7 @@ proc onepass {tcal ccal} {
     set IL [lawfit SIL 0 255 {}]; set VB [lawfit SVB 0 255 {}]; set IT [lawfit SIT 0 255 {}]
     set ho 0
     foreach mh {48 160} {
+        if {![info exists SIL($mh)]} continue
         set d [lawfit SIL 0 255 $mh]
         set e [expr {abs([dict get $d $mh] - $SIL($mh))/($SIL(255)/255.0)}]
         set ho [expr {max($ho,$e)}]
@@ -303,6 +334,7 @@ proc onepass {tcal ccal} {
         dict set VT $k $v
     }
     set vterr [expr {abs([dict get $VT 15] - $SVT(15))*1e3}]
+    if {[info exists SVT_DERIVED]} { set vterr -1 }
     foreach k {0 1 2 4 8 15} { dict set VT $k $SVT($k) }
     if {$lawscale != 1.0} {
         dict for {m v} $IL { dict set IL $m [expr {$v*$lawscale}] }
@@ -357,6 +389,9 @@ proc onepass {tcal ccal} {
     append mods [format "* worst relative residual of the fit over 57-64 GHz %.3g; largest neighbour mutual |Y_jk|/|Y_kk| %.3g (not modelled)\n" $fitres $mut]
     append mods "* and the bias core's law: il<M> (isel, A), itl<c> (itt, A), vt<k> (trim bus, V), vtcal\n"
     foreach {name st k} {ys_on on 1 ys_off off 1 ys_itt itt 33} {
+        # what-if -ttiso 1: the termination output reaches btt through an isolation resistor like the
+        # steering's (modelled by the steering's own on-state output admittance)
+        if {$name eq "ys_itt" && $::TTISO} { set st on; set k 1 }
         lassign [gc $YS($st,$k,60)] g c
         if {$g <= 0 || $c < 0} { glancel::die "tuner_gamma: $name: G = $g S, C = $c F (not passive)" }
         append mods [format ".subckt %s b gnd\nRg b x %.6g\nCb x gnd 1n\nCc b gnd %.6g\n.ends %s\n" $name [expr {1.0/$g}] $c $name]
@@ -468,6 +503,7 @@ foreach f [glob -nocomplain [file join $rdir tuner_direct-v*.$corner.dat]] {
         set worst [expr {max($worst,$e)}]; incr npt
     }
 }
+if {[llength $LAWMISS]} { lappend notes "law samples without a converged operating point (left out of the interpolation): $LAWMISS" }
 set sum "# tools/tuner_gamma.tcl $corner $view: trim $kstar, termination $cstar$calnote; [join $notes {; }]\n"
 append sum "# law: I_T(255) = [format %.1f $itfs] uA (ideal law [format %.1f $iideal] uA); code nearest I_T = 1 mA: $m1\n"
 append sum [format "# bench models: fit residual %.3g, neighbour mutual %.3g\n" $fitres $mut]
