@@ -10,10 +10,10 @@
 * emitter current; iteff: the law meter's current (below).
 * Method: one operating point per code (the code bits set by altering ideal sources) at sampled codes:
 * magnitude M in {0 1 2 4 8 16 32 48 64 96 128 160 192 224 255} at trim code tcal and termination
-* code ccal; termination c in {0 1 3 7 15 31 63} at M = mref; trim k in {0 1 2 4 8 15}.
+* code ccal; termination c in {0 1 3 7 15 31 63} at M = mref; trim k = 0..15 (every code: the trim bus
+* clips near 0 V at the slow corner, so its bits do not superpose).
 * tools/tuner_gamma.tcl interpolates the codes between (log I vs log code for the currents, the
-* binary weights of the trim DAC for vtrim) and reports the interpolation check codes (M = 48, 160:
-* left out of the interpolation, compared; trim 15: compared with the sum of its bits).
+* and reports the interpolation check codes (M = 48, 160: left out of the interpolation, compared).
 * (A DC sweep of the code through the whole top, as benches/bias_dc.spice does for the DAC alone,
 * takes about 25 min a corner here: the servo loops make every step slow.)
 * Bench-only ideal elements: Vdd, Ven, the steering and code inputs (the controller's 3.3 V CMOS
@@ -116,8 +116,8 @@ let ml = vector(15)
 compose ml values 0 1 2 4 8 16 32 48 64 96 128 160 192 224 255
 let cl = vector(7)
 compose cl values 0 1 3 7 15 31 63
-let kl = vector(6)
-compose kl values 0 1 2 4 8 15
+let kl = vector(16)
+compose kl values 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 let i = 0
 let m = 0
 op

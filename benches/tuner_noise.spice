@@ -12,7 +12,8 @@
 * and the control inputs (ideal levels).
 .include corner.inc
 .include dut.inc
-.option klu noopiter rshunt=1e15
+* noise is not supported with KLU in ngspice: the default sparse solver
+.option noopiter rshunt=1e15
 .param mcode=85 pcode=0 tcode=0 ccode=32
 .param pc={max(pcode-1,0)} en5={pcode > 0 ? 1 : 0}
 .func bit(x,k) {floor(x/pow(2,k)) - 2*floor(x/pow(2,k+1))}

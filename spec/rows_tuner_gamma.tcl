@@ -21,6 +21,6 @@ lappend spec::measures \
     {tuner_steer_dcoff_ff}  fF  "steering column: added off capacitance per off cell at 60 GHz (at the emitter)" \
     {tuner_steer_dgoff_us}  uS  "steering column: added off conductance per off cell at 60 GHz (at the emitter)" \
     {tuner_law_interp_lsb}  LSB "bias-law interpolation check: held-out magnitude codes (48, 160) vs their neighbours' interpolation, in LSB of the base current" \
-    {tuner_vtrim_sup_mv}    mV  "trim bus at code 15 vs the sum of its four bits (superposition used for the other codes)" \
+    {tuner_vtrim_sup_mv}    mV  "trim bus: largest deviation from the straight line through codes 1 and 15 (every code is simulated; for the record)" \
     {tuner_model_fit_rel}   1   "largest relative residual of the blocks' G + jwC bench models over 57-64 GHz" \
     {tuner_model_mutual}    1   "largest neighbour mutual admittance of the steering outputs relative to the self admittance (not modelled)"

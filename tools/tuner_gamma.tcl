@@ -270,6 +270,29 @@ proc lawfit {arrname lo hi skip {off 0}} {
     return $out
 }
 
+
+# run a bench; if ngspice fails on operating points that do not converge (the run then has no result
+# file), take its DATA lines from the log, drop the incomplete ones and return them as missing
+# {record code} pairs (the caller interpolates or dies); any other failure stops the run
+proc run_tolerant {cmd bench} {
+    global rdir view corner
+    set dat [file join $rdir $bench.$corner.dat]
+    if {![catch {exec {*}$cmd 2>@1} out]} { say $out; return {} }
+    set log [file join $::R build run [file tail [file dirname $rdir]] $view $bench $corner ngspice.log]
+    if {![regexp {did not converge|op failed|timestep too small|gmin|singular} $out] || ![file exists $log]} { error "tuner_gamma: $out" }
+    set fh [open $log]; set t [read $fh]; close $fh
+    set d ""; set miss {}
+    foreach l [split $t \n] {
+        if {![regexp {^DATA\s+(.*)$} $l -> r]} continue
+        set r [string trim $r]
+        set ok 1; foreach x [lrange $r 1 end] { if {![string is double -strict $x]} { set ok 0 } }
+        if {$ok && [llength $r] >= 3} { append d "$r\n" } elseif {[lrange $r 0 1] ni $miss} { lappend miss [lrange $r 0 1] }
+    }
+    glancel::write_atomic $dat $d
+    say "$bench $corner $view: operating points that did not converge, left out: $miss"
+    return $miss
+}
+
 # ---------------------------------------------------------------- one pass at trim code tcal
 proc onepass {tcal ccal} {
     global rb res rdir gdir corner view tar steer bias rfcells line mref mstep lawscale tcl R fdir table notes nj
@@ -280,23 +303,9 @@ proc onepass {tcal ccal} {
     # log; the interpolation uses the other samples and the missing codes are named in the results
     set lawcmd [list {*}$rb tuner_law $corner {*}$res -dut $tar -dut $steer -dut $bias \
         -param tcal=$tcal -param ccal=$ccal -param mref=$mref]
-    set t0 [clock milliseconds]
     set lawdat [file join $rdir tuner_law.$corner.dat]
-    if {[catch {exec {*}$lawcmd 2>@1} out]} {
-        set log [file join $::R build run [file tail [file dirname $rdir]] $view tuner_law $corner ngspice.log]
-        if {![file exists $log]} { glancel::die "tuner_gamma: $out" }
-        set fh [open $log]; set t [read $fh]; close $fh
-        set d ""; set miss {}
-        foreach l [split $t \n] {
-            if {![regexp {^DATA\s+(.*)$} $l -> r]} continue
-            set r [string trim $r]
-            set ok 1; foreach x [lrange $r 1 end] { if {![string is double -strict $x]} { set ok 0 } }
-            if {$ok && [llength $r] >= 3} { append d "$r\n" } else { lappend miss [lrange $r 0 1] }
-        }
-        glancel::write_atomic $lawdat $d
-        lappend ::LAWMISS {*}$miss
-        say "tuner_law $corner $view: operating points that did not converge, left out: $miss"
-    } else { say $out }
+    if {[catch {run_tolerant $lawcmd tuner_law} mm]} { glancel::die $mm }
+    lappend ::LAWMISS {*}$mm
     foreach l [readdat $lawdat] {
         switch -- [lindex $l 0] {
             law   { lassign $l - m a v ie idac it; set m [expr {int(round($m))}]; set SIL($m) [expr {$a*1e-6}]; set SVB($m) $v; set SIT($m) [expr {$it*1e-6}] }
@@ -304,14 +313,14 @@ proc onepass {tcal ccal} {
             vtrim { lassign $l - k v; set SVT([expr {int(round($k))}]) $v }
         }
     }
-    foreach {arr need} {SIL {0 1 255} SITL {0 63} SVT {0 15}} {
+    foreach {arr need} {SIL {0 1 255} SITL {0 63} SVT {0 1 15}} {
         foreach c $need { if {![info exists ${arr}($c)]} { glancel::die "tuner_gamma: law sample $arr code $c missing (no converged operating point)" } }
     }
-    # the trim bits' weights: from the one-bit codes, or from code 15 and the other three bits
-    foreach q {1 2 4 8} { if {![info exists SVT($q)]} {
-        set v [expr {$SVT(15) + 3*$SVT(0)}]
-        foreach o {1 2 4 8} { if {$o != $q} { if {![info exists SVT($o)]} { glancel::die "tuner_gamma: two trim samples missing" }; set v [expr {$v - $SVT($o)}] } }
-        set SVT($q) $v; set SVT_DERIVED $q
+    # a trim code without a converged operating point: linear between its neighbours
+    for {set k 1} {$k < 15} {incr k} { if {![info exists SVT($k)]} {
+        set a [expr {$k-1}]; set b [expr {$k+1}]
+        while {![info exists SVT($a)]} { incr a -1 }; while {![info exists SVT($b)]} { incr b }
+        set SVT($k) [expr {$SVT($a) + ($SVT($b)-$SVT($a))*double($k-$a)/($b-$a)}]
     } }
     if {![info exists SVB($mref)]} { set SVB($mref) [dict get [lawfit SVB 0 255 {}] $mref] }
     # the codes between the samples: currents and base voltages piecewise linear in log(I) and V vs
@@ -328,14 +337,14 @@ proc onepass {tcal ccal} {
     }
     set ITL [lawfit SITL 0 63 {} 1]; set VBT [lawfit SVBT 0 63 {} 1]
     set VT {}
-    for {set k 0} {$k < 16} {incr k} {
-        set v $SVT(0)
-        foreach q {0 1 2 3} { if {($k >> $q) & 1} { set v [expr {$v + $SVT([expr {1<<$q}]) - $SVT(0)}] } }
-        dict set VT $k $v
+    for {set k 0} {$k < 16} {incr k} { dict set VT $k $SVT($k) }
+    # the trim bus against a straight line through codes 1 and 15 (how far its bits are from
+    # superposing; every code is simulated, this is for the record)
+    set vterr 0
+    for {set k 1} {$k < 16} {incr k} {
+        set v [expr {$SVT(1) + ($SVT(15)-$SVT(1))*($k-1)/14.0}]
+        set vterr [expr {max($vterr, abs($v - $SVT($k))*1e3)}]
     }
-    set vterr [expr {abs([dict get $VT 15] - $SVT(15))*1e3}]
-    if {[info exists SVT_DERIVED]} { set vterr -1 }
-    foreach k {0 1 2 4 8 15} { dict set VT $k $SVT($k) }
     if {$lawscale != 1.0} {
         dict for {m v} $IL { dict set IL $m [expr {$v*$lawscale}] }
         dict for {c v} $ITL { dict set ITL $c [expr {$v*$lawscale}] }
@@ -406,24 +415,33 @@ proc onepass {tcal ccal} {
     set blocks [file join $gdir blocks.$corner.spice]
     glancel::write_atomic $blocks $mods
     # the cell and line benches with the models and the law, two at once
-    runpar [list \
-        [list {*}$rb tuner_cell $corner {*}$res -dut $tar -dut $blocks -param mstep=$mstep] \
-        [list {*}$rb tuner_line $corner {*}$res -dut $tar -dut $rfcells -dut $line -dut $blocks]]
+    runpar [list [list {*}$rb tuner_line $corner {*}$res -dut $tar -dut $rfcells -dut $line -dut $blocks]]
+    if {[catch {run_tolerant [list {*}$rb tuner_cell $corner {*}$res -dut $tar -dut $blocks -param mstep=$mstep] tuner_cell} cmiss]} { glancel::die $cmiss }
+    foreach mc $cmiss {
+        if {[lindex $mc 0] ni {on tt}} { glancel::die "tuner_gamma: cell bench: $mc did not converge (no interpolation for it)" }
+        lappend ::LAWMISS "cell:$mc"
+    }
     zline_to_g [file join $rdir tuner_line.$corner.dat] [file join $rdir tuner_lineg.$corner.dat]
-    # codes not simulated (-mstep > 1): the cell admittance interpolated linearly in M
-    if {$mstep > 1} {
+    # codes not simulated (-mstep > 1) or without a converged operating point: the cell admittance
+    # interpolated linearly in the code between its simulated neighbours
+    if {$mstep > 1 || [llength $cmiss]} {
         set f [file join $rdir tuner_cell.$corner.dat]
         set rows [readdat $f]; set out {}
-        foreach l $rows { if {[lindex $l 0] eq "on"} { lassign $l - m fq re im; set ON($m,[expr {round($fq)}]) [list $re $im] } }
-        set have [lsort -integer -unique [lmap k [array names ON *,60] {lindex [split $k ,] 0}]]
-        foreach l $rows { if {[lindex $l 0] ne "on"} { lappend out $l } }
-        for {set m 0} {$m < 256} {incr m} {
-            set lo [lindex $have 0]; set hi [lindex $have end]
-            foreach h $have { if {$h <= $m} { set lo $h }; if {$h >= $m} { set hi $h; break } }
-            foreach fq {57 58 59 60 61 62 63 64} {
-                lassign $ON($lo,$fq) ar ai; lassign $ON($hi,$fq) br bi
-                set t [expr {$hi == $lo ? 0.0 : double($m-$lo)/($hi-$lo)}]
-                lappend out [format "on %d %d %.9g %.9g" $m $fq [expr {$ar+$t*($br-$ar)}] [expr {$ai+$t*($bi-$ai)}]]
+        foreach l $rows {
+            if {[lindex $l 0] in {on tt}} { lassign $l r m fq re im; set ON($r,$m,[expr {round($fq)}]) [list $re $im] } else { lappend out $l }
+        }
+        foreach {r top} {on 255 tt 63} {
+            set have [lsort -integer -unique [lmap k [array names ON $r,*,60] {lindex [split $k ,] 1}]]
+            if {![llength $have]} { glancel::die "tuner_gamma: no $r records" }
+            for {set m 0} {$m <= $top} {incr m} {
+                set lo ""; set hi ""
+                foreach h $have { if {$h <= $m} { set lo $h }; if {$h >= $m && $hi eq ""} { set hi $h } }
+                if {$lo eq ""} { set lo $hi }; if {$hi eq ""} { set hi $lo }
+                foreach fq {57 58 59 60 61 62 63 64} {
+                    lassign $ON($r,$lo,$fq) ar ai; lassign $ON($r,$hi,$fq) br bi
+                    set t [expr {$hi == $lo ? 0.0 : double($m-$lo)/($hi-$lo)}]
+                    lappend out [format "%s %d %d %.9g %.9g" $r $m $fq [expr {$ar+$t*($br-$ar)}] [expr {$ai+$t*($bi-$ai)}]]
+                }
             }
         }
         glancel::write_atomic $f "[join $out \n]\n"
@@ -487,13 +505,24 @@ if {$nv > 0} {
 if {$donoise} {
     lappend jobs [list {*}$rb tuner_noise $corner {*}$res {*}$duts -param mcode=$m1 -param tcode=$kstar -param ccode=$cstar]
 }
-if {[llength $jobs]} { say "tuner_gamma $corner $view: whole-tuner direct check at $nv (M,P) points[expr {$donoise ? ", noise at M = $m1" : ""}]"; runpar $jobs }
+# one at a time, each tolerant of an operating point that does not converge (that point is left out)
+set dmiss {}
+if {[llength $jobs]} {
+    say "tuner_gamma $corner $view: whole-tuner direct check at $nv (M,P) points[expr {$donoise ? ", noise at M = $m1" : ""}]"
+    foreach j $jobs {
+        set bench [lindex $j 2]
+        set ti [lsearch $j -tag]; if {$ti >= 0} { append bench -[lindex $j [expr {$ti+1}]] }
+        if {[catch {run_tolerant $j $bench} mm]} { lappend dmiss "$bench failed" } else { foreach x $mm { lappend dmiss "$bench:$x" } }
+    }
+}
+if {[llength $dmiss]} { lappend notes "direct/noise points without a converged operating point (left out): $dmiss" }
 set fh [open $table]
 while {[gets $fh l] >= 0} { if {[regexp {^(\d+)\t(\d+)\t(\S+)\t(\S+)$} $l -> m p re im]} { set G($m,$p) [list $re $im] } }
 close $fh
 set worst 0; set npt 0; set vl ""
 foreach f [glob -nocomplain [file join $rdir tuner_direct-v*.$corner.dat]] {
     foreach l [readdat $f] {
+        if {[llength $l] < 6} continue
         lassign $l tag m p fq re im
         if {$tag ne "tuner" || round($fq) != 60} continue
         set m [expr {int(round($m))}]; set p [expr {int(round($p))}]
@@ -523,7 +552,7 @@ set can [glancel::read_results [file join $rdir cancel.$corner.txt]]
 set line [format "TUNER %-5s %-3s trim %2d term %2d | M_eff(255) %.1f | steer dC_off %+.3f fF dG_off %+.1f uS | depth22 worst %.2f dB | gap %.2f deg span %.1f | valid %s" \
     $corner $view $kstar $cstar $meff $dcoff $dgoff [dict get $can depth22_worst_db] [dict get $cov phase_max_gap_deg] [dict get $cov phase_span_deg] \
     [expr {$npt ? [format "%.4f (%d pts)" $worst $npt] : "-"}]]
-if {$donoise} {
+if {$donoise && [file exists [file join $rdir tuner_noise.$corner.txt]]} {
     set nz [glancel::read_results [file join $rdir tuner_noise.$corner.txt]]
     append line [format " | noise on %.0f off %.0f pV/rtHz" [dict get $nz noise_on_pv] [dict get $nz noise_off_pv]]
 }
