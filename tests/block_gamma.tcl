@@ -32,7 +32,8 @@ proc check {n cond why} { if {[uplevel 1 [list expr $cond]]} { ok $n } else { ba
 file delete -force $F $RES
 file mkdir $F $RES
 set CORNERS {typ slow fast}
-set LIMIT_VALID 0.005
+source [file join $ROOT spec spec.tcl]
+set LIMIT_VALID [dict get [spec::row tuner_gamma_valid] limit]
 # the validation pairs: one in the 22 dB grid's range near the middle of the line, one at full scale
 set PAIRS {96 8 255 24}
 
@@ -108,10 +109,12 @@ if {[dict exists $tabs typ]} {
     lappend jobs [list f_law [list $TCL tools/run_bench.tcl tuner_direct typ -results $RES -tag flaw \
         {*}[duts $steer0 [file join $F bias_law08.spice]] -param tcode=$k -param ccode=$cc -param npair=1 -param vm1=255 -param vp1=24]]
 }
-# a small pool: two at once
+# a small pool: two at once (GAMMA_JOBS=1 for one)
+set NJ 2
+if {[info exists env(GAMMA_JOBS)] && $env(GAMMA_JOBS) in {1 2}} { set NJ $env(GAMMA_JOBS) }
 set pending $jobs; set running {}; array set OUT {}; array set NAME {}; array set RC {}
 while {[llength $pending] || [llength $running]} {
-    while {[llength $pending] && [llength $running] < 2} {
+    while {[llength $pending] && [llength $running] < $NJ} {
         lassign [lindex $pending 0] name cmd; set pending [lrange $pending 1 end]
         set fh [open "|$cmd 2>@1" r]; fconfigure $fh -blocking 0
         set NAME($fh) $name; set OUT($fh) ""; lappend running $fh
@@ -164,18 +167,34 @@ if {[dict exists $tabs typ]} {
 }
 
 # ---------------------------------------------------------------- use cases on the tables
+# per row and corner against the spec limits (spec/spec.tcl); rows listed in tests/known_failures.tcl
+# (known_failures_tuner, with their reasons) are XFAIL, and a listed row that passes is a failure
+source [file join $ROOT tests known_failures.tcl]
+proc hold {row corner value} {
+    global known_failures_tuner
+    set r [spec::row $row]
+    set lim [dict get $r limit]; set op [dict get $r op]
+    set pass [expr "\$value $op \$lim"]
+    set key [list $row sch $corner]
+    set known [dict exists $known_failures_tuner $key]
+    set txt "[dict get $r measure] = $value ($op $lim)"
+    if {$pass && !$known} { ok $row/$corner }
+    if {!$pass && $known} { ok "$row/$corner (XFAIL: known, tests/known_failures.tcl)"; puts "  XFAIL $row sch $corner: $txt" }
+    if {!$pass && !$known} { bad $row/$corner $txt }
+    if {$pass && $known} { bad $row/$corner "listed as a known failure but passes ($txt): update tests/known_failures.tcl" }
+}
 foreach c [dict keys $tabs] {
     lassign [dict get $tabs $c] tab k cc
     lassign [coverage $tab] gap nm
-    glancel::write_atomic [file join $RES sch coverage.$c.txt] \
-        "# tests/block_gamma.tcl, from views/gamma/tuner_$c.tsv\nphase_max_gap_deg = [format %.4f $gap]\nphase_nonmono_steps = $nm\n"
+    puts [format "  %s: widest phase gap %.2f deg, wrong-sign steps %d" $c $gap $nm]
+    hold coverage $c [format %.4f $gap]
+    hold phase_mono $c $nm
     set tf [file join $ROOT views gamma tuner_$c.tsv]
-    if {[catch {exec $TCL tools/cancel.tcl $c -view sch -table $tf -results $RES -freq 0 2>@1} out]} { bad cancel/$c $out } else { puts $out }
+    if {[catch {exec $TCL tools/cancel.tcl $c -view sch -table $tf -results $RES -freq 0 2>@1} out]} { bad cancel/$c $out; continue }
+    puts "  $out"
+    set d [glancel::read_results [file join $RES sch cancel.$c.txt]]
+    hold depth22 $c [dict get $d depth22_worst_db]
 }
-# the spec rows on these results
-if {[catch {exec $TCL tools/check.tcl -results $RES -views sch -rows depth22,coverage,phase_mono,tuner_gamma_valid 2>@1} out]} {
-    bad rows "$out"
-} else { ok rows; puts $out }
 # planted: phase state 16 duplicated onto 17 in a copy of the typ table: the coverage check must fail
 if {[dict exists $tabs typ]} {
     lassign [dict get $tabs typ] tab k cc

@@ -279,13 +279,13 @@ proc run_tolerant {cmd bench} {
     set dat [file join $rdir $bench.$corner.dat]
     if {![catch {exec {*}$cmd 2>@1} out]} { say $out; return {} }
     set log [file join $::R build run [file tail [file dirname $rdir]] $view $bench $corner ngspice.log]
-    if {![regexp {did not converge|op failed|timestep too small|gmin|singular} $out] || ![file exists $log]} { error "tuner_gamma: $out" }
+    if {![regexp {did not converge|op failed|timestep too small|gmin|singular|not a finite number} $out] || ![file exists $log]} { error "tuner_gamma: $out" }
     set fh [open $log]; set t [read $fh]; close $fh
     set d ""; set miss {}
     foreach l [split $t \n] {
         if {![regexp {^DATA\s+(.*)$} $l -> r]} continue
         set r [string trim $r]
-        set ok 1; foreach x [lrange $r 1 end] { if {![string is double -strict $x]} { set ok 0 } }
+        set ok 1; foreach x [lrange $r 1 end] { if {![string is double -strict $x] || [regexp -nocase {nan|inf} $x]} { set ok 0 } }
         if {$ok && [llength $r] >= 3} { append d "$r\n" } elseif {[lrange $r 0 1] ni $miss} { lappend miss [lrange $r 0 1] }
     }
     glancel::write_atomic $dat $d

@@ -58,6 +58,55 @@ node A with the noiseless 50 Ohm port, cell 1 and 32 at the code whose transport
 1 mA, against B5 = 0). Results: `build/results_tuner/<view>/`; rows held by
 `tclsh tools/check.tcl -results build/results_tuner -rows depth22,coverage,phase_mono,noise,tuner_gamma_valid`.
 
-## Figures
+## Figures (60 GHz; views/gamma/tuner_*.tsv; build/results_tuner/<view>/)
 
-(filled from the runs below)
+Schematic view (`cells/bias/bias.spice`, `cells/steer/steer.spice`, `cells/rfcore/rfcore.spice` +
+ladder):
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| calibration: trim / termination code (RF core table) | 4 / 28 (7 / 27) | 0 / 63 (0 / 51) | 14 / 11 (15 / 14) | 0..15 / 0..63 |
+| steering loading per off cell at the emitter: dC_off / dG_off | +0.050 fF / +39.2 uS | +0.051 fF / +41.9 uS | +0.049 fF / +38.5 uS | - |
+| bias core's itt output on btt (Y at 60 GHz, typ) | 0.59 mS + j 4.08 mS (10.8 fF) | | | - |
+| law: I_T,eff(255) (ideal law) / M_eff(255) | 2562 uA (3000) / 218 | 2832 uA (3980) / 181 | 2500 uA (2330) / 274 | - |
+| phase span / wrap gap | 348.7 / 11.32 deg | 355.5 / 4.52 deg | 348.9 / 11.07 deg | - |
+| step ripple (largest deviation from the mean step) | 0.37 deg | 0.42 deg | 0.29 deg | - |
+| widest phase gap (M = 48..128) | **11.62 deg** | **11.88 deg** | **11.55 deg** | <= 11.46 |
+| depth, 22 dB grid, worst / median | **19.99** / 26.2 dB | **19.73** / 26.3 dB | **19.99** / 26.3 dB | >= 20 |
+| depth, 19-25 dB grid, worst | 16.7 dB | 11.6 dB | 19.9 dB | report |
+| depth 22 dB grid, worst over 57-64 GHz (codes re-picked) | 18.0 dB (57 GHz) | 18.2 dB (64 GHz) | 13.9 dB (57 GHz) | report |
+| noise at node A, on (worse of P 1, 32, I_T ~ 1 mA) / off | 438 / 441 pV/rtHz | 508 / 511 | 382 / 390 | on <= off |
+| table vs whole tuner, max \|dGamma\| (points) | 0.00072 (7) | 0.00024 (8) | 0.00047 (8) | <= 0.005 |
+| RF core table vs the same whole-tuner points, typ | 0.0045 .. 0.0152 | | | - |
+| bench-model fit residual over 57-64 GHz / neighbour mutual | 1.7 % / 4.5e-4 | 1.8 % / 5.6e-4 | 1.6 % / 4.3e-4 | - |
+| law interpolation, held-out M = 48, 160 (LSB of I_sel) | 3.3 | 2.4 | 3.3 | - |
+| run time (this machine, shared, 1 job) | 9.6 min (2 passes) | 4.6 min | 13.2 min (2 passes) | - |
+
+The held-out check doubles the sample spacing around the held-out code, so it overstates the
+interpolation error of the table itself; the direct points between samples (M = 200 between 192
+and 224) agree to 4e-5 .. 4e-4.
+
+Extracted view: EXTRACTED_TABLE
+
+### Why the 20 dB and the 11.46 deg rows fail at the tuner level (with numbers)
+
+1. **The termination TAR's base is loaded by the bias core's termination output.** `itt` goes
+   straight to `btt` (no isolation resistor, unlike the steering outputs): about 10.8 fF and
+   0.59 mS at 60 GHz on a base that must float. The termination trim no longer reaches a match
+   (slow: code 63, the top of its range) and the far-end reflection ripples the phase steps by
+   0.29..0.42 deg (RF core table: 0.04 deg). What-if (`tuner_gamma.tcl -ttiso 1`, the steering's
+   own on-state output admittance on btt instead, i.e. `itt` through the same rhigh as the
+   steering): typ widest gap 11.38 deg, depth 20.13 dB (pass), ripple 0.12 deg; slow 11.61 deg,
+   19.88 dB.
+2. **The steering column's loading lengthens the line** (+0.05 fF and +40 uS per off cell at the
+   emitter: +0.8 % node capacitance). The trim absorbs it where it has room (typ 7 -> 4, fast
+   15 -> 14), but at slow the trim is already at code 0 and can only add capacitance: the span goes
+   from 353.5 (RF core table) to 355.5 deg and the mean step to 11.47 deg, above the window
+   before any ripple. l_s was not changed (other helpers are laying out the blocks).
+3. **The DAC law's gain** (I_T,eff(255) 0.71 x the ideal law at slow, 1.07 x at fast) does not move
+   the 22 dB depth (the codes re-pick) but limits the 19-25 dB grid at slow (|Gamma| at M = 255:
+   0.202 at P = 1, 0.154 at P = 32; 19 dB isolation needs about 0.22).
+
+Fixes (not made here: they change other blocks): an rhigh isolation resistor between `itt` and the
+termination TAR's base (as the steering has); a trim range reaching below the present code 0 (or
+l_s shortened by about 0.5 %) for the slow corner; the bias core's full scale at slow.
