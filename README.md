@@ -103,9 +103,9 @@ uniformity and the noise at node A. `make rfcore` runs it at typ, slow and fast.
 | RF core (line, 32 TAR units, termination, port match) | cells/rfcore/rfcore.spice, cells/tar/tar.spice | cells/rfcore/notes.md, cells/tar/notes.md | cells/rfcore/layout.tcl | tests/run.tcl (rfcore, layout stages), tests/layout.tcl |
 | bias core (reference, DACs, servos, trim) | cells/bias/bias.spice | cells/bias/notes.md | cells/bias/layout.tcl | tests/block_bias.tcl |
 | decoder and steering | cells/steer/steer.spice | cells/steer/notes.md | cells/steer/layout.tcl | tests/block_steer.tcl |
-| tuner (top level) | cells/tuner/tuner.spice | | | benches/tuner_direct.spice |
+| tuner (top level) | cells/tuner/tuner.spice | cells/tuner/gamma_notes.md | | benches/tuner_direct.spice, tests/block_gamma.tcl |
 
-Views: views/gamma/ (Gamma tables), views/va/glancel_tuner.va (Verilog-A one-port written by
+Views: views/gamma/ (Gamma tables; tuner_<corner>.tsv and tuner_pex_<corner>.tsv: the tuner-level tables with the real bias core's DAC law and the steering column's loading, `make tuner-gamma`, tools/tuner_gamma.tcl, cells/tuner/gamma_notes.md), views/va/glancel_tuner.va (Verilog-A one-port written by
 tools/gen_va.tcl from the extracted typ table; tools/va_check.tcl compiles it with OpenVAF and
 holds it against every (M,P) in ngspice; tests/block_views.tcl).
 
