@@ -159,7 +159,8 @@ if {[dict exists $tabs typ]} {
     set e [verr $tab fopen typ]
     set caught [expr {$e < 0 || $e > $LIMIT_VALID}]
     check fault/steer_open {$caught} "output 8 floating and the direct check still agrees ($e)"
-    puts [faults::line gamma_steer_open $caught "tuner_gamma_valid (table vs whole tuner)" "max |dGamma| $e at (96, 8)" "steering output 8 left floating (copy of cells/steer/steer.spice)"]
+    set fig [expr {$e < 0 ? "no agreement: the whole tuner has no DC operating point (the steered current has no path)" : "max |dGamma| $e at (96, 8)"}]
+    puts [faults::line gamma_steer_open $caught "tuner_gamma_valid (table vs whole tuner)" $fig "steering output 8 left floating (copy of cells/steer/steer.spice)"]
     set e [verr $tab flaw typ]
     set caught [expr {$e < 0 || $e > $LIMIT_VALID}]
     check fault/law08 {$caught} "law scaled 0.8 and the direct check still agrees ($e)"
