@@ -86,7 +86,32 @@ The held-out check doubles the sample spacing around the held-out code, so it ov
 interpolation error of the table itself; the direct points between samples (M = 200 between 192
 and 224) agree to 4e-5 .. 4e-4.
 
-Extracted view: EXTRACTED_TABLE
+Extracted view (build/pex/rfcore_cells_pex.spice on the ladder without wiring estimates,
+build/steer/pex/steer_pex.spice, build/pex/bias_pex.spice: all three present, no fallback):
+
+| figure | typ | slow | fast | limit |
+|---|---|---|---|---|
+| calibration: trim / termination (RF core pex table) | 2 / 23 (6 / 24) | 0 / 59 (0 / 48) | 14 / 10 (15 / 12) | - |
+| steering loading per off cell: dC_off / dG_off | +0.075 fF / +39.8 uS | +0.075 fF / +42.7 uS | +0.071 fF / +39.0 uS | - |
+| law: I_T,eff(255) / M_eff(255) | 2551 uA / 217 | 2823 uA / 181 | - / 272 | - |
+| span / step ripple | 348.5 deg / 0.53 | 356.5 deg / 0.67 | 348.7 deg / 0.38 | - |
+| widest phase gap | **11.77 deg** | **12.17 deg** | **11.63 deg** | <= 11.46 |
+| depth, 22 dB grid, worst / median | **19.92** / 26.3 dB | **19.62** / 26.2 dB | **19.93** / 26.2 dB | >= 20 |
+| depth, 19-25 dB grid, worst | 17.2 dB | 12.0 dB | 19.9 dB | report |
+| depth 22 dB grid over 57-64 GHz, worst | 18.1 dB (57) | 18.7 dB (64) | 13.5 dB (57) | report |
+| noise on / off | 440 / 443 pV/rtHz | 510 / 513 | 383 / 391 | on <= off |
+| table vs whole tuner, max \|dGamma\| (points) | 0.0021 (3) | 0.0016 (4) | 0.0014 (4) | <= 0.005 |
+| bench-model fit residual / neighbour mutual | 0.6 % / 1.4e-4 | 0.6 % / 1.8e-4 | 0.6 % / 1.4e-4 | - |
+| run time | 10.3 min | 11.0 min | 12.7 min | - |
+
+The extracted direct check is larger than the schematic one because the table's on-cell
+admittance is the schematic tar_unit's (as in tools/rfcore.tcl: the extraction's wiring is in the
+line data) while the whole tuner carries the extracted cells. Points whose whole-tuner operating
+point does not converge are left out and counted (typ sch: (200, 12); typ pex: one of four).
+
+Rows (`tclsh tools/check.tcl -results build/results_tuner -rows depth22,coverage,phase_mono,noise,tuner_gamma_valid`):
+depth22 FAIL (sch and pex, all corners), coverage FAIL (all), phase_mono PASS, noise PASS,
+tuner_gamma_valid PASS.
 
 ### Why the 20 dB and the 11.46 deg rows fail at the tuner level (with numbers)
 
@@ -110,3 +135,25 @@ Extracted view: EXTRACTED_TABLE
 Fixes (not made here: they change other blocks): an rhigh isolation resistor between `itt` and the
 termination TAR's base (as the steering has); a trim range reaching below the present code 0 (or
 l_s shortened by about 0.5 %) for the slow corner; the bias core's full scale at slow.
+
+## CI test (tests/block_gamma.tcl, make tuner-gamma-test; part of make test)
+
+About 2.5 min here (152 s with one simulation at a time beside other jobs). On the committed
+schematic tables: the table against the whole tuner at (96, 8) and (255, 24) per corner; depth over
+the 22 dB grid and the coverage read from the table, per corner, the known tuner-level failures
+listed with their reasons in tests/known_failures.tcl (known_failures_tuner: XFAIL; a listed row
+that passes fails the test). Planted faults (copies under build/faults/gamma): steering output 8
+left floating (the whole tuner then has no DC operating point: the check fails), the DAC law
+scaled 0.8 (gate-line diode 160 units: |dGamma| 0.0197 at (255, 24) > 0.005), phase state 16
+duplicated onto 17 in a copy of the table (gap 22.2 deg, 4 wrong-sign steps).
+A shorted isolation resistor in one steering row moves Gamma at its cell by only about 0.005
+(typ, (96, 8)): not a fault this check can be asked to catch.
+
+## What is left
+- The two causes above (termination output isolation; trim range / span at slow) are design
+  changes in the bias core or the RF core, owners issue 4/6; the tables will need rebuilding after.
+- The extracted direct check uses 4 points (the extracted whole tuner is about 2 min an operating
+  point here); the schematic 8.
+- M = 0 with a cell selected is the real code-0 state (the bias core's code-0 current), not the
+  tuner-off state; |Gamma| is not monotonic in M at the lowest codes (M <= 4) where the on cell's
+  Delta first cancels the off-state reflection (gamma_mono_fail 22 typ sch): physical, reported.
