@@ -93,7 +93,7 @@ build/steer/pex/steer_pex.spice, build/pex/bias_pex.spice: all three present, no
 |---|---|---|---|---|
 | calibration: trim / termination (RF core pex table) | 2 / 23 (6 / 24) | 0 / 59 (0 / 48) | 14 / 10 (15 / 12) | - |
 | steering loading per off cell: dC_off / dG_off | +0.075 fF / +39.8 uS | +0.075 fF / +42.7 uS | +0.071 fF / +39.0 uS | - |
-| law: I_T,eff(255) / M_eff(255) | 2551 uA / 217 | 2823 uA / 181 | - / 272 | - |
+| law: I_T,eff(255) / M_eff(255) | 2551 uA / 217 | 2823 uA / 181 | 2487 uA / 272 | - |
 | span / step ripple | 348.5 deg / 0.53 | 356.5 deg / 0.67 | 348.7 deg / 0.38 | - |
 | widest phase gap | **11.77 deg** | **12.17 deg** | **11.63 deg** | <= 11.46 |
 | depth, 22 dB grid, worst / median | **19.92** / 26.3 dB | **19.62** / 26.2 dB | **19.93** / 26.2 dB | >= 20 |
