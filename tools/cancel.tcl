@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Cancellation (use case 1): pick the best (M,P) for every leakage phasor and report the depth.
-#   tclsh tools/cancel.tcl CORNER ?-view sch|pex? ?-table FILE? ?-results DIR? ?-freq 0|1? ?-cases DIR?
+#   tclsh tools/cancel.tcl CORNER ?-view sch|pex? ?-table FILE? ?-results DIR? ?-freq 0|1? ?-fdir DIR? ?-cases DIR?
 # Table: views/gamma/<corner>.tsv (sch) or views/gamma/pex_<corner>.tsv (pex), or -table FILE.
 # Grids: tests/cases/grid22.tsv and grid1925.tsv (format in tests/cases/gen_grids.tcl); -cases DIR
 # reads DIR/grid22.tsv and DIR/grid1925.tsv instead (the bad-input tests).
