@@ -11,7 +11,7 @@
 #  - planted faults, in copies under build/faults/gamma (sources untouched):
 #      a steering output left floating (row 8's isolation resistor cut from b8): the direct check
 #        at P = 8 must fail;
-#      the DAC law scaled by 0.8 (the bias core's gate-line diode 160 unit fingers instead of 128):
+#      the DAC law scaled by 0.8 (the bias core's gate-line diode PD 1.25 x wider):
 #        the direct check must fail;
 #      one phase state of the table duplicated onto its neighbour (P = 16 copied into P = 17): the
 #        coverage check must fail.
@@ -80,7 +80,11 @@ set n [regsub {(?m)^XR8 na3 nb1 isel b8 vtrim vdd gnd steer_row$} $t {XR8 na3 nb
 if {$n != 1} { bad fault/steer_open "could not plant (row 8 not found)" }
 glancel::write_atomic [file join $F steer_b8open.spice] $t
 set fh [open [file join $ROOT cells bias bias.spice]]; set t [read $fh]; close $fh
-set n [regsub {(?m)^XPD pgd pgd vdd vdd sg13_hv_pmos w=128u l=10u ng=128$} $t {XPD pgd pgd vdd vdd sg13_hv_pmos w=160u l=10u ng=160} t]
+# the gate-line diode PD made 1.25 x wider (width and fingers): every unit source 0.8 x
+set n 0
+if {[regexp {(?m)^XPD pgd pgd vdd vdd sg13_hv_pmos w=([0-9.]+)u l=(\S+) ng=([0-9]+)$} $t all w l ng] && ($ng*5) % 4 == 0} {
+    set n [regsub {(?m)^XPD pgd pgd vdd vdd sg13_hv_pmos w=[0-9.]+u l=\S+ ng=[0-9]+$} $t "XPD pgd pgd vdd vdd sg13_hv_pmos w=[expr {$w*1.25}]u l=$l ng=[expr {$ng*5/4}]" t]
+}
 if {$n != 1} { bad fault/law08 "could not plant (gate-line diode not found)" }
 glancel::write_atomic [file join $F bias_law08.spice] $t
 
@@ -164,7 +168,7 @@ if {[dict exists $tabs typ]} {
     set e [verr $tab flaw typ]
     set caught [expr {$e < 0 || $e > $LIMIT_VALID}]
     check fault/law08 {$caught} "law scaled 0.8 and the direct check still agrees ($e)"
-    puts [faults::line gamma_law08 $caught "tuner_gamma_valid (table vs whole tuner)" "max |dGamma| $e at (255, 24)" "DAC law scaled 0.8 (gate-line diode 160 units, copy of cells/bias/bias.spice)"]
+    puts [faults::line gamma_law08 $caught "tuner_gamma_valid (table vs whole tuner)" "max |dGamma| $e at (255, 24)" "DAC law scaled 0.8 (gate-line diode 1.25 x wider, copy of cells/bias/bias.spice)"]
 }
 
 # ---------------------------------------------------------------- use cases on the tables

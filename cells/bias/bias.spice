@@ -42,7 +42,7 @@ XP0 i0 s out vdd sg13_hv_pmos w=1u l=0.4u
 * Core: Q1 (1 x npn13G2 Nx=1, diode) and Q2 (8 x Nx=1, emitter resistor R1 = 4 x R_u in parallel):
 * I_ref = V_T ln 8 / R1 (23.5 uA at 27 C). P1 feeds Q1, P2 (diode, core gate line pg) takes Q2's
 * collector current. The core is small (fast); P3 copies I_ref to the NMOS mirror N3/N4, which
-* pulls 4 I_ref from PD (128 unit fingers, diode): the gate line pgd of every unit current source
+* pulls 4 I_ref from PD (W 16 L 5 in 4 fingers = 32 units, diode): the gate line pgd of every unit current source
 * (DAC, offsets, OTA tails), I_LSB = I_ref/32. PD's gm settles the large pgd line quickly.
 * Start-up: while Y is low and EN is high, MS injects current into q1; once the core runs, MY (a
 * pg copy) pulls Y high, X falls, MS and MYN turn off: no current after start, none asleep.
