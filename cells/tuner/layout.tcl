@@ -35,7 +35,8 @@
 namespace eval tun {
     variable gmap {8 metal1 10 metal2 30 metal3 50 metal4 67 metal5 126 metal6 134 metal7}
     variable gap_rs 1.0     ;# RF core bottom -> column top
-    variable gap_b 3.0      ;# right-hand drops -> bias
+    variable gap_b 3.0      ;# right-hand drops -> bias (beside)
+    variable gap_sb 1.5     ;# column bottom -> bias top (under)
     variable tw 0.5         ;# signal track / drop width
     variable pw 2.0         ;# power track width
     variable tsp 0.6        ;# track spacing
@@ -92,7 +93,7 @@ proc tun::mname {gdsl} {
 }
 
 proc tun::draw {variant} {
-    variable off; variable gap_rs; variable gap_b; variable tw; variable pw; variable tsp
+    variable off; variable gap_rs; variable gap_b; variable gap_sb; variable tw; variable pw; variable tsp
     global glancel_blocks
     foreach b {rfcore steer bias} {
         gds readonly true
@@ -136,8 +137,55 @@ proc tun::draw {variant} {
         }
     }
     lassign [blk bias bbox] bx1 by1 bx2 by2
-    set xb [expr {max($rx2, $Sx2 + [dict get $dmax right] + 0.5) + $gap_b - $bx1}]
-    set ybb [expr {$Sy1 - $by1}]
+    # the bias' pins: on its bottom edge (Metal4: drops, or pins at the tuner's bottom edge) or on
+    # its left edge (Metal1..Metal4: they leave it to the left like the column's, lowest nearest)
+    set bleft {}; set bbot {}
+    foreach n {isel itt vtrim en vdd gnd a0 a1 a2 a3 a4 a5 a6 a7 c0 c1 c2 c3 c4 c5 t0 t1 t2 t3} {
+        if {![dict exists [blk bias pins] $n]} { error "block bias has no pin $n" }
+        lassign [dict get [blk bias pins] $n] l x y ax1 ay1 ax2 ay2
+        if {$ax1 <= $bx1 + 0.5 && $l in {8 10 30 50} && $n in {isel itt vtrim en vdd gnd}} {
+            lappend bleft [list $n $y 0]
+        } elseif {$ay1 <= $by1 + 0.5} {
+            if {$l != 50} { error "bias pin $n on its bottom edge: expected Metal4 (GDS layer $l)" }
+            lappend bbot $n
+        } else { error "bias pin $n is neither on the bias' left edge nor on its bottom edge" }
+    }
+    set bdmax 0; set d 1.5; set bxd [dict create]
+    foreach e [lsort -real -index 1 $bleft] {
+        dict set bxd [lindex $e 0] $d; set bdmax $d; set d [expr {$d + 1.2}]
+    }
+    # the channel's height (tracks, spaces, 1 um above, 1 um to the edge): the same for both plans
+    set hch 2.0
+    foreach {n pwr} {isel 0 vtrim 0 btt 0 en 0 vdd 1 gnd 1} { set hch [expr {$hch + ($pwr ? $pw : $tw) + $tsp}] }
+    set hch [expr {$hch - $tsp}]
+    set xLl [expr {min($rx1, $Sx1 - [dict get $dmax left]) - 1.5}]
+    # the RF core's right-hand drops (btt, vtrim, gnd) reach x = rx2 at most
+    # candidates: (beside) bias right of the RF core and the column, its bottom level with the
+    # column's (its left-edge exits in the gap); (under) bias under the column at its left end,
+    # its left-edge exits under the column just right of the column's own exits
+    set xrd [expr {[lindex [dict get [blk rfcore pins] btt] 1] - 1.0}]
+    if {[dict get $dmax right] > 0} { set xrd [expr {min($xrd, $Sx2)}] }
+    set cands {}
+    set xbs [expr {max($rx2, $Sx2 + [dict get $dmax right] + 0.5) + $gap_b + $bdmax - $bx1}]
+    lappend cands beside $xbs [expr {$Sy1 - $by1}]
+    set xbu [expr {$Sx1 + ($bdmax > 0 ? $bdmax + 1.0 : 0.0) - $bx1}]
+    lappend cands under $xbu [expr {$Sy1 - $gap_sb - $by2}]
+    set best ""; set bestA 0
+    foreach {nm xb ybb} $cands {
+        set X1 [expr {min($xLl, $xb + $bx1 - $bdmax - 0.5)}]
+        set X2 [expr {max($rx2, $Sx2 + [dict get $dmax right] + 0.5, $xb + $bx2)}]
+        set Y2 [expr {max($ry2, $ybb + $by2)}]
+        set Y1 [expr {min($Sy1, $ybb + $by1) - $hch}]
+        # under: the bias must leave the column's right-hand drops and the RF core's drops free
+        if {$nm eq "under" && $xb + $bx2 + 1.5 > $xrd} {
+            puts "tuner floorplan: candidate $nm does not fit under the column"; continue
+        }
+        set A [expr {($X2-$X1)*($Y2-$Y1)}]
+        puts [format "tuner floorplan: candidate %-6s %.1f x %.1f um = %.0f um2 (estimate)" $nm [expr {$X2-$X1}] [expr {$Y2-$Y1}] $A]
+        if {$best eq "" || $A < $bestA} { set best $nm; set bestA $A; set xb_ $xb; set ybb_ $ybb }
+    }
+    puts "tuner floorplan: chosen $best"
+    set xb $xb_; set ybb $ybb_
     dict set off bias [list $xb $ybb]
     lassign [bboxof bias] Bx1 By1 Bx2 By2
     place [blk rfcore cell] 0 0
@@ -164,7 +212,7 @@ proc tun::draw {variant} {
         set y [expr {$y - $w - $tsp}]
     }
     set yedge [expr {$y + $tsp - 1.0}]
-    set xL [expr {min($rx1, $Sx1 - [dict get $dmax left]) - 1.5}]
+    set xL [expr {min($xLl, $Bx1 - $bdmax - 0.5)}]
     # drops: net -> list of x (Metal4 verticals from the source down to the track)
     set drops [dict create]
     proc ::tun::drop {n x ysrc w} {
@@ -179,18 +227,20 @@ proc tun::draw {variant} {
     }
 
     # the column's exits (planned above): stub, via stack to Metal4 inside the pin's band, drop
-    set bitdrops {}
-    foreach n {isel vtrim en vdd gnd bit0 bit1 bit2 bit3 bit4 bit5} {
-        lassign [pinof steer $n] l x y ax1 ay1 ax2 ay2
+    # and the bias' left-edge pins the same way (itt is net btt)
+    set bitdrops {}; set ex {}
+    foreach n {isel vtrim en vdd gnd bit0 bit1 bit2 bit3 bit4 bit5} { lappend ex steer $n $n [dict get $xdrop $n] }
+    dict for {n d} $bxd { lappend ex bias $n [expr {$n eq "itt" ? "btt" : $n}] [expr {$Bx1 - $d}] }
+    foreach {blk n net xd} $ex {
+        lassign [pinof $blk $n] l x y ax1 ay1 ax2 ay2
         set k [lsearch -exact {8 10 30 50} $l]
-        if {$k < 0} { error "steer pin $n on GDS layer $l: Metal1..Metal4 expected" }
+        if {$k < 0} { error "$blk pin $n on GDS layer $l: Metal1..Metal4 expected" }
         incr k
         set ml [mname $l]
-        set xd [dict get $xdrop $n]
         set h [expr {$ay2 - $ay1}]
         set yc [expr {($ay1+$ay2)/2.0}]
         # stub from the pin shape out past the drop
-        if {$xd < $ax1} { r $ml [expr {$xd-0.25}] $ay1 $ax2 $ay2 } else { r $ml $ax1 $ay1 [expr {$xd+0.25}] $ay2 }
+        if {$xd < $ax1} { r $ml [expr {$xd-0.25}] $ay1 [expr {min($ax2, $ax1+1.0)}] $ay2 } else { r $ml [expr {max($ax1, $ax2-1.0)}] $ay1 [expr {$xd+0.25}] $ay2 }
         # via stack inside the band: pads as tall as the band, wide enough for the metal area rule
         set ph [expr {max($h, 0.2)}]
         set pwid [expr {max(0.4, 0.16/$ph)}]
@@ -206,7 +256,7 @@ proc tun::draw {variant} {
             pin $n metal4 [expr {$xd-0.15}] $yedge [expr {$xd+0.15}] [expr {$yedge+0.5}]
             lappend bitdrops $n $xd
         } else {
-            drop $n $xd $yc 0.3
+            drop $net $xd $yc 0.3
         }
     }
     # the RF core: btt (Metal2 at its bottom edge), vtrim and gnd (Metal1 buses: at their right ends)
@@ -228,11 +278,10 @@ proc tun::draw {variant} {
         stack $xd $yc 1 4
         drop $n $xd $yc $tw
     }
-    # the bias: its pins on the bottom edge (Metal4): drops as wide as the pin
+    # the bias' net pins on its bottom edge (Metal4): drops as wide as the pin
     foreach {n net} {isel isel itt btt vtrim vtrim en en vdd vdd gnd gnd} {
+        if {$n ni $bbot} continue
         lassign [pinof bias $n] l x y ax1 ay1 ax2 ay2
-        if {$l != 50} { error "bias pin $n: expected Metal4" }
-        if {$ay1 > $By1 + 0.5} { error "bias pin $n is not on the bias' bottom edge" }
         drop $net [expr {($ax1+$ax2)/2.0}] $ay1 [expr {$ax2-$ax1}]
     }
     # the drops of different nets must keep apart (Metal4 space 0.21 plus the via pads)
@@ -254,8 +303,8 @@ proc tun::draw {variant} {
     }
     # the bias' control inputs: Metal4 to the bottom edge, pins there
     foreach n {a0 a1 a2 a3 a4 a5 a6 a7 c0 c1 c2 c3 c4 c5 t0 t1 t2 t3} {
+        if {$n ni $bbot} { error "bias pin $n: expected on the bias' bottom edge" }
         lassign [pinof bias $n] l x y ax1 ay1 ax2 ay2
-        if {$l != 50} { error "bias pin $n: expected Metal4" }
         r metal4 $ax1 $yedge $ax2 $ay1
         pin $n metal4 $ax1 $yedge $ax2 [expr {$yedge+0.5}]
     }
