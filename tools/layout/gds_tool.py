@@ -19,6 +19,7 @@
       keep:CELL:L/D                   remove all of CELL's own shapes except those on L/D
       text:CELL:L/D:x,y:STRING        add a text (a pin label) to CELL
       untext:CELL:STRING              remove CELL's own texts STRING on every layer (drop a pin label)
+      fill:CELL:L:D:x1,y1,x2,y2       dense fill of the box (L/22, the kit filler's keep-outs, fill distance D)
   gds_tool.py render IN.gds CELL OUT.png WIDTH HEIGHT LYP [x1,y1,x2,y2]
       draw CELL (all levels, the kit's layer colours LYP) into a PNG, the whole cell or the box (um)
 Coordinates in um. Python only because GDS editing needs KLayout's API; the flow is Tcl.
@@ -140,6 +141,36 @@ def main(argv):
                 for i in ly.layer_indexes():
                     if i != li:
                         cc.shapes(i).clear()
+            elif kind == 'fill':
+                # dense metal fill on L/22 in the free area of the box, in the kit
+                # filler's manner (its keep-outs: L/0, L/22 and L/23 + 0.42, L/24, 26/0 + 1.0,
+                # 160/0) but with a smaller fill distance D (>= 0.42, rule MxFil.b): squares of
+                # 2 + D at a pitch of 2 + 2D, then 1 um squares at 1 + D in what is left; one grid
+                # per pass (origin 0,0), so squares of neighbouring free pieces keep D apart too
+                c, l, dist, b = rest.split(':')
+                cc = cell(ly, c)
+                lnum, u, d = int(l), ly.dbu, float(dist)
+                if d < 0.42:
+                    sys.exit('gds_tool: fill distance below 0.42 (MxFil.b)')
+
+                def rec(ln, dt):
+                    li = ly.find_layer(ln, dt)
+                    return db.Region() if li is None else db.Region(cc.begin_shapes_rec(li))
+                k = int(round(0.42 / u))
+                keep = (rec(lnum, 0).sized(k) + rec(lnum, 22).sized(k) + rec(lnum, 23).sized(k) + rec(lnum, 24)
+                        + rec(26, 0).sized(int(round(1.0 / u))) + rec(160, 0))
+                free = db.Region(box(ly, b)) - keep
+                lf = layer(ly, f'{lnum}/22')
+                rest_r = free
+                for w in (2.0 + d, 1.0):
+                    fc = ly.create_cell(f'glancel_fill_{lnum}_{int(w * 1000)}')
+                    fb = db.Box(0, 0, int(round(w / u)), int(round(w / u)))
+                    fc.shapes(lf).insert(fb)
+                    st = int(round((w + d) / u))
+                    left = db.Region()
+                    cc.fill_region(rest_r, fc.cell_index(), fb, db.Vector(st, 0), db.Vector(0, st),
+                                   db.Point(0, 0), left, db.Vector(int(round(d / u)), int(round(d / u))), None)
+                    rest_r = left
             elif kind == 'text':
                 c, l, xy, t = rest.split(':')
                 x, y = (float(v) for v in xy.split(','))

@@ -162,6 +162,7 @@ proc do_drc {} {
 # on every side) carries the kit's no-fill marks (<layer>/23) on every fill layer: no fill under
 # or beside the line. Then the full deck with density.
 set keep_um 10.0
+set fill_dist 0.6  ;# Metal2..Metal4 fill distance of the pre-fill (kit filler default 1.5/2.0; rule MxFil.b 0.42)
 proc line_box {} {
     # the strip: the TopMetal2 shape under the RF core's rf label, in the tuner's frame (the RF
     # core sits at the tuner's origin: cells/tuner/layout.tcl)
@@ -173,7 +174,7 @@ proc line_box {} {
     error "no TopMetal2 rf pin in $g"
 }
 proc do_tile {} {
-    global gds out keep_um
+    global gds out keep_um fill_dist
     clear_result tile_drc
     need_gds
     glancel::need_tool klayout
@@ -200,6 +201,10 @@ proc do_tile {} {
             lappend ops add:tuner:5/23:$a,$by1,[expr {$a+$pl}],$by2
         }
     }
+    # Metal2..Metal4 first filled denser than the kit filler's defaults (fill distance 0.6 um
+    # instead of 1.5/2.0: the compact blocks leave too little free area for the global 35 %,
+    # rules M2.j..M4.j); the kit filler then fills what is left and every other layer
+    foreach l {10 30 50} { lappend ops fill:tuner:$l:$fill_dist:$x1,$y1,$x2,$y2 }
     set in [file join $out tile_in.gds]
     set filled [file join $out tile_filled.gds]
     set tile [file join $out tuner_tile.gds]
