@@ -18,9 +18,12 @@
 # Floorplan:
 #   - rfcore at the origin; the steering column right under it, its outputs b1..b32 under the TAR
 #     bases (the x positions must agree: checked), joined by Metal2 bridges across a gap.
-#   - bias right of both (x beyond the RF core's and the column's right-hand drops), its bottom
-#     level with the column's bottom; its pins are on its bottom edge (Metal4).
-#   - a routing channel under the column and the bias: Metal3 tracks isel, vtrim, btt, en, vdd,
+#   - bias: the smaller (bounding box) of two candidates, both printed: beside (right of both,
+#     beyond the RF core's and the column's right-hand drops, its bottom level with the column's)
+#     or under (under the column at its left end). Its pins are on its bottom edge (Metal4) or on
+#     its left edge (Metal1..Metal4: isel, itt, vtrim, en, vdd, gnd; they leave it to the left
+#     like the column's exits, via stack to Metal4 in the pin's band, drop to the channel).
+#   - a routing channel under the lowest block: Metal3 tracks isel, vtrim, btt, en, vdd,
 #     gnd; Metal4 drops from every block pin onto its track (via3 only on the own track).
 #   - the column's other pins (isel, vtrim, en, vdd, gnd, bit0..bit5, on whichever side edge and
 #     Metal1..Metal4) leave it at the nearer side edge on their own layer and turn down on Metal4

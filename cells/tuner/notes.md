@@ -19,24 +19,62 @@ Frame: the RF core's (node 1 at x = 0, the strip's lower edge at y = 0).
   31 l_s + lead_end (cells/rfcore/notes.md).
 - Steering column under it, 1 um below the RF core's bottom edge, its outputs b1..b32 under the
   TAR base pins (same x, checked): Metal2 bridges across the gap.
-- Bias core to the right of both (beyond the RF core's right end and the column's right-hand
-  drops, 3 um gap), its bottom level with the column's bottom; its pins are on its bottom edge
-  (Metal4).
+- Bias core: placed by `tun::draw` on the smaller of two candidates (both printed in the Magic
+  log, `tuner floorplan: candidate ...`): *beside* (right of the RF core and the column, its bottom
+  level with the column's) or *under* (under the column, 1.5 um below it, at the column's left
+  end). Its pins are read from its GDS: on its bottom edge (Metal4: drops or tuner pins) or on its
+  left edge (isel, itt, vtrim on Metal3 today: they leave it to the left like the column's exits,
+  lowest nearest, a via stack to Metal4 in the pin's band, a Metal4 drop to the channel).
 - Routing channel under the column and the bias: Metal3 tracks isel, vtrim, btt, en (0.5 um),
   vdd, gnd (2 um); Metal4 drops from every block pin onto its own track (via3 only there):
   column isel/vtrim (Metal3 stubs out of its right end), column vdd/gnd (Metal1 rails, stacks),
   RF core btt (Metal2 pin, stack), RF core vtrim and gnd (at their buses' right ends), bias isel,
-  itt (= btt), vtrim, en, vdd, gnd (drops as wide as the pins).
+  itt (= btt), vtrim (left-edge exits, 0.3 um drops) and en, vdd, gnd (bottom edge: drops as wide
+  as the pins). With the bias under the column the column's exits run down past the bias' left
+  edge and the RF core's drops past its right end (x >= 536 um; the bias ends at 258 um).
 - Pins (labels as cells/tuner/tuner.spice): rf on the RF core's TopMetal2 pad; bit0..bit5 on
   Metal3 stubs at the left edge; en, vdd, gnd at the left end of their tracks (Metal3); a0..a7,
   c0..c5, t0..t3 on the bias' Metal4 drops at the bottom edge.
 - Around the line: every route is below the RF core's bottom edge (13.5 um and more from the
-  strip) or beyond its right end; the bias core starts 37 um beyond the strip's end. The only
-  metal within the RF core's outline is the RF core's own.
+  strip) or beyond its right end; the bias core sits under the column (40 um and more below the
+  strip). The only metal within the RF core's outline is the RF core's own.
 - Extraction variant `tuner_pex.gds`: the same with the RF core's extraction variant (no strip;
   TopMetal2 landing pads n1..n32, nt as top-level pins).
 
-## Figures (today's blocks on this branch: bias 532.6 x 472.8 um, steer 609.0 x 38.2 um)
+## Figures with the compact blocks (bias 359.3 x 147.6 um, steer 604.2 x 19.9 um; bias under the column)
+
+Floorplan candidates (tun::draw's estimate, printed in build/tuner/magic_tuner_full.log):
+
+| candidate | bounding box | area |
+|---|---|---|
+| beside (bias right of the RF core and the column) | 1056.9 x 158.6 um | 167580 um2 = 0.168 mm2 |
+| **under** (bias under the column, at its left end) | 690.7 x 199.4 um | 137724 um2 = 0.138 mm2 (chosen) |
+
+| item | figure |
+|---|---|
+| bounding box | 691.1 x 199.4 um = 137803 um2 = **0.138 mm2** (spec row `area`, limit 0.04: FAIL; the bias alone is 0.053 mm2) |
+| kit DRC, full deck, --no_density | **0** (74 s, 2 threads, beside the LVS) |
+| finished tile: pre-fill + kit filler + full deck with density | **0** (fill 6 s, DRC 100 s; 58378 fill shapes, none within 10 um of the line; global density Metal1..5 34/48/51/48/38 %) |
+| kit LVS vs cells/tuner/tuner.spice | **match** (12 s) |
+| tests/block_tuner.tcl (taskset -c 0,1, klayout-pex running beside it) | 181 s; all four planted faults caught, clean DRC 0, clean LVS match |
+PEX_ROWS
+What sets the area now: the width is the RF core's (681.9 um) and the column's left-hand exits
+(9.2 um); the height is RF core 18.4 + 1 + column 19.9 + 1.5 + bias 147.6 + channel 11.0 um. The
+bias (359 um wide) leaves 323 x 148 um beside it under the column empty (fill only): the tuner
+cannot be under about 0.127 mm2 (the RF core's length times the three blocks' heights) with this
+bias. A bias of the same area drawn about 680 um long and 78 um tall under the column would give
+about 691 x 130 um = 0.09 mm2; the 0.04 mm2 needs the bias itself well under 0.04 mm2 (the RF core
+and column already take 691 x 39 um = 0.027 mm2). The floorplan rule picks whichever candidate is
+smaller, so a reshaped bias drops in.
+
+Density: with the compact blocks the kit filler's default fill distances (1.5 um Metal1/2, 2.0 um
+Metal3..5: 44..49 % in free area) leave Metal2..4 at 27..31 % global (rules M2.j..M4.j, 35 %,
+failed: 3 errors). The tile step now pre-fills Metal2..Metal4 in the kit filler's manner (its
+keep-outs, L/22 squares of 2.6 um at 3.2 um and 1 um at 1.6 um, fill distance 0.6 um >= MxFil.b
+0.42; `gds_tool.py edit ... fill:CELL:L:D:box`, one grid per pass so squares of neighbouring free
+pieces keep the distance) and the kit filler then fills the rest. No rule is waived.
+
+## Figures of the first build (bias 532.6 x 472.8 um, steer 609.0 x 38.2 um; bias beside)
 
 | item | figure |
 |---|---|
@@ -69,7 +107,7 @@ The compact steering column from the steering work (604.2 x 19.9 um, every pin a
 was dropped in with `tuner_flow.tcl layout -block steer=<its GDS>`: DRC 0, LVS match, no change
 to the script.
 
-What sets the area today: the bias core (0.25 mm2 by itself) beside the RF core (682 um long).
+What set the area of the first build: the bias core (0.25 mm2 by itself) beside the RF core (682 um long).
 With the compact blocks the other helpers aim at (bias <= 360 x 38 um, steer <= 610 x 20 um) this
 floorplan gives about (9 + 681.9 + 3 + 360) x (18.4 + 1 + 20 + 11) um = 1054 x 50.4 um =
 0.053 mm2 (the 9 um: the column's left-hand exits): the bias then sits in the band of the RF core and the column (its 38 um span up to
@@ -89,7 +127,8 @@ prBoundary (189/0) on the bounding box; the kit's filler (`libs.tech/klayout/tec
 Activ/GatPoly, Metal1..5, TopMetal1/2) fills only inside an EdgeSeal ring, so a ring is added for
 the fill run and removed after it. The line's band (the strip's box grown by 10 um on every side,
 the paper's ground distance) carries the kit's no-fill marks (`<layer>/23`) on every fill layer;
-GatPoly's no-fill is cut in pieces of at most 390 um (rule GFil.i: at most 400 x 400 um). The flow
+GatPoly's no-fill is cut in pieces of at most 390 um (rule GFil.i: at most 400 x 400 um).
+Metal2..Metal4 are pre-filled denser before the kit filler (see "Density" above). The flow
 counts the fill shapes inside the band (must be 0) and stops if it is not.
 
 ### The extracted view
