@@ -57,7 +57,16 @@ Floorplan candidates (tun::draw's estimate, printed in build/tuner/magic_tuner_f
 | finished tile: pre-fill + kit filler + full deck with density | **0** (fill 6 s, DRC 100 s; 58378 fill shapes, none within 10 um of the line; global density Metal1..5 34/48/51/48/38 %) |
 | kit LVS vs cells/tuner/tuner.spice | **match** (12 s) |
 | tests/block_tuner.tcl (taskset -c 0,1, klayout-pex running beside it) | 181 s; all four planted faults caught, clean DRC 0, clean LVS match |
-PEX_ROWS
+| klayout-pex 2.5D CC of the extraction variant | 774 s (helper's test beside it); 538 nmos, 621 pmos, 47 npn13G2, 103 rhigh, 15 rppd, 6 cap_cmim, 5956 C; make tuner-pex in all 16.8 min |
+| smoke: benches/tuner_direct.spice at typ, sch vs pex, 57..64 GHz | worst \|Gamma_pex - Gamma_sch\| = 0.0117 (at (0,0), 64 GHz); ngspice sch 55 s, pex 217 s |
+
+Smoke points at 60 GHz (|Gamma| / phase, schematic -> extracted; I_dd sch / pex):
+(96,8) 0.1792 / 23.75 deg -> 0.1749 / 25.65 deg, |dGamma| 0.0073, 535.2 / 535.9 uA;
+(64,20) 0.1828 / -105.93 deg -> 0.1811 / -108.70 deg, 0.0090, 530.5 / 531.2 uA;
+(160,24) 0.2217 / -145.45 deg -> 0.2248 / -147.59 deg, 0.0089, 549.4 / 550.0 uA;
+(0,0) off 0.0259 / -125.18 deg -> 0.0290 / -147.46 deg, 0.0110, 521.3 / 522.1 uA.
+The line's figures are the first build's within 0.002 in |dGamma|; I_dd is about 70 uA lower on
+both views (the compacted bias core's own design, not the layout).
 What sets the area now: the width is the RF core's (681.9 um) and the column's left-hand exits
 (9.2 um); the height is RF core 18.4 + 1 + column 19.9 + 1.5 + bias 147.6 + channel 11.0 um. The
 bias (359 um wide) leaves 323 x 148 um beside it under the column empty (fill only): the tuner
