@@ -9,12 +9,16 @@
 #                      (it runs nothing: a missing result is named with the target that makes it)
 #   make datasheet-typ the typ benches it needs, then the datasheet at typ into $(B)/datasheet/typ
 #                      (what 'make' ends with; doc/ is only written by 'make datasheet')
-#   make signoff       doc/signoff.md from the results (tools/signoff.tcl; it runs nothing)
+#   make signoff       runs every flow of the sign-off (below, hours), then the report
+#   make signoff-report doc/signoff.md from the results (tools/signoff.tcl; it runs nothing): the
+#                      block results of $(B)/results with the use-case rows (depth, coverage, phase
+#                      steps, noise) taken from the tuner-level tables ($(B)/results_tuner: real bias
+#                      law, steering loading) where they exist
 #   make gnuplot       install gnuplot-nox with apt-get when gnuplot is missing
 DS_VIEW    ?= pex
 DS_CORNERS ?= typ,slow,fast
 
-.PHONY: views sym va lef datasheet datasheet-typ signoff gnuplot
+.PHONY: views sym va lef datasheet datasheet-typ signoff signoff-run signoff-report gnuplot
 views: sym va lef
 
 sym: tools
@@ -77,5 +81,23 @@ datasheet-typ: tools gnuplot layout $(DS_TYP) $(B)/datasheet/typ/mc/sch/bias_mc.
 	KPY='$(KPY)' $(TCLSH) tools/datasheet.tcl -view sch -corners typ -out $(B)/datasheet/typ/datasheet.md \
 	    -img $(B)/datasheet/typ/img -mcresults $(B)/datasheet/typ/mc
 
-signoff:
-	$(TCLSH) tools/signoff.tcl
+# every flow the report reads; -k: a flow whose rows fail still leaves its results, the report
+# then shows them as FAIL (a flow that does not run leaves them MISSING: also FAIL)
+SIGNOFF_FLOWS := rfcore layout drc lvs pex bias bias-drc bias-lvs bias-pex steer steer-drc steer-lvs \
+                 steer-pex tuner-drc tuner-lvs tuner-pex tuner-gamma lef
+signoff-run: tools
+	-$(MAKE) -k $(SIGNOFF_FLOWS)
+	-@for c in $(CORNERS3); do $(TCLSH) tools/rfcore.tcl $$c -view pex || true; done
+
+signoff: signoff-run
+	$(MAKE) signoff-report
+
+signoff-report:
+	rm -rf $(B)/results_signoff && mkdir -p $(B)/results_signoff
+	cp -r $(B)/results/. $(B)/results_signoff/
+	@for v in sch pex; do t=$(B)/results_tuner/$$v; o=$(B)/results_signoff/$$v; \
+	  if ls $$t/cancel.*.txt >/dev/null 2>&1; then \
+	    echo "signoff: $$v use-case rows from the tuner-level tables ($$t)"; mkdir -p $$o; rm -f $$o/rf_noise.*.txt; \
+	    cp $$t/cancel.*.txt $$t/coverage.*.txt $$t/tuner_gamma.*.txt $$t/tuner_noise.*.txt $$o/ || exit 1; \
+	  else echo "signoff: $$v: no tuner-level results ($$t, make tuner-gamma): the RF core's own use-case rows stand"; fi; done
+	$(TCLSH) tools/signoff.tcl -results $(B)/results_signoff
