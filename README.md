@@ -116,8 +116,12 @@ Datasheet and sign-off: `make datasheet` writes doc/datasheet.md and doc/img/*.p
 (tools/datasheet.tcl: gnuplot, installed as gnuplot-nox by `make gnuplot` if missing, and a KLayout
 render of the layout); it runs no bench, and stops naming the make target of any missing input.
 `make` ends with the same datasheet at typ in build/datasheet/typ/ (with a short Monte Carlo).
-`make signoff` writes doc/signoff.md (tools/signoff.tcl): every specification row at sch and pex,
-typ/slow/fast, with margin and verdict, DRC/LVS/area per block; a missing result is a FAIL.
+`make signoff` runs every sign-off flow (hours: RF core, bias, steering, tuner layout/DRC/tile/LVS/
+extraction, tuner-level Gamma tables, LEFs) and then `make signoff-report`, which writes
+doc/signoff.md (tools/signoff.tcl): every specification row at sch and pex, typ/slow/fast, with
+margin and verdict, DRC/LVS/area per block; a missing result is a FAIL. The use-case rows (depth,
+coverage, phase steps, noise) are taken from the tuner-level tables (real bias law and steering
+loading) where `make tuner-gamma` has run, else from the RF core's own tables.
 
 Planted faults: tests/faultlib.tcl lists the faults the sign-off requires (issue 7); every test
 that plants one prints a `FAULT` line (fault, caught or escaped, check, figure moved), `make test`
