@@ -19,9 +19,9 @@ foreach {k v} $argv {
 }
 # the blocks whose layout is signed off (DRC, LVS, area), the tuner last
 # (result measures <block>_drc_errors, <block>_lvs_match, <block>_bbox_um2 in build/results/layout/;
-# tunerfill: the tuner as a finished tile with fill, kit DRC with density: tunerfill_drc_errors)
+# tile: the tuner as a finished tile with fill, kit DRC with density: tile_drc_errors, from make tuner-drc)
 set blocks {tar "TAR unit cell" rfcore "RF core" bias "bias core" steer "decoder and steering" tuner "whole tuner"
-            tunerfill "whole tuner, finished tile with fill, DRC with density"}
+            tile "whole tuner, finished tile with fill, DRC with density"}
 
 # ---- read every result file (same rules as tools/check.tcl)
 set val [dict create]; set nfiles 0
@@ -76,7 +76,7 @@ set lfail 0
 foreach {b name} $blocks {
     set cells {}; set ok 1
     set need [list ${b}_drc_errors drc ${b}_lvs_match lvs ${b}_bbox_um2 bbox]
-    if {$b eq "tunerfill"} { set need [list ${b}_drc_errors drc] }
+    if {$b eq "tile"} { set need [list ${b}_drc_errors drc] }
     foreach {k kind} $need {
         if {![dict exists $val layout typ $k]} { set ok 0; lappend cells MISSING; continue }
         set x [dict get $val layout typ $k]
@@ -86,7 +86,7 @@ foreach {b name} $blocks {
             bbox { lappend cells [format %.0f $x] }
         }
     }
-    if {$b eq "tunerfill"} { lappend cells "(as tuner)" "(as tuner)" }
+    if {$b eq "tile"} { lappend cells "(as tuner)" "(as tuner)" }
     if {!$ok} { incr lfail }
     append lt "| $name (`$b`) | [join $cells { | }] | **[expr {$ok ? "PASS" : "FAIL"}]** |\n"
 }

@@ -1,7 +1,7 @@
 # Glancel: 60 GHz leakage-cancelling impedance tuner, IHP SG13G2 - datasheet
 
 Written by tools/datasheet.tcl (make datasheet) from the flow's results; do not edit by hand.
-Source revision 66ba570; RF figures from the **extracted view** at typ, slow, fast. Corners: typ =
+Source revision 68f6e3f; RF figures from the **extracted view** at typ, slow, fast. Corners: typ =
 tt/typ models, 3.3 V, 27 C; slow = ss/wcs, 3.0 V, 125 C; fast = ff/bcs, 3.6 V, -40 C.
 
 A one-port that terminates the coupled port of the radar's rat-race coupler and reflects a phasor
@@ -46,9 +46,9 @@ From cells/tuner/tuner.spice (the LVS netlist; the same order as views/sym/tuner
 ## Supply and bias
 | corner | supply | temperature | sleep current (uA) | power at M = 255 (mW) | wake (us) |
 |---|---|---|---|---|---|
-| typ | 3.3 V | 27 C | 0.000278 | 2.18 | 1.35 |
-| slow | 3.0 V | 125 C | 0.00717 | 2.62 | 1.39 |
-| fast | 3.6 V | -40 C | 0.000732 | 2.11 | 1.36 |
+| typ | 3.3 V | 27 C | 0.000176 | 1.95 | 0.99 |
+| slow | 3.0 V | 125 C | 0.00562 | 2.37 | 1.14 |
+| fast | 3.6 V | -40 C | 0.000538 | 1.89 | 1.02 |
 
 Asleep (en = 0) every bias current is off; awake, the supply current is the bias core's and the
 selected cell's transport current I_T = M/255 x 3000.0 uA (typ, PTAT) through the
@@ -126,13 +126,13 @@ the value per corner from build/results (tools/check.tcl); a missing figure is a
 |---|---|---|---|---|---|---|---|---|---|---|
 | depth22 | worst-case cancellation depth over the 22 dB leakage grid, typ and both extreme corners, after extraction | >= 20 dB | about 20 dB worst case (eq. 7, Fig. 10); 27 dB measured at 60 GHz | depth22_worst_db >= 20.0 dB | sch | 20.17 | 20.04 | 20.1 | 0.044 | **PASS** |
 | depth22 | worst-case cancellation depth over the 22 dB leakage grid, typ and both extreme corners, after extraction | >= 20 dB | about 20 dB worst case (eq. 7, Fig. 10); 27 dB measured at 60 GHz | depth22_worst_db >= 20.0 dB | pex | 20.2 | 20.05 | 20.26 | 0.0534 | **PASS** |
-| wake | wake from sleep: reference and DAC output settle to 1/2 LSB of /Gamma/ within 2 us, all corners | <= 2 us | not given (the paper's tuner does not sleep) | wake_settle_us <= 2.0 us | sch | 0.9624 | 1.099 | 0.9986 | 0.9009 | **PASS** |
-| wake | wake from sleep: reference and DAC output settle to 1/2 LSB of /Gamma/ within 2 us, all corners | <= 2 us | not given (the paper's tuner does not sleep) | wake_settle_us <= 2.0 us | pex | 1.351 | 1.395 | 1.359 | 0.6051 | **PASS** |
-| sleep | supply current asleep (enable low), every corner including 125 C | <= 1 uA | not given | sleep_current_ua <= 1.0 uA | sch | 0.0001651 | 0.007064 | 0.0006105 | 0.9929 | **PASS** |
-| sleep | supply current asleep (enable low), every corner including 125 C | <= 1 uA | not given | sleep_current_ua <= 1.0 uA | pex | 0.0002776 | 0.007166 | 0.0007325 | 0.9928 | **PASS** |
+| wake | wake from sleep: reference and DAC output settle to 1/2 LSB of /Gamma/ within 2 us, all corners | <= 2 us | not given (the paper's tuner does not sleep) | wake_settle_us <= 2.0 us | sch | 0.9162 | 1.056 | 0.8383 | 0.9442 | **PASS** |
+| wake | wake from sleep: reference and DAC output settle to 1/2 LSB of /Gamma/ within 2 us, all corners | <= 2 us | not given (the paper's tuner does not sleep) | wake_settle_us <= 2.0 us | pex | 0.9912 | 1.139 | 1.015 | 0.8608 | **PASS** |
+| sleep | supply current asleep (enable low), every corner including 125 C | <= 1 uA | not given | sleep_current_ua <= 1.0 uA | sch | 0.0001554 | 0.005597 | 0.0005155 | 0.9944 | **PASS** |
+| sleep | supply current asleep (enable low), every corner including 125 C | <= 1 uA | not given | sleep_current_ua <= 1.0 uA | pex | 0.0001759 | 0.005615 | 0.0005379 | 0.9944 | **PASS** |
 | noise | noise at node A with the tuner on does not exceed the tuner off, at I_BIAS = 1 mA | on <= off | off 450 pV/rtHz, on 340 pV/rtHz (eqs. 9-10) | noise_on_minus_off_pv <= 0.0 pV/rtHz | sch | -1.892 | -1.953 | -4.122 | 1.892 | **PASS** |
 | noise | noise at node A with the tuner on does not exceed the tuner off, at I_BIAS = 1 mA | on <= off | off 450 pV/rtHz, on 340 pV/rtHz (eqs. 9-10) | noise_on_minus_off_pv <= 0.0 pV/rtHz | pex | -1.991 | -1.744 | -4.897 | 1.744 | **PASS** |
-| dnl | magnitude DNL in a 40-run fixed-seed mismatch Monte Carlo (500 in make mc) | < 0.5 LSB | 8-bit magnitude (A0-A7), DNL not given | dnl_mc_max_lsb < 0.5 LSB | sch | 0.2471 | 0.2274 | 0.2754 | 0.2246 | **PASS** |
+| dnl | magnitude DNL in a 40-run fixed-seed mismatch Monte Carlo (500 in make mc) | < 0.5 LSB | 8-bit magnitude (A0-A7), DNL not given | dnl_mc_max_lsb < 0.5 LSB | sch | 0.2075 | 0.1518 | 0.2685 | 0.2315 | **PASS** |
 | dnl | magnitude DNL in a 40-run fixed-seed mismatch Monte Carlo (500 in make mc) | < 0.5 LSB | 8-bit magnitude (A0-A7), DNL not given | dnl_mc_max_lsb < 0.5 LSB | pex | MISSING | MISSING | MISSING | - | **FAIL** |
 | monotonic | magnitude code monotonic in every Monte Carlo run | monotonic | not given | mono_mc_fail_runs <= 0 runs | sch | 0 | 0 | 0 | 0 | **PASS** |
 | monotonic | magnitude code monotonic in every Monte Carlo run | monotonic | not given | mono_mc_fail_runs <= 0 runs | pex | MISSING | MISSING | MISSING | - | **FAIL** |
@@ -141,11 +141,11 @@ the value per corner from build/results (tools/check.tcl); a missing figure is a
 | phase_mono | phase steps monotonic | monotonic | not given | phase_nonmono_steps <= 0 steps | sch | 0 | 0 | 0 | 0 | **PASS** |
 | phase_mono | phase steps monotonic | monotonic | not given | phase_nonmono_steps <= 0 steps | pex | 0 | 0 | 0 | 0 | **PASS** |
 | coff | reverse-saturated TAR off capacitance below the standard connection's | C_off,rs < C_off,std | about 2 fF vs 4 fF, half (Fig. 8) | coff_rs_over_std < 1.0 ratio | sch | 0.484 | 0.458 | 0.491 | 0.509 | **PASS** |
-| power | power with the whole tuner biased at M = 255 | <= 4 mW | 4 mW at 3.3 V (Table 3) | power_m255_mw <= 4.0 mW | sch | 2.178 | 2.627 | 2.109 | 1.373 | **PASS** |
-| power | power with the whole tuner biased at M = 255 | <= 4 mW | 4 mW at 3.3 V (Table 3) | power_m255_mw <= 4.0 mW | pex | 2.179 | 2.624 | 2.112 | 1.376 | **PASS** |
-| area | tuner bounding box, line included | <= 0.04 mm2 | 0.04 mm2 | area_mm2 <= 0.04 mm2 | layout | MISSING | - | - | - | **FAIL** |
+| power | power with the whole tuner biased at M = 255 | <= 4 mW | 4 mW at 3.3 V (Table 3) | power_m255_mw <= 4.0 mW | sch | 1.946 | 2.378 | 1.885 | 1.622 | **PASS** |
+| power | power with the whole tuner biased at M = 255 | <= 4 mW | 4 mW at 3.3 V (Table 3) | power_m255_mw <= 4.0 mW | pex | 1.946 | 2.375 | 1.887 | 1.625 | **PASS** |
+| area | tuner bounding box, line included | <= 0.04 mm2 | 0.04 mm2 | area_mm2 <= 0.04 mm2 | layout | 0.1378 | - | - | -0.0978 | **FAIL** |
 | steer_leak | leakage into all 31 off cells together, at 125 C | < 1/4 LSB | not given | offcell_leak_lsb < 0.25 LSB | sch | 5.073e-9 | 2.792e-9 | 1.601e-8 | 0.25 | **PASS** |
-| steer_leak | leakage into all 31 off cells together, at 125 C | < 1/4 LSB | not given | offcell_leak_lsb < 0.25 LSB | pex | 9.293e-9 | 5.574e-9 | 2.181e-8 | 0.25 | **PASS** |
+| steer_leak | leakage into all 31 off cells together, at 125 C | < 1/4 LSB | not given | offcell_leak_lsb < 0.25 LSB | pex | 4.921e-9 | 2.847e-9 | 1.55e-8 | 0.25 | **PASS** |
 | onehot | exactly one cell on when B5 = 1, none when B5 = 0, all 64 codes | 0 errors | 5-32 decoder with enable B5 | onehot_errors <= 0 codes | sch | 0 | 0 | 0 | 0 | **PASS** |
 | onehot | exactly one cell on when B5 = 1, none when B5 = 0, all 64 codes | 0 errors | 5-32 decoder with enable B5 | onehot_errors <= 0 codes | pex | 0 | 0 | 0 | 0 | **PASS** |
 | drc_tar | TAR unit cell layout: KLayout kit DRC, full deck without density | 0 errors | - | tar_drc_errors <= 0 errors | layout | 0 | - | - | 0 | **PASS** |
@@ -157,29 +157,31 @@ the value per corner from build/results (tools/check.tcl); a missing figure is a
 | gamma_model | the Gamma(M,P) table agrees with direct simulation of the RF core | - | - | gamma_recon_err <= 0.002 1 | sch | 0.000746 | 0.000978 | 0.000797 | 0.001022 | **PASS** |
 | gamma_model | the Gamma(M,P) table agrees with direct simulation of the RF core | - | - | gamma_recon_err <= 0.002 1 | pex | 0.000759 | 0.001471 | 0.000854 | 0.000529 | **PASS** |
 | steer_err | steered current lands in the selected cell | within 1/4 LSB | not given | steer_error_lsb <= 0.25 LSB | sch | 0.008695 | 0.002697 | 0.0319 | 0.2181 | **PASS** |
-| steer_err | steered current lands in the selected cell | within 1/4 LSB | not given | steer_error_lsb <= 0.25 LSB | pex | 0.008696 | 0.002697 | 0.0319 | 0.2181 | **PASS** |
-| bias_dnl_all | magnitude DAC DNL over all 256 codes, nominal devices (DC transfer) | < 0.5 LSB | not given | bias_dnl_max_lsb < 0.5 LSB | sch | 0.01851 | 0.03356 | 0.01683 | 0.4664 | **PASS** |
+| steer_err | steered current lands in the selected cell | within 1/4 LSB | not given | steer_error_lsb <= 0.25 LSB | pex | 0.008697 | 0.002697 | 0.0319 | 0.2181 | **PASS** |
+| bias_dnl_all | magnitude DAC DNL over all 256 codes, nominal devices (DC transfer) | < 0.5 LSB | not given | bias_dnl_max_lsb < 0.5 LSB | sch | 0.01667 | 0.04882 | 0.04364 | 0.4512 | **PASS** |
 | bias_mono_all | magnitude DAC monotonic over all 256 codes, nominal devices | monotonic | not given | bias_mono_fail_codes <= 0 codes | sch | 0 | 0 | 0 | 0 | **PASS** |
 | bias_tdac_mono | termination DAC (6 bits) monotonic over all 64 codes | monotonic | not given | bias_tdac_mono_fail_codes <= 0 codes | sch | 0 | 0 | 0 | 0 | **PASS** |
-| bias_top_dnl | magnitude DNL of the major carries with the whole bias core in place (schematic and extracted) | < 0.5 LSB | not given | bias_top_dnl_max_lsb < 0.5 LSB | sch | 0.0191 | 0.03498 | 0.01705 | 0.465 | **PASS** |
-| bias_top_dnl | magnitude DNL of the major carries with the whole bias core in place (schematic and extracted) | < 0.5 LSB | not given | bias_top_dnl_max_lsb < 0.5 LSB | pex | 0.01909 | 0.03498 | 0.01703 | 0.465 | **PASS** |
-| bias_fs_low | DAC full scale against the ideal PTAT law 3 mA/16 x T/300.15 K: not below | - | - | bias_fs_err_pct >= -20.0 % | sch | 0.209 | -11.63 | 14.73 | 8.367 | **PASS** |
-| bias_fs_high | DAC full scale against the ideal PTAT law: not above | - | - | bias_fs_err_pct <= 20.0 % | sch | 0.209 | -11.63 | 14.73 | 5.267 | **PASS** |
+| bias_top_dnl | magnitude DNL of the major carries with the whole bias core in place (schematic and extracted) | < 0.5 LSB | not given | bias_top_dnl_max_lsb < 0.5 LSB | sch | 0.01726 | 0.05023 | 0.04384 | 0.4498 | **PASS** |
+| bias_top_dnl | magnitude DNL of the major carries with the whole bias core in place (schematic and extracted) | < 0.5 LSB | not given | bias_top_dnl_max_lsb < 0.5 LSB | pex | 0.01724 | 0.05022 | 0.04381 | 0.4498 | **PASS** |
+| bias_fs_low | DAC full scale against the ideal PTAT law 3 mA/16 x T/300.15 K: not below | - | - | bias_fs_err_pct >= -20.0 % | sch | 0.2053 | -11.67 | 14.75 | 8.331 | **PASS** |
+| bias_fs_high | DAC full scale against the ideal PTAT law: not above | - | - | bias_fs_err_pct <= 20.0 % | sch | 0.2053 | -11.67 | 14.75 | 5.245 | **PASS** |
 | bias_startup | start-up with supply ramps of 1 us, 100 us, 1 ms: never left in the zero-current state | starts every time | not given | bias_startup_fail <= 0 ramps | sch | 0 | 0 | 0 | 0 | **PASS** |
-| bias_line | supply step 3.0 -> 3.6 -> 3.0 V (1 us edges) while awake: recovery to 1/2 LSB of /Gamma/ | print it | not given | bias_line_recover_us <= 2.0 us | sch | 0.1225 | 0.2575 | 0.0575 | 1.742 | **PASS** |
+| bias_line | supply step 3.0 -> 3.6 -> 3.0 V (1 us edges) while awake: recovery to 1/2 LSB of /Gamma/ | print it | not given | bias_line_recover_us <= 2.0 us | sch | 0.0975 | 0.2525 | 0.0675 | 1.748 | **PASS** |
 | drc_bias | bias core layout: KLayout kit DRC, full deck without density | 0 errors | - | bias_drc_errors <= 0 errors | layout | 0 | - | - | 0 | **PASS** |
 | lvs_bias | bias core layout: KLayout kit LVS with device sizes against cells/bias/bias.spice | match | - | bias_lvs_match >= 1 match | layout | 1 | - | - | 0 | **PASS** |
 | steer_overlap | code change (neighbouring, far, B5 on/off, skewed inputs): no moment where two cells together take more than the full-scale current | <= full scale | not given | steer_overlap_fs <= 1.0 FS | sch | 0.6427 | 0.7309 | 0.9581 | 0.04194 | **PASS** |
 | steer_settle | settling time of the steered current after a code change, to 1/2 LSB | report | not given | steer_settle_ns <= 50 ns | sch | 19.37 | 20.34 | 20.13 | 29.66 | **PASS** |
 | steer_sleep | in sleep the decoder draws leakage only: decoder supply current asleep at 125 C | leakage only | not given | steer_sleep125_na <= 100 nA | sch | 9.306 | 3.946 | 34.32 | 65.68 | **PASS** |
-| steer_sleep | in sleep the decoder draws leakage only: decoder supply current asleep at 125 C | leakage only | not given | steer_sleep125_na <= 100 nA | pex | 9.318 | 3.957 | 34.33 | 65.67 | **PASS** |
+| steer_sleep | in sleep the decoder draws leakage only: decoder supply current asleep at 125 C | leakage only | not given | steer_sleep125_na <= 100 nA | pex | 9.315 | 3.954 | 34.33 | 65.67 | **PASS** |
 | drc_steer | decoder and switch column layout: KLayout kit DRC, full deck without density | 0 errors | - | steer_drc_errors <= 0 errors | layout | 0 | - | - | 0 | **PASS** |
 | lvs_steer | decoder and switch column layout: KLayout kit LVS with device sizes against cells/steer/steer.spice | match | - | steer_lvs_match >= 1 match | layout | 1 | - | - | 0 | **PASS** |
+| tuner_gamma_valid | the tuner-level Gamma table agrees with direct simulation of the whole tuner (real bias core, steering, RF core) | - | - | tuner_valid_err <= 0.005 1 | sch | MISSING | MISSING | MISSING | - | **FAIL** |
+| tuner_gamma_valid | the tuner-level Gamma table agrees with direct simulation of the whole tuner (real bias core, steering, RF core) | - | - | tuner_valid_err <= 0.005 1 | pex | MISSING | MISSING | MISSING | - | **FAIL** |
 | va_model | Verilog-A one-port against the extracted Gamma table, every (M,P) at 60 GHz, typ | < 0.005 | - | va_max_err < 0.005 1 | sch | 2.642e-6 | - | - | 0.004997 | **PASS** |
 | lef_rfcore | LEF of the RF core from Magic: size, pins on their layers, obstructions, held against the GDS and cells/rfcore/rfcore.spice | size, pins, obstructions | - | rfcore_lef_errors <= 0 checks | layout | 0 | - | - | 0 | **PASS** |
-| lef_tuner | LEF of the whole tuner from Magic: size, pins on their layers, obstructions, held against the GDS and cells/tuner/tuner.spice | size, pins, obstructions | - | tuner_lef_errors <= 0 checks | layout | MISSING | - | - | - | **FAIL** |
+| lef_tuner | LEF of the whole tuner from Magic: size, pins on their layers, obstructions, held against the GDS and cells/tuner/tuner.spice | size, pins, obstructions | - | tuner_lef_errors <= 0 checks | layout | 0 | - | - | 0 | **PASS** |
 
-50 pass, 4 fail
+51 pass, 5 fail
 
 ## Figures
 
@@ -219,4 +221,6 @@ cell 32 at I_T = 1 mA.*
 *The RF core (build/layout/rfcore_cells.gds, bounding box 12547 um2): TopMetal2 line
 with the 32 TAR units below it, the termination at the right; detail: the first two units.*
 
-The whole tuner's layout is not built yet (build/tuner/tuner.gds); the RF core is shown.
+![the whole tuner](img/layout_tuner.png)
+
+*The whole tuner (build/tuner/tuner.gds).*
