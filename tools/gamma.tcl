@@ -45,16 +45,7 @@ if {$out eq ""} {
 }
 
 # ---- complex helpers (lists {re im})
-proc cadd {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
-proc csub {a b} { list [expr {[lindex $a 0]-[lindex $b 0]}] [expr {[lindex $a 1]-[lindex $b 1]}] }
-proc cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br-$ai*$bi}] [expr {$ar*$bi+$ai*$br}] }
-proc cdiv {a b} {
-    lassign $a ar ai; lassign $b br bi; set d [expr {$br*$br+$bi*$bi}]
-    if {$d == 0} { error "division by zero" }
-    list [expr {($ar*$br+$ai*$bi)/$d}] [expr {($ai*$br-$ar*$bi)/$d}]
-}
-proc cabs {a} { expr {hypot([lindex $a 0],[lindex $a 1])} }
-proc cang {a} { expr {atan2([lindex $a 1],[lindex $a 0])*180.0/acos(-1)} }
+# complex helpers cadd csub cmul cdiv cabs cang: tools/lib.tcl
 
 # ---- read the bench data
 proc readdat {f} {

@@ -62,16 +62,8 @@ if {[catch {read_table $table} r]} { glancel::die "gen_va: $r" }
 lassign $r head gl
 array set G $gl
 
-# ---- complex helpers
-proc cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br-$ai*$bi}] [expr {$ar*$bi+$ai*$br}] }
-proc cadd {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
-proc csub {a b} { list [expr {[lindex $a 0]-[lindex $b 0]}] [expr {[lindex $a 1]-[lindex $b 1]}] }
-proc cdiv {a b} {
-    lassign $a ar ai; lassign $b br bi; set d [expr {$br*$br+$bi*$bi}]
-    list [expr {($ar*$br+$ai*$bi)/$d}] [expr {($ai*$br-$ar*$bi)/$d}]
-}
+# ---- complex helpers (cadd csub cmul cdiv cabs: tools/lib.tcl)
 proc cconj {a} { list [lindex $a 0] [expr {-[lindex $a 1]}] }
-proc cabs {a} { expr {hypot([lindex $a 0],[lindex $a 1])} }
 
 # complex least squares: rows of A (lists of complex), rhs y; normal equations A^H A x = A^H y,
 # solved by Gaussian elimination with partial pivoting (3 unknowns)

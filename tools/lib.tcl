@@ -46,4 +46,30 @@ namespace eval glancel {
         set fh [open $tmp w]; puts -nonewline $fh $text; close $fh
         file rename -force $tmp $file
     }
+
+    # A copy of an extracted netlist with the kit's post-layout switch (postsim=1) on every poly
+    # resistor instance (rhigh, rppd, rsil): the extraction already carries the body capacitance
+    # that the resistor model would otherwise add a second time. Stops if none is found.
+    proc postsim_copy {src dst who} {
+        set fh [open $src]; set t [read $fh]; close $fh
+        set n 0; set out ""
+        foreach l [split $t \n] {
+            if {[regexp {^X\S+ .* (rhigh|rppd|rsil) } $l]} { append l " postsim=1"; incr n }
+            append out $l \n
+        }
+        if {$n == 0} { die "$who: no kit resistors found in $src" }
+        write_atomic $dst $out
+    }
 }
+
+# complex numbers as lists {re im} (tools/gamma.tcl, tools/tuner_gamma.tcl)
+proc cadd {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
+proc csub {a b} { list [expr {[lindex $a 0]-[lindex $b 0]}] [expr {[lindex $a 1]-[lindex $b 1]}] }
+proc cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br-$ai*$bi}] [expr {$ar*$bi+$ai*$br}] }
+proc cdiv {a b} {
+    lassign $a ar ai; lassign $b br bi; set d [expr {$br*$br+$bi*$bi}]
+    if {$d == 0} { error "division by zero" }
+    list [expr {($ar*$br+$ai*$bi)/$d}] [expr {($ai*$br-$ar*$bi)/$d}]
+}
+proc cabs {a} { expr {hypot([lindex $a 0],[lindex $a 1])} }
+proc cang {a} { expr {atan2([lindex $a 1],[lindex $a 0])*180.0/acos(-1)} }

@@ -39,15 +39,8 @@ if {$view eq "sch"} {
     # the extraction also writes the poly resistors' body capacitance, which the kit's resistor
     # models carry themselves: set the kit's post-layout switch (postsim=1) on every rhigh/rppd
     # instance so that it is counted once
-    set fh [open $pex0]; set t [read $fh]; close $fh
-    set n 0; set out ""
-    foreach l [split $t \n] {
-        if {[regexp {^X\S+ .* (rhigh|rppd|rsil) } $l]} { append l " postsim=1"; incr n }
-        append out $l \n
-    }
-    if {$n == 0} { glancel::die "rfcore: no kit resistors found in $pex0" }
     set pex [file join $R build pex rfcore_cells_pex.postsim.spice]
-    glancel::write_atomic $pex $out
+    glancel::postsim_copy $pex0 $pex rfcore
     set cells [list [file join $R cells tar tar.spice] $pex]
 }
 set dut {}

@@ -120,15 +120,8 @@ if {$view eq "sch"} {
     set pex0 [file join $R build pex rfcore_cells_pex.spice]
     if {![file exists $pex0]} { glancel::die "tuner_gamma: no extracted RF core $pex0 (run make pex)" }
     # the kit's post-layout switch on every poly resistor, as tools/rfcore.tcl does
-    set fh [open $pex0]; set t [read $fh]; close $fh
-    set n 0; set out ""
-    foreach l [split $t \n] {
-        if {[regexp {^X\S+ .* (rhigh|rppd|rsil) } $l]} { append l " postsim=1"; incr n }
-        append out $l \n
-    }
-    if {$n == 0} { glancel::die "tuner_gamma: no kit resistors found in $pex0" }
     set rfcells [file join $gdir rfcore_cells_pex.postsim.spice]
-    glancel::write_atomic $rfcells $out
+    glancel::postsim_copy $pex0 $rfcells tuner_gamma
     # the rfcore wrapper (cells on the ladder) without the schematic's rfcore_cells, for the whole tuner
     set fh [open [file join $R cells rfcore rfcore.spice]]; set t [read $fh]; close $fh
     if {![regexp {(\.subckt rfcore rf .*?\.ends rfcore)} $t -> w]} { glancel::die "tuner_gamma: no subckt rfcore in cells/rfcore/rfcore.spice" }
@@ -168,15 +161,7 @@ proc readdat {f} {
 
 
 # ---- complex helpers (lists {re im}) and the line's Z data -> rf_line records
-proc cadd {a b} { list [expr {[lindex $a 0]+[lindex $b 0]}] [expr {[lindex $a 1]+[lindex $b 1]}] }
-proc csub {a b} { list [expr {[lindex $a 0]-[lindex $b 0]}] [expr {[lindex $a 1]-[lindex $b 1]}] }
-proc cmul {a b} { lassign $a ar ai; lassign $b br bi; list [expr {$ar*$br-$ai*$bi}] [expr {$ar*$bi+$ai*$br}] }
-proc cdiv {a b} {
-    lassign $a ar ai; lassign $b br bi; set d [expr {$br*$br+$bi*$bi}]
-    if {$d == 0} { error "division by zero" }
-    list [expr {($ar*$br+$ai*$bi)/$d}] [expr {($ai*$br-$ar*$bi)/$d}]
-}
-proc cabs {a} { expr {hypot([lindex $a 0],[lindex $a 1])} }
+# complex helpers cadd csub cmul cdiv cabs cang: tools/lib.tcl
 # solve the 3 x 3 complex system A x = b (Cramer)
 proc cdet3 {a} {
     lassign $a r0 r1 r2
