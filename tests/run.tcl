@@ -28,8 +28,16 @@ proc run {args} {
     }
     return [list 0 $out]
 }
+# -only a,b: run only these stages (a stage's inputs from earlier stages must be in build/ already:
+# the rfcore stage needs the layout stage's extraction and the tar_cell stage's results); the
+# summary then says which stages ran. Without it every stage runs (make test, CI).
+set only {}
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-only"} { set only [split [lindex $argv 1] ,] } elseif {[llength $argv]} {
+    puts stderr "error: usage: run.tcl ?-only stage,stage?"; exit 2
+}
 proc stage {name body} {
-    global stages
+    global stages only
+    if {[llength $only] && $name ni $only} return
     set t [clock milliseconds]
     uplevel 1 $body
     lappend stages $name [expr {([clock milliseconds]-$t)/1000.0}]
@@ -229,22 +237,37 @@ stage hand {
 }
 
 # ------------------------------------------------------------------ RF core (issue 3)
-# run several commands at once (at most two: CI has two cores); return {cmd rc output} triples
-proc run_parallel {cmds} {
-    set out {}; set running {}
-    set queue $cmds
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < 2 && [llength $queue]} {
-            set queue [lassign $queue c]
-            set fh [open "|$c 2>@1" r]; fconfigure $fh -blocking 1
-            lappend running [list $fh $c]
+# run several commands at once (at most two: CI has two cores); a new one starts as soon as any
+# ends; return {cmd rc output} triples in the order of cmds
+proc run_parallel {cmds {n 2}} {
+    global rp
+    array unset rp
+    set rp(queue) [lmap c $cmds { list [incr i] $c }]; set rp(running) 0; set rp(done) 0
+    proc rp_start {} {
+        global rp
+        while {$rp(running) < $rp(n) && [llength $rp(queue)]} {
+            set rp(queue) [lassign $rp(queue) job]
+            lassign $job i c
+            set fh [open "|$c 2>@1" r]; fconfigure $fh -blocking 0
+            set rp(txt,$i) ""; set rp(cmd,$i) $c
+            fileevent $fh readable [list rp_read $fh $i]
+            incr rp(running)
         }
-        set r [lindex $running 0]; set running [lrange $running 1 end]
-        lassign $r fh c
-        set txt [read $fh]
-        set rc [catch {close $fh}]
-        lappend out [list $c $rc $txt]
     }
+    proc rp_read {fh i} {
+        global rp
+        append rp(txt,$i) [read $fh]
+        if {![eof $fh]} return
+        fconfigure $fh -blocking 1
+        set rp(rc,$i) [catch {close $fh}]
+        incr rp(running) -1; incr rp(done)
+        rp_start
+    }
+    set rp(n) $n
+    rp_start
+    while {$rp(done) < [llength $cmds]} { vwait rp(done) }
+    set out {}
+    for {set i 1} {$i <= [llength $cmds]} {incr i} { lappend out [list $rp(cmd,$i) $rp(rc,$i) $rp(txt,$i)] }
     return $out
 }
 source [file join $ROOT tests known_failures.tcl]
@@ -281,18 +304,47 @@ stage layout {
     check layout/tests_exit {$rc == 0} "tests/layout.tcl exit $rc"
     lappend faultseen {*}[faults::parse $out]
 }
+# The RF core in its CI form (tools/rfcore.tcl -ci 1; the full form with the 57..64 GHz sweep and
+# the calibration search is make rfcore / make signoff): the calibration (trim, termination code)
+# from each committed table's header, the line bench at that trim code and 59..61 GHz only, the
+# 60 GHz table rebuilt into build/ and compared number by number with the committed one (1e-5),
+# and the same spec rows as the full form on the results.
 stage rfcore {
     set cmds {}
-    foreach v {sch pex} { foreach c {typ slow fast} { lappend cmds [list $TCL tools/rfcore.tcl $c -view $v] } }
+    foreach v {sch pex} { foreach c {typ slow fast} { lappend cmds [list $TCL tools/rfcore.tcl $c -view $v -ci 1] } }
     foreach r [run_parallel $cmds] {
         lassign $r c rc txt
-        check rfcore/run_[lindex $c 1]_[lindex $c end] {$rc == 0} $txt
+        check rfcore/run_[lindex $c 2]_[lindex $c 4] {$rc == 0} $txt
     }
     spec_rows $RFROWS {sch pex} {typ slow fast} [file join $B results] rfcore
-    # the committed Gamma tables are what the flow writes now
+    # the committed Gamma tables are what the flow writes now: nothing in views/gamma differs from
+    # git, and the table rebuilt at each committed calibration matches it number by number
     lassign [run git status --porcelain -- views/gamma] rc out
-    check rfcore/views_current {$rc == 0 && [string trim $out] eq ""} "views/gamma differs from the committed tables (or is not committed): $out"
-    # planted: one cell flipped to the standard connection (tests/fault_rfcore.tcl)
+    set why {}
+    if {$rc != 0 || [string trim $out] ne ""} { lappend why "views/gamma differs from the committed tables (or is not committed): $out" }
+    foreach v {sch pex} {
+        foreach c {typ slow fast} {
+            set ref [file join views gamma [expr {$v eq "pex" ? "pex_" : ""}]$c.tsv]
+            lassign [run $TCL tools/gamma_cmp.tcl [file join $B gamma $v ci_$c.tsv] $ref -tol 1e-5] rc out
+            puts "  $v/$c: [regsub {^FAIL } [string trim $out] {}]"
+            if {$rc != 0} { lappend why "$v/$c: [string trim $out]" }
+        }
+    }
+    check rfcore/views_current {![llength $why]} [join $why "; "]
+    # the comparison catches a change of 2 x its tolerance at one (M,P) (a copy of the committed table)
+    set fh [open [file join $ROOT views gamma typ.tsv]]; set t [read $fh]; close $fh
+    set t2 [regsub -line {^96\t10\t(\S+)\t} $t "96\t10\t[format %.6f [expr {[lindex [regexp -inline -line {^96\t10\t(\S+)\t} $t] 1] + 2e-5}]]\t"]
+    set ft [file join $F gamma_typ_moved.tsv]; set fh [open $ft w]; puts -nonewline $fh $t2; close $fh
+    lassign [run $TCL tools/gamma_cmp.tcl [file join views gamma typ.tsv] $ft -tol 1e-5] rc out
+    check rfcore/table_compare_catches_change {$t2 ne $t && $rc == 1 && [string match "*differs: largest difference 0.00002* at (M,P) = (96,10)" [string trim $out]]} "rc $rc: $out"
+    # bad input to the CI form: one error line, non-zero exit, before any bench runs
+    set nh [file join $F gamma_typ_noheader.tsv]
+    set fh [open $nh w]; puts -nonewline $fh [join [lrange [split $t \n] 1 end] \n]; close $fh
+    lassign [run $TCL tools/rfcore.tcl typ -ci 1 -table $nh] rc out
+    check rfcore/ci_bad_table/no_header {$rc != 0 && [llength [split [string trim $out] \n]] == 1 && [string match "*no calibration in the header*" $out]} "rc $rc: $out"
+    lassign [run $TCL tools/rfcore.tcl typ -ci 1 -table [file join views gamma slow.tsv]] rc out
+    check rfcore/ci_bad_table/wrong_corner {$rc != 0 && [llength [split [string trim $out] \n]] == 1 && [string match "*table of corner slow, view sch, not typ, sch*" $out]} "rc $rc: $out"
+    # planted: one cell flipped to the standard connection (tests/fault_rfcore.tcl, CI form)
     lassign [run $TCL tests/fault_rfcore.tcl] rc out
     foreach l [split [string trim $out] \n] {
         if {[regexp {^PASS (.*)$} $l -> n]} { ok rfcore/$n } elseif {[regexp {^FAIL (.*)$} $l -> n]} { bad rfcore/$n "" } else { puts "  $l" }
@@ -348,5 +400,9 @@ stage faults {
 puts "\nstage times (s):"
 foreach {s t} $stages { puts [format "  %-12s %6.1f" $s $t] }
 puts [format "  %-12s %6.1f" total [expr {([clock milliseconds]-$T0)/1000.0}]]
+if {[llength $only]} {
+    foreach o $only { if {![dict exists $stages $o]} { bad run/only "no stage '$o'" } }
+    puts "(only the stages [join $only {, }] ran: -only)"
+}
 puts "$npass passed, $nfail failed"
 exit [expr {$nfail ? 1 : 0}]

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Build the Gamma(M,P) table of the tuner from the two RF benches and hold its phase coverage.
-#   tclsh tools/gamma.tcl CORNER ?-view sch|pex? ?-results DIR? ?-out FILE?
+#   tclsh tools/gamma.tcl CORNER ?-view sch|pex? ?-results DIR? ?-out FILE? ?-force {K C}? ?-trim K? ?-perfreq 0|1?
 # Inputs (DIR/<view>/, written by tools/run_bench.tcl):
 #   rf_cell.<corner>.dat : Y_off(k,f) of one unit at trim code k, Y_on(M,f) at magnitude code M
 #   rf_line.<corner>.dat : Gamma at the port of the line with all units off at trim k, with test
@@ -16,7 +16,8 @@
 # the range of the 22 dB grid).
 # Outputs: views/gamma/<corner>.tsv (sch) or views/gamma/pex_<corner>.tsv (pex): one header line,
 #   then 'M P re im' (tab separated), M = 0..255, P = 0..32, at 60 GHz and the picked trim;
-#   build/gamma/<view>/<corner>_f<GHz>.tsv: the same per frequency 57..64 GHz (trim re-picked);
+#   build/gamma/<view>/<corner>_f<GHz>.tsv: the same per frequency 57..64 GHz (trim re-picked;
+#   not with -perfreq 0);
 #   DIR/<view>/coverage.<corner>.txt and gamma.<corner>.txt: measures for the checker.
 # Tuner level (tools/tuner_gamma.tcl): -cell BENCH and -line BENCH read the data of other benches
 #   (benches/tuner_cell.spice, tuner_line.spice: the same records, with the real blocks' loading and
@@ -27,18 +28,35 @@
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root corners corners.tcl]
 
-proc usage {} { glancel::die "usage: gamma.tcl CORNER ?-view sch|pex? ?-results DIR? ?-out FILE? ?-force {K C}? ?-cell BENCH? ?-line BENCH? ?-fdir DIR? ?-label TEXT?" }
+proc usage {} { glancel::die "usage: gamma.tcl CORNER ?-view sch|pex? ?-results DIR? ?-out FILE? ?-force {K C}? ?-trim K? ?-perfreq 0|1? ?-cell BENCH? ?-line BENCH? ?-fdir DIR? ?-label TEXT?" }
 if {[llength $argv] < 1 || [llength $argv] % 2 != 1} usage
 set corner [lindex $argv 0]
 if {[catch {corners::get $corner} e]} { glancel::die $e }
 set view sch; set resroot [file join $glancel::root build results]; set out ""; set force {}
-set cellb rf_cell; set lineb rf_line; set fdir ""; set label "Glancel Gamma(M,P)"
+set cellb rf_cell; set lineb rf_line; set fdir ""; set label "Glancel Gamma(M,P)"; set trimonly ""; set perfreq 1
 foreach {k v} [lrange $argv 1 end] {
     switch -- $k { -view { set view $v } -results { set resroot $v } -out { set out $v }
         -force { set force $v } -verbose { set ::VERB $v } -cell { set cellb $v } -line { set lineb $v }
-        -fdir { set fdir $v } -label { set label $v } default usage }
+        -fdir { set fdir $v } -label { set label $v } -trim { set trimonly $v } -perfreq { set perfreq $v } default usage }
 }
 if {$view ni {sch pex}} { glancel::die "unknown view '$view'" }
+# -force {K C}: trim code K (0..15) and termination code C (0..63), no calibration search.
+# -trim K: trim code K; the termination code is picked at that trim as the calibration would.
+# -perfreq 0: only the 60 GHz table (no per-frequency tables, whose trim is re-picked at every
+#   frequency); with -force or -trim the line data then need to hold only that trim code at
+#   60 GHz (tools/rfcore.tcl -ci 1 runs the line bench at one trim code, 59..61 GHz).
+if {[llength $force] && !([llength $force] == 2 && [string is integer -strict [lindex $force 0]] && [string is integer -strict [lindex $force 1]]
+        && [lindex $force 0] >= 0 && [lindex $force 0] <= 15 && [lindex $force 1] >= 0 && [lindex $force 1] <= 63)} {
+    glancel::die "gamma: -force wants {K C}, trim code K 0..15 and termination code C 0..63, not '$force'"
+}
+if {$trimonly ne "" && !([string is integer -strict $trimonly] && $trimonly >= 0 && $trimonly <= 15)} {
+    glancel::die "gamma: -trim wants a trim code 0..15, not '$trimonly'"
+}
+if {[llength $force] && $trimonly ne ""} { glancel::die "gamma: give -force {K C} or -trim K, not both" }
+if {$perfreq ni {0 1}} { glancel::die "gamma: -perfreq wants 0 or 1, not '$perfreq'" }
+if {!$perfreq && ![llength $force] && $trimonly eq ""} {
+    glancel::die "gamma: -perfreq 0 needs -force {K C} or -trim K (the trim search needs every trim code)"
+}
 set rdir [file join $resroot $view]
 if {$out eq ""} {
     set out [file join $glancel::root views gamma [expr {$view eq "pex" ? "pex_" : ""}]$corner.tsv]
@@ -62,6 +80,10 @@ proc readdat {f} {
     return $rows
 }
 set FREQS {57 58 59 60 61 62 63 64}
+# the trim codes and frequencies the data must hold: all of them, or (-perfreq 0 with -force or
+# -trim) the one trim code at 60 GHz
+set KS {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}; set NEEDF $FREQS
+if {!$perfreq} { set KS [expr {[llength $force] ? [lindex $force 0] : $trimonly}]; set NEEDF 60 }
 foreach l [readdat [file join $rdir $cellb.$corner.dat]] {
     switch -- [lindex $l 0] {
         off { lassign $l - k f re im; set YOFF($k,[expr {round($f)}]) [list $re $im] }
@@ -79,8 +101,8 @@ foreach l [readdat [file join $rdir $lineb.$corner.dat]] {
     }
 }
 # completeness: nothing silently skipped
-for {set k 0} {$k < 16} {incr k} {
-    foreach f $FREQS {
+foreach k $KS {
+    foreach f $NEEDF {
         if {![info exists YOFF($k,$f)]} { glancel::die "gamma: Y_off(k=$k, $f GHz) missing from the cell data" }
         foreach u {0 1 2} { if {![info exists G0($k,$u,$f)]} { glancel::die "gamma: line run k=$k t2=$u at $f GHz missing" } }
         for {set p 1} {$p <= 32} {incr p} {
@@ -91,19 +113,19 @@ for {set k 0} {$k < 16} {incr k} {
     }
 }
 for {set m 1} {$m < 256} {incr m} {
-    foreach f $FREQS { if {![info exists YON($m,$f)]} { glancel::die "gamma: Y_on(M=$m, $f GHz) missing" } }
+    foreach f $NEEDF { if {![info exists YON($m,$f)]} { glancel::die "gamma: Y_on(M=$m, $f GHz) missing" } }
 }
 # the termination TAR's own off admittance (tuner level) and the selected cell at code 0: all or none
 set HAVE_OFFT [info exists YOFFT(0,60)]; set HAVE_ON0 [info exists YON(0,60)]
-for {set k 0} {$k < 16} {incr k} {
-    foreach f $FREQS {
+foreach k $KS {
+    foreach f $NEEDF {
         if {$HAVE_OFFT && ![info exists YOFFT($k,$f)]} { glancel::die "gamma: Y_offt(k=$k, $f GHz) missing" }
         if {$HAVE_ON0 && ![info exists YON(0,$f)]} { glancel::die "gamma: Y_on(M=0, $f GHz) missing" }
     }
 }
 set NTT 64
 for {set c 0} {$c < $NTT} {incr c} {
-    foreach f $FREQS { if {![info exists YTT($c,$f)]} { glancel::die "gamma: Y_tt(c=$c, $f GHz) missing" } }
+    foreach f $NEEDF { if {![info exists YTT($c,$f)]} { glancel::die "gamma: Y_tt(c=$c, $f GHz) missing" } }
 }
 
 # ---- coefficients per (k, f) (Y1 = 0 part) and per (k, P, f)
@@ -207,10 +229,10 @@ set MREF {48 96}
 # usable trim codes: the off unit's conductance at 60 GHz <= 250 uS (hand/hand.tcl step 4: above it
 # the off cells start to conduct and load the line)
 proc usable {k} { global YOFF; expr {[lindex $YOFF($k,60) 0] <= 250e-6} }
-proc pick_trim {f} {
+proc pick_trim {f {ks {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}} {
     global MREF
     set best ""; set bk 0; set bc 0
-    for {set k 0} {$k < 16} {incr k} {
+    foreach k $ks {
         if {![usable $k]} continue
         for {set tc 0} {$tc < $::NTT} {incr tc} {
             set score 0
@@ -226,12 +248,18 @@ proc pick_trim {f} {
             }
         }
     }
+    if {$best eq ""} { glancel::die "gamma: no usable trim code among {$ks} at $f GHz (off conductance above 250 uS)" }
     return [list $bk $bc]
 }
 
 # ---- 60 GHz table at the picked trim
-# -force "K C": use trim K and termination code C (diagnostics)
-if {[llength $force] == 2} { lassign $force kstar tstar } else { lassign [pick_trim 60] kstar tstar }
+# -force "K C": use trim K and termination code C (diagnostics; tools/rfcore.tcl -ci 1: the committed
+# calibration); -trim K: pick the termination code at trim K
+if {[llength $force] == 2} {
+    lassign $force kstar tstar
+} elseif {$trimonly ne ""} {
+    lassign [pick_trim 60 $trimonly] kstar tstar
+} else { lassign [pick_trim 60] kstar tstar }
 proc write_table {file k tc f title} {
     set s "# $title\nM\tP\tre\tim\n"
     for {set m 0} {$m < 256} {incr m} {
@@ -243,11 +271,13 @@ proc write_table {file k tc f title} {
     glancel::write_atomic $file $s
 }
 write_table $out $kstar $tstar 60 "$label at 60 GHz, corner $corner, view $view, trim code $kstar, termination code $tstar (tools/gamma.tcl; do not edit)"
-if {$fdir eq ""} { set fdir [file join $glancel::root build gamma $view] }
-file mkdir $fdir
-foreach f $FREQS {
-    lassign [pick_trim $f] kf tf
-    write_table [file join $fdir ${corner}_f$f.tsv] $kf $tf $f "Gamma(M,P) at $f GHz, corner $corner, view $view, trim code $kf, termination code $tf"
+if {$perfreq} {
+    if {$fdir eq ""} { set fdir [file join $glancel::root build gamma $view] }
+    file mkdir $fdir
+    foreach f $FREQS {
+        lassign [pick_trim $f] kf tf
+        write_table [file join $fdir ${corner}_f$f.tsv] $kf $tf $f "Gamma(M,P) at $f GHz, corner $corner, view $view, trim code $kf, termination code $tf"
+    }
 }
 
 # ---- coverage measures: steps printed at M = 96, widest gap over the codes the grids use

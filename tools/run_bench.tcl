@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
 # Run one ngspice bench at one corner and write its measures as a result file.
 #   tclsh tools/run_bench.tcl BENCH CORNER ?-view sch|pex? ?-dut FILE ...? ?-param name=value ...?
-#                             ?-mismatch 0|1? ?-tag TAG? ?-results DIR?
+#                             ?-mismatch 0|1? ?-tag TAG? ?-results DIR? ?-src FILE?
 # BENCH is a name in benches/ (without .spice). The bench's header line '* dut: a b' names the
 # netlists it includes (repo-relative); -dut replaces them (for example with an extracted netlist
-# or a faulted copy). Measures are the bench's 'MEAS name = value' lines.
+# or a faulted copy). Measures are the bench's 'MEAS name = value' lines. -src FILE runs FILE, a
+# short form of the bench written by a tool (tools/rfcore.tcl -ci 1), under the bench's name.
 # Lines 'DATA ...' (tables too large for result files) go to the same name with .dat.
 # Result: build/results/<view>/<bench>.<corner>.txt (or <bench>-<tag>.<corner>.txt), written
 # only when the run is clean; any old result of the same name is removed first.
@@ -12,10 +13,10 @@ source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root corners corners.tcl]
 source [file join $glancel::root spec spec.tcl]
 
-proc usage {} { glancel::die "usage: run_bench.tcl BENCH CORNER ?-view sch|pex? ?-dut FILE...? ?-param k=v...? ?-mismatch 0|1? ?-tag TAG? ?-results DIR?" }
+proc usage {} { glancel::die "usage: run_bench.tcl BENCH CORNER ?-view sch|pex? ?-dut FILE...? ?-param k=v...? ?-mismatch 0|1? ?-tag TAG? ?-results DIR? ?-src FILE?" }
 if {[llength $argv] < 2} usage
 lassign $argv bench corner
-set view sch; set duts {}; set params {}; set mismatch 0; set tag ""
+set view sch; set duts {}; set params {}; set mismatch 0; set tag ""; set srcfile ""
 set resroot [file join $glancel::root build results]
 set rest [lrange $argv 2 end]
 while {[llength $rest]} {
@@ -27,6 +28,7 @@ while {[llength $rest]} {
         -mismatch { set mismatch $val }
         -tag      { set tag $val }
         -results  { set resroot [file normalize $val] }
+        -src      { set srcfile [file normalize $val] }
         default   usage
     }
 }
@@ -37,6 +39,10 @@ if {[catch {set kit [glancel::need_pdk]; glancel::need_tool ngspice} e]} { glanc
 set root $glancel::root
 set src [file join $root benches $bench.spice]
 if {![file exists $src]} { glancel::die "unknown bench '$bench' (no benches/$bench.spice)" }
+if {$srcfile ne ""} {
+    if {![file exists $srcfile]} { glancel::die "$bench: -src file not found: $srcfile" }
+    set src $srcfile
+}
 set name [expr {$tag eq "" ? $bench : "$bench-$tag"}]
 set res [file join $resroot $view $name.$corner.txt]
 file delete -force $res [file rootname $res].dat
@@ -80,6 +86,7 @@ foreach line [split "$log\n$elog" \n] {
 }
 set out "# bench $bench, corner $corner, view $view[expr {$mismatch ? ", mismatch models" : ""}]\n"
 append out "# [join $params { }]\n"
+if {$srcfile ne ""} { append out "# short form [file tail $srcfile] (not benches/$bench.spice)\n" }
 set n 0; set data ""
 foreach line [split "$log\n$elog" \n] {
     if {[regexp {^DATA\s+(.*)$} $line -> rest]} { append data "[string trim $rest]\n"; continue }
