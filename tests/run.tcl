@@ -310,6 +310,9 @@ stage layout {
 # 60 GHz table rebuilt into build/ and compared number by number with the committed one (1e-5),
 # and the same spec rows as the full form on the results.
 stage rfcore {
+    # one ngspice thread per job: two jobs at once on two cores (tools/run_bench.tcl)
+    set oldthreads [array get env GLANCEL_NGSPICE_THREADS]
+    set env(GLANCEL_NGSPICE_THREADS) 1
     set cmds {}
     foreach v {sch pex} { foreach c {typ slow fast} { lappend cmds [list $TCL tools/rfcore.tcl $c -view $v -ci 1] } }
     foreach r [run_parallel $cmds] {
@@ -351,6 +354,7 @@ stage rfcore {
     }
     check rfcore/fault_script_exit {$rc == 0} "tests/fault_rfcore.tcl exit $rc"
     lappend faultseen {*}[faults::parse $out]
+    unset env(GLANCEL_NGSPICE_THREADS); array set env $oldthreads
 }
 
 # ------------------------------------------------------------------ blocks' own test scripts

@@ -95,7 +95,29 @@ admittance (off at every trim code, on at every M, the termination TAR at every 
 with test admittances, the Gamma(M,P) table (views/gamma/<corner>.tsv, pex_<corner>.tsv) with the
 trim and termination codes picked as the radar's calibration would, a direct-simulation check of
 the table, the cancellation over both leakage grids and 57-64 GHz, the node-capacitance
-uniformity and the noise at node A. `make rfcore` runs it at typ, slow and fast.
+uniformity and the noise at node A. `make rfcore` runs it at typ, slow and fast (this full form,
+with the calibration search and the 57-64 GHz sweep, is also what `make`, `make signoff` and the
+committed tables come from).
+
+How CI runs the RF core: `make test` (tests/run.tcl, stage rfcore) runs the short form
+`tools/rfcore.tcl CORNER -view sch|pex -ci 1` at typ, slow and fast on both views, two at a time.
+It takes the calibration (trim code K, termination code C) from the committed table's header
+(views/gamma/<corner>.tsv, pex_<corner>.tsv), runs the line bench at trim K only and at 59..61 GHz
+only (a short form of benches/rf_line.spice written into build/gen/ci/: 131 line runs at 3
+frequencies instead of 2096 at 8), rebuilds the 60 GHz table with `tools/gamma.tcl -force {K C}
+-perfreq 0` into build/gamma/<view>/ci_<corner>.tsv and compares it number by number with the
+committed one (`tools/gamma_cmp.tcl`, 1e-5 in re and im; a difference is a FAIL naming the largest
+difference and its (M,P)). The cell, node, direct-check, cancellation (both grids, 60 GHz) and
+noise benches run as in the full form at (K, C), and the stage holds the same rows (depth22,
+coverage, phase_mono, coff, noise, node_uniform, gamma_model) at sch and pex, typ/slow/fast. What
+only the full form does: the calibration search over the 16 trim and 64 termination codes and the
+57-64 GHz figures (depth22_worst_f57..f64). So after any change to the RF core's cells, line or
+benches, rebuild the tables with `make rfcore` (and `tools/rfcore.tcl CORNER -view pex` after
+`make pex`) and commit them: otherwise `rfcore/views_current` fails. The planted fault of the RF
+core (tests/fault_rfcore.tcl) runs in the same short form. A committed table without a parseable
+header, or of another corner or view, stops the short form with one error line before any bench
+runs. `tclsh tests/run.tcl -only rfcore` runs that stage alone (it reads the extraction of the
+layout stage and the tar_cell stage's results from build/); cells/rfcore/notes.md has its times.
 
 ## Blocks, views and the sign-off gate
 | block | netlist | notes | layout | test |

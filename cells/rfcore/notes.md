@@ -147,3 +147,56 @@ the wrapper) with the kit models at typ, off state (trim bus 0.40 V, bases high-
 Run times (2 cores, `taskset -c 0,1`): make layout 2 s, drc 35 s, lvs 7 s, pex 30 s (kpex of
 the core about 10 s, plus two kpex runs of tar_unit and one of the core without R_T's body for
 the report), layout-test 82 s.
+
+## CI form (make test's rfcore stage, issue 7)
+
+`make test` runs the RF core in its short form, `tools/rfcore.tcl CORNER -view V -ci 1`, at
+typ/slow/fast on sch and pex (two jobs at a time, one ngspice thread each); `make rfcore`,
+`make signoff` and `make` run the full form, unchanged, which is where the committed tables come from.
+- Calibration: trim code K and termination code C from the committed table's first line (a
+  table without it, or of another corner or view, stops with one error line before any bench).
+- Line bench at trim K only, 3 points 59..61 GHz: a short form of benches/rf_line.spice written
+  into build/gen/ci/ (131 runs instead of 2096 x 8 frequencies; the bench file is not changed,
+  and if its sweep lines change the short form stops naming them). gamma.tcl `-force {K C}
+  -perfreq 0` builds the 60 GHz table into build/gamma/<view>/ci_<corner>.tsv (it then needs only
+  trim K at 60 GHz in the line data). tools/gamma_cmp.tcl compares it with the committed table
+  number by number (1e-5 in re and im, printed): all six come out identical (largest difference
+  0: the 60 GHz point of the short sweep is the same frequency and the same circuit).
+- The other benches as in the full form, at (K, C): rf_cell (all codes; about 2 s), rf_nodes,
+  rf_direct (15 points), rf_noise; gamma_check on the rebuilt table; cancel.tcl on both grids at
+  60 GHz (`-freq 0`). Rows held, as before: depth22, coverage, phase_mono, coff, noise,
+  node_uniform, gamma_model at sch and pex x typ/slow/fast (rfcore/<row>/<view>/<corner>).
+- Left to the full form: the calibration search (16 trim x 64 termination codes) and the
+  57..64 GHz tables and depth22_worst_f57..f64 (reported, no spec row).
+- Planted fault (tests/fault_rfcore.tcl, unit 10 in the standard connection, slow): CI form with
+  `-calib term` (trim K = 0 from the committed slow table, the termination code re-picked at that
+  trim). The full form's calibration search on the faulty line also lands on trim 0 (the trim
+  only adds C and slow sits at its floor) and termination 44 (design 51); the CI form reproduces
+  it exactly: the same table (gamma_cmp: largest difference 0), widest phase gap 11.67 deg
+  (design 11.45, limit 11.46) -> coverage FAIL, node C spread 93.5 % (design 4.4e-11 %, limit 5)
+  -> node_uniform FAIL. At the committed termination code (51) instead the gap would be
+  11.87 deg. The faulty table differs from the committed one by up to 0.025 (im, (255,25)).
+- Checks added: rfcore/views_current now also holds the six rebuilt tables against the committed
+  ones (besides git status); rfcore/table_compare_catches_change (a copy of typ.tsv with one
+  value moved by 2e-5 must fail, naming (96,10)); rfcore/ci_bad_table/no_header and
+  /wrong_corner. rfcore/run_<corner>_<view> replaces run_tools/rfcore.tcl_<view> (the old name
+  had no corner: three checks of the same name per view).
+- What the short form relies on outside tools/ and tests/: the table header gamma.tcl writes
+  ('..., corner C, view V, trim code K, termination code T (...)'), the sweep lines of
+  benches/rf_line.spice ('foreach k 0 1 ..', 'ac lin N 57G 64G', 'while j < N'), and rf_cell
+  giving every record at 60 GHz (offt too, when it has them: all or none). A change to the cells,
+  the line or the benches needs the tables rebuilt by the full form and committed, else
+  views_current fails (as before).
+
+Times of the rfcore stage (`tclsh tests/run.tcl -only rfcore`, `taskset -c 6,7`, this shared
+8-core machine at load 11..17), from `/usr/bin/time -v`:
+
+| form | wall | CPU (user + sys) |
+|---|---|---|
+| before: full form, 6 runs + the fault's full slow run | 5895 s (98 min) | 9789 s |
+| CI form, ngspice's default 2 threads per job | 705 s | 1302 s |
+| CI form, 1 thread per job (as committed) | 254 s (4.2 min) | 407 s |
+
+The full form's slow corner is the long one (rf_line slow about 30 min here: 2096 runs at 125 C);
+the CI form's longest job is the same bench at one trim code (about 45 s). One CI job at typ on
+one core: 15 s (rf_cell 2, rf_line 5, rf_direct 1, cancel 6).
