@@ -9,6 +9,9 @@
 # Lines 'DATA ...' (tables too large for result files) go to the same name with .dat.
 # Result: build/results/<view>/<bench>.<corner>.txt (or <bench>-<tag>.<corner>.txt), written
 # only when the run is clean; any old result of the same name is removed first.
+# GLANCEL_NGSPICE_THREADS=N in the environment: ngspice's threads for the device models (its
+# default is 2; on a loaded machine 1 thread is about as fast, and three runs at once then use three
+# cores, not six).
 source [file join [file dirname [info script]] lib.tcl]
 source [file join $glancel::root corners corners.tcl]
 source [file join $glancel::root spec spec.tcl]
@@ -61,14 +64,11 @@ foreach f $duts {
 set run [file join $root build run [string map {/ _} [file tail $resroot]] $view $name $corner]
 file delete -force $run; file mkdir $run
 file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $run .spiceinit]
-# GLANCEL_NGSPICE_THREADS=N: ngspice's OpenMP threads (its own default is 2). tests/run.tcl's rfcore
-# stage sets 1: it runs two jobs at once on CI's two cores, and on these small circuits the second
-# thread mostly waits (same numbers; rf_line slow CI form, 2 cores: 62 s wall / 93 s CPU with 2
-# threads, 46 s / 45 s with 1)
-if {[info exists env(GLANCEL_NGSPICE_THREADS)]} {
-    set nt $env(GLANCEL_NGSPICE_THREADS)
-    if {![string is integer -strict $nt] || $nt < 1} { glancel::die "GLANCEL_NGSPICE_THREADS must be a positive integer, not '$nt'" }
-    set fh [open [file join $run .spiceinit] a]; puts $fh "\n* tools/run_bench.tcl: GLANCEL_NGSPICE_THREADS\nset num_threads=$nt"; close $fh
+if {[info exists env(GLANCEL_NGSPICE_THREADS)] && $env(GLANCEL_NGSPICE_THREADS) ne ""} {
+    if {![string is integer -strict $env(GLANCEL_NGSPICE_THREADS)] || $env(GLANCEL_NGSPICE_THREADS) < 1} {
+        glancel::die "GLANCEL_NGSPICE_THREADS must be a positive integer, not '$env(GLANCEL_NGSPICE_THREADS)'"
+    }
+    set fh [open [file join $run .spiceinit] a]; puts $fh "set num_threads=$env(GLANCEL_NGSPICE_THREADS)"; close $fh
 }
 set cinc [corners::spice $corner $mismatch]
 # -param values override the bench's own defaults: they go last in the netlist, before .control
