@@ -197,6 +197,8 @@ Times of the rfcore stage (`tclsh tests/run.tcl -only rfcore`, `taskset -c 6,7`,
 | CI form, ngspice's default 2 threads per job | 705 s | 1302 s |
 | CI form, 1 thread per job (as committed) | 254 s (4.2 min) | 407 s |
 
+In a whole `make test` afterwards (same 2 pinned cores, load 12..21) the rfcore stage took 260 s;
+the suite's longest stage is now block_bias (2767 s at that load), not the RF core.
 The full form's slow corner is the long one (rf_line slow about 30 min here: 2096 runs at 125 C);
 the CI form's longest job is the same bench at one trim code (about 45 s). One CI job at typ on
 one core: 15 s (rf_cell 2, rf_line 5, rf_direct 1, cancel 6).
