@@ -1,70 +1,98 @@
-# Glancel bias core layout (issue 4): Magic Tcl script.
+# Glancel bias core layout (issue 4): Magic Tcl script, a long low strip for the band under the
+# steering column.
 #
-# Draws cell `bias` from the schematic cells/bias/bias.spice (subckt bias, flattened here; the
-# replica TARs stay instances of the RF core's own cell tar_unit, drawn by cells/tar/layout.tcl).
-# Devices: MOS from Magic's kit generator (magic::gencell sg13g2::sg13_hv_[np]mos, guard ring,
-# gates joined at the top, no gate via); npn13G2, rppd and cmim are the kit's KLayout PCells,
-# generated at build time into the PCell GDS (tools/layout/bias_flow.tcl) and read read-only.
-# Terminal geometry of every device cell is read from its GDS by tools/layout/bias_geom.py.
+# Draws cell `bias` from the schematic cells/bias/bias.spice (subckt bias, flattened here, the
+# replica TARs' subckt tar_unit of cells/tar/tar.spice included): every device of the netlist is
+# drawn, so edits to the schematic flow through (a device of an unknown model is an error).
+# Devices: MOS painted here as finger stacks (sg13_hv: Magic's hvpfet/hvnfet, contacts, gate
+# strip with poly contacts), without rings, in shared wells with tap strips; npn13G2, rppd, rhigh
+# and cmim are the kit's KLayout PCells, generated at build time into the PCell GDS
+# (tools/layout/bias_flow.tcl) and read read-only; their terminal geometry comes from
+# tools/layout/bias_geom.py.
 #
-# Floor plan (bottom to top): NMOS rows, PMOS rows, the magnitude DAC's unit array, HBT and
-# resistor rows, MIM capacitors, the two replica TARs. Above every row a routing channel: one
-# Metal3 track per net; each terminal drops a Metal2 wire to its net's track (via2). Nets that
-# leave a channel run on Metal4 spines to the right of the rows (via3 at each track); the cell's
-# pins are the spines' bottom ends (Metal4 labels). Bodies: every MOS ring and HBT substrate ring
-# is strapped (Metal1) to a rail under its row (vdd under PMOS rows, gnd under NMOS/HBT rows).
-# Matching (hand/bias.tcl): the magnitude DAC's bits are split into 16-finger chunks and placed
-# as one array in a common-centroid order (bit 7 on every other chunk, bit 6 on every fourth ..,
-# the low bits in the middle), serpentined over the rows.
+# Floor plan (y from the bottom edge, um; one routing grid of 0.5 um over everything):
+#   P2  0.0 ..  3.0  PMOS of finger width <= 2 (gate strip at the bottom, y 0.5)
+#       3.0 ..  3.9  vdd rail (Metal1) over an n-tap strip; one n-well from y 0 to 9.9
+#   P1  3.9 ..  9.9  PMOS up to 5 um fingers, the DAC's sources in their matching order
+#                    (gate strip at the top, y 9.5)
+#   N0  9.9 .. 17.4  NMOS (gate strip at the bottom, y 10.5), the HBTs (Q1 among the Q2s), the
+#                    resistors in lanes of a block
+#      17.4 .. 18.3  gnd rail (Metal1) over a p-tap strip (the top edge)
+#   MIM capacitors over the rows (Metal5/TopMetal1; nothing else uses Metal5 and up).
+# Supply stripes of a device run on Metal1 into their rail; every other terminal (source/drain
+# stripe, gate bar, HBT and resistor pin, capacitor plate, cell pin) is routed by the grid router
+# tools/layout/grid_router.tcl on Metal2 (vertical), Metal3 (horizontal) and Metal4 (vertical).
+# Placement: rows filled to the width limit; items ordered by their nets (barycentre rounds),
+# the outputs' ends pulled to the right (isel, itt, vtrim: towards the column's and the RF core's
+# ends), en to the left. Pins: isel, itt, vtrim on the top edge (Metal4) near the right end; en
+# on the left edge (Metal3); vdd and gnd the rails' ends at both edges (Metal1; gnd is also the
+# whole top edge); a0..a7, c0..c5, t0..t3 on the bottom edge (Metal4).
 #
 # Variables (set before sourcing): glancel_pcells (PCell GDS), glancel_outdir (where bias.gds,
-# the device GDS and the geometry file go), glancel_noquit, glancel_kpy (the kit's python),
-# glancel_root (the repository).
+# the geometry file and bias_pins.txt go), glancel_noquit, glancel_kpy (the kit's python),
+# glancel_root (the repository), glancel_bias_width (width limit, um; default 598).
 
-namespace eval blay {
-    variable rowmax 349.0      ;# row width limit (um)
-    variable gap 0.4           ;# space between device boxes in a row
-    variable tpitch 0.7        ;# channel track pitch (tracks 0.42 um, Metal3 space 0.28)
-    variable tw 0.3            ;# Metal2 drop / signal spine width
-    variable pw 0.42           ;# track height (via pads are 0.3 um)
-    variable spitch 1.2        ;# spine pitch
-    variable spw 2.4           ;# power spine width
-    variable chunk 16          ;# largest MOS finger count per device cell
-    variable devs {}           ;# flat device list
+namespace eval bl {
+    variable G 0.5               ;# routing grid
+    # rows (see the header)
+    variable Y {
+        p2_gate 0.5  p2_diff 0.72  p2_top 2.82
+        vdd_rail {3.0 3.9}  ntap {3.3 3.6}
+        p1_gate 9.5  p1_diff 9.28  p1_bot 4.1
+        nwell_top 9.9
+        n0_gate 10.5  n0_diff 10.72  n0_top 17.2
+        gnd_rail {17.4 18.3}  ptap {17.9 18.2}
+        top 18.3
+        hbt_oy 13.75
+        lanes {10.5 12.0 13.5 15.0 16.5}
+        cap_cy 9.0
+        n0_mid 14.0
+    }
+    variable wmax 598.0
+    variable gnd gnd
+    variable vdd vdd
+    variable devs {}
+    variable items {}            ;# placed items (dicts)
+    variable rects {}            ;# {layer x1 y1 x2 y2}
+    variable cells {}            ;# {cell orient x y}
+    variable terms               ;# terms(net) {{kind nodes} ...}
+    variable nodesres {}         ;# reserved nodes {l ix iy net}
+    variable obst {}             ;# {l x1 y1 x2 y2 ?net?}
+    variable pins {}             ;# {net layer x1 y1 x2 y2 side}
     variable netlabels {xc.xtm.dq dq_m xc.xtt.dq dq_t xc.dm dm_m pg pg_dac}
-    variable toppins {isel itt vtrim}  ;# pins at the left edge (to the RF core and the steering column)
-    variable rows {}           ;# list of rows: {kind devlist}
-    variable terms {}          ;# terminals: {net x y dir} dir up|down
-    variable dry 0             ;# 1: draw_item only records terminals (first pass)
 }
 
-proc blay::r {layer x1 y1 x2 y2} {
-    variable dry
-    if {$dry} return
-    if {$x2 < $x1} { set t $x1; set x1 $x2; set x2 $t }
-    if {$y2 < $y1} { set t $y1; set y1 $y2; set y2 $t }
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
+proc bl::q {v} { return [format %.3f [expr {round($v*200.0)/200.0}]] }
+proc bl::r {layer x1 y1 x2 y2} {
+    variable rects
+    if {$x2 < $x1} { lassign [list $x1 $x2] x2 x1 }
+    if {$y2 < $y1} { lassign [list $y1 $y2] y2 y1 }
+    lappend rects [list $layer $x1 $y1 $x2 $y2]
 }
-proc blay::sq {layer x y h} { r $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc bl::y {k} { variable Y; dict get $Y $k }
+proc bl::gridup {v} { variable G; expr {ceil($v/$G - 1e-6)*$G} }
+proc bl::griddn {v} { variable G; expr {floor($v/$G + 1e-6)*$G} }
 
 # ---------------------------------------------------------------- netlist
-proc blay::parse {file} {
-    set fh [open $file]; set text [read $fh]; close $fh
-    regsub -all {\n\+} $text " " text
-    set subs [dict create]; set cur ""
-    foreach l [split $text \n] {
-        set l [string trim $l]
-        if {$l eq "" || [string index $l 0] eq "*"} continue
-        set w [regexp -all -inline {\S+} $l]
-        set k [string tolower [lindex $w 0]]
-        if {$k eq ".subckt"} { set cur [lindex $w 1]; dict set subs $cur ports [lrange $w 2 end]; dict set subs $cur body {}; continue }
-        if {$k eq ".ends"} { set cur ""; continue }
-        if {$cur ne ""} { dict with subs $cur { lappend body $w } }
+proc bl::parse {files} {
+    set subs [dict create]
+    foreach file $files {
+        set fh [open $file]; set text [read $fh]; close $fh
+        regsub -all {\n\+} $text " " text
+        set cur ""
+        foreach l [split $text \n] {
+            set l [string trim $l]
+            if {$l eq "" || [string index $l 0] eq "*"} continue
+            set w [regexp -all -inline {\S+} $l]
+            set k [string tolower [lindex $w 0]]
+            if {$k eq ".subckt"} { set cur [lindex $w 1]; dict set subs $cur ports [lrange $w 2 end]; dict set subs $cur body {}; continue }
+            if {$k eq ".ends"} { set cur ""; continue }
+            if {$cur ne ""} { dict with subs $cur { lappend body $w } }
+        }
     }
     return $subs
 }
-proc blay::flatten {subs cell prefix map} {
+proc bl::flatten {subs cell prefix map} {
     variable devs
     foreach w [dict get $subs $cell body] {
         set name [lindex $w 0]; set nodes {}; set params [dict create]
@@ -74,7 +102,7 @@ proc blay::flatten {subs cell prefix map} {
         set model [lindex $nodes end]; set nodes [lrange $nodes 0 end-1]
         set nets [lmap n $nodes { expr {[dict exists $map $n] ? [dict get $map $n] : "$prefix$n"} }]
         set iname "$prefix[string tolower $name]"
-        if {[dict exists $subs $model] && $model ne "tar_unit"} {
+        if {[dict exists $subs $model]} {
             set m [dict create]
             foreach p [dict get $subs $model ports] n $nets { dict set m $p $n }
             flatten $subs $model "$iname." $m
@@ -83,662 +111,742 @@ proc blay::flatten {subs cell prefix map} {
         }
     }
 }
-proc blay::um {v} {
+proc bl::um {v} {
     if {[regexp {^([0-9.eE+-]+)u$} $v -> x]} { return $x }
     if {[regexp {^[0-9.eE+-]+$} $v]} { return [expr {$v*1e6}] }
     error "unknown size '$v'"
 }
+proc bl::fmt {v} { string map {. p} [format %g $v] }
 
-# ---------------------------------------------------------------- device cells
-proc blay::mos_cell {type wf l nf} {
-    variable moscells
-    set key "$type/$wf/$l/$nf"
-    if {[info exists moscells($key)]} { return $moscells($key) }
-    load blay_scratch -silent
-    set before [cellname list children blay_scratch]
-    variable ngen
-    if {![info exists ngen]} { set ngen 0 }
-    incr ngen
-    box [expr {$ngen*60}]um 0 [expr {$ngen*60}]um 0
-    magic::gencell sg13g2::$type blay_d$ngen w $wf l $l nf $nf guard 1 conn_gates 1 viagate 0 \
-        doports 0 topc 1 botc 1 gtc 0 gbc 1 full_metal 0
-    set new [lmap c [cellname list children blay_scratch] { expr {$c in $before ? [continue] : $c} }]
-    if {[llength $new] != 1} { error "gencell $key made [llength $new] cells" }
-    set moscells($key) [lindex $new 0]
-    return $moscells($key)
-}
-
-# ---------------------------------------------------------------- placement records
-# a placed item: {kind cell x y nets extra}; kind mos/npn/res/cap/tar
-proc blay::items_for {d} {
-    variable chunk
+# ---------------------------------------------------------------- items
+# item dict keys: kind name row w (box width) nets ...; placed: x (box left)
+proc bl::mos_item {d} {
+    variable G
     lassign $d name model params nets
-    switch -- $model {
-        sg13_hv_pmos - sg13_hv_nmos {
-            set w [um [dict get $params w]]; set l [um [dict get $params l]]
-            set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
-            set wf [expr {$w/$ng}]
-            set out {}
-            set left $ng; set k 0
-            while {$left > 0} {
-                set n [expr {min($chunk,$left)}]
-                lappend out [list mos [mos_cell $model $wf $l $n] $nets "$name#$k" $model]
-                set left [expr {$left-$n}]; incr k
-            }
-            return $out
-        }
-        npn13G2 {
-            if {[dict get $params nx] != 1} { error "$name: only Nx=1 HBTs are drawn here (Nx=2: tar_unit)" }
-            return [list [list npn bias_q1 $nets $name $model]]
-        }
-        rppd {
-            set c [format "bias_rppd_%s_%s" [string map {. p} [um [dict get $params w]]] [string map {. p} [um [dict get $params l]]]]
-            return [list [list res $c $nets $name $model]]
-        }
-        cap_cmim {
-            set c [format "bias_cmim_%s_%s" [string map {. p} [um [dict get $params w]]] [string map {. p} [um [dict get $params l]]]]
-            return [list [list cap $c $nets $name $model]]
-        }
-        tar_unit { return [list [list tar tar_unit $nets $name $model]] }
-        default { error "$name: no layout for model $model" }
-    }
+    set w [um [dict get $params w]]; set l [um [dict get $params l]]
+    set ng [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
+    set wf [expr {$w/$ng}]
+    set p [expr {ceil(($l+0.38)/$G - 1e-6)*$G}]
+    set type [expr {$model eq "sg13_hv_pmos" ? "p" : "n"}]
+    lassign $nets nd ngt ns nb
+    if {$type eq "p" && $nb ne "vdd"} { error "$name: pmos body $nb (only vdd: one n-well)" }
+    if {$type eq "n" && $nb ne "gnd"} { error "$name: nmos body $nb (only gnd)" }
+    if {$type eq "p" && $wf > 5.0 + 1e-9} { error "$name: finger width $wf > 5 um (row P1)" }
+    if {$type eq "n" && $wf > 6.0 + 1e-9} { error "$name: finger width $wf > 6 um (row N0)" }
+    if {$l < 0.4 - 1e-9 || $wf < 0.3 - 1e-9} { error "$name: W/L $wf/$l too small for the drawn stack" }
+    # PMOS of finger width <= 2 go to P2 (the magnitude DAC's sources stay in P1, in their group)
+    set unit [regexp {^xc\.xdm\.x[bs][0-9]+\.xu$} $name]
+    set row [expr {$type eq "n" ? "N0" : ($wf <= 2.0 + 1e-9 && !$unit ? "P2" : "P1")}]
+    return [dict create kind mos name $name model $model type $type wf $wf l $l ng $ng p $p \
+                nets [list $nd $ngt $ns] row $row w [expr {$ng*$p + 1.0}]]
+}
+proc bl::npn_item {d} {
+    lassign $d name model params nets
+    set nx [dict get $params nx]
+    set cell "bias_npn$nx"
+    lassign [g $cell sub] sx1 sy1 sx2 sy2
+    # ring +- 1.1 um (TRANS keeps 1.21 from unrelated N+ Activ, 0.9 from GatPoly)
+    set xl [expr {ceil((-$sx1 + 1.1)/0.5)*0.5}]
+    set xr [expr {ceil(($sx2 + 1.1)/0.5)*0.5}]
+    return [dict create kind npn name $name cell $cell nets [lrange $nets 0 3] row N0 ox $xl w [expr {$xl + $xr}]]
+}
+proc bl::res_cell {model params} {
+    set w [um [dict get $params w]]; set l [um [dict get $params l]]
+    return "bias_${model}_[fmt $w]_[fmt $l]"
 }
 
-# ---------------------------------------------------------------- terminals of a placed item
-# Paints the item's local wiring and records its terminals: lappend terms {net x y dir}
-proc blay::g {cell key} {
+# ---------------------------------------------------------------- geometry of the PCells
+proc bl::g {cell key} {
     global biasgeom
     if {![info exists biasgeom($cell,$key)]} { error "no geometry $key for cell $cell" }
     return $biasgeom($cell,$key)
 }
-proc blay::term {net x y dir} { variable terms; lappend terms [list $net $x $y $dir] }
-proc blay::place_cell {cell x y {orient 0}} {
-    variable dry
-    if {$dry} return
-    box 0 0 0 0
-    if {$orient eq "0"} { getcell $cell child 0 0 parent ${x}um ${y}um } else { getcell $cell $orient child 0 0 parent ${x}um ${y}um }
-}
-# the item's box relative to its origin (before placement) and the origin for a bottom-left at (x,y)
-proc blay::item_box {it} {
-    lassign $it kind cell
-    switch -- $kind {
-        res { lassign [g $cell bbox] x1 y1 x2 y2; return [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]] }
-        npn - mos - cap { return [g $cell bbox] }
-        tar { return {-3.4 -9.6 35.6 1.2} }
-    }
-}
-proc blay::item_extent {it} {
-    lassign [item_box $it] x1 y1 x2 y2
-    lassign $it kind
-    # room for the wiring each kind adds outside its cell
-    switch -- $kind {
-        mos { set x2 [expr {$x2 + 0.8}]; set y2 [expr {$y2 + 0.9}] }
-        cap { set x1 [expr {$x1 - 2.6}]; set x2 [expr {$x2 + 2.9}] }
-        npn { set y2 [expr {$y2 + 0.2}] }
-        tar { set x1 [expr {$x1 - 1.6}] }
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-proc blay::draw_item {it ox oy rail} {
-    lassign $it kind cell nets name model
-    switch -- $kind {
-        mos {
-            place_cell $cell $ox $oy
-            lassign $nets nd ngt ns nb
-            set sd [g $cell sd]
-            set k 0
-            foreach s $sd {
-                lassign $s x1 y1 x2 y2
-                set xc [expr {$ox + ($x1+$x2)/2.0}]
-                term [expr {$k % 2 == 0 ? $ns : $nd}] $xc [expr {$oy + $y2}] up
-                incr k
-            }
-            lassign [g $cell gate] gx1 gy1 gx2 gy2
-            lassign [g $cell ring] rx1 ry1 rx2 ry2
-            lassign [lindex $sd 0] a1 - a2 -
-            lassign [lindex $sd 1] b1 - b2 -
-            set xg [expr {$ox + ($a1+$a2+$b1+$b2)/4.0}]
-            # the jog runs above every ring Metal1 piece; none may lie over the gate's riser
-            set ptop $gy2
-            foreach p [g $cell ringp] {
-                lassign $p px1 py1 px2 py2
-                set ptop [expr {max($ptop,$py2)}]
-                if {$py2 > $gy1 && $ox+$px1 < $xg+0.35 && $ox+$px2 > $xg-0.35} { error "$cell: guard-ring Metal1 over the gate riser" }
-            }
-            set yj [expr {$oy + max($ptop, $ry2 - 0.5) + 0.5}]
-            set xr [expr {$ox + $rx2 + 0.6}]
-            r metal1 [expr {$xg-0.15}] [expr {$oy+$gy1}] [expr {$xg+0.15}] [expr {$yj+0.15}]
-            r metal1 [expr {$xg-0.15}] [expr {$yj-0.15}] [expr {$xr+0.15}] [expr {$yj+0.15}]
-            sq via1 $xr $yj 0.15
-            term $ngt $xr $yj up
-            # body: ring bottom to the rail
-            lassign [g $cell ringbot] qx1 qy1 qx2 qy2
-            set xm [expr {$ox + ($qx1+$qx2)/2.0}]
-            r metal1 [expr {$xm-0.5}] $rail [expr {$xm+0.5}] [expr {$oy+$qy2}]
-            return $nb
-        }
-        npn {
-            place_cell $cell $ox $oy
-            lassign $nets nc nbase ne nsub
-            lassign [g $cell c] cx1 cy1 cx2 cy2
-            lassign [g $cell b] bx1 by1 bx2 by2
-            lassign [g $cell e] ex1 ey1 ex2 ey2
-            lassign [g $cell sub] sx1 sy1 sx2 sy2
-            lassign [g $cell subin] ix1 iy1 ix2 iy2
-            # collector: Metal1 up from the strip, via1, Metal2 up
-            set xc [expr {$ox + $cx2 - 0.3}]
-            r metal1 [expr {$xc-0.15}] [expr {$oy+$cy1}] [expr {$xc+0.15}] [expr {$oy+$cy2+0.5}]
-            sq via1 $xc [expr {$oy+$cy2+0.35}] 0.15
-            term $nc $xc [expr {$oy+$cy2+0.35}] up
-            # emitter: its own Metal2, up from its top edge
-            term $ne [expr {$ox + $ex1 + 0.3}] [expr {$oy+$ey2}] up
-            # base: Metal1 from the strip's left end, via1, Metal2 up
-            set xb [expr {$ox + $bx1 - 0.8}]
-            set yb [expr {$oy + ($by1+$by2)/2.0}]
-            r metal1 [expr {$xb-0.15}] [expr {$oy+$by1}] [expr {$ox+$bx1+0.1}] [expr {$oy+$by2}]
-            r metal1 [expr {$xb-0.15}] [expr {$yb-0.15}] [expr {$xb+0.15}] [expr {$yb+0.15}]
-            sq via1 $xb $yb 0.15
-            term $nbase $xb $yb up
-            # substrate ring: contacts and Metal1 on its two sides, strapped to the rail
-            foreach {a b} [list $sx1 $ix1 $ix2 $sx2] {
-                r psc [expr {$ox+$a+0.1}] [expr {$oy+$sy1+0.2}] [expr {$ox+$b-0.1}] [expr {$oy+$sy2-0.2}]
-                r metal1 [expr {$ox+$a+0.07}] [expr {$oy+$sy1+0.17}] [expr {$ox+$b-0.07}] [expr {$oy+$sy2-0.17}]
-                r metal1 [expr {$ox+$a+0.07}] $rail [expr {$ox+$b-0.07}] [expr {$oy+$sy1+0.5}]
-            }
-            return $nsub
-        }
-        res {
-            place_cell $cell $ox $oy 90
-            foreach p {p1 p2} n [lrange $nets 0 1] {
-                lassign [g $cell $p] x1 y1 x2 y2
-                # rotated 90 (Magic): (x, y) -> (y, -x)
-                set xc [expr {$ox + ($y1+$y2)/2.0}]
-                set yc [expr {$oy - ($x1+$x2)/2.0}]
-                sq via1 $xc $yc 0.15
-                term $n $xc $yc up
-            }
-            return ""
-        }
-        cap {
-            place_cell $cell $ox $oy
-            lassign $nets ntop nbot
-            lassign [g $cell bot] bx1 by1 bx2 by2
-            lassign [g $cell top] tx1 ty1 tx2 ty2
-            set cy [expr {$oy + ($by1+$by2)/2.0}]
-            # bottom plate: Metal5 out to the left, stack down to Metal2
-            set xs [expr {$ox + $bx1 - 1.4}]
-            r metal5 $xs [expr {$cy-0.75}] [expr {$ox+$bx1+0.2}] [expr {$cy+0.75}]
-            foreach v {via4 via3 via2} { sq $v $xs $cy 0.25 }
-            term $nbot $xs $cy down
-            # top plate: TopMetal1 out to the right, stack TopMetal1 -> Metal2
-            set xt [expr {$ox + $bx2 + 1.65}]
-            r metal6 [expr {$ox+$tx2-0.2}] [expr {$cy-0.95}] [expr {$xt+0.95}] [expr {$cy+0.95}]
-            sq via5 $xt $cy 0.63
-            foreach v {via4 via3 via2} { sq $v $xt $cy 0.25 }
-            term $ntop $xt $cy down
-            return ""
-        }
-        tar {
-            place_cell tar_unit $ox $oy
-            lassign $nets nrf nb nvt ng
-            set yb [expr {$oy - 8.70}]
-            term $nb $ox $yb down
-            term $ng [expr {$ox-2.90}] $yb down
-            # vtrim: its Metal1 pin, extended below the cell, via1
-            set xv [expr {$ox + 35.12}]
-            r metal1 [expr {$xv-0.2}] [expr {$yb-0.9}] [expr {$xv+0.2}] [expr {$yb+0.2}]
-            sq via1 $xv [expr {$yb-0.6}] 0.15
-            term $nvt $xv [expr {$yb-0.6}] down
-            # rf (emitter stack, Metal3 at the origin) out to the left, via2, Metal2 down
-            set xr [expr {$ox - 4.4}]
-            r metal3 [expr {$xr-0.25}] [expr {$oy-0.25}] [expr {$ox+0.25}] [expr {$oy+0.25}]
-            sq via2 $xr $oy 0.25
-            term $nrf $xr $oy down
-            return ""
-        }
-    }
-}
 
-# ---------------------------------------------------------------- floor plan
-# rows: list of {kind railnet items}; items placed left to right, bottoms aligned
-proc blay::pack {items railnet kind} {
-    variable rowmax; variable gap
-    set rows {}; set cur {}; set w 0
-    foreach it $items {
-        lassign [item_extent $it] x1 y1 x2 y2
-        set iw [expr {$x2-$x1}]
-        if {$w > 0 && $w + $gap + $iw > $rowmax} { lappend rows [list $kind $railnet $cur]; set cur {}; set w 0 }
-        lappend cur $it
-        set w [expr {$w + ($w > 0 ? $gap : 0) + $iw}]
+# ---------------------------------------------------------------- terminals
+proc bl::term {net kind pts} {
+    # pts: {{l x y} ...} on the grid (um)
+    variable terms
+    if {![llength $pts]} { error "a terminal of net $net has no grid node" }
+    set nodes {}
+    foreach p $pts {
+        lassign $p l x y
+        if {![gr::ongrid $x $y]} { error "terminal of $net at ($x,$y) is off the grid" }
+        lappend nodes [list $l [gr::ixof $x] [gr::iyof $y]]
     }
-    if {[llength $cur]} { lappend rows [list $kind $railnet $cur] }
-    return $rows
+    lappend terms($net) [list $kind $nodes]
 }
-# the magnitude DAC's sources in a symmetric order: the seven 32-unit segments alternate about the
-# binary LSB sources in the middle (S7 S5 S3 S1 [b4 .. b0] S2 S4 S6), so that a linear gradient
-# along the row moves the segments' mean by at most half a segment pitch from the centre
-proc blay::dac_order {items} {
-    set by [dict create]
-    foreach it $items {
-        if {![regexp {\.x([bs])([0-9]+)\.x(u|so|sd)#} [lindex $it 3] -> k n]} { error "not a DAC source: [lindex $it 3]" }
-        dict lappend by $k$n $it
-    }
-    set seq {}
-    foreach k {s7 s5 s3 s1 b4 b3 b2 b1 b0 s2 s4 s6} {
-        if {![dict exists $by $k]} { error "DAC source $k missing" }
-        lappend seq {*}[dict get $by $k]
-        dict unset by $k
-    }
-    if {[dict size $by]} { error "DAC sources left over: [dict keys $by]" }
-    return $seq
-}
-
-proc blay::by_height {items} {
-    global env
-    if {[info exists env(BLAY_ORDER)] && $env(BLAY_ORDER) eq "name"} { return [lsort -dictionary -index 3 $items] }
-    set k {}
-    foreach it $items { lassign [item_extent $it] x1 y1 x2 y2; lappend k [list [expr {$y2-$y1}] $it] }
-    return [lmap p [lsort -real -decreasing -index 0 $k] { lindex $p 1 }]
-}
-# items grouped by their subcircuit instance (the name without the device), the groups by their
-# tallest item; within a group by name
-proc blay::by_cluster {items} {
-    set g [dict create]
-    foreach it $items { dict lappend g [regsub {\.[^.]*$} [lindex $it 3] ""] $it }
-    set k {}
-    dict for {n l} $g {
-        set h 0
-        foreach it $l { lassign [item_extent $it] x1 y1 x2 y2; set h [expr {max($h, $y2-$y1)}] }
-        lappend k [list $h $n [lsort -dictionary -index 3 $l]]
-    }
+# grid y values for a Via1 on a vertical Metal1 stripe [y1,y2] (0.05 endcaps)
+proc bl::vys {y1 y2} {
     set out {}
-    foreach c [lsort -real -decreasing -index 0 [lsort -dictionary -index 1 $k]] { lappend out {*}[lindex $c 2] }
+    for {set y [gridup [expr {$y1 + 0.145}]]} {$y <= $y2 - 0.145 + 1e-9} {set y [expr {$y + 0.5}]} { lappend out $y }
     return $out
 }
-proc blay::termx {rows} {
-    variable gap; variable dry; variable terms
-    set tx [dict create]
-    set dry 1
-    foreach r $rows {
-        lassign $r kind railnet items
-        set x 0.0
-        foreach it $items {
-            lassign [item_extent $it] x1 y1 x2 y2
-            set terms {}
-            draw_item $it [expr {$x - $x1}] 0.0 0.5
-            foreach t $terms { dict lappend tx [lindex $t 0] [list [lindex $it 3] [lindex $t 1]] }
-            set x [expr {$x + ($x2-$x1) + $gap}]
+
+# ---------------------------------------------------------------- drawing the items
+proc bl::emit_mos {it} {
+    variable vdd; variable gnd
+    dict with it {}
+    lassign $nets nd ngt ns
+    set pch [expr {$type eq "p"}]
+    set dl [expr {$pch ? "hvpdiff" : "hvndiff"}]
+    set fl [expr {$pch ? "hvpfet" : "hvnfet"}]
+    set cl [expr {$pch ? "hvpdc" : "hvndc"}]
+    switch -- $row {
+        P2 { set yg [y p2_gate]; set yd1 [y p2_diff]; set yd2 [expr {$yd1 + $wf}]; set dir 1
+             set rail $vdd; set ysupply [lindex [y vdd_rail] 0]; set yfree [y p2_top] }
+        P1 { set yg [y p1_gate]; set yd1 [y p1_diff]; set yd2 [expr {$yd1 - $wf}]; set dir -1
+             set rail $vdd; set ysupply [lindex [y vdd_rail] 1]; set yfree [y p1_bot] }
+        N0 { set yg [y n0_gate]; set yd1 [y n0_diff]; set yd2 [expr {$yd1 + $wf}]; set dir 1
+             set rail $gnd; set ysupply [lindex [y gnd_rail] 0]; set yfree [y n0_top] }
+    }
+    # yd1: diff edge at the gate strip, yd2: the far edge
+    set x0 [expr {$x + 0.5}]
+    set xe [expr {$x0 + $ng*$p}]
+    set ya [expr {min($yd1,$yd2)}]; set yb [expr {max($yd1,$yd2)}]
+    r $dl [expr {$x0-0.15}] $ya [expr {$xe+0.15}] $yb
+    # gates: fingers from the strip to 0.18 past the far diff edge
+    for {set k 0} {$k < $ng} {incr k} {
+        set xc [expr {$x0 + $k*$p + $p/2.0}]
+        r poly [expr {$xc-$l/2.0}] $yg [expr {$xc+$l/2.0}] [expr {$yd2 + $dir*0.18}]
+        r $fl [expr {$xc-$l/2.0}] $ya [expr {$xc+$l/2.0}] $yb
+    }
+    set gx1 [expr {$x0 + $p/2.0 - $l/2.0}]; set gx2 [expr {$xe - $p/2.0 + $l/2.0}]
+    r poly $gx1 [expr {$yg-0.15}] $gx2 [expr {$yg+0.15}]
+    set pcs {}
+    for {set xx [gridup [expr {$gx1+0.15}]]} {$xx <= $gx2 - 0.15 + 1e-9} {set xx [expr {$xx + 0.5}]} { lappend pcs $xx }
+    if {![llength $pcs]} { error "[dict get $it name]: no poly contact position on the grid" }
+    foreach xx $pcs { r pc [expr {$xx-0.08}] [expr {$yg-0.08}] [expr {$xx+0.08}] [expr {$yg+0.08}] }
+    set bx1 [expr {[lindex $pcs 0]-0.15}]; set bx2 [expr {[lindex $pcs end]+0.15}]
+    if {$bx2 - $bx1 < 0.45} { set c [expr {($bx1+$bx2)/2.0}]; set bx1 [expr {$c-0.225}]; set bx2 [expr {$c+0.225}] }
+    r metal1 $bx1 [expr {$yg-0.105}] $bx2 [expr {$yg+0.105}]
+    term $ngt v1 [lmap xx $pcs { list 0 $xx $yg }]
+    # source/drain stripes: contacts, Metal1 to the rail (supply) or towards the free side
+    for {set k 0} {$k <= $ng} {incr k} {
+        set xs [expr {$x0 + $k*$p}]
+        set net [expr {$k % 2 == 0 ? $ns : $nd}]
+        set c1 [expr {$yd1 + $dir*0.07}]; set c2 [expr {$yd2 - $dir*0.07}]
+        r $cl [expr {$xs-0.08}] $c1 [expr {$xs+0.08}] $c2
+        if {$net eq $rail} {
+            r metal1 [expr {$xs-0.13}] $c1 [expr {$xs+0.13}] [expr {$ysupply + $dir*0.1}]
+        } else {
+            r metal1 [expr {$xs-0.13}] $c1 [expr {$xs+0.13}] $yfree
+            set ys [vys [expr {min($c1,$yfree)}] [expr {max($c1,$yfree)}]]
+            term $net v1 [lmap yy $ys { list 0 $xs $yy }]
         }
     }
-    set dry 0
-    set terms {}
-    return $tx
 }
-proc blay::barycentre {rows rounds} {
-    for {set k 0} {$k < $rounds} {incr k} {
-        set tx [termx $rows]
-        set rows [lmap r $rows {
-            lassign $r kind rail items
-            set keyed {}; set dacs {}
-            set i 0
-            foreach it $items {
-                if {[regexp {^xc\.xdm\.x[bs][0-9]+\.x(u|so|sd)#} [lindex $it 3]]} { lappend dacs $it; continue }
-                set sum 0.0; set n 0
-                foreach net [lsort -unique [lindex $it 2]] {
-                    if {![dict exists $tx $net] || [llength [dict get $tx $net]] > 24} continue
-                    foreach p [dict get $tx $net] {
-                        if {[lindex $p 0] eq [lindex $it 3]} continue
-                        set sum [expr {$sum + [lindex $p 1]}]; incr n
-                    }
-                }
-                # an item with no such net keeps its place
-                set key [expr {$n ? $sum/$n : -1}]
-                lappend keyed [list $key $i $it]
-                incr i
-            }
-            # items with no key stay in order between their neighbours: give them the previous key
-            set prev 0.0
-            set keyed [lmap e $keyed { lassign $e key i it; if {$key < 0} { set key $prev }; set prev $key; list $key $i $it }]
-            list $kind $rail [concat [lmap e [lsort -real -index 0 $keyed] { lindex $e 2 }] $dacs]
-        }]
+
+proc bl::emit_npn {it} {
+    variable gnd
+    dict with it {}
+    lassign $nets nc nbase ne nsub
+    if {$nsub ne $gnd} { error "$name: substrate on $nsub (gnd only)" }
+    set xo [expr {$x + $ox}]; set yo [y hbt_oy]
+    variable cells; lappend cells [list $cell 0 $xo $yo]
+    lassign [g $cell c] cx1 cy1 cx2 cy2
+    lassign [g $cell b] bx1 by1 bx2 by2
+    lassign [g $cell e] ex1 ey1 ex2 ey2
+    lassign [g $cell sub] sx1 sy1 sx2 sy2
+    lassign [g $cell subin] ix1 iy1 ix2 iy2
+    # substrate ring: contacts and Metal1 on its two sides, up to the gnd rail
+    set yr [lindex [y gnd_rail] 0]
+    foreach {a b} [list $sx1 $ix1 $ix2 $sx2] {
+        r psc [expr {$xo+$a+0.1}] [expr {$yo+$sy1+0.2}] [expr {$xo+$b-0.1}] [expr {$yo+$sy2-0.2}]
+        r metal1 [expr {$xo+$a+0.07}] [expr {$yo+$sy1+0.17}] [expr {$xo+$b-0.07}] [expr {$yr+0.1}]
     }
-    return $rows
+    # emitter: the Metal2 plate (nodes inside it); other nets keep clear of it
+    variable obst
+    lappend obst [list 0 [expr {$xo+$ex1}] [expr {$yo+$ey1}] [expr {$xo+$ex2}] [expr {$yo+$ey2}] $ne]
+    set pts {}
+    for {set xx [gridup [expr {$xo+$ex1}]]} {$xx <= $xo+$ex2+1e-9} {set xx [expr {$xx+0.5}]} {
+        for {set yy [gridup [expr {$yo+$ey1}]]} {$yy <= $yo+$ey2+1e-9} {set yy [expr {$yy+0.5}]} { lappend pts [list 0 $xx $yy] }
+    }
+    term $ne m2 $pts
+    # base: Metal1 from the strip down to a row of grid nodes
+    set yb [griddn [expr {$yo + $by1 - 0.5}]]
+    set xa [gridup [expr {$xo + $bx1 + 0.15}]]; set xb [griddn [expr {$xo + $bx2 - 0.15}]]
+    r metal1 [expr {$xa-0.13}] [expr {$yb-0.145}] [expr {$xb+0.13}] [expr {$yo+$by2}]
+    set pts {}
+    for {set xx $xa} {$xx <= $xb+1e-9} {set xx [expr {$xx+0.5}]} { lappend pts [list 0 $xx $yb] }
+    term $nbase v1 $pts
+    # collector: to the gnd rail on Metal1, or Metal1 up to a row of grid nodes
+    set xa [gridup [expr {$xo + $cx1 + 0.15}]]; set xb [griddn [expr {$xo + $cx2 - 0.15}]]
+    if {$nc eq $gnd} {
+        r metal1 [expr {$xa-0.13}] [expr {$yo+$cy1}] [expr {$xb+0.13}] [expr {$yr+0.1}]
+    } else {
+        set yc [gridup [expr {$yo + $cy2 + 0.3}]]
+        r metal1 [expr {$xa-0.13}] [expr {$yo+$cy1}] [expr {$xb+0.13}] [expr {$yc+0.145}]
+        set pts {}
+        for {set xx $xa} {$xx <= $xb+1e-9} {set xx [expr {$xx+0.5}]} { lappend pts [list 0 $xx $yc] }
+        term $nc v1 $pts
+    }
 }
-proc blay::build {} {
-    global glancel_pcells glancel_outdir glancel_kpy glancel_root
-    variable devs; variable terms; variable tpitch; variable tw; variable pw; variable spitch; variable spw; variable toppins
-    set subs [parse [file join $glancel_root cells bias bias.spice]]
+
+# resistor block: lanes of PCells rotated 90 (Magic: (x,y) -> (y,-x), the body along +x)
+proc bl::emit_rblock {it} {
+    variable cells
+    dict with it {}
+    foreach lane $lanes yl [y lanes] {
+        set xx [expr {$x + 1.5}]
+        foreach rr $lane {
+            lassign $rr rname cell rnets rl
+            lassign [g $cell p1] ax1 ay1 ax2 ay2
+            lassign [g $cell p2] bx1 by1 bx2 by2
+            # pad p1's centre on the grid at (xx, yl): rotated, its centre is (ox - (ay1+ay2)/2, oy - (ax1+ax2)/2)
+            set ox [expr {$xx - ($ay1+$ay2)/2.0}]
+            set oy [expr {$yl + ($ax1+$ax2)/2.0}]
+            lappend cells [list $cell 90 $ox $oy]
+            foreach pd {p1 p2} n [lrange $rnets 0 1] {
+                lassign [g $cell $pd] px1 py1 px2 py2
+                set cx [expr {$ox + ($py1+$py2)/2.0}]
+                set gx [expr {round($cx/0.5)*0.5}]
+                # Metal1 from the pad to the grid node
+                r metal1 [expr {min($ox+$py1, $gx-0.15)}] [expr {$oy-$px2}] [expr {max($ox+$py2, $gx+0.15)}] [expr {$oy-$px1}]
+                term $n v1 [list [list 0 $gx $yl]]
+            }
+            set xx [expr {$xx + $rl}]
+        }
+    }
+}
+
+proc bl::emit_cap {it} {
+    variable cells; variable obst
+    dict with it {}
+    lassign $nets ntop nbot
+    set oy [expr {[y cap_cy] - $cl/2.0}]
+    set ox [expr {$x + 2.5}]
+    lappend cells [list $cell 0 $ox $oy]
+    lassign [g $cell bot] bx1 by1 bx2 by2
+    lassign [g $cell top] tx1 ty1 tx2 ty2
+    set cy [y cap_cy]
+    # bottom plate: Metal5 out to the left, Via4 onto a Metal4 node
+    set xs [expr {$ox + $bx1 - 1.4}]
+    r metal5 [expr {$xs-0.25}] [expr {$cy-0.75}] [expr {$ox+$bx1+0.2}] [expr {$cy+0.75}]
+    r metal4 [expr {$xs-0.145}] [expr {$cy-0.145}] [expr {$xs+0.145}] [expr {$cy+0.145}]
+    r via4 [expr {$xs-0.1}] [expr {$cy-0.1}] [expr {$xs+0.1}] [expr {$cy+0.1}]
+    term $nbot v1 [list [list 2 $xs $cy]]
+    # top plate: TopMetal1 out to the right, TopVia1 onto a Metal5 island, Via4 onto a Metal4 node
+    set xt [expr {$ox + $bx2 + 1.9}]
+    r metal6 [expr {$ox+$tx2-0.2}] [expr {$cy-0.95}] [expr {$xt+0.95}] [expr {$cy+0.95}]
+    r via5 [expr {$xt-0.63}] [expr {$cy-0.63}] [expr {$xt+0.63}] [expr {$cy+0.63}]
+    r metal4 [expr {$xt-0.145}] [expr {$cy-0.145}] [expr {$xt+0.145}] [expr {$cy+0.145}]
+    r via4 [expr {$xt-0.1}] [expr {$cy-0.1}] [expr {$xt+0.1}] [expr {$cy+0.1}]
+    term $ntop v1 [list [list 2 $xt $cy]]
+}
+
+# a single resistor rotated 90 (any width; the block's lanes hold the 0.5 um ones)
+proc bl::emit_res {it} {
+    variable cells
+    dict with it {}
+    lassign [g $cell p1] ax1 ay1 ax2 ay2
+    set yl [y n0_mid]
+    set xx [expr {$x + 1.5}]
+    set ox [expr {$xx - ($ay1+$ay2)/2.0}]
+    set oy [gridup [expr {$yl + ($ax1+$ax2)/2.0}]]
+    lappend cells [list $cell 90 $ox $oy]
+    foreach pd {p1 p2} n [lrange $nets 0 1] {
+        lassign [g $cell $pd] px1 py1 px2 py2
+        set cx [expr {$ox + ($py1+$py2)/2.0}]
+        set gx [expr {round($cx/0.5)*0.5}]
+        set ya [expr {$oy-$px2}]; set yb [expr {$oy-$px1}]
+        r metal1 [expr {min($ox+$py1, $gx-0.15)}] $ya [expr {max($ox+$py2, $gx+0.15)}] $yb
+        term $n v1 [lmap yy [vys $ya $yb] { list 0 $gx $yy }]
+    }
+}
+
+# ---------------------------------------------------------------- building the item list
+proc bl::build_items {} {
+    variable devs; variable wmax
+    set rows [dict create P1 {} P2 {} N0 {}]
+    set caps {}; set rlist {}
+    foreach d $devs {
+        lassign $d name model params nets
+        switch -- $model {
+            sg13_hv_pmos - sg13_hv_nmos { set it [mos_item $d]; dict lappend rows [dict get $it row] $it }
+            npn13G2 { dict lappend rows N0 [npn_item $d] }
+            rppd - rhigh {
+                set w [um [dict get $params w]]; set l [um [dict get $params l]]
+                lassign $nets a b sub
+                if {$sub ne "gnd"} { error "$name: resistor substrate on $sub" }
+                set cell [res_cell $model $params]
+                if {$w <= 0.5 + 1e-9} {
+                    lappend rlist [list $name $cell [list $a $b] [expr {ceil(($l + 1.9)/0.5)*0.5}]]
+                } else {
+                    lassign [g $cell bbox] bx1 by1 bx2 by2
+                    dict lappend rows N0 [dict create kind res name $name cell $cell nets [list $a $b] row N0 \
+                        w [expr {ceil(($by2-$by1 + 3.0)/0.5)*0.5}]]
+                }
+            }
+            cap_cmim {
+                set w [um [dict get $params w]]; set l [um [dict get $params l]]
+                lappend caps [dict create kind cap name $name cell "bias_cmim_[fmt $w]_[fmt $l]" nets [lrange $nets 0 1] \
+                    cl $l w [expr {ceil(($w + 6.5)/0.5)*0.5}]]
+            }
+            default { error "$name: no layout for model $model" }
+        }
+    }
+    # the 0.5 um resistors in lanes: longest first, each into the shortest lane
+    set nl [llength [y lanes]]
+    set lanes [lrepeat $nl {}]; set len [lrepeat $nl 0.0]
+    foreach rr [lsort -real -decreasing -index 3 $rlist] {
+        set k 0; set best 0
+        foreach v $len { if {$v < [lindex $len $best]} { set best $k }; incr k }
+        lset lanes $best [concat [lindex $lanes $best] [list $rr]]
+        lset len $best [expr {[lindex $len $best] + [lindex $rr 3]}]
+    }
+    if {[llength $rlist]} {
+        set nets {}
+        foreach rr $rlist { lappend nets {*}[lindex $rr 2] }
+        dict lappend rows N0 [dict create kind rblock name rblock lanes $lanes nets [lsort -unique $nets] row N0 \
+            w [expr {ceil(([tcl::mathfunc::max {*}$len] + 2.5)/0.5)*0.5}]]
+    }
+    return [list $rows $caps]
+}
+
+# ---------------------------------------------------------------- placement
+# units: a single item or a group of items kept together in a fixed order
+proc bl::groups {items} {
+    # the magnitude DAC's sources: S7 S5 S3 S1 [b4 .. b0] S2 S4 S6 (a linear gradient along the row
+    # moves the segments' mean by at most half a segment pitch from the centre); the PTAT core's
+    # HBTs: Q1 amid the eight Q2s
+    set order {
+        {xc.xdm.xs7.xu xc.xdm.xs5.xu xc.xdm.xs3.xu xc.xdm.xs1.xu xc.xdm.xb4.xu xc.xdm.xb3.xu xc.xdm.xb2.xu xc.xdm.xb1.xu xc.xdm.xb0.xu xc.xdm.xs2.xu xc.xdm.xs4.xu xc.xdm.xs6.xu}
+        {xc.xref.xq2a xc.xref.xq2b xc.xref.xq2c xc.xref.xq2d xc.xref.xq1 xc.xref.xq2e xc.xref.xq2f xc.xref.xq2g xc.xref.xq2h}
+    }
+    set byname [dict create]
+    foreach it $items { dict set byname [dict get $it name] $it }
+    set units {}; set used {}
+    foreach grp $order {
+        set have [lmap n $grp { expr {[dict exists $byname $n] ? $n : [continue]} }]
+        if {![llength $have]} continue
+        if {[llength $have] != [llength $grp]} { error "group {$grp}: only {$have} found in the netlist" }
+        lappend units [dict create members [lmap n $have { dict get $byname $n }]]
+        lappend used {*}$have
+    }
+    foreach it $items {
+        if {[dict get $it name] in $used} continue
+        lappend units [dict create members [list $it]]
+    }
+    return [lmap u $units {
+        set w 0.0
+        foreach it [dict get $u members] { set w [expr {$w + [dict get $it w]}] }
+        dict set u w $w
+        dict set u name [dict get [lindex [dict get $u members] 0] name]
+        set u
+    }]
+}
+proc bl::unit_nets {u} {
+    set out {}
+    foreach it [dict get $u members] { lappend out {*}[dict get $it nets] }
+    return [lsort -unique $out]
+}
+# legalize: units (with desired centres) into [0, wmax]; returns the units with x set
+proc bl::legalize {units want wmax} {
+    set order [lsort -real -index 1 [lmap u $units d $want { list $u $d }]]
+    set xs {}; set prev 1.0
+    foreach e $order {
+        lassign $e u d
+        set w [dict get $u w]
+        set x [expr {max($prev, round(($d - $w/2.0)/0.5)*0.5)}]
+        lappend xs $x
+        set prev [expr {$x + $w}]
+    }
+    # from the right: nothing past wmax
+    set n [llength $order]
+    set lim $wmax
+    for {set i [expr {$n-1}]} {$i >= 0} {incr i -1} {
+        set w [dict get [lindex $order $i 0] w]
+        set x [expr {min([lindex $xs $i], floor(($lim - $w)/0.5 + 1e-9)*0.5)}]
+        lset xs $i $x
+        set lim $x
+    }
+    if {$n && [lindex $xs 0] < 1.0 - 1e-9} { error "row overfull: [format %.1f [expr {$wmax - [lindex $xs 0]}]] um of items for $wmax um" }
+    return [lmap e $order x $xs { set u [lindex $e 0]; dict set u x $x; set u }]
+}
+proc bl::place {rows caps} {
+    variable wmax
+    # anchors: where a net is pulled (pins)
+    set anchor [dict create isel $wmax itt $wmax vtrim $wmax en 0.0]
+    set big [dict create vdd 1 gnd 1]
+    # initial order: by name (a subcircuit's devices together), spread over the width
+    set R [dict create]
+    foreach row {P1 P2 N0} {
+        set us [lsort -command {apply {{a b} { string compare [dict get $a name] [dict get $b name] }}} [groups [dict get $rows $row]]]
+        set tot 0.0; foreach u $us { set tot [expr {$tot + [dict get $u w]}] }
+        set x 0.0; set want {}
+        foreach u $us { lappend want [expr {$x + [dict get $u w]/2.0}]; set x [expr {$x + [dict get $u w]*$wmax/max($tot,1.0)}] }
+        dict set R $row [legalize $us $want $wmax]
+    }
+    set cs [lmap c $caps { dict create members [list $c] w [dict get $c w] name [dict get $c name] }]
+    for {set round 0} {$round < 16} {incr round} {
+        # net -> list of {unit member-centre}: a group's members at their own places
+        set nx [dict create]
+        foreach row {P1 P2 N0} {
+            foreach u [dict get $R $row] {
+                set xm [dict get $u x]
+                foreach it [dict get $u members] {
+                    set c [expr {$xm + [dict get $it w]/2.0}]
+                    foreach n [lsort -unique [dict get $it nets]] { dict lappend nx $n [list [dict get $u name] $c] }
+                    set xm [expr {$xm + [dict get $it w]}]
+                }
+            }
+        }
+        foreach row {P1 P2 N0} {
+            set want {}
+            foreach u [dict get $R $row] {
+                # a group is moved by the mean pull on its members, relative to their places
+                set s 0.0; set k 0
+                set xm [dict get $u x]
+                foreach it [dict get $u members] {
+                    set cm [expr {$xm + [dict get $it w]/2.0}]
+                    set off [expr {$cm - ([dict get $u x] + [dict get $u w]/2.0)}]
+                    foreach n [lsort -unique [dict get $it nets]] {
+                        if {[dict exists $big $n] || ![dict exists $nx $n]} continue
+                        set others [lmap p [dict get $nx $n] { expr {[lindex $p 0] eq [dict get $u name] ? [continue] : [lindex $p 1]} }]
+                        if {[llength $others] > 30 || ![llength $others]} continue
+                        # clique weights: a net of few terminals pulls hardest
+                        set wt [expr {1.0/[llength $others]}]
+                        foreach o $others { set s [expr {$s + $wt*($o - $off)}]; set k [expr {$k + $wt}] }
+                        if {[dict exists $anchor $n]} { set s [expr {$s + 2*([dict get $anchor $n] - $off)}]; set k [expr {$k + 2}] }
+                    }
+                    set xm [expr {$xm + [dict get $it w]}]
+                }
+                set c [expr {[dict get $u x] + [dict get $u w]/2.0}]
+                lappend want [expr {$k > 0 ? 0.5*$c + 0.5*$s/$k : $c}]
+            }
+            dict set R $row [legalize [dict get $R $row] $want $wmax]
+        }
+    }
+    # spread every row over the width: positions scaled from the rows' own extent to [0, wmax]
+    foreach row {P1 P2 N0} {
+        set us [dict get $R $row]
+        if {![llength $us]} continue
+        set tot 0.0; foreach u $us { set tot [expr {$tot + [dict get $u w]}] }
+        set x1 [dict get [lindex $us 0] x]
+        set x2 [expr {[dict get [lindex $us end] x] + [dict get [lindex $us end] w]}]
+        set want {}
+        foreach u $us {
+            set c [expr {[dict get $u x] + [dict get $u w]/2.0}]
+            lappend want [expr {($c - $x1)/max($x2 - $x1, 1.0)*$wmax}]
+        }
+        dict set R $row [legalize $us $want $wmax]
+    }
+    # the capacitors over the rows, at their nets' centres
+    set nx [dict create]
+    foreach row {P1 P2 N0} {
+        foreach u [dict get $R $row] {
+            set c [expr {[dict get $u x] + [dict get $u w]/2.0}]
+            foreach n [unit_nets $u] { dict lappend nx $n $c }
+        }
+    }
+    set want {}
+    foreach u $cs {
+        set s 0.0; set k 0
+        foreach n [unit_nets $u] {
+            if {[dict exists $big $n] || ![dict exists $nx $n]} continue
+            foreach o [dict get $nx $n] { set s [expr {$s + $o}]; incr k }
+        }
+        lappend want [expr {$k ? $s/$k : $wmax/2.0}]
+    }
+    # capacitors keep 2 um apart (TopMetal1 space 1.64)
+    set cs [lmap u $cs { dict set u w [expr {[dict get $u w] + 2.0}]; set u }]
+    set cs [legalize $cs $want $wmax]
+    # flatten units into placed items
+    set placed {}
+    foreach row {P1 P2 N0} {
+        foreach u [dict get $R $row] {
+            set x [dict get $u x]
+            foreach it [dict get $u members] { dict set it x $x; lappend placed $it; set x [expr {$x + [dict get $it w]}] }
+        }
+    }
+    foreach u $cs { set it [lindex [dict get $u members] 0]; dict set it x [dict get $u x]; lappend placed $it }
+    return $placed
+}
+
+# ---------------------------------------------------------------- the build
+proc bl::build {} {
+    global glancel_pcells glancel_outdir glancel_kpy glancel_root glancel_bias_width env
+    variable devs; variable items; variable rects; variable cells; variable terms; variable obst
+    variable pins; variable wmax; variable G; variable vdd; variable gnd
+    if {[info exists glancel_bias_width]} { set wmax $glancel_bias_width }
+    set subs [parse [list [file join $glancel_root cells tar tar.spice] [file join $glancel_root cells bias bias.spice]]]
     set ports [dict get $subs bias ports]
     set m [dict create]; foreach p $ports { dict set m $p $p }
     set devs {}
     flatten $subs bias "" $m
-    # items per class
-    set dac {}; set pm {}; set nm {}; set hr {}; set caps {}; set tars {}
+    # geometry of the PCells
+    set specs {}
     foreach d $devs {
-        foreach it [items_for $d] {
-            lassign $it kind cell nets name model
-            switch -- $kind {
-                mos {
-                    if {[regexp {^xc\.xdm\.x[bs][0-9]+\.xu#} $name]} { lappend dac $it } elseif {$model eq "sg13_hv_pmos"} { lappend pm $it } else { lappend nm $it }
-                }
-                npn - res { lappend hr $it }
-                cap { lappend caps $it }
-                tar { lappend tars $it }
-            }
+        lassign $d name model params nets
+        switch -- $model {
+            npn13G2 { lappend specs "bias_npn[dict get $params nx]:npn" }
+            rppd - rhigh { lappend specs "[res_cell $model $params]:res" }
+            cap_cmim { lappend specs "bias_cmim_[fmt [um [dict get $params w]]]_[fmt [um [dict get $params l]]]:cap" }
         }
     }
-    # device geometry: the MOS cells (written from the scratch cell) and the PCells
     file mkdir $glancel_outdir
-    load blay_scratch
-    set devgds [file join $glancel_outdir bias_devices.gds]
-    gds write $devgds
-    set specs {}
-    foreach it [concat $dac $pm $nm] { lappend specs "[lindex $it 1]:mos" }
     set geom [file join $glancel_outdir bias_geom.tcl]
-    exec $glancel_kpy [file join $glancel_root tools layout bias_geom.py] $devgds $geom.mos {*}[lsort -unique $specs]
-    set specs {}
-    foreach it [concat $hr $caps] { lappend specs "[lindex $it 1]:[expr {[lindex $it 0] eq "npn" ? "npn" : [lindex $it 0]}]" }
-    exec $glancel_kpy [file join $glancel_root tools layout bias_geom.py] $glancel_pcells $geom.pc {*}[lsort -unique $specs]
-    uplevel #0 [list source $geom.mos]
-    uplevel #0 [list source $geom.pc]
+    exec $glancel_kpy [file join $glancel_root tools layout bias_geom.py] $glancel_pcells $geom {*}[lsort -unique $specs]
+    uplevel #0 [list source $geom]
 
-    # rows: the ground-rail group (MIM capacitors, replica TARs, NMOS, HBTs, resistors) at the bottom,
-    # then the supply-rail group (PMOS, the DAC's sources last, in their own order); each group
-    # sorted by height (rows of like heights), each row filled up to rowmax
-    # the DAC's switch pairs go with their sources (clusters by subcircuit instance)
-    set dsw {}; set pm2 {}
-    foreach it $pm { if {[regexp {^xc\.xdm\.x[bs][0-9]+\.xs[od]#} [lindex $it 3]]} { lappend dsw $it } else { lappend pm2 $it } }
-    set rows {}
-    lappend rows {*}[pack [by_height [concat $nm $hr]] gnd nmos]
-    lappend rows {*}[pack [concat [by_cluster $pm2] [dac_order [concat $dac $dsw]]] vdd pmos]
-    # within a row, the items by instance name (a subcircuit's devices side by side: short tracks),
-    # the DAC's sources and switches kept in their order at the row's end
-    set rows [lmap r $rows {
-        lassign $r kind rail items
-        set dacs [lmap it $items { expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.x(u|so|sd)#} [lindex $it 3]] ? $it : [continue]} }]
-        set other [lmap it $items { expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.x(u|so|sd)#} [lindex $it 3]] ? [continue] : $it} }]
-        list $kind $rail [concat [lsort -dictionary -index 3 $other] $dacs]
-    }]
-    # then a few rounds of barycentre ordering: each row's items (not the DAC's) by the mean x of
-    # the other terminals of their nets (nets of at most 24 terminals; the supplies and the gate
-    # lines are everywhere), so that the two halves of a CMOS gate, in different rows, line up
-    set rows [barycentre $rows 12]
-    # the MIM capacitors and the replica TARs (no rail, pins down) on top
-    lappend rows {*}[pack [concat $caps $tars] "" captar]
+    lassign [build_items] rows caps
+    foreach row {P1 P2 N0} {
+        set t 0.0; foreach it [dict get $rows $row] { set t [expr {$t + [dict get $it w]}] }
+        puts [format "ROW %s: %3d items, %.1f um of %.1f" $row [llength [dict get $rows $row]] $t $wmax]
+    }
+    set items [place $rows $caps]
+    if {[info exists env(BLAY_DEBUG)]} {
+        set fh [open [file join $glancel_outdir bias_place.txt] w]
+        foreach it $items { puts $fh [format "%-6s %-26s x %7.1f w %5.1f  %s" [expr {[dict exists $it row] ? [dict get $it row] : "cap"}] [dict get $it name] [dict get $it x] [dict get $it w] [dict get $it nets]] }
+        close $fh
+    }
+    set xmax 0.0
+    foreach it $items { set xmax [expr {max($xmax, [dict get $it x] + [dict get $it w])}] }
+    set xmax [expr {ceil($xmax/$G)*$G + 1.0}]
+    # grid: x 0 .. xmax, y 0 .. 18.0 (the row y = 0 holds only the bottom pins' stubs)
+    set ny [expr {int(round([lindex [y gnd_rail] 1]/$G - 0.6)) + 1}]
+    set nx [expr {int(round($xmax/$G)) + 1}]
+    gr::init $nx $ny 0.0 0.0 $G
+    for {set i 0} {$i < $nx} {incr i} { foreach l {0 1 2} { gr::block $l $i 0 } }
+    array unset terms; set rects {}; set cells {}; set obst {}; set pins {}
+    # wells, taps, rails
+    r nwell 0 0 $xmax [y nwell_top]
+    lassign [y vdd_rail] a b; r metal1 0 $a $xmax $b
+    lassign [y ntap] a b; r hvnsd 0.7 $a [expr {$xmax-0.7}] $b; r hvnsc 0.77 [expr {$a+0.07}] [expr {$xmax-0.77}] [expr {$b-0.07}]
+    lassign [y gnd_rail] a b; r metal1 0 $a $xmax $b
+    lassign [y ptap] a b; r psd 0.3 $a [expr {$xmax-0.3}] $b; r psc 0.37 [expr {$a+0.07}] [expr {$xmax-0.37}] [expr {$b-0.07}]
+    # the rails as terminals of vdd and gnd (every grid node along them)
+    set yv [expr {([lindex [y vdd_rail] 0] + [lindex [y vdd_rail] 1])/2.0}]
+    set yv [expr {round($yv/$G)*$G}]
+    set yg [expr {floor(([lindex [y gnd_rail] 1] - 0.145)/$G)*$G}]
+    set railv {}; set railg {}
+    for {set xx 1.0} {$xx <= $xmax - 1.0 + 1e-9} {set xx [expr {$xx + $G}]} { lappend railv [list 0 $xx $yv]; lappend railg [list 0 $xx $yg] }
+    term $vdd rail $railv
+    term $gnd rail $railg
+    # the items
+    foreach it $items { emit_[dict get $it kind] $it }
+    # obstacles (e.g. HBT emitter plates: only their net comes near)
+    foreach o $obst { gr::block_rect {*}$o }
+    # pins
+    make_pins $ports $xmax
+    # route
+    route_all
+    # paint
+    draw_all $xmax
+    return [list $xmax [lindex [y gnd_rail] 1]]
+}
 
-    load bias -silent
-    select top cell
-    variable dry; variable gap
-    # ---- pass 1 (nothing painted): x positions, row heights, terminals relative to the row base
-    set nrow [llength $rows]
-    set prevx 0.0; set xmax 0.0
-    for {set i 0} {$i < $nrow} {incr i} {
-        lassign [lindex $rows $i] kind railnet items
-        set yoff [expr {$railnet ne "" ? 2.6 : 0.0}]
-        set x 0.0
-        set h $yoff; set pl {}; set terms {}
-        set dry 1
-        # x of the row below's up terminals: a down terminal of this row keeps 0.8 um from them
-        set below {}
-        if {$i > 0} { foreach t $rowterms([expr {$i-1}]) { if {[lindex $t 3] eq "up"} { lappend below [lindex $t 1] } } }
-        foreach it $items {
-            lassign [item_extent $it] x1 y1 x2 y2
-            set oyr [expr {$yoff - $y1}]
-            for {set try 0} {$try < 400} {incr try} {
-                set ox [expr {$x - $x1}]
-                set n0 [llength $terms]
-                draw_item $it $ox $oyr 0.5
-                set clash 0
-                foreach t [lrange $terms $n0 end] {
-                    if {[lindex $t 3] ne "down"} continue
-                    foreach xb $below { if {abs($xb - [lindex $t 1]) < 0.8} { set clash 1; break } }
-                    if {$clash} break
-                }
-                if {!$clash} break
-                set terms [lrange $terms 0 [expr {$n0-1}]]
-                set x [expr {$x + 0.1}]
-            }
-            if {$clash} { error "[lindex $it 3]: no place clear of the row below's drops" }
-            lappend pl [list $it $ox $oyr]
-            set x [expr {$x + ($x2-$x1) + $gap}]
-            set h [expr {max($h, $yoff + $y2 - $y1)}]
-        }
-        set dry 0
-        set xmax [expr {max($xmax, $x)}]; set prevx $x
-        set rowpl($i) $pl; set rowh($i) $h; set rowterms($i) $terms; set rowxend($i) [expr {$x - $gap}]
+# ---------------------------------------------------------------- pins
+proc bl::make_pins {ports xmax} {
+    variable pins; variable terms; variable G; variable vdd; variable gnd
+    set ytop [expr {[gr::iyof [lindex [y gnd_rail] 1]] - 1}]
+    set ytop [expr {$ytop*$G}]
+    set k 0
+    foreach n {isel vtrim itt} {
+        if {$n ni $ports} { error "port $n missing" }
+        set xx [expr {$xmax - 12.0 + 2.0*$k}]
+        term $n v1 [list [list 2 $xx $ytop]]
+        lappend pins [list $n metal4 [expr {$xx-0.145}] [expr {$ytop-0.145}] [expr {$xx+0.145}] [lindex [y gnd_rail] 1] top]
+        incr k
     }
-    # ---- channels: channel c (above row c) takes row c's up and row c+1's down terminals (the top
-    # row has a channel of its own above it)
-    set where [dict create]
-    for {set c 0} {$c < $nrow} {incr c} {
-        set cx($c) [dict create]
-        foreach t $rowterms($c) { if {[lindex $t 3] eq "up"} { dict lappend cx($c) [lindex $t 0] [lindex $t 1] } }
-        if {$c + 1 < $nrow} { foreach t $rowterms([expr {$c+1}]) { if {[lindex $t 3] eq "down"} { dict lappend cx($c) [lindex $t 0] [lindex $t 1] } } }
-        foreach n [dict keys $cx($c)] { dict lappend where $n $c }
+    # en: left edge, Metal3
+    set ye 7.0
+    term en m2 [list [list 1 0.5 $ye]]
+    lappend pins [list en metal3 0.0 [expr {$ye-0.145}] 0.645 [expr {$ye+0.145}] left]
+    # supplies: the rails' ends (left and right edges)
+    foreach n [list $vdd $gnd] rr [list [y vdd_rail] [y gnd_rail]] {
+        lassign $rr a b
+        lappend pins [list $n metal1 0.0 $a 0.5 $b left]
+        lappend pins [list $n metal1 [expr {$xmax-0.5}] $a $xmax $b right]
     }
-    for {set i 0} {$i < $nrow} {incr i} {
-        foreach t $rowterms($i) {
-            if {[lindex $t 3] eq "down" && $i == 0} { error "row $i: a terminal with no channel" }
-        }
-    }
-    # spines: nets in more than one channel, ports, the supplies. The supplies (wide) run right of
-    # the rows; every other spine runs where its net is (the median of its terminals' x, moved to
-    # the nearest free slot of a 1.2 um grid), so that its tracks stay short
-    set spines {vdd gnd}
-    foreach n [lsort [dict keys $where]] {
-        if {$n in {vdd gnd}} continue
-        if {[llength [lsort -unique [dict get $where $n]]] > 1 || $n in $ports} { lappend spines $n }
-    }
-    foreach p $ports { if {$p ni $spines && $p ni $toppins} { lappend spines $p } }
-    # the pins to the RF core and the steering column leave at the left edge, on their track in the
-    # highest channel they use (a spine only if they use more than one)
-    foreach n $toppins {
-        if {![dict exists $where $n]} { error "pin $n: no terminal" }
-        set ctop($n) [tcl::mathfunc::max {*}[dict get $where $n]]
-        dict lappend cx($ctop($n)) $n -0.6
-        if {[llength [lsort -unique [dict get $where $n]]] < 2} { set spines [lsearch -all -inline -not -exact $spines $n] }
-    }
-    # no spine over (under) a capacitor or a TAR: their via stacks carry Metal4, and a spine
-    # under a plate would couple into it
-    set blocked {}
-    for {set i 0} {$i < $nrow} {incr i} {
-        foreach p $rowpl($i) {
-            lassign $p it ox
-            if {[lindex $it 0] ni {cap tar}} continue
-            lassign [item_extent $it] x1 y1 x2 y2
-            lappend blocked [list [expr {$ox + $x1 - 1.5}] [expr {$ox + $x2 + 1.5}] $i]
-        }
-    }
+    # control inputs on the bottom edge (Metal4), each at the nearest free column to its net's
+    # terminals
     set used {}
-    set allx [dict create]
-    for {set i 0} {$i < $nrow} {incr i} { foreach t $rowterms($i) { dict lappend allx [lindex $t 0] [lindex $t 1] } }
-    foreach n $spines {
-        if {$n in {vdd gnd}} continue
-        # the rows the spine crosses: from its lowest channel (or the pins under row 0) to its highest
-        set chs [expr {[dict exists $where $n] ? [dict get $where $n] : {0}}]
-        set rlo [expr {$n in $ports && $n ni $toppins ? 0 : [tcl::mathfunc::min {*}$chs] + 1}]
-        set rhi [tcl::mathfunc::max {*}$chs]
-        set xs [lsort -real [expr {[dict exists $allx $n] ? [dict get $allx $n] : [list $xmax]}]]
-        set want [lindex $xs [expr {[llength $xs]/2}]]
-        set k0 [expr {round($want/$spitch)}]
-        for {set d 0} {$d < 2000} {incr d} {
-            foreach k [list [expr {$k0+$d}] [expr {$k0-$d}]] {
-                if {$k < 1} continue
-                set x [expr {$k*$spitch}]
-                # spines stay over the rows (the cell's width is the rows' and the power spines')
-                if {$x > $xmax - 1.0} continue
-                if {$k in $used} continue
-                set ok 1
-                foreach b $blocked {
-                    lassign $b b1 b2 br
-                    if {$br >= $rlo && $br <= $rhi && $x > $b1 && $x < $b2} { set ok 0; break }
-                }
-                if {$ok} { set spx($n) $x; lappend used $k; break }
-            }
-            if {[info exists spx($n)]} break
-        }
-        if {![info exists spx($n)]} { error "net $n: no free spine slot" }
-    }
-    set sx [expr {max($xmax, [expr {[llength $used] ? [tcl::mathfunc::max {*}$used]*$spitch : 0}]) + 4.0}]
-    foreach n {vdd gnd} {
-        set spx($n) [expr {$sx + $spw/2.0}]
-        set sx [expr {$sx + $spw + 1.0}]
-    }
-    set xright $sx
-    # tracks: left-edge packing of the nets' x intervals (a net on a spine runs to it); Metal2
-    # drops and Metal3 tracks are on different layers, so intervals are the only constraint
-    for {set c 0} {$c < $nrow} {incr c} {
-        set iv {}
-        dict for {n xs} $cx($c) {
-            if {[info exists spx($n)]} { lappend xs $spx($n) }
-            set a [expr {[tcl::mathfunc::min {*}$xs] - 0.45}]
-            set b [expr {[tcl::mathfunc::max {*}$xs] + 0.45}]
-            lappend iv [list $a $b $n]
-        }
-        set ends {}
-        foreach v [lsort -real -index 0 $iv] {
-            lassign $v a b n
-            set k 0; set put -1
-            foreach e $ends { if {$e + 0.3 < $a} { set put $k; break }; incr k }
-            if {$put < 0} { lappend ends $b; set put [expr {[llength $ends]-1}] } else { lset ends $put $b }
-            set tix($c,$n) $put
-        }
-        set ntr($c) [llength $ends]
-        global env
-        if {[info exists env(BLAY_DEBUG)]} { foreach v [lsort -real -index 0 $iv] { puts [format "CH %d %-22s %7.1f %7.1f  %7.1f" $c [lindex $v 2] [lindex $v 0] [lindex $v 1] [expr {[lindex $v 1]-[lindex $v 0]}]] } }
-    }
-    # ---- row and channel heights
-    set y 0.0
-    for {set i 0} {$i < $nrow} {incr i} {
-        set rowy($i) $y
-        set y [expr {$y + $rowh($i) + 0.8}]
-        set chanstart($i) $y
-        set y [expr {$y + 0.6 + $ntr($i)*$tpitch + 0.6}]
-        puts [format "ROW %2d %-5s items %3d  width %7.1f  y %6.1f  height %5.1f  tracks %3d" $i [lindex [lindex $rows $i] 0] \
-                  [llength [lindex [lindex $rows $i] 2]] $rowxend($i) $rowy($i) $rowh($i) $ntr($i)]
-    }
-    set ytop $y
-    # where the area goes: the items' boxes per kind (printed to the log)
-    set ak [dict create]
-    for {set i 0} {$i < $nrow} {incr i} {
-        foreach p $rowpl($i) {
-            lassign $p it
-            lassign [item_extent $it] x1 y1 x2 y2
-            set k [lindex $it 0]
-            if {$k eq "mos"} { set k [expr {[regexp {^xc\.xdm\.x[bs][0-9]+\.xu#} [lindex $it 3]] ? "dac sources" : [lindex $it 4]}] }
-            if {![dict exists $ak $k]} { dict set ak $k 0.0 }
-            dict set ak $k [expr {[dict get $ak $k] + ($x2-$x1)*($y2-$y1)}]
-        }
-    }
-    set tot 0.0; set ntrk 0
-    dict for {k a} $ak { puts [format "AREA %-14s %8.0f um2" $k $a]; set tot [expr {$tot + $a}] }
-    for {set i 0} {$i < $nrow} {incr i} { incr ntrk $ntr($i) }
-    puts [format "AREA %-14s %8.0f um2 (items' boxes)" total $tot]
-    puts [format "AREA channels: %d tracks, %.1f um of the height" $ntrk [expr {$ntrk*$tpitch + $nrow*1.2}]]
-    foreach k [array names tix] {
-        lassign [split $k ,] c n
-        set trk($c,$n) [expr {$chanstart($c) + 0.6 + $tix($k)*$tpitch + $tpitch/2.0}]
-    }
-    # ---- pass 2: draw
-    set terms {}; set railinfo {}
-    for {set i 0} {$i < $nrow} {incr i} {
-        lassign [lindex $rows $i] kind railnet items
-        set rail [expr {$rowy($i) + 0.5}]
-        set tstart [llength $terms]
-        foreach p $rowpl($i) {
-            lassign $p it ox oyr
-            set body [draw_item $it $ox [expr {$rowy($i) + $oyr}] $rail]
-            if {$body ne "" && $body ne $railnet} { error "[lindex $it 3]: body $body on a $railnet rail" }
-        }
-        set rowinfo($i) [list $tstart [llength $terms]]
-        if {$railnet ne ""} { lappend railinfo [list $railnet $rail $rowxend($i)] }
-    }
-    # terminals -> tracks
-    set span [dict create]
-    for {set i 0} {$i < $nrow} {incr i} {
-        lassign $rowinfo($i) a b
-        foreach t [lrange $terms $a [expr {$b-1}]] {
-            lassign $t n x ty dir
-            set c [expr {$dir eq "up" ? $i : $i - 1}]
-            if {![info exists trk($c,$n)]} { error "net $n: no track in channel $c" }
-            set yt $trk($c,$n)
-            r metal2 [expr {$x-$tw/2}] [expr {min($ty,$yt)}] [expr {$x+$tw/2}] [expr {max($ty,$yt)}]
-            sq via2 $x $yt 0.15
-            dict lappend span $c,$n $x
-        }
-    }
-    foreach n $spines { set spy($n) {} }
-    foreach n $toppins { dict lappend span $ctop($n),$n -0.6 }
-    dict for {cn xs} $span {
-        lassign [split $cn ,] c n
-        set yt $trk($c,$n)
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        if {[info exists spx($n)]} {
-            set x1 [expr {min($x1, $spx($n) - 0.25)}]
-            set x2 [expr {max($x2, $spx($n) + 0.25)}]
-            sq via3 $spx($n) $yt 0.15
-            lappend spy($n) $yt
-        }
-        # tracks taller than the via pads: no notches between close pads
-        set x1 [expr {$x1 - 0.15}]; set x2 [expr {$x2 + 0.15}]
-        r metal3 $x1 [expr {$yt-$pw/2.0}] $x2 [expr {$yt+$pw/2.0}]
-    }
-    # internal nets named in the layout (the extracted netlist keeps these names; the extracted
-    # view's benches read the DAC current at the replica diode QR, whose node is dq_m)
-    variable netlabels
-    foreach {n lab} $netlabels {
-        set found 0
-        for {set i 0} {$i < $nrow && !$found} {incr i} {
-            if {[info exists trk($i,$n)] && [dict exists $span $i,$n]} {
-                set xs [dict get $span $i,$n]
-                set x0 [tcl::mathfunc::min {*}$xs]
-                box ${x0}um [expr {$trk($i,$n)-0.1}]um [expr {$x0+0.2}]um [expr {$trk($i,$n)+0.1}]um
-                label $lab c metal3
-                set found 1
-            }
-        }
-        if {!$found} { error "net $n (label $lab): no track" }
-    }
-    # rails to the power spines
-    foreach ri $railinfo {
-        lassign $ri n yr xe
-        r metal1 -1.0 [expr {$yr-0.5}] [expr {$spx($n)+0.5}] [expr {$yr+0.5}]
-        foreach v {via1 via2 via3} { sq $v $spx($n) $yr 0.35 }
-        lappend spy($n) $yr
-    }
-    # spines; ports reach the bottom edge and carry the pin label
-    foreach n $spines {
-        set w [expr {$n in {vdd gnd} ? $spw : $tw}]
-        set ys $spy($n)
-        if {$n in $ports && $n ni $toppins} { lappend ys -1.0 }
-        if {[llength $ys] < 2} { error "net $n: a spine that connects one point" }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-        r metal4 [expr {$spx($n)-$w/2}] $y1 [expr {$spx($n)+$w/2}] $y2
-        if {$n in $ports && $n ni $toppins} {
-            box [expr {$spx($n)-$w/2}]um ${y1}um [expr {$spx($n)+$w/2}]um [expr {$y1+0.6}]um
-            label $n c metal4
-            port make
-        }
-    }
-    # the pins' positions (Metal4 spine bottoms), for the planted-fault tests
-    global glancel_outdir
-    set pt ""
-    foreach n $toppins {
-        set yt $trk($ctop($n),$n)
-        box -0.75um [expr {$yt-0.2}]um -0.35um [expr {$yt+0.2}]um
-        label $n c metal3
-        port make
-        set pinx($n) -0.55; set piny($n) $yt
-    }
     foreach n $ports {
-        if {![info exists pinx($n)]} { set pinx($n) $spx($n); set piny($n) -1.3 }
-        append pt "$n [format %.3f $pinx($n)] [format %.3f $piny($n)]\n"
+        if {$n in {isel vtrim itt en vdd gnd}} continue
+        if {![info exists terms($n)]} { error "port $n: no terminal in the layout" }
+        set s 0.0; set c 0
+        foreach t $terms($n) { foreach nd [lindex $t 1] { set s [expr {$s + [lindex $nd 1]}]; incr c } }
+        set want [expr {round($s/$c)}]
+        for {set d 0} {$d < 2000} {incr d} {
+            foreach ix [list [expr {$want+$d}] [expr {$want-$d}]] {
+                if {$ix < 2 || $ix > [gr::ixof $xmax]-2 || $ix in $used} continue
+                if {[gr::owner 2 $ix 1] ne ""} continue
+                set pix $ix; break
+            }
+            if {[info exists pix]} break
+        }
+        lappend used $pix
+        set xx [expr {$pix*$G}]
+        term $n m2 [list [list 2 $xx 0.5]]
+        lappend pins [list $n metal4 [expr {$xx-0.145}] 0.0 [expr {$xx+0.145}] 0.645 bottom]
+        unset pix
     }
-    set fh [open [file join $glancel_outdir bias_pins.txt] w]; puts -nonewline $fh $pt; close $fh
-    select clear
-    return [list $xmax $ytop]
+}
+
+# ---------------------------------------------------------------- routing
+proc bl::route_all {} {
+    variable terms; variable vdd; variable gnd
+    # reserve: every node of a direct terminal, the two end nodes of a Via1 terminal
+    set res {}
+    foreach net [array names terms] {
+        foreach t $terms($net) {
+            lassign $t kind nodes
+            if {$kind eq "rail"} continue
+            set pick [expr {$kind eq "v1" ? [lsort -unique [list [lindex $nodes 0] [lindex $nodes end]]] : $nodes}]
+            foreach nd $pick {
+                lassign $nd l ix iy
+                if {[gr::reserve $l $ix $iy $net]} { lappend res [list $net $l $ix $iy] }
+            }
+        }
+    }
+    # order: nets spanning most first (they need the long Metal3 runs); the supplies last
+    set order {}
+    foreach net [array names terms] {
+        set xs {}
+        foreach t $terms($net) { if {[lindex $t 0] ne "rail"} { foreach nd [lindex $t 1] { lappend xs [lindex $nd 1] } } }
+        if {![llength $xs]} continue
+        set span [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+        if {$net in [list $vdd $gnd]} { set span 100000 }
+        lappend order [list $net $span]
+    }
+    # route in that order; a net that finds no path rips up the nets routed near the terminals it
+    # did not reach, takes its route first, and they are routed again (each net at most 4 times)
+    set queue [lmap e [lsort -integer -decreasing -index 1 $order] { lindex $e 0 }]
+    set fails {}; set tries [dict create]
+    while {[llength $queue]} {
+        set queue [lassign $queue net]
+        dict incr tries $net
+        set ts [lmap t $terms($net) { list [expr {[lindex $t 0] eq "rail" ? "v1" : [lindex $t 0]}] [lindex $t 1] }]
+        if {[catch {gr::route $net $ts} err]} {
+            gr::ripup $net
+            set victims [lsearch -all -inline -not -exact [gr::near $gr::lastfail 3] $net]
+            set victims [lmap v $victims { expr {$v in [list $vdd $gnd] ? [continue] : $v} }]
+            if {[dict get $tries $net] > 4 || ![llength $victims]} {
+                lappend fails "$net: $err"
+            } else {
+                foreach v $victims {
+                    gr::ripup $v
+                    # its terminals' nodes are its own again
+                    foreach r [lsearch -all -inline -index 0 $res $v] { gr::reserve {*}[lrange $r 1 end] $v }
+                }
+                puts "ROUTE rip-up for $net: [join $victims {, }]"
+                set queue [concat [list $net] $victims $queue]
+            }
+            continue
+        }
+        # this net's unused reserved nodes go back to the pool
+        foreach r [lsearch -all -inline -index 0 $res $net] { gr::unreserve {*}[lrange $r 1 end] $net }
+    }
+    puts [format "ROUTE %d nets, %d searches, %d nodes expanded" [llength $order] $gr::stats(searches) $gr::stats(expanded)]
+    global env
+    if {[info exists env(BLAY_DEBUG)]} {
+        # Metal2/3/4 use per 10 um of x (nodes taken by nets / nodes)
+        for {set x0 0} {$x0 < $gr::NX} {incr x0 20} {
+            set u {0 0 0}; set tot 0
+            for {set ix $x0} {$ix < min($x0+20,$gr::NX)} {incr ix} {
+                for {set iy 1} {$iy < $gr::NY} {incr iy} {
+                    incr tot
+                    foreach l {0 1 2} { set o [lindex $gr::occ [gr::id $l $ix $iy]]; if {$o ne "" && $o ne "#"} { lset u $l [expr {[lindex $u $l]+1}] } }
+                }
+            }
+            puts [format "USE x %5.1f  M2 %3.0f%%  M3 %3.0f%%  M4 %3.0f%%" [expr {$x0*0.5}] {*}[lmap v $u { expr {100.0*$v/$tot} }]]
+        }
+    }
+    if {[llength $fails]} {
+        foreach f $fails { puts "ROUTE FAIL $f" }
+        global env
+        if {[info exists env(BLAY_PARTIAL)]} return
+        error "[llength $fails] nets not routed: [join [lmap f $fails {lindex [split $f :] 0}] {, }]"
+    }
+}
+
+# ---------------------------------------------------------------- painting
+proc bl::draw_all {xmax} {
+    variable rects; variable cells; variable pins; variable terms; variable netlabels
+    foreach rr $rects {
+        lassign $rr layer x1 y1 x2 y2
+        box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+        paint $layer
+    }
+    # routes: wires 0.2 wide, pads 0.29 at vias and ends
+    set ml {metal2 metal3 metal4}; set vl {via2 via3}
+    foreach net [array names terms] {
+        foreach p [gr::paths $net] {
+            set prev ""
+            foreach nd $p {
+                lassign $nd l ix iy
+                lassign [gr::xy $ix $iy] x y
+                if {$prev ne ""} {
+                    lassign $prev pl px py
+                    if {$pl == $l} {
+                        box [q [expr {min($px,$x)-0.1}]]um [q [expr {min($py,$y)-0.1}]]um [q [expr {max($px,$x)+0.1}]]um [q [expr {max($py,$y)+0.1}]]um
+                        paint [lindex $ml $l]
+                    } else {
+                        set lo [expr {min($pl,$l)}]
+                        foreach k [list $lo [expr {$lo+1}]] {
+                            box [q [expr {$x-0.145}]]um [q [expr {$y-0.145}]]um [q [expr {$x+0.145}]]um [q [expr {$y+0.145}]]um
+                            paint [lindex $ml $k]
+                        }
+                    }
+                }
+                set prev [list $l $x $y]
+            }
+            foreach nd [list [lindex $p 0] [lindex $p end]] {
+                lassign $nd l ix iy
+                lassign [gr::xy $ix $iy] x y
+                box [q [expr {$x-0.145}]]um [q [expr {$y-0.145}]]um [q [expr {$x+0.145}]]um [q [expr {$y+0.145}]]um
+                paint [lindex $ml $l]
+            }
+        }
+        # the vias (after the metals)
+        foreach p [gr::paths $net] {
+            set prev ""
+            foreach nd $p {
+                lassign $nd l ix iy
+                if {$prev ne "" && [lindex $prev 0] != $l} {
+                    lassign [gr::xy $ix $iy] x y
+                    box [q [expr {$x-0.1}]]um [q [expr {$y-0.1}]]um [q [expr {$x+0.1}]]um [q [expr {$y+0.1}]]um
+                    paint [lindex $vl [expr {min([lindex $prev 0],$l)}]]
+                }
+                set prev $nd
+            }
+        }
+        foreach nd [gr::via1s $net] {
+            lassign $nd l ix iy
+            if {$l != 0} continue
+            lassign [gr::xy $ix $iy] x y
+            box [q [expr {$x-0.145}]]um [q [expr {$y-0.145}]]um [q [expr {$x+0.145}]]um [q [expr {$y+0.145}]]um
+            paint metal2
+            box [q [expr {$x-0.1}]]um [q [expr {$y-0.1}]]um [q [expr {$x+0.1}]]um [q [expr {$y+0.1}]]um
+            paint via1
+        }
+    }
+    # the PCells
+    foreach c $cells {
+        lassign $c cell orient x y
+        box 0 0 0 0
+        if {$orient eq "0"} { getcell $cell child 0 0 parent [q $x]um [q $y]um } else { getcell $cell $orient child 0 0 parent [q $x]um [q $y]um }
+    }
+    # pins
+    foreach p $pins {
+        lassign $p net layer x1 y1 x2 y2
+        box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+        paint $layer
+        label $net c $layer
+        port make
+    }
+    # internal nets named in the layout (the extracted view's benches read the DAC current at QR's node)
+    foreach {n lab} $netlabels {
+        set p [lindex [gr::paths $n] 0]
+        if {$p eq ""} { error "net $n (label $lab): no route" }
+        set nd [lindex $p 0]
+        foreach cand $p { if {[lindex $cand 0] == 1} { set nd $cand; break } }
+        lassign $nd l ix iy
+        lassign [gr::xy $ix $iy] x y
+        box [q [expr {$x-0.1}]]um [q [expr {$y-0.1}]]um [q [expr {$x+0.1}]]um [q [expr {$y+0.1}]]um
+        label $lab c [lindex $ml $l]
+    }
 }
 
 # ---------------------------------------------------------------- run
@@ -746,11 +854,21 @@ if {![info exists glancel_root]} { set glancel_root [pwd] }
 if {![info exists glancel_pcells]} { set glancel_pcells [file join $glancel_root build layout bias_pcells.gds] }
 if {![info exists glancel_outdir]} { set glancel_outdir [file join $glancel_root build layout] }
 if {![info exists glancel_kpy]} { set glancel_kpy python3 }
-# the replica TAR: the RF core's own cell (it reads the PCell GDS, which holds its devices too)
-set glancel_write 0
-source [file join $glancel_root cells tar layout.tcl]
-set blay_size [blay::build]
+source [file join $glancel_root tools layout grid_router.tcl]
+gds readonly true
+gds read $glancel_pcells
+load bias -silent
+select top cell
+set bl_size [bl::build]
 load bias
 gds write [file join $glancel_outdir bias.gds]
-puts "bias: wrote [file join $glancel_outdir bias.gds] (rows to x = [lindex $blay_size 0], top y = [lindex $blay_size 1])"
+# the pins' positions, for the planted-fault tests
+set pt ""
+foreach p $bl::pins {
+    lassign $p n layer x1 y1 x2 y2 side
+    if {[string match "*$n *" " $pt"]} continue
+    append pt "$n [format %.3f [expr {($x1+$x2)/2.0}]] [format %.3f [expr {($y1+$y2)/2.0}]]\n"
+}
+set fh [open [file join $glancel_outdir bias_pins.txt] w]; puts -nonewline $fh $pt; close $fh
+puts "bias: wrote [file join $glancel_outdir bias.gds] (x to [lindex $bl_size 0], top y = [lindex $bl_size 1])"
 if {![info exists glancel_noquit]} { quit -noprompt }

@@ -44,19 +44,40 @@ proc clear_result {name} { global R; file delete -force [file join $R $name.typ.
 
 # the PCells the layout needs: from the schematic's device sizes
 proc pcell_specs {} {
+    # every npn13G2 (by Nx), rppd/rhigh and cap_cmim size of the bias core's schematic and of the
+    # TAR unit it uses as replica: the names cells/bias/layout.tcl places (bias_npn<Nx>,
+    # bias_<model>_<w>_<l> in um, '.' written 'p')
     global root
-    set specs [layflow::pcell_specs]
-    lappend specs bias_q1=npn13G2:Nx=1
-    set t [readf [file join $root cells bias bias.spice]]
-    set seen {}
-    foreach {- model w l} [regexp -all -inline -line {^\s*X\S+\s.*?\s(rppd|cap_cmim)\s+w=([0-9.]+)u\s+l=([0-9.]+)u\s*$} $t] {
-        set kind [expr {$model eq "rppd" ? "rppd" : "cmim"}]
-        set name [format "bias_%s_%s_%s" $kind [string map {. p} $w] [string map {. p} $l]]
-        if {$name in $seen} continue
-        lappend seen $name
-        lappend specs "$name=$kind:w=${w}u,l=${l}u"
+    set specs {}; set seen {}
+    foreach f [list [file join $root cells tar tar.spice] [file join $root cells bias bias.spice]] {
+        regsub -all {\n\+} [readf $f] " " t
+        foreach l [split $t \n] {
+            set w [regexp -all -inline {\S+} $l]
+            if {![string match -nocase x* [lindex $w 0]]} continue
+            set p [dict create]; set model ""
+            foreach tok [lrange $w 1 end] {
+                if {[regexp {^([A-Za-z]+)=(\S+)$} $tok -> k v]} { dict set p [string tolower $k] $v } else { set model $tok }
+            }
+            switch -- $model {
+                npn13G2 { set nx [dict get $p nx]; set name bias_npn$nx; set spec "$name=npn13G2:Nx=$nx" }
+                rppd - rhigh - cap_cmim {
+                    set wu [um [dict get $p w]]; set lu [um [dict get $p l]]
+                    set kind [expr {$model eq "cap_cmim" ? "cmim" : $model}]
+                    set name [format "bias_%s_%s_%s" $kind [string map {. p} [format %g $wu]] [string map {. p} [format %g $lu]]]
+                    set spec "$name=$kind:w=[format %g $wu]u,l=[format %g $lu]u"
+                }
+                default continue
+            }
+            if {$name in $seen} continue
+            lappend seen $name; lappend specs $spec
+        }
     }
     return $specs
+}
+proc um {v} {
+    if {[regexp {^([0-9.eE+-]+)u$} $v -> x]} { return $x }
+    if {[regexp {^[0-9.eE+-]+$} $v]} { return [expr {$v*1e6}] }
+    error "unknown size '$v'"
 }
 
 proc do_layout {} {
