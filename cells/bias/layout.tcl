@@ -644,7 +644,7 @@ proc bl::make_pins {ports xmax} {
     set k 0
     foreach n {isel vtrim itt} {
         if {$n ni $ports} { error "port $n missing" }
-        set xx [expr {$xmax - 12.0 + 2.0*$k}]
+        set xx [expr {$xmax - 14.0 + 2.0*$k}]
         term $n v1 [list [list 2 $xx $ytop]]
         lappend pins [list $n metal4 [expr {$xx-0.145}] [expr {$ytop-0.145}] [expr {$xx+0.145}] [lindex [y gnd_rail] 1] top]
         incr k
@@ -653,12 +653,20 @@ proc bl::make_pins {ports xmax} {
     set ye 7.0
     term en m2 [list [list 1 0.5 $ye]]
     lappend pins [list en metal3 0.0 [expr {$ye-0.145}] 0.645 [expr {$ye+0.145}] left]
-    # supplies: the rails' ends (left and right edges)
-    foreach n [list $vdd $gnd] rr [list [y vdd_rail] [y gnd_rail]] {
-        lassign $rr a b
-        lappend pins [list $n metal1 0.0 $a 0.5 $b left]
-        lappend pins [list $n metal1 [expr {$xmax-0.5}] $a $xmax $b right]
-    }
+    # supplies. vdd: the rail's left end. gnd: a Metal1 strap from the rail down the left edge to
+    # y 10 (the tuner reaches the bias' left edge only below the column's predecoder), and a via
+    # stack on the rail near the right end with a Metal4 pin on the top edge (the RF core's gnd)
+    lassign [y vdd_rail] a b
+    lappend pins [list $vdd metal1 0.0 $a 0.5 $b left]
+    lassign [y gnd_rail] a b
+    r metal1 0.0 10.0 0.8 $a
+    lappend pins [list $gnd metal1 0.0 10.0 0.8 11.0 left]
+    set xg [expr {$xmax - 6.0}]
+    set g1 [expr {$xg - 0.75}]; set g2 [expr {$xg + 0.75}]
+    foreach l {metal2 metal3 metal4} { r $l $g1 [expr {$a+0.05}] $g2 $b }
+    foreach v {via1 via2 via3} { r $v [expr {$g1+0.1}] [expr {$a+0.15}] [expr {$g2-0.1}] [expr {$b-0.1}] }
+    lappend pins [list $gnd metal4 $g1 [expr {$a+0.05}] $g2 $b top]
+    foreach l {0 1 2} { gr::block_rect $l [expr {$g1-0.05}] [expr {$a}] [expr {$g2+0.05}] [expr {$b+0.05}] $gnd }
     # control inputs on the bottom edge (Metal4), each at the nearest free column to its net's
     # terminals
     set used {}
@@ -829,12 +837,13 @@ proc bl::draw_all {xmax} {
         if {$orient eq "0"} { getcell $cell child 0 0 parent [q $x]um [q $y]um } else { getcell $cell $orient child 0 0 parent [q $x]um [q $y]um }
     }
     # pins
+    set made {}
     foreach p $pins {
         lassign $p net layer x1 y1 x2 y2
         box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
         paint $layer
         label $net c $layer
-        port make
+        if {$net ni $made} { port make; lappend made $net }
     }
     # internal nets named in the layout (the extracted view's benches read the DAC current at QR's node)
     foreach {n lab} $netlabels {

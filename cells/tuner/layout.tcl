@@ -38,11 +38,9 @@
 namespace eval tun {
     variable gmap {8 metal1 10 metal2 30 metal3 50 metal4 67 metal5 126 metal6 134 metal7}
     variable gap_rs 1.0     ;# RF core bottom -> column top
-    variable gap_b 3.0      ;# right-hand drops -> bias (beside)
-    variable gap_sb 1.5     ;# column bottom -> bias top (under)
-    variable tw 0.5         ;# signal track / drop width
-    variable pw 2.0         ;# power track width
-    variable tsp 0.6        ;# track spacing
+    variable gap_sb 0.6     ;# the column's lower outline -> bias top
+    variable tw 0.5         ;# signal route width
+    variable pw 1.6         ;# supply trunk width
 }
 
 proc tun::f {v} { return [format %.3fum $v] }
@@ -95,8 +93,45 @@ proc tun::mname {gdsl} {
     return [dict get $gmap $gdsl]
 }
 
+# a via stack over a rectangle (Magic makes the cut arrays): metals from..to, the vias between
+proc tun::stackr {x1 y1 x2 y2 from to} {
+    for {set k $from} {$k <= $to} {incr k} { r metal$k $x1 $y1 $x2 $y2 }
+    for {set k $from} {$k < $to} {incr k} { r via$k [expr {$x1+0.05}] [expr {$y1+0.05}] [expr {$x2-0.05}] [expr {$y2-0.05}] }
+}
+# the lowest shape of a block (its lower outline from the GDS) over [x1,x2], in the tuner frame
+proc tun::floor {b x1 x2} {
+    variable off
+    lassign [dict get $off $b] dx dy
+    set y ""
+    foreach seg [blk $b profile] {
+        lassign $seg a c ymin
+        if {$a + $dx >= $x2 || $c + $dx <= $x1} continue
+        set v [expr {$ymin + $dy}]
+        if {$y eq "" || $v < $y} { set y $v }
+    }
+    return $y
+}
+# the routes drawn by hand are checked here: Metal4 verticals {net x w y1 y2} and Metal3
+# lanes {net y w x1 x2} of different nets keep 0.5 um apart
+proc tun::check_routes {verts lanes} {
+    foreach {kind lst} [list M4 $verts M3 $lanes] {
+        set n [llength $lst]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $lst $i] na ca wa a1 a2
+            for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+                lassign [lindex $lst $j] nb cb wb b1 b2
+                if {$na eq $nb} continue
+                set apart [expr {abs($ca-$cb) - ($wa+$wb)/2.0}]
+                set lo1 [expr {min($a1,$a2)-0.3}]; set hi1 [expr {max($a1,$a2)+0.3}]
+                set lo2 [expr {min($b1,$b2)-0.3}]; set hi2 [expr {max($b1,$b2)+0.3}]
+                if {$apart < 0.5 && $lo1 < $hi2 && $lo2 < $hi1} { error "$kind routes of $na and $nb only [format %.2f $apart] um apart" }
+            }
+        }
+    }
+}
+
 proc tun::draw {variant} {
-    variable off; variable gap_rs; variable gap_b; variable gap_sb; variable tw; variable pw; variable tsp
+    variable off; variable gap_rs; variable gap_sb; variable tw; variable pw
     global glancel_blocks
     foreach b {rfcore steer bias} {
         gds readonly true
@@ -105,7 +140,8 @@ proc tun::draw {variant} {
     }
     load tuner -silent
 
-    # ---- placement
+    # ---- placement: RF core at the origin, the column under it (outputs under the TAR bases),
+    # the bias right-aligned with the RF core, as high under the column as its lower outline allows
     set off [dict create rfcore {0 0}]
     lassign [blk rfcore bbox] rx1 ry1 rx2 ry2
     lassign [blk steer bbox] sx1 sy1 sx2 sy2
@@ -114,86 +150,21 @@ proc tun::draw {variant} {
     set dys [expr {$ry1 - $gap_rs - $sy2}]
     dict set off steer [list $dxs $dys]
     lassign [bboxof steer] Sx1 Sy1 Sx2 Sy2
-    # the column's exits: every pin but the outputs leaves the column at its nearer side edge
-    # on its own layer, turns down on Metal4 at a drop x outside the column and runs to its
-    # channel track (nets) or to the tuner's bottom edge (bit0..bit5, pins there). Per side the
-    # signals are ordered by y (the lowest nearest the column), the supplies outside them, so
-    # that no stub meets another net's drop or via stack on its layer.
-    set exits [dict create left {} right {}]
-    foreach n {isel vtrim en vdd gnd bit0 bit1 bit2 bit3 bit4 bit5} {
-        lassign [pinof steer $n] l x y
-        set side [expr {$x - $Sx1 < $Sx2 - $x ? "left" : "right"}]
-        dict lappend exits $side [list $n $y [expr {$n in {vdd gnd}}]]
-    }
-    set xdrop [dict create]; set dmax [dict create left 0 right 0]
-    foreach side {left right} {
-        set d 1.5
-        set order [lsort -command {apply {{a b} {
-            set c [expr {[lindex $a 2] - [lindex $b 2]}]
-            if {$c} { return $c }
-            expr {[lindex $a 1] < [lindex $b 1] ? -1 : ([lindex $a 1] > [lindex $b 1] ? 1 : 0)} }}} [dict get $exits $side]]
-        foreach e $order {
-            set n [lindex $e 0]
-            dict set xdrop $n [expr {$side eq "left" ? $Sx1 - $d : $Sx2 + $d}]
-            dict set dmax $side $d
-            set d [expr {$d + 1.2}]
-        }
-    }
     lassign [blk bias bbox] bx1 by1 bx2 by2
-    # the bias' pins: on its bottom edge (Metal4: drops, or pins at the tuner's bottom edge) or on
-    # its left edge (Metal1..Metal4: they leave it to the left like the column's, lowest nearest)
-    set bleft {}; set bbot {}
-    foreach n {isel itt vtrim en vdd gnd a0 a1 a2 a3 a4 a5 a6 a7 c0 c1 c2 c3 c4 c5 t0 t1 t2 t3} {
-        if {![dict exists [blk bias pins] $n]} { error "block bias has no pin $n" }
-        lassign [dict get [blk bias pins] $n] l x y ax1 ay1 ax2 ay2
-        if {$ax1 <= $bx1 + 0.5 && $l in {8 10 30 50} && $n in {isel itt vtrim en vdd gnd}} {
-            lappend bleft [list $n $y 0]
-        } elseif {$ay1 <= $by1 + 0.5} {
-            if {$l != 50} { error "bias pin $n on its bottom edge: expected Metal4 (GDS layer $l)" }
-            lappend bbot $n
-        } else { error "bias pin $n is neither on the bias' left edge nor on its bottom edge" }
-    }
-    set bdmax 0; set d 1.5; set bxd [dict create]
-    foreach e [lsort -real -index 1 $bleft] {
-        dict set bxd [lindex $e 0] $d; set bdmax $d; set d [expr {$d + 1.2}]
-    }
-    # the channel's height (tracks, spaces, 1 um above, 1 um to the edge): the same for both plans
-    set hch 2.0
-    foreach {n pwr} {isel 0 vtrim 0 btt 0 en 0 vdd 1 gnd 1} { set hch [expr {$hch + ($pwr ? $pw : $tw) + $tsp}] }
-    set hch [expr {$hch - $tsp}]
-    set xLl [expr {min($rx1, $Sx1 - [dict get $dmax left]) - 1.5}]
-    # the RF core's right-hand drops (btt, vtrim, gnd) reach x = rx2 at most
-    # candidates: (beside) bias right of the RF core and the column, its bottom level with the
-    # column's (its left-edge exits in the gap); (under) bias under the column at its left end,
-    # its left-edge exits under the column just right of the column's own exits
-    set xrd [expr {[lindex [dict get [blk rfcore pins] btt] 1] - 1.0}]
-    if {[dict get $dmax right] > 0} { set xrd [expr {min($xrd, $Sx2)}] }
-    set cands {}
-    set xbs [expr {max($rx2, $Sx2 + [dict get $dmax right] + 0.5) + $gap_b + $bdmax - $bx1}]
-    lappend cands beside $xbs [expr {$Sy1 - $by1}]
-    set xbu [expr {$Sx1 + ($bdmax > 0 ? $bdmax + 1.0 : 0.0) - $bx1}]
-    lappend cands under $xbu [expr {$Sy1 - $gap_sb - $by2}]
-    set best ""; set bestA 0
-    foreach {nm xb ybb} $cands {
-        set X1 [expr {min($xLl, $xb + $bx1 - $bdmax - 0.5)}]
-        set X2 [expr {max($rx2, $Sx2 + [dict get $dmax right] + 0.5, $xb + $bx2)}]
-        set Y2 [expr {max($ry2, $ybb + $by2)}]
-        set Y1 [expr {min($Sy1, $ybb + $by1) - $hch}]
-        # under: the bias must leave the column's right-hand drops and the RF core's drops free
-        if {$nm eq "under" && $xb + $bx2 + 1.5 > $xrd} {
-            puts "tuner floorplan: candidate $nm does not fit under the column"; continue
-        }
-        set A [expr {($X2-$X1)*($Y2-$Y1)}]
-        puts [format "tuner floorplan: candidate %-6s %.1f x %.1f um = %.0f um2 (estimate)" $nm [expr {$X2-$X1}] [expr {$Y2-$Y1}] $A]
-        if {$best eq "" || $A < $bestA} { set best $nm; set bestA $A; set xb_ $xb; set ybb_ $ybb }
-    }
-    puts "tuner floorplan: chosen $best"
-    set xb $xb_; set ybb $ybb_
-    dict set off bias [list $xb $ybb]
+    set xb [expr {$rx2 - $bx2}]
+    if {$xb + $bx1 < $rx1} { error "the bias ([expr {$bx2-$bx1}] um) is wider than the RF core" }
+    set fl [list [floor steer [expr {$xb+$bx1-$gap_sb}] [expr {$xb+$bx2+$gap_sb}]] [floor rfcore [expr {$xb+$bx1-$gap_sb}] [expr {$xb+$bx2+$gap_sb}]]]
+    set fl [lsearch -all -inline -not -exact $fl ""]
+    set ybt [expr {[tcl::mathfunc::min {*}$fl] - $gap_sb}]
+    set yb [expr {$ybt - $by2}]
+    dict set off bias [list $xb $yb]
     lassign [bboxof bias] Bx1 By1 Bx2 By2
+    puts [format "tuner floorplan: bias %.1f x %.1f um at (%.2f, %.2f), under the column's lower outline (%.2f); tuner %.1f x %.1f um" \
+        [expr {$Bx2-$Bx1}] [expr {$By2-$By1}] $Bx1 $By1 [expr {$ybt+$gap_sb}] [expr {$rx2-$rx1}] [expr {$ry2-$By1}]]
+    if {$Sx1 - 5.7 < $rx1} { error "no room left of the column for the supply and enable trunks" }
     place [blk rfcore cell] 0 0
     place [blk steer cell] $dxs $dys
-    place [blk bias cell] $xb $ybb
+    place [blk bias cell] $xb $yb
     load tuner -silent
 
     # ---- b1..b32: Metal2 bridges, column output -> TAR base
@@ -205,111 +176,175 @@ proc tun::draw {variant} {
         r metal2 [expr {max($ax1,$cx1)}] $cy1 [expr {min($ax2,$cx2)}] $ay2
     }
 
-    # ---- the channel
-    set ytop [expr {min($Sy1, $By1) - 1.0}]
-    set tracks {isel 0 vtrim 0 btt 0 en 0 vdd 1 gnd 1}
-    set y $ytop; set ty [dict create]; set tww [dict create]
-    foreach {n pwr} $tracks {
-        set w [expr {$pwr ? $pw : $tw}]
-        dict set ty $n [expr {$y - $w/2.0}]; dict set tww $n $w
-        set y [expr {$y - $w - $tsp}]
+    # ---- left of the column (x from the RF core's left edge to the column's): the tuner's pins
+    # bit0..5, en, vdd (stubs from the column's pins), gnd (the RF core's gnd bus' left end), and
+    # three Metal4 trunks down to below the column's predecoder, then Metal3 into the bias' left
+    # edge: gnd (x rx1 .. +1.6), vdd (+2.1 .. +3.7), en (+4.45)
+    set xg1 $rx1; set xg2 [expr {$rx1 + 1.6}]
+    set xv1 [expr {$rx1 + 2.1}]; set xv2 [expr {$rx1 + 3.7}]
+    set xe [expr {$rx1 + 4.45}]
+    foreach n {bit0 bit1 bit2 bit3 bit4 bit5 en} {
+        lassign [pinof steer $n] l x y ax1 ay1 ax2 ay2
+        if {$l != 30} { error "column pin $n: expected Metal3" }
+        if {$ax1 > $Sx1 + 0.5} { error "column pin $n: expected on the column's left edge" }
+        r metal3 $rx1 $ay1 [expr {$ax1 + 0.3}] $ay2
+        pin $n metal3 $rx1 $ay1 [expr {$rx1 + 0.5}] $ay2
     }
-    set yedge [expr {$y + $tsp - 1.0}]
-    set xL [expr {min($xLl, $Bx1 - $bdmax - 0.5)}]
-    # drops: net -> list of x (Metal4 verticals from the source down to the track)
-    set drops [dict create]
-    proc ::tun::drop {n x ysrc w} {
-        upvar 1 ty ty drops drops
-        set yt [dict get $ty $n]
-        r metal4 [expr {$x-$w/2.0}] $ysrc [expr {$x+$w/2.0}] $yt
-        # via3 at the track: as wide as the drop
-        r metal3 [expr {$x-$w/2.0-0.1}] [expr {$yt-0.3}] [expr {$x+$w/2.0+0.1}] [expr {$yt+0.3}]
-        r metal4 [expr {$x-$w/2.0}] [expr {$yt-0.3}] [expr {$x+$w/2.0}] [expr {$yt+0.3}]
-        r via3 [expr {$x-$w/2.0+0.05}] [expr {$yt-0.2}] [expr {$x+$w/2.0-0.05}] [expr {$yt+0.2}]
-        dict lappend drops $n $x
-    }
-
-    # the column's exits (planned above): stub, via stack to Metal4 inside the pin's band, drop
-    # and the bias' left-edge pins the same way (itt is net btt)
-    set bitdrops {}; set ex {}
-    foreach n {isel vtrim en vdd gnd bit0 bit1 bit2 bit3 bit4 bit5} { lappend ex steer $n $n [dict get $xdrop $n] }
-    dict for {n d} $bxd { lappend ex bias $n [expr {$n eq "itt" ? "btt" : $n}] [expr {$Bx1 - $d}] }
-    foreach {blk n net xd} $ex {
-        lassign [pinof $blk $n] l x y ax1 ay1 ax2 ay2
-        set k [lsearch -exact {8 10 30 50} $l]
-        if {$k < 0} { error "$blk pin $n on GDS layer $l: Metal1..Metal4 expected" }
-        incr k
-        set ml [mname $l]
-        set h [expr {$ay2 - $ay1}]
-        set yc [expr {($ay1+$ay2)/2.0}]
-        # stub from the pin shape out past the drop
-        if {$xd < $ax1} { r $ml [expr {$xd-0.25}] $ay1 [expr {min($ax2, $ax1+1.0)}] $ay2 } else { r $ml [expr {max($ax1, $ax2-1.0)}] $ay1 [expr {$xd+0.25}] $ay2 }
-        # via stack inside the band: pads as tall as the band, wide enough for the metal area rule
-        set ph [expr {max($h, 0.2)}]
-        set pwid [expr {max(0.4, 0.16/$ph)}]
-        for {set j $k} {$j < 4} {incr j} {
-            foreach m [list metal$j metal[expr {$j+1}]] {
-                r $m [expr {$xd-$pwid/2}] [expr {$yc-$ph/2}] [expr {$xd+$pwid/2}] [expr {$yc+$ph/2}]
+    # the bias' left-edge pins
+    foreach n {en vdd gnd} {
+        set cand [lsearch -all -inline -regexp [dict keys [blk bias pins]] "^$n\(#\[0-9\]+\)?\$"]
+        foreach c $cand {
+            lassign [pinof bias $c] l x y ax1 ay1 ax2 ay2
+            if {$ax1 <= $Bx1 + 0.5} {
+                # a tall shape (a strap): the band at its label
+                if {$ay2 - $ay1 > 1.5} { set ay1 [expr {$y-0.5}]; set ay2 [expr {$y+0.5}] }
+                set bp($n) [list $l $ay1 $ay2 $ax2]; break
             }
-            set vh [expr {min($ph, 0.3)}]
-            r via$j [expr {$xd-0.15}] [expr {$yc-$vh/2}] [expr {$xd+0.15}] [expr {$yc+$vh/2}]
         }
-        if {[string match bit* $n]} {
-            r metal4 [expr {$xd-0.15}] $yedge [expr {$xd+0.15}] [expr {$yc+$ph/2}]
-            pin $n metal4 [expr {$xd-0.15}] $yedge [expr {$xd+0.15}] [expr {$yedge+0.5}]
-            lappend bitdrops $n $xd
-        } else {
-            drop $net $xd $yc 0.3
-        }
+        if {![info exists bp($n)]} { error "bias pin $n: expected on the bias' left edge" }
     }
-    # the RF core: btt (Metal2 at its bottom edge), vtrim and gnd (Metal1 buses: at their right ends)
+    set ypre [floor steer $rx1 [expr {$Bx1 - 0.1}]]
+    foreach n {en vdd gnd} {
+        lassign $bp($n) l a1 a2
+        if {$a2 > $ypre - 1.5} { error "bias pin $n (y up to $a2) is not below the column's predecoder ($ypre)" }
+    }
+    # en: the column's en pin -> trunk -> bias en (Metal3 at the bias' left edge)
+    lassign [pinof steer en] l x y ax1 ay1 ax2 ay2
+    set ph [expr {$ay2 - $ay1}]; set pwid [expr {max(0.4, 0.16/max($ph,0.2))}]
+    foreach {lo hi} {metal3 metal4} { r $lo [expr {$xe-$pwid/2}] $ay1 [expr {$xe+$pwid/2}] $ay2; r $hi [expr {$xe-$pwid/2}] $ay1 [expr {$xe+$pwid/2}] $ay2 }
+    r via3 [expr {$xe-0.15}] [expr {($ay1+$ay2)/2.0-min($ph,0.3)/2}] [expr {$xe+0.15}] [expr {($ay1+$ay2)/2.0+min($ph,0.3)/2}]
+    lassign $bp(en) l ea1 ea2
+    if {$l != 30} { error "bias pin en: expected Metal3" }
+    set yen [expr {($ea1+$ea2)/2.0}]
+    r metal4 [expr {$xe-0.25}] [expr {$yen-0.3}] [expr {$xe+0.25}] $ay2
+    via 3 $xe $yen
+    r metal3 [expr {$xe-0.3}] $ea1 [expr {$Bx1+0.3}] $ea2
+    # vdd: the column's vdd pin (Metal1) -> left to the tuner's edge (pin) and down on Metal1 to
+    # a stack below the column's bit pins -> trunk -> Metal3 -> stack onto the bias' vdd rail end
+    lassign [pinof steer vdd] l x y ax1 ay1 ax2 ay2
+    if {$l != 8} { error "column pin vdd: expected Metal1" }
+    r metal1 $rx1 $ay1 [expr {$ax1 + 0.3}] $ay2
+    pin vdd metal1 $rx1 $ay1 [expr {$rx1 + 0.5}] $ay2
+    set ybits [tcl::mathfunc::min {*}[lmap n {bit0 bit1 bit2 bit3 bit4 bit5 en} { lindex [pinof steer $n] 4 }]]
+    set yvs [expr {min($ay1, $ybits) - 1.6}]
+    r metal1 $xv1 $yvs $xv2 $ay2
+    stackr $xv1 $yvs $xv2 [expr {$yvs+1.0}] 1 4
+    lassign $bp(vdd) l va1 va2
+    if {$l != 8} { error "bias pin vdd: expected Metal1 (the rail's end)" }
+    r metal4 $xv1 [expr {$va1}] $xv2 [expr {$yvs+1.0}]
+    stackr $xv1 $va1 $xv2 $va2 3 4
+    r metal3 $xv1 $va1 [expr {$Bx1-1.0}] $va2
+    stackr [expr {$Bx1-2.5}] $va1 [expr {$Bx1-1.0}] $va2 1 3
+    r metal1 [expr {$Bx1-2.5}] $va1 [expr {$Bx1+0.4}] $va2
+    # gnd: the RF core's gnd bus' left end (a stack) -> trunk (the tuner's pin) -> the column's gnd
+    # pin (Metal1 stub, stack) -> Metal3 -> stack onto the bias' left gnd strap (Metal1)
+    lassign [pinof rfcore gnd] l x y ax1 ay1 ax2 ay2
+    if {$l != 8 || $ax1 > $rx1 + 0.1} { error "RF core pin gnd: expected Metal1 at its left edge" }
+    stackr $xg1 [expr {$ay1+0.2}] $xg2 [expr {$ay2-0.2}] 1 4
+    lassign [pinof steer gnd] l x y cx1 cy1 cx2 cy2
+    if {$l != 8} { error "column pin gnd: expected Metal1" }
+    r metal1 $xg1 $cy1 [expr {$cx1 + 0.3}] $cy2
+    stackr $xg1 $cy1 $xg2 $cy2 1 4
+    lassign $bp(gnd) l ga1 ga2
+    if {$l != 8} { error "bias pin gnd: expected Metal1 on its left edge" }
+    r metal4 $xg1 $ga1 $xg2 [expr {$ay2-0.2}]
+    pin gnd metal4 $xg1 [expr {$ga2+1.0}] $xg2 [expr {$ga2+2.0}]
+    stackr $xg1 $ga1 $xg2 $ga2 3 4
+    r metal3 $xg1 $ga1 [expr {$Bx1-1.0}] $ga2
+    stackr [expr {$Bx1-2.5}] $ga1 [expr {$Bx1-1.0}] $ga2 1 3
+    r metal1 [expr {$Bx1-2.5}] $ga1 [expr {$Bx1+0.4}] $ga2
+
+    # ---- right of the column, under the RF core: the bias' top pins isel, vtrim, itt, gnd meet
+    # the column's isel/vtrim buses (their right ends), the RF core's btt, vtrim and gnd. Metal4
+    # down from the sources to a Metal3 lane per net, Metal4 up from the bias' pins to the lanes
+    foreach n {isel vtrim itt gnd} {
+        # (a name labelled more than once: the flow lists the others as NAME#2 ..)
+        set cand [lsearch -all -inline -regexp [dict keys [blk bias pins]] "^$n\(#\[0-9\]+\)?\$"]
+        set ok 0
+        foreach c $cand {
+            lassign [pinof bias $c] l x y ax1 ay1 ax2 ay2
+            if {$l == 50 && $y >= $By2 - 0.5} { set ok 1; break }
+        }
+        if {!$ok} { error "bias pin $n: expected Metal4 on its top edge" }
+        # signal pins at their label (a route may run through the pin), gnd as wide as its shape
+        set tp($n) [expr {$n eq "gnd" ? [list [expr {($ax1+$ax2)/2.0}] [expr {$ax2-$ax1}] $ay1 $ay2] : [list $x 0.29 $ay1 $ay2]}]
+    }
+    set yrf [expr {$ry1 - 0.3}]
+    # lanes: gnd highest (wide), then isel, vtrim, btt
+    set lane [dict create gnd [expr {$ry1 - 2.1}] isel [expr {$ry1 - 4.1}] vtrim [expr {$ry1 - 5.1}] btt [expr {$ry1 - 6.1}]]
+    set lw [dict create gnd 1.2 isel $tw vtrim $tw btt $tw]
+    set verts {}; set lanes_x [dict create]
+    # column buses: isel (right end +2.0), vtrim (+4.0): Metal4 out of the bus, up to the lane
+    foreach n {isel vtrim} ext {2.0 4.0} {
+        lassign [pinof steer $n] l x y ax1 ay1 ax2 ay2 ex1 ex2
+        if {$l != 50} { error "column pin $n: expected a Metal4 bus" }
+        set xc [expr {$ex2 + $ext}]
+        r metal4 [expr {$ex2-0.2}] $ay1 [expr {$xc+0.25}] $ay2
+        r metal4 [expr {$xc-0.25}] $ay1 [expr {$xc+0.25}] [expr {[dict get $lane $n]+0.3}]
+        via 3 $xc [dict get $lane $n]
+        lappend verts [list $n $xc 0.5 $ay1 [dict get $lane $n]]
+        dict lappend lanes_x $n $xc
+    }
+    # RF core btt (Metal2 at its bottom edge): stack, down to the btt lane
     lassign [pinof rfcore btt] l x y ax1 ay1 ax2 ay2
     if {$l != 10} { error "rfcore pin btt: expected Metal2" }
-    set yb [expr {$ay1 - 0.5}]
-    r metal2 $ax1 $yb $ax2 $ay2
-    stack $x $yb 2 4
-    drop btt $x $yb $tw
+    set ys [expr {$ay1 - 0.5}]
+    r metal2 $ax1 $ys $ax2 $ay2
+    stack $x $ys 2 4
+    r metal4 [expr {$x-0.25}] [expr {[dict get $lane btt]-0.3}] [expr {$x+0.25}] $ys
+    via 3 $x [dict get $lane btt]
+    lappend verts [list btt $x 0.5 $ys [dict get $lane btt]]
+    dict lappend lanes_x btt $x
+    # RF core vtrim and gnd (Metal1 buses): at their right ends
     foreach n {vtrim gnd} {
         lassign [pinof rfcore $n] l x y ax1 ay1 ax2 ay2 ex1 ex2
         if {$l != 8} { error "rfcore pin $n: expected Metal1" }
-        # just past the bus' end (the RF core's own vias near it stay clear), the bus extended
         set yc [expr {($ay1+$ay2)/2.0}]
         if {$n eq "gnd"} {
             set xd [expr {$ex2 + 0.8}]
-            r metal1 [expr {$ex2-0.3}] $ay1 [expr {$xd+0.3}] $ay2
-        } else { set xd [expr {$ex2 - 0.45}] }
-        stack $xd $yc 1 4
-        drop $n $xd $yc $tw
+            r metal1 [expr {$ex2-0.3}] $ay1 [expr {$xd+0.6}] $ay2
+            stackr [expr {$xd-0.6}] [expr {$yc-0.6}] [expr {$xd+0.6}] [expr {$yc+0.6}] 1 4
+            r metal4 [expr {$xd-0.6}] [expr {[dict get $lane gnd]-0.6}] [expr {$xd+0.6}] $yc
+            stackr [expr {$xd-0.6}] [expr {[dict get $lane gnd]-0.6}] [expr {$xd+0.6}] [expr {[dict get $lane gnd]+0.6}] 3 4
+            lappend verts [list gnd $xd 1.2 $yc [dict get $lane gnd]]
+        } else {
+            set xd [expr {$ex2 - 0.45}]
+            stack $xd $yc 1 4
+            r metal4 [expr {$xd-0.25}] [expr {[dict get $lane vtrim]-0.3}] [expr {$xd+0.25}] $yc
+            via 3 $xd [dict get $lane vtrim]
+            lappend verts [list vtrim $xd 0.5 $yc [dict get $lane vtrim]]
+        }
+        dict lappend lanes_x $n $xd
     }
-    # the bias' net pins on its bottom edge (Metal4): drops as wide as the pin
-    foreach {n net} {isel isel itt btt vtrim vtrim en en vdd vdd gnd gnd} {
-        if {$n ni $bbot} continue
-        lassign [pinof bias $n] l x y ax1 ay1 ax2 ay2
-        drop $net [expr {($ax1+$ax2)/2.0}] $ay1 [expr {$ax2-$ax1}]
+    # the bias' pins up to the lanes (itt is net btt)
+    foreach n {isel vtrim itt gnd} {
+        set net [expr {$n eq "itt" ? "btt" : $n}]
+        lassign $tp($n) xc w a1 a2
+        set yl [dict get $lane $net]
+        if {$net eq "gnd"} {
+            r metal4 [expr {$xc-$w/2}] $a1 [expr {$xc+$w/2}] [expr {$yl+0.6}]
+            stackr [expr {$xc-$w/2}] [expr {$yl-0.6}] [expr {$xc+$w/2}] [expr {$yl+0.6}] 3 4
+        } else {
+            r metal4 [expr {$xc-0.145}] $a1 [expr {$xc+0.145}] [expr {$yl+0.3}]
+            via 3 $xc $yl
+        }
+        lappend verts [list $net $xc [expr {max($w,0.5)}] $a2 $yl]
+        dict lappend lanes_x $net $xc
     }
-    # the drops of different nets must keep apart (Metal4 space 0.21 plus the via pads)
-    set all {}
-    dict for {n xs} $drops { foreach x $xs { lappend all [list $x $n] } }
-    foreach {n x} $bitdrops { lappend all [list $x $n] }
-    set all [lsort -real -index 0 $all]
-    for {set i 1} {$i < [llength $all]} {incr i} {
-        lassign [lindex $all [expr {$i-1}]] xa na; lassign [lindex $all $i] xc nc
-        if {$na ne $nc && $xc - $xa < 1.0} { error "drops of $na and $nc only [expr {$xc-$xa}] um apart" }
+    set lanes {}
+    dict for {net xs} $lanes_x {
+        set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
+        set w [dict get $lw $net]; set yl [dict get $lane $net]
+        r metal3 [expr {$x1-0.6}] [expr {$yl-$w/2}] [expr {$x2+0.6}] [expr {$yl+$w/2}]
+        lappend lanes [list $net $yl $w $x1 $x2]
     }
-    # the tracks
-    dict for {n xs} $drops {
-        set x1 [::tcl::mathfunc::min {*}$xs]; set x2 [::tcl::mathfunc::max {*}$xs]
-        if {$n in {en vdd gnd}} { set x1 $xL }
-        set w [dict get $tww $n]; set yt [dict get $ty $n]
-        r metal3 [expr {$x1-0.4}] [expr {$yt-$w/2.0}] [expr {$x2+0.4}] [expr {$yt+$w/2.0}]
-        if {$n in {en vdd gnd}} { pin $n metal3 $xL [expr {$yt-$w/2.0}] [expr {$xL+0.5}] [expr {$yt+$w/2.0}] }
-    }
-    # the bias' control inputs: Metal4 to the bottom edge, pins there
+    check_routes $verts $lanes
+
+    # the bias' control inputs: pins on their bias pin shapes (the tuner's bottom edge)
     foreach n {a0 a1 a2 a3 a4 a5 a6 a7 c0 c1 c2 c3 c4 c5 t0 t1 t2 t3} {
-        if {$n ni $bbot} { error "bias pin $n: expected on the bias' bottom edge" }
         lassign [pinof bias $n] l x y ax1 ay1 ax2 ay2
-        r metal4 $ax1 $yedge $ax2 $ay1
-        pin $n metal4 $ax1 $yedge $ax2 [expr {$yedge+0.5}]
+        if {$l != 50 || $ay1 > $By1 + 0.05} { error "bias pin $n: expected Metal4 on its bottom edge" }
+        pin $n metal4 $ax1 $ay1 $ax2 $ay2
     }
     # rf: on the RF core's pad, at the label
     lassign [pinof rfcore rf] l x y ax1 ay1 ax2 ay2

@@ -109,7 +109,7 @@ proc do_drc {} {
 }
 proc lvs_netlist {out} {
     global root
-    exec [info nameofexecutable] [file join $root tools layout bias_lvs_netlist.tcl] -o $out -top bias \
+    exec [info nameofexecutable] [file join $root tools layout bias_lvs_netlist.tcl] -o $out -top bias -clone tar_unit:bias_tar_unit:bias* \
         [file join $root cells tar tar.spice] [file join $root cells bias bias.spice]
 }
 proc do_lvs {} {

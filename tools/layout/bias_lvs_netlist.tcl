@@ -18,6 +18,9 @@
 # Instances of subcircuits stay X lines (hierarchical LVS: subckt names = layout cell names).
 # -join NET:a,b,c  merges nets a, b, c of CELL into NET (ports merged, first position kept):
 #   the full rfcore layout joins n1..n32 through the TopMetal2 line.
+# -clone SUB:NEW:PARENT  instances of SUB inside the subckts PARENT (a glob) call NEW, a copy of SUB: the bias
+#   core draws its replica TARs flat, while the RF core has a layout cell tar_unit; a private
+#   name with no layout cell is flattened by the deck in either context (bias alone, tuner).
 # Anything else (an unknown model, an ideal element) is an error: the layout holds no ideal
 # elements, so neither may the netlist it is compared against.
 
@@ -27,15 +30,16 @@ set kit_bjt {npn13G2 we=0.07u le=0.9u}
 set kit_res {rhigh rsil rppd}
 set kit_cap {cap_cmim}
 
-proc usage {} { glancel::die "usage: bias_lvs_netlist.tcl -o OUT -top CELL ?-join NET:a,b,..? FILE.spice ..." }
+proc usage {} { glancel::die "usage: bias_lvs_netlist.tcl -o OUT -top CELL ?-join NET:a,b,..? ?-clone SUB:NEW:PARENT? FILE.spice ..." }
 
-set out ""; set top ""; set joins {}; set files {}
+set out ""; set top ""; set joins {}; set files {}; set clones {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         -o    { set out [lindex $argv [incr i]] }
         -top  { set top [lindex $argv [incr i]] }
         -join { lappend joins [lindex $argv [incr i]] }
+        -clone { lappend clones [lindex $argv [incr i]] }
         default { lappend files $a }
     }
 }
@@ -73,6 +77,18 @@ foreach f $files {
     }
 }
 if {![dict exists $subckts $top]} { glancel::die "subckt $top not found in $files" }
+foreach c $clones {
+    lassign [split $c :] sub new pglob
+    if {![dict exists $subckts $sub]} continue
+    dict set subckts $new [dict get $subckts $sub]
+    foreach parent [dict keys $subckts] {
+        if {![string match $pglob $parent] || $parent eq $new} continue
+        dict set subckts $parent body [lmap w [dict get $subckts $parent body] {
+            if {[string toupper [string index [lindex $w 0] 0]] eq "X" && [lindex $w end] eq $sub} { lset w end $new }
+            set w
+        }]
+    }
+}
 
 proc is_param {w} { expr {[string first = $w] > 0} }
 

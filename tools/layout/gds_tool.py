@@ -8,6 +8,9 @@
       'pin NAME L x y sx1 sy1 sx2 sy2 bx1 bx2' - L the drawing layer (L/0), (x,y) the label,
       s* the smallest own L/0 shape under the label, bx1..bx2 the x extent of the merged own
       L/0 shapes under the label within that shape's y band (a bus's ends)
+  gds_tool.py profile IN.gds CELL DX
+      the cell's lower outline: the lowest shape bottom (any layer, whole hierarchy) per x-bin of
+      DX um, as runs 'seg x1 x2 ymin' (bins without shapes left out)
   gds_tool.py count IN.gds CELL L/D x1,y1,x2,y2
       print 'count N AREA': shapes on L/D of CELL's whole hierarchy overlapping the box, and
       the area (um2) they cover inside it
@@ -90,6 +93,41 @@ def main(argv):
                 print(f'pin {t.text_string} {info.layer} {pt.x*u:.3f} {pt.y*u:.3f} '
                       f'{sb.left*u:.3f} {sb.bottom*u:.3f} {sb.right*u:.3f} {sb.top*u:.3f} '
                       f'{bx.left*u:.3f} {bx.right*u:.3f}')
+        return
+    if argv[1] == 'profile' and len(argv) == 5:
+        import math
+        ly = db.Layout()
+        ly.read(argv[2])
+        top = cell(ly, argv[3])
+        u = ly.dbu
+        dx = float(argv[4])
+        bb = top.dbbox()
+        x0 = math.floor(bb.left / dx) * dx
+        n = int(math.ceil((bb.right - x0) / dx))
+        low = [None] * n
+        for li in ly.layer_indexes():
+            it = top.begin_shapes_rec(li)
+            while not it.at_end():
+                sh = it.shape()
+                if not sh.is_text():
+                    b = sh.bbox().transformed(it.trans())
+                    i1 = max(0, int((b.left * u - x0) / dx))
+                    i2 = min(n - 1, int(math.ceil((b.right * u - x0) / dx)) - 1)
+                    yb = b.bottom * u
+                    for i in range(i1, i2 + 1):
+                        if low[i] is None or yb < low[i]:
+                            low[i] = yb
+                it.next()
+        i = 0
+        while i < n:
+            if low[i] is None:
+                i += 1
+                continue
+            j = i
+            while j + 1 < n and low[j + 1] is not None and abs(low[j + 1] - low[i]) < 1e-9:
+                j += 1
+            print(f'seg {x0 + i * dx:.3f} {x0 + (j + 1) * dx:.3f} {low[i]:.3f}')
+            i = j + 1
         return
     if argv[1] == 'count' and len(argv) == 6:
         ly = db.Layout()

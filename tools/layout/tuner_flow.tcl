@@ -85,10 +85,17 @@ proc block_info {g cell} {
     set pins [dict create]
     foreach l [split [exec [layflow::kpy] [file join $layflow::here gds_tool.py] pins $g $cell] \n] {
         if {![regexp {^pin (\S+) (.*)$} $l -> n rest]} continue
-        # the first label of a name wins (a block labels each port once)
-        if {![dict exists $pins $n]} { dict set pins $n $rest }
+        # the first label of a name is NAME, further ones NAME#2, NAME#3 ..
+        set k 1; set key $n
+        while {[dict exists $pins $key]} { incr k; set key "$n#$k" }
+        dict set pins $key $rest
     }
-    return [dict create gds $g cell $cell bbox [lrange $b 0 3] pins $pins]
+    # the block's lower outline (lowest shape per 0.5 um of x): where a block below may reach up
+    set prof {}
+    foreach l [split [exec [layflow::kpy] [file join $layflow::here gds_tool.py] profile $g $cell 0.5] \n] {
+        if {[regexp {^seg (\S+) (\S+) (\S+)$} $l -> x1 x2 y]} { lappend prof [list $x1 $x2 $y] }
+    }
+    return [dict create gds $g cell $cell bbox [lrange $b 0 3] pins $pins profile $prof]
 }
 
 # ---------------------------------------------------------------------------- layout
@@ -287,7 +294,7 @@ proc lvs_netlist {dst} {
     set o [string map [list "@XR@" [join [lmap p $jp {dict get $cmap $p}]]] $o]
     set shim [file rootname $dst].top.spice
     glancel::write_atomic $shim $o
-    exec [info nameofexecutable] [file join $root tools layout bias_lvs_netlist.tcl] -o $dst -top tuner \
+    exec [info nameofexecutable] [file join $root tools layout bias_lvs_netlist.tcl] -o $dst -top tuner -clone tar_unit:bias_tar_unit:bias* \
         [file join $root cells tar tar.spice] [file join $root cells steer steer.spice] \
         [file join $root cells bias bias.spice] $shim
 }
