@@ -332,6 +332,9 @@ proc bl::emit_cap {it} {
     r metal4 [expr {$xt-0.145}] [expr {$cy-0.145}] [expr {$xt+0.145}] [expr {$cy+0.145}]
     r via4 [expr {$xt-0.1}] [expr {$cy-0.1}] [expr {$xt+0.1}] [expr {$cy+0.1}]
     term $ntop v1 [list [list 2 $xt $cy]]
+    # Metal5 is a routing layer elsewhere: not here (the bottom plate, its extension, the island)
+    lappend obst [list 3 [expr {$xs-0.25}] [expr {$oy+$by1}] [expr {$ox+$bx2}] [expr {$oy+$by2}]]
+    lappend obst [list 3 [expr {$xt-0.63}] [expr {$cy-0.63}] [expr {$xt+0.63}] [expr {$cy+0.63}]]
 }
 
 # a single resistor rotated 90 (any width; the block's lanes hold the 0.5 um ones)
@@ -358,7 +361,7 @@ proc bl::emit_res {it} {
 proc bl::build_items {} {
     variable devs; variable wmax
     set rows [dict create P1 {} P2 {} N0 {}]
-    set caps {}; set rlist {}
+    set caps {}; set rlists [dict create]
     foreach d $devs {
         lassign $d name model params nets
         switch -- $model {
@@ -370,7 +373,10 @@ proc bl::build_items {} {
                 if {$sub ne "gnd"} { error "$name: resistor substrate on $sub" }
                 set cell [res_cell $model $params]
                 if {$w <= 0.5 + 1e-9} {
-                    lappend rlist [list $name $cell [list $a $b] [expr {ceil(($l + 1.9)/0.5)*0.5}]]
+                    # the PTAT core's emitter resistors in a block of their own, beside Q1/Q2 (their
+                    # ground ends next to Q1's emitter); every other one in the shared block
+                    set blk [expr {[regexp {^xc\.xref\.xr1} $name] ? "rblock_ref" : "rblock"}]
+                    dict lappend rlists $blk [list $name $cell [list $a $b] [expr {ceil(($l + 1.9)/0.5)*0.5}]]
                 } else {
                     lassign [g $cell bbox] bx1 by1 bx2 by2
                     dict lappend rows N0 [dict create kind res name $name cell $cell nets [list $a $b] row N0 \
@@ -386,18 +392,18 @@ proc bl::build_items {} {
         }
     }
     # the 0.5 um resistors in lanes: longest first, each into the shortest lane
-    set nl [llength [y lanes]]
-    set lanes [lrepeat $nl {}]; set len [lrepeat $nl 0.0]
-    foreach rr [lsort -real -decreasing -index 3 $rlist] {
-        set k 0; set best 0
-        foreach v $len { if {$v < [lindex $len $best]} { set best $k }; incr k }
-        lset lanes $best [concat [lindex $lanes $best] [list $rr]]
-        lset len $best [expr {[lindex $len $best] + [lindex $rr 3]}]
-    }
-    if {[llength $rlist]} {
+    dict for {blk rlist} $rlists {
+        set nl [llength [y lanes]]
+        set lanes [lrepeat $nl {}]; set len [lrepeat $nl 0.0]
+        foreach rr [lsort -real -decreasing -index 3 $rlist] {
+            set k 0; set best 0
+            foreach v $len { if {$v < [lindex $len $best]} { set best $k }; incr k }
+            lset lanes $best [concat [lindex $lanes $best] [list $rr]]
+            lset len $best [expr {[lindex $len $best] + [lindex $rr 3]}]
+        }
         set nets {}
         foreach rr $rlist { lappend nets {*}[lindex $rr 2] }
-        dict lappend rows N0 [dict create kind rblock name rblock lanes $lanes nets [lsort -unique $nets] row N0 \
+        dict lappend rows N0 [dict create kind rblock name $blk lanes $lanes nets [lsort -unique $nets] row N0 \
             w [expr {ceil(([tcl::mathfunc::max {*}$len] + 2.5)/0.5)*0.5}]]
     }
     return [list $rows $caps]
@@ -408,10 +414,14 @@ proc bl::build_items {} {
 proc bl::groups {items} {
     # the magnitude DAC's sources: S7 S5 S3 S1 [b4 .. b0] S2 S4 S6 (a linear gradient along the row
     # moves the segments' mean by at most half a segment pitch from the centre); the PTAT core's
-    # HBTs: Q1 amid the eight Q2s
+    # HBTs: Q1 amid the eight Q2s, their emitter resistors beside them; each target's replica
+    # diode beside its servo's replica TAR (the two sit on one piece of the gnd rail: a ground
+    # offset between them is a V_be error of the TAR's current)
     set order {
         {xc.xdm.xs7.xu xc.xdm.xs5.xu xc.xdm.xs3.xu xc.xdm.xs1.xu xc.xdm.xb4.xu xc.xdm.xb3.xu xc.xdm.xb2.xu xc.xdm.xb1.xu xc.xdm.xb0.xu xc.xdm.xs2.xu xc.xdm.xs4.xu xc.xdm.xs6.xu}
-        {xc.xref.xq2a xc.xref.xq2b xc.xref.xq2c xc.xref.xq2d xc.xref.xq1 xc.xref.xq2e xc.xref.xq2f xc.xref.xq2g xc.xref.xq2h}
+        {xc.xref.xq2a xc.xref.xq2b xc.xref.xq2c xc.xref.xq2d xc.xref.xq1 xc.xref.xq2e xc.xref.xq2f xc.xref.xq2g xc.xref.xq2h rblock_ref}
+        {xc.xtm.xqr xsm.xrt.xq1}
+        {xc.xtt.xqra xc.xtt.xqrb xst.xrt.xq1}
     }
     set byname [dict create]
     foreach it $items { dict set byname [dict get $it name] $it }
@@ -606,8 +616,8 @@ proc bl::build {} {
     # grid: x 0 .. xmax, y 0 .. 18.0 (the row y = 0 holds only the bottom pins' stubs)
     set ny [expr {int(round([lindex [y gnd_rail] 1]/$G - 0.6)) + 1}]
     set nx [expr {int(round($xmax/$G)) + 1}]
-    gr::init $nx $ny 0.0 0.0 $G
-    for {set i 0} {$i < $nx} {incr i} { foreach l {0 1 2} { gr::block $l $i 0 } }
+    gr::init $nx $ny 0.0 0.0 $G 4
+    for {set i 0} {$i < $nx} {incr i} { foreach l {0 1 2 3} { gr::block $l $i 0 } }
     array unset terms; set rects {}; set cells {}; set obst {}; set pins {}
     # wells, taps, rails
     r nwell 0 0 $xmax [y nwell_top]
@@ -625,15 +635,60 @@ proc bl::build {} {
     term $gnd rail $railg
     # the items
     foreach it $items { emit_[dict get $it kind] $it }
+    # the rails' TopMetal2 straps and their via stacks
+    rail_straps $xmax
     # obstacles (e.g. HBT emitter plates: only their net comes near)
     foreach o $obst { gr::block_rect {*}$o }
     # pins
     make_pins $ports $xmax
     # route
     route_all
+    bottom_pins
     # paint
     draw_all $xmax
     return [list $xmax [lindex [y gnd_rail] 1]]
+}
+
+# ---------------------------------------------------------------- rail straps
+# Both rails (Metal1, 0.9 um: 0.12 Ohm/um) carry a TopMetal2 strap (2 um: 0.0055 Ohm/um) tied to
+# them by via stacks Metal1..TopMetal2 about every 12 um: along the 600 um strip the rails would
+# otherwise drop millivolts between blocks that must share a potential (the DAC's sources and the
+# gate-line diode on vdd; a target's replica diode and its servo's replica TAR on gnd). The vdd
+# stacks (their TopMetal1 pads in the capacitors' band) keep 2.6 um from the capacitors' plates.
+proc bl::rail_straps {xmax} {
+    variable items
+    set capr {}
+    foreach it $items {
+        if {[dict get $it kind] eq "cap"} { lappend capr [list [dict get $it x] [expr {[dict get $it x] + [dict get $it w]}]] }
+    }
+    lassign [y vdd_rail] va vb; set yv [expr {($va+$vb)/2.0}]
+    lassign [y gnd_rail] ga gb; set yg [expr {($ga+$gb)/2.0}]
+    set ygt [expr {$gb - 0.95}]
+    r metal7 0.5 [expr {$yv-1.0}] [expr {$xmax-0.5}] [expr {$yv+1.0}]
+    r metal7 0.5 [expr {$gb-2.0}] [expr {$xmax-0.5}] $gb
+    set nv 0; set ng 0
+    foreach {net yr yt xlim} [list vdd $yv $yv [expr {$xmax-2.5}] gnd $yg $ygt [expr {$xmax-16.0}]] {
+        set last -100.0
+        for {set x 2.5} {$x <= $xlim + 1e-9} {set x [expr {$x + 0.5}]} {
+            if {$x - $last < 12.0} continue
+            if {$net eq "vdd"} {
+                set ok 1
+                foreach c $capr { lassign $c c1 c2; if {$x > $c1 - 2.6 && $x < $c2 + 2.6} { set ok 0; break } }
+                if {!$ok} continue
+            }
+            foreach l {metal2 metal3 metal4} { r $l [expr {$x-0.25}] [expr {$yr-0.25}] [expr {$x+0.25}] [expr {$yr+0.25}] }
+            foreach v {via1 via2 via3 via4} { r $v [expr {$x-0.25}] [expr {$yr-0.25}] [expr {$x+0.25}] [expr {$yr+0.25}] }
+            r metal5 [expr {$x-0.25}] [expr {min($yr,$yt)-0.25}] [expr {$x+0.25}] [expr {max($yr,$yt)+0.25}]
+            r via5 [expr {$x-0.63}] [expr {$yt-0.63}] [expr {$x+0.63}] [expr {$yt+0.63}]
+            r metal6 [expr {$x-0.95}] [expr {$yt-0.95}] [expr {$x+0.95}] [expr {$yt+0.95}]
+            r via6 [expr {$x-0.95}] [expr {$yt-0.95}] [expr {$x+0.95}] [expr {$yt+0.95}]
+            foreach l {0 1 2} { gr::block_rect $l [expr {$x-0.25}] [expr {$yr-0.25}] [expr {$x+0.25}] [expr {$yr+0.25}] }
+            gr::block_rect 3 [expr {$x-0.63}] [expr {min($yr,$yt)-0.63}] [expr {$x+0.63}] [expr {max($yr,$yt)+0.63}]
+            set last $x
+            incr [expr {$net eq "vdd" ? "nv" : "ng"}]
+        }
+    }
+    puts "RAILS TopMetal2 straps: $nv stacks on vdd, $ng on gnd"
 }
 
 # ---------------------------------------------------------------- pins
@@ -646,12 +701,14 @@ proc bl::make_pins {ports xmax} {
         if {$n ni $ports} { error "port $n missing" }
         set xx [expr {$xmax - 14.0 + 2.0*$k}]
         term $n v1 [list [list 2 $xx $ytop]]
+        gr::reserve 2 [gr::ixof $xx] [expr {[gr::iyof $ytop]-1}] $n
         lappend pins [list $n metal4 [expr {$xx-0.145}] [expr {$ytop-0.145}] [expr {$xx+0.145}] [lindex [y gnd_rail] 1] top]
         incr k
     }
     # en: left edge, Metal3
     set ye 7.0
     term en m2 [list [list 1 0.5 $ye]]
+    gr::reserve 1 2 [gr::iyof $ye] en
     lappend pins [list en metal3 0.0 [expr {$ye-0.145}] 0.645 [expr {$ye+0.145}] left]
     # supplies. vdd: the rail's left end. gnd: a Metal1 strap from the rail down the left edge to
     # y 10 (the tuner reaches the bias' left edge only below the column's predecoder), and a via
@@ -667,48 +724,56 @@ proc bl::make_pins {ports xmax} {
     foreach v {via1 via2 via3} { r $v [expr {$g1+0.1}] [expr {$a+0.15}] [expr {$g2-0.1}] [expr {$b-0.1}] }
     lappend pins [list $gnd metal4 $g1 [expr {$a+0.05}] $g2 $b top]
     foreach l {0 1 2} { gr::block_rect $l [expr {$g1-0.05}] [expr {$a}] [expr {$g2+0.05}] [expr {$b+0.05}] $gnd }
-    # control inputs on the bottom edge (Metal4), each at the nearest free column to its net's
-    # terminals
-    set used {}
+    # control inputs on the bottom edge (Metal4): the router picks the pin's column among the free
+    # Metal4 nodes of the bottom row within 40 um of its net's terminals (bl::bottom_pins draws it)
+    variable botpins {}
     foreach n $ports {
         if {$n in {isel vtrim itt en vdd gnd}} continue
         if {![info exists terms($n)]} { error "port $n: no terminal in the layout" }
         set s 0.0; set c 0
         foreach t $terms($n) { foreach nd [lindex $t 1] { set s [expr {$s + [lindex $nd 1]}]; incr c } }
         set want [expr {round($s/$c)}]
-        for {set d 0} {$d < 2000} {incr d} {
-            foreach ix [list [expr {$want+$d}] [expr {$want-$d}]] {
-                if {$ix < 2 || $ix > [gr::ixof $xmax]-2 || $ix in $used} continue
-                if {[gr::owner 2 $ix 1] ne ""} continue
-                set pix $ix; break
-            }
-            if {[info exists pix]} break
+        set cand {}
+        for {set ix [expr {max(2, $want-80)}]} {$ix <= min([gr::ixof $xmax]-2, $want+80)} {incr ix} {
+            if {[gr::owner 2 $ix 1] eq ""} { lappend cand [list 2 [expr {$ix*$G}] 0.5] }
         }
-        lappend used $pix
-        set xx [expr {$pix*$G}]
-        term $n m2 [list [list 2 $xx 0.5]]
+        if {![llength $cand]} { error "port $n: no free node on the bottom edge" }
+        term $n pin $cand
+        lappend botpins $n
+    }
+}
+# after routing: each bottom pin where its route reached the bottom row
+proc bl::bottom_pins {} {
+    variable botpins; variable pins
+    foreach n $botpins {
+        set pix ""
+        foreach p [gr::paths $n] {
+            foreach nd [list [lindex $p 0] [lindex $p end]] {
+                lassign $nd l ix iy
+                if {$l == 2 && $iy == 1} { set pix $ix; break }
+            }
+            if {$pix ne ""} break
+        }
+        if {$pix eq ""} { error "port $n: its route does not reach the bottom row" }
+        set xx [expr {$pix*0.5}]
         lappend pins [list $n metal4 [expr {$xx-0.145}] 0.0 [expr {$xx+0.145}] 0.645 bottom]
-        unset pix
     }
 }
 
 # ---------------------------------------------------------------- routing
 proc bl::route_all {} {
     variable terms; variable vdd; variable gnd
-    # reserve: every node of a direct terminal, the two end nodes of a Via1 terminal
-    set res {}
+    global glancel_outdir glancel_kpy glancel_root env
+    # reserve: every node of a small direct terminal, the two end nodes of a Via1 terminal
     foreach net [array names terms] {
         foreach t $terms($net) {
             lassign $t kind nodes
             if {$kind eq "rail"} continue
-            set pick [expr {$kind eq "v1" ? [lsort -unique [list [lindex $nodes 0] [lindex $nodes end]]] : $nodes}]
-            foreach nd $pick {
-                lassign $nd l ix iy
-                if {[gr::reserve $l $ix $iy $net]} { lappend res [list $net $l $ix $iy] }
-            }
+            set pick [expr {$kind eq "v1" ? [lsort -unique [list [lindex $nodes 0] [lindex $nodes end]]] : ([llength $nodes] > 12 ? {} : $nodes)}]
+            foreach nd $pick { gr::reserve {*}$nd $net }
         }
     }
-    # order: nets spanning most first (they need the long Metal3 runs); the supplies last
+    # order: nets spanning most first (the supplies before all: their rails are terminals)
     set order {}
     foreach net [array names terms] {
         set xs {}
@@ -718,52 +783,46 @@ proc bl::route_all {} {
         if {$net in [list $vdd $gnd]} { set span 100000 }
         lappend order [list $net $span]
     }
-    # route in that order; a net that finds no path rips up the nets routed near the terminals it
-    # did not reach, takes its route first, and they are routed again (each net at most 4 times)
-    set queue [lmap e [lsort -integer -decreasing -index 1 $order] { lindex $e 0 }]
-    set fails {}; set tries [dict create]
-    while {[llength $queue]} {
-        set queue [lassign $queue net]
-        dict incr tries $net
-        set ts [lmap t $terms($net) { list [expr {[lindex $t 0] eq "rail" ? "v1" : [lindex $t 0]}] [lindex $t 1] }]
-        if {[catch {gr::route $net $ts} err]} {
-            gr::ripup $net
-            set victims [lsearch -all -inline -not -exact [gr::near $gr::lastfail 3] $net]
-            set victims [lmap v $victims { expr {$v in [list $vdd $gnd] ? [continue] : $v} }]
-            if {[dict get $tries $net] > 4 || ![llength $victims]} {
-                lappend fails "$net: $err"
-            } else {
-                foreach v $victims {
-                    gr::ripup $v
-                    # its terminals' nodes are its own again
-                    foreach r [lsearch -all -inline -index 0 $res $v] { gr::reserve {*}[lrange $r 1 end] $v }
-                }
-                puts "ROUTE rip-up for $net: [join $victims {, }]"
-                set queue [concat [list $net] $victims $queue]
-            }
-            continue
-        }
-        # this net's unused reserved nodes go back to the pool
-        foreach r [lsearch -all -inline -index 0 $res $net] { gr::unreserve {*}[lrange $r 1 end] $net }
+    # the problem for tools/layout/grid_route.py (negotiated congestion; Python for speed)
+    set pf [file join $glancel_outdir bias_route.txt]
+    set fh [open $pf w]
+    puts $fh "grid $gr::NX $gr::NY $gr::NL"
+    puts $fh "cost [join $gr::cpref] [join $gr::cother] $gr::cvia"
+    set own [dict create]; set hold [dict create]
+    set n 0
+    foreach o $gr::occ r $gr::rsv {
+        if {$o ne ""} { dict lappend own $o $n }
+        if {$r ne ""} { dict lappend hold $r $n }
+        incr n
     }
-    puts [format "ROUTE %d nets, %d searches, %d nodes expanded" [llength $order] $gr::stats(searches) $gr::stats(expanded)]
-    global env
-    if {[info exists env(BLAY_DEBUG)]} {
-        # Metal2/3/4 use per 10 um of x (nodes taken by nets / nodes)
-        for {set x0 0} {$x0 < $gr::NX} {incr x0 20} {
-            set u {0 0 0}; set tot 0
-            for {set ix $x0} {$ix < min($x0+20,$gr::NX)} {incr ix} {
-                for {set iy 1} {$iy < $gr::NY} {incr iy} {
-                    incr tot
-                    foreach l {0 1 2} { set o [lindex $gr::occ [gr::id $l $ix $iy]]; if {$o ne "" && $o ne "#"} { lset u $l [expr {[lindex $u $l]+1}] } }
-                }
-            }
-            puts [format "USE x %5.1f  M2 %3.0f%%  M3 %3.0f%%  M4 %3.0f%%" [expr {$x0*0.5}] {*}[lmap v $u { expr {100.0*$v/$tot} }]]
+    dict for {k v} $own { puts $fh "owner $k [join $v]" }
+    dict for {k v} $hold { puts $fh "reserve $k [join $v]" }
+    foreach e [lsort -integer -decreasing -index 1 $order] {
+        set net [lindex $e 0]
+        puts $fh "net $net"
+        foreach t $terms($net) {
+            lassign $t kind nodes
+            puts $fh "term [expr {$kind in {v1 rail} ? "v1" : ($kind eq "pin" ? "pin" : "direct")}] [join [lmap nd $nodes { gr::id {*}$nd }]]"
+        }
+    }
+    close $fh
+    set out [file join $glancel_outdir bias_route.out]
+    file delete -force $out
+    exec $glancel_kpy [file join $glancel_root tools layout grid_route.py] $pf $out
+    set fh [open $out]; set res [read $fh]; close $fh
+    array unset gr::paths; array unset gr::v1
+    set fails {}
+    foreach l [split $res \n] {
+        set w [regexp -all -inline {\S+} $l]
+        switch -- [lindex $w 0] {
+            path { lappend gr::paths([lindex $w 1]) [lmap n [lrange $w 2 end] { gr::node $n }] }
+            via1 { lappend gr::v1([lindex $w 1]) [gr::node [lindex $w 2]] }
+            fail { lappend fails "[lindex $w 1]: [lrange $w 2 end]" }
+            stat { puts "ROUTE [lrange $w 1 end]" }
         }
     }
     if {[llength $fails]} {
         foreach f $fails { puts "ROUTE FAIL $f" }
-        global env
         if {[info exists env(BLAY_PARTIAL)]} return
         error "[llength $fails] nets not routed: [join [lmap f $fails {lindex [split $f :] 0}] {, }]"
     }
@@ -778,7 +837,7 @@ proc bl::draw_all {xmax} {
         paint $layer
     }
     # routes: wires 0.2 wide, pads 0.29 at vias and ends
-    set ml {metal2 metal3 metal4}; set vl {via2 via3}
+    set ml {metal2 metal3 metal4 metal5}; set vl {via2 via3 via4}
     foreach net [array names terms] {
         foreach p [gr::paths $net] {
             set prev ""

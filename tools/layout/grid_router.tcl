@@ -1,7 +1,7 @@
 # Glancel: a small grid maze router (pure Tcl), used by cells/bias/layout.tcl.
 #
-# Three routing layers on one square grid (pitch 0.5 um): 0 = Metal2 (vertical preferred),
-# 1 = Metal3 (horizontal), 2 = Metal4 (vertical). A grid node holds at most one net. Drawn
+# Routing layers on one square grid (pitch 0.5 um): 0 = Metal2 (vertical preferred),
+# 1 = Metal3 (horizontal), 2 = Metal4 (vertical), 3 = Metal5 (horizontal; gr::init ... NL 4). A grid node holds at most one net. Drawn
 # wires are 0.2 um wide and every via has 0.29 x 0.29 um pads, so two different nets on
 # neighbouring nodes keep 0.21 um (the Metal2..Metal4 space) and no other spacing check is needed.
 # Two vias never stack on one node (the middle layer would be a lone pad under its minimum area):
@@ -22,14 +22,14 @@
 #   gr::paths NET                       the routed paths: lists of nodes {L IX IY}
 #   gr::via1s NET                       the nodes that need a Via1 under them
 namespace eval gr {
-    variable NX 0; variable NY 0; variable X0 0.0; variable Y0 0.0; variable P 0.5
+    variable NX 0; variable NY 0; variable X0 0.0; variable Y0 0.0; variable P 0.5; variable NL 3
     variable occ {}       ;# per node: "" free, "#" blocked, else the net
     variable rsv {}       ;# per node: "" or the net it is reserved for
     variable paths        ;# paths(net) list of node lists
     variable v1           ;# v1(net) list of nodes with a Via1
     # step costs: [layer] preferred / other direction; via cost
-    variable cpref {2 2 3}
-    variable cother {7 6 3}
+    variable cpref {2 2 3 3}
+    variable cother {7 6 3 8}
     variable cvia 6
     variable margin 24    ;# search window beyond the net's box (nodes), widened on failure
     variable stats
@@ -37,11 +37,11 @@ namespace eval gr {
     variable lastfail {}  ;# the nodes of the terminals the last failed route did not reach
 }
 
-proc gr::init {nx ny x0 y0 p} {
-    variable NX $nx; variable NY $ny; variable X0 $x0; variable Y0 $y0; variable P $p
+proc gr::init {nx ny x0 y0 p {nl 3}} {
+    variable NX $nx; variable NY $ny; variable X0 $x0; variable Y0 $y0; variable P $p; variable NL $nl
     variable occ; variable rsv; variable paths; variable v1
-    set occ [lrepeat [expr {3*$nx*$ny}] ""]
-    set rsv [lrepeat [expr {3*$nx*$ny}] ""]
+    set occ [lrepeat [expr {$nl*$nx*$ny}] ""]
+    set rsv [lrepeat [expr {$nl*$nx*$ny}] ""]
     array unset paths; array unset v1
 }
 proc gr::id {l ix iy} { variable NX; variable NY; expr {($l*$NY + $iy)*$NX + $ix} }
@@ -117,19 +117,19 @@ proc gr::ripup {net} {
     }
     set paths($net) {}; set v1($net) {}
 }
-# the nets whose routes use nodes within d nodes (in x, every y and layer) of the given nodes
+# the nets whose routes take nodes within d nodes (x and y, any layer) of the given nodes
 proc gr::near {nodes d} {
-    variable paths
-    set xs [lmap nd $nodes { lindex $nd 1 }]
-    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $d}]; set x2 [expr {[tcl::mathfunc::max {*}$xs] + $d}]
-    set ys [lmap nd $nodes { lindex $nd 2 }]
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $d}]; set y2 [expr {[tcl::mathfunc::max {*}$ys] + $d}]
+    variable occ; variable NL
     set out [dict create]
-    foreach net [array names paths] {
-        foreach p $paths($net) {
-            foreach nd $p {
-                lassign $nd l ix iy
-                if {$ix >= $x1 && $ix <= $x2 && $iy >= $y1 && $iy <= $y2} { dict incr out $net; break }
+    foreach nd $nodes {
+        lassign $nd l0 ix0 iy0
+        for {set ix [expr {$ix0-$d}]} {$ix <= $ix0+$d} {incr ix} {
+            for {set iy [expr {$iy0-$d}]} {$iy <= $iy0+$d} {incr iy} {
+                if {![inside $ix $iy]} continue
+                for {set l 0} {$l < $NL} {incr l} {
+                    set o [lindex $occ [id $l $ix $iy]]
+                    if {$o ne "" && $o ne "#"} { dict set out $o 1 }
+                }
             }
         }
     }
@@ -180,7 +180,7 @@ proc gr::route {net terms} {
         set targets [dict create]
         dict for {n v} $tnode { if {![lindex $conn [lindex $v 0]]} { dict set targets $n $v } }
         set p ""
-        foreach m [list $margin [expr {$margin*4}] $NX] {
+        foreach m [list $margin [expr {$margin*4}]] {
             set p [astar $net $tree $targets $m]
             if {$p ne ""} break
         }
@@ -224,14 +224,11 @@ proc gr::route {net terms} {
 # A* from the tree's nodes to any target node within the window. Returns the node list or "".
 # State = node*2 + flag; flag 1: arrived through a via (or a Via1 access node): no via next.
 proc gr::astar {net tree targets m} {
-    variable occ; variable rsv; variable NX; variable NY; variable cpref; variable cother; variable cvia; variable stats
+    variable occ; variable rsv; variable NX; variable NY; variable NL; variable cpref; variable cother; variable cvia; variable stats
     incr stats(searches)
     # window: the box of the tree and the targets, grown by m nodes in x
-    set xs {}; set ys {}
-    foreach n [concat [dict keys $tree] [dict keys $targets]] {
-        set ix [expr {$n % $NX}]; set iy [expr {($n / $NX) % $NY}]
-        lappend xs $ix
-    }
+    set xs {}
+    foreach n [concat [dict keys $tree] [dict keys $targets]] { lappend xs [expr {$n % $NX}] }
     set wx1 [expr {max(0, [tcl::mathfunc::min {*}$xs] - $m)}]
     set wx2 [expr {min($NX-1, [tcl::mathfunc::max {*}$xs] + $m)}]
     # heuristic: distance to the targets' bounding box (nodes), times the cheapest step
@@ -239,73 +236,75 @@ proc gr::astar {net tree targets m} {
     dict for {n v} $targets { lappend tx [expr {$n % $NX}]; lappend ty [expr {($n / $NX) % $NY}] }
     set tx1 [tcl::mathfunc::min {*}$tx]; set tx2 [tcl::mathfunc::max {*}$tx]
     set ty1 [tcl::mathfunc::min {*}$ty]; set ty2 [tcl::mathfunc::max {*}$ty]
-    set cmin 2
-    array set g {}; array set par {}; array set bq {}
+    # weighted A* (h x 2: a little longer than the cheapest path at times, far fewer expansions)
+    set cmin 4
+    # per state (node*2 + flag): g, parent, f when pushed, expanded -- flat lists (no hashing)
+    set NXY [expr {$NX*$NY}]
+    set NS [expr {2*$NXY*$NL}]
+    set G [lrepeat $NS -1]; set PAR [lrepeat $NS -1]; set FS [lrepeat $NS -1]; set D [lrepeat $NS 0]
+    # tree and target membership as flat lists too
+    set INT [lrepeat [expr {$NXY*$NL}] 0]
+    dict for {n v} $targets { lset INT $n [expr {[lindex $v 1] eq "v1" ? 2 : 1}] }
+    dict for {n fl} $tree { lset INT $n 0 }
+    array set bq {}; array set bi {}
     set fmin 1000000000; set fmax 0
     dict for {n fl} $tree {
         set s [expr {$n*2 + $fl}]
-        set g($s) 0; set par($s) -1
+        lset G $s 0
         set ix [expr {$n % $NX}]; set iy [expr {($n / $NX) % $NY}]
         set h [expr {$cmin*((($ix < $tx1) ? $tx1-$ix : (($ix > $tx2) ? $ix-$tx2 : 0)) + (($iy < $ty1) ? $ty1-$iy : (($iy > $ty2) ? $iy-$ty2 : 0)))}]
         lappend bq($h) $s
+        lset FS $s $h
         if {$h < $fmin} { set fmin $h }
         if {$h > $fmax} { set fmax $h }
     }
-    set NXY [expr {$NX*$NY}]
     set f $fmin
     set found -1
+    # buckets: lists read through an index; an entry whose f is not the state's latest is stale
     while {$f <= $fmax} {
         if {![info exists bq($f)]} { incr f; continue }
-        set lst $bq($f); unset bq($f)
-        foreach s $lst {
-            set n [expr {$s >> 1}]; set fl [expr {$s & 1}]
-            set gs $g($s)
-            # stale entry?
-            set ix [expr {$n % $NX}]; set t [expr {$n / $NX}]; set iy [expr {$t % $NY}]; set l [expr {$t / $NY}]
-            set h [expr {$cmin*((($ix < $tx1) ? $tx1-$ix : (($ix > $tx2) ? $ix-$tx2 : 0)) + (($iy < $ty1) ? $ty1-$iy : (($iy > $ty2) ? $iy-$ty2 : 0)))}]
-            if {$gs + $h != $f} continue
-            if {[info exists done($s)]} continue
-            set done($s) 1
-            incr stats(expanded)
-            if {[dict exists $targets $n] && ![dict exists $tree $n]} {
-                set kind [lindex [dict get $targets $n] 1]
-                # a Via1 target must be entered by a step on Metal2
-                if {$kind ne "v1" || $fl == 0} { set found $s; break }
-            }
-            # neighbours
-            set nb {}
-            set cp [lindex $cpref $l]; set co [lindex $cother $l]
-            set cx [expr {$l == 1 ? $cp : $co}]; set cy [expr {$l == 1 ? $co : $cp}]
-            if {$ix > $wx1} { lappend nb [expr {$n-1}] $cx 0 }
-            if {$ix < $wx2} { lappend nb [expr {$n+1}] $cx 0 }
-            if {$iy > 0} { lappend nb [expr {$n-$NX}] $cy 0 }
-            if {$iy < $NY-1} { lappend nb [expr {$n+$NX}] $cy 0 }
-            if {!$fl} {
-                if {$l > 0} { lappend nb [expr {$n-$NXY}] $cvia 1 }
-                if {$l < 2} { lappend nb [expr {$n+$NXY}] $cvia 1 }
-            }
-            foreach {m c nf} $nb {
-                set o [lindex $occ $m]
-                if {$o ne "" && $o ne $net} continue
-                set r [lindex $rsv $m]
-                if {$r ne "" && $r ne $net} continue
-                set s2 [expr {$m*2 + $nf}]
-                set g2 [expr {$gs + $c}]
-                if {[info exists g($s2)] && $g($s2) <= $g2} continue
-                set g($s2) $g2; set par($s2) $s
-                set jx [expr {$m % $NX}]; set t2 [expr {$m / $NX}]; set jy [expr {$t2 % $NY}]
-                set h2 [expr {$cmin*((($jx < $tx1) ? $tx1-$jx : (($jx > $tx2) ? $jx-$tx2 : 0)) + (($jy < $ty1) ? $ty1-$jy : (($jy > $ty2) ? $jy-$ty2 : 0)))}]
-                set f2 [expr {$g2 + $h2}]
-                lappend bq($f2) $s2
-                if {$f2 > $fmax} { set fmax $f2 }
-            }
+        if {![info exists bi($f)]} { set bi($f) 0 }
+        if {$bi($f) >= [llength $bq($f)]} { unset bq($f) bi($f); incr f; continue }
+        set s [lindex $bq($f) $bi($f)]
+        incr bi($f)
+        if {[lindex $D $s] || [lindex $FS $s] != $f} continue
+        lset D $s 1
+        incr stats(expanded)
+        set n [expr {$s >> 1}]; set fl [expr {$s & 1}]
+        set gs [lindex $G $s]
+        set tk [lindex $INT $n]
+        # a target; a Via1 target (2) must be entered by a step on Metal2
+        if {$tk == 1 || ($tk == 2 && $fl == 0)} { set found $s; break }
+        set ix [expr {$n % $NX}]; set t [expr {$n / $NX}]; set iy [expr {$t % $NY}]; set l [expr {$t / $NY}]
+        set cp [lindex $cpref $l]; set co [lindex $cother $l]
+        if {$l % 2} { set cx $cp; set cy $co } else { set cx $co; set cy $cp }
+        set nb {}
+        if {$ix > $wx1} { lappend nb [expr {$n-1}] $cx 0 [expr {$ix-1}] $iy }
+        if {$ix < $wx2} { lappend nb [expr {$n+1}] $cx 0 [expr {$ix+1}] $iy }
+        if {$iy > 0} { lappend nb [expr {$n-$NX}] $cy 0 $ix [expr {$iy-1}] }
+        if {$iy < $NY-1} { lappend nb [expr {$n+$NX}] $cy 0 $ix [expr {$iy+1}] }
+        if {!$fl} {
+            if {$l > 0} { lappend nb [expr {$n-$NXY}] $cvia 1 $ix $iy }
+            if {$l < $NL-1} { lappend nb [expr {$n+$NXY}] $cvia 1 $ix $iy }
         }
-        if {$found >= 0} break
-        # entries pushed at the same f while this bucket was processed: take them next
-        if {![info exists bq($f)]} { incr f }
+        foreach {mm c nf jx jy} $nb {
+            set o [lindex $occ $mm]
+            if {$o ne "" && $o ne $net} continue
+            set r [lindex $rsv $mm]
+            if {$r ne "" && $r ne $net} continue
+            set s2 [expr {$mm*2 + $nf}]
+            set g2 [expr {$gs + $c}]
+            set go [lindex $G $s2]
+            if {$go >= 0 && $go <= $g2} continue
+            lset G $s2 $g2; lset PAR $s2 $s
+            set f2 [expr {$g2 + $cmin*((($jx < $tx1) ? $tx1-$jx : (($jx > $tx2) ? $jx-$tx2 : 0)) + (($jy < $ty1) ? $ty1-$jy : (($jy > $ty2) ? $jy-$ty2 : 0)))}]
+            lset FS $s2 $f2
+            lappend bq($f2) $s2
+            if {$f2 > $fmax} { set fmax $f2 }
+        }
     }
     if {$found < 0} { return "" }
     set p {}
-    for {set s $found} {$s >= 0} {set s $par($s)} { lappend p [expr {$s >> 1}] }
+    for {set s $found} {$s >= 0} {set s [lindex $PAR $s]} { lappend p [expr {$s >> 1}] }
     return [lreverse $p]
 }

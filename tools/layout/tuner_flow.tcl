@@ -92,8 +92,11 @@ proc block_info {g cell} {
     }
     # the block's lower outline (lowest shape per 0.5 um of x): where a block below may reach up
     set prof {}
+    # (only the blocks above the bias: the column and the RF core)
+    if {$cell ne "bias"} {
     foreach l [split [exec [layflow::kpy] [file join $layflow::here gds_tool.py] profile $g $cell 0.5] \n] {
         if {[regexp {^seg (\S+) (\S+) (\S+)$} $l -> x1 x2 y]} { lappend prof [list $x1 $x2 $y] }
+    }
     }
     return [dict create gds $g cell $cell bbox [lrange $b 0 3] pins $pins profile $prof]
 }
