@@ -10,7 +10,7 @@
 #    start-up injector MS opened -> wake; the DAC gate line's sleep pull-up wired to ground instead
 #    of V_dd (a wrong-rail error) -> sleep
 #  - layout: kit DRC and LVS of build/layout/bias.gds (tools/layout/bias_flow.tcl); planted in GDS
-#    copies: a Metal1 sliver (DRC), two pin spines shorted on Metal4 (LVS); one job of the pool
+#    copies: a Metal1 sliver (DRC), two pins shorted on Metal4 (LVS); one job of the pool
 #    ('tclsh tests/block_bias.tcl -layout')
 #  - bad input to the bias tools: one clear error line and a non-zero exit
 # Every bench and the layout job run in one pool, longest first, at most two at once (CI has two
@@ -114,7 +114,8 @@ if {[file exists $pins]} {
     set g [file join $B layout bias.gds]
     set fd [file join $F bias_drc_sliver.gds]; set fl [file join $F bias_lvs_short.gds]
     file delete -force $fd $fl [file join $F rbias_lay]
-    set y0 [expr {$PY(a0) + 0.6}]
+    # the bar across the two pins' Metal4 stubs on the bottom edge (PY: the stub's centre)
+    set y0 [expr {$PY(a0) - 0.2}]
     exec $env(KPY) tools/layout/gds_tool.py edit $g $fd add:bias:8/0:[expr {$PX(a0)}],[expr {$PY(a0)-6}],[expr {$PX(a0)+0.1}],[expr {$PY(a0)-5.9}]
     exec $env(KPY) tools/layout/gds_tool.py edit $g $fl add:bias:50/0:[expr {$PX(a0)-0.15}],$y0,[expr {$PX(a1)+0.15}],[expr {$y0+0.4}]
     lassign [run $TCL tools/layout/bias_flow.tcl drc -gds $fd -results [file join $F rbias_lay]] rc out

@@ -4,33 +4,41 @@
 # Draws cell `bias` from the schematic cells/bias/bias.spice (subckt bias, flattened here, the
 # replica TARs' subckt tar_unit of cells/tar/tar.spice included): every device of the netlist is
 # drawn, so edits to the schematic flow through (a device of an unknown model is an error).
-# Devices: MOS painted here as finger stacks (sg13_hv: Magic's hvpfet/hvnfet, contacts, gate
-# strip with poly contacts), without rings, in shared wells with tap strips; npn13G2, rppd, rhigh
-# and cmim are the kit's KLayout PCells, generated at build time into the PCell GDS
+# Devices: MOS painted here as finger stacks (sg13_hv: Magic's hvpfet/hvnfet, diffusion
+# contacts, a gate strip with poly contacts; the source/drain pitch rounded up to the 0.5 um
+# routing grid), without rings, in shared wells with tap strips; npn13G2, rppd, rhigh and cmim
+# are the kit's KLayout PCells, generated at build time into the PCell GDS
 # (tools/layout/bias_flow.tcl) and read read-only; their terminal geometry comes from
-# tools/layout/bias_geom.py.
+# tools/layout/bias_geom.py. The replica TARs are drawn flat (their HBT and two rhigh); LVS
+# compares them through a private copy of tar_unit (bias_lvs_netlist.tcl -clone).
 #
 # Floor plan (y from the bottom edge, um; one routing grid of 0.5 um over everything):
 #   P2  0.0 ..  3.0  PMOS of finger width <= 2 (gate strip at the bottom, y 0.5)
 #       3.0 ..  3.9  vdd rail (Metal1) over an n-tap strip; one n-well from y 0 to 9.9
-#   P1  3.9 ..  9.9  PMOS up to 5 um fingers, the DAC's sources in their matching order
-#                    (gate strip at the top, y 9.5)
-#   N0  9.9 .. 17.4  NMOS (gate strip at the bottom, y 10.5), the HBTs (Q1 among the Q2s), the
-#                    resistors in lanes of a block
+#   P1  3.9 ..  9.9  PMOS up to 5 um fingers, the magnitude DAC's sources in their matching order
+#                    S7 S5 S3 S1 [b4 .. b0] S2 S4 S6 (gate strip at the top, y 9.5)
+#   N0  9.9 .. 17.4  NMOS (gate strip at the bottom, y 10.5), the HBTs (Q1 amid the Q2s with R1
+#                    beside them; each target's replica diode beside its servo's replica TAR),
+#                    the other resistors in lanes of a block
 #      17.4 .. 18.3  gnd rail (Metal1) over a p-tap strip (the top edge)
-#   MIM capacitors over the rows (Metal5/TopMetal1; nothing else uses Metal5 and up).
+#   Both rails carry a TopMetal2 strap (via stacks about every 12 um); the MIM capacitors sit over
+#   the rows (Metal5/TopMetal1; the vdd stacks keep clear of them).
 # Supply stripes of a device run on Metal1 into their rail; every other terminal (source/drain
-# stripe, gate bar, HBT and resistor pin, capacitor plate, cell pin) is routed by the grid router
-# tools/layout/grid_router.tcl on Metal2 (vertical), Metal3 (horizontal) and Metal4 (vertical).
-# Placement: rows filled to the width limit; items ordered by their nets (barycentre rounds),
-# the outputs' ends pulled to the right (isel, itt, vtrim: towards the column's and the RF core's
-# ends), en to the left. Pins: isel, itt, vtrim on the top edge (Metal4) near the right end; en
-# on the left edge (Metal3); vdd and gnd the rails' ends at both edges (Metal1; gnd is also the
-# whole top edge); a0..a7, c0..c5, t0..t3 on the bottom edge (Metal4).
+# stripe, gate bar, HBT and resistor pin, capacitor plate, cell pin) is routed on Metal2..Metal5
+# by tools/layout/grid_route.py (A*, negotiated congestion; Metal5 not under the capacitors).
+# Placement: rows filled to the width limit, items ordered by their nets (weighted barycentre
+# rounds), the outputs pulled to the right end (isel, itt, vtrim), en to the left, then spread
+# over the width. Pins: isel, vtrim, itt on the top edge (Metal4) near the right end, with a gnd
+# stack on the rail beside them (Metal4, for the RF core's gnd); en (Metal3) and vdd (the rail's
+# end, Metal1) on the left edge, gnd there too (a Metal1 strap from the rail down to y 10-11:
+# the tuner reaches the bias' left edge only below the column's predecoder); a0..a7, c0..c5,
+# t0..t3 on the bottom edge (Metal4), each where the router brought its net down.
 #
 # Variables (set before sourcing): glancel_pcells (PCell GDS), glancel_outdir (where bias.gds,
-# the geometry file and bias_pins.txt go), glancel_noquit, glancel_kpy (the kit's python),
-# glancel_root (the repository), glancel_bias_width (width limit, um; default 598).
+# the geometry and routing files and bias_pins.txt go), glancel_noquit, glancel_kpy (the kit's
+# python: geometry reader and router), glancel_root (the repository), glancel_bias_width (width
+# limit, um; default 598). BLAY_DEBUG=1 in the environment writes the placement
+# (bias_place.txt) and prints the routing layers' use.
 
 namespace eval bl {
     variable G 0.5               ;# routing grid

@@ -8,32 +8,37 @@
 # passed in by tools/layout/tuner_flow.tcl), so compacted blocks drop in.
 #
 # Variables (set by the flow):
-#   glancel_blocks   dict block -> {gds GDS cell CELL bbox {x1 y1 x2 y2} pins {name {L x y sx1 sy1 sx2 sy2 bx1 bx2} ...}}
-#                    for the blocks rfcore, steer, bias
+#   glancel_blocks   dict block -> {gds GDS cell CELL bbox {x1 y1 x2 y2} pins {name {L x y sx1 sy1 sx2 sy2 bx1 bx2} ...}
+#                    profile {{x1 x2 ymin} ...}} for the blocks rfcore, steer, bias (a name labelled
+#                    again is NAME#2 ..; profile: the block's lower outline, not for the bias)
 #   glancel_outdir   output folder; glancel_variant full|pex (pex: the RF core's extraction variant,
 #                    no strip; the output is tuner_pex.gds, otherwise tuner.gds), top cell 'tuner'
 #   glancel_noquit   set: do not quit
 #
 # Frame: the RF core's (node 1 at x = 0, the strip's lower edge at y = 0).
-# Floorplan:
+# Floorplan (no routing channel):
 #   - rfcore at the origin; the steering column right under it, its outputs b1..b32 under the TAR
-#     bases (the x positions must agree: checked), joined by Metal2 bridges across a gap.
-#   - bias: the smaller (bounding box) of two candidates, both printed: beside (right of both,
-#     beyond the RF core's and the column's right-hand drops, its bottom level with the column's)
-#     or under (under the column at its left end). Its pins are on its bottom edge (Metal4) or on
-#     its left edge (Metal1..Metal4: isel, itt, vtrim, en, vdd, gnd; they leave it to the left
-#     like the column's exits, via stack to Metal4 in the pin's band, drop to the channel).
-#   - a routing channel under the lowest block: Metal3 tracks isel, vtrim, btt, en, vdd,
-#     gnd; Metal4 drops from every block pin onto its track (via3 only on the own track).
-#   - the column's other pins (isel, vtrim, en, vdd, gnd, bit0..bit5, on whichever side edge and
-#     Metal1..Metal4) leave it at the nearer side edge on their own layer and turn down on Metal4
-#     outside it (lowest signal nearest, supplies outermost): nets to their tracks, bit0..bit5 to
-#     the tuner's bottom edge (pins there).
-#   - pins: en, vdd, gnd at the left end of their tracks; a0..a7, c0..c5, t0..t3 on the bias'
-#     Metal4 drops extended to the bottom edge; bit0..bit5 at the bottom edge; rf on the RF
-#     core's pad.
-# No metal but the blocks' own is within the RF core's outline: every route is below the RF
-# core's bottom edge (13.5 um and more from the strip) or beyond its right end.
+#     bases (the x positions must agree: checked), joined by Metal2 bridges across a 1 um gap.
+#   - bias: right-aligned with the RF core and as high as the column's lower outline allows over
+#     its x range (0.6 um below it; the outline is read from the column's GDS, gds_tool.py
+#     profile: the column's rows are shallower than its predecoder, so the bias reaches up under
+#     the rows). The tuner is then the RF core's width and its top to the bias' bottom edge.
+#   - left of the column (between the RF core's left edge and the column's): the tuner's pins
+#     bit0..5, en (Metal3 stubs from the column's pins), vdd (Metal1 stub), and three Metal4
+#     trunks down to below the column's predecoder: gnd (from the RF core's gnd bus' left end and
+#     the column's gnd pin; the tuner's gnd pin), vdd (from the column's vdd pin), en; then Metal3
+#     right into the bias' left-edge pins (vdd rail end, gnd strap, en).
+#   - right of the column (under the RF core's end): the column's isel/vtrim buses (their right
+#     ends), the RF core's btt (Metal2), vtrim and gnd (Metal1 buses' right ends) drop on Metal4
+#     to a Metal3 lane per net; the bias' top-edge pins isel, vtrim, itt (= btt), gnd rise on
+#     Metal4 to the lanes. Checked: Metal4 verticals and Metal3 lanes of different nets keep
+#     0.5 um apart.
+#   - pins: rf on the RF core's pad; a0..a7, c0..c5, t0..t3 on the bias' bottom-edge pins (the
+#     tuner's bottom edge); the others at the tuner's left edge.
+# Around the line: the tuner's own metal within the RF core's outline is the via stacks on its
+# buses' ends (gnd at the left end, gnd and vtrim at the right end) and the btt stub, all at
+# least 12 um below the strip (outside the line's 10 um keep-out band); every route runs below
+# the RF core's bottom edge.
 
 namespace eval tun {
     variable gmap {8 metal1 10 metal2 30 metal3 50 metal4 67 metal5 126 metal6 134 metal7}
@@ -335,7 +340,8 @@ proc tun::draw {variant} {
     dict for {net xs} $lanes_x {
         set x1 [tcl::mathfunc::min {*}$xs]; set x2 [tcl::mathfunc::max {*}$xs]
         set w [dict get $lw $net]; set yl [dict get $lane $net]
-        r metal3 [expr {$x1-0.6}] [expr {$yl-$w/2}] [expr {$x2+0.6}] [expr {$yl+$w/2}]
+        set ext [expr {$net eq "gnd" ? 0.75 : 0.3}]
+        r metal3 [expr {$x1-$ext}] [expr {$yl-$w/2}] [expr {$x2+$ext}] [expr {$yl+$w/2}]
         lappend lanes [list $net $yl $w $x1 $x2]
     }
     check_routes $verts $lanes

@@ -50,6 +50,47 @@ def cell(ly, name):
     return c
 
 
+def bandfill(free, bands, wmax, d, u):
+    """Rectangles in the free region: horizontal and vertical bands of the given heights (um,
+    largest first; the last is the minimum width), each band cut where it is not free over its
+    full height and into pieces wmin .. wmax long, D apart; four phases per band height. Returns
+    the rectangles (a Region; u: the layout's dbu)."""
+
+    def um(v):
+        return int(round(v / u))
+    wmin = bands[-1]
+    r90 = db.Trans(db.Trans.R90)
+    out = db.Region()
+    for hb in bands:
+        for vert in (False, True):
+            for k in range(4):
+                ph = round(k * (hb + d) / 4.0 / 0.005) * 0.005
+                fr = free.transformed(r90.inverted()) if vert else free
+                if fr.is_empty():
+                    continue
+                fb = fr.bbox()
+                new = db.Region()
+                y = fb.bottom + um(ph)
+                while y + um(hb) <= fb.top:
+                    strip = db.Box(fb.left, y, fb.right, y + um(hb))
+                    bad = db.Region(strip) - fr
+                    cut = db.Region([db.Box(p.bbox().left, strip.bottom, p.bbox().right, strip.top)
+                                     for p in bad.each()])
+                    for p in (db.Region(strip) - cut).merged().each():
+                        pb = p.bbox()
+                        x = pb.left
+                        while pb.right - x >= um(wmin):
+                            x2 = min(pb.right, x + um(wmax))
+                            new.insert(db.Box(x, pb.bottom, x2, pb.top))
+                            x = x2 + um(d)
+                    y += um(hb + d)
+                if vert:
+                    new = new.transformed(r90)
+                out += new
+                free = free - new.sized(um(d), um(d), 2)
+    return out
+
+
 def main(argv):
     if len(argv) < 2:
         sys.exit(__doc__)
@@ -180,35 +221,87 @@ def main(argv):
                     if i != li:
                         cc.shapes(i).clear()
             elif kind == 'fill':
-                # dense metal fill on L/22 in the free area of the box, in the kit
-                # filler's manner (its keep-outs: L/0, L/22 and L/23 + 0.42, L/24, 26/0 + 1.0,
-                # 160/0) but with a smaller fill distance D (>= 0.42, rule MxFil.b): squares of
-                # 2 + D at a pitch of 2 + 2D, then 1 um squares at 1 + D in what is left; one grid
-                # per pass (origin 0,0), so squares of neighbouring free pieces keep D apart too
+                # dense fill on L/22 in the free area of the box (box minus the layer's keep-outs,
+                # the kit filler's): rectangles in horizontal bands, each band cut where it is not
+                # free over its full height and into pieces no longer than the maximum width;
+                # bands of the larger height first, then of the minimum width in what is left.
+                # Bands and pieces keep D apart: spacing and widths hold by construction.
+                # Per layer (kit rules):
+                #   Metal1..5: keep-outs L/0 + 0.42 (MFil.c), L/22 + D, L/23 + 0.42, L/24, TRANS
+                #     + 1.0 (MnFil.d), NoMetFiller; bands 4.5 and 1.0, pieces <= 5 (MFil.a2),
+                #     D >= 0.42 (MnFil.b)
+                #   Activ: Activ + 0.42 (AFil.c1), GatPoly and Cont + 1.1 (AFil.c), TRANS + 1.0
+                #     (AFil.e), NWell edges +- 1.0 (AFil.d), Activ/22 + D, Activ/23 + D; bands 4.5
+                #     and 1.0, pieces <= 4.5 (AFil.a 5: room for a GatPoly fill over them), D >= 0.42
+                #     (AFil.b)
+                #   TopMetal1: TopMetal1 + 3.0 (TM1Fil.c), TRANS + 4.9 (TM1Fil.d), /22 + D, /23 + D;
+                #     bands 10 and 5, pieces <= 10 (TM1Fil.a, a1), D >= 3.0 (TM1Fil.b)
+                #   GatPoly (5): over Activ fill pieces, enclosing each by 0.18 (GFil.j; width <= 5,
+                #     GFil.a), where it keeps 1.1 from Activ, GatPoly, Cont, pSD, nSD:block,
+                #     SalBlock, TRANS and NWell edges (GFil.d, e, f) and 0.8 from the others taken
+                #     (GFil.c; greedy, largest first); then bands 4.5 and 0.7 (GFil.b) wide, 0.8
+                #     apart, where there is no Activ fill
                 c, l, dist, b = rest.split(':')
                 cc = cell(ly, c)
                 lnum, u, d = int(l), ly.dbu, float(dist)
-                if d < 0.42:
-                    sys.exit('gds_tool: fill distance below 0.42 (MxFil.b)')
 
                 def rec(ln, dt):
                     li = ly.find_layer(ln, dt)
-                    return db.Region() if li is None else db.Region(cc.begin_shapes_rec(li))
-                k = int(round(0.42 / u))
-                keep = (rec(lnum, 0).sized(k) + rec(lnum, 22).sized(k) + rec(lnum, 23).sized(k) + rec(lnum, 24)
-                        + rec(26, 0).sized(int(round(1.0 / u))) + rec(160, 0))
-                free = db.Region(box(ly, b)) - keep
+                    return db.Region() if li is None else db.Region(cc.begin_shapes_rec(li)).merged()
+
+                def um(v):
+                    return int(round(v / u))
+
+                def grow(r, v):
+                    return r.sized(um(v), um(v), 4) if v > 0 else r
+                bx = box(ly, b)
                 lf = layer(ly, f'{lnum}/22')
-                rest_r = free
-                for w in (2.0 + d, 1.0):
-                    fc = ly.create_cell(f'glancel_fill_{lnum}_{int(w * 1000)}')
-                    fb = db.Box(0, 0, int(round(w / u)), int(round(w / u)))
-                    fc.shapes(lf).insert(fb)
-                    st = int(round((w + d) / u))
-                    left = db.Region()
-                    cc.fill_region(rest_r, fc.cell_index(), fb, db.Vector(st, 0), db.Vector(0, st),
-                                   db.Point(0, 0), left, db.Vector(int(round(d / u)), int(round(d / u))), None)
-                    rest_r = left
+                if lnum == 5:
+                    nw = rec(31, 0)
+                    keep = (grow(rec(1, 0) + rec(5, 0) + rec(6, 0) + rec(14, 0) + rec(7, 21) + rec(28, 0)
+                                 + rec(26, 0), 1.1) + (grow(nw, 1.1) - nw.sized(-um(1.1), -um(1.1), 4))
+                            + grow(rec(5, 23), 1.1))
+                    cand = sorted((p.bbox() for p in rec(1, 22).each()), key=lambda bb: -bb.area())
+                    cell_sz = um(6.0)
+                    taken = {}
+                    for pb in cand:
+                        g = pb.enlarged(um(0.18), um(0.18))
+                        if g.width() > um(5.0) or g.height() > um(5.0):
+                            continue
+                        if not (db.Region(g) & keep).is_empty():
+                            continue
+                        gx, gy = g.center().x // cell_sz, g.center().y // cell_sz
+                        near = g.enlarged(um(0.8) - 1, um(0.8) - 1)
+                        if any(o.overlaps(near) for ix in (gx - 1, gx, gx + 1) for iy in (gy - 1, gy, gy + 1)
+                               for o in taken.get((ix, iy), ())):
+                            continue
+                        taken.setdefault((gx, gy), []).append(g)
+                        cc.shapes(lf).insert(g)
+                    # then GatPoly alone where no Activ fill is (0.2 clear of it: no crossing)
+                    free = (db.Region(bx) - keep - rec(1, 22).sized(um(0.2)) - rec(5, 22).sized(um(0.8))).merged()
+                    cc.shapes(lf).insert(bandfill(free, (4.5, 0.7), 5.0, 0.8, u))
+                    continue
+                if lnum == 1:
+                    if d < 0.42:
+                        sys.exit('gds_tool: Activ fill distance below 0.42 (AFil.b)')
+                    nw = rec(31, 0)
+                    keep = (grow(rec(1, 0), 0.42) + grow(rec(1, 22), d) + grow(rec(1, 23), d)
+                            + grow(rec(5, 0) + rec(6, 0), 1.1) + grow(rec(26, 0), 1.0)
+                            + (grow(nw, 1.0) - nw.sized(-um(1.0), -um(1.0), 4)))
+                    bands, wmax = (4.5, 1.0), 4.5
+                elif lnum == 126:
+                    if d < 3.0:
+                        sys.exit('gds_tool: TopMetal1 fill distance below 3.0 (TM1Fil.b)')
+                    keep = (grow(rec(126, 0), 3.0) + grow(rec(126, 22), d) + grow(rec(126, 23), d)
+                            + grow(rec(26, 0), 4.9))
+                    bands, wmax = (10.0, 5.0), 10.0
+                else:
+                    if d < 0.42:
+                        sys.exit('gds_tool: metal fill distance below 0.42 (MnFil.b)')
+                    keep = (grow(rec(lnum, 0), 0.42) + grow(rec(lnum, 22), d) + grow(rec(lnum, 23), 0.42)
+                            + rec(lnum, 24) + grow(rec(26, 0), 1.0) + rec(160, 0))
+                    bands, wmax = (4.5, 1.0), 5.0
+                cc.shapes(lf).insert(bandfill((db.Region(bx) - keep).merged(), bands, wmax, d, u))
             elif kind == 'text':
                 c, l, xy, t = rest.split(':')
                 x, y = (float(v) for v in xy.split(','))

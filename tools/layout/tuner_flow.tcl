@@ -172,7 +172,7 @@ proc do_drc {} {
 # on every side) carries the kit's no-fill marks (<layer>/23) on every fill layer: no fill under
 # or beside the line. Then the full deck with density.
 set keep_um 10.0
-set fill_dist 0.6  ;# Metal2..Metal4 fill distance of the pre-fill (kit filler default 1.5/2.0; rule MxFil.b 0.42)
+set fill_dist 0.6  ;# Metal1..Metal5 fill distance of the pre-fill (kit filler default 1.5/2.0; rule MxFil.b 0.42)
 proc line_box {} {
     # the strip: the TopMetal2 shape under the RF core's rf label, in the tuner's frame (the RF
     # core sits at the tuner's origin: cells/tuner/layout.tcl)
@@ -211,10 +211,14 @@ proc do_tile {} {
             lappend ops add:tuner:5/23:$a,$by1,[expr {$a+$pl}],$by2
         }
     }
-    # Metal2..Metal4 first filled denser than the kit filler's defaults (fill distance 0.6 um
-    # instead of 1.5/2.0: the compact blocks leave too little free area for the global 35 %,
-    # rules M2.j..M4.j); the kit filler then fills what is left and every other layer
-    foreach l {10 30 50} { lappend ops fill:tuner:$l:$fill_dist:$x1,$y1,$x2,$y2 }
+    # Activ, GatPoly, Metal1..Metal5 and TopMetal1 first filled denser than the kit filler does
+    # (gds_tool.py fill: the free area itself, cut into pieces of the rules' widths, instead of a
+    # grid of squares): in the compact tile the line's no-fill band is a quarter of the area and
+    # the rest must reach the global minima (AFil.g 35 %, GFil.g 15 %, M1.j..M5.j 35 %, TM1.c
+    # 25 %); the kit filler then fills what is left on the metals (its Activ/GatPoly fill is off:
+    # its GatPoly pattern would cross the Activ fill without end caps)
+    foreach l {8 10 30 50 67} { lappend ops fill:tuner:$l:$fill_dist:$x1,$y1,$x2,$y2 }
+    lappend ops fill:tuner:1:0.42:$x1,$y1,$x2,$y2 fill:tuner:5:0:$x1,$y1,$x2,$y2 fill:tuner:126:3.0:$x1,$y1,$x2,$y2
     set in [file join $out tile_in.gds]
     set filled [file join $out tile_filled.gds]
     set tile [file join $out tuner_tile.gds]
@@ -222,7 +226,7 @@ proc do_tile {} {
     layflow::gds_edit $gds $in {*}$ops
     set t1 [clock milliseconds]
     set rc [layflow::run [file join $out fill.log] klayout -n sg13g2 -zz \
-                -r [file join $kit libs.tech klayout tech scripts filler.py] -rd output_file=$filled $in]
+                -r [file join $kit libs.tech klayout tech scripts filler.py] -rd output_file=$filled -rd no_activ $in]
     if {$rc || ![file exists $filled]} { error "the kit's filler failed (exit $rc, log [file join $out fill.log])" }
     set tfill [secs $t1]
     layflow::gds_edit $filled $tile clear:tuner:39/0
