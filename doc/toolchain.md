@@ -24,3 +24,18 @@
   temp folder under fixed names (`rfpmosHV_code_pre.py`) and deletes them after import: two PCell
   generations at once fail with FileNotFoundError. tools/layout/flowlib.tcl gives each run its own
   TMPDIR.
+- Magic's Tcl has no `clock` command. A proc inside a namespace named like a Magic command
+  (`paint`, `box`, `label`) is what that namespace's calls reach: cells/bias/layout.tcl once looped
+  forever through its own `bl::paint`.
+- Tcl is slow for a grid maze router (about 30 us per node expanded in a big A*): the bias core's
+  router is Python (tools/layout/grid_route.py, run with the kit's python).
+- Kit LVS, deep mode: a schematic subcircuit is flattened into its parent only when the layout has
+  no cell of that name. The bias core draws its replica TARs flat, which matches alone but not in
+  the tuner, where the RF core brings a layout cell `tar_unit`: the LVS netlists give the bias'
+  instances a private copy (`bias_lvs_netlist.tcl -clone tar_unit:bias_tar_unit:bias*`).
+- klayout-pex 2.5D CC writes no wiring resistance: rail drops are not in the extracted benches.
+- The kit's DRC deck checks fill shapes: Activ fill 1..5 um wide, 0.42 apart; Metal fill >= 1 um,
+  0.42 apart, 0.42 from metal; GatPoly fill 0.7..5, 0.8 apart, 0.18 end cap over Activ fill
+  (GFil.j: the kit filler's GatPoly pattern assumes its own Activ pattern); TopMetal1 fill 5..10,
+  3 apart; every fill coordinate on the 5 nm grid. Global minima on a finished tile: Activ 35 %,
+  GatPoly 15 %, Metal1..5 35 %, TopMetal1 25 %.

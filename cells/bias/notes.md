@@ -73,45 +73,73 @@ the line) then sits at the same base voltage, whatever its beta, which moves 5x 
 
 ## Layout (cells/bias/layout.tcl, tools/layout/bias_flow.tcl)
 
-Generated from the schematic: the Magic script flattens cells/bias/bias.spice, makes every MOS
-with the kit generator (guard ring, gates contacted top and bottom, at most 16 fingers per device
-cell), takes npn13G2/rppd/cmim from the kit's KLayout PCells and the replica TARs from the RF core's
-own tar_unit cell. Rows with a channel above each (one Metal3 track per net, 0.7 um pitch, tracks
-shared by nets whose x ranges do not overlap), Metal2 drops, Metal4 spines where a net's terminals
-are (supplies: wide spines at the right edge). Floor plan, bottom to top: the ground-rail group
-(NMOS, HBTs, resistors), the supply-rail group (PMOS, the DAC's sources and switch pairs last, in
-the order S7 S5 S3 S1 [b4 .. b0] S2 S4 S6 so that a linear gradient along the row moves the
-segments' mean by at most half a segment pitch from the centre), and a rail-less top row with
-the MIM capacitors and the two replica TARs (their pins drop into the channel below, kept 0.8 um
-clear of the drops from the row below). Each group is sorted by height (rows of like heights,
-filled to 349 um), then each row is ordered by a few rounds of barycentre ordering (items by the
-mean x of their nets' other terminals: the NMOS and PMOS halves of a gate, in different rows,
-line up and their tracks stay short). Pins: vdd, gnd, en, a0..a7, c0..c5, t0..t3 on the bottom
-edge (Metal4 spine ends); isel, itt, vtrim on the left edge (Metal3, their track in the highest
-channel they use), towards the steering column and the RF core.
+A long low strip for the band under the steering column (issue 6's 0.04 mm2 for the whole tuner).
+Generated from the schematic: the Magic script flattens cells/bias/bias.spice (with the replica
+TARs' tar_unit from cells/tar/tar.spice) and draws every device; an edit of the netlist flows
+through (a model it has no layout for is an error; the kit PCell list comes from both netlists).
 
-- bounding box 359.3 x 147.6 um = 0.0530 mm2 (first design 532.6 x 472.8 um = 0.252 mm2). The
-  floor plan's slot at the RF core's end (width <= 360 um, height <= 38 um, 13700 um2) is not
-  met: height 147.6 um, 3.9x the slot's area. Where it goes (build/layout/magic_bias.log, AREA
-  lines): the items' own boxes add up to 15100 um2, more than the slot on their own -- PMOS
-  (mirrors, OTAs, switches, logic) 6400, MIM 2950, NMOS 2240, the DAC's sources 1750, the two TARs
-  880, HBTs 590, resistors 290 -- each MOS carries its own guard ring (the generator's ring and
-  the rail strap are about 2.5 um on each side: a W 1 um logic device is 3.5 x 4 um), rows are as
-  tall as their tallest item (row fill 56 %), and the 79 channel tracks take 65 um of the height.
-- kit DRC (full deck, --no_density): 0; kit LVS (deep, W/L/Nx compared, no series/parallel
-  resistor merging): match.
-- extraction: klayout-pex 2.5D CC, MIM black-boxed, 3252 elements, 9 min; the extracted view
-  build/pex/bias_pex.spice reruns the wake, whole-top DNL and sleep/power benches.
+- Devices: MOS painted as finger stacks (Magic's hvpfet/hvnfet, contacted source/drain stripes,
+  one gate strip with poly contacts and a Metal1 bar), no rings: PMOS in one n-well (P2 and P1,
+  an n-tap strip under the vdd rail between them), NMOS in the substrate with a p-tap strip
+  under the gnd rail (latch-up: every device within 8 um of a tap, LU.a/LU.b allow 20). Fingers
+  and widths as in the schematic (W per finger, L, ng unchanged); the source/drain pitch is
+  rounded up to the 0.5 um routing grid (L + 0.38 -> 1.0 um at L 0.4..0.5, 5.5 at L 5: larger
+  source/drain areas than the minimum, not compared by LVS). npn13G2, rppd, rhigh, cmim: the
+  kit's PCells. The replica TARs are drawn flat (their npn13G2 Nx=2 and two rhigh, as tar_unit);
+  LVS compares them through a private copy of tar_unit (tools/layout/bias_lvs_netlist.tcl
+  -clone: in the tuner the RF core brings a layout cell tar_unit, and a schematic instance of it
+  would then not be flattened).
+- Floor plan (y from the bottom edge): P2 0..3.0 um (PMOS of finger width <= 2: logic, switches,
+  sleep devices, the termination DAC's and the trim's small sources), vdd rail 3.0..3.9, P1
+  3.9..9.9 (PMOS up to 5 um fingers; the magnitude DAC's sources in one group, S7 S5 S3 S1
+  [b4 .. b0] S2 S4 S6), N0 9.9..17.4 (NMOS, the HBTs: Q1 amid the eight Q2s with the four R1
+  beside them, each target's replica diode beside its servo's replica TAR; the other resistors
+  in a block of five 1.5 um lanes), gnd rail 17.4..18.3 (the top edge, next to the column).
+  Row use 554 / 381.5 / 553 um of 598. The MIM capacitors (12 um tall, the schematic's sizes) lie
+  over the rows (Metal5/TopMetal1): their area costs nothing.
+- Rails: Metal1 0.9 um, each with a TopMetal2 strap (2 um) tied to it by Metal1..TopMetal2 via
+  stacks every ~12 um (30 on vdd, 49 on gnd): 0.0053 Ohm/um instead of 0.12 for the Metal1 alone.
+  Along 600 um the bare rails would drop millivolts between blocks that must share a potential
+  (the DAC's sources against the gate-line diode PD: 1 mV is 0.3 % of a source's current; a
+  target's replica diode against its servo's replica TAR: 1 mV of V_be is 4 % of I_T). The
+  extraction (2.5D CC) has no resistance: these drops are estimates, not simulated.
+- Routing: tools/layout/grid_route.py (Python for speed; the Tcl version ran 30 us per node) on a
+  0.5 um grid over the whole strip, Metal2 (vertical), Metal3 (horizontal), Metal4 (vertical),
+  Metal5 (horizontal, not under the capacitors); wires 0.2 um, via pads 0.29 um (any two nets on
+  neighbouring nodes keep the 0.21 um space), no stacked vias without a step (the minimum area),
+  A* with negotiated congestion (nets share nodes at a rising cost until none do; 6..8 rounds).
+  Supply stripes run on Metal1 into their rail; every other terminal is routed.
+- Placement: rows filled to 598 um; items ordered by 16 rounds of barycentre moves (clique
+  weights: a net of few terminals pulls hardest; the groups move as a whole, their members at
+  their own places), the outputs pulled to the right end, en to the left, then spread over the
+  width.
+- Pins: isel, vtrim, itt (Metal4) and a gnd via stack (Metal4, 1.5 um) on the top edge near the
+  right end (towards the column's and the RF core's ends); en (Metal3), vdd (the rail's end) and
+  gnd (a Metal1 strap from the rail down to y 10..11) on the left edge, below the column's
+  predecoder; a0..a7, c0..c5, t0..t3 on the bottom edge (Metal4), each where the router brought
+  its net down (bias_pins.txt).
+
+- bounding box **599.0 x 18.3 um = 10962 um2 = 0.0110 mm2** (the row-and-channel layout: 359.3 x
+  147.6 um = 0.0530 mm2; first design 0.252 mm2).
+- kit DRC (full deck, --no_density): **0**; kit LVS (deep, W/L/Nx compared, no series/parallel
+  resistor merging): **match**.
+- extraction: klayout-pex 2.5D CC, MIM black-boxed: 3255 elements (107 nmos, 294 pmos fingers,
+  14 npn13G2, 14 rppd, 4 rhigh, 5 cap_cmim, 2818 C), 24 min on the shared machine (load 13..16);
+  the extracted view build/pex/bias_pex.spice reruns the wake, whole-top DNL and sleep/power
+  benches (make bias-pex): all pass (table).
+- layout step about 60 s (routing 30..40 s).
 
 ## Measured
 
-Schematic (build/results/sch) and extracted view (build/results/pex); typ / slow / fast.
+Schematic (build/results/sch) and extracted view (build/results/pex); typ / slow / fast. The pex
+column is the strip layout's (599 x 18.3 um; the row-and-channel layout's figures were the same
+within 0.03 us of wake and 0.01 mW).
 
 | figure | sch | pex |
 |---|---|---|
-| wake settling to 1/2 LSB, M = 255 (us) | 0.92 / 1.06 / 0.84 | 0.99 / 1.14 / 1.02 |
+| wake settling to 1/2 LSB, M = 255 (us) | 0.92 / 1.06 / 0.84 | 1.02 / 1.17 / 1.00 |
 | sleep current (nA; slow is 125 C) | 0.16 / 5.6 / 0.52 | 0.18 / 5.6 / 0.54 |
-| power at M = 255, whole tuner (mW) | 1.95 / 2.38 / 1.89 | 1.95 / 2.37 / 1.89 |
+| power at M = 255, whole tuner (mW) | 1.95 / 2.38 / 1.89 | 1.946 / 2.375 / 1.887 |
 | DNL of the 12 carry classes, whole top (LSB) | 0.017 / 0.050 / 0.044 | 0.017 / 0.050 / 0.044 |
 | DAC DNL over all 256 codes (LSB) | 0.017 / 0.049 / 0.044 | - |
 | DAC INL, end-point (LSB) | 0.035 / 0.074 / 0.045 | - |
@@ -151,17 +179,13 @@ now (open: a fault that keeps the core in its zero state on a ramp).
 
 ## Known limits
 
-- Area: 0.053 mm2 (359.3 x 147.6 um), down from 0.252 mm2; the floor plan's 360 x 38 um slot
-  (13700 um2) at the RF core's end is not met. The circuit side is done: gate area 2.5 um2 per LSB
-  (segmented DAC), a 32-unit gate-line diode, 12 um tall MIMs. What is left is the layout style:
-  the items' own boxes already add up to 15100 um2 (per-device guard rings from the kit
-  generator: a W 1 um logic device is 3.5 x 4 um; about 300 MOS items), rows are as tall as their
-  tallest item (56 % filled), and one Metal3 track per net and channel takes 65 um of the height.
-  To reach the slot: devices without their own rings in shared wells (one n-well per PMOS row, tap
-  strips: roughly halves the MOS boxes), the CMOS gates as abutted N/P pairs (the logic's nets stop
-  crossing rows), routing on two layers over the devices instead of channels, and the MIM
-  capacitors (2950 um2 of boxes) over the MOS rows (Metal5/TopMetal1 only). A 38 um tall strip then
-  holds about three device rows.
+- Area: 0.0110 mm2 (599.0 x 18.3 um), the whole tuner 0.0356 mm2 (cells/tuner/notes.md). What
+  sets the height: P2 (2 um fingers, 3 um with the gate strip), P1 (5 um fingers, 6 um), the
+  n-well's 0.62 + 0.62 um to the NMOS, N0 (the HBTs' 7.1 um PCells, 1.21 um from the n-well for
+  their TRANS layer), two 0.9 um rails: 18.3 um. The width: P1 is 93 % full (the magnitude DAC's
+  sources are 190 um of it), N0 92 %. Left as it is: N/P pairs of the logic are not abutted (the
+  router joins them; P2 has room); source/drain stripes on the 0.5 um grid cost about 20 % of
+  the short-channel devices' length.
 - Line regulation: the core's PMOS mirrors (P1/P2/P3, L = 2 um) and N4 are not cascoded;
   3.0 -> 3.6 V moves the full scale by about +3 % (18..21 LSB of |Gamma| at M = 255). Longer
   devices (L = 8 um, tried) only took it from 4.0 to 2.9 %: the fix is cascodes on the core's

@@ -7,41 +7,70 @@ Schematic `cells/tuner/tuner.spice`; layout script `cells/tuner/layout.tcl` (Mag
 
 `tuner_flow.tcl layout` runs the three blocks' layout steps (tools/layout/flow.tcl,
 steer_flow.tcl, bias_flow.tcl; `-reuse` takes their GDS in build/ as they are), reads each
-block's bounding box and pins from its GDS (`tools/layout/gds_tool.py pins`: label, layer, the
-shape under the label and the bus it sits on) and hands them to `cells/tuner/layout.tcl`, which
-reads the three GDS read-only (written back unchanged), places them and routes. Nothing about the
-blocks is hard-coded, so compacted blocks drop in; the script stops if a pin it routes is missing
-or on another layer, if the column's outputs do not line up with the TAR bases, or if two drops of
-different nets come closer than 1 um.
+block's bounding box, pins (`tools/layout/gds_tool.py pins`: label, layer, the shape under the
+label and the bus it sits on; a name labelled again is NAME#2 ..) and lower outline (`gds_tool.py
+profile`: the lowest shape per 0.5 um of x, for the column and the RF core) from its GDS and
+hands them to `cells/tuner/layout.tcl`, which reads the three GDS read-only (written back
+unchanged), places them and routes. Nothing about the blocks is hard-coded, so changed blocks drop
+in; the script stops if a pin it routes is missing or on another layer or edge, if the column's
+outputs do not line up with the TAR bases, or if two of its routes of different nets come
+closer than 0.5 um.
 
-Frame: the RF core's (node 1 at x = 0, the strip's lower edge at y = 0).
+Frame: the RF core's (node 1 at x = 0, the strip's lower edge at y = 0). No routing channel.
 - RF core at the origin; the line straight on TopMetal2 (not folded), 2.4 um, lead_in 105 um +
   31 l_s + lead_end (cells/rfcore/notes.md).
 - Steering column under it, 1 um below the RF core's bottom edge, its outputs b1..b32 under the
   TAR base pins (same x, checked): Metal2 bridges across the gap.
-- Bias core: placed by `tun::draw` on the smaller of two candidates (both printed in the Magic
-  log, `tuner floorplan: candidate ...`): *beside* (right of the RF core and the column, its bottom
-  level with the column's) or *under* (under the column, 1.5 um below it, at the column's left
-  end). Its pins are read from its GDS: on its bottom edge (Metal4: drops or tuner pins) or on its
-  left edge (isel, itt, vtrim on Metal3 today: they leave it to the left like the column's exits,
-  lowest nearest, a via stack to Metal4 in the pin's band, a Metal4 drop to the channel).
-- Routing channel under the column and the bias: Metal3 tracks isel, vtrim, btt, en (0.5 um),
-  vdd, gnd (2 um); Metal4 drops from every block pin onto its own track (via3 only there):
-  column isel/vtrim (Metal3 stubs out of its right end), column vdd/gnd (Metal1 rails, stacks),
-  RF core btt (Metal2 pin, stack), RF core vtrim and gnd (at their buses' right ends), bias isel,
-  itt (= btt), vtrim (left-edge exits, 0.3 um drops) and en, vdd, gnd (bottom edge: drops as wide
-  as the pins). With the bias under the column the column's exits run down past the bias' left
-  edge and the RF core's drops past its right end (x >= 536 um; the bias ends at 258 um).
-- Pins (labels as cells/tuner/tuner.spice): rf on the RF core's TopMetal2 pad; bit0..bit5 on
-  Metal3 stubs at the left edge; en, vdd, gnd at the left end of their tracks (Metal3); a0..a7,
-  c0..c5, t0..t3 on the bias' Metal4 drops at the bottom edge.
-- Around the line: every route is below the RF core's bottom edge (13.5 um and more from the
-  strip) or beyond its right end; the bias core sits under the column (40 um and more below the
-  strip). The only metal within the RF core's outline is the RF core's own.
+- Bias core: right-aligned with the RF core, its top 0.6 um under the column's lower outline over
+  the bias' x range: the column is 19.9 um tall only at its predecoder (x < -30 um); under its
+  rows the bias reaches 6 um higher. The tuner is then the RF core's width (681.9 um) and its
+  height from the RF core's top to the bias' bottom edge.
+- Left of the column (from the RF core's left edge, 6.2 um): the tuner's pins bit0..bit5 and en
+  (Metal3 stubs from the column's pins), vdd (Metal1 stub), and three Metal4 trunks: gnd (from a
+  via stack on the RF core's gnd bus' left end and one on the column's gnd pin; the tuner's gnd
+  pin), vdd (from the column's vdd pin, its stack below the bit pins' band), en. Under the
+  predecoder they turn into Metal3 runs to the bias' left-edge pins: the vdd rail's end, the gnd
+  strap, en (1.2, 1.2, 0.5 um wide).
+- Right of the column, under the RF core's end: the column's isel and vtrim buses (their right
+  ends, Metal4), the RF core's btt (Metal2 stub and stack), vtrim and gnd (stacks on their Metal1
+  buses' right ends) drop on Metal4 to a Metal3 lane per net (gnd 1.2 um, the others 0.5 um); the
+  bias' top-edge pins isel, vtrim, itt (= btt) and gnd rise on Metal4 to the lanes.
+- Pins (labels as cells/tuner/tuner.spice): rf on the RF core's TopMetal2 pad; bit0..bit5, en,
+  vdd, gnd on the tuner's left edge; a0..a7, c0..c5, t0..t3 on the bias' bottom-edge pins (the
+  tuner's bottom edge).
+- Around the line: the tuner's own metal within the RF core's outline is the via stacks on its
+  buses' ends and the btt stub, at least 12 um below the strip (outside the line's 10 um band);
+  the bias core is 33 um and more below the strip.
 - Extraction variant `tuner_pex.gds`: the same with the RF core's extraction variant (no strip;
   TopMetal2 landing pads n1..n32, nt as top-level pins).
 
-## Figures with the compact blocks (bias 359.3 x 147.6 um, steer 604.2 x 19.9 um; bias under the column)
+## Figures with the strip bias core (bias 599.0 x 18.3 um, steer 604.2 x 19.9 um)
+
+| item | figure |
+|---|---|
+| bounding box | **681.9 x 52.24 um = 35622 um2 = 0.0356 mm2** (spec row `area`, limit 0.04: PASS, 11 % margin; the row-and-channel bias gave 0.138 mm2) |
+| height | RF core 18.4 + 1.0 + column rows 13.94 (its lower outline under the rows) + 0.6 + bias 18.3 um |
+| kit DRC, full deck, --no_density | **0** |
+| finished tile: pre-fill + kit filler + full deck with density | **0** (see "Density" below) |
+| kit LVS vs cells/tuner/tuner.spice (deep, sizes, strict ports) | **match** |
+
+What sets the area now: the width is the RF core's (the line); the height is the RF core, the
+column's rows and the bias strip, each stacked with the minimum gaps. The column's predecoder
+(73 x 19.9 um at its left end, under the line's lead) is 6 um deeper than its rows: the free area
+under it holds the supply and enable routing.
+
+Density: in the compact tile the line's no-fill band (the strip's box grown by 10 um) is 23 % of
+the area, and the kit filler's square grids left Activ at 23 %, Metal1 20 %, Metal2/3/5 27..28 %,
+TopMetal1 21 % (minima 35 / 35 / 35 / 25 %). The tile step now pre-fills Activ, GatPoly,
+Metal1..Metal5 and TopMetal1 itself (`gds_tool.py edit ... fill:CELL:L:D:box`): the free area
+(the kit filler's keep-outs per layer) filled with rectangles in horizontal and vertical bands of
+the rules' widths (Activ 1..4.5 um, 0.42 apart; metals 1..5, 0.42; TopMetal1 5..10, 3.0), four
+phases each, then GatPoly over Activ fill pieces with 0.18 um end caps (GFil.j) and in bands
+where there is no Activ fill; the kit filler then fills the rest of the metals (its own
+Activ/GatPoly fill is off: its GatPoly pattern would cross the pre-fill without end caps). No
+rule is waived.
+
+## Figures with the row-and-channel bias (bias 359.3 x 147.6 um, steer 604.2 x 19.9 um; bias under the column)
 
 Floorplan candidates (tun::draw's estimate, printed in build/tuner/magic_tuner_full.log):
 
@@ -76,9 +105,9 @@ about 691 x 130 um = 0.09 mm2; the 0.04 mm2 needs the bias itself well under 0.0
 and column already take 691 x 39 um = 0.027 mm2). The floorplan rule picks whichever candidate is
 smaller, so a reshaped bias drops in.
 
-Density: with the compact blocks the kit filler's default fill distances (1.5 um Metal1/2, 2.0 um
+Density (then): with the compact blocks the kit filler's default fill distances (1.5 um Metal1/2, 2.0 um
 Metal3..5: 44..49 % in free area) leave Metal2..4 at 27..31 % global (rules M2.j..M4.j, 35 %,
-failed: 3 errors). The tile step now pre-fills Metal2..Metal4 in the kit filler's manner (its
+failed: 3 errors). The tile step then pre-filled Metal2..Metal4 in the kit filler's manner (its
 keep-outs, L/22 squares of 2.6 um at 3.2 um and 1 um at 1.6 um, fill distance 0.6 um >= MxFil.b
 0.42; `gds_tool.py edit ... fill:CELL:L:D:box`, one grid per pass so squares of neighbouring free
 pieces keep the distance) and the kit filler then fills the rest. No rule is waived.
@@ -133,11 +162,12 @@ the one place to change then.
 
 ### The finished tile
 prBoundary (189/0) on the bounding box; the kit's filler (`libs.tech/klayout/tech/scripts/filler.py`,
-Activ/GatPoly, Metal1..5, TopMetal1/2) fills only inside an EdgeSeal ring, so a ring is added for
+Metal1..5, TopMetal1/2; run with no_activ) fills only inside an EdgeSeal ring, so a ring is added for
 the fill run and removed after it. The line's band (the strip's box grown by 10 um on every side,
 the paper's ground distance) carries the kit's no-fill marks (`<layer>/23`) on every fill layer;
 GatPoly's no-fill is cut in pieces of at most 390 um (rule GFil.i: at most 400 x 400 um).
-Metal2..Metal4 are pre-filled denser before the kit filler (see "Density" above). The flow
+Activ, GatPoly, Metal1..Metal5 and TopMetal1 are pre-filled before the kit filler (see "Density"
+under the strip bias' figures). The flow
 counts the fill shapes inside the band (must be 0) and stops if it is not.
 
 ### The extracted view
