@@ -168,8 +168,10 @@ first, two at a time (a new job starts when any ends). Short forms: wake, sleep 
 slow and fast; the whole top (24 codes, |Gamma| through the RF table), the 40-run Monte Carlo,
 start-up ramps and the line step at typ (make bias: all of them at the three corners). Time:
 237 s and 307 s in two runs on this shared machine (load 8..10; ngspice runs two threads
-per job); the longest jobs are the layout flow with its faults (about 100 s), the 40-run Monte
-Carlo and the start-up ramps. Faults caught: DAC segment 4 (32 units) at half width -> dnl (MC worst 17.1 LSB),
+per job); the longest jobs are the layout flow with its faults, the 40-run Monte Carlo and the
+start-up ramps. With the strip layout: 46 passed, 0 failed, 2966 s at a machine load of 15..22
+(the layout job with its faults 536 s of it; the layout step alone takes about 60 s unloaded).
+The LVS fault's bar now runs across the two pins' Metal4 stubs on the bottom edge. Faults caught: DAC segment 4 (32 units) at half width -> dnl (MC worst 17.1 LSB),
 monotonic (3 of 3 runs), bias_top_dnl; start-up injector opened -> wake (never settles: 8.5 us);
 the DAC gate line's sleep pull-up on ground -> sleep; a Metal1 sliver -> DRC; two pins shorted ->
 LVS (no match). With MS cut the core still starts on a supply ramp (bias_startup passes: it leaves

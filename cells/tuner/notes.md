@@ -53,6 +53,7 @@ Frame: the RF core's (node 1 at x = 0, the strip's lower edge at y = 0). No rout
 | kit DRC, full deck, --no_density | **0** |
 | finished tile: pre-fill + kit filler + full deck with density | **0** (see "Density" below) |
 | kit LVS vs cells/tuner/tuner.spice (deep, sizes, strict ports) | **match** |
+| tests/block_tuner.tcl (taskset -c 0,1; klayout-pex of the tuner beside it, machine load 13..20) | 355 s; clean DRC 0, clean LVS match; all four planted faults caught (b5-b6 short: 3 nets; btt open: 2 nets; TAR Nx=1: device parameters; TopMetal2 bar: TM2.b 2) |
 
 What sets the area now: the width is the RF core's (the line); the height is the RF core, the
 column's rows and the bias strip, each stacked with the minimum gaps. The column's predecoder
