@@ -397,8 +397,8 @@ proc do_pex {} {
 
 
 # ---------------------------------------------------------------------------- smoke
-# benches/tuner_direct.spice at typ on the schematic and on the extracted tuner, its two compose
-# lines rewritten to the smoke points (as the bench allows a runner to), decks written as
+# benches/tuner_direct.spice at typ on the schematic and on the extracted tuner, one smoke point
+# per deck as the bench's point parameters (npair=1 vm1 vp1), decks written as
 # tools/run_bench.tcl writes them (corner sections, the dut includes, the kit's .spiceinit) under
 # build/tuner/smoke/<view>_<M>_<P>; Gamma at the RF pin compared point by point at every frequency
 # (report build/tuner/smoke/report.txt). A point that does not converge in a view is reported and
@@ -425,14 +425,13 @@ proc do_smoke {} {
     set tm [dict create sch 0.0 pex 0.0]; set g [dict create]
     foreach m $smoke_m p $smoke_p {
         set t $btext
-        # (two equal values: ngspice makes a one-value compose a scalar, which the bench indexes)
-        set n1 [regsub -line {^compose mlist values .*$} $t "compose mlist values $m $m" t]
-        set n2 [regsub -line {^compose plist values .*$} $t "compose plist values $p $p" t]
-        if {$n1 != 1 || $n2 != 1} { glancel::die "tuner_direct: the compose lines were not found" }
+        # the point as the bench's parameters (one (M,P) pair: npair, vm1, vp1), after its own
+        # defaults (ngspice keeps the last)
+        if {![regexp -line {^\.param npair=} $t]} { glancel::die "tuner_direct: no .param npair line (the bench's point parameters)" }
         set at [string first "\n.control\n" $t]
         # rshunt: the solver's 1 TOhm shunt on every node (1 pA/V; the bias benches use it too): the
         # extracted tuner's operating point at high current does not converge without it
-        set t "[string range $t 0 $at]* smoke point (tools/layout/tuner_flow.tcl)\n.param mcode=$m pcode=$p\n.option rshunt=1e12\n[string range $t [expr {$at+1}] end]"
+        set t "[string range $t 0 $at]* smoke point (tools/layout/tuner_flow.tcl)\n.param mcode=$m pcode=$p npair=1 vm1=$m vp1=$p\n.option rshunt=1e12\n[string range $t [expr {$at+1}] end]"
         set pids {}
         foreach v {sch pex} {
             set run [file join $S ${v}_${m}_$p]
