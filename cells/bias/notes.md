@@ -122,7 +122,8 @@ through (a model it has no layout for is an error; the kit PCell list comes from
 - bounding box **599.0 x 18.3 um = 10962 um2 = 0.0110 mm2** (the row-and-channel layout: 359.3 x
   147.6 um = 0.0530 mm2; first design 0.252 mm2).
 - kit DRC (full deck, --no_density): **0**; kit LVS (deep, W/L/Nx compared, no series/parallel
-  resistor merging): **match**.
+  resistor merging): **match** (make bias-drc bias-lvs, one clean run; the LEF $(B)/lef/bias.lef:
+  24 pins, lef_check 0 failed).
 - extraction: klayout-pex 2.5D CC, MIM black-boxed: 3255 elements (107 nmos, 294 pmos fingers,
   14 npn13G2, 14 rppd, 4 rhigh, 5 cap_cmim, 2818 C), 24 min on the shared machine (load 13..16);
   the extracted view build/pex/bias_pex.spice reruns the wake, whole-top DNL and sleep/power
@@ -188,6 +189,14 @@ now (open: a fault that keeps the core in its zero state on a ramp).
   sources are 190 um of it), N0 92 %. Left as it is: N/P pairs of the logic are not abutted (the
   router joins them; P2 has room); source/drain stripes on the 0.5 um grid cost about 20 % of
   the short-channel devices' length.
+- Rail drops are estimates: the extraction (2.5D CC) carries no resistance. With the TopMetal2
+  straps the vdd and gnd rails are 0.0053 Ohm/um; the whole bias current (0.6..0.8 mA) spread
+  along 600 um drops at most about 1 mV end to end, and the pairs that must share a potential sit
+  side by side (the magnitude DAC's sources in one 190 um group; QR beside its replica TAR, R1
+  beside Q1/Q2).
+- Room left for schematic edits: P1 44 um (about 8 more W 4 L 5 fingers), N0 45 um, P2 216 um;
+  a PMOS finger above 5 um or an NMOS finger above 6 um, or a fuller P1, stops the layout script
+  with a message (a second P1 row would cost about 6 um of height, 0.004 mm2 of tuner area).
 - Line regulation: the core's PMOS mirrors (P1/P2/P3, L = 2 um) and N4 are not cascoded;
   3.0 -> 3.6 V moves the full scale by about +3 % (18..21 LSB of |Gamma| at M = 255). Longer
   devices (L = 8 um, tried) only took it from 4.0 to 2.9 %: the fix is cascodes on the core's

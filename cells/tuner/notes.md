@@ -50,10 +50,23 @@ Frame: the RF core's (node 1 at x = 0, the strip's lower edge at y = 0). No rout
 |---|---|
 | bounding box | **681.9 x 52.24 um = 35622 um2 = 0.0356 mm2** (spec row `area`, limit 0.04: PASS, 11 % margin; the row-and-channel bias gave 0.138 mm2) |
 | height | RF core 18.4 + 1.0 + column rows 13.94 (its lower outline under the rows) + 0.6 + bias 18.3 um |
-| kit DRC, full deck, --no_density | **0** |
-| finished tile: pre-fill + kit filler + full deck with density | **0** (see "Density" below) |
+| kit DRC, full deck, --no_density | **0** (make tuner-layout tuner-drc tuner-lvs, one clean run) |
+| finished tile: pre-fill + kit filler + full deck with density | **0** (fill 9 s, DRC 119 s; see "Density" below) |
 | kit LVS vs cells/tuner/tuner.spice (deep, sizes, strict ports) | **match** |
+| LEF views/lef/tuner.lef (make lef-tuner) | 681.9 x 52.24 um, 28 pins, lef_check 0 failed |
+| klayout-pex 2.5D CC of the extraction variant | 4957 s on the shared machine (load 10..22); 538 nmos, 621 pmos, 47 npn13G2, 103 rhigh, 15 rppd, 6 cap_cmim, 6430 C |
+| smoke: benches/tuner_direct.spice at typ, sch vs pex, 57..64 GHz | worst \|Gamma_pex - Gamma_sch\| = **0.0064** (row-and-channel bias: 0.0117); ngspice sch 103 s, pex 259 s |
 | tests/block_tuner.tcl (taskset -c 0,1; klayout-pex of the tuner beside it, machine load 13..20) | 355 s; clean DRC 0, clean LVS match; all four planted faults caught (b5-b6 short: 3 nets; btt open: 2 nets; TAR Nx=1: device parameters; TopMetal2 bar: TM2.b 2) |
+
+Smoke points at 60 GHz (|Gamma| / phase, schematic -> extracted; I_dd sch / pex):
+(96,8) 0.1792 / 23.75 deg -> 0.1779 / 25.04 deg, |dGamma| 0.0042, 535.2 / 535.9 uA;
+(64,20) 0.1828 / -105.93 deg -> 0.1804 / -107.52 deg, 0.0056, 530.5 / 531.3 uA;
+(160,24) 0.2217 / -145.45 deg -> 0.2223 / -147.04 deg, 0.0062, 549.4 / 550.0 uA;
+(0,0) off 0.0259 / -125.18 deg -> 0.0247 / -139.09 deg, 0.0062, 521.3 / 522.1 uA.
+The schematic figures are unchanged (same circuit); the extracted tuner sits closer to its
+schematic than with the row-and-channel bias (phase offsets 1.3..1.6 deg instead of 1.9..2.8).
+The smoke step now passes its point as the bench's parameters (npair=1, vm1, vp1): the bench had
+dropped the compose lines the step rewrote, and make tuner-pex stopped there.
 
 What sets the area now: the width is the RF core's (the line); the height is the RF core, the
 column's rows and the bias strip, each stacked with the minimum gaps. The column's predecoder
@@ -65,7 +78,7 @@ the area, and the kit filler's square grids left Activ at 23 %, Metal1 20 %, Met
 TopMetal1 21 % (minima 35 / 35 / 35 / 25 %). The tile step now pre-fills Activ, GatPoly,
 Metal1..Metal5 and TopMetal1 itself (`gds_tool.py edit ... fill:CELL:L:D:box`): the free area
 (the kit filler's keep-outs per layer) filled with rectangles in horizontal and vertical bands of
-the rules' widths (Activ 1..4.5 um, 0.42 apart; metals 1..5, 0.42; TopMetal1 5..10, 3.0), four
+the rules' widths (Activ 1..4.5 um, 0.42 apart; metals 1..5, 0.6; TopMetal1 5..10, 3.0), four
 phases each, then GatPoly over Activ fill pieces with 0.18 um end caps (GFil.j) and in bands
 where there is no Activ fill; the kit filler then fills the rest of the metals (its own
 Activ/GatPoly fill is off: its GatPoly pattern would cross the pre-fill without end caps). No
