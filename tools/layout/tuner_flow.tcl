@@ -85,10 +85,20 @@ proc block_info {g cell} {
     set pins [dict create]
     foreach l [split [exec [layflow::kpy] [file join $layflow::here gds_tool.py] pins $g $cell] \n] {
         if {![regexp {^pin (\S+) (.*)$} $l -> n rest]} continue
-        # the first label of a name wins (a block labels each port once)
-        if {![dict exists $pins $n]} { dict set pins $n $rest }
+        # the first label of a name is NAME, further ones NAME#2, NAME#3 ..
+        set k 1; set key $n
+        while {[dict exists $pins $key]} { incr k; set key "$n#$k" }
+        dict set pins $key $rest
     }
-    return [dict create gds $g cell $cell bbox [lrange $b 0 3] pins $pins]
+    # the block's lower outline (lowest shape per 0.5 um of x): where a block below may reach up
+    set prof {}
+    # (only the blocks above the bias: the column and the RF core)
+    if {$cell ne "bias"} {
+    foreach l [split [exec [layflow::kpy] [file join $layflow::here gds_tool.py] profile $g $cell 0.5] \n] {
+        if {[regexp {^seg (\S+) (\S+) (\S+)$} $l -> x1 x2 y]} { lappend prof [list $x1 $x2 $y] }
+    }
+    }
+    return [dict create gds $g cell $cell bbox [lrange $b 0 3] pins $pins profile $prof]
 }
 
 # ---------------------------------------------------------------------------- layout
@@ -162,7 +172,7 @@ proc do_drc {} {
 # on every side) carries the kit's no-fill marks (<layer>/23) on every fill layer: no fill under
 # or beside the line. Then the full deck with density.
 set keep_um 10.0
-set fill_dist 0.6  ;# Metal2..Metal4 fill distance of the pre-fill (kit filler default 1.5/2.0; rule MxFil.b 0.42)
+set fill_dist 0.6  ;# Metal1..Metal5 fill distance of the pre-fill (kit filler default 1.5/2.0; rule MxFil.b 0.42)
 proc line_box {} {
     # the strip: the TopMetal2 shape under the RF core's rf label, in the tuner's frame (the RF
     # core sits at the tuner's origin: cells/tuner/layout.tcl)
@@ -201,10 +211,14 @@ proc do_tile {} {
             lappend ops add:tuner:5/23:$a,$by1,[expr {$a+$pl}],$by2
         }
     }
-    # Metal2..Metal4 first filled denser than the kit filler's defaults (fill distance 0.6 um
-    # instead of 1.5/2.0: the compact blocks leave too little free area for the global 35 %,
-    # rules M2.j..M4.j); the kit filler then fills what is left and every other layer
-    foreach l {10 30 50} { lappend ops fill:tuner:$l:$fill_dist:$x1,$y1,$x2,$y2 }
+    # Activ, GatPoly, Metal1..Metal5 and TopMetal1 first filled denser than the kit filler does
+    # (gds_tool.py fill: the free area itself, cut into pieces of the rules' widths, instead of a
+    # grid of squares): in the compact tile the line's no-fill band is a quarter of the area and
+    # the rest must reach the global minima (AFil.g 35 %, GFil.g 15 %, M1.j..M5.j 35 %, TM1.c
+    # 25 %); the kit filler then fills what is left on the metals (its Activ/GatPoly fill is off:
+    # its GatPoly pattern would cross the Activ fill without end caps)
+    foreach l {8 10 30 50 67} { lappend ops fill:tuner:$l:$fill_dist:$x1,$y1,$x2,$y2 }
+    lappend ops fill:tuner:1:0.42:$x1,$y1,$x2,$y2 fill:tuner:5:0:$x1,$y1,$x2,$y2 fill:tuner:126:3.0:$x1,$y1,$x2,$y2
     set in [file join $out tile_in.gds]
     set filled [file join $out tile_filled.gds]
     set tile [file join $out tuner_tile.gds]
@@ -212,7 +226,7 @@ proc do_tile {} {
     layflow::gds_edit $gds $in {*}$ops
     set t1 [clock milliseconds]
     set rc [layflow::run [file join $out fill.log] klayout -n sg13g2 -zz \
-                -r [file join $kit libs.tech klayout tech scripts filler.py] -rd output_file=$filled $in]
+                -r [file join $kit libs.tech klayout tech scripts filler.py] -rd output_file=$filled -rd no_activ $in]
     if {$rc || ![file exists $filled]} { error "the kit's filler failed (exit $rc, log [file join $out fill.log])" }
     set tfill [secs $t1]
     layflow::gds_edit $filled $tile clear:tuner:39/0
@@ -287,7 +301,7 @@ proc lvs_netlist {dst} {
     set o [string map [list "@XR@" [join [lmap p $jp {dict get $cmap $p}]]] $o]
     set shim [file rootname $dst].top.spice
     glancel::write_atomic $shim $o
-    exec [info nameofexecutable] [file join $root tools layout bias_lvs_netlist.tcl] -o $dst -top tuner \
+    exec [info nameofexecutable] [file join $root tools layout bias_lvs_netlist.tcl] -o $dst -top tuner -clone tar_unit:bias_tar_unit:bias* \
         [file join $root cells tar tar.spice] [file join $root cells steer steer.spice] \
         [file join $root cells bias bias.spice] $shim
 }
@@ -383,8 +397,8 @@ proc do_pex {} {
 
 
 # ---------------------------------------------------------------------------- smoke
-# benches/tuner_direct.spice at typ on the schematic and on the extracted tuner, its two compose
-# lines rewritten to the smoke points (as the bench allows a runner to), decks written as
+# benches/tuner_direct.spice at typ on the schematic and on the extracted tuner, one smoke point
+# per deck as the bench's point parameters (npair=1 vm1 vp1), decks written as
 # tools/run_bench.tcl writes them (corner sections, the dut includes, the kit's .spiceinit) under
 # build/tuner/smoke/<view>_<M>_<P>; Gamma at the RF pin compared point by point at every frequency
 # (report build/tuner/smoke/report.txt). A point that does not converge in a view is reported and
@@ -411,14 +425,13 @@ proc do_smoke {} {
     set tm [dict create sch 0.0 pex 0.0]; set g [dict create]
     foreach m $smoke_m p $smoke_p {
         set t $btext
-        # (two equal values: ngspice makes a one-value compose a scalar, which the bench indexes)
-        set n1 [regsub -line {^compose mlist values .*$} $t "compose mlist values $m $m" t]
-        set n2 [regsub -line {^compose plist values .*$} $t "compose plist values $p $p" t]
-        if {$n1 != 1 || $n2 != 1} { glancel::die "tuner_direct: the compose lines were not found" }
+        # the point as the bench's parameters (one (M,P) pair: npair, vm1, vp1), after its own
+        # defaults (ngspice keeps the last)
+        if {![regexp -line {^\.param npair=} $t]} { glancel::die "tuner_direct: no .param npair line (the bench's point parameters)" }
         set at [string first "\n.control\n" $t]
         # rshunt: the solver's 1 TOhm shunt on every node (1 pA/V; the bias benches use it too): the
         # extracted tuner's operating point at high current does not converge without it
-        set t "[string range $t 0 $at]* smoke point (tools/layout/tuner_flow.tcl)\n.param mcode=$m pcode=$p\n.option rshunt=1e12\n[string range $t [expr {$at+1}] end]"
+        set t "[string range $t 0 $at]* smoke point (tools/layout/tuner_flow.tcl)\n.param mcode=$m pcode=$p npair=1 vm1=$m vp1=$p\n.option rshunt=1e12\n[string range $t [expr {$at+1}] end]"
         set pids {}
         foreach v {sch pex} {
             set run [file join $S ${v}_${m}_$p]
